@@ -1,0 +1,57 @@
+# coilclk build and run
+
+SIGNOFF ?= signoff
+CONFIG := signoff/coilclk.toml
+CORNER ?= tt_1v20_27C
+IVERILOG ?= iverilog
+OPENVAF ?= openvaf
+
+LOGIC_SOURCES := $(wildcard logic/*.sv)
+VA_SOURCES := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA_SOURCES))
+
+.PHONY: all deps build logic models test loop vco signoff plots clean
+
+all: build
+
+# Install what the flow needs on a fresh machine
+deps:
+	@sh scripts/install_deps.sh
+
+build: logic models
+
+# Compile the logic for co-simulation
+logic: build/logic/coilclk_ctrl.vvp
+
+build/logic/coilclk_ctrl.vvp: $(LOGIC_SOURCES)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $(LOGIC_SOURCES)
+
+# Compile the Verilog-A models
+models: $(OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
+
+# Run the whole loop at one corner
+loop: deps build
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+vco: deps build
+	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
+
+# Run the project's tests, then the whole sign-off
+test: deps build
+	@status=0; tclsh tests/run.tcl || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; exit $$status
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+plots:
+	tclsh scripts/plot_lock.tcl
+	tclsh scripts/plot_tuning.tcl
+
+clean:
+	rm -rf build

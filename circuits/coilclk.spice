@@ -1,0 +1,51 @@
+* coilclk analog top level
+.subckt coilclk vdd vss vdd_vco ref_in clk_outp clk_outn
++ clk_logic fb_div2 cmp_out win_bad
++ band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 icp_sel1 icp_sel0
++ hold cp_en det_en amp_code3 amp_code2 amp_code1 amp_code0 out_sel1 out_sel0 div_rst ldo_en
+
+* bias and reference
+xbias vdd vss ldo_en vref iref_cp iref_vco iref_cml iref_buf iref_det vref_bias
+
+* reference path
+xrefbuf vdd vss ref_in ref ref_buffer
+xlogicdiv vdd vss ref vss clk_logic clk_logicb cmos_div2
+
+* phase detector, pump and filter
+xpfd vdd vss ref fb up upb dn dnb win_bad pfd
+xpump vdd vss iref_cp up upb dn dnb cp_en hold icp_sel1 icp_sel0 vref vctrl charge_pump
+xfilter vctrl vss loop_filter
+
+* oscillator
+xvco vdd_vco vss tankp tankn vctrl band3 band2 band1 band0
++ tail5 tail4 tail3 tail2 tail1 tail0 iref_vco vco_core
+xcoil tankp tankn vdd_vco vss coil
+
+* amplitude detection
+xdet vdd_vco vss tankp tankn vdd_vco det_en iref_det det rep peak_detector
+xampref vdd vss det_en rep vref amp_code3 amp_code2 amp_code1 amp_code0 refp refn amp_reference
+xcmp vdd vss clk_logic det_en det rep refp refn cmp_out comparator
+
+* divider chain
+xdiv2 vdd vss tankp tankn iref_cml div2p div2n cml_div2
+xconv vdd vss div2p div2n div2 div2b cml_to_cmos
+xdiv4 vdd vss div2 div4 div4b tspc_div2
+xdiv8 vdd vss div4 div8 div8b tspc_div2
+xdiv16 vdd vss div8 div_rst div16 div16b cmos_div2
+xdiv32 vdd vss div16 div_rst fb fbb cmos_div2
+xfbdiv vdd vss fb vss fb_div2 fb_div2b cmos_div2
+
+* converter clock output
+xout vdd vss iref_buf out_sel1 out_sel0 div2p div2n div4 div4b div8 div8b clk_outp clk_outn output_buffer
+
+* wiring between blocks
+cw_vctrl vctrl vss 20f
+cw_ref ref vss 10f
+cw_fb fb vss 10f
+cw_clk_logic clk_logic vss 15f
+cw_div2 div2p vss 8f
+cw_div2n div2n vss 8f
+cw_det det vss 3f
+cw_rep rep vss 3f
+cw_vref vref vss 10f
+.ends coilclk
