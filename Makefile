@@ -25,7 +25,7 @@ logic: build/logic/coilclk_ctrl.vvp
 
 build/logic/coilclk_ctrl.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ $(LOGIC_SOURCES)
+	$(IVERILOG) -g2012 -s coilclk_ctrl -o $@ $(LOGIC_SOURCES)
 
 # Compile the Verilog-A models
 models: $(OSDI)

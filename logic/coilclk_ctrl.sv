@@ -1,0 +1,580 @@
+// coilclk control logic
+
+`timescale 1ns / 1ps
+
+module coilclk_ctrl (
+    input  logic       clk_logic,
+    input  logic       rst_n,
+    input  logic       fb_div2,
+    input  logic       cmp_out,
+    input  logic       win_bad,
+    output logic [3:0] band,
+    output logic [5:0] tail,
+    output logic [1:0] icp_sel,
+    output logic       hold,
+    output logic       cp_en,
+    output logic       det_en,
+    output logic [3:0] amp_code,
+    output logic [1:0] out_sel,
+    output logic       div_rst,
+    output logic       ldo_en,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_write,
+    output logic [7:0] reg_rdata,
+    output logic       locked,
+    output logic       cal_done,
+    output logic       cal_fail
+);
+
+    // Sequence timing in logic cycles
+    localparam int BIAS_WAIT     = 6400;
+    localparam int COUNT_SETTLE  = 8;
+    localparam int COUNT_WINDOW  = 512;
+    localparam int AMP_SETTLE    = 8;
+    localparam int RELEASE_DELAY = 1;
+    localparam int LOCK_CYCLES   = 32;
+    localparam int UNLOCK_CYCLES = 4;
+
+    // Codes and count limits
+    localparam logic [5:0] TAIL_FULL   = 6'd63;
+    localparam logic [5:0] COARSE_STEP = 6'd8;
+    localparam logic [3:0] BAND_RESET  = 4'd8;
+    localparam logic [3:0] AMP_RESET   = 4'd11;
+    // One band step is about 6.4 counts in a 512-cycle window
+    localparam int BAND_HALF_STEP = 3;
+    localparam int LOCK_TOLERANCE = 2;
+
+    // A higher band code switches in more bank capacitance. Flip this if the
+    // bank is wired the other way round.
+    localparam bit HIGHER_BAND_SLOWER = 1'b1;
+
+    // Register map
+    localparam logic [3:0] ADDR_CTRL   = 4'h0;
+    localparam logic [3:0] ADDR_BAND   = 4'h1;
+    localparam logic [3:0] ADDR_AMP    = 4'h2;
+    localparam logic [3:0] ADDR_PUMP   = 4'h3;
+    localparam logic [3:0] ADDR_STATUS = 4'h4;
+    localparam logic [3:0] ADDR_TAIL   = 4'h5;
+    localparam logic [3:0] ADDR_ACTIVE = 4'h6;
+    localparam logic [3:0] ADDR_COUNT  = 4'h7;
+
+    typedef enum logic [2:0] {
+        S_WAIT    = 3'd0,
+        S_SEARCH  = 3'd1,
+        S_CAL     = 3'd2,
+        S_RECOUNT = 3'd3,
+        S_RELEASE = 3'd4,
+        S_RUN     = 3'd5
+    } state_t;
+
+    typedef enum logic [1:0] {
+        CAL_SETTLE = 2'd0,
+        CAL_COARSE = 2'd1,
+        CAL_FINE   = 2'd2
+    } cal_phase_t;
+
+    state_t     state;
+    cal_phase_t cal_phase;
+
+    assign ldo_en = 1'b1;
+
+    // Reset synchroniser
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk_logic or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Feedback Gray counter
+    logic [1:0]  fb_reset_sync;
+    logic [10:0] fb_binary;
+    logic [10:0] fb_gray;
+
+    always_ff @(posedge fb_div2 or negedge rst_n) begin
+        if (!rst_n) fb_reset_sync <= 2'b00;
+        else        fb_reset_sync <= {fb_reset_sync[0], 1'b1};
+    end
+
+    always_ff @(posedge fb_div2 or negedge fb_reset_sync[1]) begin
+        if (!fb_reset_sync[1]) begin
+            fb_binary <= '0;
+            fb_gray   <= '0;
+        end else begin
+            fb_binary <= fb_binary + 11'd1;
+            fb_gray   <= (fb_binary + 11'd1) ^ ((fb_binary + 11'd1) >> 1);
+        end
+    end
+
+    // Input synchronisers. The Gray bus into gray_meta needs a max-delay
+    // constraint under one fb_div2 period, not a false path, or bus skew can
+    // break the one-bit-change property. cmp_out has no synchroniser because the
+    // comparator fires on the falling edge, half a cycle before it is sampled.
+    logic [10:0] gray_meta;
+    logic [10:0] gray_sync;
+    logic [10:0] gray_binary;
+    logic [10:0] fb_count;
+    logic [1:0]  win_bad_sync;
+
+    always_ff @(posedge clk_logic or negedge reset_n) begin
+        if (!reset_n) begin
+            gray_meta    <= '0;
+            gray_sync    <= '0;
+            fb_count     <= '0;
+            win_bad_sync <= 2'b00;
+        end else begin
+            gray_meta    <= fb_gray;
+            gray_sync    <= gray_meta;
+            fb_count     <= gray_binary;
+            win_bad_sync <= {win_bad_sync[0], win_bad};
+        end
+    end
+
+    always_comb begin
+        for (int i = 0; i < 11; i++)
+            gray_binary[i] = ^(gray_sync >> i);
+    end
+
+    // Count window
+    logic        window_start;
+    logic        window_busy;
+    logic        window_done;
+    logic        window_result;
+    logic [9:0]  window_timer;
+    logic [10:0] window_base;
+    logic [10:0] window_count;
+    logic        window_free_run;
+
+    always_ff @(posedge clk_logic or negedge reset_n) begin
+        if (!reset_n) begin
+            window_busy  <= 1'b0;
+            window_done  <= 1'b0;
+            window_timer <= '0;
+            window_base  <= '0;
+            window_count <= '0;
+        end else begin
+            window_done <= 1'b0;
+            if (window_start || (window_free_run && !window_busy)) begin
+                window_busy  <= 1'b1;
+                window_timer <= '0;
+            end else if (window_busy) begin
+                window_timer <= window_timer + 10'd1;
+                if (window_timer == 10'(COUNT_SETTLE - 1))
+                    window_base <= fb_count;
+                if (window_timer == 10'(COUNT_SETTLE + COUNT_WINDOW - 1)) begin
+                    window_count <= fb_count - window_base;
+                    window_done  <= 1'b1;
+                    window_busy  <= 1'b0;
+                end
+            end
+        end
+    end
+
+    // A result that lands on the cycle a new window is requested belongs to
+    // the window before, so it is dropped.
+    assign window_result = window_done && !window_start;
+
+    // Count error
+    logic [11:0] count_error;
+    logic [10:0] count_distance;
+    logic        too_fast;
+    logic        too_slow;
+    logic        band_up;
+
+    assign count_error    = {1'b0, window_count} - 12'(COUNT_WINDOW);
+    assign count_distance = count_error[11] ? 11'(-count_error) : count_error[10:0];
+    assign too_fast       = !count_error[11] && (count_error != 12'd0);
+    assign too_slow       = count_error[11];
+    assign band_up        = HIGHER_BAND_SLOWER ? too_fast : too_slow;
+
+    // Registers
+    logic       manual;
+    logic [3:0] band_reg;
+    logic [3:0] amp_reg;
+    logic       restart;
+    logic       restart_manual;
+
+    always_ff @(posedge clk_logic or negedge reset_n) begin
+        if (!reset_n) begin
+            manual   <= 1'b0;
+            band_reg <= BAND_RESET;
+            amp_reg  <= AMP_RESET;
+            icp_sel  <= 2'd1;
+            out_sel  <= 2'd0;
+        end else if (reg_write) begin
+            case (reg_addr)
+                ADDR_CTRL: manual   <= reg_wdata[0];
+                ADDR_BAND: band_reg <= reg_wdata[3:0];
+                ADDR_AMP:  amp_reg  <= reg_wdata[3:0];
+                ADDR_PUMP: begin
+                    icp_sel <= reg_wdata[1:0];
+                    out_sel <= reg_wdata[5:4];
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    assign restart        = reg_write && (reg_addr == ADDR_CTRL) && reg_wdata[1];
+    assign restart_manual = reg_wdata[0];
+
+    // Sequencer state
+    logic [12:0] wait_timer;
+    logic [1:0]  search_bit;
+    logic        search_neighbour;
+    logic [3:0]  best_band;
+    logic [10:0] best_distance;
+    logic        recount_pending;
+    logic [2:0]  cal_timer;
+    logic        step_wait;
+    logic [5:0]  fine_upper;
+    logic [7:0]  release_timer;
+    logic [10:0] last_count;
+
+    // Calibration step. fine_upper is the last code that read above target,
+    // so the fine pass starts one code below it.
+    logic       cal_sample;
+    logic       cal_finish;
+    logic       cal_failed;
+    logic [5:0] tail_next;
+
+    always_comb begin
+        cal_sample = (cal_phase == CAL_SETTLE) ? (cal_timer == 3'(AMP_SETTLE - 1)) : !step_wait;
+        cal_finish = 1'b0;
+        cal_failed = 1'b0;
+        tail_next  = tail;
+
+        case (cal_phase)
+            CAL_SETTLE: begin
+                if (cmp_out) begin
+                    tail_next = TAIL_FULL - COARSE_STEP;
+                end else begin
+                    cal_finish = 1'b1;
+                    cal_failed = 1'b1;
+                end
+            end
+            CAL_COARSE: begin
+                if (!cmp_out)
+                    tail_next = fine_upper - 6'd1;
+                else if (tail == 6'd0) begin
+                    cal_finish = 1'b1;
+                    cal_failed = 1'b1;
+                end else
+                    tail_next = (tail > COARSE_STEP) ? tail - COARSE_STEP : 6'd0;
+            end
+            default: begin
+                if (!cmp_out) begin
+                    tail_next  = tail + 6'd1;
+                    cal_finish = 1'b1;
+                end else if (tail == 6'd0) begin
+                    cal_finish = 1'b1;
+                    cal_failed = 1'b1;
+                end else
+                    tail_next = tail - 6'd1;
+            end
+        endcase
+
+        cal_finish = cal_finish && cal_sample;
+    end
+
+    // Sequencer transitions
+    logic       pending;
+    logic       sequence_end;
+    logic       enter_search;
+    logic       enter_cal;
+    logic       enter_recount;
+    logic       enter_release;
+    logic [3:0] cal_band;
+    logic [3:0] search_resolved;
+    logic [3:0] search_other;
+
+    assign pending = (amp_reg != amp_code) || (manual && (band_reg != band));
+
+    always_comb begin
+        search_resolved = band_up ? band : (band & ~(4'b0001 << search_bit));
+        if (band != search_resolved)
+            search_other = search_resolved;
+        else if (search_resolved == 4'd15)
+            search_other = 4'd14;
+        else
+            search_other = search_resolved + 4'd1;
+    end
+
+    always_comb begin
+        enter_search  = 1'b0;
+        enter_cal     = 1'b0;
+        enter_recount = 1'b0;
+        enter_release = 1'b0;
+        sequence_end  = 1'b0;
+        cal_band      = band;
+
+        if (restart && state != S_WAIT) begin
+            if (restart_manual) begin
+                enter_cal = 1'b1;
+                cal_band  = band_reg;
+            end else
+                enter_search = 1'b1;
+        end else begin
+            case (state)
+                S_WAIT, S_SEARCH: begin
+                    if (manual) begin
+                        enter_cal = 1'b1;
+                        cal_band  = band_reg;
+                    end else if (state == S_WAIT) begin
+                        enter_search = (wait_timer == 13'(BIAS_WAIT - 1));
+                    end else if (window_result && search_neighbour) begin
+                        enter_cal = 1'b1;
+                        cal_band  = (count_distance < best_distance) ? band : best_band;
+                    end
+                end
+                S_CAL: begin
+                    if (cal_finish) begin
+                        if (recount_pending && !manual)
+                            enter_recount = 1'b1;
+                        else
+                            sequence_end = 1'b1;
+                    end
+                end
+                S_RECOUNT: begin
+                    if (window_result) begin
+                        if (count_distance > 11'(BAND_HALF_STEP) && band_up && band != 4'd15) begin
+                            enter_cal = 1'b1;
+                            cal_band  = band + 4'd1;
+                        end else if (count_distance > 11'(BAND_HALF_STEP) && !band_up && band != 4'd0) begin
+                            enter_cal = 1'b1;
+                            cal_band  = band - 4'd1;
+                        end else
+                            sequence_end = 1'b1;
+                    end
+                end
+                S_RUN: begin
+                    if (pending) begin
+                        enter_cal = 1'b1;
+                        cal_band  = manual ? band_reg : band;
+                    end
+                end
+                default: ;
+            endcase
+
+            // Apply held register writes before releasing the loop
+            if (sequence_end) begin
+                if (pending) begin
+                    enter_cal = 1'b1;
+                    cal_band  = manual ? band_reg : band;
+                end else
+                    enter_release = 1'b1;
+            end
+        end
+    end
+
+    // Sequencer
+    always_ff @(posedge clk_logic or negedge reset_n) begin
+        if (!reset_n) begin
+            state            <= S_WAIT;
+            band             <= BAND_RESET;
+            amp_code         <= AMP_RESET;
+            tail             <= TAIL_FULL;
+            hold             <= 1'b1;
+            cp_en            <= 1'b0;
+            det_en           <= 1'b0;
+            div_rst          <= 1'b1;
+            cal_done         <= 1'b0;
+            cal_fail         <= 1'b0;
+            window_start     <= 1'b0;
+            wait_timer       <= '0;
+            search_bit       <= 2'd3;
+            search_neighbour <= 1'b0;
+            best_band        <= '0;
+            best_distance    <= '0;
+            recount_pending  <= 1'b0;
+            cal_phase        <= CAL_SETTLE;
+            cal_timer        <= '0;
+            step_wait        <= 1'b0;
+            fine_upper       <= TAIL_FULL;
+            release_timer    <= '0;
+            last_count       <= 11'(COUNT_WINDOW);
+        end else begin
+            window_start <= 1'b0;
+
+            if (window_done)
+                last_count <= window_count;
+
+            // Finish a calibration
+            if (state == S_CAL && cal_finish) begin
+                tail     <= tail_next;
+                det_en   <= 1'b0;
+                cal_done <= 1'b1;
+                cal_fail <= cal_failed;
+            end
+
+            if (enter_search) begin
+                state            <= S_SEARCH;
+                band             <= 4'b1000;
+                search_bit       <= 2'd3;
+                search_neighbour <= 1'b0;
+                recount_pending  <= 1'b0;
+                tail             <= TAIL_FULL;
+                hold             <= 1'b1;
+                cp_en            <= 1'b0;
+                det_en           <= 1'b0;
+                div_rst          <= 1'b0;
+                cal_done         <= 1'b0;
+                cal_fail         <= 1'b0;
+                window_start     <= 1'b1;
+            end else if (enter_cal) begin
+                state           <= S_CAL;
+                band            <= cal_band;
+                amp_code        <= amp_reg;
+                recount_pending <= (state == S_SEARCH) && !manual && !restart;
+                tail            <= TAIL_FULL;
+                hold            <= 1'b1;
+                cp_en           <= 1'b0;
+                det_en          <= 1'b1;
+                div_rst         <= 1'b0;
+                cal_done        <= 1'b0;
+                cal_fail        <= 1'b0;
+                cal_phase       <= CAL_SETTLE;
+                cal_timer       <= '0;
+                step_wait       <= 1'b0;
+                fine_upper      <= TAIL_FULL;
+            end else if (enter_recount) begin
+                state           <= S_RECOUNT;
+                recount_pending <= 1'b0;
+                window_start    <= 1'b1;
+            end else if (enter_release) begin
+                state         <= S_RELEASE;
+                div_rst       <= 1'b1;
+                release_timer <= '0;
+            end else begin
+                case (state)
+                    S_WAIT: begin
+                        band       <= band_reg;
+                        amp_code   <= amp_reg;
+                        wait_timer <= wait_timer + 13'd1;
+                    end
+
+                    S_SEARCH: begin
+                        if (window_result) begin
+                            if (search_bit != 2'd0) begin
+                                band       <= search_resolved | (4'b0001 << (search_bit - 2'd1));
+                                search_bit <= search_bit - 2'd1;
+                            end else begin
+                                best_band        <= band;
+                                best_distance    <= count_distance;
+                                band             <= search_other;
+                                search_neighbour <= 1'b1;
+                            end
+                            window_start <= 1'b1;
+                        end
+                    end
+
+                    S_CAL: begin
+                        if (cal_phase == CAL_SETTLE) begin
+                            if (cal_sample) begin
+                                tail      <= tail_next;
+                                cal_phase <= CAL_COARSE;
+                                step_wait <= 1'b1;
+                            end else
+                                cal_timer <= cal_timer + 3'd1;
+                        end else if (step_wait) begin
+                            step_wait <= 1'b0;
+                        end else begin
+                            tail      <= tail_next;
+                            step_wait <= 1'b1;
+                            if (cal_phase == CAL_COARSE && cmp_out)
+                                fine_upper <= tail;
+                            if (cal_phase == CAL_COARSE && !cmp_out)
+                                cal_phase <= CAL_FINE;
+                        end
+                    end
+
+                    S_RELEASE: begin
+                        div_rst <= 1'b0;
+                        if (release_timer == 8'(RELEASE_DELAY)) begin
+                            hold  <= 1'b0;
+                            cp_en <= 1'b1;
+                            state <= S_RUN;
+                        end else
+                            release_timer <= release_timer + 8'd1;
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    assign window_free_run = (state == S_RUN);
+
+    // Lock detection
+    logic [4:0] clean_count;
+    logic [1:0] bad_count;
+    logic       window_clean;
+
+    always_ff @(posedge clk_logic or negedge reset_n) begin
+        if (!reset_n) begin
+            locked       <= 1'b0;
+            clean_count  <= '0;
+            bad_count    <= '0;
+            window_clean <= 1'b0;
+        end else if (state != S_RUN) begin
+            locked       <= 1'b0;
+            clean_count  <= '0;
+            bad_count    <= '0;
+            window_clean <= 1'b0;
+        end else begin
+            if (window_free_run && !window_busy)
+                window_clean <= locked;
+            else if (!locked)
+                window_clean <= 1'b0;
+
+            if (window_done && window_clean && count_distance > 11'(LOCK_TOLERANCE)) begin
+                locked      <= 1'b0;
+                clean_count <= '0;
+            end else if (win_bad_sync[1]) begin
+                clean_count <= '0;
+                if (bad_count == 2'(UNLOCK_CYCLES - 1))
+                    locked <= 1'b0;
+                else
+                    bad_count <= bad_count + 2'd1;
+            end else begin
+                bad_count <= '0;
+                if (clean_count == 5'(LOCK_CYCLES - 1))
+                    locked <= 1'b1;
+                else
+                    clean_count <= clean_count + 5'd1;
+            end
+        end
+    end
+
+    // Read port
+    logic [7:0] count_reading;
+
+    always_comb begin
+        if (last_count > 11'(COUNT_WINDOW + 127))
+            count_reading = 8'h7f;
+        else if (last_count < 11'(COUNT_WINDOW - 128))
+            count_reading = 8'h80;
+        else
+            count_reading = 8'(last_count - 11'(COUNT_WINDOW));
+    end
+
+    always_comb begin
+        case (reg_addr)
+            ADDR_CTRL:   reg_rdata = {7'd0, manual};
+            ADDR_BAND:   reg_rdata = {4'd0, band_reg};
+            ADDR_AMP:    reg_rdata = {4'd0, amp_reg};
+            ADDR_PUMP:   reg_rdata = {2'd0, out_sel, 2'd0, icp_sel};
+            ADDR_STATUS: reg_rdata = {1'b0, state, pending, cal_fail, cal_done, locked};
+            ADDR_TAIL:   reg_rdata = {2'd0, tail};
+            ADDR_ACTIVE: reg_rdata = {amp_code, band};
+            ADDR_COUNT:  reg_rdata = count_reading;
+            default:     reg_rdata = 8'd0;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""coilclk loop equations"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+REFERENCE_HZ = 200e6
+DIVIDE = 32
+DIVIDER_DELAY_S = 0.5e-9
+CROSSOVER_HZ = 6e6
+ZERO_RATIO = 5.0
+POLE_RATIO = 8.0
+
+
+def filter_impedance(s, resistance, c1, c2):
+    """Impedance of R in series with C1, all in parallel with C2."""
+    series_branch = resistance + 1.0 / (s * c1)
+    shunt = 1.0 / (s * c2)
+    return series_branch * shunt / (series_branch + shunt)
+
+
+def loop_delay(reference_hz=REFERENCE_HZ, divider_delay=DIVIDER_DELAY_S):
+    """Half a reference period of sampling plus the divider and PFD delay."""
+    return 0.5 / reference_hz + divider_delay
+
+
+def open_loop_gain(frequency, kvco, icp, divide, resistance, c1, c2,
+                   reference_hz=REFERENCE_HZ, divider_delay=DIVIDER_DELAY_S):
+    """G(s) with the phase detector at Icp/(2 pi) A/rad and the VCO at 2 pi Kvco rad/s/V."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    detector = icp / (2 * math.pi)
+    oscillator = 2 * math.pi * kvco / s
+    delay = np.exp(-s * loop_delay(reference_hz, divider_delay))
+    return detector * filter_impedance(s, resistance, c1, c2) * oscillator * delay / divide
+
+
+def crossover(kvco, icp, divide, resistance, c1, c2, **delays):
+    """Frequency where |G| falls through 1, found by bisection on a log scale."""
+    def excess(frequency):
+        gain = open_loop_gain(frequency, kvco, icp, divide, resistance, c1, c2, **delays)
+        return abs(gain) - 1.0
+
+    low, high = 1e3, 1e10
+    if excess(low) < 0 or excess(high) > 0:
+        raise ValueError("no unity-gain crossing between 1 kHz and 10 GHz")
+
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def phase_margin(kvco, icp, divide, resistance, c1, c2, **delays):
+    """Phase margin in degrees at the crossover."""
+    frequency = crossover(kvco, icp, divide, resistance, c1, c2, **delays)
+    gain = open_loop_gain(frequency, kvco, icp, divide, resistance, c1, c2, **delays)
+    return 180.0 + math.degrees(np.angle(gain)), frequency
+
+
+def closed_loop_bandwidth(kvco, icp, divide, resistance, c1, c2, **delays):
+    """-3 dB frequency of G/(1+G) relative to its low-frequency value of 1."""
+    frequency = np.logspace(3, 10, 14001)
+    gain = open_loop_gain(frequency, kvco, icp, divide, resistance, c1, c2, **delays)
+    transfer = np.abs(gain / (1 + gain))
+    below = np.nonzero(transfer < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise ValueError("closed loop does not fall 3 dB below 10 GHz")
+
+    # Interpolate between the last point above and the first below
+    index = below[0]
+    f_a, f_b = math.log(frequency[index - 1]), math.log(frequency[index])
+    t_a, t_b = transfer[index - 1], transfer[index]
+    target = 1 / math.sqrt(2)
+    return math.exp(f_a + (target - t_a) * (f_b - f_a) / (t_b - t_a))
+
+
+def design_filter(kvco, icp, divide=DIVIDE, crossover_hz=CROSSOVER_HZ,
+                  zero_ratio=ZERO_RATIO, pole_ratio=POLE_RATIO):
+    """R, C1 and C2 for the crossover, with the zero at fc/zero_ratio and the pole at pole_ratio*fc."""
+    omega_c = 2 * math.pi * crossover_hz
+    omega_z = omega_c / zero_ratio
+    omega_p = omega_c * pole_ratio
+
+    # Size the total capacitance for |G| = 1 at the crossover
+    magnitude = math.sqrt(1 + (omega_c / omega_z) ** 2) / math.sqrt(1 + (omega_c / omega_p) ** 2)
+    total = icp * kvco / (divide * omega_c ** 2) * magnitude
+
+    # Split it so that C1/C2 = wp/wz - 1
+    c2 = total * omega_z / omega_p
+    c1 = total - c2
+    resistance = 1 / (omega_z * c1)
+    return resistance, c1, c2
+
+
+def report(kvco, icp, divide, resistance, c1, c2, **delays):
+    """Lines of the loop figures for given values."""
+    margin, fc = phase_margin(kvco, icp, divide, resistance, c1, c2, **delays)
+    bandwidth = closed_loop_bandwidth(kvco, icp, divide, resistance, c1, c2, **delays)
+    series = c1 * c2 / (c1 + c2)
+    return [
+        f"kvco_mhz_per_v = {kvco / 1e6:.4g}",
+        f"icp_ua = {icp * 1e6:.4g}",
+        f"divide = {divide}",
+        f"r_kohm = {resistance / 1e3:.4g}",
+        f"c1_pf = {c1 * 1e12:.4g}",
+        f"c2_pf = {c2 * 1e12:.4g}",
+        f"zero_mhz = {1 / (2 * math.pi * resistance * c1) / 1e6:.4g}",
+        f"pole_mhz = {1 / (2 * math.pi * resistance * series) / 1e6:.4g}",
+        f"loop_delay_ns = {loop_delay(**delays) * 1e9:.4g}",
+        f"crossover_mhz = {fc / 1e6:.4g}",
+        f"phase_margin_deg = {margin:.4g}",
+        f"closed_loop_bandwidth_mhz = {bandwidth / 1e6:.4g}",
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="coilclk loop figures")
+    parser.add_argument("--kvco", type=float, default=250e6, help="oscillator gain, Hz/V")
+    parser.add_argument("--icp", type=float, default=400e-6, help="pump current, A")
+    parser.add_argument("--divide", type=int, default=DIVIDE, help="feedback divide ratio")
+    parser.add_argument("--r", type=float, help="filter resistor, Ohm")
+    parser.add_argument("--c1", type=float, help="filter series capacitor, F")
+    parser.add_argument("--c2", type=float, help="total capacitance on vctrl, F")
+    parser.add_argument("--reference", type=float, default=REFERENCE_HZ, help="reference, Hz")
+    parser.add_argument("--divider-delay", type=float, default=DIVIDER_DELAY_S,
+                        help="divider and PFD delay, s")
+    parser.add_argument("--design", action="store_true",
+                        help="size R, C1 and C2 for a 6 MHz crossover instead of taking them")
+    arguments = parser.parse_args(argv)
+
+    # Take the filter from the command line or size it
+    given = [arguments.r, arguments.c1, arguments.c2]
+    if arguments.design or all(value is None for value in given):
+        resistance, c1, c2 = design_filter(arguments.kvco, arguments.icp, arguments.divide)
+        print("filter = designed")
+    elif any(value is None for value in given):
+        parser.error("give all of --r, --c1 and --c2, or none")
+    else:
+        resistance, c1, c2 = given
+        print("filter = given")
+
+    delays = {"reference_hz": arguments.reference, "divider_delay": arguments.divider_delay}
+    try:
+        lines = report(arguments.kvco, arguments.icp, arguments.divide, resistance, c1, c2, **delays)
+    except ValueError as error:
+        print(f"loop.py: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
