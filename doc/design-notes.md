@@ -1,0 +1,52 @@
+# Design notes
+
+These notes keep each design failure met while building coilclk, with its cause and the fix. Figures are from schematic simulations at the named corner unless a note says otherwise.
+
+## Departures from the plan
+
+| Item | Plan | Design | Reason |
+|---|---|---|---|
+| Fixed tail leg | 1.6 mA, 7.9 mA full scale | 1.3 mA, 7.6 mA full scale | At the fast corner in band 15 a 0.5 V target sits only 3-4% above code 0 with 1.6 mA, so the comparator may never trip (second reading, S4). |
+| Calibration that never trips | cal_fail with the tail at full scale | cal_fail with the tail at code 0 | The amplitude is too high in that case, and full scale would drive the tank far above its range (S4). |
+| Loop filter | 12 kOhm, 11 pF, 0.28 pF in total | 8.1 kOhm, 19 pF, 0.48 pF in total | The oscillator gain at the calibrated amplitude is about 320 MHz/V, not 250 MHz/V. The filter keeps the zero near fc/5 and the pole near 8 fc, with a 5.2 MHz crossover, 66 degrees and a closed-loop bandwidth of 7.9 MHz (model/loop.py). |
+| Preset band at tt | the band that covers 6.4 GHz at full scale | band 9 | The oscillator runs about 2.7% faster at the calibrated amplitude than at full scale, so the loop bench presets the band that reaches 6.4 GHz after calibration. |
+| Varactor | accumulation-mode MOS varactor | sg13_lv_nmos pair with rfmode=1 in inversion mode | The kit's accumulation varicap stops a transient above 50 C. |
+| hold switch | transmission gate | one NMOS pass device | The pump has no complementary hold input, and an NMOS passes the 0.6 V preset with about 0.5 V of gate drive. |
+
+## Oscillator
+
+- **Pair too small for the tail.** A 32u/0.13u pair left the tail node at 0.15 V at full scale, so the DAC legs went into triode and only 5.8 mA flowed. The pair is now 96u/0.2u, which puts the tail node at 0.30 V.
+- **DAC short at full scale.** Legs at l=0.5u gave 6.9 mA at full scale, because they see 0.26 V against 0.47 V on the diode. Legs at l=1u give 7.28 mA while oscillating at tt.
+- **Coil resistor failed to parse.** ngspice's parameter parser has no `pi`, so the series resistance is written as the half-coil reactance at 6.4 GHz (20.106 Ohm) over coil_q.
+- **Varactor Q falls with length.** The kit's rf model puts a fixed 40 Ohm gate resistance in each varactor, which gives a Q of about 1.6 at l=0.5u. The varactor stays at l=0.3u (Q about 3.5).
+- **Frequency follows amplitude.** The oscillator runs 2.6-2.8% faster at 0.8 V than at full-scale tail, at every corner (vco_core study in band 6 at tt). That is about 2.5 band steps, so a band search at full scale followed by a recount that moves at most one band can land on the wrong band. The band search must run at a mid tail code or search again after calibration. This is open in the logic (pending row `band_search_amplitude`).
+- **Gain and amplitude move with vctrl.** At code 24 the gain is 310-330 MHz/V mid window, steeper at low amplitude, and the amplitude rises about 10% from 0.35 V to 0.85 V. After a calibration at the preset, the amplitude can move about 5% over the window, which the amplitude rows must absorb.
+- **Slow switched-off bank nodes.** With a band bit clear, the switch terminals float and take a few hundred ns to self-bias, so the amplitude drifts 0.7% over 150 ns at 0.8 V.
+- **One start per point was too slow.** Starting the oscillator for each of 112 points took about 6.5 min a corner. The VCO bench starts once a band and steps vctrl through seven levels (4 min, within 0.9 MHz of separate starts).
+
+## Bias and charge pump
+
+- **Reference spread.** One Vgs plus a large PTAT resistor gave vref of 0.65, 0.74 and 0.58 V at the three corners. Two stacked Vgs with a small PTAT trim resistor give 0.609, 0.592 and 0.594 V. The reference still falls 0.84 mV/K at tt, so it holds 2% only because the corners pair slow with hot and fast with cold. At the crossings it moves by 23-24% (pending row `vref_crossings`).
+- **Reference moved with supply.** With 0.5 um core devices, vref moved 0.27 V per V of supply. The core devices are now 1-2 um long.
+- **Replica without switches.** Without switch copies in the replica branch, up/down mismatch reached 12%, because the switches act as cascodes at the window ends. Replica switches at one eighth size bring the mismatch to 0.65% at tt.
+- **Amplifier range.** Servoing the PMOS side conflicted with the sink gate's range. The PMOS diode is programmed and a strong-inversion NMOS sink with its gate near 0.6 V is servoed.
+- **Switch and mirror sizes at ss.** At ss and vctrl 0.85 V the 8 um dn switch saturated (now 16 um), and 2 um mirror PMOS devices pushed the input pairs into triode (now 16 um).
+- **hold loads vref.** vpreset is vref behind its 100 kOhm, 10 pF filter, so asserting hold with vctrl far from 0.6 V takes microseconds. The sequencer asserts hold from reset, and the loop bench presets vctrl.
+
+## Dividers and output buffer
+
+- **Starved tailed divider.** With a tail device under the clock pair, the tail sat at 0.1 V and the latches never regenerated. The clock devices are now the mirrored tails, rebiased from the iref diode.
+- **Divider stuck balanced.** With weak latch gain the symmetric divider stayed balanced for 22 ns. 12u latch devices and 600 Ohm loads make it leave the balanced state within 0.5 ns.
+- **Clock attenuation.** 24 fF coupling passed only half of the tank swing. 50 fF passes about 70%.
+- **Output buffer tail in triode.** At 3.2 mA the tail sat at 0.11 V and gave 2.1 mA. The buffer uses 1.6 mA with 300 Ohm loads.
+- **Converter short of the rails.** Two inverters reached only 79% of the rail at ss, and a third DC-coupled stage stuck at a rail. The converter is one four-stage chain whose first two stages are coupled and self-biased.
+
+## Logic
+
+- **Double clocking through the bridge.** adc_bridge with in_low below in_high passes an unknown state between the thresholds, and the logic saw two clock edges. Every bridge into the logic uses equal thresholds at half the supply.
+- **Stale count result.** A count window left running could finish on the cycle a new trial starts and be taken as its result. Results that land with a new window request are dropped.
+
+## Model and measurement
+
+- **Oscillator ran slow under trap.** The behavioural oscillator ran 0.13% slow at 50 steps a cycle. A parameter `step`, set to the transient's maximum step, corrects its frequency.
+- **Waveform file too large.** Writing every time point gave 98 MB. Decks resample onto a fixed grid before writing the edges.
