@@ -49,9 +49,12 @@ test: deps build
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
+# Redraw the committed plots from the last runs at tt
+LOOP_RUN := build/signoff/coilclk.sim.loop/spec/loop/tt_1v20_27C
+VCO_RUN := build/signoff/coilclk.sim.vco/spec/vco/tt_1v20_27C
 plots:
-	tclsh scripts/plot_lock.tcl
-	tclsh scripts/plot_tuning.tcl
+	tclsh scripts/plot_lock.tcl $(LOOP_RUN) doc/lock_tt.png "loop bench, tt_1v20_27C, schematic"
+	tclsh scripts/plot_tuning.tcl $(VCO_RUN)/vco_tuning.txt doc/tuning_tt.png "vco bench, tt_1v20_27C, schematic, tail at full scale"
 
 clean:
 	rm -rf build
