@@ -34,9 +34,9 @@ build/model/%.osdi: model/%.va
 	@mkdir -p $(dir $@)
 	$(OPENVAF) $< -o $@
 
-# Run the whole loop at one corner
+# The whole loop is too long for CI, so it has its own configuration
 loop: deps build
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(SIGNOFF) sim benches/whole_loop.toml loop --corner $(CORNER)
 
 vco: deps build
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
@@ -50,7 +50,7 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 # Redraw the committed plots from the last runs at tt
-LOOP_RUN := build/signoff/coilclk.sim.loop/spec/loop/tt_1v20_27C
+LOOP_RUN := build/signoff/whole_loop.sim.loop/spec/loop/tt_1v20_27C
 VCO_RUN := build/signoff/coilclk.sim.vco/spec/vco/tt_1v20_27C
 plots:
 	tclsh scripts/plot_lock.tcl $(LOOP_RUN) doc/lock_tt.png "loop bench, tt_1v20_27C, schematic"

@@ -46,7 +46,7 @@ First review
      - serious
      - Lock from count windows takes 2.56 us, and a loop slipping one band off still reads locked.
      - Lock from a phase window on the PFD (win_bad, 32 clean logic cycles). lock_time_ns is measured on the phase-error waveform.
-     - PFD bench (win_bad early and late). Loop bench (lock_time_ns from the edges of ref and fb).
+     - pfd bench (win_bad early and late). Loop bench (lock_time_ns from the edges of ref and fb).
    * - R7
      - serious
      - Weak-inversion source followers read below the peak by a term that a replica at the same current does not cancel, -4% to +5.3% over temperature.
@@ -93,8 +93,8 @@ Second reading
    * - S1
      - serious
      - A sampler clocked by ref delayed 500 ps sees only a late feedback edge. With fb 2 ns early, dn has reset before the sample, so a loop slipping with an early feedback reads locked.
-     - A second flip-flop, clocked by fb delayed about 500 ps, samples dn. win_bad is the OR of both samples.
-     - PFD bench (fb early and late by 0-1000 ps).
+     - A second flip-flop, clocked by fb delayed about 500 ps, samples dn. win_bad combines both samples.
+     - The pfd bench in the sign-off configuration, with goals on win_bad for fb 1 ns early and 1 ns late (set) and 400 ps either way (clear), at every corner.
    * - S2
      - serious
      - A band chosen at -40 C, locked near the top of the window, needs about 0.12 V more control voltage at 125 C, which the window does not have.
