@@ -56,7 +56,7 @@ First review
      - serious
      - The CPU table summed to 275 minutes and showing lock with the slow detector needed 3.2 us of transistor loop.
      - Faster lock detection, a short transistor run, and the per-step cost measured in the first release.
-     - Loop bench prints cpu_s_per_ns. The measured cost is in the design notes.
+     - The loop bench prints cpu_s_per_ns. A 400 ns run at tt took 8.6 CPU seconds a simulated ns, so a lock run costs about 110 CPU minutes (design notes, whole-loop simulation cost). The split comes next: ``coilclk:spec:lock_typical``.
    * - R9
      - minor
      - A new amplitude target written after calibration never took effect, and one written during the step-down moved the threshold mid-sweep.

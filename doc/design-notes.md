@@ -13,6 +13,14 @@ These notes keep each design failure met while building coilclk, with its cause 
 | Varactor | accumulation-mode MOS varactor | sg13_lv_nmos pair with rfmode=1 in inversion mode | The kit's accumulation varicap stops a transient above 50 C. |
 | hold switch | transmission gate | one NMOS pass device | The pump has no complementary hold input, and an NMOS passes the 0.6 V preset with about 0.5 V of gate drive. |
 
+## Whole-loop simulation cost
+
+The whole loop on transistors holds about 270 sg13_lv devices, and ngspice spends about 15 us on each PSP103 evaluation. A time point takes about 3.3 Newton iterations, and the 3 ps maximum step with the dividers' edges gives about 390 accepted points a simulated ns. A 400 ns run of benches/loop.sp at tt_1v20_27C took 3445 CPU seconds, which is 8.6 CPU seconds a simulated ns (whole_loop configuration, schematic, on a loaded 8-core machine). Replacing the rppd resistors by ideal ones changed nothing, so the cost is in the MOS devices.
+
+A lock run needs about 440 ns before release (start, 80 ns of detector settling, up to 15 calibration steps of 20 ns) and about 350 ns after it (lock and 40 locked reference cycles). That is about 110 CPU minutes at one corner, which is past the 30 minutes at which the specification splits the loop bench and past what CI can run at three corners. The whole loop is therefore a make target (`make loop`, configuration benches/whole_loop.toml) outside CI, and its rows stay pending. The next release splits it as the specification allows: a settling run on the fitted model and ten reference cycles on transistors started in lock.
+
+Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut the iterations a point by a quarter. The phase error is read from edges to about 1 ps, well inside the 20 ps lock window.
+
 ## Oscillator
 
 - **Pair too small for the tail.** A 32u/0.13u pair left the tail node at 0.15 V at full scale, so the DAC legs went into triode and only 5.8 mA flowed. The pair is now 96u/0.2u, which puts the tail node at 0.30 V.
