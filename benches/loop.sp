@@ -105,7 +105,7 @@ let half = vdd_level/2
 meas tran det_rise when v(det_en)=half rise=1
 meas tran det_fall when v(det_en)=half fall=1
 meas tran hold_fall when v(hold)=half fall=1
-let code = (32*v(tail5) + 16*v(tail4) + 8*v(tail3) + 4*v(tail2) + 2*v(tail1) + v(tail0))/vdd_level
+let code = 32*(v(tail5) gt half) + 16*(v(tail4) gt half) + 8*(v(tail3) gt half) + 4*(v(tail2) gt half) + 2*(v(tail1) gt half) + (v(tail0) gt half)
 meas tran tail_code find code at=hold_fall
 let cal_ns = (det_fall - det_rise)*1e9
 echo "cal_ns = $&cal_ns"
