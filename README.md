@@ -17,11 +17,9 @@ Every figure below comes from a schematic simulation in ngspice with the kit's m
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock from preset codes with a phase error | LOCK_TIME | 2000 ns at most | loop, tt_1v20_27C, schematic |
-| Phase error at release | RELEASE_ERROR | | loop, tt_1v20_27C, schematic |
-| Tail code chosen by calibration | TAIL_CODE | | loop, tt_1v20_27C, schematic |
-| Power at 6.4 GHz, /2 output | POWER_MW | 40 mW at most | loop, tt_1v20_27C, schematic |
-| Loop CPU cost | CPU_MIN | | loop, tt_1v20_27C, schematic |
+| Lock from preset codes with a phase error | not met: calibration failed (cal_fail), and vctrl rose to 1.14 V after release | 2000 ns at most | loop, tt_1v20_27C, schematic, 400 ns run outside CI |
+| Power, tail at full scale, loop not locked | 15.1 mW | 40 mW at 6.4 GHz with /2 output | loop, tt_1v20_27C, schematic, 400 ns run outside CI |
+| Whole-loop CPU cost | 8.6 CPU seconds a simulated ns | | loop, tt_1v20_27C, schematic, 400 ns run outside CI |
 | Band coverage | 5.807-7.008 GHz (tt), 5.694-6.956 GHz (ss), 5.920-7.019 GHz (ff) | 6.24-6.56 GHz | vco, each corner, schematic |
 | Least band overlap | 38.4% (tt), 33.3% (ss), 38.7% (ff) | 25% at least | vco, each corner, schematic |
 | Oscillator gain at 6.4 GHz, full-scale tail | 211 MHz/V (tt) | | vco, tt_1v20_27C, schematic |
@@ -30,7 +28,7 @@ Every figure below comes from a schematic simulation in ngspice with the kit's m
 | Converter clock at /2, 6.4 GHz | 806 mVpp, 49.2% duty (tt) | 400 mVpp, 45-55% | benches/blocks/clock_chain.sp, tt_1v20_27C, schematic |
 | PFD reset pulse | 152-166 ps (tt), 211-231 ps (ss), 109-120 ps (ff) | | benches/blocks/pfd.sp, each corner, schematic |
 
-Rows that are not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
+The whole loop does not lock yet: in its first run the amplitude reference settled more slowly than the logic waits after enabling it, so the calibration failed at full scale (design notes, whole-loop simulation cost). Rows that are not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
 
 ## Setting up and running
 
@@ -38,7 +36,7 @@ On a fresh machine, two commands do all the set-up. Each installs what it needs,
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the whole loop on transistors at the typical corner, with the logic co-simulated (about LOOP_MINUTES minutes of CPU). |
+| `make loop` | Runs the whole loop on transistors at the typical corner, with the logic co-simulated. It takes about 8.6 CPU seconds a simulated ns, so a run from reset through calibration, release and lock takes about two hours, and it stays outside CI. |
 | `make test` | Runs the project's own tests, then `signoff run signoff/coilclk.toml` whole. CI (`.ci/run`) calls this. |
 
 `make vco` runs the tuning bench at the typical corner. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.

@@ -19,6 +19,12 @@ The whole loop on transistors holds about 270 sg13_lv devices, and ngspice spend
 
 A lock run needs about 440 ns before release (start, 80 ns of detector settling, up to 15 calibration steps of 20 ns) and about 350 ns after it (lock and 40 locked reference cycles). That is about 110 CPU minutes at one corner, which is past the 30 minutes at which the specification splits the loop bench and past what CI can run at three corners. The whole loop is therefore a make target (`make loop`, configuration benches/whole_loop.toml) outside CI, and its rows stay pending. The next release splits it as the specification allows: a settling run on the fitted model and ten reference cycles on transistors started in lock.
 
+### First whole-loop runs
+
+The first whole-loop run at tt_1v20_27C (400 ns) did not lock. The calibration ended with cal_fail after its first comparison, with the tail left at full scale. The oscillator then ran about 2.7% slow in band 9, and after release vctrl rose to 1.14 V while the phase error slipped by about 65 ps a reference cycle. A 120 ns rerun that wrote the detector nets showed the cause. With det_en low, the reference ladder and the replica sit far from their working levels (refp at 1.57 V and rep at 1.33 V). After det_en rises, refp - refn starts at 0.82 V and is still 0.65 V 65 ns later, against 0.39 V when settled for code 11. The ladder's 200 um switches and 100 kOhm segments at 2 uA give time constants of tens of ns. The logic compares after 80 ns, when det - rep (0.41 V at full scale) still reads below the unsettled reference.
+
+The fix belongs in the amplitude path. The ladder and replica must settle within the logic's 80 ns after det_en rises, from a disabled state that sits near their working levels. The reduced amplitude-path deck with the enable already settled reads correctly at full scale (det - rep = 0.51 V against 0.36 V, comparator high). The whole-loop lock waits for this fix (pending row `coilclk:spec:lock_typical`).
+
 Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut the iterations a point by a quarter. The phase error is read from edges to about 1 ps, well inside the 20 ps lock window.
 
 ## Oscillator
