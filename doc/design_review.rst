@@ -21,7 +21,7 @@ First review
      - serious
      - The NMOS-only core gives (2/pi) I Rp. At the slow corner in band 0 (loaded Rp about 240 Ohm) a 3.4 mA full scale reaches only 0.52 V against a 0.8 V target, and at the fast corner in band 15 the smallest code was a 7.4% step.
      - Fixed leg plus a 6-bit DAC of 0.1 mA, target range 0.5-0.9 V, coarse-then-fine step-down of at most 16 steps. The fixed leg is 1.3 mA after S4.
-     - Loop bench at tt (calibration on transistors, tail code printed). Every band at every corner: ``coilclk:spec:amplitude_accuracy``.
+     - Loop bench at tt outside CI (calibration on transistors, tail code printed). Its first run failed calibration because the amplitude reference settles too slowly after enable (design notes). Every band at every corner: ``coilclk:spec:amplitude_accuracy``.
    * - R2
      - serious
      - A four-trial binary band search at vctrl 0.6 V can end one band off, where the varactor can't reach the target, so the loop never locks.
@@ -71,7 +71,7 @@ First review
      - minor
      - A comparator fired by the logic's own clock edge changes cmp_out inside the clock tree's insertion delay.
      - The comparator fires on the falling edge of clk_logic.
-     - Loop bench (calibration at tt). Flow slack: ``coilclk:spec:logic_setup_slack``.
+     - Loop bench at tt outside CI, whose first calibration failed for another cause (design notes). Flow slack: ``coilclk:spec:logic_setup_slack``.
    * - R12
      - minor
      - A preset phase error over 275 ps slews C2 out of the window, and a VCO bench at 30 steps a cycle read 0.37% fast.
