@@ -23,7 +23,7 @@ A lock run needs about 440 ns before release (start, 80 ns of detector settling,
 
 The first whole-loop run at tt_1v20_27C (400 ns) did not lock. The calibration ended with cal_fail after its first comparison, with the tail left at full scale. The oscillator then ran about 2.7% slow in band 9, and after release vctrl rose to 1.14 V while the phase error slipped by about 65 ps a reference cycle. A 120 ns rerun that wrote the detector nets showed the cause. With det_en low, the reference ladder and the replica sit far from their working levels (refp at 1.57 V and rep at 1.33 V). After det_en rises, refp - refn starts at 0.82 V and is still 0.65 V 65 ns later, against 0.39 V when settled for code 11. The ladder's 200 um switches and 100 kOhm segments at 2 uA give time constants of tens of ns. The logic compares after 80 ns, when det - rep (0.41 V at full scale) still reads below the unsettled reference.
 
-The fix belongs in the amplitude path. The ladder and replica must settle within the logic's 80 ns after det_en rises, from a disabled state that sits near their working levels. The reduced amplitude-path deck with the enable already settled reads correctly at full scale (det - rep = 0.51 V against 0.36 V, comparator high). The whole-loop lock waits for this fix (pending row `coilclk:spec:lock_typical`).
+The block bench benches/blocks/amp_enable.sp reproduces it without the loop. The amplitude code changes while the path is disabled, as it does when the logic leaves reset, and the ladder taps have no current to hold them. The code edges kick them through the gates of the 200 um ladder switches, which puts refp above the supply, and the 2 uA ladder current then slews them back for hundreds of ns. With the code already set at the operating point the same deck reads correctly at full scale (det - rep = 0.51 V against 0.36 V, comparator high). With the code written 50 ns before enable it reads refp - refn = 0.66 V 60-80 ns after enable, and the comparator stays low (amp_enable, tt_1v20_27C, schematic). The ladder must hold defined levels while disabled, or its switches must shrink, so that it settles within the logic's 80 ns. This case stays in the bench as a listed miss (pending row `amp_enable_settling`), and the whole-loop lock waits for it (`coilclk:spec:lock_typical`).
 
 Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut the iterations a point by a quarter. The phase error is read from edges to about 1 ps, well inside the 20 ps lock window.
 
