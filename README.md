@@ -36,7 +36,7 @@ On a fresh machine, two commands do all the set-up. Each installs what it needs,
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the whole loop on transistors at the typical corner, with the logic co-simulated. It takes about 8.6 CPU seconds a simulated ns, so a run from reset through calibration, release and lock takes about two hours, and it stays outside CI. |
+| `make loop` | Runs the whole loop on transistors at the typical corner, with the logic co-simulated. It takes about 8.6 CPU seconds a simulated ns, so its 1 us run from reset through calibration, release and lock takes about 2.4 CPU hours, and it stays outside CI. |
 | `make test` | Runs the project's own tests, then `signoff run signoff/coilclk.toml` whole. CI (`.ci/run`) calls this. |
 
 `make vco` runs the tuning bench at the typical corner. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.
