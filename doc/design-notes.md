@@ -23,7 +23,7 @@ A lock run needs about 440 ns before release (start, 80 ns of detector settling,
 
 The first whole-loop run at tt_1v20_27C (400 ns) did not lock. The calibration ended with cal_fail after its first comparison, with the tail left at full scale. The oscillator then ran about 2.7% slow in band 9, and after release vctrl rose to 1.14 V while the phase error slipped by about 65 ps a reference cycle. A 120 ns rerun that wrote the detector nets showed the cause. With det_en low, the reference ladder and the replica sit far from their working levels (refp at 1.57 V and rep at 1.33 V). After det_en rises, refp - refn starts at 0.82 V and is still 0.65 V 65 ns later, against 0.39 V when settled for code 11. The ladder's 200 um switches and 100 kOhm segments at 2 uA give time constants of tens of ns. The logic compares after 80 ns, when det - rep (0.41 V at full scale) still reads below the unsettled reference.
 
-The block bench benches/blocks/amp_enable.sp reproduces it without the loop. The amplitude code changes while the path is disabled, as it does when the logic leaves reset, and the ladder taps have no current to hold them. The code edges kick them through the gates of the 200 um ladder switches, which puts refp above the supply, and the 2 uA ladder current then slews them back for hundreds of ns. With the code already set at the operating point the same deck reads correctly at full scale (det - rep = 0.51 V against 0.36 V, comparator high). With the code written 50 ns before enable it reads refp - refn = 0.66 V 60-80 ns after enable, and the comparator stays low (amp_enable, tt_1v20_27C, schematic). The ladder must hold defined levels while disabled, or its switches must shrink, so that it settles within the logic's 80 ns. This case stays in the bench as a listed miss (pending row `amp_enable_settling`), and the whole-loop lock waits for it (`coilclk:spec:lock_typical`).
+The block bench benches/blocks/amp_enable.sp reproduces it without the loop. The amplitude code changes while the path is disabled, as it does when the logic leaves reset, and the ladder taps have no current to hold them. The code edges kick them through the gates of the 200 um ladder switches, which puts refp above the supply, and the 2 uA ladder current then slews them back for hundreds of ns. With the code already set at the operating point the same deck reads correctly at full scale (det - rep = 0.51 V against 0.36 V, comparator high). With the code written 50 ns before enable it reads refp - refn = 0.64 V 60-80 ns after enable, and the comparator stays low (amp_enable, tt_1v20_27C, schematic). From a settled disabled state the reference still needs about 0.6 us to settle to 1% (amp_reference alone at tt), mostly because of the four wide ladder switches. The ladder must hold defined levels while disabled, or its switches must shrink, so that it settles within the logic's 80 ns. This case stays in the bench as a listed miss (pending row `amp_enable_settling`), and the whole-loop lock waits for it (`coilclk:spec:lock_typical`).
 
 Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut the iterations a point by a quarter. The phase error is read from edges to about 1 ps, well inside the 20 ps lock window.
 
@@ -46,6 +46,18 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Amplifier range.** Servoing the PMOS side conflicted with the sink gate's range. The PMOS diode is programmed and a strong-inversion NMOS sink with its gate near 0.6 V is servoed.
 - **Switch and mirror sizes at ss.** At ss and vctrl 0.85 V the 8 um dn switch saturated (now 16 um), and 2 um mirror PMOS devices pushed the input pairs into triode (now 16 um).
 - **hold loads vref.** vpreset is vref behind its 100 kOhm, 10 pF filter, so asserting hold with vctrl far from 0.6 V takes microseconds. The sequencer asserts hold from reset, and the loop bench presets vctrl.
+
+## Amplitude detection
+
+- **Gates on the tank compressed the reading.** With the follower gates on the tank and drains on vdd_vco, det reached vdd_vco above about 0.6 V of amplitude. The gates are now coupled through 180 fF and biased 0.25 V below ct, and the replica's gate sits at that bias.
+- **Body effect scaled det - rep by 0.87.** The followers and the replica sit in isolated p-wells with the bulk tied to the source. The layout must keep this, and the well junction is not modelled.
+- **Detector gain.** det - rep reads 0.78 times half the amplitude (about 5% is lost in the coupling, the rest in the pulse-mode followers), within 1% over A = 0.4-1.0 V at tt, ss and ff. The ladder is scaled to this gain and to the comparator's systematic offset, from trip points simulated at tt.
+- **Off-current leak.** One switch in the mirror sources let iref flow backwards into ct (0.9 uA). A series switch on iref removes it.
+- **Clocked comparator tail kicked the inputs.** The tail floated up by 0.5 V in reset and kicked refp by 120 mV. The input sources now sit on vss with the clocked switches above the drains.
+- **Decision memory.** Without a reset of the middle nodes, decisions alternated over 8 mV. Precharge devices on those nodes remove it.
+- **Comparator offset.** Sigma is 5.3 mV over 10 mismatch samples at tt, above the 4 mV budget of the plan. Longer input devices made it worse (9.3 mV).
+- **Reference loop rang on enable.** A PMOS pass device with a Miller capacitor had a right-half-plane zero near 9 MHz. An NMOS follower pass device with a dominant pole at the amplifier output settles without ringing.
+- **Trip point at ff.** At ff_1v26_m40C code 0 trips at 102% of its target instead of about 97.5%, because the comparator's offset moves with input level and corner.
 
 ## Dividers and output buffer
 
