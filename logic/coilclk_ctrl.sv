@@ -32,7 +32,6 @@ module coilclk_ctrl (
     localparam int COUNT_SETTLE  = 8;
     localparam int COUNT_WINDOW  = 512;
     localparam int AMP_SETTLE    = 8;
-    localparam int RELEASE_DELAY = 1;
     localparam int LOCK_CYCLES   = 32;
     localparam int UNLOCK_CYCLES = 4;
 
@@ -41,6 +40,7 @@ module coilclk_ctrl (
     localparam logic [5:0] COARSE_STEP = 6'd8;
     localparam logic [3:0] BAND_RESET  = 4'd8;
     localparam logic [3:0] AMP_RESET   = 4'd11;
+    localparam logic [5:0] TAIL_RESET  = 6'd24;
     // One band step is about 6.4 counts in a 512-cycle window
     localparam int BAND_HALF_STEP = 3;
     localparam int LOCK_TOLERANCE = 2;
@@ -193,23 +193,32 @@ module coilclk_ctrl (
 
     // Registers
     logic       manual;
+    logic       preset;
     logic [3:0] band_reg;
     logic [3:0] amp_reg;
+    logic [5:0] tail_reg;
     logic       restart;
     logic       restart_manual;
+    logic       restart_preset;
 
     always_ff @(posedge clk_logic or negedge reset_n) begin
         if (!reset_n) begin
             manual   <= 1'b0;
+            preset   <= 1'b0;
             band_reg <= BAND_RESET;
             amp_reg  <= AMP_RESET;
+            tail_reg <= TAIL_RESET;
             icp_sel  <= 2'd1;
             out_sel  <= 2'd0;
         end else if (reg_write) begin
             case (reg_addr)
-                ADDR_CTRL: manual   <= reg_wdata[0];
+                ADDR_CTRL: begin
+                    manual <= reg_wdata[0];
+                    preset <= reg_wdata[0] && reg_wdata[2];
+                end
                 ADDR_BAND: band_reg <= reg_wdata[3:0];
                 ADDR_AMP:  amp_reg  <= reg_wdata[3:0];
+                ADDR_TAIL: tail_reg <= reg_wdata[5:0];
                 ADDR_PUMP: begin
                     icp_sel <= reg_wdata[1:0];
                     out_sel <= reg_wdata[5:4];
@@ -221,6 +230,7 @@ module coilclk_ctrl (
 
     assign restart        = reg_write && (reg_addr == ADDR_CTRL) && reg_wdata[1];
     assign restart_manual = reg_wdata[0];
+    assign restart_preset = reg_wdata[0] && reg_wdata[2];
 
     // Sequencer state
     logic [12:0] wait_timer;
@@ -232,7 +242,6 @@ module coilclk_ctrl (
     logic [2:0]  cal_timer;
     logic        step_wait;
     logic [5:0]  fine_upper;
-    logic [7:0]  release_timer;
     logic [10:0] last_count;
 
     // Calibration step. fine_upper is the last code that read above target,
@@ -288,11 +297,13 @@ module coilclk_ctrl (
     logic       enter_cal;
     logic       enter_recount;
     logic       enter_release;
+    logic       enter_preset;
     logic [3:0] cal_band;
     logic [3:0] search_resolved;
     logic [3:0] search_other;
 
-    assign pending = (amp_reg != amp_code) || (manual && (band_reg != band));
+    assign pending = (amp_reg != amp_code) || (manual && (band_reg != band))
+                     || (preset && (tail_reg != tail));
 
     always_comb begin
         search_resolved = band_up ? band : (band & ~(4'b0001 << search_bit));
@@ -309,11 +320,14 @@ module coilclk_ctrl (
         enter_cal     = 1'b0;
         enter_recount = 1'b0;
         enter_release = 1'b0;
+        enter_preset  = 1'b0;
         sequence_end  = 1'b0;
         cal_band      = band;
 
         if (restart && state != S_WAIT) begin
-            if (restart_manual) begin
+            if (restart_preset)
+                enter_preset = 1'b1;
+            else if (restart_manual) begin
                 enter_cal = 1'b1;
                 cal_band  = band_reg;
             end else
@@ -321,7 +335,9 @@ module coilclk_ctrl (
         end else begin
             case (state)
                 S_WAIT, S_SEARCH: begin
-                    if (manual) begin
+                    if (preset)
+                        enter_preset = 1'b1;
+                    else if (manual) begin
                         enter_cal = 1'b1;
                         cal_band  = band_reg;
                     end else if (state == S_WAIT) begin
@@ -352,7 +368,9 @@ module coilclk_ctrl (
                     end
                 end
                 S_RUN: begin
-                    if (pending) begin
+                    if (pending && preset)
+                        enter_preset = 1'b1;
+                    else if (pending) begin
                         enter_cal = 1'b1;
                         cal_band  = manual ? band_reg : band;
                     end
@@ -395,7 +413,6 @@ module coilclk_ctrl (
             cal_timer        <= '0;
             step_wait        <= 1'b0;
             fine_upper       <= TAIL_FULL;
-            release_timer    <= '0;
             last_count       <= 11'(COUNT_WINDOW);
         end else begin
             window_start <= 1'b0;
@@ -445,10 +462,20 @@ module coilclk_ctrl (
                 state           <= S_RECOUNT;
                 recount_pending <= 1'b0;
                 window_start    <= 1'b1;
+            end else if (enter_preset) begin
+                state    <= S_RELEASE;
+                band     <= band_reg;
+                amp_code <= amp_reg;
+                tail     <= tail_reg;
+                hold     <= 1'b1;
+                cp_en    <= 1'b0;
+                det_en   <= 1'b0;
+                div_rst  <= 1'b1;
+                cal_done <= 1'b0;
+                cal_fail <= 1'b0;
             end else if (enter_release) begin
-                state         <= S_RELEASE;
-                div_rst       <= 1'b1;
-                release_timer <= '0;
+                state   <= S_RELEASE;
+                div_rst <= 1'b1;
             end else begin
                 case (state)
                     S_WAIT: begin
@@ -492,14 +519,13 @@ module coilclk_ctrl (
                         end
                     end
 
+                    // The chain leaves reset at the next ref edge and the PFD is held until
+                    // then, so the pump can start now, about 5 ns before the first pair.
                     S_RELEASE: begin
                         div_rst <= 1'b0;
-                        if (release_timer == 8'(RELEASE_DELAY)) begin
-                            hold  <= 1'b0;
-                            cp_en <= 1'b1;
-                            state <= S_RUN;
-                        end else
-                            release_timer <= release_timer + 8'd1;
+                        hold    <= 1'b0;
+                        cp_en   <= 1'b1;
+                        state   <= S_RUN;
                     end
 
                     default: ;
@@ -565,7 +591,7 @@ module coilclk_ctrl (
 
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:   reg_rdata = {7'd0, manual};
+            ADDR_CTRL:   reg_rdata = {5'd0, preset, 1'b0, manual};
             ADDR_BAND:   reg_rdata = {4'd0, band_reg};
             ADDR_AMP:    reg_rdata = {4'd0, amp_reg};
             ADDR_PUMP:   reg_rdata = {2'd0, out_sel, 2'd0, icp_sel};
