@@ -3,12 +3,22 @@
 .options method=trap
 
 * core and coil
-xcore ct 0 outp outn vctrl band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 iref vco_core
+xcore ct 0 outp outn vctrl band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 iref_vco vco_core
 xcoil outp outn ct 0 coil
 
-* oscillator supply and bias current
+* oscillator supply
 vct ct 0 {vdd_vco}
-ibias 0 iref 50u
+
+* bias block, enabled from the start
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en vref iref_cp iref_vco iref_cml iref_buf iref_det vref_bias
+
+* receivers of the other bias outputs (estimated, NMOS diodes)
+xlcp iref_cp iref_cp 0 0 sg13_lv_nmos w=8u l=2u ng=4 $ pump input diode
+xlcml iref_cml iref_cml 0 0 sg13_lv_nmos w=8u l=2u ng=4 $ 50 uA, as the divider bias
+xlbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=8u l=2u ng=4 $ 50 uA, as the buffer bias
+xldet iref_det iref_det 0 0 sg13_lv_nmos w=2u l=2u $ 10 uA, as the detector bias
 
 * estimated load of the divider coupling capacitor and the detector follower gate
 cloadp outp 0 20f

@@ -40,7 +40,7 @@ module coilclk_ctrl (
     localparam logic [5:0] COARSE_STEP = 6'd8;
     localparam logic [3:0] BAND_RESET  = 4'd8;
     localparam logic [3:0] AMP_RESET   = 4'd11;
-    localparam logic [5:0] TAIL_RESET  = 6'd24;
+    localparam logic [5:0] TAIL_RESET  = 6'd23;
     // One band step is about 6.4 counts in a 512-cycle window
     localparam int BAND_HALF_STEP = 3;
     localparam int LOCK_TOLERANCE = 2;

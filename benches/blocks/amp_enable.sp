@@ -4,6 +4,11 @@ vvco vdd_vco 0 {vdd_vco}
 xbias vdd 0 ldo_en vref iref_cp iref_vco iref_cml iref_buf iref_det vref_bias
 vldo ldo_en 0 {vdd}
 
+* receivers of the other bias outputs (estimated, NMOS diodes)
+xlcp iref_cp iref_cp 0 0 sg13_lv_nmos w=8u l=2u ng=4 $ pump input diode
+xlcml iref_cml iref_cml 0 0 sg13_lv_nmos w=8u l=2u ng=4 $ 50 uA, as the divider bias
+xlbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=8u l=2u ng=4 $ 50 uA, as the buffer bias
+
 * oscillator in band 9 at full-scale tail
 xvco vdd_vco 0 tankp tankn vctrl b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 iref_vco vco_core
 xcoil tankp tankn vdd_vco 0 coil
@@ -28,9 +33,7 @@ xampref vdd 0 det_en rep vref a3 a2 a1 a0 refp refn amp_reference
 
 * amplitude code 11 written at 1 ns, while the path is disabled
 va3 a3_src 0 pwl(0 0 1n 0 1.05n {vdd})
-r
-* amplitude code 11 written at 1 ns, while the path is disabled
-va3 a3_src a3 500
+rva3 a3_src a3 500
 va2 a2 0 0
 va1 a1_src 0 pwl(0 0 1n 0 1.05n {vdd})
 rva1 a1_src a1 500
