@@ -395,7 +395,7 @@ module coilclk_ctrl (
             state            <= S_WAIT;
             band             <= BAND_RESET;
             amp_code         <= AMP_RESET;
-            tail             <= TAIL_FULL;
+            tail             <= TAIL_RESET;
             hold             <= 1'b1;
             cp_en            <= 1'b0;
             det_en           <= 1'b0;
@@ -478,9 +478,12 @@ module coilclk_ctrl (
                 div_rst <= 1'b1;
             end else begin
                 case (state)
+                    // Run the oscillator at the register codes while waiting, so that a preset
+                    // release finds it settled. Calibration starts from full scale.
                     S_WAIT: begin
                         band       <= band_reg;
                         amp_code   <= amp_reg;
+                        tail       <= tail_reg;
                         wait_timer <= wait_timer + 13'd1;
                     end
 

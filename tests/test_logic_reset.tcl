@@ -25,7 +25,7 @@ check "no unknown output after reset (unknown_outputs = $count)" {$count == 0}
 # Remove the reset of tail in a copy and expect the bench to see it
 set text [read [set channel [open [file join $logic_root logic coilclk_ctrl.sv]]]]
 close $channel
-set patched [regsub {\n\s*tail\s+<= TAIL_FULL;\n} $text "\n" mutant]
+set patched [regsub {\n\s*tail\s+<= TAIL_RESET;\n} $text "\n" mutant]
 check "tail reset found for the planted bug" {$patched == 1}
 set mutant_file [file join $logic_build reset_mutant.sv]
 set channel [open $mutant_file w]
