@@ -19,14 +19,16 @@ xrfb2 b2 a2 vss rppd w=0.5u l=39u b=0                    ; 20 kOhm, as xrfb1
 xmn2 b2 a2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; two thirds of the first stage
 xmp2 b2 a2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1        ; twice the NMOS
 
-* square up and drive the flip-flop clock
-xmn3 outb b2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; same threshold as the second stage
-xmp3 outb b2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1      ; twice the NMOS
-xmn4 out outb vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; drives the 5 fF flip-flop clock and wiring
-xmp4 out outb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1     ; twice the NMOS
+* Square up and drive the TSPC clock inputs, about 45 fF of gate with the retime flop and
+* wiring. Stages three and four taper by about three, since a 2 um output stage sized for
+* 5 fF miscounted at ss.
+xmn3 outb b2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2      ; 1.5 times the second stage, same ratio for the same threshold
+xmp3 outb b2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2      ; twice the NMOS
+xmn4 out outb vss vss sg13_lv_nmos w=8u l=0.13u ng=4     ; about 40 ps edges into the TSPC clock inputs at ss
+xmp4 out outb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8    ; twice the NMOS
 
 * wiring
-cwo out vss 3f                                            ; wiring to the flip-flop
+cwo out vss 5f                                            ; wiring to the TSPC clock inputs
 cwob outb vss 3f                                          ; wiring
 
 .ends cml_to_cmos

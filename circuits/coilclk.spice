@@ -12,7 +12,7 @@ xrefbuf vdd vss ref_in ref ref_buffer
 xlogicdiv vdd vss ref vss clk_logic clk_logicb cmos_div2
 
 * phase detector, pump and filter
-xpfd vdd vss ref fb up upb dn dnb win_bad pfd
+xpfd vdd vss ref fb chain_rst up upb dn dnb win_bad pfd
 xpump vdd vss iref_cp up upb dn dnb cp_en hold icp_sel1 icp_sel0 vref vctrl charge_pump
 xfilter vctrl vss loop_filter
 
@@ -26,13 +26,19 @@ xdet vdd_vco vss tankp tankn vdd_vco det_en iref_det det rep peak_detector
 xampref vdd vss det_en rep vref amp_code3 amp_code2 amp_code1 amp_code0 refp refn amp_reference
 xcmp vdd vss clk_logic det_en det rep refp refn cmp_out comparator
 
-* divider chain
+* divider chain, released on a reference edge
+* The CML stage and converter run free, so the converter keeps its input bias. Every later
+* stage, the retime flop and the PFD are held by chain_rst until the reference edge after
+* div_rst falls. fb is retimed onto a div4 edge, so the ripple of the last three stages does
+* not reach the PFD. A second retime onto div2 missed its edge at ss.
+xrelease vdd vss ref div_rst chain_rst div_release
 xdiv2 vdd vss tankp tankn iref_cml div2p div2n cml_div2
 xconv vdd vss div2p div2n div2 div2b cml_to_cmos
-xdiv4 vdd vss div2 div4 div4b tspc_div2
-xdiv8 vdd vss div4 div8 div8b tspc_div2
-xdiv16 vdd vss div8 div_rst div16 div16b cmos_div2
-xdiv32 vdd vss div16 div_rst fb fbb cmos_div2
+xdiv4 vdd vss div2 chain_rst div4 div4b tspc_div2
+xdiv8 vdd vss div4 chain_rst div8 div8b tspc_div2
+xdiv16 vdd vss div8 chain_rst div16b div16 cmos_div2
+xdiv32 vdd vss div16 chain_rst fbrb fbr cmos_div2
+xretime4 vdd vss div4 chain_rst fbr fbb fb tspc_dff
 xfbdiv vdd vss fb vss fb_div2 fb_div2b cmos_div2
 
 * converter clock output

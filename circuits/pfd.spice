@@ -1,11 +1,13 @@
 * Phase-frequency detector
 
-.subckt pfd vdd vss ref fb up upb dn dnb win_bad
+.subckt pfd vdd vss ref fb rst up upb dn dnb win_bad
 
 * arm up side while ref is low
 xp_armu_ref  up_n1 ref   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; has the whole ref low phase to recharge a few fF
-xp_armu_rst  armu  rst   up_n1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; only blocks the recharge during reset
-xn_armu_rst  armu  rst   vss   vss sg13_lv_nmos w=2u l=0.13u ng=1    ; clears the 8 fF of latch gates in about 40 ps
+xp_armu_hold up_n0 rst   up_n1 vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; blocks the recharge while the chain is held
+xp_armu_clr  armu  clr   up_n0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; only blocks the recharge during the reset pulse
+xn_armu_clr  armu  clr   vss   vss sg13_lv_nmos w=2u l=0.13u ng=1    ; clears the 8 fF of latch gates in about 40 ps
+xn_armu_hold armu  rst   vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; keeps up cleared while the chain is held
 
 * latch up on the ref edge
 xp_upb       upb   armu  vdd   vdd sg13_lv_pmos w=5u l=0.13u ng=1    ; raises 25 fF on upb in about 45 ps, ends the reset pulse
@@ -16,8 +18,10 @@ xn_up        up    upb   vss   vss sg13_lv_nmos w=1.5u l=0.13u ng=1  ; half the 
 
 * arm down side while fb is low
 xp_armd_fb   dn_n1 fb    vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; mirror of the up side
-xp_armd_rst  armd  rst   dn_n1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; mirror of the up side
-xn_armd_rst  armd  rst   vss   vss sg13_lv_nmos w=2u l=0.13u ng=1    ; mirror of the up side
+xp_armd_hold dn_n0 rst   dn_n1 vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; mirror of the up side
+xp_armd_clr  armd  clr   dn_n0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  ; mirror of the up side
+xn_armd_clr  armd  clr   vss   vss sg13_lv_nmos w=2u l=0.13u ng=1    ; mirror of the up side
+xn_armd_hold armd  rst   vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; mirror of the up side
 
 * latch dn on the fb edge
 xp_dnb       dnb   armd  vdd   vdd sg13_lv_pmos w=5u l=0.13u ng=1    ; mirror of the up side
@@ -27,10 +31,10 @@ xp_dn        dn    dnb   vdd   vdd sg13_lv_pmos w=3u l=0.13u ng=1    ; mirror of
 xn_dn        dn    dnb   vss   vss sg13_lv_nmos w=1.5u l=0.13u ng=1  ; mirror of the up side
 
 * reset when up and dn are both high
-xp_rst_up    rst_n1 upb  vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; series pair sized for a 40 ps rise, a quarter of the 160 ps reset pulse
-xp_rst_dn    rst    dnb  rst_n1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; series pair sized for a 40 ps rise
-xn_rst_up    rst    upb  vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; releases the reset as soon as one side has cleared
-xn_rst_dn    rst    dnb  vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; releases the reset as soon as one side has cleared
+xp_clr_up    clr_n1 upb  vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; series pair sized for a 40 ps rise, a quarter of the 160 ps reset pulse
+xp_clr_dn    clr    dnb  clr_n1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; series pair sized for a 40 ps rise
+xn_clr_up    clr    upb  vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; releases the reset as soon as one side has cleared
+xn_clr_dn    clr    dnb  vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; releases the reset as soon as one side has cleared
 
 * delay ref for the late-fb sampler
 xr_late      ref       late_rc vss rppd w=0.5u l=36u b=0              ; 18.4 kOhm at tt
@@ -68,6 +72,10 @@ xp_bad_late  win_bad late_ok  vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; one 
 xp_bad_early win_bad early_ok vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; one logic input and its wiring
 xn_bad_late  win_bad late_ok  bad_n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; slow edges are fine, the logic synchronises win_bad
 xn_bad_early bad_n1  early_ok vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; slow edges are fine, the logic synchronises win_bad
+
+* clear both samplers while the chain is held
+xn_late_clear  late_seen  rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; nothing drives late_seen high while up is cleared
+xn_early_clear early_seen rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; matches xn_late_clear
 
 * wiring
 c_wire_up  up  vss 2f  ; wiring estimate

@@ -14,7 +14,7 @@ rref ref_src ref 50
 vfb  fb_src  0 pulse(0 {vdd} {1n+dly} {tedge} {tedge} {tref/2-tedge} {tref})
 rfb  fb_src  fb  50
 
-xdut vdd vss ref fb up upb dn dnb win_bad pfd
+xdut vdd vss ref fb vss up upb dn dnb win_bad pfd
 
 * load with pump switch gates and a logic input, estimated until those blocks exist
 cup  up  vss 10f
