@@ -21,11 +21,17 @@ deps:
 build: logic models
 
 # Compile the logic for co-simulation
-logic: build/logic/coilclk_ctrl.vvp
+# The transistor benches start from a settled operating point, so their copy waits 4 logic
+# cycles for the bias instead of 6400.
+logic: build/logic/coilclk_ctrl.vvp build/logic/coilclk_ctrl_bench.vvp
 
 build/logic/coilclk_ctrl.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s coilclk_ctrl -o $@ $(LOGIC_SOURCES)
+
+build/logic/coilclk_ctrl_bench.vvp: $(LOGIC_SOURCES)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s coilclk_ctrl -P coilclk_ctrl.BIAS_WAIT=4 -o $@ $(LOGIC_SOURCES)
 
 # Compile the Verilog-A models
 models: $(OSDI)
@@ -50,10 +56,12 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 # Redraw the committed plots from the last runs at tt
-LOOP_RUN := build/signoff/whole_loop.sim.loop/spec/loop/tt_1v20_27C
+WHOLE_RUN := build/signoff/whole_loop.sim.loop/spec/loop/tt_1v20_27C
+SETTLE_RUN := build/signoff/coilclk.sim.loop/spec/loop/tt_1v20_27C
 VCO_RUN := build/signoff/coilclk.sim.vco/spec/vco/tt_1v20_27C
 plots:
-	tclsh scripts/plot_lock.tcl $(LOOP_RUN) doc/lock_tt.png "loop bench, tt_1v20_27C, schematic"
+	tclsh scripts/plot_lock.tcl $(SETTLE_RUN)/settle_vctrl.txt $(SETTLE_RUN)/settle_phase_error.txt doc/lock_settle_tt.png "loop bench settling run, tt_1v20_27C, fitted oscillator and dividers, transistor PFD, pump and filter"
+	tclsh scripts/plot_lock.tcl $(WHOLE_RUN)/whole_vctrl.txt $(WHOLE_RUN)/whole_phase_error.txt doc/lock_whole_tt.png "whole transistor loop, tt_1v20_27C, schematic"
 	tclsh scripts/plot_tuning.tcl $(VCO_RUN)/vco_tuning.txt doc/tuning_tt.png "vco bench, tt_1v20_27C, schematic, tail at full scale"
 
 clean:

@@ -68,16 +68,11 @@ xmnrs rep vdd nrep vss sg13_lv_nmos w=2u l=0.13u ng=2        ; one eighth of mnd
 xmnrep nrep ng vss vss sg13_lv_nmos w=3u l=1u                ; one eighth of mnsnk
 
 * Error amplifier
-* The amplifier reads vctrl through a 5 ns low-pass. Each reset pulse steps vctrl by
-* 10-20 mV on the ripple capacitor, and fed straight in, that ripple moved the sink gate by
-* several mV and the sink current by 3% for tens of cycles.
 xmea ea rep etail vss sg13_lv_nmos w=8u l=1u ng=2            ; weak inversion, keeps the tail alive at 0.35 V common mode
-xmeb ng vavg etail vss sg13_lv_nmos w=8u l=1u ng=2           ; same as mea
+xmeb ng vctrl etail vss sg13_lv_nmos w=8u l=1u ng=2          ; same as mea
 xmec ea ea vdd vdd sg13_lv_pmos w=16u l=1u ng=2              ; low Vsg keeps mea saturated at 0.85 V common mode
 xmed ng ea vdd vdd sg13_lv_pmos w=16u l=1u ng=2              ; same as mec
 xmet etail iref vss vss sg13_lv_nmos w=2u l=2u               ; one finger, 12.5 uA tail
-xravg vctrl vavg vss rppd w=0.5u l=38u b=0                   ; 20 kOhm
-xcavg vavg vss cap_cmim w=13u l=13u                          ; 0.25 pF, 5 ns
 xcc ng rep cap_cmim w=36u l=36u                              ; 2 pF Miller capacitor around the replica sink
 
 * Idle buffer

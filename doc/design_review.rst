@@ -110,3 +110,83 @@ Second reading
      - At the fast corner in band 15 with a 0.5 V target, code 0 may still be above the target. The plan then set cal_fail with the tail at full scale, driving the tank far above its range.
      - The logic stays at code 0 with cal_fail set, and the fixed tail leg is 1.3 mA.
      - Logic co-simulation example. Amplitude bench at 0.5 V and 0.9 V: ``coilclk:spec:amplitude_accuracy``.
+
+Review of the first transistor cuts
+-----------------------------------
+
+Every netlist and bench of the first landing was read as a PLL designer would read it, and three faults were shown with short runs at the slow corner. The other two were found by reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - serious
+     - At the slow corner the feedback chain miscounts from 6.4 GHz, because the converter's last inverter was sized for a 5 fF flip-flop clock and drives the TSPC clock input (20-25 fF). The block benches loaded it with 5 fF and drove the TSPC stage from an ideal source, so they passed.
+     - The converter's last two stages are sized for the TSPC clock input and the retime flop, and the div4 stage's pull-down pair for its 45 fF load. Every divider block bench drives each stage from its real predecessor and loads it with its real successor.
+     - benches/blocks/divider_chain.sp (the VCO core from vref_bias driving the whole chain, lowest band at 0.35 V and highest band at 0.85 V): no count error at tt and ff, nor at ss in the lowest band. At ss in the highest band (7.06 GHz) the chain still miscounts: pending row ``divider_high_band_ss``. Loop bench ten-cycle run at every corner (row loop_cycle_counts). Dividers bench: ``coilclk:spec:divider_counts``.
+   * - L2
+     - serious
+     - Under the real load at the slow corner the PFD's up lags upb by 114 ps and dn lags dnb by 73 ps. The idle-side switch opens before the main one closes and the sink draws charge from vctrl, a static phase error of 50-65 ps.
+     - Each switch pair is driven from one PFD output through an inverter on one side and an always-on transmission gate on the other, gated with cp_en. The dn pair's gates cross within 7 ps at every corner. The up pair's are still 34-62 ps apart at mid-rail, so the repair is partial.
+     - benches/blocks/pump_release.sp (gate skew, open-loop static offset -6, +2 and -13 ps at tt, ss and ff). The pump bench driven by the PFD: ``coilclk:spec:static_phase_error``, ``coilclk:spec:static_phase_error_mismatch`` and ``coilclk:spec:reference_spur``.
+   * - L3
+     - serious
+     - cp_en cut every leg of the pump, so releasing hold and cp_en together at the slow corner put +55, +85 and +38 fC into the filter in the first three cycles, about 0.5 ns of phase error.
+     - The current legs stay on. cp_en gates only the switches through the NANDs of the switch drivers, so both currents flow through the idle branch while it is low.
+     - benches/blocks/pump_release.sp, hold and cp_en released together with aligned inputs: -1.5 to -7.5 fC in the first cycle at tt, ss and ff, within a cycle or two of the steady value (was +55, +85 and +38 fC at ss). The loop bench's settling run and ten-cycle run release through the same path at every corner.
+   * - L4
+     - serious
+     - div_rst reached only the two CMOS stages, so the first fb edge after release landed anywhere within one div8 period plus the path delay.
+     - The whole chain is reset, and its release is retimed by a flop clocked by ref (see P1).
+     - benches/blocks/div_release.sp at three corners and three VCO phases: -183 to +25 ps at tt, -36 to +172 ps at ss and -313 to -105 ps at ff, so the 200 ps bound is missed at ff after three recorded attempts (design notes, Divider release): pending row ``release_phase_error``. Both loop runs release through this path and print the first pair's error.
+   * - L5
+     - serious
+     - The vco bench fed the tail DAC an ideal 50 uA, while the IP's unit is vref over rppd, about 43 uA at the slow corner, so every slow-corner oscillator figure was 14% too strong.
+     - Every bench that holds the VCO core feeds it from vref_bias.
+     - The vco, tail_preset, divider_chain and div_release benches and every loop bench deck feed the core from vref_bias. The vco bench's coverage and overlap rows hold at tt, ss and ff with it.
+
+Review of the changed plan
+--------------------------
+
+The plan changed after the first landing, so the specification and the changed plan were read again, by a review with no part in the change, and cases were worked by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - P1
+     - serious
+     - Holding the PFD until the first fb edge leaves the next ref edge 0-5 ns away, and a release at a clk_logic edge puts the first fb edge 0.5-0.65 ns after its ref edge.
+     - div_release, a flop clocked by ref, releases the chain and holds the PFD, so the releasing reference edge sets nothing and the first pair the PFD sees is the next reference edge with the chain's first fb edge. The logic releases hold and the pump on the edge at which div_rst falls.
+     - benches/blocks/div_release.sp (the PFD never fires on the releasing edge at any corner). benches/logic/preset_tb.sv (hold and cp_en change with div_rst). The bound itself: pending row ``release_phase_error``.
+   * - P2
+     - serious
+     - A behavioural oscillator that loads vctrl with nothing moves the ripple pole from about 47 MHz to 74-88 MHz, so the settling run's filter is neither the IP's nor the model's.
+     - The behavioural oscillator loads vctrl with the varactor capacitance measured at the corner, and the loop bench prints the total on vctrl against the model's C2.
+     - Loop bench step 1 measures the varactor's capacitance on vctrl and the settling run loads vctrl with it; the bench prints c_vctrl_total_pf, 0.56 pF at every corner against the model's 0.48 pF. The margin with that total: ``coilclk:spec:phase_margin``.
+   * - P3
+     - serious
+     - Over ten reference cycles a fractional frequency offset r adds about r x 20 ns of phase error, so a model fitted at another time step than the transistor deck would be judged on the step, not the loop.
+     - The transistor deck prints the oscillator frequency before release, so the model can start from it.
+     - The loop bench's ten-cycle run prints f_before_release_ghz. The comparison: ``coilclk:spec:model_agreement``.
+   * - P4
+     - serious
+     - The amplitude run as sequenced is about 350 ns, so 60 runs take 360-420 CPU minutes and CI about 70 minutes.
+     - Start the tank near full scale by initial condition, compare once the path has settled, and step once a logic cycle where the detector allows.
+     - The amplitude bench, not built yet: ``coilclk:spec:amplitude_accuracy``.
+   * - P5
+     - serious
+     - A MOS reference with first-order compensation alone still carries the process threshold shift, several percent of 0.6 V, while vref must hold about 2.3%.
+     - A threshold-cancelling MOS reference with a compensated temperature slope.
+     - Not built yet: pending rows ``vref_crossings`` and ``temperature_drift``.

@@ -2,7 +2,11 @@
 
 `timescale 1ns / 1ps
 
-module coilclk_ctrl (
+// BIAS_WAIT is overridden only by the transistor benches, whose bias starts settled from the
+// operating point.
+module coilclk_ctrl #(
+    parameter int BIAS_WAIT = 6400
+) (
     input  logic       clk_logic,
     input  logic       rst_n,
     input  logic       fb_div2,
@@ -28,7 +32,6 @@ module coilclk_ctrl (
 );
 
     // Sequence timing in logic cycles
-    localparam int BIAS_WAIT     = 6400;
     localparam int COUNT_SETTLE  = 8;
     localparam int COUNT_WINDOW  = 512;
     localparam int AMP_SETTLE    = 8;
@@ -292,6 +295,7 @@ module coilclk_ctrl (
 
     // Sequencer transitions
     logic       pending;
+    logic       wait_done;
     logic       sequence_end;
     logic       enter_search;
     logic       enter_cal;
@@ -302,8 +306,10 @@ module coilclk_ctrl (
     logic [3:0] search_resolved;
     logic [3:0] search_other;
 
-    assign pending = (amp_reg != amp_code) || (manual && (band_reg != band))
-                     || (preset && (tail_reg != tail));
+    // A preset loop runs uncalibrated, so its amplitude target waits, and its tail code is
+    // applied while running without a new release.
+    assign pending = (!preset && (amp_reg != amp_code)) || (manual && (band_reg != band));
+    assign wait_done = (wait_timer == 13'(BIAS_WAIT - 1));
 
     always_comb begin
         search_resolved = band_up ? band : (band & ~(4'b0001 << search_bit));
@@ -334,14 +340,17 @@ module coilclk_ctrl (
                 enter_search = 1'b1;
         end else begin
             case (state)
+                // Every mode waits for the bias and LDO before the oscillator is used.
                 S_WAIT, S_SEARCH: begin
-                    if (preset)
+                    if (state == S_WAIT && !wait_done)
+                        ;
+                    else if (preset)
                         enter_preset = 1'b1;
                     else if (manual) begin
                         enter_cal = 1'b1;
                         cal_band  = band_reg;
                     end else if (state == S_WAIT) begin
-                        enter_search = (wait_timer == 13'(BIAS_WAIT - 1));
+                        enter_search = 1'b1;
                     end else if (window_result && search_neighbour) begin
                         enter_cal = 1'b1;
                         cal_band  = (count_distance < best_distance) ? band : best_band;
@@ -529,6 +538,11 @@ module coilclk_ctrl (
                         hold    <= 1'b0;
                         cp_en   <= 1'b1;
                         state   <= S_RUN;
+                    end
+
+                    S_RUN: begin
+                        if (preset)
+                            tail <= tail_reg;
                     end
 
                     default: ;

@@ -352,11 +352,22 @@ proc loop_cycles::measure {folder args} {
     return $result
 }
 
+# The optional second argument is the total capacitance on vctrl in farads, as a bench measured
+# it. The varactor and the pump's own capacitance hold charge that the filter's C2 leaves out.
 proc loop_cycles::main {argv} {
-    if {[llength $argv] != 1} {
-        error "usage: loop_cycles.tcl RUN_FOLDER"
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        error "usage: loop_cycles.tcl RUN_FOLDER ?C_VCTRL?"
     }
-    set result [measure [lindex $argv 0]]
+    set options {}
+    if {[llength $argv] == 2} {
+        set c_vctrl [lindex $argv 1]
+        if {![string is double -strict $c_vctrl] || $c_vctrl <= 0 || $c_vctrl > 1e-9} {
+            error "the capacitance on vctrl '$c_vctrl' is not a value in farads"
+        }
+        lassign [filter_capacitances] c1
+        set options [list c1 $c1 c2 $c_vctrl]
+    }
+    set result [measure [lindex $argv 0] {*}$options]
     puts [format "wrong_counts = %d" [dict get $result wrong_counts]]
     puts [format "counts_checked = %d" [dict get $result counts_checked]]
     if {[dict exists $result wrong_sign_cycles]} {
@@ -365,8 +376,8 @@ proc loop_cycles::main {argv} {
     puts [format "sign_cycles_checked = %d" [dict get $result sign_cycles_checked]]
     puts [format "power_mw = %.3f" [dict get $result power_mw]]
     puts [format "f_before_release_ghz = %.5f" [dict get $result f_before_release_ghz]]
-    puts [format "phase_error_release_ps = %.1f" [dict get $result phase_error_release_ps]]
-    puts [format "vctrl_end_v = %.4f" [dict get $result vctrl_end_v]]
+    puts [format "cycles_phase_error_release_ps = %.1f" [dict get $result phase_error_release_ps]]
+    puts [format "cycles_vctrl_end_v = %.4f" [dict get $result vctrl_end_v]]
 
     # A run without one cycle outside the dead band shows no correction
     if {![dict exists $result wrong_sign_cycles]} {

@@ -1,24 +1,22 @@
 #!/usr/bin/env tclsh
 # Lock transient plot
 
-if {[llength $argv] < 2 || [llength $argv] > 3} {
-    puts stderr "usage: tclsh scripts/plot_lock.tcl RUN_FOLDER PNG ?TITLE?"
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh scripts/plot_lock.tcl VCTRL_TABLE PHASE_TABLE PNG TITLE"
     exit 2
 }
-lassign $argv folder png_path title
+lassign $argv vctrl_path phase_path png_path title
 
-# check the run's tables
-set phase_path [file join $folder phase_error.txt]
-set vctrl_path [file join $folder loop_vctrl.txt]
-foreach path [list $phase_path $vctrl_path] {
+# Check both tables
+foreach path [list $vctrl_path $phase_path] {
     if {![file readable $path] || [file size $path] == 0} {
         puts stderr "plot_lock: error: no table at $path"
         exit 1
     }
 }
-puts "plot_lock: reading $folder"
+puts "plot_lock: reading $vctrl_path and $phase_path"
 
-# draw vctrl and the phase error on one time axis
+# Draw vctrl (time in ns) and the phase error (time and error in s) on one time axis
 set commands [join [list \
     "set terminal pngcairo size 900,650" \
     "set output '$png_path'" \
@@ -26,7 +24,7 @@ set commands [join [list \
     "set grid" \
     "set key off" \
     "set ylabel 'vctrl (V)'" \
-    "plot '$vctrl_path' every 20 using (\$1*1e9):2 with lines linewidth 1.5" \
+    "plot '$vctrl_path' using 1:2 with lines linewidth 1.5" \
     "set xlabel 'time (ns)'" \
     "set ylabel 'phase error, fb - ref (ps)'" \
     "plot '$phase_path' using (\$1*1e9):(\$2*1e12) with linespoints pointtype 7 pointsize 0.4" \

@@ -37,3 +37,17 @@ close $channel
 puts "  running preset_tb on a copy with a late release"
 set count [logic_preset_failures $mutant_file preset_mutant]
 check "late release is caught (preset_failures = $count)" {$count > 0}
+
+# Skip the bias wait in a preset release in a copy and expect the bench to see it
+set patched [regsub {if \(state == S_WAIT && !wait_done\)\n\s*;\n\s*else if \(preset\)} $text \
+    "if (preset)" mutant]
+check "bias wait found for the planted bug" {$patched == 1}
+set mutant_file [file join $preset_build preset_wait_mutant.sv]
+set channel [open $mutant_file w]
+puts $channel "// Deliberate test bug: a preset release no longer waits for the bias."
+puts -nonewline $channel $mutant
+close $channel
+
+puts "  running preset_tb on a copy that skips the bias wait"
+set count [logic_preset_failures $mutant_file preset_wait_mutant]
+check "skipped wait is caught (preset_failures = $count)" {$count > 0}

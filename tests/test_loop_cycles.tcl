@@ -345,9 +345,12 @@ check_error "no cycle outside the dead band exits non-zero" {exec [info nameofex
 puts "  command line"
 set output [exec [info nameofexecutable] $script $good 2>@1]
 foreach name {wrong_counts counts_checked wrong_sign_cycles sign_cycles_checked power_mw
-              f_before_release_ghz phase_error_release_ps vctrl_end_v} {
+              f_before_release_ghz cycles_phase_error_release_ps cycles_vctrl_end_v} {
     check "prints $name" {[regexp "(^|\n)$name = -?\[0-9.\]+" $output]}
 }
 check_error "exits non-zero on a missing folder" {exec [info nameofexecutable] $script /nonexistent/run 2>@1}
+check_error "exits non-zero on a garbled capacitance" {exec [info nameofexecutable] $script $good 0.5pF 2>@1}
+set output [exec [info nameofexecutable] $script $good 0.56e-12 2>@1]
+check "takes the measured capacitance on vctrl" {[regexp {(^|\n)wrong_sign_cycles = 0} $output]}
 
 file delete -force $cycles_test::scratch

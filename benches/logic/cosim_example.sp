@@ -42,7 +42,7 @@ actrl [clk_d rst_n_d fb_d cmp_d win_bad_d addr3 addr2 addr1 addr0
 +      icp1_d icp0_d hold_d cp_en_d det_en_d amp3_d amp2_d amp1_d amp0_d out1_d out0_d
 +      div_rst_d ldo_en_d rdata7_d rdata6_d rdata5_d rdata4_d rdata3_d rdata2_d rdata1_d rdata0_d
 +      locked_d cal_done_d cal_fail_d] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/coilclk_ctrl.vvp"] delay=10p
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/coilclk_ctrl_bench.vvp"] delay=10p
 
 * Outputs back to analog
 aout [band3_d band2_d band1_d band0_d tail5_d tail4_d tail3_d tail2_d tail1_d tail0_d

@@ -27,7 +27,9 @@ module preset_tb;
     logic       cal_done;
     logic       cal_fail;
 
-    coilclk_ctrl dut (.*);
+    localparam int BIAS_WAIT = 16;
+
+    coilclk_ctrl #(.BIAS_WAIT(BIAS_WAIT)) dut (.*);
 
     int failures = 0;
     int div_rst_falls = 0;
@@ -76,7 +78,8 @@ module preset_tb;
         write_register(4'h1, 8'd9);
         expect_true("chain held before release", div_rst === 1'b1 && hold === 1'b1);
         write_register(4'h0, 8'b0000_0101);
-        repeat (6) @(posedge clk_logic);
+        expect_true("held through the bias wait", div_rst === 1'b1 && hold === 1'b1);
+        repeat (BIAS_WAIT) @(posedge clk_logic);
 
         expect_true("band preset", band === 4'd9);
         expect_true("tail preset", tail === 6'd30);
@@ -84,11 +87,18 @@ module preset_tb;
         expect_true("running", hold === 1'b0 && cp_en === 1'b1 && div_rst === 1'b0);
         expect_true("no calibration", !det_seen && cal_done === 1'b0);
 
-        // A new tail code re-runs the preset release
+        // A new tail code applies while running, and a new band releases again
         write_register(4'h5, 8'd20);
         repeat (6) @(posedge clk_logic);
         expect_true("tail rewritten", tail === 6'd20);
-        expect_true("second release", div_rst_falls == 2);
+        expect_true("no release for a tail write", div_rst_falls == 1 && hold === 1'b0);
+        write_register(4'h2, 8'd5);
+        repeat (6) @(posedge clk_logic);
+        expect_true("no release for an amplitude write", div_rst_falls == 1 && hold === 1'b0);
+        write_register(4'h1, 8'd10);
+        repeat (6) @(posedge clk_logic);
+        expect_true("band rewritten", band === 4'd10);
+        expect_true("second release for a band write", div_rst_falls == 2);
 
         $display("preset_failures = %0d", failures);
         $finish;

@@ -1,0 +1,555 @@
+# Loop bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts loop_fit.tcl]
+source [file join $root scripts lock_time.tcl]
+
+# Preset codes and measurement settings
+set preset_tail 23
+set first_band 9
+set target_hz 6.4e9
+set window_low 0.35
+set window_high 0.85
+set window_middle 0.6
+set tuning_levels 7
+set tuning_step 2e-12
+set fit_order 3
+set divide 32
+set reference_hz 200e6
+set reference_edge 100e-12
+set phase_step_target 150e-12
+set phase_step_low 100e-12
+set phase_step_high 200e-12
+set settle_after_release 2.2e-6
+set model_c2_pf 0.48
+set whole_cycles 100
+set whole [expr {[lsearch -exact $argv --whole] >= 0}]
+set settle_step 50e-12
+set locked_cycles 40
+
+proc say {message} {
+    puts stderr "loop: $message"
+    flush stderr
+}
+
+proc figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+    flush stdout
+}
+
+# Read the signoff environment
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+    if {![info exists ::env($name)]} {
+        puts stderr "loop: $name is not set; run this bench through signoff"
+        exit 1
+    }
+}
+set run_dir $::env(SIGNOFF_DIR)
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set vdd $::env(SIGNOFF_VDD)
+set top_file [file join $root circuits coilclk.spice]
+file mkdir $run_dir
+
+# Load the kit's device models in every run folder
+proc write_spiceinit {directory} {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set channel [open [file join $directory .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ng_nomodcheck"
+    puts $channel "set norefvalue"
+    puts $channel "set numdgt=10"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $channel "osdi [file join $kit $model.osdi]"
+    }
+    close $channel
+}
+
+# Fill a deck template
+proc write_deck {template path substitutions} {
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+    set text [string map $substitutions $text]
+    if {[regexp {@[A-Z0-9_]+@} $text left]} {
+        error "$template: placeholder $left left unfilled"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Run one deck and return its CPU seconds
+# ngspice exits 0 after many errors, so the log is searched as well.
+proc run_deck {deck} {
+    set directory [file dirname $deck]
+    set name [file rootname [file tail $deck]]
+    set log [file join $directory $name.log]
+    set times [file join $directory $name.cpu]
+    write_spiceinit $directory
+    say "running $name"
+    set here [pwd]
+    cd $directory
+    set status [catch {
+        exec /usr/bin/time -f "%U %S" -o $times ngspice -b $deck > $log 2>@1
+    } message]
+    cd $here
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "$name: ngspice failed ($message), see $log"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*warning:} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|aborted|timestep too small|singular matrix} $line]} {
+            error "$name: $line (see $log)"
+        }
+    }
+    set channel [open $times r]
+    lassign [read $channel] user system
+    close $channel
+    set cpu [expr {$user + $system}]
+    say "$name took [format %.1f $cpu] CPU s"
+    return $cpu
+}
+
+# Figures printed by a deck as name = number
+proc deck_figures {deck} {
+    set log [file rootname $deck].log
+    set channel [open $log r]
+    set figures {}
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    close $channel
+    return $figures
+}
+
+proc need {figures name deck} {
+    if {![dict exists $figures $name]} {
+        error "[file tail $deck] printed no $name"
+    }
+    return [dict get $figures $name]
+}
+
+set templates [file join $root benches loop]
+set step1_cpu 0.0
+
+# Step 1: oscillator tuning in the bands around the target
+
+set tuning_dir [file join $run_dir tuning]
+file mkdir $tuning_dir
+write_file [file join $tuning_dir part.spice] [loop_fit::part_netlist $top_file coilclk tuning_part \
+    {vref_bias vco_core coil peak_detector cml_div2} \
+    {vdd vss vdd_vco vctrl band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 det_en ldo_en}]
+
+# Build the staircase: a longer first level for start-up, then 3.5 ns a level
+set levels {}
+set windows {}
+set points {}
+set time 0.0
+for {set k 0} {$k < $tuning_levels} {incr k} {
+    set level [expr {$window_low + ($window_high - $window_low) * $k / ($tuning_levels - 1.0)}]
+    set hold [expr {$k == 0 ? 5.5e-9 : 3.4e-9}]
+    if {$k > 0} {
+        set time [expr {$time + 0.1e-9}]
+    }
+    lappend points $time $level
+    set time [expr {$time + $hold}]
+    lappend points $time $level
+    lappend levels $level
+    lappend windows [list [expr {$time - 3.1e-9}] $time]
+}
+set tuning_stop $time
+set staircase ""
+foreach {t v} $points {
+    append staircase [format " %.4e %.6f" $t $v]
+}
+
+# Measure bands one at a time until the crossings bracket the middle of the window
+set crossings {}
+set middle_frequencies {}
+set curves {}
+set pending [list $first_band]
+while {[llength $pending]} {
+    set deck [file join $tuning_dir tuning_[join $pending _].sp]
+    write_deck [file join $templates tuning.sp] $deck [list \
+        @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $tuning_dir part.spice] \
+        @TAIL@ $preset_tail @BANDS@ [join $pending " "] @VCTRL@ [string trim $staircase] \
+        @STOP@ [format %.4e $tuning_stop] @STEP@ [format %.3e $tuning_step]]
+    set step1_cpu [expr {$step1_cpu + [run_deck $deck]}]
+
+    foreach band $pending {
+        set rows [loop_fit::read_table [file join $tuning_dir tuning_band$band] 2]
+        set times [loop_fit::column $rows 0]
+        set values [loop_fit::column $rows 1]
+        set frequencies {}
+        foreach window $windows level $levels {
+            lappend frequencies [loop_fit::window_frequency $times $values {*}$window]
+            say [format "band %d, %.3f V: %.4f GHz" $band $level [expr {[lindex $frequencies end] / 1e9}]]
+        }
+        set coefficients [loop_fit::polyfit $levels $frequencies $fit_order]
+        dict set curves $band [list $levels $frequencies $coefficients]
+        dict set crossings $band [loop_fit::curve_crossing $coefficients $target_hz $window_low $window_high]
+        dict set middle_frequencies $band [loop_fit::polyval $coefficients $window_middle]
+    }
+    set next [loop_fit::next_band $crossings $middle_frequencies $target_hz $window_middle]
+    set pending [expr {$next eq "" || [dict exists $crossings $next] ? {} : [list $next]}]
+}
+
+# Pick the preset band and its fitted curve
+set preset_band [loop_fit::pick_band $crossings $window_middle]
+lassign [dict get $curves $preset_band] levels frequencies coefficients
+set vctrl_6g4 [dict get $crossings $preset_band]
+set kvco [loop_fit::polyval [loop_fit::polyder $coefficients] $vctrl_6g4]
+figure preset_band $preset_band %d
+figure vctrl_6g4_v $vctrl_6g4 %.4f
+figure kvco_mhz_per_v [expr {$kvco / 1e6}] %.1f
+set channel [open [file join $run_dir tuning.txt] w]
+puts $channel "# band vctrl_v freq_ghz"
+dict for {band curve} $curves {
+    foreach level [lindex $curve 0] frequency [lindex $curve 1] {
+        puts $channel [format "%d %.4f %.6f" $band $level [expr {$frequency / 1e9}]]
+    }
+}
+close $channel
+
+# Step 1: divider chain timing and varactor load in the preset band
+
+set chain_dir [file join $run_dir chain]
+file mkdir $chain_dir
+set channel [open $top_file r]
+set retimed [regexp {\stspc_dff\s} [read $channel]]
+close $channel
+write_file [file join $chain_dir part.spice] [loop_fit::part_netlist $top_file coilclk chain_part \
+    [concat {vref_bias ref_buffer pfd div_release vco_core coil peak_detector cml_div2 cml_to_cmos tspc_div2* cmos_div2* output_buffer} \
+        [expr {$retimed ? "tspc_dff" : ""}]] \
+    {vdd vss vdd_vco ref_in vctrl div_rst band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
+     det_en ldo_en out_sel1 out_sel0 clk_outp clk_outn}]
+
+# Release between reference edges, the chain leaves reset at the next one
+# The second ref edge releases it, and the varactor step follows its second fb edge.
+set chain_ref_delay 0.5e-9
+set chain_release [expr {$chain_ref_delay + 1.0 / $reference_hz + 0.3e-9}]
+set varactor_step 0.05
+set varactor_time [expr {$chain_ref_delay + 4.0 / $reference_hz + 1.5e-9}]
+set chain_stop [expr {$varactor_time + 2.6e-9}]
+set deck [file join $chain_dir chain.sp]
+write_deck [file join $templates chain.sp] $deck [list \
+    @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $chain_dir part.spice] \
+    @BAND@ $preset_band @TAIL@ $preset_tail @REF_DELAY@ [format %.4e $chain_ref_delay] \
+    @RELEASE@ [format %.4e $chain_release] @RELEASE_END@ [format %.4e [expr {$chain_release + 50e-12}]] \
+    @VCTRL@ [format %.6f $vctrl_6g4] @VCTRL_HIGH@ [format %.6f [expr {$vctrl_6g4 + $varactor_step}]] \
+    @STEP_TIME@ [format %.4e $varactor_time] @STEP_END@ [format %.4e [expr {$varactor_time + 50e-12}]] \
+    @STOP@ [format %.4e $chain_stop] @STEP@ [format %.3e $tuning_step]]
+set step1_cpu [expr {$step1_cpu + [run_deck $deck]}]
+
+# Find the edges of every stage
+set rows [loop_fit::read_table [file join $chain_dir chain_edges.txt] 22]
+set times [loop_fit::column $rows 0]
+set half [expr {$vdd / 2.0}]
+set stage_names {tank div2_cml div2 div4 div8 div16 fb}
+foreach name $stage_names index {1 3 5 7 9 11 13} {
+    set threshold [expr {$index <= 3 ? 0.0 : $half}]
+    dict set edges $name [loop_fit::crossings $times [loop_fit::column $rows $index] $threshold rise]
+}
+set ref_edges [loop_fit::crossings $times [loop_fit::column $rows 15] $half rise]
+set reset_falls [loop_fit::crossings $times [loop_fit::column $rows 17] $half fall]
+set fb_div2_edges [loop_fit::crossings $times [loop_fit::column $rows 19] $half rise]
+if {![llength $reset_falls]} {
+    error "chain_rst never falls in the chain deck"
+}
+set reset_fall [lindex $reset_falls end]
+
+# Release delay and error at the PFD inputs
+set fb_edges [dict get $edges fb]
+set release [loop_fit::release_figures $reset_fall $fb_edges $ref_edges]
+set release_delay [dict get $release release_delay]
+set release_error [dict get $release release_error]
+figure chain_release_delay_ns [expr {$release_delay * 1e9}] %.4f
+figure release_error_ps [expr {$release_error * 1e12}] %.1f
+
+# Steady delay from the tank to fb, on the edges after the first
+# A retimed fb follows a div4 edge, otherwise the last divider's clock.
+set stages {}
+set walk [expr {$retimed ? {fb div4 div2 div2_cml tank} : [lreverse $stage_names]}]
+foreach name $walk {
+    lappend stages [dict get $edges $name]
+}
+set steady {}
+foreach edge $fb_edges {
+    if {$edge > [dict get $release first_fb] && $edge < $varactor_time} {
+        lappend steady [loop_fit::chain_delay $stages $edge]
+    }
+}
+if {![llength $steady]} {
+    error "no fb edge after the first before the varactor step"
+}
+set chain_delay [expr {[tcl::mathop::+ {*}$steady] / [llength $steady]}]
+figure chain_delay_ps [expr {$chain_delay * 1e12}] %.1f
+
+# fb edge rate and the delay to fb_div2
+set fb_values [loop_fit::column $rows 13]
+set last_fb [lindex $fb_edges end]
+set fb_rise_time [expr {([loop_fit::nearest [loop_fit::crossings $times $fb_values [expr {0.8 * $vdd}] rise] $last_fb]
+                        - [loop_fit::nearest [loop_fit::crossings $times $fb_values [expr {0.2 * $vdd}] rise] $last_fb]) / 0.6}]
+set last_fb_div2 [lindex $fb_div2_edges end]
+set fb_div2_delay [expr {$last_fb_div2 - [loop_fit::last_before $fb_edges $last_fb_div2]}]
+figure fb_rise_ps [expr {$fb_rise_time * 1e12}] %.1f
+figure fb_div2_delay_ps [expr {$fb_div2_delay * 1e12}] %.1f
+
+# Oscillator frequency with the chain running, against the fit
+set tank_values [loop_fit::column $rows 1]
+set chain_frequency [loop_fit::window_frequency $times $tank_values [expr {$varactor_time - 10e-9}] [expr {$varactor_time - 0.2e-9}]]
+set fit_offset [expr {$chain_frequency / $target_hz - 1}]
+figure f_chain_ghz [expr {$chain_frequency / 1e9}] %.5f
+figure fit_offset_pct [expr {$fit_offset * 100}] %.4f
+
+# Varactor capacitance from the charge drawn by the vctrl step
+set charges [loop_fit::integrate $times [loop_fit::column $rows 21]]
+set drawn {}
+foreach q $charges {
+    lappend drawn [expr {-$q}]
+}
+set c_varactor [loop_fit::step_capacitance $times $drawn [expr {$varactor_time + 25e-12}] $varactor_step 0.3e-9 2.2e-9]
+figure c_varactor_pf [expr {$c_varactor * 1e12}] %.4f
+figure step1_cpu_s $step1_cpu %.1f
+
+# Step 2: release edge and the load on vctrl
+
+set settle_dir [file join $run_dir settle]
+file mkdir $settle_dir
+set stimulus_file [file join $settle_dir loop.stim]
+set stimulus [loop_fit::stimulus $preset_tail $preset_band]
+write_file $stimulus_file $stimulus
+set writes_end [lindex [split [string trim $stimulus] "\n"] end 0]
+
+# The PFD stays on ref and chain_rst, so both nets carry the settling run's load
+write_file [file join $settle_dir prerun_part.spice] [join [list \
+    [loop_fit::part_netlist $top_file coilclk release_part \
+        {ref_buffer {cmos_div2* 2 ref} div_release pfd} {vdd vss ref_in clk_logic div_rst chain_rst fb}] \
+    [loop_fit::part_netlist $top_file coilclk load_part \
+        {vref_bias charge_pump loop_filter} {vdd vss ldo_en hold cp_en icp_sel1 icp_sel0 up upb dn dnb vctrl}]] "\n"]
+
+set reference_period [expr {1.0 / $reference_hz}]
+set reference_first 0.5e-9
+set reference_high [expr {0.5 * $reference_period - $reference_edge}]
+set load_step_time 40e-9
+set load_step 0.05
+set vpreset_guess 0.6
+set prerun_stop 90e-9
+set deck [file join $settle_dir prerun.sp]
+write_deck [file join $templates prerun.sp] $deck [list \
+    @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $settle_dir prerun_part.spice] @ROOT@ $root \
+    @STIM@ $stimulus_file \
+    @REFERENCE@ [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
+                     $vdd $prerun_stop 0 0.0] \
+    @VCTRL@ $vpreset_guess @VCTRL_HIGH@ [expr {$vpreset_guess + $load_step}] \
+    @STEP_TIME@ [format %.4e $load_step_time] @STEP_END@ [format %.4e [expr {$load_step_time + 50e-12}]] \
+    @STOP@ [format %.4e $prerun_stop] @MAXSTEP@ [format %.3e $settle_step]]
+set prerun_cpu [run_deck $deck]
+
+# Find the releasing reference edge
+set rows [loop_fit::read_table [file join $settle_dir prerun_edges.txt] 6]
+set times [loop_fit::column $rows 0]
+set releases [loop_fit::crossings $times [loop_fit::column $rows 3] [expr {$vdd / 2.0}] fall]
+if {![llength $releases]} {
+    error "chain_rst never falls in the pre-run, so the logic never released"
+}
+set release_time [lindex $releases end]
+if {$release_time < $writes_end} {
+    error [format "chain_rst last falls at %.3f ns, before the register writes end at %.3f ns" \
+        [expr {$release_time * 1e9}] [expr {$writes_end * 1e9}]]
+}
+set release_index [loop_fit::edge_index $reference_first $reference_period $release_time]
+say [format "chain_rst falls at %.3f ns, after reference edge %d" [expr {$release_time * 1e9}] $release_index]
+
+# Shift the model's release by the extra load of the divider chain's resets
+# In the settling run chain_rst drives only the PFD, and the time step is coarser, so it falls
+# earlier after its ref edge than in the chain deck. The model counts its delay from chain_rst,
+# so the difference is added.
+set prerun_ref_edges [loop_fit::crossings $times [loop_fit::column $rows 1] [expr {$vdd / 2.0}] rise]
+set rst_lag_light [expr {$release_time - [loop_fit::last_before $prerun_ref_edges $release_time]}]
+set rst_lag_chain [expr {$reset_fall - [loop_fit::last_before $ref_edges $reset_fall]}]
+set rst_load_shift [expr {$rst_lag_chain - $rst_lag_light}]
+figure chain_rst_load_shift_ps [expr {$rst_load_shift * 1e12}] %.1f
+
+# Total capacitance on vctrl against the model's C2
+set charges [loop_fit::integrate $times [loop_fit::column $rows 5]]
+set drawn {}
+foreach q $charges {
+    lappend drawn [expr {-$q}]
+}
+set c_load [loop_fit::step_capacitance $times $drawn [expr {$load_step_time + 25e-12}] $load_step 0.3e-9 2.0e-9]
+set c_total [expr {$c_load + $c_varactor}]
+figure c_vctrl_load_pf [expr {$c_load * 1e12}] %.4f
+figure c_vctrl_total_pf [expr {$c_total * 1e12}] %.4f
+figure c2_model_pf $model_c2_pf %.3f
+
+# The whole transistor loop from preset codes, outside CI
+if {$whole} {
+    source [file join $templates whole.tcl]
+    exit 0
+}
+
+# Step 2: settling run
+
+set settle_stop [expr {$release_time + $settle_after_release + 2e-9}]
+
+# Fit the model to the chain as measured
+set scale [expr {1 + $fit_offset}]
+set model_coefficients {}
+foreach c $coefficients {
+    lappend model_coefficients [expr {$c * $scale}]
+}
+set model_release_delay [expr {$release_delay + $rst_load_shift}]
+set phase0 [loop_fit::start_phase $chain_frequency $divide $model_release_delay $chain_delay]
+say [format "model: phase0 %.4f rad, delay %.1f ps" $phase0 [expr {$chain_delay * 1e12}]]
+
+# Drive fb through about the on resistance of the flop that drives it
+# fb crosses later by the RC into its load (wiring and the PFD input, about 20 fF), so the
+# model's delay is shortened by that much.
+set model_rout 500
+set fb_load 20e-15
+set model_delay [expr {$chain_delay - $model_rout * $fb_load}]
+set model_arm [expr {$model_release_delay - 0.25 * $divide / $chain_frequency}]
+
+write_file [file join $settle_dir part.spice] [loop_fit::part_netlist $top_file coilclk settle_part \
+    {vref_bias ref_buffer pfd charge_pump loop_filter div_release {cmos_div2* 2 ref}} \
+    {vdd vss ref_in clk_logic win_bad hold cp_en icp_sel1 icp_sel0 div_rst ldo_en vctrl chain_rst fb}]
+proc settle_deck {name stop delta} {
+    upvar #0 settle_dir settle_dir templates templates header header netlist netlist root root \
+        stimulus_file stimulus_file reference_first reference_first reference_period reference_period \
+        reference_edge reference_edge reference_high reference_high vdd vdd release_index release_index \
+        model_coefficients model_coefficients window_low window_low window_high window_high phase0 phase0 \
+        c_varactor c_varactor model_delay model_delay model_arm model_arm fb_rise_time fb_rise_time \
+        model_rout model_rout fb_div2_delay fb_div2_delay settle_step settle_step
+    set folder [file join $settle_dir $name]
+    file mkdir $folder
+    set reference [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
+        $vdd [expr {$stop + $reference_period}] $release_index $delta]
+    set deck [file join $folder settle.sp]
+    write_deck [file join $templates settle.sp] $deck [list \
+        @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $settle_dir part.spice] @ROOT@ $root \
+        @STIM@ $stimulus_file @REFERENCE@ $reference \
+        @C0@ [lindex $model_coefficients 0] @C1@ [lindex $model_coefficients 1] \
+        @C2@ [lindex $model_coefficients 2] @C3@ [lindex $model_coefficients 3] \
+        @VMIN@ [expr {$window_low - 0.05}] @VMAX@ [expr {$window_high + 0.05}] \
+        @PHASE0@ [format %.6f $phase0] @I0@ [format %.6f [expr {cos($phase0)}]] @Q0@ [format %.6f [expr {sin($phase0)}]] \
+        @CVARACTOR@ [format %.4e $c_varactor] @DELAY@ [format %.4e $model_delay] @ARM@ [format %.4e $model_arm] \
+        @FB_RISE@ [format %.4e [expr {0.6 * $fb_rise_time}]] @ROUT@ $model_rout \
+        @FB_DIV_DELAY@ [format %.4e $fb_div2_delay] \
+        @STOP@ [format %.4e $stop] @MAXSTEP@ [format %.3e $settle_step]]
+    return [list $folder [run_deck $deck]]
+}
+
+# Run the model to its first pair with the reference unshifted, then shift the reference after
+# the releasing edge by what the first pair lacks of 150 ps. The model's release error differs
+# from the chain deck's, because vctrl sits at vpreset, not at the 6.4 GHz voltage, until release.
+lassign [settle_deck probe [expr {$release_time + 2.2 * $reference_period}] 0.0] probe_dir probe_cpu
+lassign [lock_time::read_edges [file join $probe_dir settle_edges.txt] [expr {$vdd / 2.0}]] \
+    probe_rows probe_refs probe_fbs probe_releases
+if {![llength $probe_releases]} {
+    error "chain_rst never falls in the settling probe"
+}
+set probe_first ""
+foreach {t_ref error_s} [lock_time::pair_edges $probe_refs $probe_fbs] {
+    if {$t_ref > [lindex $probe_releases 0]} {
+        set probe_first $error_s
+        break
+    }
+}
+if {$probe_first eq ""} {
+    error "no pair after release in the settling probe"
+}
+set delta [expr {$probe_first - $phase_step_target}]
+say [format "settling probe: first pair %.1f ps, reference shifted by %.1f ps" \
+    [expr {$probe_first * 1e12}] [expr {-$delta * 1e12}]]
+lassign [settle_deck run $settle_stop $delta] settle_run_dir settle_cpu
+set settle_cpu [expr {$settle_cpu + $probe_cpu}]
+
+# Lock time and phase error, released by chain_rst
+set phase_table [file join $run_dir settle_phase_error.txt]
+set result [lock_time::measure [file join $settle_run_dir settle_edges.txt] vdd $vdd table $phase_table]
+set first_error [expr {[dict get $result phase_error_release_ps] * 1e-12}]
+figure lock_time_ns [dict get $result lock_time_ns] %.2f
+figure phase_error_release_ps [expr {$first_error * 1e12}] %.1f
+figure model_release_error_ps [expr {$probe_first * 1e12}] %.1f
+figure static_phase_error_ps [dict get $result static_phase_error_ps] %.2f
+
+# Spread of the locked phase error
+set locked_errors [loop_fit::column [loop_fit::read_table $phase_table 2] 1]
+figure locked_error_spread_ps [expr {[loop_fit::spread $locked_errors $locked_cycles] * 1e12}] %.2f
+
+# Control voltage in lock and a small record for the plot
+set rows [loop_fit::read_table [file join $settle_run_dir settle_vctrl.txt] 4]
+set sum 0.0
+set count 0
+set channel [open [file join $run_dir settle_vctrl.txt] w]
+puts $channel "# time_ns vctrl_v"
+set next_sample 0.0
+foreach row $rows {
+    lassign $row t v
+    if {$t >= $next_sample} {
+        puts $channel [format "%.3f %.5f" [expr {$t * 1e9}] $v]
+        set next_sample [expr {$t + 1e-9}]
+    }
+    if {$t >= $settle_stop - 40 * $reference_period && [info exists last_t]} {
+        set sum [expr {$sum + 0.5 * ($v + $last_v) * ($t - $last_t)}]
+        set count [expr {$count + $t - $last_t}]
+    }
+    set last_t $t
+    set last_v $v
+}
+close $channel
+figure vctrl_locked_v [expr {$sum / $count}] %.4f
+figure prerun_cpu_s $prerun_cpu %.1f
+figure settle_cpu_s $settle_cpu %.1f
+
+if {$first_error < $phase_step_low || $first_error > $phase_step_high} {
+    error [format "the first pair after release is %.1f ps apart, outside %.0f-%.0f ps" \
+        [expr {$first_error * 1e12}] [expr {$phase_step_low * 1e12}] [expr {$phase_step_high * 1e12}]]
+}
+
+# Step 3: ten reference cycles on transistors, started in lock
+# The reference has no phase step here. The CML divider runs free, so the first pair's error
+# follows the tank's phase at release, which the chain deck can't predict; it is printed.
+
+set cycles_template [file join $templates cycles.sp]
+set cycles_script [file join $root scripts loop_cycles.tcl]
+foreach needed [list $cycles_template $cycles_script] {
+    if {![file exists $needed]} {
+        error "step 3 can't run: $needed is missing"
+    }
+}
+set cycles_dir [file join $run_dir cycles]
+file mkdir $cycles_dir
+# Stop 0.7 of a period after the eleventh ref edge
+# The step 3 measurement reads the pump charge half a period after the last pair, so ten whole
+# cycles follow the first pair only with that much left over.
+set cycles_stop [expr {$release_time + 11.7 * $reference_period}]
+set deck [file join $cycles_dir cycles.sp]
+write_deck $cycles_template $deck [list \
+    @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @STIM@ $stimulus_file \
+    @REFERENCE@ [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
+                     $vdd [expr {$cycles_stop + $reference_period}] $release_index 0.0] \
+    @VCTRL0@ [format %.6f $vctrl_6g4] @STOP@ [format %.4e $cycles_stop] \
+    @BAND@ $preset_band @TAIL@ $preset_tail]
+set cycles_cpu [run_deck $deck]
+if {[catch {exec tclsh $cycles_script $cycles_dir [format %.4e $c_total] 2>@ stderr} output]} {
+    error "step 3 measurement failed: $output"
+}
+puts $output
+figure cycles_cpu_s $cycles_cpu %.1f
+figure total_cpu_s [expr {$step1_cpu + $prerun_cpu + $settle_cpu + $cycles_cpu}] %.1f

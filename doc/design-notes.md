@@ -12,6 +12,9 @@ These notes keep each design failure met while building coilclk, with its cause 
 | Preset band at tt | the band that covers 6.4 GHz at full scale | band 9 | The oscillator runs about 2.7% faster at the calibrated amplitude than at full scale, so the loop bench presets the band that reaches 6.4 GHz after calibration. |
 | Varactor | accumulation-mode MOS varactor | sg13_lv_nmos pair with rfmode=1 in inversion mode | The kit's accumulation varicap stops a transient above 50 C. |
 | hold switch | transmission gate | one NMOS pass device | The pump has no complementary hold input, and an NMOS passes the 0.6 V preset with about 0.5 V of gate drive. |
+| Divider reset | the whole chain held in div_rst | every stage after the converter held; cml_div2 and cml_to_cmos run free | A held CML divider leaves the AC-coupled converter off its running bias, and a DC-coupled converter had no headroom at ss (Divider release). The release is then quantised to a div2 edge. |
+| fb retime | none | fb taken from a flop clocked by div4 | The ripple through the TSPC and CMOS stages no longer reaches the PFD, which narrows the first-pair error over corners. |
+| Preset release | none | CTRL bit 2 with the manual bit releases at the band and tail registers without calibration | The loop benches start from preset codes, as the specification's lock rows ask. A user can also set the codes by hand. |
 
 ## Whole-loop simulation cost
 
@@ -37,6 +40,8 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Gain and amplitude move with vctrl.** At code 24 the gain is 310-330 MHz/V mid window, steeper at low amplitude, and the amplitude rises about 10% from 0.35 V to 0.85 V. After a calibration at the preset, the amplitude can move about 5% over the window, which the amplitude rows must absorb.
 - **Slow switched-off bank nodes.** With a band bit clear, the switch terminals float and take a few hundred ns to self-bias, so the amplitude drifts 0.7% over 150 ns at 0.8 V.
 - **One start per point was too slow.** Starting the oscillator for each of 112 points took about 6.5 min a corner. The VCO bench starts once a band and steps vctrl through seven levels (4 min, within 0.9 MHz of separate starts).
+- **Ideal tail bias in the tuning bench.** The vco bench fed the tail DAC an ideal 50 uA, while the IP's unit is a copy of vref over rppd (review finding L5). The bench now takes iref_vco from vref_bias. The DAC then runs about 15% low at ss (6.31 mA against 7.43 mA in band 9 at 0.6 V), and the coverage rows still hold: 5.804-7.000 GHz with 38.0% least overlap at tt, 5.707-6.978 GHz with 34.4% at ss and 5.904-6.985 GHz with 36.9% at ff (vco bench, schematic).
+- **Preset tail code.** Tail code 23 gives 0.806 V in band 9 at vctrl 0.6 V at tt (tail_preset block bench, schematic), so the logic's reset tail and the loop benches' preset use it. The same code gives 0.60 V at ss and 0.94 V at ff, because the DAC follows vref over rppd. Only calibration brings these back to target.
 
 ## Bias and charge pump
 
@@ -46,6 +51,9 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Amplifier range.** Servoing the PMOS side conflicted with the sink gate's range. The PMOS diode is programmed and a strong-inversion NMOS sink with its gate near 0.6 V is servoed.
 - **Switch and mirror sizes at ss.** At ss and vctrl 0.85 V the 8 um dn switch saturated (now 16 um), and 2 um mirror PMOS devices pushed the input pairs into triode (now 16 um).
 - **hold loads vref.** vpreset is vref behind its 100 kOhm, 10 pF filter, so asserting hold with vctrl far from 0.6 V takes microseconds. The sequencer asserts hold from reset, and the loop bench presets vctrl.
+- **Disabling the pump lost its operating point.** cp_en cut every current leg, so the source, replica, error amplifier and idle buffer started from nothing at release and kicked +55, +85 and +38 fC into the filter at ss (review finding L3). The legs now stay on. cp_en enters a NAND with each PFD output, so while it is low both currents flow through the idle switches. The pump_release block bench (hold and cp_en released together, ref and fb aligned) reads -1.5 to -7.5 fC in the first cycle after release, within one or two cycles of the steady value at tt, ss and ff.
+- **Switch gate skew.** Each switch pair is now driven from one PFD output, through an inverter on one side and an always-on transmission gate on the other, with a weak cross-coupled pair between them. The dn pair's gates cross within 2.5-7 ps at every corner. The up pair's drivers rise slowly on purpose so that the PMOS pair crosses near 0.4 V, which leaves 34-62 ps between its gates at mid-rail, so review finding L2 is only partly repaired. The net charge a cycle with aligned inputs depends on the driver ratio by several fC, and no single ratio nulls tt, ss and ff together. With the sizes drawn, the open-loop static offset is -6 ps at tt, +2 ps at ss and -13 ps at ff (pump_release, cycles 10-19).
+- **Slow wander after release.** idle - vctrl moved by up to 25 mV and the sink gate by 3-4 mV over about 100 ns after release at ss. Doubling the idle buffer's tail to 50 uA and low-passing the error amplifier's vctrl input (20 kOhm, 0.25 pF) reduced the wander without removing it. The slow loop is not identified yet.
 
 ## Amplitude detection
 
@@ -61,6 +69,25 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 
 ## Dividers and output buffer
 
+- **Converter sized for a 5 fF load.** The converter's last inverter (2 um NMOS) drove the TSPC clock input, about 20-25 fF with wiring, and the chain miscounted at ss (review finding L1). The last two stages are now 3u/6u and 8u/16u.
+- **div4 divided by three at ss.** With about 45 fF on q (the div8 clock, the retime flop, the output buffer and the complement) the 3 um pull-down pair left q at 0.41 V after a 150 ps clock-high phase, so every third div2 edge was lost. The pair is now 8 um. Buffering q through two inverters also counted correctly but added 60 ps and broke the operating point at tt and ff.
+- **A held CML divider starved the converter.** The first retimed release reset every stage, including cml_div2. The converter's AC-coupled, self-biased input then settled half a CML swing away from its running level, and after release the TSPC stage missed 0, 4 and 7 div2 edges at ff, tt and ss. A DC-coupled converter (NMOS followers into a PMOS pair) avoided that at tt but had no headroom for its tail at ss, so the CML divider and converter now run free and only the later stages are reset. The release is then quantised to a div2 edge, up to 312 ps.
+- **div32 set itself on release at ff.** Asserting reset drives div16 high, which is a rising clock edge into div32, and the clock then stays high, so y discharged and q rose the moment reset was released. y is now held high in reset.
+- **Retime onto div2 was corner-dependent.** At ss the div4 flop's output reached a second flop on div2 about 20 ps before the edge meant to take it, so fb was taken one div2 edge late there and on time at tt and ff. fb is retimed onto div4 only.
+- **Highest band at ss.** At 7.06 GHz with the tail at full scale the ripple from div4 to fbr takes 546 ps against a 566 ps div4 period, so the retime flop misses its setup and the chain makes 5 count errors in 16 fb periods. With tail code 4 the CML output is only 0.19 V a side and the converter never crosses its threshold, so the chain stops. The lowest band and 6.4 GHz count right at every corner. This is open (pending row `divider_high_band_ss`).
+- **Reset-to-one stages.** signoff loads only a cell's own subcircuit, so a second, reset-to-one subcircuit in cmos_div2.spice was unknown. Stages that start high are placed with q and qb swapped, and the complement inverter is as strong as q's.
+
+## Divider release
+
+The logic drops div_rst with hold and cp_en on one clk_logic edge. div_release samples div_rst on ref and releases chain_rst 78-147 ps after the next reference edge. chain_rst also holds both PFD flip-flops, so the releasing reference edge sets nothing, and the first pair the PFD sees is the next reference edge with the chain's first fb edge. That first fb edge must land within 200 ps of its reference edge at every corner (review findings L4 and P1). Three attempts are recorded below (benches/blocks/div_release.sp, schematic, the reference shifted to give different VCO phases at release).
+
+| Attempt | Design | Worst first-pair error |
+|---|---|---|
+| 1 | whole chain reset, ripple to fb, no retime | +2740 ps (ss), +540 ps (tt), -669 ps (ff) |
+| 2 | DC-coupled converter, fb retimed onto div2 | +602 ps (tt); the converter did not toggle at ss |
+| 3 | CML divider and converter free, later stages reset, fb retimed onto div4 | -313 ps (ff); tt -183 to +25, ss -36 to +172, ff -313 to -105 |
+
+With the CML divider running free the release is quantised to a div2 period (312 ps), and the delay from the releasing edge to fb spreads by about 280 ps between ss and ff, so the two together can't fit within 400 ps. Attempt 3 misses the bound at ff and stays in signoff/pending (`release_phase_error`). The next step is a replica of the feedback path's delay in the PFD's reference input, so that the corner spread cancels, or a CML reset that keeps the converter's input at its running level.
 - **Starved tailed divider.** With a tail device under the clock pair, the tail sat at 0.1 V and the latches never regenerated. The clock devices are now the mirrored tails, rebiased from the iref diode.
 - **Divider stuck balanced.** With weak latch gain the symmetric divider stayed balanced for 22 ns. 12u latch devices and 600 Ohm loads make it leave the balanced state within 0.5 ns.
 - **Clock attenuation.** 24 fF coupling passed only half of the tank swing. 50 fF passes about 70%.
@@ -71,8 +98,18 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 
 - **Double clocking through the bridge.** adc_bridge with in_low below in_high passes an unknown state between the thresholds, and the logic saw two clock edges. Every bridge into the logic uses equal thresholds at half the supply.
 - **Stale count result.** A count window left running could finish on the cycle a new trial starts and be taken as its result. Results that land with a new window request are dropped.
+- **Release raced the first pair.** The sequencer released hold and the pump one logic cycle after div_rst fell. With the chain released on the next reference edge, the first fb edge came about 10 ns after div_rst fell, on the same edge at which the pump came on. hold and cp_en now change on the edge at which div_rst falls, and the PFD is held by chain_rst until the chain runs, so the pump is on and quiet for about 5 ns before the first pair. benches/logic/preset_tb.sv checks it, and a copy with the old timing fails it.
+- **Full-scale start before a preset release.** The tail reset to full scale and changed to the preset code only at release. The tank then took tens of ns to settle, because the tail DAC's mirror gate (about 10 pF of gate on a 50 uA diode) is kicked when the legs switch, and the whole-loop run released with the amplitude still rising by 18%. The tail now follows its register from reset while the sequencer waits, and calibration still starts from full scale.
+- **Logic never reset at ss.** A d_source that holds rst_n low from time zero gives the co-simulated logic no falling edge, so it is reset only by a clk_logic edge inside the pulse, which at ss came after rst_n rose. The benches' stimulus starts rst_n high, pulls it low at 0.5 ns and writes the registers from 25 ns, after the reset synchroniser has let go. A write at 10 ns was lost inside the synchroniser.
 
 ## Model and measurement
 
 - **Oscillator ran slow under trap.** The behavioural oscillator ran 0.13% slow at 50 steps a cycle. A parameter `step`, set to the transient's maximum step, corrects its frequency.
 - **Waveform file too large.** Writing every time point gave 98 MB. Decks resample onto a fixed grid before writing the edges.
+- **Feedback edge a time step late.** The first behavioural divider squared the state through an adc_bridge, which sees a crossing only at the next time point, so the locked phase error alternated between -41 and -16 ps at a 25 ps step. fb is now an analog edge computed in Verilog-A from the bounded state, with the chain's delay applied as a rotation of the state and a tanh edge at the chain's measured rise time, driven through 500 Ohm. The locked phase error then spreads by 0.9-1.6 ps over 40 cycles. The step control still does not shorten its steps through the fb edge (about 48 ps a step), so the static phase error of the settling run is good to several ps only.
+- **First fb edge more than a period after release.** The chain's release delay less its steady delay came to 5.1 ns, and a free-running phase can only give a first edge within one period. The model's fb is held low until a quarter period before its first edge, in the middle of a low phase.
+- **Model released early.** In the settling run chain_rst drives only the PFD, so it falls 9-16 ps earlier after its reference edge than in the chain deck. The pre-run measures that difference and adds it to the model's release delay, which brought the model's first edge within 0.2 ps of the transistor chain's at tt.
+- **Files written into the project root.** ngspice wrote its wrdata files where it was started. The loop bench runs each deck from its own folder with the kit's start-up file.
+- **Names.** `$code.txt` in a wrdata name is read as a variable, and `edge` is a reserved word in OpenVAF.
+- **More capacitance on vctrl than the model's C2.** The loop bench measures 0.36-0.41 pF on vctrl from the pump, filter and wiring and 0.14-0.20 pF of varactor, 0.56 pF in total at every corner against the 0.48 pF that the filter was sized for. The model bench must refit the pole and the phase margin with it.
+- **Started in lock, but not at vctrl for 6.4 GHz.** Until release the pump's hold switch pulls vctrl to vref, so the ten-cycle run starts with the filter's C1 at the 6.4 GHz voltage and C2 near vref, and the oscillator runs 0.6-0.9% slow before release. The run prints that frequency, so a model run can start from it.
