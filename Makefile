@@ -21,7 +21,7 @@ deps:
 build: logic models
 
 # Compile the logic for co-simulation
-# The transistor benches start from a settled operating point, so their copy waits 4 logic
+# The transistor benches start from a settled operating point, so their copy waits 6 logic
 # cycles for the bias instead of 6400.
 logic: build/logic/coilclk_ctrl.vvp build/logic/coilclk_ctrl_bench.vvp
 
@@ -31,7 +31,7 @@ build/logic/coilclk_ctrl.vvp: $(LOGIC_SOURCES)
 
 build/logic/coilclk_ctrl_bench.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -s coilclk_ctrl -P coilclk_ctrl.BIAS_WAIT=4 -o $@ $(LOGIC_SOURCES)
+	$(IVERILOG) -g2012 -s coilclk_ctrl -P coilclk_ctrl.BIAS_WAIT=6 -o $@ $(LOGIC_SOURCES)
 
 # Compile the Verilog-A models
 models: $(OSDI)

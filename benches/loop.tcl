@@ -368,6 +368,9 @@ if {![llength $releases]} {
     error "chain_rst never falls in the pre-run, so the logic never released"
 }
 set release_time [lindex $releases end]
+if {[llength $releases] != 1} {
+    error "chain_rst falls [llength $releases] times in the pre-run; the logic must release once, after its writes"
+}
 if {$release_time < $writes_end} {
     error [format "chain_rst last falls at %.3f ns, before the register writes end at %.3f ns" \
         [expr {$release_time * 1e9}] [expr {$writes_end * 1e9}]]

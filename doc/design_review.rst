@@ -134,12 +134,12 @@ Every netlist and bench of the first landing was read as a PLL designer would re
      - serious
      - Under the real load at the slow corner the PFD's up lags upb by 114 ps and dn lags dnb by 73 ps. The idle-side switch opens before the main one closes and the sink draws charge from vctrl, a static phase error of 50-65 ps.
      - Each switch pair is driven from one PFD output through an inverter on one side and an always-on transmission gate on the other, gated with cp_en. The dn pair's gates cross within 7 ps at every corner. The up pair's are still 34-62 ps apart at mid-rail, so the repair is partial.
-     - benches/blocks/pump_release.sp (gate skew, open-loop static offset -6, +2 and -13 ps at tt, ss and ff). The pump bench driven by the PFD: ``coilclk:spec:static_phase_error``, ``coilclk:spec:static_phase_error_mismatch`` and ``coilclk:spec:reference_spur``.
+     - benches/blocks/pump_release.sp (gate skew, open-loop static offset -4.8, +2.8 and -11.6 ps at tt, ss and ff). The pump bench driven by the PFD: ``coilclk:spec:static_phase_error``, ``coilclk:spec:static_phase_error_mismatch`` and ``coilclk:spec:reference_spur``.
    * - L3
      - serious
      - cp_en cut every leg of the pump, so releasing hold and cp_en together at the slow corner put +55, +85 and +38 fC into the filter in the first three cycles, about 0.5 ns of phase error.
      - The current legs stay on. cp_en gates only the switches through the NANDs of the switch drivers, so both currents flow through the idle branch while it is low.
-     - benches/blocks/pump_release.sp, hold and cp_en released together with aligned inputs: -1.5 to -7.5 fC in the first cycle at tt, ss and ff, within a cycle or two of the steady value (was +55, +85 and +38 fC at ss). The loop bench's settling run and ten-cycle run release through the same path at every corner.
+     - benches/blocks/pump_release.sp, hold and cp_en released together with aligned inputs: at most 5.3, 2.3 and 8.5 fC a cycle over the first 20 cycles at tt, ss and ff, the steady offset of the aligned pump (was +55, +85 and +38 fC in the first three cycles at ss). The loop bench's settling run and ten-cycle run release through the same path at every corner.
    * - L4
      - serious
      - div_rst reached only the two CMOS stages, so the first fb edge after release landed anywhere within one div8 period plus the path delay.
@@ -190,3 +190,63 @@ The plan changed after the first landing, so the specification and the changed p
      - A MOS reference with first-order compensation alone still carries the process threshold shift, several percent of 0.6 V, while vref must hold about 2.3%.
      - A threshold-cancelling MOS reference with a compensated temperature slope.
      - Not built yet: pending rows ``vref_crossings`` and ``temperature_drift``.
+
+Review of the release changes
+-----------------------------
+
+The divider reset, the release timing, the pump's enable, the preset release and the loop bench's two runs changed the plan again, so the specification and a description of these changes were read by a review with no part in them, which worked cases by arithmetic and a linear loop model (Icp 400 uA, R 8 kOhm, C1 19 pF, C2 0.5 pF, 250 MHz/V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - serious
+     - The measured first-pair errors at ff are -313, -209 and -105 ps at three VCO phases 104 ps apart, so an unsampled phase reaches about -417 ps. A 300 ps first pair moves 120 fC, vctrl falls to about 0.32 V (0.22 V from -417 ps), and the error stays above 250 ps for up to 20 cycles with the pump out of compliance. The settling run starts every corner from 150 ps, so CI never runs that case.
+     - Not fixed yet. The spread needs the CML divider's reset back or a replica of the feedback delay in the PFD's reference input (design notes, Divider release).
+     - Pending rows ``release_phase_error`` and ``release_worst_case`` (a settling run from the worst measured release error, printing the lowest vctrl).
+   * - C2
+     - serious
+     - chain_rst falls at an arbitrary phase of the free-running div2. If a div2 rise reaches the div4 stage as its reset is removed, a runt can reach one later stage and not another, and the first fb edge comes 624 ps or 1.25 ns late (568 fC at ss).
+     - Not fixed yet. Retime the dividers' copy of chain_rst on the falling edge of div2, keep the reference-timed copy for the PFD, and centre the start state again.
+     - Pending row ``release_runt`` (the release bench stepping chain_rst across one div2 period in 10 ps steps). The three phases run so far show no outlier.
+   * - C3
+     - serious
+     - The ten-cycle run starts from the IP's own release error, which crosses zero at tt, and a 5 ps error moves 2 fC against 1.2 fC of pump mismatch, so the sign check can pass or fail with the tank's phase.
+     - Partly met: cycles within 2 ps count as neither sign, and in the runs so far every cycle was 20-200 ps off because the oscillator runs 0.6-0.9% slow until release. Steps of +150 ps and then -300 ps are not built yet.
+     - Loop bench rows loop_correction_sign and loop_sign_cycles_checked at every corner. Pending row ``loop_sign_cases``.
+   * - C4
+     - serious
+     - The preset bit ended the bias wait, so a write at the second logic cycle released at about 40 ns, with vref (8 us filter) near zero and no oscillator.
+     - Every mode now waits BIAS_WAIT logic cycles (6400) before using the oscillator. The transistor benches, whose bias starts settled from the operating point, compile the logic with a wait of 4 cycles, which the Makefile states.
+     - benches/logic/preset_tb.sv (held through the wait), and a planted copy that skips the wait fails it.
+   * - C5
+     - serious
+     - A tail write while running re-released the loop: hold pulled vctrl to vpreset and the new first pair could be 400 ps off, for a change the loop could have tracked. An amplitude write did the same for nothing.
+     - In preset mode a tail write applies while running and an amplitude write waits. A band write releases again. locked is cleared whenever the sequencer is not running, so it falls on a new release.
+     - benches/logic/preset_tb.sv: tail, amplitude and band writes while running.
+   * - C6
+     - minor
+     - The reset tail code 23 gives about 0.94 V at ff, above the 0.9 V range, with node peaks near 1.47 V while the sequencer waits.
+     - Not changed: 23 is the code for 0.8 V at tt, which the lock rows preset, and calibration starts from full scale (1.74 V peaks at ff) in any case. The peak devices see is for the amplitude work.
+     - ``coilclk:spec:amplitude_accuracy`` and the design notes (Oscillator).
+   * - C7
+     - minor
+     - A sampler at ref + 500 ps never sees an early feedback edge.
+     - Already built: a second sampler clocked by fb delayed about 500 ps samples dn (S1).
+     - pfd bench rows lock_window_early and lock_window_late at every corner.
+   * - C8
+     - minor
+     - The plan's loop table does not match the filter as built.
+     - The filter is 8.1 kOhm, 19 pF and 0.48 pF, sized for the 320 MHz/V at the calibrated amplitude (design notes, Departures from the plan). The loop bench measures 0.56 pF in total on vctrl.
+     - ``coilclk:spec:phase_margin``.
+   * - C9
+     - minor
+     - The ten-cycle run's pre-release part and a second run for the sign cases would take the loop bench to about 22 CPU minutes a corner.
+     - Measured: the loop bench takes @LOOP_CPU@ CPU minutes a corner with the ten-cycle run.
+     - The loop bench prints total_cpu_s at every corner.

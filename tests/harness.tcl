@@ -37,3 +37,28 @@ proc check_near {name value expected tolerance} {
 proc known_miss {name reason} {
     lappend harness::misses "$name: $reason"
 }
+
+# Compile a logic bench around one source, run it in Icarus and return the count it prints
+proc logic_bench_count {bench source name figure} {
+    set build [file join [file dirname $bench] .. .. build logic]
+    file mkdir $build
+    set vvp [file join $build $name.vvp]
+    exec iverilog -g2012 -o $vvp $source $bench 2>@1
+    set log [exec vvp -n $vvp 2>@1]
+    if {![regexp "$figure = (\\d+)" $log -> count]} {
+        error "no $figure line from $name"
+    }
+    return $count
+}
+
+# Write a copy of a source with a deliberate test bug, or fail when the pattern is gone
+proc write_planted_copy {text pattern replacement comment path} {
+    if {[regsub $pattern $text $replacement mutant] != 1} {
+        error "the pattern for '$comment' is not in the source"
+    }
+    set channel [open $path w]
+    puts $channel "// Deliberate test bug: $comment"
+    puts -nonewline $channel $mutant
+    close $channel
+    return $path
+}

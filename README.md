@@ -3,32 +3,39 @@
 coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv devices, rppd resistors, cap_cmim capacitors). It is the sampling-clock IP of a multi-GS/s ADC. It multiplies a 195-205 MHz reference by 32 into an LC oscillator at 6.24-6.56 GHz and gives the converter clock at the oscillator divided by 2, 4 or 8. The oscillator's tank amplitude is set by a digital calibration after Berny, Niknejad and Meyer ("A 1.8-GHz LC VCO With 1.3-GHz Tuning Range and Digital Amplitude Calibration", Section II-C): a peak detector and a latched comparator against a programmable reference drive a state machine, which steps the tail-current DAC down from full scale until the comparator trips and then powers the detector off.
 
 ```
- ref_in -> ref_buffer -+-> pfd --> charge_pump --> loop_filter --vctrl--> vco_core + coil --+--> cml_div2 --+--> tspc_div2 -> tspc_div2 -> cmos_div2 -> cmos_div2 --> fb
-                       |    ^ \-> win_bad      ^ hold, cp_en              ^ band, tail      |    (3.2 GHz)  |     (1.6 GHz)   (0.8 GHz)                  (200 MHz)
-                       |    +-----------------------------------------------------------------------------------------------------------------------------+
-                       +-> cmos_div2 -> clk_logic                                           |              +--> output_buffer (/2, /4, /8) --> clk_outp, clk_outn
-                                                                                            +--> peak_detector -> comparator (against amp_reference) --> cmp_out
+ ref_in -> ref_buffer -+-> pfd --> charge_pump --> loop_filter --vctrl--> vco_core + coil --+--> cml_div2 -> cml_to_cmos --> tspc_div2 -> tspc_div2 -> cmos_div2 -> cmos_div2 -> tspc_dff (on div4) --> fb
+                       |    ^ \-> win_bad      ^ hold, cp_en              ^ band, tail      |   (3.2 GHz)                    (1.6 GHz)    (0.8 GHz)                                     (200 MHz)
+                       |    +-------------------------------------------------------------------------------------------------------------------------------------------------------------+
+                       +-> div_release (div_rst retimed on ref) --> chain_rst: holds the PFD and every stage after the converter
+                       +-> cmos_div2 -> clk_logic                                          |              +--> output_buffer (/2, /4, /8) --> clk_outp, clk_outn
+                                                                                           +--> peak_detector -> comparator (against amp_reference) --> cmp_out
  vref_bias: constant-gm core and MOS reference -> vref and bias currents      coilclk_ctrl (SystemVerilog, clk_logic): calibration, sequencer, lock detection, registers
 ```
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models. Random jitter and phase noise are not estimated yet. The run names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`) or the block bench under `benches/blocks/`.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `signoff sim benches/whole_loop.toml loop` or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Lock from preset codes with a phase error | not met: calibration failed (cal_fail), and vctrl rose to 1.14 V after release | 2000 ns at most | loop, tt_1v20_27C, schematic, 400 ns run outside CI |
-| Power, tail at full scale, loop not locked | 15.1 mW | 40 mW at 6.4 GHz with /2 output | loop, tt_1v20_27C, schematic, 400 ns run outside CI |
-| Whole-loop CPU cost | 8.6 CPU seconds a simulated ns | | loop, tt_1v20_27C, schematic, 400 ns run outside CI |
-| Band coverage | 5.807-7.008 GHz (tt), 5.694-6.956 GHz (ss), 5.920-7.019 GHz (ff) | 6.24-6.56 GHz | vco, each corner, schematic |
-| Least band overlap | 38.4% (tt), 33.3% (ss), 38.7% (ff) | 25% at least | vco, each corner, schematic |
-| Oscillator gain at 6.4 GHz, full-scale tail | 211 MHz/V (tt) | | vco, tt_1v20_27C, schematic |
-| Pump current, up/down mismatch over 0.35-0.85 V | 409 uA, 0.65% (tt) | | benches/blocks/pump_dc.sp, tt_1v20_27C, schematic |
-| vref | 0.609 V (tt), 0.592 V (ss), 0.594 V (ff) | | benches/blocks/vref_bias_dc.sp, schematic |
-| Converter clock at /2, 6.4 GHz | 806 mVpp, 49.2% duty (tt) | 400 mVpp, 45-55% | benches/blocks/clock_chain.sp, tt_1v20_27C, schematic |
-| PFD reset pulse | 152-166 ps (tt), 211-231 ps (ss), 109-120 ps (ff) | | benches/blocks/pfd.sp, each corner, schematic |
+The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
-The whole loop does not lock yet: in its first run the amplitude reference settled more slowly than the logic waits after enabling it, so the calibration failed at full scale (design notes, whole-loop simulation cost). Rows that are not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
+| Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C | Limit | Run |
+|---|---|---|---|---|---|
+| Lock from preset codes, first pair 150 ps apart | @LOCK_TT@ | @LOCK_SS@ | @LOCK_FF@ | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
+| Preset band, vctrl for 6.4 GHz, oscillator gain | @BAND_TT@ | @BAND_SS@ | @BAND_FF@ | | loop, step 1 (transistor VCO core, tail code 23) |
+| Capacitance on vctrl, against the filter's 0.48 pF | @CV_TT@ | @CV_SS@ | @CV_FF@ | | loop, step 1 and pre-run (transistors) |
+| Wrong VCO counts in 10 fb periods after release | @COUNT_TT@ | @COUNT_SS@ | @COUNT_FF@ | 0 | loop, ten-cycle run (whole transistor deck) |
+| Cycles whose pump charge does not oppose the phase error | @SIGN_TT@ | @SIGN_SS@ | @SIGN_FF@ | 0 | loop, ten-cycle run (whole transistor deck) |
+| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | @POWER_TT@ | @POWER_SS@ | @POWER_FF@ | 40 mW at tt | loop, ten-cycle run (whole transistor deck) |
+| Loop bench CPU time | @CPU_TT@ | @CPU_SS@ | @CPU_FF@ | 30 min a run | loop |
+| Whole transistor loop from preset codes, first pair 150 ps apart | @WHOLE@ | | | 2000 ns at most | `make loop` (whole_loop, loop), outside CI |
+| First fb edge after release, against its reference edge | -183 to +25 ps | -36 to +172 ps | -313 to -105 ps (missed) | 200 ps | benches/blocks/div_release.sp, three VCO phases |
+| Band coverage | 5.804-7.000 GHz | 5.707-6.978 GHz | 5.904-6.985 GHz | 6.24-6.56 GHz | vco |
+| Least band overlap | 38.0% | 34.4% | 36.9% | 25% at least | vco |
+| Largest pump charge a cycle in the 20 cycles after hold and cp_en release, aligned inputs (steady offset) | 5.3 fC (-4.8 ps) | 2.3 fC (+2.8 ps) | 8.5 fC (-11.6 ps) | | benches/blocks/pump_release.sp |
+| Pump current over 0.35-0.85 V, up/down mismatch | 397-421 uA, 0.62% | 334-356 uA, 0.68% | 455-484 uA, 1.09% | | benches/blocks/pump_dc.sp |
+| Converter clock at /2, 6.4 GHz | 806 mVpp, 49.2% duty | | | 400 mVpp, 45-55% | benches/blocks/clock_chain.sp |
+
+The first fb edge after release misses its 200 ps bound at ff, and the divider chain miscounts at ss in the highest band. These and every row that is not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
 
 ## Setting up and running
 
@@ -36,7 +43,7 @@ On a fresh machine, two commands do all the set-up. Each installs what it needs,
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the whole loop on transistors at the typical corner, with the logic co-simulated. It takes about 8.6 CPU seconds a simulated ns, so its 1 us run from reset through calibration, release and lock takes about 2.4 CPU hours, and it stays outside CI. |
+| `make loop` | Runs the whole loop on transistors at the typical corner from preset codes, with the logic co-simulated, to lock and 40 locked cycles. It takes about @WHOLE_CPU@ CPU minutes and stays outside CI. |
 | `make test` | Runs the project's own tests, then `signoff run signoff/coilclk.toml` whole. CI (`.ci/run`) calls this. |
 
 `make vco` runs the tuning bench at the typical corner. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.
@@ -50,12 +57,28 @@ You need these tools on the path:
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 - Tcl 8.6 with tcllib, Python 3 with NumPy, and gnuplot for the plots. `make` installs the Debian and PyPI packages when they are missing.
 
+## Registers
+
+| Address | Name | Bits |
+|---|---|---|
+| 0 | CTRL | 0 manual band, 1 restart (write only), 2 preset release (with bit 0) |
+| 1 | BAND | 3:0 band code in manual mode |
+| 2 | AMP | 3:0 amplitude target, 0.5-0.9 V in 16 steps |
+| 3 | PUMP | 1:0 pump current, 5:4 output divide |
+| 4 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 write pending, 6:4 sequencer state (read only) |
+| 5 | TAIL | 5:0 tail code for a preset release, and the code the oscillator runs at while the sequencer waits (reset 23) |
+| 6 | ACTIVE | 7:4 amplitude code, 3:0 band code in use (read only) |
+| 7 | COUNT | last 512-cycle feedback count less 512 (read only) |
+
+A preset release (CTRL = 5) waits for the bias like every other start, then releases the loop at the BAND and TAIL codes without calibration. While it runs, a TAIL write changes the tail at once, an AMP write waits, and a BAND write releases the loop again.
+
 ## Departures from the specification and the plan
 
 - The varactor is an sg13_lv_nmos pair with rfmode=1 in inversion mode (gate on the tank, source and drain on vctrl, bulk on vss), not an accumulation-mode device. The kit's accumulation-mode varicap stops a transient above 50 C, so it can't serve from -40 C to 125 C.
 - The calibration steps the tail down in coarse steps of 8 codes, then in single codes, instead of one code at a time. This is one of the faster routines that the calibration paper's Section V allows, and it keeps a calibration within 16 steps.
 - The fixed tail leg is 1.3 mA, and a calibration that never trips leaves the tail at code 0 with cal_fail set.
 - The loop filter is sized for the oscillator gain at the calibrated amplitude (about 320 MHz/V): 8.1 kOhm, 19 pF and 0.48 pF in total on vctrl.
+- The CML divider and the converter after it run free. Only the later divider stages and the PFD are held until the reference edge that releases the chain, and fb is retimed onto div4.
 
 These are explained in the design notes (doc/design-notes.md), and the review of the plan is in doc/design_review.rst.
 
@@ -65,8 +88,8 @@ These are explained in the design notes (doc/design-notes.md), and the review of
 |---|---|
 | circuits | One SPICE subcircuit a block, and the analog top level (coilclk.spice) |
 | logic | The control logic, coilclk_ctrl |
-| benches | The signoff benches (loop, vco) and block benches |
-| model | The behavioural loop, its Verilog-A oscillator and the loop equations |
+| benches | The signoff benches (loop, vco), the loop bench's decks and the block benches |
+| model | The behavioural oscillators and the loop equations |
 | scripts | Measurements, plots and set-up |
 | signoff | The sign-off configuration, the locked limits and the pending list |
 | tests | The project's own tests (`tclsh tests/run.tcl`) |

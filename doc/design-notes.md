@@ -51,9 +51,9 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Amplifier range.** Servoing the PMOS side conflicted with the sink gate's range. The PMOS diode is programmed and a strong-inversion NMOS sink with its gate near 0.6 V is servoed.
 - **Switch and mirror sizes at ss.** At ss and vctrl 0.85 V the 8 um dn switch saturated (now 16 um), and 2 um mirror PMOS devices pushed the input pairs into triode (now 16 um).
 - **hold loads vref.** vpreset is vref behind its 100 kOhm, 10 pF filter, so asserting hold with vctrl far from 0.6 V takes microseconds. The sequencer asserts hold from reset, and the loop bench presets vctrl.
-- **Disabling the pump lost its operating point.** cp_en cut every current leg, so the source, replica, error amplifier and idle buffer started from nothing at release and kicked +55, +85 and +38 fC into the filter at ss (review finding L3). The legs now stay on. cp_en enters a NAND with each PFD output, so while it is low both currents flow through the idle switches. The pump_release block bench (hold and cp_en released together, ref and fb aligned) reads -1.5 to -7.5 fC in the first cycle after release, within one or two cycles of the steady value at tt, ss and ff.
-- **Switch gate skew.** Each switch pair is now driven from one PFD output, through an inverter on one side and an always-on transmission gate on the other, with a weak cross-coupled pair between them. The dn pair's gates cross within 2.5-7 ps at every corner. The up pair's drivers rise slowly on purpose so that the PMOS pair crosses near 0.4 V, which leaves 34-62 ps between its gates at mid-rail, so review finding L2 is only partly repaired. The net charge a cycle with aligned inputs depends on the driver ratio by several fC, and no single ratio nulls tt, ss and ff together. With the sizes drawn, the open-loop static offset is -6 ps at tt, +2 ps at ss and -13 ps at ff (pump_release, cycles 10-19).
-- **Slow wander after release.** idle - vctrl moved by up to 25 mV and the sink gate by 3-4 mV over about 100 ns after release at ss. Doubling the idle buffer's tail to 50 uA and low-passing the error amplifier's vctrl input (20 kOhm, 0.25 pF) reduced the wander without removing it. The slow loop is not identified yet.
+- **Disabling the pump lost its operating point.** cp_en cut every current leg, so the source, replica, error amplifier and idle buffer started from nothing at release and kicked +55, +85 and +38 fC into the filter at ss (review finding L3). The legs now stay on. cp_en enters a NAND with each PFD output, so while it is low both currents flow through the idle switches. The pump_release block bench (hold and cp_en released together, ref and fb aligned) reads at most 5.3, 2.3 and 8.5 fC a cycle over the first 20 cycles at tt, ss and ff, which is the steady offset of the aligned pump (-4.8, +2.8 and -11.6 ps) with no kick at release.
+- **Switch gate skew.** Each switch pair is now driven from one PFD output, through an inverter on one side and an always-on transmission gate on the other, with a weak cross-coupled pair between them. The dn pair's gates cross within 2.5-7 ps at every corner. The up pair's drivers rise slowly on purpose so that the PMOS pair crosses near 0.4 V, which leaves 34-62 ps between its gates at mid-rail, so review finding L2 is only partly repaired. The net charge a cycle with aligned inputs depends on the driver ratio by several fC, and no single ratio nulls tt, ss and ff together. With the sizes drawn, the open-loop static offset is -4.8 ps at tt, +2.8 ps at ss and -11.6 ps at ff (pump_release, cycles 10-19).
+- **Slow wander after release.** idle - vctrl moved by up to 25 mV and the sink gate by 3-4 mV over about 100 ns after release at ss. Doubling the idle buffer's tail to 50 uA reduced the wander without removing it. A 20 kOhm, 0.25 pF low-pass on the error amplifier's vctrl input helped little and was taken out, because it stored charge from vctrl that the ten-cycle run's charge reading could not see (at ff it made a cycle with fb 24 ps late read -9 fC). The slow loop is not identified yet.
 
 ## Amplitude detection
 
