@@ -29,7 +29,7 @@ build/logic/coilclk_ctrl.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s coilclk_ctrl -o $@ $(LOGIC_SOURCES)
 
-build/logic/coilclk_ctrl_bench.vvp: $(LOGIC_SOURCES)
+build/logic/coilclk_ctrl_bench.vvp: $(LOGIC_SOURCES) Makefile
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s coilclk_ctrl -P coilclk_ctrl.BIAS_WAIT=6 -o $@ $(LOGIC_SOURCES)
 
