@@ -348,7 +348,7 @@ set reference_high [expr {0.5 * $reference_period - $reference_edge}]
 set load_step_time 40e-9
 set load_step 0.05
 set vpreset_guess 0.6
-set prerun_stop 90e-9
+set prerun_stop 130e-9
 set deck [file join $settle_dir prerun.sp]
 write_deck [file join $templates prerun.sp] $deck [list \
     @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $settle_dir prerun_part.spice] @ROOT@ $root \
