@@ -3,9 +3,12 @@
 .include @NETLIST@
 .include @ROOT@/circuits/coilclk.spice
 
-* Newton tolerances as in the lock run. KLU needs rshunt to get through the operating point.
+* Newton tolerances as in the lock run
+* The operating point at ff_1v26_m40C failed every stepping method with rshunt at 1e12 and
+* converges at once with 1e9, which leaks 1 nA at 1 V from each node, under 0.02 ps of phase
+* error on vctrl.
 .options reltol=2e-3 vntol=1e-5 abstol=1e-10
-.options klu rshunt=1e12 method=trap
+.options klu rshunt=1e9 method=trap
 
 .param stop_time=@STOP@
 .csparam vdd_level={vdd}

@@ -20,7 +20,15 @@ These notes keep each design failure met while building coilclk, with its cause 
 
 The whole loop on transistors holds about 270 sg13_lv devices, and ngspice spends about 15 us on each PSP103 evaluation. A time point takes about 3.3 Newton iterations, and the 3 ps maximum step with the dividers' edges gives about 390 accepted points a simulated ns. A 400 ns run of benches/loop.sp at tt_1v20_27C took 3445 CPU seconds, which is 8.6 CPU seconds a simulated ns (whole_loop configuration, schematic, on a loaded 8-core machine). Replacing the rppd resistors by ideal ones changed nothing, so the cost is in the MOS devices.
 
-A lock run needs about 440 ns before release (start, 80 ns of detector settling, up to 15 calibration steps of 20 ns) and about 350 ns after it (lock and 40 locked reference cycles). That is about 110 CPU minutes at one corner, which is past the 30 minutes at which the specification splits the loop bench and past what CI can run at three corners. The whole loop is therefore a make target (`make loop`, configuration benches/whole_loop.toml) outside CI, and its rows stay pending. The next release splits it as the specification allows: a settling run on the fitted model and ten reference cycles on transistors started in lock.
+A lock run with calibration needs about 440 ns before release (start, 80 ns of detector settling, up to 15 calibration steps of 20 ns) and about 350 ns after it (lock and 40 locked reference cycles). That is about 110 CPU minutes at one corner, which is past the 30 minutes at which the specification splits the loop bench and past what CI can run at three corners.
+
+### Loop bench
+
+The loop bench therefore takes the specification's two runs at every corner. Step 1 measures the transistor core's tuning at tail code 23 and picks the band that crosses 6.4 GHz nearest 0.6 V, then runs the core with the whole chain for the release delay, the steady delay and the varactor's capacitance on vctrl. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors with the logic co-simulated, and fits the oscillator and dividers as a Verilog-A model (model/README.md). A short probe of the same deck finds the model's own first-pair error, and the reference is then shifted once after the releasing edge so that the first pair starts 150 ps apart. The run goes on to 2.2 us after release. The ten-cycle run is the whole transistor deck from the same preset codes with `set xtrtol=7`, KLU with rshunt, and a 3 ps maximum step, at about 4.5 CPU s a simulated ns. @LOOP_CPU_NOTE@
+
+### Whole transistor loop at tt
+
+`make loop` runs the whole deck at tt from the same preset codes. A first run to just past the first pair finds its error, and the second run shifts the reference after the releasing edge so that the first pair is 150 ps apart, which leaves everything before that edge as it was. It then runs 100 reference cycles. @WHOLE_NOTE@
 
 ### First whole-loop runs
 

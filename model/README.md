@@ -104,3 +104,17 @@ The phase error falls smoothly and without ringing through zero about 50 ns afte
 The first pump pulse moves vctrl by Icp times the phase error over C2, 0.21 V at 150 ps. A preset of more than 175 ps in either direction therefore leaves the 0.35-0.85 V control window for a few nanoseconds, and the 200 ps preset limit is just outside it.
 
 The 1.5 us run takes 26-29 s of CPU, which is about 19 ms per simulated ns.
+
+## Oscillator and dividers of the loop bench
+
+`loop_vco.va` stands for the VCO core, its coil and the whole divider chain in the loop bench's settling run. It turns a bounded quadrature state at the oscillator frequency over 32, so it steps at the reference's pace, with the frequency a cubic in vctrl fitted by the bench at its corner. While chain_rst is high the state is held at a start phase, chosen so that the first fb edge after release comes where the transistor chain's does. fb is an analog tanh edge, at the chain's measured rise time, taken from the state rotated by the chain's steady delay and driven through 500 Ohm, so the simulator places its crossing and the transistor PFD reads it without a bridge. fb is held low until a quarter period before its first edge, because that edge can come more than one divided period after release. The bench loads vctrl with the varactor's measured capacitance beside the model.
+
+| Parameter | Meaning |
+|---|---|
+| c0-c3 | tuning curve, Hz against vctrl in V, clamped to vmin-vmax |
+| divide | divide ratio folded into the state, 32 |
+| phase0 | start phase of the state in reset |
+| delay, rise, rout | chain delay, fb 20-80% rise time and output resistance |
+| arm | time after release at which fb is armed |
+
+`tests/test_loop_vco.tcl` runs the model alone and checks the first edge, the period, the rise time and the duty cycle.
