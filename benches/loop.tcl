@@ -538,10 +538,12 @@ foreach needed [list $cycles_template $cycles_script] {
 }
 set cycles_dir [file join $run_dir cycles]
 file mkdir $cycles_dir
-# Stop 0.7 of a period after the eleventh ref edge
+# Stop 0.7 of a period after the twelfth ref edge
 # The step 3 measurement reads the pump charge half a period after the last pair, so ten whole
-# cycles follow the first pair only with that much left over.
-set cycles_stop [expr {$release_time + 11.7 * $reference_period}]
+# cycles follow the first pair only with that much left over. The whole deck's clk_logic divider
+# can start in the other phase from the pre-run's, which releases the chain one reference period
+# later, so one more period is run.
+set cycles_stop [expr {$release_time + 12.7 * $reference_period}]
 set deck [file join $cycles_dir cycles.sp]
 write_deck $cycles_template $deck [list \
     @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @STIM@ $stimulus_file \

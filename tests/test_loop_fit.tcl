@@ -4,11 +4,17 @@ source [file join [file dirname [file normalize [info script]]] .. scripts loop_
 
 namespace eval loop_fit_test {
     variable pi [expr {acos(-1)}]
+    variable cases 0
 }
 
-# Write a temporary file
+# Write a case file under build/tests, which the last line of this file removes
+set loop_fit_test::scratch [file join [file dirname [file normalize [info script]]] .. build tests loop_fit]
+file mkdir $loop_fit_test::scratch
 proc loop_fit_test::temporary {text} {
-    set channel [file tempfile path loop_fit_case.txt]
+    variable scratch
+    variable cases
+    set path [file join $scratch case[incr cases].txt]
+    set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
     return $path
@@ -191,3 +197,5 @@ check "a continued line is joined" {[string match "*xdiv2 vdd vss fast vss quart
 check_error "a port that reaches nothing" {loop_fit::part_netlist $path top part {buffer} {vdd out}}
 check_error "a cell that isn't there" {loop_fit::part_netlist $path top part {pfd} {vdd}}
 check_error "a top cell that isn't there" {loop_fit::part_netlist $path other part {buffer} {vdd}}
+
+file delete -force $loop_fit_test::scratch

@@ -20,13 +20,14 @@ The loop's lock is shown by the two runs that the specification allows when the 
 
 | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C | Limit | Run |
 |---|---|---|---|---|---|
-| Lock from preset codes, first pair 150 ps apart | @LOCK_TT@ | @LOCK_SS@ | @LOCK_FF@ | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
-| Preset band, vctrl for 6.4 GHz, oscillator gain | @BAND_TT@ | @BAND_SS@ | @BAND_FF@ | | loop, step 1 (transistor VCO core, tail code 23) |
-| Capacitance on vctrl, against the filter's 0.48 pF | @CV_TT@ | @CV_SS@ | @CV_FF@ | | loop, step 1 and pre-run (transistors) |
-| Wrong VCO counts in 10 fb periods after release | @COUNT_TT@ | @COUNT_SS@ | @COUNT_FF@ | 0 | loop, ten-cycle run (whole transistor deck) |
-| Cycles whose pump charge does not oppose the phase error | @SIGN_TT@ | @SIGN_SS@ | @SIGN_FF@ | 0 | loop, ten-cycle run (whole transistor deck) |
-| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | @POWER_TT@ | @POWER_SS@ | @POWER_FF@ | 40 mW at tt | loop, ten-cycle run (whole transistor deck) |
-| Loop bench CPU time | @CPU_TT@ | @CPU_SS@ | @CPU_FF@ | 30 min a run | loop |
+| Lock from preset codes, first pair about 150 ps apart | 224.5 ns (first pair 141.7 ps) | 324.8 ns (first pair 149.7 ps) | @LOCK_FF@ | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
+| Preset band, vctrl for 6.4 GHz, oscillator gain | 9, 0.684 V, 313 MHz/V | 8, 0.709 V, 303 MHz/V | @BAND_FF@ | | loop, step 1 (transistor VCO core, tail code 23) |
+| Capacitance on vctrl, against the filter's 0.48 pF | 0.587 pF (varactor 0.174 pF) | 0.581 pF (varactor 0.143 pF) | @CV_FF@ | | loop, step 1 and pre-run (transistors) |
+| Wrong VCO counts in 10 fb periods after release | 0 of 10 | 0 of 10 | @COUNT_FF@ | 0 | loop, ten-cycle run (whole transistor deck) |
+| Cycles whose pump charge does not oppose the phase error | 0 of 10 | 0 of 9 | @SIGN_FF@ | 0 | loop, ten-cycle run (whole transistor deck) |
+| First pair and oscillator frequency before release, vctrl held at vpreset | -118.4 ps, 6.3577 GHz | -39.1 ps, 6.3586 GHz | @FIRST_FF@ | | loop, ten-cycle run (whole transistor deck) |
+| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.8 mW | 9.8 mW | @POWER_FF@ | 40 mW at tt | loop, ten-cycle run (whole transistor deck) |
+| Loop bench CPU time | 21.0 min | 20.6 min | @CPU_FF@ | 30 min a run | loop |
 | Whole transistor loop from preset codes, first pair 150 ps apart | @WHOLE@ | | | 2000 ns at most | `make loop` (whole_loop, loop), outside CI |
 | First fb edge after release, against its reference edge | -183 to +25 ps | -36 to +172 ps | -313 to -105 ps (missed) | 200 ps | benches/blocks/div_release.sp, three VCO phases |
 | Band coverage | 5.804-7.000 GHz | 5.707-6.978 GHz | 5.904-6.985 GHz | 6.24-6.56 GHz | vco |
