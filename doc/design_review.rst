@@ -56,7 +56,7 @@ First review
      - serious
      - The CPU table summed to 275 minutes and showing lock with the slow detector needed 3.2 us of transistor loop.
      - Faster lock detection, a short transistor run, and the per-step cost measured in the first release.
-     - The loop bench prints cpu_s_per_ns. A 400 ns run at tt took 8.6 CPU seconds a simulated ns, so a lock run costs about 110 CPU minutes (design notes, whole-loop simulation cost). The split comes next: ``coilclk:spec:lock_typical``.
+     - The loop bench takes the specification's two runs at every corner and prints each step's CPU seconds: at tt about 3.5 CPU minutes of block fits, 5 of settling run and 12.5 of ten transistor cycles, 21 minutes in all (20.6 at ss). The whole transistor loop at tt, from preset codes to lock and 100 reference cycles, is ``make loop`` outside CI: 61 CPU minutes for 596 simulated ns, locked in 213.6 ns (design notes, Whole transistor loop at tt).
    * - R9
      - minor
      - A new amplitude target written after calibration never took effect, and one written during the step-down moved the threshold mid-sweep.
@@ -248,5 +248,5 @@ The divider reset, the release timing, the pump's enable, the preset release and
    * - C9
      - minor
      - The ten-cycle run's pre-release part and a second run for the sign cases would take the loop bench to about 22 CPU minutes a corner.
-     - Measured: the loop bench takes @LOOP_CPU@ CPU minutes a corner with the ten-cycle run.
+     - Measured: the loop bench takes about 21 CPU minutes a corner with the ten-cycle run (tt 21.0, ss 20.6).
      - The loop bench prints total_cpu_s at every corner.

@@ -14,21 +14,21 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `signoff sim benches/whole_loop.toml loop` or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named; the loop figures are from the CI run of the commit that landed them. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `signoff sim benches/whole_loop.toml loop` or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
 | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C | Limit | Run |
 |---|---|---|---|---|---|
-| Lock from preset codes, first pair about 150 ps apart | 224.5 ns (first pair 141.7 ps) | 324.8 ns (first pair 149.7 ps) | @LOCK_FF@ | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
-| Preset band, vctrl for 6.4 GHz, oscillator gain | 9, 0.684 V, 313 MHz/V | 8, 0.709 V, 303 MHz/V | @BAND_FF@ | | loop, step 1 (transistor VCO core, tail code 23) |
-| Capacitance on vctrl, against the filter's 0.48 pF | 0.587 pF (varactor 0.174 pF) | 0.581 pF (varactor 0.143 pF) | @CV_FF@ | | loop, step 1 and pre-run (transistors) |
-| Wrong VCO counts in 10 fb periods after release | 0 of 10 | 0 of 10 | @COUNT_FF@ | 0 | loop, ten-cycle run (whole transistor deck) |
-| Cycles whose pump charge does not oppose the phase error | 0 of 10 | 0 of 9 | @SIGN_FF@ | 0 | loop, ten-cycle run (whole transistor deck) |
-| First pair and oscillator frequency before release, vctrl held at vpreset | -118.4 ps, 6.3577 GHz | -39.1 ps, 6.3586 GHz | @FIRST_FF@ | | loop, ten-cycle run (whole transistor deck) |
-| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.8 mW | 9.8 mW | @POWER_FF@ | 40 mW at tt | loop, ten-cycle run (whole transistor deck) |
-| Loop bench CPU time | 21.0 min | 20.6 min | @CPU_FF@ | 30 min a run | loop |
-| Whole transistor loop from preset codes, first pair 150 ps apart | @WHOLE@ | | | 2000 ns at most | `make loop` (whole_loop, loop), outside CI |
+| Lock from preset codes, first pair about 150 ps apart | 224.5 ns (first pair 141.7 ps) | 324.8 ns (first pair 149.7 ps) | 184.5 ns (first pair 155.9 ps) | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
+| Preset band, vctrl for 6.4 GHz, oscillator gain | 9, 0.684 V, 313 MHz/V | 8, 0.709 V, 303 MHz/V | 10, 0.722 V, 292 MHz/V | | loop, step 1 (transistor VCO core, tail code 23) |
+| Capacitance on vctrl, against the filter's 0.48 pF | 0.587 pF (varactor 0.174 pF) | 0.581 pF (varactor 0.143 pF) | 0.591 pF (varactor 0.203 pF) | | loop, step 1 and pre-run (transistors) |
+| Wrong VCO counts in the fb periods after release | 0 of 11 | 0 of 10 | 0 of 10 | 0 | loop, ten-cycle run (whole transistor deck) |
+| Cycles whose pump charge does not oppose the phase error | 0 of 11 | 0 of 10 | 1 of 10 (listed miss) | 0 | loop, ten-cycle run (whole transistor deck) |
+| First pair and oscillator frequency before release, vctrl held at vpreset | -127.0 ps, 6.3587 GHz | -10.5 ps, 6.3589 GHz | -95.9 ps, 6.3417 GHz | | loop, ten-cycle run (whole transistor deck) |
+| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.8 mW | 9.8 mW | 14.6 mW | 40 mW at tt | loop, ten-cycle run (whole transistor deck) |
+| Loop bench CPU time | 21.9 min | 21.2 min | 21.8 min | 30 min a run | loop |
+| Whole transistor loop from preset codes, first pair 150 ps apart | 213.6 ns, 0 wrong counts in 99 fb periods, 0 wrong signs in 98 cycles, 18.5 ps static phase error, 11.2 mW | | | 2000 ns at most | `make loop` (whole_loop, loop), outside CI, 61 CPU minutes |
 | First fb edge after release, against its reference edge | -183 to +25 ps | -36 to +172 ps | -313 to -105 ps (missed) | 200 ps | benches/blocks/div_release.sp, three VCO phases |
 | Band coverage | 5.804-7.000 GHz | 5.707-6.978 GHz | 5.904-6.985 GHz | 6.24-6.56 GHz | vco |
 | Least band overlap | 38.0% | 34.4% | 36.9% | 25% at least | vco |
@@ -36,7 +36,7 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Pump current over 0.35-0.85 V, up/down mismatch | 397-421 uA, 0.62% | 334-356 uA, 0.68% | 455-484 uA, 1.09% | | benches/blocks/pump_dc.sp |
 | Converter clock at /2, 6.4 GHz | 806 mVpp, 49.2% duty | | | 400 mVpp, 45-55% | benches/blocks/clock_chain.sp |
 
-The first fb edge after release misses its 200 ps bound at ff, and the divider chain miscounts at ss in the highest band. These and every row that is not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
+The first fb edge after release misses its 200 ps bound at ff, the divider chain miscounts at ss in the highest band, and at ff one cycle of the ten-cycle run reads a charge of the wrong sign (design notes, Model and measurement). These and every row that is not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
 
 ## Setting up and running
 
@@ -44,7 +44,7 @@ On a fresh machine, two commands do all the set-up. Each installs what it needs,
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the whole loop on transistors at the typical corner from preset codes, with the logic co-simulated, to lock and 40 locked cycles. It takes about @WHOLE_CPU@ CPU minutes and stays outside CI. |
+| `make loop` | Runs the whole loop on transistors at the typical corner from preset codes, with the logic co-simulated, to lock and 40 locked cycles. It took 61 CPU minutes for 596 simulated ns and stays outside CI. |
 | `make test` | Runs the project's own tests, then `signoff run signoff/coilclk.toml` whole. CI (`.ci/run`) calls this. |
 
 `make vco` runs the tuning bench at the typical corner. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.

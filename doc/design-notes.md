@@ -24,11 +24,11 @@ A lock run with calibration needs about 440 ns before release (start, 80 ns of d
 
 ### Loop bench
 
-The loop bench therefore takes the specification's two runs at every corner. Step 1 measures the transistor core's tuning at tail code 23 and picks the band that crosses 6.4 GHz nearest 0.6 V, then runs the core with the whole chain for the release delay, the steady delay and the varactor's capacitance on vctrl. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors with the logic co-simulated, and fits the oscillator and dividers as a Verilog-A model (model/README.md). A short probe of the same deck finds the model's own first-pair error, and the reference is then shifted once after the releasing edge so that the first pair starts 150 ps apart. The run goes on to 2.2 us after release. The ten-cycle run is the whole transistor deck from the same preset codes with `set xtrtol=7`, KLU with rshunt, and a 3 ps maximum step, at about 4.5 CPU s a simulated ns. @LOOP_CPU_NOTE@
+The loop bench therefore takes the specification's two runs at every corner. Step 1 measures the transistor core's tuning at tail code 23 and picks the band that crosses 6.4 GHz nearest 0.6 V, then runs the core with the whole chain for the release delay, the steady delay and the varactor's capacitance on vctrl. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors with the logic co-simulated, and fits the oscillator and dividers as a Verilog-A model (model/README.md). A short probe of the same deck finds the model's own first-pair error, and the reference is then shifted once after the releasing edge so that the first pair starts 150 ps apart. The run goes on to 2.2 us after release. The ten-cycle run is the whole transistor deck from the same preset codes with `set xtrtol=7`, KLU with rshunt, and a 3 ps maximum step, at about 4.5 CPU s a simulated ns. At tt the bench took 208 CPU s for step 1, 19 s for the pre-run, 279 s for the settling run with its probe and 754 s for the ten-cycle run, 21 CPU minutes in all; ss took 20.6 minutes.
 
 ### Whole transistor loop at tt
 
-`make loop` runs the whole deck at tt from the same preset codes. A first run to just past the first pair finds its error, and the second run shifts the reference after the releasing edge so that the first pair is 150 ps apart, which leaves everything before that edge as it was. It then runs 100 reference cycles. @WHOLE_NOTE@
+`make loop` runs the whole deck at tt from the same preset codes. A first run to just past the first pair finds its error, and the second run shifts the reference after the releasing edge so that the first pair is 150 ps apart, which leaves everything before that edge as it was. It then runs 100 reference cycles. The run at tt (commit 9e83c77, schematic) released with the first pair 150.2 ps apart and locked in 213.6 ns, settling to 18.5 ps of static phase error with vctrl at about 0.70 V. Every one of 99 fb periods held 32 VCO cycles, no cycle's charge had the wrong sign, and the power was 11.2 mW. It took 61 CPU minutes for 596 simulated ns (doc/lock_whole_tt.png). The settling run at tt locked in 224.5 ns with 7.5 ps of static phase error (doc/lock_settle_tt.png).
 
 ### First whole-loop runs
 
@@ -121,3 +121,4 @@ With the CML divider running free the release is quantised to a div2 period (312
 - **Names.** `$code.txt` in a wrdata name is read as a variable, and `edge` is a reserved word in OpenVAF.
 - **More capacitance on vctrl than the model's C2.** The loop bench measures 0.36-0.41 pF on vctrl from the pump, filter and wiring and 0.14-0.20 pF of varactor, 0.56 pF in total at every corner against the 0.48 pF that the filter was sized for. The model bench must refit the pole and the phase margin with it.
 - **Started in lock, but not at vctrl for 6.4 GHz.** Until release the pump's hold switch pulls vctrl to vref, so the ten-cycle run starts with the filter's C1 at the 6.4 GHz voltage and C2 near vref, and the oscillator runs 0.6-0.9% slow before release. The run prints that frequency, so a model run can start from it.
+- **Wrong-sign cycle at ff.** In the ten-cycle run at ff a cycle with fb 21 ps late read -14 fC. The reading sums C1 v(zero) and the total on vctrl times v(vctrl), with C1 at its typical value (the ff corner's MIM is about 10% lower) and the total measured at the 6.4 GHz control voltage. In these cycles vctrl swings by 0.25 V over the varactor's nonlinear capacitance and about 70 fC a cycle flows through R, so a few percent of error in either capacitance moves the reading by more than the 10 fC of the pulse. With C1 at -10% the cycle still reads -10 fC. The next step is a reading from the pump's switch currents. The row stays a listed miss (`coilclk:spec:loop_correction_sign`).
