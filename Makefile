@@ -10,7 +10,7 @@ LOGIC_SOURCES := $(wildcard logic/*.sv)
 VA_SOURCES := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA_SOURCES))
 
-.PHONY: all deps build logic models test loop vco signoff plots clean
+.PHONY: all deps build logic models test loop vco amplitude signoff plots clean
 
 all: build
 
@@ -47,6 +47,10 @@ loop: deps build
 vco: deps build
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
 
+# One calibration on transistors in band 9
+amplitude: deps build
+	$(SIGNOFF) sim $(CONFIG) amplitude --corner $(CORNER) --at band=9 --samples 0
+
 # Run the project's tests, then the whole sign-off
 test: deps build
 	@status=0; tclsh tests/run.tcl || status=1; \
@@ -59,10 +63,12 @@ signoff: build
 WHOLE_RUN := build/signoff/whole_loop.sim.loop/spec/loop/tt_1v20_27C
 SETTLE_RUN := build/signoff/coilclk.sim.loop/spec/loop/tt_1v20_27C
 VCO_RUN := build/signoff/coilclk.sim.vco/spec/vco/tt_1v20_27C
+AMPLITUDE_RUN := build/signoff/coilclk.sim.amplitude/spec/amplitude/tt_1v20_27C_band_9.0
 plots:
 	tclsh scripts/plot_lock.tcl $(SETTLE_RUN)/settle_vctrl.txt $(SETTLE_RUN)/settle_phase_error.txt doc/lock_settle_tt.png "loop bench settling run, tt_1v20_27C, fitted oscillator and dividers, transistor PFD, pump and filter"
 	tclsh scripts/plot_lock.tcl $(WHOLE_RUN)/whole_vctrl.txt $(WHOLE_RUN)/whole_phase_error.txt doc/lock_whole_tt.png "whole transistor loop, tt_1v20_27C, schematic"
 	tclsh scripts/plot_tuning.tcl $(VCO_RUN)/vco_tuning.txt doc/tuning_tt.png "vco bench, tt_1v20_27C, schematic, tail at full scale"
+	tclsh scripts/plot_amplitude.tcl $(AMPLITUDE_RUN) 1.2 0.7933 doc/amplitude_tt.png "amplitude bench, tt_1v20_27C, band 9, code 11, schematic"
 
 clean:
 	rm -rf build

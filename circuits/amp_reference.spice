@@ -1,51 +1,93 @@
-* Amplitude reference ladder
+* Amplitude reference
 .subckt amp_reference vdd vss en rep vref code3 code2 code1 code0 refp refn
 
 * Hold vref across rm
-xota_a load_a vref ota_tail vss sg13_lv_nmos w=4u l=2u ng=2         $ 8 um2 keeps the ladder current error from offset near 0.25%
-xota_b ngate src_node ota_tail vss sg13_lv_nmos w=4u l=2u ng=2      $ as xota_a
-xload_a load_a load_a vdd vdd sg13_lv_pmos w=8u l=4u ng=2           $ wide, so load_a sits near ngate and the mirror error stays small
-xload_b ngate load_a vdd vdd sg13_lv_pmos w=8u l=4u ng=2            $ as xload_a
-xtail ota_tail en vss vss sg13_lv_nmos w=0.5u l=10u ng=1            $ acts as a tail resistor while en is high, about 4 uA
-xcomp ngate vss cap_cmim w=17u l=17u                                $ 430 fF dominant pole; the enable transient settles without ringing
+* The pair is degenerated so that its gain, not its current, sets the loop crossover, and the
+* small gate capacitance on pgate then allows a fast loop without slewing for tens of ns.
+xin_fb load_d src_node src_fb vss sg13_lv_nmos w=4u l=1u ng=1       $ 4 um2 for about 2 mV offset
+xin_ref pgate vref src_ref vss sg13_lv_nmos w=4u l=1u ng=1          $ as xin_fb
+xdeg src_fb src_ref vss rppd w=0.5u l=100u b=0                      $ 51 kOhm, crossover 60-110 MHz with 70 degrees of margin
+xtail_fb src_fb sink_gate tail_fb vss sg13_lv_nmos w=4u l=1u ng=1   $ 10 uA from the return mirror, so the loads run at the pass device's density
+xtail_ref src_ref sink_gate tail_ref vss sg13_lv_nmos w=4u l=1u ng=1 $ as xtail_fb
+xtail_fb_deg tail_fb vss vss rppd w=1u l=19.4u b=0                 $ 5 kOhm, keeps the tail impedance well above xdeg
+xtail_ref_deg tail_ref vss vss rppd w=1u l=19.4u b=0               $ as xtail_fb_deg
+xstart_fb src_fb vref start vss sg13_lv_nmos w=0.5u l=2u ng=1       $ about 1 uA from vref, so the amplifier works before the return mirror is biased
+xstart_ref src_ref vref start vss sg13_lv_nmos w=0.5u l=2u ng=1     $ as xstart_fb
+xstart_en start en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xload_d load_d load_d vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1         $ short, so the mirror pole stays above 300 MHz
+xload_o pgate load_d vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1          $ as xload_d
+
+* Enable
+* While en is low, pgate is held at vdd and the capacitor on it has no charge. When en rises, en_b
+* falls and the capacitor pulls pgate down by about one source-gate voltage, so the loop starts
+* near its operating point instead of slewing 0.55 V from vdd.
+xen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xoff pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                $ holds every current source off while en is low
+xkick pgate en_b cap_cmim w=8.5u l=8.5u                             $ 110 fF, about the gate capacitance on pgate
+xsink_off sink_gate en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ holds the return mirror off while en is low
 
 * Convert vref to current
-* The pass device is a follower, so src_node stays a low-impedance node. A PMOS pass device with rm
-* on its drain left two poles near 10 MHz and rang for hundreds of ns after en rose.
-xpass pdiode ngate src_node vss sg13_lv_nmos w=4u l=1u ng=1         $ 2 uA near weak inversion, leaves 0.45 V for the PMOS diode at 1.14 V
-xrm src_node rm_foot vss rppd w=0.5u l=590u b=0                     $ 300 kOhm, 2 uA from 0.6 V
-xrm_en rm_foot en vss vss sg13_lv_nmos w=2u l=0.13u ng=1            $ opens the only path to vss while en is low
+* Every PMOS current source on pgate is built from one unit (0.5u by 1u, 0.625 uA), so the DAC
+* keeps its ratio to vref over rm at every corner.
+xpass src_node pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=16           $ 16 units, 10 uA
+xrm src_node vss vss rppd w=0.5u l=117.22u b=0                        $ 60 kOhm, 10 uA from vref
 
-* Copy the current into the ladder
-xdiode_p pdiode pdiode vdd vdd sg13_lv_pmos w=40u l=2u ng=8         $ wide for a low source-gate voltage; 80 um2 for 0.6% match with xcopy
-xcopy refp pdiode vdd vdd sg13_lv_pmos w=40u l=2u ng=8              $ same device as xdiode_p
+* Return the DAC current to vss
+* The DAC current leaves through xsink, not through rep, so the replica in the peak detector keeps
+* its own current whatever the ratio of vref over rppd to the detector bias.
+xcopy_n lift_n pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=8            $ 8 units, 5 uA, a quarter of the DAC
+xlift_n lift_n sink_gate vss rppd w=0.5u l=38u b=0                  $ 19 kOhm, puts the drain of xcopy_n near refp like the DAC units
+xsink_dg sink_gate sink_dd vss rppd w=0.5u l=29.3u b=0              $ 15 kOhm, lowers the drain of xsink_d to about that of xsink
+xsink_d sink_dd sink_gate sink_d vss sg13_lv_nmos w=2u l=1u ng=1
+xsink_d_deg sink_d vss vss rppd w=0.5u l=19.4u b=0                  $ 10 kOhm, cuts the mirror's drain-voltage error by three
+xsink foot sink_gate sink_s vss sg13_lv_nmos w=8u l=1u ng=4         $ four times xsink_d
+xsink_deg sink_s vss vss rppd w=2u l=19.4u b=0                      $ 2.5 kOhm, a quarter of xsink_d_deg
 
-* Ladder
-* The base and step are set from trip points simulated with the comparator, so they hold the
-* comparator's systematic offset (7-13 mV, larger at low codes) as well as the detector gain of 0.78.
-* Each segment carries a PMOS switch that shorts it while its code bit is low. The switches are wide
-* because the ladder sits only 0.45-0.75 V above vss, so their source-gate voltage stays near 0.5 V.
-* The well of each switch is tied to its upper node.
-xseg3 refp tap3 vss rppd w=0.5u l=76.40u b=0                         $ 38.9 kOhm, eight steps
-xseg2 tap3 tap2 vss rppd w=0.5u l=38.06u b=0                        $ 19.5 kOhm, four steps
-xseg1 tap2 tap1 vss rppd w=0.5u l=18.90u b=0                        $ 9.7 kOhm, two steps
-xseg0 tap1 tap0 vss rppd w=0.5u l=9.32u b=0                         $ 4.9 kOhm, one step of 9.7 mV
-xbase tap0 refn vss rppd w=0.5u l=191.3u b=0                        $ 97 kOhm, 0.195 V at code 0
-xsw3 refp code3 tap3 refp sg13_lv_pmos w=200u l=0.13u ng=40         $ 0.3 kOhm at 0.47 V, 0.6 mV error at 2 uA
-xsw2 tap3 code2 tap2 tap3 sg13_lv_pmos w=200u l=0.13u ng=40         $ as xsw3
-xsw1 tap2 code1 tap1 tap2 sg13_lv_pmos w=200u l=0.13u ng=40         $ as xsw3
-xsw0 tap1 code0 tap0 tap1 sg13_lv_pmos w=200u l=0.13u ng=40         $ as xsw3
+* Current DAC
+* The base and the binary legs are units on pgate. A leg is steered into refp or past rf, so the
+* current through ro and out of foot does not change with the code, and no switch sits in the path
+* from refp to the comparator.
+xbase refp pgate vdd vdd sg13_lv_pmos w=8.5u l=1u ng=17             $ 17 units
+xleg0 leg0 pgate vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1              $ one unit, one step
+xon0 refp code0_b leg0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdump0 dump code0 leg0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xleg1 leg1 pgate vdd vdd sg13_lv_pmos w=1u l=1u ng=2                $ two units
+xon1 refp code1_b leg1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdump1 dump code1 leg1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xleg2 leg2 pgate vdd vdd sg13_lv_pmos w=2u l=1u ng=4                $ four units
+xon2 refp code2_b leg2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdump2 dump code2 leg2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xleg3 leg3 pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=8                $ eight units
+xon3 refp code3_b leg3 vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ 5 uA at a few tens of mV
+xdump3 dump code3 leg3 vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ as xon3
+xrf refp dump vss rppd w=0.5u l=30.078u b=0                        $ 15.5 kOhm, one step for each unit
+xro dump foot vss rppd w=2u l=11.373u b=0                          $ 1.5 kOhm, carries all 32 units and sets the base between whole units
 
-* Match the hold capacitor on det
-* The comparator kicks refp and det alike at every decision, so refp gets the same 100 fF as det.
-* With the switch capacitance it makes refp - refn settle to 1% about 0.6 us after en rises.
-xcref refp vss cap_cmim w=8.2u l=8.2u                               $ 100 fF, same as the det hold capacitor
+* Code inverters
+xinv0_n code0_b code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv0_p code0_b code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv1_n code1_b code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv1_p code1_b code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv2_n code2_b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv2_p code2_b code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv3_n code3_b code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv3_p code3_b code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* Tie the ladder foot to rep
-xlink refn rep vss rppd w=2u l=1u b=0                               $ 170 Ohm, 0.3 mV at 2 uA
+* Outputs
+* rep keeps falling for over 100 ns after enable while the detector's gate bias settles. refp lags
+* foot by about 1.5 ns through rf and the comparator's input, so refn is delayed by as much and
+* the drift does not appear in refp - refn.
+xlink foot rep vss rppd w=2u l=1u b=0                               $ 170 Ohm, carries only the mismatch of xsink
+xlag foot refn vss rppd w=0.5u l=17u b=0                          $ 8.77 kOhm, with xclag and the comparator input
+xclag refn vss cap_cmim w=8.2u l=8.2u                               $ 100 fF
+* The comparator kicks det and refp alike at every decision, and det holds 100 fF. refp and refn
+* get 100 fF each to foot, which adds nothing to the lag because foot moves with them.
+xcref refp foot cap_cmim w=8.2u l=8.2u                              $ 100 fF
+xcrefn refn foot cap_cmim w=8.2u l=8.2u                             $ 100 fF
 
 * Wiring
 cw_refp refp vss 4f     $ wiring, refp to comparator
 cw_refn refn vss 4f     $ wiring, refn to comparator
-cw_ngate ngate vss 2f   $ wiring
+cw_pgate pgate vss 2f   $ wiring
 .ends

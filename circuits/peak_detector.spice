@@ -25,13 +25,13 @@ xchold det vss cap_cmim w=8.2u l=8.2u      $ 100 fF, 4 mV ripple at 5 uA and 12.
 * Replica follower
 * The replica runs at 9.25 uA, 3.7 times the mean current of each follower, which cancels the level
 * lost by the pulse-mode followers over temperature near A = 0.7 V. Its sink also takes the 2.5 uA of
-* rlvl and the 2 uA that amp_reference feeds into rep.
+* rlvl. amp_reference returns its own current, so only its mismatch reaches rep.
 xrep vdd_vco bias rep rep sg13_lv_nmos w=8u l=0.26u ng=4       $ same device as the followers so their thresholds track
 
 * Bias mirror
 xdiode gate_mirror gate_mirror src vss sg13_lv_nmos w=8u l=1u ng=8   $ 10 uA in, eight 1.25 uA fingers
 xsink_f det gate_mirror src vss sg13_lv_nmos w=4u l=1u ng=4          $ 5 uA follower current
-xsink_r rep gate_mirror src vss sg13_lv_nmos w=11u l=1u ng=11        $ 13.75 uA; 0.15 V saturation keeps it in at rep = 0.28 V
+xsink_r rep gate_mirror src vss sg13_lv_nmos w=9.2u l=1u ng=8        $ 11.5 uA, the replica and rlvl only, since the ladder current returns inside amp_reference
 
 * Enable
 * One switch blocks iref and one opens every mirror source, so en low leaves no path for current.

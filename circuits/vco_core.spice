@@ -47,20 +47,28 @@ xrb3n b3n band3 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ matches xrb3p
 * tail DAC
 * Each 50 uA of leg current is one 8 um finger at l=1u. The long channel keeps the full-scale
 * current within 4% of 7.6 mA at tt although the legs see only 0.26 V against 0.42 V on the diode.
-xdiode iref iref vss vss sg13_lv_nmos w=8u l=1u ng=1 $ one unit, takes the 50 uA iref
-xfixed tail iref vss vss sg13_lv_nmos w=208u l=1u ng=26 $ 1.3 mA, always on
+* A leg that switches off falls into triode and draws charge from the mirror gate (about 10 pF).
+* A lone diode recharges it in 20-30 ns, so a follower from ct drives the gate against eight
+* load units and xdiode servoes the follower's gate. The tail settles to 1% within 3 ns of a step.
+xdiode shift mirror vss vss sg13_lv_nmos w=7.86u l=1u ng=1 $ a unit less 1.8%, for the current iref_vco loses with its drain at 0.75 V
+xshift iref iref shift vss sg13_lv_nmos w=48u l=0.5u ng=12 $ follower's density, so xdiode's drain stays one Vgs up as before
+xfollow ct iref mirror vss sg13_lv_nmos w=384u l=0.5u ng=96 $ wide for gm at 400 uA; l=0.5u needs the least Vgs, so iref_vco keeps 0.4 V at ss
+xload mirror mirror vss vss sg13_lv_nmos w=64u l=1u ng=8 $ eight units, 400 uA; with xfollow 60-90 Ohm on the gate at 100 MHz
+xcomp iref vss cap_cmim w=52u l=52u $ 4 pF dominant pole; 1 pF let the loop wind up and overshoot a kick by 0.8%
+
+xfixed tail mirror vss vss sg13_lv_nmos w=208u l=1u ng=26 $ 1.3 mA, always on
 
 xs0 tail tail0 d0 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ 1.5 um a unit, 40 mV drop
-xi0 d0 iref vss vss sg13_lv_nmos w=16u l=1u ng=2 $ 0.1 mA
+xi0 d0 mirror vss vss sg13_lv_nmos w=16u l=1u ng=2 $ 0.1 mA
 xs1 tail tail1 d1 vss sg13_lv_nmos w=6u l=0.13u ng=4 $ 1.5 um a unit, 40 mV drop
-xi1 d1 iref vss vss sg13_lv_nmos w=32u l=1u ng=4 $ 0.2 mA
+xi1 d1 mirror vss vss sg13_lv_nmos w=32u l=1u ng=4 $ 0.2 mA
 xs2 tail tail2 d2 vss sg13_lv_nmos w=12u l=0.13u ng=8 $ 1.5 um a unit, 40 mV drop
-xi2 d2 iref vss vss sg13_lv_nmos w=64u l=1u ng=8 $ 0.4 mA
+xi2 d2 mirror vss vss sg13_lv_nmos w=64u l=1u ng=8 $ 0.4 mA
 xs3 tail tail3 d3 vss sg13_lv_nmos w=24u l=0.13u ng=16 $ 1.5 um a unit, 40 mV drop
-xi3 d3 iref vss vss sg13_lv_nmos w=128u l=1u ng=16 $ 0.8 mA
+xi3 d3 mirror vss vss sg13_lv_nmos w=128u l=1u ng=16 $ 0.8 mA
 xs4 tail tail4 d4 vss sg13_lv_nmos w=48u l=0.13u ng=32 $ 1.5 um a unit, 40 mV drop
-xi4 d4 iref vss vss sg13_lv_nmos w=256u l=1u ng=32 $ 1.6 mA
+xi4 d4 mirror vss vss sg13_lv_nmos w=256u l=1u ng=32 $ 1.6 mA
 xs5 tail tail5 d5 vss sg13_lv_nmos w=96u l=0.13u ng=64 $ 1.5 um a unit, 40 mV drop
-xi5 d5 iref vss vss sg13_lv_nmos w=512u l=1u ng=64 $ 3.2 mA
+xi5 d5 mirror vss vss sg13_lv_nmos w=512u l=1u ng=64 $ 3.2 mA
 
 .ends vco_core

@@ -21,7 +21,7 @@ First review
      - serious
      - The NMOS-only core gives (2/pi) I Rp. At the slow corner in band 0 (loaded Rp about 240 Ohm) a 3.4 mA full scale reaches only 0.52 V against a 0.8 V target, and at the fast corner in band 15 the smallest code was a 7.4% step.
      - Fixed leg plus a 6-bit DAC of 0.1 mA, target range 0.5-0.9 V, coarse-then-fine step-down of at most 16 steps. The fixed leg is 1.3 mA after S4.
-     - Loop bench at tt outside CI (calibration on transistors, tail code printed). Its first run failed calibration because the amplitude reference settles too slowly after enable (design notes). Every band at every corner: ``coilclk:spec:amplitude_accuracy``.
+     - The amplitude bench (``signoff/coilclk.toml``, bench ``amplitude``): calibration from full scale on transistors with the logic co-simulated, in every band at every corner, with mismatch samples in bands 0 and 15 and the lowest and highest targets in bands 0 and 15 (rows ``amplitude_accuracy``, ``amplitude_accuracy_mismatch``, ``amplitude_accuracy_low_target``, ``amplitude_accuracy_high_target``). It prints the chosen tail code and the number of steps.
    * - R2
      - serious
      - A four-trial binary band search at vctrl 0.6 V can end one band off, where the varactor can't reach the target, so the loop never locks.
@@ -51,7 +51,7 @@ First review
      - serious
      - Weak-inversion source followers read below the peak by a term that a replica at the same current does not cancel, -4% to +5.3% over temperature.
      - Replica biased at about 7 times the follower current, and the ladder stacked on rep.
-     - Amplitude block bench (det - rep against half the amplitude at three corners). Every band: ``coilclk:spec:amplitude_accuracy``.
+     - Amplitude block bench (det - rep against half the amplitude at three corners). The amplitude bench reads the calibrated tank amplitude in every band at every corner, the extremes of the temperature range included (rows ``amplitude_accuracy`` and ``amplitude_accuracy_mismatch``).
    * - R8
      - serious
      - The CPU table summed to 275 minutes and showing lock with the slow detector needed 3.2 us of transistor loop.
@@ -184,7 +184,7 @@ The plan changed after the first landing, so the specification and the changed p
      - serious
      - The amplitude run as sequenced is about 350 ns, so 60 runs take 360-420 CPU minutes and CI about 70 minutes.
      - Start the tank near full scale by initial condition, compare once the path has settled, and step once a logic cycle where the detector allows.
-     - The amplitude bench, not built yet: ``coilclk:spec:amplitude_accuracy``.
+     - The amplitude bench runs the logic's bias wait and register writes on a 1 GHz clock (8 ns), makes its first comparison 35 ns after det_en and steps once a logic cycle, after the tail DAC was made to settle within 4 ns of a step. A calibration of 5-14 steps took 116-340 CPU s on the loaded machine, and the bench prints each run's CPU seconds.
    * - P5
      - serious
      - A MOS reference with first-order compensation alone still carries the process threshold shift, several percent of 0.6 V, while vref must hold about 2.3%.

@@ -34,7 +34,7 @@ module coilclk_ctrl #(
     // Sequence timing in logic cycles
     localparam int COUNT_SETTLE  = 8;
     localparam int COUNT_WINDOW  = 512;
-    localparam int AMP_SETTLE    = 8;
+    localparam int AMP_SETTLE    = 4;
     localparam int LOCK_CYCLES   = 32;
     localparam int UNLOCK_CYCLES = 4;
 
@@ -243,7 +243,6 @@ module coilclk_ctrl #(
     logic [10:0] best_distance;
     logic        recount_pending;
     logic [2:0]  cal_timer;
-    logic        step_wait;
     logic [5:0]  fine_upper;
     logic [10:0] last_count;
 
@@ -255,7 +254,7 @@ module coilclk_ctrl #(
     logic [5:0] tail_next;
 
     always_comb begin
-        cal_sample = (cal_phase == CAL_SETTLE) ? (cal_timer == 3'(AMP_SETTLE - 1)) : !step_wait;
+        cal_sample = (cal_phase != CAL_SETTLE) || (cal_timer == 3'(AMP_SETTLE - 1));
         cal_finish = 1'b0;
         cal_failed = 1'b0;
         tail_next  = tail;
@@ -420,7 +419,6 @@ module coilclk_ctrl #(
             recount_pending  <= 1'b0;
             cal_phase        <= CAL_SETTLE;
             cal_timer        <= '0;
-            step_wait        <= 1'b0;
             fine_upper       <= TAIL_FULL;
             last_count       <= 11'(COUNT_WINDOW);
         end else begin
@@ -465,7 +463,6 @@ module coilclk_ctrl #(
                 cal_fail        <= 1'b0;
                 cal_phase       <= CAL_SETTLE;
                 cal_timer       <= '0;
-                step_wait       <= 1'b0;
                 fine_upper      <= TAIL_FULL;
             end else if (enter_recount) begin
                 state           <= S_RECOUNT;
@@ -516,14 +513,10 @@ module coilclk_ctrl #(
                             if (cal_sample) begin
                                 tail      <= tail_next;
                                 cal_phase <= CAL_COARSE;
-                                step_wait <= 1'b1;
                             end else
                                 cal_timer <= cal_timer + 3'd1;
-                        end else if (step_wait) begin
-                            step_wait <= 1'b0;
                         end else begin
                             tail      <= tail_next;
-                            step_wait <= 1'b1;
                             if (cal_phase == CAL_COARSE && cmp_out)
                                 fine_upper <= tail;
                             if (cal_phase == CAL_COARSE && !cmp_out)

@@ -25,23 +25,24 @@ vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt0 t0 0 {vdd*(code-2*floor(code/2))}
 
-* enable 50 ns after the code is written
+* detector enable on a clk_logic rising edge at 50 ns
 vde de_src 0 pulse(0 {vdd} 50n 50p 50p 1u 2u)
 rde de_src det_en 500
 xdet vdd_vco 0 tankp tankn vdd_vco det_en iref_det det rep peak_detector
 xampref vdd 0 det_en rep vref a3 a2 a1 a0 refp refn amp_reference
 
-* amplitude code 11 written at 1 ns, while the path is disabled
-va3 a3_src 0 pwl(0 0 1n 0 1.05n {vdd})
+* amplitude code pins, set per case in the control block
+va3 a3_src 0 pwl(0 {vdd} 1n {vdd})
 rva3 a3_src a3 500
-va2 a2 0 0
-va1 a1_src 0 pwl(0 0 1n 0 1.05n {vdd})
+va2 a2_src 0 0
+rva2 a2_src a2 500
+va1 a1_src 0 pwl(0 {vdd} 1n {vdd})
 rva1 a1_src a1 500
-va0 a0_src 0 pwl(0 0 1n 0 1.05n {vdd})
+va0 a0_src 0 pwl(0 {vdd} 1n {vdd})
 rva0 a0_src a0 500
 
-* comparator clock, 100 MHz through 50 Ohm
-vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+* comparator clock, 100 MHz through 50 Ohm, rising with det_en and falling 5 ns later
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
 rclk clk_src clk 50
 xcmp vdd 0 clk det_en det rep refp refn cmp_out comparator
 * estimated divider load on the tank
@@ -49,27 +50,78 @@ cl1 tankp 0 25f
 cl2 tankn 0 25f
 
 * kick the tank out of balance
-.ic v(tankp)=1.0 v(tankn)=0.9
+.ic v(tankp)={vdd_vco+0.05} v(tankn)={vdd_vco-0.05}
 .options method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10
 .control
 pre_set num_threads=1
-save v(tankp) v(tankn) v(det) v(rep) v(refp) v(refn) v(cmp_out) v(clk) v(det_en)
-tran 3p 130n 0 3p
+save v(det) v(rep) v(refp) v(refn) v(cmp_out) v(det_en) v(clk) v(a0)
 
-* levels 60-80 ns after enable, when the logic has compared
-let dr = v(det)-v(rep)
-let rr = v(refp)-v(refn)
-meas tran dr_avg avg dr from=110n to=130n
-meas tran rr_avg avg rr from=110n to=130n
-meas tran det_avg avg v(det) from=110n to=130n
-meas tran rep_avg avg v(rep) from=110n to=130n
-meas tran cmp_end find v(cmp_out) at=129n
-meas tran den find v(det_en) at=129n
-echo "det_minus_rep = $&dr_avg"
-echo "refp_minus_refn = $&rr_avg"
-echo "det_v = $&det_avg"
-echo "rep_v = $&rep_avg"
-echo "cmp_end = $&cmp_end"
-echo "det_en_v = $&den"
+* Case set: code 11 from the operating point on
+* Case written: code 0 at the operating point, code 11 written 50 ns before det_en rises
+foreach case 1 2
+  let vdd_level = @vdd[dc]
+  set name = set
+  if $case = 2
+    set name = written
+    alter @va3[pwl] = [ 0 0 50p $&vdd_level ]
+    alter @va1[pwl] = [ 0 0 50p $&vdd_level ]
+    alter @va0[pwl] = [ 0 0 50p $&vdd_level ]
+  end
+  echo "progress: case $name"
+  tran 4p 132n 0 4p
+  meas tran code_start find v(a0) at=0
+
+  * Find the enable edge, the decision edge 35 ns later and the levels 60-80 ns after enable
+  let half = vdd_level/2
+  meas tran t_en when v(det_en)=$&half rise=1
+  let t_look = t_en + 34e-9
+  meas tran t_decision when v(clk)=$&half fall=1 from=$&t_look
+  let t_read = t_decision + 4e-9
+  let t_start = t_en + 60e-9
+  let t_stop = t_en + 80e-9
+  let rr = v(refp)-v(refn)
+  let dr = v(det)-v(rep)
+  meas tran rr_final avg rr from=$&t_start to=$&t_stop
+  meas tran dr_final avg dr from=$&t_start to=$&t_stop
+
+  * Settling of refp - refn to 1% after enable, comparator kicks included
+  let band = 0.01*rr_final
+  let rr_error = abs(rr - rr_final)
+  meas tran t_settle when rr_error=$&band fall=last from=$&t_en to=$&t_stop
+  let settle_ns = 1e9*(t_settle - t_en)
+
+  * Settling seen by the comparator, sampled 0.2 ns before each decision edge
+  let settle_decision_ns = 5
+  let k = 0
+  while k < 8
+    let t_sample = t_en + (4.8 + 10*k)*1e-9
+    meas tran rr_sample find rr at=$&t_sample
+    if abs(rr_sample - rr_final) gt band
+      let settle_decision_ns = 15 + 10*k
+    end
+    let k = k + 1
+  end
+
+  * Errors at the decision 35 ns after enable
+  let t_before = t_decision - 0.2e-9
+  meas tran rr_35 find rr at=$&t_before
+  meas tran dr_35 find dr at=$&t_before
+  meas tran cmp_35 find v(cmp_out) at=$&t_read
+  let ref_error_pct = 100*abs(rr_35 - rr_final)/rr_final
+  let det_rep_error_pct = 100*abs(dr_35 - dr_final)/dr_final
+  let cmp_high = cmp_35 gt half
+
+  echo "enable_{$name}_code0_pin_at_start = $&code_start"
+  echo "enable_{$name}_refp_minus_refn = $&rr_final"
+  echo "enable_{$name}_det_minus_rep = $&dr_final"
+  echo "enable_{$name}_settle_ns = $&settle_ns"
+  echo "enable_{$name}_settle_decision_ns = $&settle_decision_ns"
+  echo "enable_{$name}_ref_error_pct_35ns = $&ref_error_pct"
+  echo "enable_{$name}_det_rep_error_pct_35ns = $&det_rep_error_pct"
+  echo "enable_{$name}_cmp_high_35ns = $&cmp_high"
+  wrdata /work/main/build/h7a/enable_{$name}.txt rr dr v(rep) v(cmp_out) v(clk)
+  destroy all
+end
+rusage totalcputime
 .endc
 .end

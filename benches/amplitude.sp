@@ -1,0 +1,156 @@
+* coilclk amplitude calibration
+
+.param band=8
+.param amp_code=11
+.param stop_limit=260n
+.csparam vdd_level={vdd}
+.csparam stop_limit={stop_limit}
+.csparam amp_code={amp_code}
+.options method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10
+
+* supplies
+vdd vdd 0 {vdd}
+vvco vdd_vco 0 {vdd_vco}
+
+* bias, enabled from the start
+xbias vdd 0 vdd vref iref_cp iref_vco iref_cml iref_buf iref_det vref_bias
+xlcp iref_cp iref_cp 0 0 sg13_lv_nmos w=8u l=2u ng=4 $ pump input diode
+xlbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=8u l=2u ng=4 $ output buffer bias input
+
+* oscillator, coil and filter
+xvco vdd_vco 0 tankp tankn vctrl band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 iref_vco vco_core
+xcoil tankp tankn vdd_vco 0 coil
+xfilter vctrl 0 loop_filter
+cw_vctrl vctrl 0 20f $ wiring, as in the top level
+
+* Hold vctrl at vref through the pump's hold switch
+* This is the only part of the pump that acts during calibration, so the rest is left out.
+xhold vctrl vdd vref 0 sg13_lv_nmos w=4u l=0.13u
+
+* first divider on the tank, loaded by the converter's input
+xdiv2 vdd 0 tankp tankn iref_cml div2p div2n cml_div2
+cw_div2p div2p 0 8f $ wiring, as in the top level
+cw_div2n div2n 0 8f $ wiring, as in the top level
+cconv_p div2p 0 10f $ estimated converter input
+cconv_n div2n 0 10f $ estimated converter input
+
+* amplitude detection
+xdet vdd_vco 0 tankp tankn vdd_vco det_en iref_det det rep peak_detector
+xampref vdd 0 det_en rep vref amp_code3 amp_code2 amp_code1 amp_code0 refp refn amp_reference
+xcmp vdd 0 clk_logic det_en det rep refp refn cmp_out comparator
+cw_det det 0 3f $ wiring, as in the top level
+cw_rep rep 0 3f $ wiring, as in the top level
+cw_cmp cmp_out 0 10f $ wiring and the logic's input
+
+* Clock the logic through 50 Ohm, at 1 GHz until calibration starts and at 100 MHz after
+* The logic only counts cycles before calibration, so its reset, three register writes and
+* bias wait take 8 ns at 1 GHz instead of 80 ns. Calibration starts on the edge at 8 ns, and the
+* comparator fires on the falling edges of the 100 MHz clock from 13 ns on.
+vclk_start clk_start 0 pwl(0 0 0.975n 0 1.025n {vdd} 1.475n {vdd} 1.525n 0 1.975n 0 2.025n {vdd}
++ 2.475n {vdd} 2.525n 0 2.975n 0 3.025n {vdd} 3.475n {vdd} 3.525n 0 3.975n 0 4.025n {vdd}
++ 4.475n {vdd} 4.525n 0 4.975n 0 5.025n {vdd} 5.475n {vdd} 5.525n 0 5.975n 0 6.025n {vdd}
++ 6.475n {vdd} 6.525n 0 6.975n 0 7.025n {vdd} 7.475n {vdd} 7.525n 0 7.975n 0 8.025n {vdd}
++ 12.975n {vdd} 13.025n 0)
+vclk_run clk_source clk_start pulse(0 {vdd} 18n 50p 50p 4.95n 10n)
+rclk clk_source clk_logic 50
+cw_clk clk_logic 0 15f $ wiring, as in the top level
+
+* Write CTRL (manual band), BAND and AMP once the logic's reset synchroniser has let go
+* The register port is driven from the bench through 500 Ohm, with the data bits taken from
+* the band and amp_code parameters. The writes are captured on the edges at 3, 4 and 5 ns.
+* The reset pin falls after time zero, because the co-simulated logic sees no edge on a pin
+* that is low from the start and would leave reset undone.
+.param ctrl_value=1
+.func bit(value, position) {floor(value/2**position) - 2*floor(value/2**(position+1))}
+vrst rst_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 0.6n 0 0.65n {vdd})
+vwrite write_source 0 pwl(0 0 2.5n 0 2.55n {vdd} 5.5n {vdd} 5.55n 0)
+vaddr0 addr0_source 0 pwl(0 0 3.5n 0 3.55n {vdd} 4.5n {vdd} 4.55n 0)
+vaddr1 addr1_source 0 pwl(0 0 4.5n 0 4.55n {vdd} 5.5n {vdd} 5.55n 0)
+vdata0 data0_source 0 pwl(0 0 2.5n 0 2.55n {vdd*bit(ctrl_value,0)} 3.5n {vdd*bit(ctrl_value,0)} 3.55n {vdd*bit(band,0)} 4.5n {vdd*bit(band,0)} 4.55n {vdd*bit(amp_code,0)} 5.5n {vdd*bit(amp_code,0)} 5.55n 0)
+vdata1 data1_source 0 pwl(0 0 2.5n 0 2.55n {vdd*bit(ctrl_value,1)} 3.5n {vdd*bit(ctrl_value,1)} 3.55n {vdd*bit(band,1)} 4.5n {vdd*bit(band,1)} 4.55n {vdd*bit(amp_code,1)} 5.5n {vdd*bit(amp_code,1)} 5.55n 0)
+vdata2 data2_source 0 pwl(0 0 2.5n 0 2.55n {vdd*bit(ctrl_value,2)} 3.5n {vdd*bit(ctrl_value,2)} 3.55n {vdd*bit(band,2)} 4.5n {vdd*bit(band,2)} 4.55n {vdd*bit(amp_code,2)} 5.5n {vdd*bit(amp_code,2)} 5.55n 0)
+vdata3 data3_source 0 pwl(0 0 2.5n 0 2.55n {vdd*bit(ctrl_value,3)} 3.5n {vdd*bit(ctrl_value,3)} 3.55n {vdd*bit(band,3)} 4.5n {vdd*bit(band,3)} 4.55n {vdd*bit(amp_code,3)} 5.5n {vdd*bit(amp_code,3)} 5.55n 0)
+rrst rst_source rst_n 500
+rwrite write_source reg_write 500
+raddr0 addr0_source addr0 500
+raddr1 addr1_source addr1 500
+rdata0 data0_source data0 500
+rdata1 data1_source data1 500
+rdata2 data2_source data2 500
+rdata3 data3_source data3 500
+
+* Bridge the logic's inputs at half the supply. Equal thresholds keep the bridge from
+* passing an unknown state, which the logic would take as a second clock edge.
+ain [clk_logic rst_n cmp_out addr0 addr1 data0 data1 data2 data3 reg_write]
++   [clk_d rst_n_d cmp_d addr0_d addr1_d data0_d data1_d data2_d data3_d write_d] input_bridge
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
+alow low_d constant_low
+.model constant_low d_pulldown
+
+* control logic, with no feedback count and no lock window during calibration
+actrl [clk_d rst_n_d low_d cmp_d low_d low_d low_d addr1_d addr0_d
++      low_d low_d low_d low_d data3_d data2_d data1_d data0_d write_d]
++     [band3_d band2_d band1_d band0_d tail5_d tail4_d tail3_d tail2_d tail1_d tail0_d
++      icp1_d icp0_d hold_d cp_en_d det_en_d amp3_d amp2_d amp1_d amp0_d out1_d out0_d
++      div_rst_d ldo_en_d rdata7_d rdata6_d rdata5_d rdata4_d rdata3_d rdata2_d rdata1_d rdata0_d
++      locked_d cal_done_d cal_fail_d] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/coilclk_ctrl_bench.vvp"] delay=10p
+
+* Drive the control pins through 500 Ohm, the output resistance of the logic's cells.
+aout [band3_d band2_d band1_d band0_d tail5_d tail4_d tail3_d tail2_d tail1_d tail0_d
++     det_en_d amp3_d amp2_d amp1_d amp0_d cal_done_d cal_fail_d]
++    [dband3 dband2 dband1 dband0 dtail5 dtail4 dtail3 dtail2 dtail1 dtail0
++     ddet_en damp3 damp2 damp1 damp0 cal_done cal_fail] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+rband3 dband3 band3 500
+rband2 dband2 band2 500
+rband1 dband1 band1 500
+rband0 dband0 band0 500
+rtail5 dtail5 tail5 500
+rtail4 dtail4 tail4 500
+rtail3 dtail3 tail3 500
+rtail2 dtail2 tail2 500
+rtail1 dtail1 tail1 500
+rtail0 dtail0 tail0 500
+rdet_en ddet_en det_en 500
+ramp3 damp3 amp_code3 500
+ramp2 damp2 amp_code2 500
+ramp1 damp1 amp_code1 500
+ramp0 damp0 amp_code0 500
+
+* Kick the tank out of balance around ct
+* A kick that also pulls the common mode 0.3 V below ct stopped the transient at ff_1v26_m40C.
+.ic v(tankp)={vdd_vco+0.05} v(tankn)={vdd_vco-0.05}
+
+.control
+set num_threads=1
+
+* XSPICE devices force trtol to 1, which costs about 60% more CPU time
+set xtrtol=7
+
+* Run until calibration ends, then 9 ns more
+* The print step of 1 ns sets the grid of the logic states written below. A 4 ps step reads the
+* amplitude within 0.1% of a 3 ps step and costs about 20% less.
+save v(tankp) v(tankn) v(det_en) v(cal_done) v(cal_fail) v(dtail5) v(dtail4) v(dtail3) v(dtail2) v(dtail1) v(dtail0) v(damp3) v(damp2) v(damp1) v(damp0)
+stop when v(cal_done) > 0.6
+tran 1n $&stop_limit 0 4p
+let done_time = time[length(time) - 1]
+if done_time < stop_limit
+  let end_time = done_time + 9n
+  delete all
+  stop when time > $&end_time
+  resume
+end
+
+* Report the CPU time of the run
+shell cut -d" " -f4 /proc/self/stat | xargs -I@ cut -d" " -f4 /proc/@/stat | xargs ps -o cputimes -p | tail -1 | xargs echo cpu_s "="
+
+* Write the logic states at 1 ns and the tank at every step
+set wr_singlescale
+set wr_vecnames
+let tank = v(tankp) - v(tankn)
+wrdata amplitude_tank.txt tank
+linearize v(det_en) v(cal_done) v(cal_fail) v(dtail5) v(dtail4) v(dtail3) v(dtail2) v(dtail1) v(dtail0) v(damp3) v(damp2) v(damp1) v(damp0)
+wrdata amplitude_logic.txt v(det_en) v(cal_done) v(cal_fail) v(dtail5) v(dtail4) v(dtail3) v(dtail2) v(dtail1) v(dtail0) v(damp3) v(damp2) v(damp1) v(damp0)
+.endc
+.end

@@ -14,6 +14,7 @@ These notes keep each design failure met while building coilclk, with its cause 
 | hold switch | transmission gate | one NMOS pass device | The pump has no complementary hold input, and an NMOS passes the 0.6 V preset with about 0.5 V of gate drive. |
 | Divider reset | the whole chain held in div_rst | every stage after the converter held; cml_div2 and cml_to_cmos run free | A held CML divider leaves the AC-coupled converter off its running bias, and a DC-coupled converter had no headroom at ss (Divider release). The release is then quantised to a div2 edge. |
 | fb retime | none | fb taken from a flop clocked by div4 | The ripple through the TSPC and CMOS stages no longer reaches the PFD, which narrows the first-pair error over corners. |
+| Calibration timing | first comparison after 80 ns, one step every 20 ns | first comparison 35 ns after det_en, one step every logic cycle (10 ns) | The amplitude path settles within 25 ns of det_en and the tail DAC and detector within 4 ns of a step (Amplitude detection), so a calibration of 16 steps takes about 200 ns and the amplitude bench stays near 4 CPU minutes a run. |
 | Preset release | none | CTRL bit 2 with the manual bit releases at the band and tail registers without calibration | The loop benches start from preset codes, as the specification's lock rows ask. A user can also set the codes by hand. |
 
 ## Whole-loop simulation cost
@@ -48,6 +49,10 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Gain and amplitude move with vctrl.** At code 24 the gain is 310-330 MHz/V mid window, steeper at low amplitude, and the amplitude rises about 10% from 0.35 V to 0.85 V. After a calibration at the preset, the amplitude can move about 5% over the window, which the amplitude rows must absorb.
 - **Slow switched-off bank nodes.** With a band bit clear, the switch terminals float and take a few hundred ns to self-bias, so the amplitude drifts 0.7% over 150 ns at 0.8 V.
 - **One start per point was too slow.** Starting the oscillator for each of 112 points took about 6.5 min a corner. The VCO bench starts once a band and steps vctrl through seven levels (4 min, within 0.9 MHz of separate starts).
+- **Tail DAC recovered in 20-30 ns.** A leg whose switch opens drops its mirror device into deep triode, which takes about a third more channel charge from the shared mirror gate (about 10 pF of leg gate). A single 50 uA diode of about 0.6 mS recovered with a 20-30 ns time constant, so 5 ns after a coarse calibration step the amplitude read 2-4% low (tt_1v20_27C, band 9). A follower from ct (xfollow, 384u/0.5u) now drives the gate against eight diode units (400 uA at tt), and the input diode servoes the follower's gate through a 4 pF dominant pole. The tail current is back within 1% 1.6-2.7 ns after a step, and the amplitude within 1% 1.8-3.7 ns after the calibration's own steps at tt, ss and ff. With 1 pF of compensation the loop wound up and overshot a kick by 0.8%. The follower draws 360-450 uA from ct, and the currents at codes 63, 23 and 0 moved by at most 0.21%.
+- **Follower headroom.** A 24u/0.13u follower needed 0.6 V of gate drive, which pushed iref_vco's PMOS source in vref_bias out of saturation and the DAC 7% low. The sg13_lv NMOS needs the least gate voltage near l=0.5u, where iref sits at 0.72-0.75 V and the source keeps 0.40 V at ss. The source still loses 2.6-2.7% of its current at that drain voltage, so the input diode is 1.8% narrower than a unit.
+- **Amplitude creep after a step.** In band 9 the amplitude keeps rising by about 0.4% over 10 ns after a coarse step while the tail current is flat. In band 15, where every bank switch holds its terminals, the same steps settle to 0.1% within 4 ns, so the creep comes from the switch terminals of the clear band bits.
+- **Load on vdd_vco.** With the follower the core draws up to 8.6 mA at full scale at ff, more than the 8 mA that the plan sizes the LDO's pass device for.
 - **Ideal tail bias in the tuning bench.** The vco bench fed the tail DAC an ideal 50 uA, while the IP's unit is a copy of vref over rppd (review finding L5). The bench now takes iref_vco from vref_bias. The DAC then runs about 15% low at ss (6.31 mA against 7.43 mA in band 9 at 0.6 V), and the coverage rows still hold: 5.804-7.000 GHz with 38.0% least overlap at tt, 5.707-6.978 GHz with 34.4% at ss and 5.904-6.985 GHz with 36.9% at ff (vco bench, schematic).
 - **Preset tail code.** Tail code 23 gives 0.806 V in band 9 at vctrl 0.6 V at tt (tail_preset block bench, schematic), so the logic's reset tail and the loop benches' preset use it. The same code gives 0.60 V at ss and 0.94 V at ff, because the DAC follows vref over rppd. Only calibration brings these back to target.
 
@@ -74,6 +79,17 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Comparator offset.** Sigma is 5.3 mV over 10 mismatch samples at tt, above the 4 mV budget of the plan. Longer input devices made it worse (9.3 mV).
 - **Reference loop rang on enable.** A PMOS pass device with a Miller capacitor had a right-half-plane zero near 9 MHz. An NMOS follower pass device with a dominant pole at the amplifier output settles without ringing.
 - **Trip point at ff.** At ff_1v26_m40C code 0 trips at 102% of its target instead of about 97.5%, because the comparator's offset moves with input level and corner.
+
+## Amplitude calibration bench
+
+The amplitude bench (bench `amplitude` of signoff/coilclk.toml) runs one calibration a band on transistors: vref_bias, vco_core with its coil and the loop filter, peak_detector, amp_reference and comparator, with vctrl held at vref through the pump's hold switch and the logic co-simulated by d_cosim. The logic writes CTRL (manual band), BAND and AMP through its register port, waits for the bias and calibrates from full scale exactly as in the IP. The bench stops 9 ns after cal_done, and scripts/amplitude_result.tcl averages the half peak-to-peak of every tank cycle from 4 ns after cal_done, at least 20 cycles, and prints error_pct against 0.5 V plus 0.4/15 V a code, the chosen tail code, the number of steps and cal_fail. A calibration that ends in cal_fail is printed and then fails the run, so its row fails.
+
+- **Tank started before calibration.** A bench that left the tank at its operating point until det_en, to save the time of the bias wait, still found it oscillating within 3 ns of time zero, when the logic's outputs take their reset values, with or without the first divider on the tank. The bench instead clocks the logic at 1 GHz until calibration starts (it only counts cycles then), so the reset, three register writes and the bias wait take 8 ns, and the comparator and logic run at 100 MHz from there on.
+- **Logic left in reset.** A reset pin low from time zero gives the co-simulated logic no falling edge, and with the first clock edge at 1 ns the logic was never reset (the same trap as in the loop benches, Logic). The reset pin now starts high and falls at 0.25 ns.
+
+- **Reading depends on band and amplitude.** With the code 11 target (0.793 V) the calibrated amplitude is 1-4% high in bands 0-7 and 1-4% low in bands 8-15 at tt, and 7-9% low in bands 14 and 15 at ss and ff. The step between bands 7 and 8 is where the largest bank bit switches in. At the lowest target (0.5 V) in band 0 the amplitude is 10.6% high at ss and 17.7% high at ff, while bands 14 and 15 read within 2%, so the detector reads low at small amplitude near 7 GHz. The ladder is scaled for 6.4 GHz, and the row `amplitude_accuracy_low_target` is a listed miss until the detector's gain is flat over band and amplitude.
+- **Mismatch moves the trip by about 5%.** Six fixed-seed mismatch samples at tt read from -2.5% to +12.7% in band 0 and from -9.3% to +5.2% in band 15, against +1.1% and -5.9% without mismatch. That is about 5% sigma of amplitude, or about 15 mV at the comparator, three times the comparator's own 5.3 mV, so the followers and replica of the detector and the unit current sources of the reference must grow. The mismatch row is a listed miss (`coilclk:spec:amplitude_accuracy_mismatch`).
+- **Full-scale swing.** Calibration holds the tail at full scale for the four logic cycles before its first comparison (40 ns) and then steps it down by 8 codes a cycle. The largest differential swing during calibration is 1.37 V at tt, 1.20 V at ss (band 0) and 1.58 V at ff (band 15), so a node peaks at about ct + A/2, 1.89 V at tt and 2.05 V at ff, and the cross-coupled pair sees about 1.75 V from gate or drain to its tail node at ff. The kit's process specification (SG13G2 Process Specification, Section 2.1, NMOS) allows a gate-source voltage of 1.65 V at 125 C and gives a drain-source breakdown of at least 2.0 V. The logic bounds the exposure to about 60 ns a calibration at ff, the full-scale wait and the first two or three coarse steps, after which the swing is below 1.38 V. A calibration runs after each start, band search and band or amplitude change, so the exposure adds up to microseconds over the part's life.
 
 ## Dividers and output buffer
 
