@@ -184,7 +184,7 @@ The plan changed after the first landing, so the specification and the changed p
      - serious
      - The amplitude run as sequenced is about 350 ns, so 60 runs take 360-420 CPU minutes and CI about 70 minutes.
      - Start the tank near full scale by initial condition, compare once the path has settled, and step once a logic cycle where the detector allows.
-     - The amplitude bench runs the logic's bias wait and register writes on a 1 GHz clock (8 ns), makes its first comparison 35 ns after det_en and steps once a logic cycle, after the tail DAC was made to settle within 4 ns of a step. A calibration of 5-14 steps took 116-340 CPU s on the loaded machine, and the bench prints each run's CPU seconds.
+     - The amplitude bench runs the logic's bias wait and register writes on a 1 GHz clock (8 ns), makes its first comparison 35 ns after det_en and steps once a logic cycle, after the tail DAC was made to settle within 4 ns of a step. A calibration of 5-14 steps took 122-283 CPU s a run in CI, and the bench prints each run's CPU seconds.
    * - P5
      - serious
      - A MOS reference with first-order compensation alone still carries the process threshold shift, several percent of 0.6 V, while vref must hold about 2.3%.

@@ -14,29 +14,46 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named; the loop figures are from the CI run of the commit that landed them. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `signoff sim benches/whole_loop.toml loop` or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named; the loop, vco, amplitude and amp_enable figures are from the CI run of commit 681a367, which landed the amplitude bench. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `signoff sim benches/whole_loop.toml loop` or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
 | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C | Limit | Run |
 |---|---|---|---|---|---|
-| Lock from preset codes, first pair about 150 ps apart | 224.5 ns (first pair 141.7 ps) | 324.8 ns (first pair 149.7 ps) | 184.5 ns (first pair 155.9 ps) | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
-| Preset band, vctrl for 6.4 GHz, oscillator gain | 9, 0.684 V, 313 MHz/V | 8, 0.709 V, 303 MHz/V | 10, 0.722 V, 292 MHz/V | | loop, step 1 (transistor VCO core, tail code 23) |
-| Capacitance on vctrl, against the filter's 0.48 pF | 0.587 pF (varactor 0.174 pF) | 0.581 pF (varactor 0.143 pF) | 0.591 pF (varactor 0.203 pF) | | loop, step 1 and pre-run (transistors) |
+| Lock from preset codes, first pair about 150 ps apart | 214.5 ns (first pair 142.1 ps) | 324.8 ns (first pair 149.7 ps) | 174.5 ns (first pair 153.3 ps) | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
+| Preset band, vctrl for 6.4 GHz, oscillator gain | 9, 0.679 V, 312 MHz/V | 8, 0.710 V, 302 MHz/V | 10, 0.715 V, 284 MHz/V | | loop, step 1 (transistor VCO core, tail code 23) |
+| Capacitance on vctrl, against the filter's 0.48 pF | 0.590 pF (varactor 0.177 pF) | 0.581 pF (varactor 0.143 pF) | 0.599 pF (varactor 0.211 pF) | | loop, step 1 and pre-run (transistors) |
 | Wrong VCO counts in the fb periods after release | 0 of 11 | 0 of 10 | 0 of 10 | 0 | loop, ten-cycle run (whole transistor deck) |
-| Cycles whose pump charge does not oppose the phase error | 0 of 11 | 0 of 10 | 1 of 10 (listed miss) | 0 | loop, ten-cycle run (whole transistor deck) |
-| First pair and oscillator frequency before release, vctrl held at vpreset | -127.0 ps, 6.3587 GHz | -10.5 ps, 6.3589 GHz | -95.9 ps, 6.3417 GHz | | loop, ten-cycle run (whole transistor deck) |
-| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.8 mW | 9.8 mW | 14.6 mW | 40 mW at tt | loop, ten-cycle run (whole transistor deck) |
-| Loop bench CPU time | 21.9 min | 21.2 min | 21.8 min | 30 min a run | loop |
-| Whole transistor loop from preset codes, first pair 150 ps apart | 213.6 ns, 0 wrong counts in 99 fb periods, 0 wrong signs in 98 cycles, 18.5 ps static phase error, 11.2 mW | | | 2000 ns at most | `make loop` (whole_loop, loop), outside CI, 61 CPU minutes |
+| Cycles whose pump charge does not oppose the phase error | 0 of 11 | 0 of 10 | 0 of 10 | 0 | loop, ten-cycle run (whole transistor deck) |
+| First pair and oscillator frequency before release, vctrl held at vpreset | -41.7 ps, 6.3640 GHz | +115.8 ps, 6.3633 GHz | -315.8 ps, 6.3479 GHz | | loop, ten-cycle run (whole transistor deck) |
+| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 12.4 mW | 10.3 mW | 15.1 mW | 40 mW at tt | loop, ten-cycle run (whole transistor deck) |
+| Loop bench CPU time | 22.6 min | 21.7 min | 22.5 min | 30 min a run | loop |
+| Whole transistor loop from preset codes, first pair 150 ps apart | 213.6 ns, 0 wrong counts in 99 fb periods, 0 wrong signs in 98 cycles, 18.5 ps static phase error, 11.2 mW | | | 2000 ns at most | `make loop` (whole_loop, loop), outside CI, 61 CPU minutes, run on commit 9e83c77, before the tail DAC's follower |
 | First fb edge after release, against its reference edge | -183 to +25 ps | -36 to +172 ps | -313 to -105 ps (missed) | 200 ps | benches/blocks/div_release.sp, three VCO phases |
-| Band coverage | 5.804-7.000 GHz | 5.707-6.978 GHz | 5.904-6.985 GHz | 6.24-6.56 GHz | vco |
-| Least band overlap | 38.0% | 34.4% | 36.9% | 25% at least | vco |
+| Tank amplitude after calibration at code 11 (0.793 V), worst of the 16 bands | +6.3% (band 1) | -9.2% (band 15) | -8.3% (band 15) | 12% | amplitude, CI run (calibration on transistors, logic co-simulated) |
+| Same, worst of six mismatch samples in bands 0 and 15 | +12.7% (band 0, listed miss) | | | 12% | amplitude, mismatch samples at tt, CI run |
+| Lowest target (0.5 V), bands 0 and 15 | +14.9% (band 0, listed miss), +5.9% (band 15) | +10.6%, -1.9% | +17.7% (listed miss), -1.4% | 12% | amplitude, CI run |
+| Highest target (0.9 V), bands 0 and 15 | +1.6%, -5.4% | -1.9%, -10.0% | -2.9%, -6.8% | 12% | amplitude, CI run |
+| Largest tank swing during calibration (full-scale tail) | 1.38 V | 1.20 V | 1.59 V | | amplitude, CI run |
+| Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.27% | 0.21% | 0.36% | 1% | amp_enable, CI run |
+| Band coverage | 5.806-6.999 GHz | 5.708-6.975 GHz | 5.907-6.984 GHz | 6.24-6.56 GHz | vco, CI run |
+| Least band overlap | 36.6% | 34.1% | 34.4% | 25% at least | vco, CI run |
 | Largest pump charge a cycle in the 20 cycles after hold and cp_en release, aligned inputs (steady offset) | 5.3 fC (-4.8 ps) | 2.3 fC (+2.8 ps) | 8.5 fC (-11.6 ps) | | benches/blocks/pump_release.sp |
 | Pump current over 0.35-0.85 V, up/down mismatch | 397-421 uA, 0.62% | 334-356 uA, 0.68% | 455-484 uA, 1.09% | | benches/blocks/pump_dc.sp |
 | Converter clock at /2, 6.4 GHz | 806 mVpp, 49.2% duty | | | 400 mVpp, 45-55% | benches/blocks/clock_chain.sp |
 
-The first fb edge after release misses its 200 ps bound at ff, the divider chain miscounts at ss in the highest band, and at ff one cycle of the ten-cycle run reads a charge of the wrong sign (design notes, Model and measurement). These and every row that is not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
+### Amplitude calibration
+
+The amplitude bench runs one calibration a band on transistors: vref_bias, the VCO core with its coil and first divider, the peak detector, the amplitude reference and the comparator, with the logic co-simulated and clocked at 100 MHz. The logic steps the tail down from full scale in steps of 8 codes, then in single codes, one step a logic cycle, and the bench reads the tank amplitude averaged over at least 20 cycles after the detector is off. At code 11 every band calibrates within 12% at every corner (schematic, CI run of the commit that landed the bench). The tail codes chosen at tt are below.
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Tail code | 15 | 18 | 18 | 19 | 19 | 20 | 20 | 21 | 21 | 21 | 22 | 22 | 22 | 23 | 23 | 23 |
+| Error (%) | +1.1 | +6.3 | +4.1 | +4.1 | +2.4 | +2.6 | +0.9 | +1.2 | +0.4 | -1.3 | -0.7 | -2.3 | -3.5 | -3.0 | -4.4 | -5.9 |
+
+A calibration takes 5-14 steps and 80-170 ns, and a run took 122-283 CPU s in CI. doc/amplitude_tt.png shows the tail code and the tank amplitude against time in band 9 at tt. Two rows are listed misses: with mismatch one sample in six reads 12.7% high in band 0, and at the lowest target the amplitude in band 0 is 10.6-17.7% high (design notes, Amplitude calibration bench).
+
+The first fb edge after release misses its 200 ps bound at ff and the divider chain miscounts at ss in the highest band (design notes). These and every row that is not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
 
 ## Setting up and running
 
@@ -47,7 +64,7 @@ On a fresh machine, two commands do all the set-up. Each installs what it needs,
 | `make loop` | Runs the whole loop on transistors at the typical corner from preset codes, with the logic co-simulated, to lock and 40 locked cycles. It took 61 CPU minutes for 596 simulated ns and stays outside CI. |
 | `make test` | Runs the project's own tests, then `signoff run signoff/coilclk.toml` whole. CI (`.ci/run`) calls this. |
 
-`make vco` runs the tuning bench at the typical corner. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.
+`make vco` runs the tuning bench at the typical corner, and `make amplitude` runs one calibration on transistors in band 9. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.
 
 ### Tools
 
@@ -77,6 +94,8 @@ A preset release (CTRL = 5) waits for the bias like every other start, then rele
 
 - The varactor is an sg13_lv_nmos pair with rfmode=1 in inversion mode (gate on the tank, source and drain on vctrl, bulk on vss), not an accumulation-mode device. The kit's accumulation-mode varicap stops a transient above 50 C, so it can't serve from -40 C to 125 C.
 - The calibration steps the tail down in coarse steps of 8 codes, then in single codes, instead of one code at a time. This is one of the faster routines that the calibration paper's Section V allows, and it keeps a calibration within 16 steps.
+- The calibration makes its first comparison 35 ns after det_en and then steps once a logic cycle (10 ns), not every 20 ns after an 80 ns wait. The tail DAC's mirror gate is driven by a follower from the oscillator supply so that the tail settles within 4 ns of a step.
+- The amplitude reference is a current DAC into rppd resistors with its own return sink, not a switched ladder on the detector's replica. It draws about 63 uA while the detector is on.
 - The fixed tail leg is 1.3 mA, and a calibration that never trips leaves the tail at code 0 with cal_fail set.
 - The loop filter is sized for the oscillator gain at the calibrated amplitude (about 320 MHz/V): 8.1 kOhm, 19 pF and 0.48 pF in total on vctrl.
 - The CML divider and the converter after it run free. Only the later divider stages and the PFD are held until the reference edge that releases the chain, and fb is retimed onto div4.

@@ -14,7 +14,8 @@ These notes keep each design failure met while building coilclk, with its cause 
 | hold switch | transmission gate | one NMOS pass device | The pump has no complementary hold input, and an NMOS passes the 0.6 V preset with about 0.5 V of gate drive. |
 | Divider reset | the whole chain held in div_rst | every stage after the converter held; cml_div2 and cml_to_cmos run free | A held CML divider leaves the AC-coupled converter off its running bias, and a DC-coupled converter had no headroom at ss (Divider release). The release is then quantised to a div2 edge. |
 | fb retime | none | fb taken from a flop clocked by div4 | The ripple through the TSPC and CMOS stages no longer reaches the PFD, which narrows the first-pair error over corners. |
-| Calibration timing | first comparison after 80 ns, one step every 20 ns | first comparison 35 ns after det_en, one step every logic cycle (10 ns) | The amplitude path settles within 25 ns of det_en and the tail DAC and detector within 4 ns of a step (Amplitude detection), so a calibration of 16 steps takes about 200 ns and the amplitude bench stays near 4 CPU minutes a run. |
+| Calibration timing | first comparison after 80 ns, one step every 20 ns | first comparison 35 ns after det_en, one step every logic cycle (10 ns) | The amplitude path settles within 25 ns of det_en and the tail DAC and detector within 4 ns of a step (Amplitude detection), so a calibration of 16 steps takes about 200 ns and a run of the amplitude bench took 122-283 CPU s in CI. |
+| Amplitude reference | rppd ladder on rep, 20 uA | current DAC into rppd with its own return sink, about 63 uA while enabled, 2 nA disabled | No switch sits between refp and the comparator, the path settles within 25 ns of det_en, and the replica's current no longer depends on vref over rppd (Amplitude detection). |
 | Preset release | none | CTRL bit 2 with the manual bit releases at the band and tail registers without calibration | The loop benches start from preset codes, as the specification's lock rows ask. A user can also set the codes by hand. |
 
 ## Whole-loop simulation cost
@@ -35,7 +36,7 @@ The loop bench therefore takes the specification's two runs at every corner. Ste
 
 The first whole-loop run at tt_1v20_27C (400 ns) did not lock. The calibration ended with cal_fail after its first comparison, with the tail left at full scale. The oscillator then ran about 2.7% slow in band 9, and after release vctrl rose to 1.14 V while the phase error slipped by about 65 ps a reference cycle. A 120 ns rerun that wrote the detector nets showed the cause. With det_en low, the reference ladder and the replica sit far from their working levels (refp at 1.57 V and rep at 1.33 V). After det_en rises, refp - refn starts at 0.82 V and is still 0.65 V 65 ns later, against 0.39 V when settled for code 11. The ladder's 200 um switches and 100 kOhm segments at 2 uA give time constants of tens of ns. The logic compares after 80 ns, when det - rep (0.41 V at full scale) still reads below the unsettled reference.
 
-The block bench benches/blocks/amp_enable.sp reproduces it without the loop. The amplitude code changes while the path is disabled, as it does when the logic leaves reset, and the ladder taps have no current to hold them. The code edges kick them through the gates of the 200 um ladder switches, which puts refp above the supply, and the 2 uA ladder current then slews them back for hundreds of ns. With the code already set at the operating point the same deck reads correctly at full scale (det - rep = 0.51 V against 0.36 V, comparator high). With the code written 50 ns before enable it reads refp - refn = 0.64 V 60-80 ns after enable, and the comparator stays low (amp_enable, tt_1v20_27C, schematic). From a settled disabled state the reference still needs about 0.6 us to settle to 1% (amp_reference alone at tt), mostly because of the four wide ladder switches. The ladder must hold defined levels while disabled, or its switches must shrink, so that it settles within the logic's 80 ns. This case stays in the bench as a listed miss (pending row `amp_enable_settling`), and the whole-loop lock waits for it (`coilclk:spec:lock_typical`).
+The block bench benches/blocks/amp_enable.sp reproduces it without the loop. The amplitude code changes while the path is disabled, as it does when the logic leaves reset, and the ladder taps have no current to hold them. The code edges kick them through the gates of the 200 um ladder switches, which puts refp above the supply, and the 2 uA ladder current then slews them back for hundreds of ns. With the code already set at the operating point the same deck reads correctly at full scale (det - rep = 0.51 V against 0.36 V, comparator high). With the code written 50 ns before enable it reads refp - refn = 0.64 V 60-80 ns after enable, and the comparator stays low (amp_enable, tt_1v20_27C, schematic). From a settled disabled state the reference still needs about 0.6 us to settle to 1% (amp_reference alone at tt), mostly because of the four wide ladder switches. The ladder must hold defined levels while disabled, or its switches must shrink, so that it settles within the logic's 80 ns. Both cases are now rows of the amp_enable bench, met with the current-DAC reference (Amplitude detection).
 
 Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut the iterations a point by a quarter. The phase error is read from edges to about 1 ps, well inside the 20 ps lock window.
 
@@ -49,7 +50,7 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Gain and amplitude move with vctrl.** At code 24 the gain is 310-330 MHz/V mid window, steeper at low amplitude, and the amplitude rises about 10% from 0.35 V to 0.85 V. After a calibration at the preset, the amplitude can move about 5% over the window, which the amplitude rows must absorb.
 - **Slow switched-off bank nodes.** With a band bit clear, the switch terminals float and take a few hundred ns to self-bias, so the amplitude drifts 0.7% over 150 ns at 0.8 V.
 - **One start per point was too slow.** Starting the oscillator for each of 112 points took about 6.5 min a corner. The VCO bench starts once a band and steps vctrl through seven levels (4 min, within 0.9 MHz of separate starts).
-- **Tail DAC recovered in 20-30 ns.** A leg whose switch opens drops its mirror device into deep triode, which takes about a third more channel charge from the shared mirror gate (about 10 pF of leg gate). A single 50 uA diode of about 0.6 mS recovered with a 20-30 ns time constant, so 5 ns after a coarse calibration step the amplitude read 2-4% low (tt_1v20_27C, band 9). A follower from ct (xfollow, 384u/0.5u) now drives the gate against eight diode units (400 uA at tt), and the input diode servoes the follower's gate through a 4 pF dominant pole. The tail current is back within 1% 1.6-2.7 ns after a step, and the amplitude within 1% 1.8-3.7 ns after the calibration's own steps at tt, ss and ff. With 1 pF of compensation the loop wound up and overshot a kick by 0.8%. The follower draws 360-450 uA from ct, and the currents at codes 63, 23 and 0 moved by at most 0.21%.
+- **Tail DAC recovered in 20-30 ns.** A leg whose switch opens drops its mirror device into deep triode, which takes about a third more channel charge from the shared mirror gate (about 10 pF of leg gate). A single 50 uA diode of about 0.6 mS recovered with a 20-30 ns time constant, so 5 ns after a coarse calibration step the amplitude read 2-4% low (tt_1v20_27C, band 9). A follower from ct (xfollow, 384u/0.5u) now drives the gate against eight diode units (400 uA at tt), and the input diode servoes the follower's gate through a 4 pF dominant pole. The tail current is back within 1% 1.6-2.7 ns after a step, and the amplitude within 1% 1.8-3.7 ns after the calibration's own steps at tt, ss and ff. With 1 pF of compensation the loop wound up and overshot a kick by 0.8%. The follower draws 360-450 uA from ct, and the currents at codes 63, 23 and 0 moved by at most 0.21%. The least band overlap is now 36.6%, 34.1% and 34.4% at tt, ss and ff (vco, CI run), against 38.0%, 34.4% and 36.9% before.
 - **Follower headroom.** A 24u/0.13u follower needed 0.6 V of gate drive, which pushed iref_vco's PMOS source in vref_bias out of saturation and the DAC 7% low. The sg13_lv NMOS needs the least gate voltage near l=0.5u, where iref sits at 0.72-0.75 V and the source keeps 0.40 V at ss. The source still loses 2.6-2.7% of its current at that drain voltage, so the input diode is 1.8% narrower than a unit.
 - **Amplitude creep after a step.** In band 9 the amplitude keeps rising by about 0.4% over 10 ns after a coarse step while the tail current is flat. In band 15, where every bank switch holds its terminals, the same steps settle to 0.1% within 4 ns, so the creep comes from the switch terminals of the clear band bits.
 - **Load on vdd_vco.** With the follower the core draws up to 8.6 mA at full scale at ff, more than the 8 mA that the plan sizes the LDO's pass device for.
@@ -79,6 +80,13 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Comparator offset.** Sigma is 5.3 mV over 10 mismatch samples at tt, above the 4 mV budget of the plan. Longer input devices made it worse (9.3 mV).
 - **Reference loop rang on enable.** A PMOS pass device with a Miller capacitor had a right-half-plane zero near 9 MHz. An NMOS follower pass device with a dominant pole at the amplifier output settles without ringing.
 - **Trip point at ff.** At ff_1v26_m40C code 0 trips at 102% of its target instead of about 97.5%, because the comparator's offset moves with input level and corner.
+- **Reference too slow after enable.** The first reference (2 uA through a 195 kOhm ladder with four 200 um switches) settled in hundreds of ns after det_en, and a code written while disabled kicked its taps above the supply (First whole-loop runs). amp_reference is now a current DAC on a fast V-to-I loop. A degenerated NMOS pair drives the gate of unit PMOS sources (0.5u by 1u, 0.625 uA each), one group of 16 holds vref across a 60 kOhm rppd, and a base of 17 units and binary legs of 1, 2, 4 and 8 units feed refp. Each leg is steered into refp or past rf (15.5 kOhm) into ro, so 32 units (20 uA at tt) always leave through ro and the block's own sink, and no switch sits between refp and the comparator. refp - refn is within 0.27%, 0.21% and 0.36% of its settled value at the decision 35 ns after det_en at tt, ss and ff, whether the code was set at the operating point or written while the path was disabled (amp_enable rows). Disabled, the block draws about 2 nA. Enabled it draws about 63 uA at tt against the plan's 20 uA, because the amplifier needs its current to trim the sources within a few ns.
+- **Slewing from off.** With about 200 fF on the source gates held at vdd while disabled, the amplifier took 6-8 ns to slew them down and the current overshot by 30-40%, so the loop settled 20-28 ns after enable. A 110 fF capacitor from the inverted enable to the gates now moves them most of the way on the enable edge, and the current settles to 1% 10-13 ns after enable.
+- **Follower pass device out of headroom.** The old NMOS follower with a PMOS diode on its drain had 0.04-0.09 V of drain-source voltage at ss with 20 uA, the loop gain fell to 10-23 dB and the converted voltage sat 3-5% below vref. The pass device is now a PMOS unit source. Cascoded amplifier loads latched after an overshoot, so the loads are plain mirrors, and tails mirrored from the block's return diode with source resistors give about 50 dB of loop gain.
+- **Tap tree too slow.** A 16-tap string with a tree of PMOS switches needed 30 switches, sat near 0.55 V at code 0 where a 2 um switch is 18.5 kOhm, and did not recover from the comparator's kick within a cycle. Wider switches added junction capacitance and drift error. The current DAC has a code-independent path to refp.
+- **rep drifts after enable.** The detector's gate bias settles through about 80 kOhm and 360 fF, so rep still falls by 1-3 mV/ns 25 ns after enable. refn is taken from the DAC's foot through 8.8 kOhm and 100 fF, which delays it as much as refp lags the foot, so the drift does not appear in refp - refn.
+- **Kickback.** With only the comparator's gate on refp each decision kicked refp by 70 mV against 43 mV on det, which holds 100 fF, and at code 0 the comparator decided low with det - rep 12 mV above refp - refn. refp and refn each get 100 fF to the foot. A kick still throws refp - refn by 5-25% for about 2 ns after each decision, so the amp_enable bench reads the reference just before the decision edge.
+- **Ladder current through rep.** Returning the DAC current through rep, with the replica's sink grown to match, would tie the replica's current to vref over rppd against iref_det, which moves by 10-20% over corners. The DAC returns its current through its own degenerated sink, only 0.1-0.6 uA of mismatch reaches rep, and the replica's sink in the peak detector is 11.5 uA.
 
 ## Amplitude calibration bench
 
@@ -87,9 +95,9 @@ The amplitude bench (bench `amplitude` of signoff/coilclk.toml) runs one calibra
 - **Tank started before calibration.** A bench that left the tank at its operating point until det_en, to save the time of the bias wait, still found it oscillating within 3 ns of time zero, when the logic's outputs take their reset values, with or without the first divider on the tank. The bench instead clocks the logic at 1 GHz until calibration starts (it only counts cycles then), so the reset, three register writes and the bias wait take 8 ns, and the comparator and logic run at 100 MHz from there on.
 - **Logic left in reset.** A reset pin low from time zero gives the co-simulated logic no falling edge, and with the first clock edge at 1 ns the logic was never reset (the same trap as in the loop benches, Logic). The reset pin now starts high and falls at 0.25 ns.
 
-- **Reading depends on band and amplitude.** With the code 11 target (0.793 V) the calibrated amplitude is 1-4% high in bands 0-7 and 1-4% low in bands 8-15 at tt, and 7-9% low in bands 14 and 15 at ss and ff. The step between bands 7 and 8 is where the largest bank bit switches in. At the lowest target (0.5 V) in band 0 the amplitude is 10.6% high at ss and 17.7% high at ff, while bands 14 and 15 read within 2%, so the detector reads low at small amplitude near 7 GHz. The ladder is scaled for 6.4 GHz, and the row `amplitude_accuracy_low_target` is a listed miss until the detector's gain is flat over band and amplitude.
+- **Reading depends on band and amplitude.** With the code 11 target (0.793 V) the calibrated amplitude runs from 6.3% high in band 1 to 5.9% low in band 15 at tt, and falls to 9.2% low at ss and 8.3% low at ff in band 15 (amplitude bench, CI run). Part of the spread is the tail step itself, 2-4% of the current at these codes, since the calibration keeps the lowest code that reads above the trip. At the lowest target (0.5 V) in band 0 the amplitude is 10.6% high at ss and 17.7% high at ff, while bands 14 and 15 read within 2%, so the detector reads low at small amplitude near 7 GHz. The ladder is scaled for 6.4 GHz, and the row `amplitude_accuracy_low_target` is a listed miss until the detector's gain is flat over band and amplitude.
 - **Mismatch moves the trip by about 5%.** Six fixed-seed mismatch samples at tt read from -2.5% to +12.7% in band 0 and from -9.3% to +5.2% in band 15, against +1.1% and -5.9% without mismatch. That is about 5% sigma of amplitude, or about 15 mV at the comparator, three times the comparator's own 5.3 mV, so the followers and replica of the detector and the unit current sources of the reference must grow. The mismatch row is a listed miss (`coilclk:spec:amplitude_accuracy_mismatch`).
-- **Full-scale swing.** Calibration holds the tail at full scale for the four logic cycles before its first comparison (40 ns) and then steps it down by 8 codes a cycle. The largest differential swing during calibration is 1.37 V at tt, 1.20 V at ss (band 0) and 1.58 V at ff (band 15), so a node peaks at about ct + A/2, 1.89 V at tt and 2.05 V at ff, and the cross-coupled pair sees about 1.75 V from gate or drain to its tail node at ff. The kit's process specification (SG13G2 Process Specification, Section 2.1, NMOS) allows a gate-source voltage of 1.65 V at 125 C and gives a drain-source breakdown of at least 2.0 V. The logic bounds the exposure to about 60 ns a calibration at ff, the full-scale wait and the first two or three coarse steps, after which the swing is below 1.38 V. A calibration runs after each start, band search and band or amplitude change, so the exposure adds up to microseconds over the part's life.
+- **Full-scale swing.** Calibration holds the tail at full scale for the four logic cycles before its first comparison (40 ns) and then steps it down by 8 codes a cycle. The largest differential swing during calibration is 1.38 V at tt, 1.20 V at ss (band 0) and 1.59 V at ff (band 14) (amplitude bench, CI run), so a node peaks at about ct + A/2, 1.89 V at tt and 2.05 V at ff, and the cross-coupled pair sees about 1.75 V from gate or drain to its tail node at ff. The kit's process specification (SG13G2 Process Specification, Section 2.1, NMOS) allows a gate-source voltage of 1.65 V at 125 C and gives a drain-source breakdown of at least 2.0 V. The logic bounds the exposure to about 60 ns a calibration at ff, the full-scale wait and the first two or three coarse steps, after which the swing is below 1.38 V. A calibration runs after each start, band search and band or amplitude change, so the exposure adds up to microseconds over the part's life.
 
 ## Dividers and output buffer
 
@@ -137,4 +145,4 @@ With the CML divider running free the release is quantised to a div2 period (312
 - **Names.** `$code.txt` in a wrdata name is read as a variable, and `edge` is a reserved word in OpenVAF.
 - **More capacitance on vctrl than the model's C2.** The loop bench measures 0.36-0.41 pF on vctrl from the pump, filter and wiring and 0.14-0.20 pF of varactor, 0.56 pF in total at every corner against the 0.48 pF that the filter was sized for. The model bench must refit the pole and the phase margin with it.
 - **Started in lock, but not at vctrl for 6.4 GHz.** Until release the pump's hold switch pulls vctrl to vref, so the ten-cycle run starts with the filter's C1 at the 6.4 GHz voltage and C2 near vref, and the oscillator runs 0.6-0.9% slow before release. The run prints that frequency, so a model run can start from it.
-- **Wrong-sign cycle at ff.** In the ten-cycle run at ff a cycle with fb 21 ps late read -14 fC. The reading sums C1 v(zero) and the total on vctrl times v(vctrl), with C1 at its typical value (the ff corner's MIM is about 10% lower) and the total measured at the 6.4 GHz control voltage. In these cycles vctrl swings by 0.25 V over the varactor's nonlinear capacitance and about 70 fC a cycle flows through R, so a few percent of error in either capacitance moves the reading by more than the 10 fC of the pulse. With C1 at -10% the cycle still reads -10 fC. The next step is a reading from the pump's switch currents. The row stays a listed miss (`coilclk:spec:loop_correction_sign`).
+- **Wrong-sign cycle at ff.** In the ten-cycle run at ff a cycle with fb 21 ps late read -14 fC. The reading sums C1 v(zero) and the total on vctrl times v(vctrl), with C1 at its typical value (the ff corner's MIM is about 10% lower) and the total measured at the 6.4 GHz control voltage. In these cycles vctrl swings by 0.25 V over the varactor's nonlinear capacitance and about 70 fC a cycle flows through R, so a few percent of error in either capacitance moves the reading by more than the 10 fC of the pulse. With C1 at -10% the cycle still reads -10 fC. The next step is a reading from the pump's switch currents. After the tail DAC's follower was added (Oscillator), the CI run of commit 681a367 read no cycle of the wrong sign at any corner, so the row is met. The reading is unchanged, and its error at ff is as large as before.
