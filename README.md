@@ -35,7 +35,7 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Lowest target (0.5 V), bands 0 and 15 | +14.9% (band 0, listed miss), +5.9% (band 15) | +10.6%, -1.9% | +17.7% (listed miss), -1.4% | 12% | amplitude, CI run |
 | Highest target (0.9 V), bands 0 and 15 | +1.6%, -5.4% | -1.9%, -10.0% | -2.9%, -6.8% | 12% | amplitude, CI run |
 | Largest tank swing during calibration (full-scale tail) | 1.38 V | 1.20 V | 1.59 V | | amplitude, CI run |
-| Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.27% | 0.21% | 0.36% | 1% | amp_enable, CI run |
+| Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.27% | 0.21% | 0.34% | 1% | amp_enable, CI run |
 | Band coverage | 5.806-6.999 GHz | 5.708-6.975 GHz | 5.907-6.984 GHz | 6.24-6.56 GHz | vco, CI run |
 | Least band overlap | 36.6% | 34.1% | 34.4% | 25% at least | vco, CI run |
 | Largest pump charge a cycle in the 20 cycles after hold and cp_en release, aligned inputs (steady offset) | 5.3 fC (-4.8 ps) | 2.3 fC (+2.8 ps) | 8.5 fC (-11.6 ps) | | benches/blocks/pump_release.sp |

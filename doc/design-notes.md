@@ -80,7 +80,7 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Comparator offset.** Sigma is 5.3 mV over 10 mismatch samples at tt, above the 4 mV budget of the plan. Longer input devices made it worse (9.3 mV).
 - **Reference loop rang on enable.** A PMOS pass device with a Miller capacitor had a right-half-plane zero near 9 MHz. An NMOS follower pass device with a dominant pole at the amplifier output settles without ringing.
 - **Trip point at ff.** At ff_1v26_m40C code 0 trips at 102% of its target instead of about 97.5%, because the comparator's offset moves with input level and corner.
-- **Reference too slow after enable.** The first reference (2 uA through a 195 kOhm ladder with four 200 um switches) settled in hundreds of ns after det_en, and a code written while disabled kicked its taps above the supply (First whole-loop runs). amp_reference is now a current DAC on a fast V-to-I loop. A degenerated NMOS pair drives the gate of unit PMOS sources (0.5u by 1u, 0.625 uA each), one group of 16 holds vref across a 60 kOhm rppd, and a base of 17 units and binary legs of 1, 2, 4 and 8 units feed refp. Each leg is steered into refp or past rf (15.5 kOhm) into ro, so 32 units (20 uA at tt) always leave through ro and the block's own sink, and no switch sits between refp and the comparator. refp - refn is within 0.27%, 0.21% and 0.36% of its settled value at the decision 35 ns after det_en at tt, ss and ff, whether the code was set at the operating point or written while the path was disabled (amp_enable rows). Disabled, the block draws about 2 nA. Enabled it draws about 63 uA at tt against the plan's 20 uA, because the amplifier needs its current to trim the sources within a few ns.
+- **Reference too slow after enable.** The first reference (2 uA through a 195 kOhm ladder with four 200 um switches) settled in hundreds of ns after det_en, and a code written while disabled kicked its taps above the supply (First whole-loop runs). amp_reference is now a current DAC on a fast V-to-I loop. A degenerated NMOS pair drives the gate of unit PMOS sources (0.5u by 1u, 0.625 uA each), one group of 16 holds vref across a 60 kOhm rppd, and a base of 17 units and binary legs of 1, 2, 4 and 8 units feed refp. Each leg is steered into refp or past rf (15.5 kOhm) into ro, so 32 units (20 uA at tt) always leave through ro and the block's own sink, and no switch sits between refp and the comparator. refp - refn is within 0.27%, 0.21% and 0.34% of its settled value at the decision 35 ns after det_en at tt, ss and ff, whether the code was set at the operating point or written while the path was disabled (amp_enable rows, CI run of commit 681a367). Disabled, the block draws about 2 nA. Enabled it draws about 63 uA at tt against the plan's 20 uA, because the amplifier needs its current to trim the sources within a few ns.
 - **Slewing from off.** With about 200 fF on the source gates held at vdd while disabled, the amplifier took 6-8 ns to slew them down and the current overshot by 30-40%, so the loop settled 20-28 ns after enable. A 110 fF capacitor from the inverted enable to the gates now moves them most of the way on the enable edge, and the current settles to 1% 10-13 ns after enable.
 - **Follower pass device out of headroom.** The old NMOS follower with a PMOS diode on its drain had 0.04-0.09 V of drain-source voltage at ss with 20 uA, the loop gain fell to 10-23 dB and the converted voltage sat 3-5% below vref. The pass device is now a PMOS unit source. Cascoded amplifier loads latched after an overshoot, so the loads are plain mirrors, and tails mirrored from the block's return diode with source resistors give about 50 dB of loop gain.
 - **Tap tree too slow.** A 16-tap string with a tree of PMOS switches needed 30 switches, sat near 0.55 V at code 0 where a 2 um switch is 18.5 kOhm, and did not recover from the comparator's kick within a cycle. Wider switches added junction capacitance and drift error. The current DAC has a code-independent path to refp.
