@@ -3,9 +3,7 @@
 .param band=8
 .param amp_code=11
 .param stop_limit=260n
-.csparam vdd_level={vdd}
 .csparam stop_limit={stop_limit}
-.csparam amp_code={amp_code}
 .options method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10
 
 * supplies

@@ -269,6 +269,9 @@ proc amplitude_result::evaluate {logic_text tank_text vdd} {
     # largest swing the devices see during calibration
     set during [amplitude $tank_rows [dict get $result enable_time] [dict get $result done_time]]
     dict set result peak_amplitude_v [dict get $during largest_v]
+
+    # every cycle, for the plot
+    dict set result envelope [cycle_amplitudes $tank_rows 0]
     set target [target [dict get $result amp_code]]
     set error [expr {100.0 * ([dict get $result amplitude_v] - $target) / $target}]
     dict set result target_v $target
@@ -315,7 +318,7 @@ proc amplitude_result::main {arguments} {
     # write the envelope for the plot
     set channel [open [file join $folder $envelope_name] w]
     puts $channel "# time_ns amplitude_v"
-    foreach cycle [cycle_amplitudes [parse [read_file [file join $folder $tank_name]] 1 tank] 0] {
+    foreach cycle [dict get $result envelope] {
         puts $channel [format "%.4f %.5f" [expr {1e9 * [lindex $cycle 0]}] [lindex $cycle 2]]
     }
     close $channel
