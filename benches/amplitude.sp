@@ -33,11 +33,13 @@ cconv_p div2p 0 10f $ estimated converter input
 cconv_n div2n 0 10f $ estimated converter input
 
 * amplitude detection
-xdet vdd_vco 0 tankp tankn vdd_vco det_en iref_det det rep peak_detector
-xampref vdd 0 det_en rep vref amp_code3 amp_code2 amp_code1 amp_code0 refp refn amp_reference
-xcmp vdd 0 clk_logic det_en det rep refp refn cmp_out comparator
+xdet vdd_vco 0 tankp tankn vdd_vco det_en iref_det det rep val rep_l peak_detector
+xampref vdd 0 det_en rep rep_l vref amp_code3 amp_code2 amp_code1 amp_code0 refp refn amp_reference
+xcmp vdd 0 clk_logic det_en det val refp refn cmp_out comparator
 cw_det det 0 3f $ wiring, as in the top level
 cw_rep rep 0 3f $ wiring, as in the top level
+cw_val val 0 3f $ wiring, as in the top level
+cw_rep_l rep_l 0 3f $ wiring, as in the top level
 cw_cmp cmp_out 0 10f $ wiring and the logic's input
 
 * Clock the logic through 50 Ohm, at 1 GHz until calibration starts and at 100 MHz after

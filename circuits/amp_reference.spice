@@ -1,5 +1,5 @@
 * Amplitude reference
-.subckt amp_reference vdd vss en rep vref code3 code2 code1 code0 refp refn
+.subckt amp_reference vdd vss en rep rep_l vref code3 code2 code1 code0 refp refn
 
 * Hold vref across rm
 * The pair is degenerated so that its gain, not its current, sets the loop crossover, and the
@@ -24,7 +24,7 @@ xload_o pgate load_d vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1          $ as xload_d
 xen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoff pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                $ holds every current source off while en is low
-xkick pgate en_b cap_cmim w=8.5u l=8.5u                             $ 110 fF, about the gate capacitance on pgate
+xkick pgate en_b cap_cmim w=11.2u l=11.2u                           $ 190 fF, about the gate capacitance on pgate
 xsink_off sink_gate en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ holds the return mirror off while en is low
 
 * Convert vref to current
@@ -44,7 +44,7 @@ xsink_d_deg sink_d vss vss rppd w=0.5u l=19.4u b=0                  $ 10 kOhm, c
 xsink foot sink_gate sink_s vss sg13_lv_nmos w=8u l=1u ng=4         $ four times xsink_d
 xsink_deg sink_s vss vss rppd w=2u l=19.4u b=0                      $ 2.5 kOhm, a quarter of xsink_d_deg
 
-* Current DAC
+* Peak DAC
 * The base and the binary legs are units on pgate. A leg is steered into refp or past rf, so the
 * current through ro and out of foot does not change with the code, and no switch sits in the path
 * from refp to the comparator.
@@ -61,8 +61,39 @@ xdump2 dump code2 leg2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xleg3 leg3 pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=8                $ eight units
 xon3 refp code3_b leg3 vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ 5 uA at a few tens of mV
 xdump3 dump code3 leg3 vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ as xon3
-xrf refp dump vss rppd w=0.5u l=30.078u b=0                        $ 15.5 kOhm, one step for each unit
-xro dump foot vss rppd w=2u l=11.373u b=0                          $ 1.5 kOhm, carries all 32 units and sets the base between whole units
+xrf refp dump vss rppd w=0.5u l=29.93u b=0                            $ 15.45 kOhm, one step for each unit
+xro dump foot vss rppd w=2u l=6.36u b=0                              $ 860 Ohm, carries all 32 units and sets the base between whole units
+
+* Valley DAC
+* refn sits below rep_l by the current through rf_l. A fixed sink of 32 units pulls refn, and the
+* legs not steered into foot_l make up the rest at refn, so rf_l carries 17 units plus the code
+* while foot_l, like foot, passes only mismatch to the detector.
+xbase_l foot_l pgate vdd vdd sg13_lv_pmos w=8.5u l=1u ng=17         $ 17 units
+xleg0_l leg0_l pgate vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1          $ one unit, one step
+xon0_l foot_l code0_b leg0_l vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdump0_l refn code0 leg0_l vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xleg1_l leg1_l pgate vdd vdd sg13_lv_pmos w=1u l=1u ng=2            $ two units
+xon1_l foot_l code1_b leg1_l vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdump1_l refn code1 leg1_l vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xleg2_l leg2_l pgate vdd vdd sg13_lv_pmos w=2u l=1u ng=4            $ four units
+xon2_l foot_l code2_b leg2_l vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdump2_l refn code2 leg2_l vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xleg3_l leg3_l pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=8            $ eight units
+xon3_l foot_l code3_b leg3_l vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ as xon3
+xdump3_l refn code3 leg3_l vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ as xon3
+xrf_l foot_l refn vss rppd w=0.5u l=29.93u b=0                       $ as xrf
+xcas_l refn rep_l sink_ld vss sg13_lv_nmos w=8u l=0.5u ng=4        $ holds the drain of xsink_l at that of xsink_dl at every code
+xsink_l sink_ld gate_l sink_ls vss sg13_lv_nmos w=8u l=1u ng=4     $ 32 units, four times xsink_dl
+xsink_l_deg sink_ls vss vss rppd w=2u l=19.4u b=0                   $ 2.5 kOhm, as xsink_deg
+
+* Mirror for the valley sink
+* The sink current sets the step of refn, so the mirror is cascoded and both drains sit at rep_l
+* less one cascode gate-source voltage.
+xcopy_l gate_l pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=8            $ 8 units, 5 uA
+xcas_dl gate_l rep_l sink_dl vss sg13_lv_nmos w=2u l=0.5u ng=1      $ a quarter of xcas_l
+xsink_dl sink_dl gate_l sink_dls vss sg13_lv_nmos w=2u l=1u ng=1
+xsink_dl_deg sink_dls vss vss rppd w=0.5u l=19.4u b=0               $ 10 kOhm, as xsink_d_deg
+xoff_l gate_l en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         $ holds the valley sink off while en is low
 
 * Code inverters
 xinv0_n code0_b code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -75,19 +106,20 @@ xinv3_n code3_b code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xinv3_p code3_b code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Outputs
-* rep keeps falling for over 100 ns after enable while the detector's gate bias settles. refp lags
-* foot by about 1.5 ns through rf and the comparator's input, so refn is delayed by as much and
-* the drift does not appear in refp - refn.
 xlink foot rep vss rppd w=2u l=1u b=0                               $ 170 Ohm, carries only the mismatch of xsink
-xlag foot refn vss rppd w=0.5u l=17u b=0                          $ 8.77 kOhm, with xclag and the comparator input
-xclag refn vss cap_cmim w=8.2u l=8.2u                               $ 100 fF
-* The comparator kicks det and refp alike at every decision, and det holds 100 fF. refp and refn
-* get 100 fF each to foot, which adds nothing to the lag because foot moves with them.
+xlink_l foot_l rep_l vss rppd w=2u l=1u b=0                         $ as xlink
+* The comparator kicks det, val, refp and refn alike at every decision, and det and val hold
+* 100 fF each. refp and refn get 100 fF each to their feet, which adds nothing to their lag
+* because the feet move with them.
 xcref refp foot cap_cmim w=8.2u l=8.2u                              $ 100 fF
-xcrefn refn foot cap_cmim w=8.2u l=8.2u                             $ 100 fF
+xcrefn refn foot_l cap_cmim w=8.2u l=8.2u                           $ 100 fF
+* rep and rep_l still fall by 2-3 mV/ns at the first decision, and rep_l - rep settles from above.
+* refp gets a little extra lag behind rep to make up for it in refp - refn.
+xclag refp vss cap_cmim w=2.7u l=2.7u                               $ 11 fF
 
 * Wiring
 cw_refp refp vss 4f     $ wiring, refp to comparator
 cw_refn refn vss 4f     $ wiring, refn to comparator
+cw_foot_l foot_l vss 2f $ wiring
 cw_pgate pgate vss 2f   $ wiring
 .ends

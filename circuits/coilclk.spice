@@ -22,9 +22,9 @@ xvco vdd_vco vss tankp tankn vctrl band3 band2 band1 band0
 xcoil tankp tankn vdd_vco vss coil
 
 * amplitude detection
-xdet vdd_vco vss tankp tankn vdd_vco det_en iref_det det rep peak_detector
-xampref vdd vss det_en rep vref amp_code3 amp_code2 amp_code1 amp_code0 refp refn amp_reference
-xcmp vdd vss clk_logic det_en det rep refp refn cmp_out comparator
+xdet vdd_vco vss tankp tankn vdd_vco det_en iref_det det rep val rep_l peak_detector
+xampref vdd vss det_en rep rep_l vref amp_code3 amp_code2 amp_code1 amp_code0 refp refn amp_reference
+xcmp vdd vss clk_logic det_en det val refp refn cmp_out comparator
 
 * divider chain, released on a reference edge
 * The CML stage and converter run free, so the converter keeps its input bias. Every later
@@ -53,5 +53,7 @@ cw_div2 div2p vss 8f
 cw_div2n div2n vss 8f
 cw_det det vss 3f
 cw_rep rep vss 3f
+cw_val val vss 3f
+cw_rep_l rep_l vss 3f
 cw_vref vref vss 10f
 .ends coilclk

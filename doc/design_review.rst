@@ -184,7 +184,7 @@ The plan changed after the first landing, so the specification and the changed p
      - serious
      - The amplitude run as sequenced is about 350 ns, so 60 runs take 360-420 CPU minutes and CI about 70 minutes.
      - Start the tank near full scale by initial condition, compare once the path has settled, and step once a logic cycle where the detector allows.
-     - The amplitude bench runs the logic's bias wait and register writes on a 1 GHz clock (8 ns), makes its first comparison 35 ns after det_en and steps once a logic cycle, after the tail DAC was made to settle within 4 ns of a step. A calibration of 5-14 steps took 122-283 CPU s a run in CI, and the bench prints each run's CPU seconds.
+     - The amplitude bench runs the logic's bias wait and register writes on a 1 GHz clock (8 ns), makes its first comparison 35 ns after det_en and steps once a logic cycle, after the tail DAC was made to settle within 4 ns of a step. A calibration of 4-16 steps took 142-401 CPU s a run with the peak and valley detector, so the slowest runs exceed the 5 CPU minutes planned, and the bench prints each run's CPU seconds.
    * - P5
      - serious
      - A MOS reference with first-order compensation alone still carries the process threshold shift, several percent of 0.6 V, while vref must hold about 2.3%.
@@ -250,3 +250,68 @@ The divider reset, the release timing, the pump's enable, the preset release and
      - The ten-cycle run's pre-release part and a second run for the sign cases would take the loop bench to about 22 CPU minutes a corner.
      - Measured: the loop bench takes about 21 CPU minutes a corner with the ten-cycle run (tt 21.0, ss 20.6).
      - The loop bench prints total_cpu_s at every corner.
+
+Review of the amplitude detection change
+----------------------------------------
+
+The peak and valley detector, the second reference DAC on rep_l and the comparator's preamplifier changed three blocks of the plan and their ports, so the specification and a description of the change were read by a review with no part in it, which worked cases by arithmetic. Where the review assumed a figure that the design does not have, the fix column gives the design's figure and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - serious
+     - The programmed amplitude is proportional to 18.75 plus the code, and a DAC of 17 units plus the code is 4.6% high at code 15 when it is right at code 0.
+     - Not needed: ro carries all 32 units of the peak DAC and adds about 1.8 units to Vp, so Vp + Vn follows the code with an offset near 18.75 units. On a sinusoidal tank the trip sat at 98.5% of the target at codes 0, 11 and 15 (amp_path, tt).
+     - Rows ``amplitude_accuracy_low_target`` and ``amplitude_accuracy_high_target`` (codes 0 and 15, bands 0 and 15, every corner).
+   * - D2
+     - serious
+     - At ss_1v14_125C and code 15, refn sits near 0.40 V, so the preamplifier pair that compares refn with val keeps only about 0.05 V across its tail source at the trip, its gm falls, and the valley reading loses weight. The review also feared too little headroom for the PMOS replica's pull-up and the NMOS followers.
+     - Partly shown sound: vdd_vco - rep_l is 0.20 V at tt, ss and ff (operating point), and det - vdd_vco leaves 0.26 V at the highest trip. The tail of the low pair is not fixed. At the highest target the calibration at ss ended 6.0% and 6.3% low in bands 0 and 15 before the reference was raised by 3%.
+     - Row ``amplitude_accuracy_high_target`` at ss_1v14_125C. Own pending row ``comparator_tail_headroom``.
+   * - D3
+     - serious
+     - Peak plus valley cancels only the first-order part of an even-order common-mode swing. A swing of 16% of A in quadrature with the extremes would leave up to 16%.
+     - Measured on the transistor tank: the reading over A is 0.719-0.725 in band 0 and 0.728-0.752 in band 15 at tt, so the residue is 2-4% in band 15 (design notes, Amplitude detection). A detector of outp - outn itself is not built.
+     - Row ``amplitude_accuracy`` in all 16 bands at every corner.
+   * - D4
+     - serious
+     - The review's brief gave a 50 uA tail step, with which the full scale cannot reach the targets, and with a 0.1 mA step one step is 5.9% of the lowest target at ff in band 15.
+     - The tail DAC has a 0.1 mA step (7.6 mA full scale, design notes, Departures from the plan), and the brief was wrong. One step is 4-5% of the amplitude at the lowest codes, which the rows at the lowest target include.
+     - Rows ``amplitude_accuracy_low_target`` and ``amplitude_accuracy`` print the chosen code.
+   * - D5
+     - serious
+     - Two follower-to-replica pairs and a 4 mV comparator give about 7 mV of offset sigma, or 6% of amplitude at 3 sigma at the lowest target.
+     - The preamplifier cut the comparator's offset in the circuit from -21 to +29 mV to -4.1 to +6.2 mV over six samples. The followers were not enlarged. With mismatch the calibration at code 11 spreads from -2.0% to +6.4% in band 0 and from -6.8% to +3.8% in band 15 at tt.
+     - Row ``amplitude_accuracy_mismatch``. The lowest target has no mismatch row.
+   * - D6
+     - minor
+     - The detector's gain is given as 0.72 and the reference assumes 0.70, which puts the trip 4% low.
+     - The reference was scaled on the sinusoidal stand-in, and the calibrations at every corner ended 0.5-7% low. rf, rf_l and ro were raised by 3%.
+     - Row ``amplitude_accuracy``.
+   * - D7
+     - minor
+     - Settling from the disabled state within the 35 ns before the first decision is not shown.
+     - refp - refn is within 0.7% of its settled value at the first decision at every corner, whether the code was set at the operating point or written while disabled.
+     - amp_enable rows at every corner.
+   * - D8
+     - minor
+     - The PMOS followers' gate bias is not stated, and a MOS resistor there would rectify at full scale, where the gates go below vss.
+     - The gates are biased from rep through 25.5 kOhm of rppd.
+     - circuits/peak_detector.spice.
+   * - D9
+     - minor
+     - After a coarse step the detector still reads high 5 ns later, so a coarse decision near the trip can pass.
+     - Shown at ff in band 0 at the lowest target, where a coarse step to code 0 read 4% high and ended in cal_fail. A coarse step that stops at code 0 now leads into the fine pass (design notes, Logic). A false high elsewhere in the coarse pass costs only fine steps.
+     - Row ``amplitude_accuracy_low_target`` at ff_1v26_m40C.
+   * - D10
+     - minor
+     - Full scale drives the tank nodes to about 1.85 V during every calibration.
+     - Not changed. The design notes give the peaks and their duration (Amplitude calibration bench).
+     - Design notes, Full-scale swing.

@@ -268,13 +268,12 @@ module coilclk_ctrl #(
                     cal_failed = 1'b1;
                 end
             end
+            // Judge code 0 in the fine pass. A coarse step that stops at code 0 reads the
+            // detector 5 ns after a fall of up to eight codes, while it still reads high.
             CAL_COARSE: begin
-                if (!cmp_out)
+                if (!cmp_out || tail == 6'd0)
                     tail_next = fine_upper - 6'd1;
-                else if (tail == 6'd0) begin
-                    cal_finish = 1'b1;
-                    cal_failed = 1'b1;
-                end else
+                else
                     tail_next = (tail > COARSE_STEP) ? tail - COARSE_STEP : 6'd0;
             end
             default: begin
@@ -517,9 +516,9 @@ module coilclk_ctrl #(
                                 cal_timer <= cal_timer + 3'd1;
                         end else begin
                             tail      <= tail_next;
-                            if (cal_phase == CAL_COARSE && cmp_out)
+                            if (cal_phase == CAL_COARSE && cmp_out && tail != 6'd0)
                                 fine_upper <= tail;
-                            if (cal_phase == CAL_COARSE && !cmp_out)
+                            if (cal_phase == CAL_COARSE && (!cmp_out || tail == 6'd0))
                                 cal_phase <= CAL_FINE;
                         end
                     end

@@ -28,8 +28,8 @@ vt0 t0 0 {vdd*(code-2*floor(code/2))}
 * detector enable on a clk_logic rising edge at 50 ns
 vde de_src 0 pulse(0 {vdd} 50n 50p 50p 1u 2u)
 rde de_src det_en 500
-xdet vdd_vco 0 tankp tankn vdd_vco det_en iref_det det rep peak_detector
-xampref vdd 0 det_en rep vref a3 a2 a1 a0 refp refn amp_reference
+xdet vdd_vco 0 tankp tankn vdd_vco det_en iref_det det rep val rep_l peak_detector
+xampref vdd 0 det_en rep rep_l vref a3 a2 a1 a0 refp refn amp_reference
 
 * amplitude code pins, set per case in the control block
 va3 a3_src 0 pwl(0 {vdd} 1n {vdd})
@@ -44,7 +44,7 @@ rva0 a0_src a0 500
 * comparator clock, 100 MHz through 50 Ohm, rising with det_en and falling 5 ns later
 vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
 rclk clk_src clk 50
-xcmp vdd 0 clk det_en det rep refp refn cmp_out comparator
+xcmp vdd 0 clk det_en det val refp refn cmp_out comparator
 * estimated divider load on the tank
 cl1 tankp 0 25f
 cl2 tankn 0 25f
@@ -54,7 +54,7 @@ cl2 tankn 0 25f
 .options method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10
 .control
 pre_set num_threads=1
-save v(det) v(rep) v(refp) v(refn) v(cmp_out) v(det_en) v(clk) v(a0)
+save v(det) v(rep) v(val) v(rep_l) v(refp) v(refn) v(cmp_out) v(det_en) v(clk) v(a0)
 
 * Case set: code 11 from the operating point on
 * Case written: code 0 at the operating point, code 11 written 50 ns before det_en rises
@@ -68,7 +68,10 @@ foreach case 1 2
     alter @va0[pwl] = [ 0 0 50p $&vdd_level ]
   end
   echo "progress: case $name"
-  tran 4p 132n 0 4p
+
+  * Keep the step off the 4 ps grid
+  * At ss_1v14_125C a 4 ps step stopped with a vanishing time step on the clock edge at 15 ns.
+  tran 3.9p 132n 0 3.9p
   meas tran code_start find v(a0) at=0
 
   * Find the enable edge, the decision edge 35 ns later and the levels 60-80 ns after enable
@@ -80,9 +83,11 @@ foreach case 1 2
   let t_start = t_en + 60e-9
   let t_stop = t_en + 80e-9
   let rr = v(refp)-v(refn)
-  let dr = v(det)-v(rep)
+  let dr = v(det)-v(rep)+v(rep_l)-v(val)
   meas tran rr_final avg rr from=$&t_start to=$&t_stop
   meas tran dr_final avg dr from=$&t_start to=$&t_stop
+  let programmed = v(refp)-v(rep)+v(rep_l)-v(refn)
+  meas tran programmed_final avg programmed from=$&t_start to=$&t_stop
 
   * Settling of refp - refn to 1% after enable, comparator kicks included
   let band = 0.01*rr_final
@@ -108,6 +113,10 @@ foreach case 1 2
   meas tran dr_35 find dr at=$&t_before
   meas tran cmp_35 find v(cmp_out) at=$&t_read
   let ref_error_pct = 100*abs(rr_35 - rr_final)/rr_final
+  meas tran programmed_35 find programmed at=$&t_before
+  let programmed_error_pct = 100*abs(programmed_35 - programmed_final)/programmed_final
+  echo "enable_{$name}_programmed = $&programmed_final"
+  echo "enable_{$name}_programmed_error_pct_35ns = $&programmed_error_pct"
   let det_rep_error_pct = 100*abs(dr_35 - dr_final)/dr_final
   let cmp_high = cmp_35 gt half
 
@@ -119,7 +128,6 @@ foreach case 1 2
   echo "enable_{$name}_ref_error_pct_35ns = $&ref_error_pct"
   echo "enable_{$name}_det_rep_error_pct_35ns = $&det_rep_error_pct"
   echo "enable_{$name}_cmp_high_35ns = $&cmp_high"
-  wrdata /work/main/build/h7a/enable_{$name}.txt rr dr v(rep) v(cmp_out) v(clk)
   destroy all
 end
 rusage totalcputime

@@ -41,9 +41,9 @@ vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
 rclk clk_src clk 50
 
 * Blocks under test
-xdet vdd_vco 0 outp outn ct en iref det rep peak_detector
-xref vdd_ref 0 en rep vref code3 code2 code1 code0 refp refn amp_reference
-xcmp vdd_cmp 0 clk en_cmp det rep refp refn out comparator
+xdet vdd_vco 0 outp outn ct en iref det rep val rep_l peak_detector
+xref vdd_ref 0 en rep rep_l vref code3 code2 code1 code0 refp refn amp_reference
+xcmp vdd_cmp 0 clk en_cmp det val refp refn out comparator
 cload out 0 10f   $ estimated load, logic input and wiring
 
 .options method=trap
@@ -53,39 +53,45 @@ set num_threads=1
 let vdd_level = @vddr[dc]
 let step = 3p
 
-* Reference voltage for codes 0, 7 and 15
+* Programmed reference, (refp - rep) + (rep_l - refn), for codes 0, 7 and 15
 alter vcode3 dc=0
 alter vcode2 dc=0
 alter vcode1 dc=0
 alter vcode0 dc=0
 op
-let refp_refn_mv = 1000*(v(refp)-v(refn))
-echo "refp_refn_code0_mv = $&refp_refn_mv"
+let reference_mv = 1000*(v(refp)-v(rep)+v(rep_l)-v(refn))
+echo "ref_code0_mv = $&reference_mv"
 alter vcode2 dc=$&vdd_level
 alter vcode1 dc=$&vdd_level
 alter vcode0 dc=$&vdd_level
 op
-let refp_refn_mv = 1000*(v(refp)-v(refn))
-echo "refp_refn_code7_mv = $&refp_refn_mv"
+let reference_mv = 1000*(v(refp)-v(rep)+v(rep_l)-v(refn))
+echo "ref_code7_mv = $&reference_mv"
 alter vcode3 dc=$&vdd_level
 op
-let refp_refn_mv = 1000*(v(refp)-v(refn))
-echo "refp_refn_code15_mv = $&refp_refn_mv"
+let reference_mv = 1000*(v(refp)-v(rep)+v(rep_l)-v(refn))
+echo "ref_code15_mv = $&reference_mv"
+let peak_side_mv = 1000*(v(refp)-v(rep))
+let valley_side_mv = 1000*(v(rep_l)-v(refn))
+echo "ref_peak_side_code15_mv = $&peak_side_mv"
+echo "ref_valley_side_code15_mv = $&valley_side_mv"
 
 * Detector reading over amplitude, 15 ns a level
 echo "progress: detector transfer"
-alter @vamp[pwl] = [ 0 0.4 15n 0.4 15.1n 0.5 30n 0.5 30.1n 0.6 45n 0.6 45.1n 0.7 60n 0.7 60.1n 0.8 75n 0.8 75.1n 0.9 90n 0.9 90.1n 1.0 105n 1.0 ]
-tran $&step 105n 0 $&step
+alter @vamp[pwl] = [ 0 0.4 15n 0.4 15.1n 0.5 30n 0.5 30.1n 0.6 45n 0.6 45.1n 0.7 60n 0.7 60.1n 0.8 75n 0.8 75.1n 0.9 90n 0.9 90.1n 1.0 105n 1.0 105.1n 1.1 120n 1.1 ]
+tran $&step 120n 0 $&step
 let level = 0
-foreach tag 040 050 060 070 080 090 100
+foreach tag 040 050 060 070 080 090 100 110
   let t_end = 15e-9*(level+1)
   let t_start = t_end - 5e-9
   meas tran det_avg avg v(det) from=$&t_start to=$&t_end
   meas tran rep_avg avg v(rep) from=$&t_start to=$&t_end
-  let reading_mv = 1000*(det_avg - rep_avg)
-  let ratio = (det_avg - rep_avg)/($tag/200)
-  echo "det_rep_mv_a$tag = $&reading_mv"
-  echo "det_rep_ratio_a$tag = $&ratio"
+  meas tran val_avg avg v(val) from=$&t_start to=$&t_end
+  meas tran rep_l_avg avg v(rep_l) from=$&t_start to=$&t_end
+  let reading_mv = 1000*(det_avg - rep_avg + rep_l_avg - val_avg)
+  let ratio = (det_avg - rep_avg + rep_l_avg - val_avg)/($tag/100)
+  echo "reading_mv_a$tag = $&reading_mv"
+  echo "reading_ratio_a$tag = $&ratio"
   let level = level + 1
 end
 
@@ -143,7 +149,7 @@ echo "progress: settling"
 alter vencmp dc=0
 alter @vamp[pwl] = [ 0 1.0 20n 1.0 20.02n 0.8 50n 0.8 50.02n 1.0 70n 1.0 ]
 tran $&step 70n 0 $&step
-let reading = v(det) - v(rep)
+let reading = v(det) - v(rep) + v(rep_l) - v(val)
 meas tran final_low avg reading from=45n to=50n
 meas tran final_high avg reading from=65n to=70n
 let band_low = 0.01*final_low
@@ -170,6 +176,7 @@ echo "detector_iref_off_na = $&iref_off_na"
 echo "reference_vdd_off_na = $&reference_off_na"
 echo "comparator_off_na = $&comparator_off_na"
 echo "out_with_en_low = $&out_off_level"
+rusage totalcputime
 .endc
 
 .end

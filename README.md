@@ -14,7 +14,7 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named; the loop, vco, amplitude and amp_enable figures are from the CI run of commit 681a367, which landed the amplitude bench. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `signoff sim benches/whole_loop.toml loop` or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. The loop and vco figures are from the CI run of commit 681a367, which landed the amplitude bench. The amplitude and amp_enable figures are from `signoff sim` runs of those benches with the peak and valley detector, before the CI run of the commit that landed it. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `signoff sim benches/whole_loop.toml loop` or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
@@ -30,12 +30,12 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Loop bench CPU time | 22.6 min | 21.7 min | 22.5 min | 30 min a run | loop |
 | Whole transistor loop from preset codes, first pair 150 ps apart | 213.6 ns, 0 wrong counts in 99 fb periods, 0 wrong signs in 98 cycles, 18.5 ps static phase error, 11.2 mW | | | 2000 ns at most | `make loop` (whole_loop, loop), outside CI, 61 CPU minutes, run on commit 9e83c77, before the tail DAC's follower |
 | First fb edge after release, against its reference edge | -183 to +25 ps | -36 to +172 ps | -313 to -105 ps (missed) | 200 ps | benches/blocks/div_release.sp, three VCO phases |
-| Tank amplitude after calibration at code 11 (0.793 V), worst of the 16 bands | +6.3% (band 1) | -9.2% (band 15) | -8.3% (band 15) | 12% | amplitude, CI run (calibration on transistors, logic co-simulated) |
-| Same, worst of six mismatch samples in bands 0 and 15 | +12.7% (band 0, listed miss) | | | 12% | amplitude, mismatch samples at tt, CI run |
-| Lowest target (0.5 V), bands 0 and 15 | +14.9% (band 0, listed miss), +5.9% (band 15) | +10.6%, -1.9% | +17.7% (listed miss), -1.4% | 12% | amplitude, CI run |
-| Highest target (0.9 V), bands 0 and 15 | +1.6%, -5.4% | -1.9%, -10.0% | -2.9%, -6.8% | 12% | amplitude, CI run |
-| Largest tank swing during calibration (full-scale tail) | 1.38 V | 1.20 V | 1.59 V | | amplitude, CI run |
-| Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.27% | 0.21% | 0.34% | 1% | amp_enable, CI run |
+| Tank amplitude after calibration at code 11 (0.793 V), worst of the 16 bands | -3.1% (band 12) | -6.1% (band 1) | -4.4% (band 12) | 12% | amplitude (calibration on transistors, logic co-simulated) |
+| Same, worst of six mismatch samples in bands 0 and 15 | -6.8% (band 15) | | | 12% | amplitude, mismatch samples at tt |
+| Lowest target (0.5 V), bands 0 and 15 | +1.7%, -0.6% | -5.3%, -0.7% | +3.2%, +1.7% | 12% | amplitude |
+| Highest target (0.9 V), bands 0 and 15 | +0.4%, -0.4% | -1.8%, -2.1% | -1.9%, -2.5% | 12% | amplitude |
+| Largest tank swing during calibration (full-scale tail, band switch terminals starting unsettled) | 1.37 V | 1.19 V | 1.57 V | | amplitude |
+| Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.65% | under 0.01% | 0.26% | 1% | amp_enable |
 | Band coverage | 5.806-6.999 GHz | 5.708-6.975 GHz | 5.907-6.984 GHz | 6.24-6.56 GHz | vco, CI run |
 | Least band overlap | 36.6% | 34.1% | 34.4% | 25% at least | vco, CI run |
 | Largest pump charge a cycle in the 20 cycles after hold and cp_en release, aligned inputs (steady offset) | 5.3 fC (-4.8 ps) | 2.3 fC (+2.8 ps) | 8.5 fC (-11.6 ps) | | benches/blocks/pump_release.sp |
@@ -44,14 +44,14 @@ The loop's lock is shown by the two runs that the specification allows when the 
 
 ### Amplitude calibration
 
-The amplitude bench runs one calibration a band on transistors: vref_bias, the VCO core with its coil and first divider, the peak detector, the amplitude reference and the comparator, with the logic co-simulated and clocked at 100 MHz. The logic steps the tail down from full scale in steps of 8 codes, then in single codes, one step a logic cycle, and the bench reads the tank amplitude averaged over at least 20 cycles after the detector is off. At code 11 every band calibrates within 12% at every corner (schematic, CI run of the commit that landed the bench). The tail codes chosen at tt are below.
+The amplitude bench runs one calibration a band on transistors: vref_bias, the VCO core with its coil and first divider, the peak detector, the amplitude reference and the comparator, with the logic co-simulated and clocked at 100 MHz. The logic steps the tail down from full scale in steps of 8 codes, then in single codes, one step a logic cycle, and the bench reads the tank amplitude averaged over at least 20 cycles after the detector is off. The detector holds both the peaks and the valleys of the tank, so the tank's even-order common-mode swing cancels in its reading. At code 11 every band calibrates within 12% at every corner, and so do six mismatch samples in bands 0 and 15 (schematic, amplitude bench). The tail codes chosen at tt are below.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Tail code | 15 | 18 | 18 | 19 | 19 | 20 | 20 | 21 | 21 | 21 | 22 | 22 | 22 | 23 | 23 | 23 |
-| Error (%) | +1.1 | +6.3 | +4.1 | +4.1 | +2.4 | +2.6 | +0.9 | +1.2 | +0.4 | -1.3 | -0.7 | -2.3 | -3.5 | -3.0 | -4.4 | -5.9 |
+| Tail code | 15 | 15 | 17 | 18 | 19 | 20 | 20 | 21 | 21 | 23 | 23 | 23 | 23 | 25 | 26 | 26 |
+| Error (%) | -0.5 | -3.0 | +0.0 | +0.2 | +0.6 | +0.8 | -0.8 | -0.5 | -1.4 | +1.1 | -0.4 | -2.0 | -3.1 | -0.6 | +0.0 | -1.5 |
 
-A calibration takes 5-14 steps and 80-170 ns, and a run took 122-283 CPU s in CI. doc/amplitude_tt.png shows the tail code and the tank amplitude against time in band 9 at tt. Two rows are listed misses: with mismatch one sample in six reads 12.7% high in band 0, and at the lowest target the amplitude in band 0 is 10.6-17.7% high (design notes, Amplitude calibration bench).
+A calibration takes 8-16 steps and 110-190 ns, and a run took 142-401 CPU s in the runs above, more than the 5 CPU minutes planned for the slowest (16 steps at ff). doc/amplitude_tt.png shows the tail code and the tank amplitude against time in band 9 at tt.
 
 The first fb edge after release misses its 200 ps bound at ff and the divider chain miscounts at ss in the highest band (design notes). These and every row that is not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
 
@@ -95,7 +95,8 @@ A preset release (CTRL = 5) waits for the bias like every other start, then rele
 - The varactor is an sg13_lv_nmos pair with rfmode=1 in inversion mode (gate on the tank, source and drain on vctrl, bulk on vss), not an accumulation-mode device. The kit's accumulation-mode varicap stops a transient above 50 C, so it can't serve from -40 C to 125 C.
 - The calibration steps the tail down in coarse steps of 8 codes, then in single codes, instead of one code at a time. This is one of the faster routines that the calibration paper's Section V allows, and it keeps a calibration within 16 steps.
 - The calibration makes its first comparison 35 ns after det_en and then steps once a logic cycle (10 ns), not every 20 ns after an 80 ns wait. The tail DAC's mirror gate is driven by a follower from the oscillator supply so that the tail settles within 4 ns of a step.
-- The amplitude reference is a current DAC into rppd resistors with its own return sink, not a switched ladder on the detector's replica. It draws about 63 uA while the detector is on.
+- The amplitude reference is two current DACs into rppd resistors with their own return sinks, not a switched ladder on the detector's replica. It draws about 91 uA while the detector is on.
+- The peak detector also holds the valleys of the tank (ports val and rep_l), and the comparator has a static preamplifier in front of its latch. Together they draw about 74 uA while the detector is on.
 - The fixed tail leg is 1.3 mA, and a calibration that never trips leaves the tail at code 0 with cal_fail set.
 - The loop filter is sized for the oscillator gain at the calibrated amplitude (about 320 MHz/V): 8.1 kOhm, 19 pF and 0.48 pF in total on vctrl.
 - The CML divider and the converter after it run free. Only the later divider stages and the PFD are held until the reference edge that releases the chain, and fb is retimed onto div4.

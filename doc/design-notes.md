@@ -14,8 +14,10 @@ These notes keep each design failure met while building coilclk, with its cause 
 | hold switch | transmission gate | one NMOS pass device | The pump has no complementary hold input, and an NMOS passes the 0.6 V preset with about 0.5 V of gate drive. |
 | Divider reset | the whole chain held in div_rst | every stage after the converter held; cml_div2 and cml_to_cmos run free | A held CML divider leaves the AC-coupled converter off its running bias, and a DC-coupled converter had no headroom at ss (Divider release). The release is then quantised to a div2 edge. |
 | fb retime | none | fb taken from a flop clocked by div4 | The ripple through the TSPC and CMOS stages no longer reaches the PFD, which narrows the first-pair error over corners. |
-| Calibration timing | first comparison after 80 ns, one step every 20 ns | first comparison 35 ns after det_en, one step every logic cycle (10 ns) | The amplitude path settles within 25 ns of det_en and the tail DAC and detector within 4 ns of a step (Amplitude detection), so a calibration of 16 steps takes about 200 ns and a run of the amplitude bench took 122-283 CPU s in CI. |
-| Amplitude reference | rppd ladder on rep, 20 uA | current DAC into rppd with its own return sink, about 63 uA while enabled, 2 nA disabled | No switch sits between refp and the comparator, the path settles within 25 ns of det_en, and the replica's current no longer depends on vref over rppd (Amplitude detection). |
+| Calibration timing | first comparison after 80 ns, one step every 20 ns | first comparison 35 ns after det_en, one step every logic cycle (10 ns) | The amplitude path settles within 25 ns of det_en and the tail DAC and detector within 4 ns of a step (Amplitude detection), so a calibration of 16 steps takes about 200 ns and a run of the amplitude bench took 142-401 CPU s with the peak and valley detector. |
+| Amplitude reference | rppd ladder on rep, 20 uA | two current DACs into rppd, refp on rep and refn on rep_l, each with its own return sink, about 91 uA while enabled, 3 nA disabled | No switch sits between the references and the comparator, the path settles within 25 ns of det_en, and the replicas' currents do not depend on vref over rppd (Amplitude detection). |
+| Peak detector | peaks only, ports ending det rep | peaks and valleys, ports ending det rep val rep_l, about 35 uA while enabled | The tank's even-order common mode moved a peak-only reading by up to 18% (Amplitude detection). |
+| Comparator | StrongARM latch with two input pairs, 20 uA | static preamplifier of two pairs on equal tails before the latch, about 39 uA while enabled at tt (33.5 uA measured before the second tail was raised from 5 to 10 uA), 0.3 uA disabled | The latch kicked its inputs in the direction of each decision and raised the offset in the circuit fivefold (Amplitude detection). inn takes val. |
 | Preset release | none | CTRL bit 2 with the manual bit releases at the band and tail registers without calibration | The loop benches start from preset codes, as the specification's lock rows ask. A user can also set the codes by hand. |
 
 ## Whole-loop simulation cost
@@ -84,9 +86,18 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Slewing from off.** With about 200 fF on the source gates held at vdd while disabled, the amplifier took 6-8 ns to slew them down and the current overshot by 30-40%, so the loop settled 20-28 ns after enable. A 110 fF capacitor from the inverted enable to the gates now moves them most of the way on the enable edge, and the current settles to 1% 10-13 ns after enable.
 - **Follower pass device out of headroom.** The old NMOS follower with a PMOS diode on its drain had 0.04-0.09 V of drain-source voltage at ss with 20 uA, the loop gain fell to 10-23 dB and the converted voltage sat 3-5% below vref. The pass device is now a PMOS unit source. Cascoded amplifier loads latched after an overshoot, so the loads are plain mirrors, and tails mirrored from the block's return diode with source resistors give about 50 dB of loop gain.
 - **Tap tree too slow.** A 16-tap string with a tree of PMOS switches needed 30 switches, sat near 0.55 V at code 0 where a 2 um switch is 18.5 kOhm, and did not recover from the comparator's kick within a cycle. Wider switches added junction capacitance and drift error. The current DAC has a code-independent path to refp.
-- **rep drifts after enable.** The detector's gate bias settles through about 80 kOhm and 360 fF, so rep still falls by 1-3 mV/ns 25 ns after enable. refn is taken from the DAC's foot through 8.8 kOhm and 100 fF, which delays it as much as refp lags the foot, so the drift does not appear in refp - refn.
+- **rep drifts after enable.** The detector's gate bias settled through about 80 kOhm and 360 fF, so rep still fell by 1-3 mV/ns 25 ns after enable. refn was first taken from the DAC's foot through 8.8 kOhm and 100 fF, which delayed it as much as refp lags the foot, so the drift did not appear in refp - refn. With the valley path (below) the bias resistors are halved, which halves the time constant to about 13 ns.
 - **Kickback.** With only the comparator's gate on refp each decision kicked refp by 70 mV against 43 mV on det, which holds 100 fF, and at code 0 the comparator decided low with det - rep 12 mV above refp - refn. refp and refn each get 100 fF to the foot. A kick still throws refp - refn by 5-25% for about 2 ns after each decision, so the amp_enable bench reads the reference just before the decision edge.
 - **Ladder current through rep.** Returning the DAC current through rep, with the replica's sink grown to match, would tie the replica's current to vref over rppd against iref_det, which moves by 10-20% over corners. The DAC returns its current through its own degenerated sink, only 0.1-0.6 uA of mismatch reaches rep, and the replica's sink in the peak detector is 11.5 uA.
+- **Tank common mode moved the reading.** On the transistor tank (scratch runs with the tail code stepped every 30 ns, tt) the positive peaks of outp and outn sat 16-18% below A/2 in band 0 at A = 0.4-0.56 V and 11% above it at 1.37 V, while the valleys moved the other way. The tank nodes carry an even-order common-mode swing from the pair's rectified current, and the coil model's 0.25 nH of common-mode inductance resonates with the single-ended tank capacitance near twice the oscillation frequency in the high bands. A detector of the peaks alone read 0.67 of its sinusoidal gain in band 0 at 0.56 V, and the calibration at the 0.5 V target ended 10.6-17.7% high in band 0. The detector now also holds the valleys. Each tank node drives an NMOS and a PMOS follower gate through 90 fF each, so the tank still sees 2 x 180 fF. PMOS followers hold the lower valley on val against a 5 uA pull-up, and a PMOS replica with its gate on rep gives rep_l, about 0.39 V above rep. The reading is (det - rep) + (rep_l - val), and a swing that moves a node's peak and valley alike cancels. On the transistor tank the reading over A is 0.719-0.725 in band 0 and 0.728-0.752 in band 15 at tt, against 0.668-0.833 before.
+- **Valley reading bowed at low amplitude.** With the PMOS replica at four times the mean follower current, as on the NMOS side, the valley ratio rose from 0.70 at A = 0.8 V to 0.73 at 0.4 V. The PMOS followers sit at another inversion level, and three times the follower current (7.5 uA) keeps the sum within 0.7% from 0.4 to 1.1 V at tt.
+- **Second-order common mode in band 15.** In band 15 the single-ended extremes exceed A by up to 15% at 0.46-0.56 V, so peak plus valley leaves a residue and band 15 reads 2-4% above band 0 at mid amplitude. Removing it needs a detector of outp - outn itself. It is inside the budget and left as it is.
+- **Two references.** amp_reference feeds a second DAC from the same unit current. refp is rep plus Vp as before, and refn is rep_l less Vn, through 15.45 kOhm into a cascoded sink of 32 units, so the comparator weighs (det - rep) + (rep_l - val) against Vp + Vn, and det sits near refp and val near refn at the trip. A plain copy of the return sink at refn set Vn 11% high at code 0, because its drain sat 0.1-0.25 V above that of its diode, so the sink and its reference branch are cascoded from rep_l.
+- **refp - refn holds rep - rep_l.** rep and rep_l still fall by 2-3 mV/ns at the first decision, and the first version missed the amp_enable rows with 1.68% at tt. Halving the detector's bias resistors halved the time constant of rep to about 13 ns, and 11 fF on refp balances the remaining lag (0.04-0.64% over the corners).
+- **Comparator kicked its own inputs.** Probing the amplitude bench under mismatch just before each decision showed samples deciding low with det - rep 13-16 mV above refp - refn, while the comparator alone on ideal sources spread by 4.3 mV sigma. The latch sat directly on four input devices in triode, and their drains kicked det and refp apart by 20-30 mV in the direction of the decision under way. A static preamplifier now sits in front of the latch, with two NMOS pairs on equal 10 uA tails (inp against refp, refn against inn) into shared 45 kOhm loads. In a trip bench with six samples at tt the offset in the circuit fell from -21 to +29 mV to -4.1 to +6.2 mV. The tails must be equal, because the tank's common mode cancels only if the peak and valley readings carry the same weight.
+- **Comparator tails floating while disabled.** With en low the preamplifier's tails were held only by leakage, and amp_enable stopped at ss with a vanishing time step at a clock edge. A weak diode on each tail gives them a path, at 0.26-0.35 uA while disabled.
+- **Vanishing time step at 15 ns.** With the new blocks amp_enable at ss_1v14_125C stopped with a time step too small on the clock edge at 15 ns, at a 4 ps step. A 3.9 ps step removes it.
+- **Reading centred on the sinusoid.** The reference was first scaled to trip at 98.5% on a sinusoidal tank, where the reading is 0.70-0.71 of A. On the transistor tank the reading is 2-5% higher, and the calibrations without mismatch at tt, ss and ff ended 0.5-7% low, at ff in band 0 with cal_fail at code 0 (0.479 V against 0.5 V). rf, rf_l and ro were raised by 3%.
 
 ## Amplitude calibration bench
 
@@ -95,9 +106,10 @@ The amplitude bench (bench `amplitude` of signoff/coilclk.toml) runs one calibra
 - **Tank started before calibration.** A bench that left the tank at its operating point until det_en, to save the time of the bias wait, still found it oscillating within 3 ns of time zero, when the logic's outputs take their reset values, with or without the first divider on the tank. The bench instead clocks the logic at 1 GHz until calibration starts (it only counts cycles then), so the reset, three register writes and the bias wait take 8 ns, and the comparator and logic run at 100 MHz from there on.
 - **Logic left in reset.** A reset pin low from time zero gives the co-simulated logic no falling edge, and with the first clock edge at 1 ns the logic was never reset (the same trap as in the loop benches, Logic). The reset pin now starts high and falls at 0.25 ns.
 
-- **Reading depends on band and amplitude.** With the code 11 target (0.793 V) the calibrated amplitude runs from 6.3% high in band 1 to 5.9% low in band 15 at tt, and falls to 9.2% low at ss and 8.3% low at ff in band 15 (amplitude bench, CI run). Part of the spread is the tail step itself, 2-4% of the current at these codes, since the calibration keeps the lowest code that reads above the trip. At the lowest target (0.5 V) in band 0 the amplitude is 10.6% high at ss and 17.7% high at ff, while bands 14 and 15 read within 2%, so the detector reads low at small amplitude near 7 GHz. The ladder is scaled for 6.4 GHz, and the row `amplitude_accuracy_low_target` is a listed miss until the detector's gain is flat over band and amplitude.
-- **Mismatch moves the trip by about 5%.** Six fixed-seed mismatch samples at tt read from -2.5% to +12.7% in band 0 and from -9.3% to +5.2% in band 15, against +1.1% and -5.9% without mismatch. That is about 5% sigma of amplitude, or about 15 mV at the comparator, three times the comparator's own 5.3 mV, so the followers and replica of the detector and the unit current sources of the reference must grow. The mismatch row is a listed miss (`coilclk:spec:amplitude_accuracy_mismatch`).
-- **Full-scale swing.** Calibration holds the tail at full scale for the four logic cycles before its first comparison (40 ns) and then steps it down by 8 codes a cycle. The largest differential swing during calibration is 1.38 V at tt, 1.20 V at ss (band 0) and 1.59 V at ff (band 14) (amplitude bench, CI run), so a node peaks at about ct + A/2, 1.89 V at tt and 2.05 V at ff, and the cross-coupled pair sees about 1.75 V from gate or drain to its tail node at ff. The kit's process specification (SG13G2 Process Specification, Section 2.1, NMOS) allows a gate-source voltage of 1.65 V at 125 C and gives a drain-source breakdown of at least 2.0 V. The logic bounds the exposure to about 60 ns a calibration at ff, the full-scale wait and the first two or three coarse steps, after which the swing is below 1.38 V. A calibration runs after each start, band search and band or amplitude change, so the exposure adds up to microseconds over the part's life.
+- **Reading depended on band and amplitude.** With the peak-only detector (CI run of commit 681a367) the calibrated amplitude at code 11 ran from 6.3% high in band 1 to 5.9% low in band 15 at tt, and to 9.2% low at ss in band 15. At the lowest target (0.5 V) in band 0 it was 14.9% high at tt, 10.6% at ss and 17.7% at ff, while bands 14 and 15 read within 2%. The cause was the tank's common mode (Amplitude detection). With the peak and valley detector and the reference raised by 3%, every band at code 11 calibrates within -3.1% to +1.1% at tt, -6.1% to -2.7% at ss and -4.4% to +2.0% at ff, and the lowest target within -5.3% to +3.2% (amplitude bench, schematic, before the CI run of the commit that landed the detector). Part of the spread is the tail step itself, 2-5% of the amplitude, since the calibration keeps the lowest code that reads above the trip.
+- **Mismatch moved the trip by about 5%.** With the peak-only detector and the old comparator, six fixed-seed mismatch samples at tt read from -2.5% to +12.7% in band 0 and from -9.3% to +5.2% in band 15, about 5% sigma of amplitude. Probing them showed the comparator's kick as the cause (Amplitude detection). With the preamplifier the same row reads -2.0% to +6.4% in band 0 and -6.8% to +3.8% in band 15. The draws differ from those of the first run, because the netlist changed.
+- **Band switch terminals unsettled.** The bench writes the band 3 ns before calibration starts, so the terminals of cleared band bits start near vss and self-bias over hundreds of ns, during which the off switches conduct at the valleys and load the tank. With the terminals of band 0 started at 0.3 V or 0.5 V (scratch runs), the full-scale amplitude is 1.68 V at tt and 1.38 V at ss against 1.34 V and 1.19 V in the bench, while the amplitude at codes 22 and below moves by under 1%. The calibrated result barely depends on it, but the swing at full scale does, and the sequencer does not yet wait after a band change (pending row band_switch_settling).
+- **Full-scale swing.** Calibration holds the tail at full scale for the four logic cycles before its first comparison (40 ns) and then steps it down by 8 codes a cycle. The largest differential swing during calibration in the bench is 1.37 V at tt, 1.19 V at ss and 1.57 V at ff, and with settled band switch terminals band 0 reaches 1.68 V at tt (see above). The tank's common mode lifts the peaks above ct + A/2, so a node reaches 1.96 V at tt with settled terminals (scratch run, band 0), and more at ff, which was not run with settled terminals. The kit's process specification (SG13G2 Process Specification, Section 2.1, NMOS) allows a gate-source voltage of 1.65 V at 125 C and gives a drain-source breakdown of at least 2.0 V. The logic bounds the exposure to about 60 ns a calibration, the full-scale wait and the first two or three coarse steps. A calibration runs after each start, band search and band or amplitude change, so the exposure adds up to microseconds over the part's life.
 
 ## Dividers and output buffer
 
@@ -133,6 +145,7 @@ With the CML divider running free the release is quantised to a div2 period (312
 - **Release raced the first pair.** The sequencer released hold and the pump one logic cycle after div_rst fell. With the chain released on the next reference edge, the first fb edge came about 10 ns after div_rst fell, on the same edge at which the pump came on. hold and cp_en now change on the edge at which div_rst falls, and the PFD is held by chain_rst until the chain runs, so the pump is on and quiet for about 5 ns before the first pair. benches/logic/preset_tb.sv checks it, and a copy with the old timing fails it.
 - **Full-scale start before a preset release.** The tail reset to full scale and changed to the preset code only at release. The tank then took tens of ns to settle, because the tail DAC's mirror gate (about 10 pF of gate on a 50 uA diode) is kicked when the legs switch, and the whole-loop run released with the amplitude still rising by 18%. The tail now follows its register from reset while the sequencer waits, and calibration still starts from full scale.
 - **Logic never reset at ss.** A d_source that holds rst_n low from time zero gives the co-simulated logic no falling edge, so it is reset only by a clk_logic edge inside the pulse, which at ss came after rst_n rose. The benches' stimulus starts rst_n high, pulls it low at 0.5 ns and writes the registers from 25 ns, after the reset synchroniser has let go. A write at 10 ns was lost inside the synchroniser.
+- **False cal_fail after a coarse step to code 0.** At ff_1v26_m40C in band 0 with the 0.5 V target, the coarse steps went from code 7 (0.69 V) to code 0 (0.48 V), and the decision 5 ns later still read 349 mV against a 344 mV reference, 4% above the settled reading, because the detector was still following the 30% fall. Code 0 reading high ended the calibration in cal_fail. A coarse step that stops at code 0 now starts the fine pass one code below the last coarse code that read high, so code 0 is judged after a single-code step. A calibration that never trips by code 0 still ends in cal_fail, seven cycles later.
 
 ## Model and measurement
 
