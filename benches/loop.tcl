@@ -107,6 +107,10 @@ proc run_deck {deck} {
         error "$name: ngspice failed ($message), see $log"
     }
     foreach line [split $text "\n"] {
+        # Read a warning that the OSDI debug output runs into as a warning
+        # The kit's models print "OSDI(debug) n." without a newline, and ngspice's own
+        # warning during gmin stepping then starts in the middle of that line.
+        regsub {^OSDI\(debug\) n\.} $line {} line
         if {[regexp -nocase {^\s*warning:} $line]} {
             continue
         }

@@ -14,7 +14,7 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. The loop and vco figures are from the CI run of commit 681a367, which landed the amplitude bench. The amplitude and amp_enable figures are from `signoff sim` runs of those benches with the peak and valley detector, before the CI run of the commit that landed it. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `signoff sim benches/whole_loop.toml loop` or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. The loop and vco figures are from the CI run of commit 681a367, which landed the amplitude bench. The amplitude and amp_enable figures are from the CI run of commit 81063c1, which landed the peak and valley detector (the same figures as the `signoff sim` runs made before it). The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `signoff sim benches/whole_loop.toml loop` or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 

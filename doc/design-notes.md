@@ -30,6 +30,8 @@ A lock run with calibration needs about 440 ns before release (start, 80 ns of d
 
 The loop bench therefore takes the specification's two runs at every corner. Step 1 measures the transistor core's tuning at tail code 23 and picks the band that crosses 6.4 GHz nearest 0.6 V, then runs the core with the whole chain for the release delay, the steady delay and the varactor's capacitance on vctrl. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors with the logic co-simulated, and fits the oscillator and dividers as a Verilog-A model (model/README.md). A short probe of the same deck finds the model's own first-pair error, and the reference is then shifted once after the releasing edge so that the first pair starts 150 ps apart. The run goes on to 2.2 us after release. The ten-cycle run is the whole transistor deck from the same preset codes with `set xtrtol=7`, KLU with rshunt, and a 3 ps maximum step, at about 4.5 CPU s a simulated ns. At tt the bench took 208 CPU s for step 1, 19 s for the pre-run, 279 s for the settling run with its probe and 754 s for the ten-cycle run, 21 CPU minutes in all; ss took 20.6 minutes.
 
+- **Warning read as an error.** In the CI run of commit 81063c1 the ten-cycle run at tt stopped the loop bench. Its operating point needed source stepping after gmin stepping failed, with the larger detector, reference and comparator in the deck, and ngspice's warning "singular matrix" from the gmin steps was printed after an unfinished debug line of the kit's models ("OSDI(debug) n."), so the bench's log check took it for an error. The check now strips that prefix before it tells warnings from errors, and errors still stop the bench.
+
 ### Whole transistor loop at tt
 
 `make loop` runs the whole deck at tt from the same preset codes. A first run to just past the first pair finds its error, and the second run shifts the reference after the releasing edge so that the first pair is 150 ps apart, which leaves everything before that edge as it was. It then runs 100 reference cycles. The run at tt (commit 9e83c77, schematic) released with the first pair 150.2 ps apart and locked in 213.6 ns, settling to 18.5 ps of static phase error with vctrl at about 0.70 V. Every one of 99 fb periods held 32 VCO cycles, no cycle's charge had the wrong sign, and the power was 11.2 mW. It took 61 CPU minutes for 596 simulated ns (doc/lock_whole_tt.png). The settling run at tt locked in 224.5 ns with 7.5 ps of static phase error (doc/lock_settle_tt.png).
