@@ -24,7 +24,7 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Preset band, vctrl for 6.4 GHz, oscillator gain | 9, 0.679 V, 312 MHz/V | 8, 0.710 V, 302 MHz/V | 10, 0.715 V, 284 MHz/V | | loop, step 1 (transistor VCO core, tail code 23) |
 | Capacitance on vctrl, against the filter's 0.48 pF | 0.590 pF (varactor 0.177 pF) | 0.581 pF (varactor 0.143 pF) | 0.599 pF (varactor 0.211 pF) | | loop, step 1 and pre-run (transistors) |
 | Wrong VCO counts in the fb periods after release | 0 of 11 | 0 of 10 | 0 of 10 | 0 | loop, ten-cycle run (whole transistor deck) |
-| Cycles whose pump charge does not oppose the phase error | 0 of 11 | 0 of 10 | 0 of 10 | 0 | loop, ten-cycle run (whole transistor deck) |
+| Cycles whose pump charge does not oppose the phase error | 0 of 11 (1 of 11 with the peak and valley detector, loop bench run after commit 2d26602, pending) | 0 of 10 | 0 of 10 | 0 | loop, ten-cycle run (whole transistor deck) |
 | First pair and oscillator frequency before release, vctrl held at vpreset | -41.7 ps, 6.3640 GHz | +115.8 ps, 6.3633 GHz | -315.8 ps, 6.3479 GHz | | loop, ten-cycle run (whole transistor deck) |
 | Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 12.4 mW | 10.3 mW | 15.1 mW | 40 mW at tt | loop, ten-cycle run (whole transistor deck) |
 | Loop bench CPU time | 22.6 min | 21.7 min | 22.5 min | 30 min a run | loop |
