@@ -54,7 +54,8 @@ amplitude: deps build
 # Run the project's tests, then the whole sign-off
 test: deps build
 	@status=0; tclsh tests/run.tcl || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; exit $$status
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	tclsh scripts/bench_cpu.tcl build/signoff/coilclk || status=1; exit $$status
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
