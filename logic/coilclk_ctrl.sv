@@ -35,6 +35,7 @@ module coilclk_ctrl #(
     localparam int COUNT_SETTLE  = 8;
     localparam int COUNT_WINDOW  = 512;
     localparam int AMP_SETTLE    = 4;
+    localparam int FULL_SCALE    = 2;
     localparam int LOCK_CYCLES   = 32;
     localparam int UNLOCK_CYCLES = 4;
 
@@ -72,9 +73,10 @@ module coilclk_ctrl #(
     } state_t;
 
     typedef enum logic [1:0] {
-        CAL_SETTLE = 2'd0,
-        CAL_COARSE = 2'd1,
-        CAL_FINE   = 2'd2
+        CAL_SETTLE  = 2'd0,
+        CAL_COARSE  = 2'd1,
+        CAL_FINE    = 2'd2,
+        CAL_CONFIRM = 2'd3
     } cal_phase_t;
 
     state_t     state;
@@ -248,6 +250,10 @@ module coilclk_ctrl #(
 
     // Calibration step. fine_upper is the last code that read above target,
     // so the fine pass starts one code below it.
+    // The first code to read low is followed by one step back up and a second
+    // judgement. The detector follows a one-code rise within the cycle, but still
+    // reads about 2% high 5 ns after a coarse fall, so the code above may have
+    // passed on an unsettled reading.
     logic       cal_sample;
     logic       cal_finish;
     logic       cal_failed;
@@ -276,15 +282,19 @@ module coilclk_ctrl #(
                 else
                     tail_next = (tail > COARSE_STEP) ? tail - COARSE_STEP : 6'd0;
             end
-            default: begin
-                if (!cmp_out) begin
-                    tail_next  = tail + 6'd1;
-                    cal_finish = 1'b1;
-                end else if (tail == 6'd0) begin
+            CAL_FINE: begin
+                if (!cmp_out)
+                    tail_next = tail + 6'd1;
+                else if (tail == 6'd0) begin
                     cal_finish = 1'b1;
                     cal_failed = 1'b1;
                 end else
                     tail_next = tail - 6'd1;
+            end
+            default: begin
+                cal_finish = 1'b1;
+                if (!cmp_out && tail != TAIL_FULL)
+                    tail_next = tail + 6'd1;
             end
         endcase
 
@@ -453,7 +463,6 @@ module coilclk_ctrl #(
                 band            <= cal_band;
                 amp_code        <= amp_reg;
                 recount_pending <= (state == S_SEARCH) && !manual && !restart;
-                tail            <= TAIL_FULL;
                 hold            <= 1'b1;
                 cp_en           <= 1'b0;
                 det_en          <= 1'b1;
@@ -484,7 +493,8 @@ module coilclk_ctrl #(
             end else begin
                 case (state)
                     // Run the oscillator at the register codes while waiting, so that a preset
-                    // release finds it settled. Calibration starts from full scale.
+                    // release finds it settled. Calibration keeps this code until shortly before
+                    // its first decision, which is made at full scale.
                     S_WAIT: begin
                         band       <= band_reg;
                         amp_code   <= amp_reg;
@@ -507,19 +517,28 @@ module coilclk_ctrl #(
                         end
                     end
 
+                    // Hold the previous code through the detector's settling and raise the
+                    // tail to full scale only for the last cycles before the first decision.
+                    // Full scale can take the tank above the oxide rating in the low bands at
+                    // ff, and the tank and detector follow the rise within these cycles.
                     S_CAL: begin
                         if (cal_phase == CAL_SETTLE) begin
                             if (cal_sample) begin
                                 tail      <= tail_next;
                                 cal_phase <= CAL_COARSE;
-                            end else
+                            end else begin
+                                if (cal_timer == 3'(AMP_SETTLE - FULL_SCALE - 1))
+                                    tail <= TAIL_FULL;
                                 cal_timer <= cal_timer + 3'd1;
+                            end
                         end else begin
                             tail      <= tail_next;
                             if (cal_phase == CAL_COARSE && cmp_out && tail != 6'd0)
                                 fine_upper <= tail;
                             if (cal_phase == CAL_COARSE && (!cmp_out || tail == 6'd0))
                                 cal_phase <= CAL_FINE;
+                            if (cal_phase == CAL_FINE && !cmp_out)
+                                cal_phase <= CAL_CONFIRM;
                         end
                     end
 
