@@ -136,20 +136,41 @@ proc amplitude_result::calibration {states} {
 
     # codes from enable to done
     set codes {}
+    set times {}
     set held -1
     for {set index [expr {$enable_index + 1}]} {$index <= $done_index + 2} {incr index} {
         set code [dict get [lindex $states $index] tail]
         set next [dict get [lindex $states [expr {min($index + 1, [llength $states] - 1)}]] tail]
         if {$code == $next && $code != $held} {
             lappend codes $code
+            lappend times [dict get [lindex $states $index] time]
             set held $code
         }
     }
+
+    # Split off the code held before the tail rises to full scale
+    set full_index [lsearch -exact -integer $codes 63]
+    if {$full_index < 0} {
+        error "the tail never reaches full scale after det_en"
+    }
+    if {$full_index > 1} {
+        error "the tail holds [lrange $codes 0 [expr {$full_index - 1}]] before full scale, not one code"
+    }
+    set wait_code [expr {$full_index == 1 ? [lindex $codes 0] : -1}]
+    set full_start [lindex $times $full_index]
+    set full_end [dict get [lindex $states $done_index] time]
+    if {$full_index + 1 < [llength $times]} {
+        set full_end [lindex $times [expr {$full_index + 1}]]
+    }
+    set codes [lrange $codes $full_index end]
+
     set after [lindex $states [expr {$done_index + 2}]]
     return [dict create \
         enable_time [dict get [lindex $states $enable_index] time] \
         done_time [dict get [lindex $states $done_index] time] \
         codes $codes \
+        wait_code $wait_code \
+        full_scale_time [expr {$full_end - $full_start}] \
         steps [expr {[llength $codes] - 1}] \
         start_code [lindex $codes 0] \
         tail_code [dict get $after tail] \
@@ -323,7 +344,11 @@ proc amplitude_result::main {arguments} {
     }
     close $channel
 
-    puts "amplitude_result: tail codes [join [dict get $result codes] { }]"
+    if {[dict get $result wait_code] >= 0} {
+        puts "amplitude_result: tail code [dict get $result wait_code] after det_en, then [join [dict get $result codes] { }]"
+    } else {
+        puts "amplitude_result: tail codes [join [dict get $result codes] { }]"
+    }
     puts [format "amplitude_result: det_en at %.1f ns, cal_done at %.1f ns, %d cycles averaged at %.3f GHz" \
         [expr {1e9 * [dict get $result enable_time]}] [expr {1e9 * [dict get $result done_time]}] \
         [dict get $result cycles] [dict get $result frequency_ghz]]
@@ -334,10 +359,8 @@ proc amplitude_result::main {arguments} {
     puts [format "tail_code = %d" [dict get $result tail_code]]
     puts [format "steps = %d" [dict get $result steps]]
     puts [format "cal_ns = %.1f" [expr {1e9 * ([dict get $result done_time] - [dict get $result enable_time])}]]
+    puts [format "full_scale_ns = %.1f" [expr {1e9 * [dict get $result full_scale_time]}]]
     puts [format "cal_fail = %d" [dict get $result cal_fail]]
-    if {[dict get $result start_code] != 63} {
-        error "calibration started at tail code [dict get $result start_code], not full scale"
-    }
     if {[dict get $result cal_fail]} {
         error "calibration failed (cal_fail) at tail code [dict get $result tail_code]"
     }

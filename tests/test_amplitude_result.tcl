@@ -103,6 +103,19 @@ set result [amplitude_result::evaluate [logic_table {63 55 47 54 53 54} 5] [tank
 check "steps of a short calibration" {[dict get $result steps] == 5}
 check "final code" {[dict get $result tail_code] == 54}
 
+# the previous code is held before full scale
+puts "  code held before full scale"
+set result [amplitude_result::evaluate [logic_table {23 23 63 63 55 47 54 53 54} 5] [tank_table 100.5 [expr {100 + 80 + 14}] 0.6] 1.2]
+check "code before full scale" {[dict get $result wait_code] == 23}
+check "codes from full scale" {[dict get $result codes] eq {63 55 47 54 53 54}}
+check "steps from full scale" {[dict get $result steps] == 5}
+check_near "time at full scale" [expr {1e9 * [dict get $result full_scale_time]}] 20.0 0.01
+set result [amplitude_result::evaluate [logic_table {63 55 47 54 53 54} 5] [tank_table 100.5 [expr {100 + 50 + 14}] 0.6] 1.2]
+check "no code before full scale" {[dict get $result wait_code] == -1}
+check_near "time at full scale from det_en" [expr {1e9 * [dict get $result full_scale_time]}] 10.0 0.01
+check_error "never at full scale" {amplitude_result::evaluate [logic_table {23 23 55 47 54 53 54} 5] [tank_table 100.5 [expr {100 + 60 + 14}] 0.6] 1.2}
+check_error "two codes before full scale" {amplitude_result::evaluate [logic_table {23 30 63 55 47 54 53 54} 5] [tank_table 100.5 [expr {100 + 70 + 14}] 0.6] 1.2}
+
 # cal_fail is reported
 puts "  cal_fail"
 set result [amplitude_result::evaluate [logic_table {63 63} 15 1] [tank_table 100.5 [expr {110 + 14}] 0.85] 1.2]
@@ -139,6 +152,7 @@ set status [catch {exec tclsh $script $folder 1.2} output]
 check "exits zero on a good run" {$status == 0}
 check "prints error_pct" {[regexp {error_pct = 0\.84} $output]}
 check "prints steps" {[regexp {steps = 11} $output]}
+check "prints full_scale_ns" {[regexp {full_scale_ns = 10\.0} $output]}
 check "writes the envelope" {[file size [file join $folder amplitude_envelope.txt]] > 0}
 write_run $folder [logic_table {63 63} 15 1] [tank_table 100.5 124 0.85]
 set status [catch {exec tclsh $script $folder 1.2} output]
