@@ -10,7 +10,7 @@ LOGIC_SOURCES := $(wildcard logic/*.sv)
 VA_SOURCES := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA_SOURCES))
 
-.PHONY: all deps build logic models test loop vco amplitude signoff plots clean
+.PHONY: all deps build logic models test loop vco amplitude amplitude-mean signoff plots clean
 
 all: build
 
@@ -51,10 +51,17 @@ vco: deps build
 amplitude: deps build
 	$(SIGNOFF) sim $(CONFIG) amplitude --corner $(CORNER) --at band=9 --samples 0
 
-# Run the project's tests, then the whole sign-off
+# Mean and worst signed amplitude error a corner over the 16 bands of the last run
+# Set AMPLITUDE_RESULTS=build/signoff/coilclk.sim.amplitude after a signoff sim of the bench.
+AMPLITUDE_RESULTS ?= build/signoff/coilclk
+amplitude-mean:
+	tclsh scripts/amplitude_mean.tcl $(AMPLITUDE_RESULTS)
+
+# Run the project's tests, then the whole sign-off and the amplitude error a corner
 test: deps build
 	@status=0; tclsh tests/run.tcl || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; exit $$status
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	tclsh scripts/amplitude_mean.tcl build/signoff/coilclk || status=1; exit $$status
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
