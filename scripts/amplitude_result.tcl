@@ -158,6 +158,9 @@ proc amplitude_result::calibration {states} {
     }
     set wait_code [expr {$full_index == 1 ? [lindex $codes 0] : -1}]
     set full_start [lindex $times $full_index]
+    if {$full_index == 0} {
+        set full_start [dict get [lindex $states $enable_index] time]
+    }
     set full_end [dict get [lindex $states $done_index] time]
     if {$full_index + 1 < [llength $times]} {
         set full_end [lindex $times [expr {$full_index + 1}]]
