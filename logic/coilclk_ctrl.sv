@@ -32,12 +32,12 @@ module coilclk_ctrl #(
 );
 
     // Sequence timing in logic cycles
-    localparam int COUNT_SETTLE  = 8;
-    localparam int COUNT_WINDOW  = 512;
-    localparam int AMP_SETTLE    = 4;
-    localparam int FULL_SCALE    = 2;
-    localparam int LOCK_CYCLES   = 32;
-    localparam int UNLOCK_CYCLES = 4;
+    localparam int COUNT_SETTLE   = 8;
+    localparam int COUNT_WINDOW   = 512;
+    localparam int AMP_SETTLE     = 4;
+    localparam int AMP_FULL_SCALE = 2;
+    localparam int LOCK_CYCLES    = 32;
+    localparam int UNLOCK_CYCLES  = 4;
 
     // Codes and count limits
     localparam logic [5:0] TAIL_FULL   = 6'd63;
@@ -527,7 +527,7 @@ module coilclk_ctrl #(
                                 tail      <= tail_next;
                                 cal_phase <= CAL_COARSE;
                             end else begin
-                                if (cal_timer == 3'(AMP_SETTLE - FULL_SCALE - 1))
+                                if (cal_timer == 3'(AMP_SETTLE - AMP_FULL_SCALE - 1))
                                     tail <= TAIL_FULL;
                                 cal_timer <= cal_timer + 3'd1;
                             end
