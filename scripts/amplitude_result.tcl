@@ -5,6 +5,7 @@ namespace eval amplitude_result {
     variable logic_name amplitude_logic.txt
     variable tank_name amplitude_tank.txt
     variable envelope_name amplitude_envelope.txt
+    variable stress_name amplitude_stress.txt
 
     # Skip the detector's switch-off before averaging
     variable settle_after_done 4e-9
@@ -15,6 +16,10 @@ namespace eval amplitude_result {
     variable target_step_v [expr {0.4 / 15}]
 
     variable logic_columns {det_en cal_done cal_fail tail5 tail4 tail3 tail2 tail1 tail0 amp3 amp2 amp1 amp0}
+
+    # Device voltages, against the gate-source rating at 125 C
+    variable stress_columns {tankp tankn tail vctrl band3 band2 band1 band0 b0p b0n b1p b1n b2p b2n b3p b3n}
+    variable rating_v 1.65
 }
 
 # Check one field
@@ -49,7 +54,11 @@ proc amplitude_result::parse {text columns source} {
         }
         set row {}
         foreach field $fields {
-            lappend row [number $field "$source line $line_number"]
+            if {[string is double -strict $field] && ![string match -nocase {*[inx]*} $field]} {
+                lappend row [expr {double($field)}]
+            } else {
+                lappend row [number $field "$source line $line_number"]
+            }
         }
         lappend rows $row
     }
@@ -237,6 +246,73 @@ proc amplitude_result::refine {times values index} {
     return [expr {$y0 + $d01 * ($t_peak - $t0) + $a * ($t_peak - $t0) * ($t_peak - $t1)}]
 }
 
+# Largest device voltages of one sample
+# The pair's and the varactor's gates are inverted whenever they are high, so their oxide
+# sees the channel and the drain, not the bulk. A band switch counts while its gate is low.
+proc amplitude_result::sample_stress {values vdd} {
+    variable stress_columns
+    foreach name $stress_columns value $values {
+        set $name $value
+    }
+    set pair_oxide [expr {max(abs($tankp - $tail), abs($tankn - $tail), abs($tankp - $tankn))}]
+    set pair_ds [expr {max(abs($tankp - $tail), abs($tankn - $tail))}]
+    set varactor_oxide [expr {max(abs($tankp - $vctrl), abs($tankn - $vctrl))}]
+    set switch_oxide 0.0
+    set switch_ds 0.0
+    foreach bit {0 1 2 3} {
+        set gate [set band$bit]
+        if {$gate > $vdd / 2} {
+            continue
+        }
+        set plus [set b${bit}p]
+        set minus [set b${bit}n]
+        set switch_oxide [expr {max($switch_oxide, abs($plus - $gate), abs($minus - $gate))}]
+        set switch_ds [expr {max($switch_ds, abs($plus - $minus), abs($plus), abs($minus))}]
+    }
+    return [list $pair_oxide $pair_ds $varactor_oxide $switch_oxide $switch_ds]
+}
+
+# Largest device voltages between start_time and end_time, and the time any is above the rating
+# The time above the rating interpolates each step linearly across the rating.
+proc amplitude_result::stress {rows vdd start_time end_time} {
+    variable rating_v
+    set names {pair_oxide_v pair_ds_v varactor_oxide_v switch_oxide_v switch_ds_v}
+    set largest {0.0 0.0 0.0 0.0 0.0}
+    set samples 0
+    set above 0.0
+    set previous_time {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $start_time || $time > $end_time} {
+            continue
+        }
+        set values [sample_stress [lrange $row 1 end] $vdd]
+        set largest [lmap old $largest new $values {expr {max($old, $new)}}]
+        set worst [tcl::mathfunc::max {*}$values]
+        if {$previous_time ne ""} {
+            set step [expr {$time - $previous_time}]
+            if {$previous_worst > $rating_v && $worst > $rating_v} {
+                set above [expr {$above + $step}]
+            } elseif {$previous_worst > $rating_v || $worst > $rating_v} {
+                set high [expr {max($previous_worst, $worst)}]
+                set low [expr {min($previous_worst, $worst)}]
+                set above [expr {$above + $step * ($high - $rating_v) / ($high - $low)}]
+            }
+        }
+        set previous_time $time
+        set previous_worst $worst
+        incr samples
+    }
+    if {$samples < 2} {
+        error "no device voltages between [format %.4g $start_time] s and [format %.4g $end_time] s"
+    }
+    set result [dict create above_ns [expr {1e9 * $above}]]
+    foreach name $names value $largest {
+        dict set result $name $value
+    }
+    return $result
+}
+
 # Programmed amplitude of a code
 proc amplitude_result::target {code} {
     variable target_low_v
@@ -248,8 +324,9 @@ proc amplitude_result::target {code} {
 }
 
 # Compute every figure of one run
-proc amplitude_result::evaluate {logic_text tank_text vdd} {
+proc amplitude_result::evaluate {logic_text tank_text vdd {stress_text {}}} {
     variable logic_columns
+    variable stress_columns
     variable settle_after_done
     set tank_rows [parse $tank_text 1 tank]
 
@@ -277,6 +354,15 @@ proc amplitude_result::evaluate {logic_text tank_text vdd} {
     dict set result target_v $target
     dict set result error_signed_pct $error
     dict set result error_pct [expr {abs($error)}]
+
+    # device voltages during calibration and after it
+    if {$stress_text ne ""} {
+        set stress_rows [parse $stress_text [llength $stress_columns] stress]
+        set enable [dict get $result enable_time]
+        set done [dict get $result done_time]
+        dict set result stress_cal [stress $stress_rows $vdd $enable $done]
+        dict set result stress_after [stress $stress_rows $vdd $done Inf]
+    }
     return $result
 }
 
@@ -296,6 +382,7 @@ proc amplitude_result::main {arguments} {
     variable logic_name
     variable tank_name
     variable envelope_name
+    variable stress_name
     if {[llength $arguments] >= 1} {
         set folder [lindex $arguments 0]
     } elseif {[info exists ::env(SIGNOFF_DIR)]} {
@@ -313,7 +400,7 @@ proc amplitude_result::main {arguments} {
     set vdd [number $vdd supply]
     puts "amplitude_result: reading $folder"
     set result [evaluate [read_file [file join $folder $logic_name]] \
-        [read_file [file join $folder $tank_name]] $vdd]
+        [read_file [file join $folder $tank_name]] $vdd [read_file [file join $folder $stress_name]]]
 
     # write the envelope for the plot
     set channel [open [file join $folder $envelope_name] w]
@@ -335,6 +422,13 @@ proc amplitude_result::main {arguments} {
     puts [format "steps = %d" [dict get $result steps]]
     puts [format "cal_ns = %.1f" [expr {1e9 * ([dict get $result done_time] - [dict get $result enable_time])}]]
     puts [format "cal_fail = %d" [dict get $result cal_fail]]
+    foreach phase {cal after} {
+        set stress [dict get $result stress_$phase]
+        foreach name {pair_oxide_v pair_ds_v varactor_oxide_v switch_oxide_v switch_ds_v} {
+            puts [format "%s_%s = %.4f" [string range $name 0 end-2] ${phase}_v [dict get $stress $name]]
+        }
+    }
+    puts [format "overstress_ns = %.2f" [dict get $result stress_cal above_ns]]
     if {[dict get $result start_code] != 63} {
         error "calibration started at tail code [dict get $result start_code], not full scale"
     }

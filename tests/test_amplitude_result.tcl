@@ -53,6 +53,26 @@ proc tank_table {start_ns end_ns peak {offset 0.0} {early_peak {}} {switch_ns 0}
     return $text
 }
 
+# Device voltages at 5 ps from from_ns to end_ns: a tank of the given differential peak about
+# 1.0 V (peak_after from after_ns on), the tail at 0.3 V, vctrl at 0.5 V, band pins from the code
+# and fixed switch terminals {b0p b0n b1p b1n b2p b2n b3p b3n}
+proc stress_table {from_ns end_ns peak peak_after after_ns band terminals {columns 16}} {
+    set text "time tankp tankn tail vctrl band3 band2 band1 band0 b0p b0n b1p b1n b2p b2n b3p b3n\n"
+    set step 5e-12
+    for {set i [expr {int($from_ns * 1e-9 / $step)}]} {$i * $step <= $end_ns * 1e-9} {incr i} {
+        set time [expr {$i * $step}]
+        set size [expr {$time < $after_ns * 1e-9 ? $peak : $peak_after}]
+        set swing [expr {$size / 2 * sin(2 * 3.14159265358979 * 6.4e9 * $time)}]
+        set row [list [format %.9e $time] [expr {1.0 + $swing}] [expr {1.0 - $swing}] 0.3 0.5]
+        for {set b 3} {$b >= 0} {incr b -1} {
+            lappend row [expr {(($band >> $b) & 1) * 1.2}]
+        }
+        lappend row {*}$terminals
+        append text [join [lrange $row 0 $columns] " "] \n
+    }
+    return $text
+}
+
 # Coarse and fine codes of one calibration: 63 down in eights to 15, back to 22, down to 19, back one
 set codes {63 55 47 39 31 23 15 22 21 20 19 20}
 set done_ns [expr {100 + 10 * ([llength $codes] - 1)}]
@@ -108,6 +128,45 @@ puts "  cal_fail"
 set result [amplitude_result::evaluate [logic_table {63 63} 15 1] [tank_table 100.5 [expr {110 + 14}] 0.85] 1.2]
 check "cal_fail read" {[dict get $result cal_fail] == 1}
 
+# device voltages: a 1.8 V tank during calibration, 0.8 V after
+puts "  device voltages"
+set short_codes {63 55 47 54 53 54}
+set short_done 150
+set terminals {0.7 0.2 0.0 0.0 0.0 0.0 0.0 0.0}
+set result [amplitude_result::evaluate [logic_table $short_codes 5] [tank_table 100.5 164 0.6] 1.2 \
+    [stress_table 95 164 1.8 0.8 $short_done 14 $terminals]]
+set during [dict get $result stress_cal]
+set after [dict get $result stress_after]
+check_near "pair oxide, tank peak" [dict get $during pair_oxide_v] 1.8 0.01
+check_near "pair drain-source, drain over tail" [dict get $during pair_ds_v] 1.6 0.01
+check_near "varactor oxide over vctrl" [dict get $during varactor_oxide_v] 1.4 0.01
+check_near "switch oxide of the clear bit" [dict get $during switch_oxide_v] 0.7 1e-6
+check_near "switch drain-source" [dict get $during switch_ds_v] 0.7 1e-6
+
+# the tank is above 1.65 V for 26.1% of the 50 ns window
+check_near "time above the rating" [dict get $during above_ns] [expr {50 * (1 - 2 * asin(1.65 / 1.8) / 3.14159265358979)}] 0.3
+check_near "pair oxide after calibration" [dict get $after pair_oxide_v] 1.1 0.01
+check_near "varactor oxide after calibration" [dict get $after varactor_oxide_v] 0.9 0.01
+check_near "nothing above the rating after calibration" [dict get $after above_ns] 0.0 1e-9
+
+# the largest of each device group, either way round
+puts "  worst device"
+set low {0.3 0.3 0.3 0.3 0.3 0.3 0.3 0.3}
+check_near "switch b0n over b0p" [lindex [amplitude_result::sample_stress [list 1.0 1.0 0.3 0.5 0 0 0 0 0.2 0.9 {*}[lrange $low 2 end]] 1.2] 3] 0.9 1e-9
+check_near "switch b0p over b0n" [lindex [amplitude_result::sample_stress [list 1.0 1.0 0.3 0.5 0 0 0 0 0.9 0.2 {*}[lrange $low 2 end]] 1.2] 3] 0.9 1e-9
+check_near "switch bit 3 over bit 0" [lindex [amplitude_result::sample_stress [list 1.0 1.0 0.3 0.5 0 0 0 0 0.4 0.3 0.3 0.3 0.3 0.3 1.1 0.3] 1.2] 3] 1.1 1e-9
+check_near "switch bit 0 over bit 3" [lindex [amplitude_result::sample_stress [list 1.0 1.0 0.3 0.5 0 0 0 0 1.1 0.3 0.3 0.3 0.3 0.3 0.4 0.3] 1.2] 3] 1.1 1e-9
+check_near "set bit left out" [lindex [amplitude_result::sample_stress [list 1.0 1.0 0.3 0.5 1.2 0 0 0 0.4 0.3 0.3 0.3 0.3 0.3 1.9 0.3] 1.2] 3] 0.4 1e-9
+check_near "pair, tankp high" [lindex [amplitude_result::sample_stress [list 1.8 0.2 0.3 0.5 0 0 0 0 {*}$low] 1.2] 0] 1.6 1e-9
+check_near "pair, tankn high" [lindex [amplitude_result::sample_stress [list 0.2 1.8 0.3 0.5 0 0 0 0 {*}$low] 1.2] 0] 1.6 1e-9
+check_near "varactor, tankp high" [lindex [amplitude_result::sample_stress [list 1.9 1.0 0.3 0.5 0 0 0 0 {*}$low] 1.2] 2] 1.4 1e-9
+check_near "varactor, tankn high" [lindex [amplitude_result::sample_stress [list 1.0 1.9 0.3 0.5 0 0 0 0 {*}$low] 1.2] 2] 1.4 1e-9
+
+# a switch terminal alone above the rating counts as overstress
+set result [amplitude_result::evaluate [logic_table $short_codes 5] [tank_table 100.5 164 0.6] 1.2 \
+    [stress_table 95 164 0.8 0.8 $short_done 14 {1.7 0.2 0.0 0.0 0.0 0.0 0.0 0.0}]]
+check_near "terminal above the rating for the whole calibration" [dict get $result stress_cal above_ns] 50.0 0.01
+
 # garbled and missing input
 puts "  bad input"
 check_error "no det_en" {amplitude_result::evaluate [logic_table $codes 11 0 1.2 0] [tank_table 100.5 [expr {$done_ns + 14}] 0.8] 1.2}
@@ -121,26 +180,36 @@ check_error "time falling" {amplitude_result::parse "time tank\n2e-12 0\n1e-12 0
 check "repeated time kept once" {[llength [amplitude_result::parse "time tank\n1e-12 0\n1e-12 0.1\n2e-12 0.2\n" 1 tank]] == 2}
 check_error "missing file" {amplitude_result::read_file /nonexistent/amplitude_tank.txt}
 check_error "code out of range" {amplitude_result::target 16}
+check_error "stress table short a column" {amplitude_result::evaluate [logic_table $short_codes 5] [tank_table 100.5 164 0.6] 1.2 [stress_table 95 164 1.8 0.8 150 14 $terminals 15]}
+check_error "stress table ends before calibration" {amplitude_result::evaluate [logic_table $short_codes 5] [tank_table 100.5 164 0.6] 1.2 [stress_table 20 60 1.8 0.8 150 14 $terminals]}
+check_error "garbled stress value" {amplitude_result::parse "time a b\n1e-9 0.1 x\n" 2 stress}
 
 # the script as signoff runs it
 puts "  script"
 set script [file join [file dirname [file normalize [info script]]] .. scripts amplitude_result.tcl]
 set folder [file join [file dirname [file normalize [info script]]] .. build tests amplitude]
 file mkdir $folder
-proc write_run {folder logic tank} {
-    foreach {name text} [list amplitude_logic.txt $logic amplitude_tank.txt $tank] {
+proc write_run {folder logic tank stress} {
+    foreach {name text} [list amplitude_logic.txt $logic amplitude_tank.txt $tank amplitude_stress.txt $stress] {
         set channel [open [file join $folder $name] w]
         puts -nonewline $channel $text
         close $channel
     }
 }
-write_run $folder [logic_table $codes 11] [tank_table 100.5 [expr {$done_ns + 14}] 0.8]
+write_run $folder [logic_table $codes 11] [tank_table 100.5 [expr {$done_ns + 14}] 0.8] \
+    [stress_table 95 [expr {$done_ns + 14}] 1.8 0.8 $done_ns 14 $terminals]
 set status [catch {exec tclsh $script $folder 1.2} output]
 check "exits zero on a good run" {$status == 0}
 check "prints error_pct" {[regexp {error_pct = 0\.84} $output]}
 check "prints steps" {[regexp {steps = 11} $output]}
 check "writes the envelope" {[file size [file join $folder amplitude_envelope.txt]] > 0}
-write_run $folder [logic_table {63 63} 15 1] [tank_table 100.5 124 0.85]
+check "prints the pair oxide during calibration" {[regexp {pair_oxide_cal_v = 1\.79} $output]}
+check "prints the varactor oxide after calibration" {[regexp {varactor_oxide_after_v = 0\.9} $output]}
+check "prints the time above the rating" {[regexp {overstress_ns = 2[89]\.} $output]}
+file delete [file join $folder amplitude_stress.txt]
+set status [catch {exec tclsh $script $folder 1.2} output]
+check "exits non-zero without the device voltages" {$status != 0}
+write_run $folder [logic_table {63 63} 15 1] [tank_table 100.5 124 0.85] [stress_table 95 124 0.85 0.85 110 14 $terminals]
 set status [catch {exec tclsh $script $folder 1.2} output]
 check "exits non-zero on cal_fail" {$status != 0}
 check "no error_pct on cal_fail" {![regexp {error_pct =} $output]}
