@@ -4,7 +4,17 @@
 .param amp_code=11
 .param stop_limit=260n
 .csparam stop_limit={stop_limit}
-.options method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10
+
+* Step 3 ps at ff_1v26_m40C
+* With the switch terminals settled, the transient at ff stops with "timestep too small" at vref
+* within 1 ns of the tail's full-scale step at a 4 ps or 5 ps maximum step, and runs at 3 ps.
+.param max_step={vdd_vco > 0.975 ? 3e-12 : 4e-12}
+.csparam max_step={max_step}
+
+* KLU with a 1 TOhm shunt on every node
+* KLU factors and solves a tt run in 7.6 s where Sparse takes 10.5 s, with the same steps and
+* amplitude. Alone it fails the operating point of the whole loop deck, so the shunt goes with it.
+.options method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10 klu rshunt=1e12
 
 * supplies
 vdd vdd 0 {vdd}
@@ -122,6 +132,18 @@ ramp0 damp0 amp_code0 500
 * A kick that also pulls the common mode 0.3 V below ct stopped the transient at ff_1v26_m40C.
 .ic v(tankp)={vdd_vco+0.05} v(tankn)={vdd_vco-0.05}
 
+* Start the clear bits' switch terminals where the band search leaves them
+* The search runs the tail at full scale for about 26 us, so a clear bit's terminals self-bias on
+* the full-scale swing. Starting them near vss would load the tank for hundreds of ns and hide the
+* device voltages of a real calibration. Each corner's level (keyed on its vdd_vco) is the terminals'
+* mean in band 0 after 160 ns at full scale, extrapolated along its drift (time constant 100-150 ns,
+* within about 30 mV). A set bit's terminals sit at vss.
+.param bank_settled={vdd_vco < 0.925 ? 0.34 : (vdd_vco < 0.975 ? 0.39 : 0.43)}
+.ic v(xvco.b0p)={bank_settled*(1-bit(band,0))} v(xvco.b0n)={bank_settled*(1-bit(band,0))}
+.ic v(xvco.b1p)={bank_settled*(1-bit(band,1))} v(xvco.b1n)={bank_settled*(1-bit(band,1))}
+.ic v(xvco.b2p)={bank_settled*(1-bit(band,2))} v(xvco.b2n)={bank_settled*(1-bit(band,2))}
+.ic v(xvco.b3p)={bank_settled*(1-bit(band,3))} v(xvco.b3n)={bank_settled*(1-bit(band,3))}
+
 .control
 set num_threads=1
 
@@ -132,8 +154,9 @@ set xtrtol=7
 * The print step of 1 ns sets the grid of the logic states written below. A 4 ps step reads the
 * amplitude within 0.1% of a 3 ps step and costs about 20% less.
 save v(tankp) v(tankn) v(det_en) v(cal_done) v(cal_fail) v(dtail5) v(dtail4) v(dtail3) v(dtail2) v(dtail1) v(dtail0) v(damp3) v(damp2) v(damp1) v(damp0)
+save v(xvco.tail) v(vctrl) v(band3) v(band2) v(band1) v(band0) v(xvco.b0p) v(xvco.b0n) v(xvco.b1p) v(xvco.b1n) v(xvco.b2p) v(xvco.b2n) v(xvco.b3p) v(xvco.b3n)
 stop when v(cal_done) > 0.6
-tran 1n $&stop_limit 0 4p
+tran 1n $&stop_limit 0 $&max_step
 let done_time = time[length(time) - 1]
 if done_time < stop_limit
   let end_time = done_time + 9n
@@ -145,11 +168,12 @@ end
 * Report the CPU time of the run
 shell cut -d" " -f4 /proc/self/stat | xargs -I@ cut -d" " -f4 /proc/@/stat | xargs ps -o cputimes -p | tail -1 | xargs echo cpu_s "="
 
-* Write the logic states at 1 ns and the tank at every step
+* Write the logic states at 1 ns, and the tank and device voltages at every step
 set wr_singlescale
 set wr_vecnames
 let tank = v(tankp) - v(tankn)
 wrdata amplitude_tank.txt tank
+wrdata amplitude_stress.txt v(tankp) v(tankn) v(xvco.tail) v(vctrl) v(band3) v(band2) v(band1) v(band0) v(xvco.b0p) v(xvco.b0n) v(xvco.b1p) v(xvco.b1n) v(xvco.b2p) v(xvco.b2n) v(xvco.b3p) v(xvco.b3n)
 linearize v(det_en) v(cal_done) v(cal_fail) v(dtail5) v(dtail4) v(dtail3) v(dtail2) v(dtail1) v(dtail0) v(damp3) v(damp2) v(damp1) v(damp0)
 wrdata amplitude_logic.txt v(det_en) v(cal_done) v(cal_fail) v(dtail5) v(dtail4) v(dtail3) v(dtail2) v(dtail1) v(dtail0) v(damp3) v(damp2) v(damp1) v(damp0)
 .endc
