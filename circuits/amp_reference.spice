@@ -6,7 +6,11 @@
 * small gate capacitance on pgate then allows a fast loop without slewing for tens of ns.
 xin_fb load_d src_node src_fb vss sg13_lv_nmos w=4u l=1u ng=1       $ 4 um2 for about 2 mV offset
 xin_ref pgate vref src_ref vss sg13_lv_nmos w=4u l=1u ng=1          $ as xin_fb
-xdeg src_fb src_ref vss rppd w=0.5u l=100u b=0                      $ 51 kOhm, crossover 60-110 MHz with 70 degrees of margin
+* The loads' and tails' current mismatch reaches the input divided by the pair's
+* transconductance, and at 51 kOhm it was the largest part of the trip spread. Half the
+* degeneration gives 1.7 times the transconductance, and xslow with a larger xkick adds as much
+* capacitance on pgate, so the crossover and the kick on enable stay where they were.
+xdeg src_fb src_ref vss rppd w=0.5u l=50u b=0                       $ 25.5 kOhm
 xtail_fb src_fb sink_gate tail_fb vss sg13_lv_nmos w=4u l=1u ng=1   $ 10 uA from the return mirror, so the loads run at the pass device's density
 xtail_ref src_ref sink_gate tail_ref vss sg13_lv_nmos w=4u l=1u ng=1 $ as xtail_fb
 xtail_fb_deg tail_fb vss vss rppd w=1u l=19.4u b=0                 $ 5 kOhm, keeps the tail impedance well above xdeg
@@ -24,7 +28,8 @@ xload_o pgate load_d vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1          $ as xload_d
 xen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoff pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1                $ holds every current source off while en is low
-xkick pgate en_b cap_cmim w=11.2u l=11.2u                           $ 190 fF, about the gate capacitance on pgate
+xkick pgate en_b cap_cmim w=14.7u l=14.7u                           $ 325 fF, the gate capacitance on pgate and xslow
+xslow pgate vdd cap_cmim w=9.4u l=9.4u                              $ 135 fF
 xsink_off sink_gate en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ holds the return mirror off while en is low
 
 * Convert vref to current
@@ -83,16 +88,19 @@ xon3_l foot_l code3_b leg3_l vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ as xon3
 xdump3_l refn code3 leg3_l vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ as xon3
 xrf_l foot_l refn vss rppd w=0.5u l=29.93u b=0                       $ as xrf
 xcas_l refn rep_l sink_ld vss sg13_lv_nmos w=8u l=0.5u ng=4        $ holds the drain of xsink_l at that of xsink_dl at every code
-xsink_l sink_ld gate_l sink_ls vss sg13_lv_nmos w=8u l=1u ng=4     $ 32 units, four times xsink_dl
-xsink_l_deg sink_ls vss vss rppd w=2u l=19.4u b=0                   $ 2.5 kOhm, as xsink_deg
+xsink_l sink_ld gate_l sink_ls vss sg13_lv_nmos w=8u l=1u ng=4     $ 32 units, twice xsink_dl
+xsink_l_deg sink_ls vss vss rppd w=2u l=58.2u b=0                   $ 7.5 kOhm, as xsink_dl_deg
 
 * Mirror for the valley sink
 * The sink current sets the step of refn, so the mirror is cascoded and both drains sit at rep_l
 * less one cascode gate-source voltage.
-xcopy_l gate_l pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=8            $ 8 units, 5 uA
-xcas_dl gate_l rep_l sink_dl vss sg13_lv_nmos w=2u l=0.5u ng=1      $ a quarter of xcas_l
-xsink_dl sink_dl gate_l sink_dls vss sg13_lv_nmos w=2u l=1u ng=1
-xsink_dl_deg sink_dls vss vss rppd w=0.5u l=19.4u b=0               $ 10 kOhm, as xsink_d_deg
+* The mismatch of this mirror scales Vn and also flows into rep_l through xlink_l, and it was
+* the second largest part of the trip spread. 16 units and 0.15 V across the degeneration
+* cut it by about two, and the doubled current keeps the enable as fast.
+xcopy_l gate_l pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=16           $ 16 units, 10 uA
+xcas_dl gate_l rep_l sink_dl vss sg13_lv_nmos w=4u l=0.5u ng=2      $ half of xcas_l
+xsink_dl sink_dl gate_l sink_dls vss sg13_lv_nmos w=4u l=1u ng=2
+xsink_dl_deg sink_dls vss vss rppd w=1u l=58.2u b=0                 $ 15 kOhm, 0.15 V
 xoff_l gate_l en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         $ holds the valley sink off while en is low
 
 * Code inverters
