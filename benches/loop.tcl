@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts loop_fit.tcl]
 source [file join $root scripts lock_time.tcl]
+source [file join $root scripts cycle_average.tcl]
 
 # Preset codes and measurement settings
 set preset_tail 23
@@ -85,21 +86,59 @@ proc write_file {path text} {
     close $channel
 }
 
+# State and CPU seconds of a process and the processes under it, from /proc
+set clock_ticks [exec getconf CLK_TCK]
+proc process_stat {process} {
+    if {[catch {open /proc/$process/stat r} channel]} {
+        return {}
+    }
+    set text [read $channel]
+    close $channel
+    return [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+}
+
+proc process_cpu {process} {
+    set fields [process_stat $process]
+    if {![llength $fields]} {
+        return 0.0
+    }
+    set cpu [expr {double([tcl::mathop::+ {*}[lrange $fields 11 14]]) / $::clock_ticks}]
+    if {![catch {open /proc/$process/task/$process/children r} channel]} {
+        foreach child [read $channel] {
+            set cpu [expr {$cpu + [process_cpu $child]}]
+        }
+        close $channel
+    }
+    return $cpu
+}
+
+set total_cpu 0.0
+set progress_seconds 120
+
 # Run one deck and return its CPU seconds
-# ngspice exits 0 after many errors, so the log is searched as well.
+# ngspice exits 0 after many errors, so the log is searched as well. A long deck reports
+# its CPU every two minutes, so the console shows that the run goes on.
 proc run_deck {deck} {
     set directory [file dirname $deck]
     set name [file rootname [file tail $deck]]
     set log [file join $directory $name.log]
     set times [file join $directory $name.cpu]
+    set label [file rootname [string range $deck [string length $::run_dir]+1 end]]
     write_spiceinit $directory
-    say "running $name"
+    say "running $label"
     set here [pwd]
     cd $directory
-    set status [catch {
-        exec /usr/bin/time -f "%U %S" -o $times ngspice -b $deck > $log 2>@1
-    } message]
+    set pipe [open |[list /usr/bin/time -f "%U %S" -o $times ngspice -b $deck >& $log] w]
     cd $here
+    set process [pid $pipe]
+    set waited 0
+    while {[lindex [process_stat $process] 0] ni {"" Z}} {
+        after 1000
+        if {[incr waited] % $::progress_seconds == 0} {
+            say [format "%s running, %.0f CPU s so far" $label [process_cpu $process]]
+        }
+    }
+    set status [catch {close $pipe} message]
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -122,7 +161,8 @@ proc run_deck {deck} {
     lassign [read $channel] user system
     close $channel
     set cpu [expr {$user + $system}]
-    say "$name took [format %.1f $cpu] CPU s"
+    set ::total_cpu [expr {$::total_cpu + $cpu}]
+    say [format "%s took %.1f CPU s, %.1f CPU s in all" $label $cpu $::total_cpu]
     return $cpu
 }
 
@@ -499,28 +539,21 @@ figure static_phase_error_ps [dict get $result static_phase_error_ps] %.2f
 set locked_errors [loop_fit::column [loop_fit::read_table $phase_table 2] 1]
 figure locked_error_spread_ps [expr {[loop_fit::spread $locked_errors $locked_cycles] * 1e12}] %.2f
 
-# Control voltage in lock and a small record for the plot
-set rows [loop_fit::read_table [file join $settle_run_dir settle_vctrl.txt] 4]
+# Control voltage averaged over each reference cycle, and its ripple in lock
+# The deck integrates vctrl at every time step, so the averages keep the pump's pulses.
+set rows [loop_fit::read_table [file join $settle_run_dir settle_vctrl.txt] 6]
+set times [loop_fit::column $rows 0]
+lassign [lock_time::read_edges [file join $settle_run_dir settle_edges.txt] [expr {$vdd / 2.0}]] \
+    settle_edge_rows settle_ref_edges
+set vctrl_cycles [cycle_average::averages $times [loop_fit::column $rows 5] $settle_ref_edges]
+set vctrl_ripple [cycle_average::ripple $times [loop_fit::column $rows 1] $vctrl_cycles $locked_cycles]
+cycle_average::write_table [file join $run_dir settle_vctrl.txt] $vctrl_cycles $vctrl_ripple $locked_cycles
 set sum 0.0
-set count 0
-set channel [open [file join $run_dir settle_vctrl.txt] w]
-puts $channel "# time_ns vctrl_v"
-set next_sample 0.0
-foreach row $rows {
-    lassign $row t v
-    if {$t >= $next_sample} {
-        puts $channel [format "%.3f %.5f" [expr {$t * 1e9}] $v]
-        set next_sample [expr {$t + 1e-9}]
-    }
-    if {$t >= $settle_stop - 40 * $reference_period && [info exists last_t]} {
-        set sum [expr {$sum + 0.5 * ($v + $last_v) * ($t - $last_t)}]
-        set count [expr {$count + $t - $last_t}]
-    }
-    set last_t $t
-    set last_v $v
+foreach cycle [lrange $vctrl_cycles end-[expr {$locked_cycles - 1}] end] {
+    set sum [expr {$sum + [lindex $cycle 2]}]
 }
-close $channel
-figure vctrl_locked_v [expr {$sum / $count}] %.4f
+figure vctrl_locked_v [expr {$sum / $locked_cycles}] %.4f
+figure vctrl_ripple_mv [expr {$vctrl_ripple * 1e3}] %.2f
 figure prerun_cpu_s $prerun_cpu %.1f
 figure settle_cpu_s $settle_cpu %.1f
 

@@ -80,7 +80,10 @@ set xtrtol=7
 save v(xip.ref) v(fb) v(chain_rst) v(vctrl) v(locked) v(hold)
 tran 10p @STOP@ 0 @MAXSTEP@
 wrdata settle_edges.txt v(xip.ref) v(fb) v(chain_rst)
-wrdata settle_vctrl.txt v(vctrl) v(locked)
+
+* Integrate vctrl over every time step, so its reference-cycle average holds the pump pulses
+let vctrl_integral = integ(v(vctrl))
+wrdata settle_vctrl.txt v(vctrl) v(locked) vctrl_integral
 .endc
 
 .end

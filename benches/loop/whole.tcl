@@ -51,6 +51,7 @@ figure whole_probe_cpu_s $probe_cpu %.1f
 # Long run, with the first pair 150 ps apart
 set whole_delta [expr {$probe_error - $phase_step_target}]
 set whole_stop [expr {$release_time + $whole_cycles * $reference_period}]
+say [format "lock run: %.0f ns from preset codes, about 4.5 CPU s a ns" [expr {$whole_stop * 1e9}]]
 lassign [whole_run lock $whole_stop $whole_delta $vpreset_guess] lock_dir lock_cpu
 lassign [whole_first_pair $lock_dir] lock_release lock_error
 if {abs($lock_release - $probe_release) > 1e-12 * 5} {
@@ -74,21 +75,21 @@ figure lock_time_ns [dict get $result lock_time_ns] %.2f
 figure phase_error_release_ps [dict get $result phase_error_release_ps] %.1f
 figure static_phase_error_ps [dict get $result static_phase_error_ps] %.2f
 
-# Counts, signs and power over the whole run, and vctrl for the plot
+# Counts, signs and power over the whole run
 if {[catch {exec tclsh [file join $root scripts loop_cycles.tcl] $lock_dir [format %.4e $c_total] 2>@ stderr} output]} {
     error "whole-loop measurement failed: $output"
 }
 puts $output
+
+# vctrl averaged over each reference cycle, from the 10 ps table
+# The table is resampled from every time step, so the averages keep the pump's pulses.
 set slow [loop_cycles::read_table [file join $lock_dir cycles_slow.txt] {time vctrl}]
-set channel [open [file join $run_dir whole_vctrl.txt] w]
-puts $channel "# time_ns vctrl_v"
-set next_sample 0.0
-foreach t [dict get $slow time] v [dict get $slow vctrl] {
-    if {$t >= $next_sample} {
-        puts $channel [format "%.3f %.5f" [expr {$t * 1e9}] $v]
-        set next_sample [expr {$t + 1e-9}]
-    }
-}
-close $channel
+set slow_times [dict get $slow time]
+set slow_vctrl [dict get $slow vctrl]
+set whole_ref_edges [loop_cycles::crossings [dict get $fast time] [dict get $fast ref] [expr {$vdd / 2.0}] rise]
+set vctrl_cycles [cycle_average::averages $slow_times [cycle_average::integral $slow_times $slow_vctrl] $whole_ref_edges]
+set vctrl_ripple [cycle_average::ripple $slow_times $slow_vctrl $vctrl_cycles $locked_cycles]
+cycle_average::write_table [file join $run_dir whole_vctrl.txt] $vctrl_cycles $vctrl_ripple $locked_cycles
+figure vctrl_ripple_mv [expr {$vctrl_ripple * 1e3}] %.2f
 figure whole_cpu_s [expr {$step1_cpu + $prerun_cpu + $probe_cpu + $lock_cpu}] %.1f
 figure whole_simulated_ns [expr {$whole_stop * 1e9}] %.1f
