@@ -42,7 +42,7 @@ build/model/%.osdi: model/%.va
 
 # The whole loop is too long for CI, so it has its own configuration
 loop: deps build
-	$(SIGNOFF) sim benches/whole_loop.toml loop --corner $(CORNER)
+	@SIGNOFF=$(SIGNOFF) sh scripts/whole_loop.sh $(CORNER)
 
 vco: deps build
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
