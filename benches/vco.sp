@@ -96,6 +96,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "band $code done, $&freq GHz at 0.85 V"
   destroy all
 end
+
+* Report the CPU time of the run
+shell cut -d" " -f4 /proc/self/stat | xargs -I@ cut -d" " -f4 /proc/@/stat | xargs ps -o cputimes -p | tail -1 | xargs echo cpu_s "="
 .endc
 
 .end

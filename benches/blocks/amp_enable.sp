@@ -130,6 +130,8 @@ foreach case 1 2
   echo "enable_{$name}_cmp_high_35ns = $&cmp_high"
   destroy all
 end
-rusage totalcputime
+
+* Report the CPU time of the run
+shell cut -d" " -f4 /proc/self/stat | xargs -I@ cut -d" " -f4 /proc/@/stat | xargs ps -o cputimes -p | tail -1 | xargs echo cpu_s "="
 .endc
 .end
