@@ -16,11 +16,28 @@ rfb  fb_src  fb  50
 
 xdut vdd vss ref fb vss up upb dn dnb win_bad pfd
 
-* load with pump switch gates and a logic input, estimated until those blocks exist
-cup  up  vss 10f
-cupb upb vss 10f
-cdn  dn  vss 10f
-cdnb dnb vss 10f
+* Load the outputs with the charge pump, biased and pumping into the filter as in lock
+* The pump and its bias have their own supply, so i(vdd) stays the PFD's current. hold is
+* released after the operating point, so vctrl starts at vref.
+vdd_pump vdd_pump 0 {vdd}
+ven en 0 {vdd}
+vcpen cpen 0 {vdd}
+vsel1 sel1 0 0
+vsel0 sel0 0 {vdd}
+vhold holdsrc 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+rhold holdsrc hold 500
+xbias vdd_pump vss en vref iref_cp iref_vco iref_cml iref_buf iref_det vref_bias
+xpump vdd_pump vss iref_cp up upb dn dnb cpen hold sel1 sel0 vref vctrl charge_pump
+xfilter vctrl vss loop_filter
+cwvctrl vctrl vss 20f                ; wiring
+
+* Receivers of the other bias outputs (estimated, NMOS diodes)
+xlvco iref_vco iref_vco vss vss sg13_lv_nmos w=8u l=2u ng=4
+xlcml iref_cml iref_cml vss vss sg13_lv_nmos w=8u l=2u ng=4
+xlbuf iref_buf iref_buf vss vss sg13_lv_nmos w=8u l=2u ng=4
+xldet iref_det iref_det vss vss sg13_lv_nmos w=2u l=2u
+
+* logic input and wiring on win_bad, estimated until the logic is placed
 cbad win_bad vss 5f
 
 .options method=trap
@@ -140,6 +157,9 @@ echo "pfd_supply_ua = $supply_ua"
 echo "pfd_reset_max_ps = $reset_max"
 echo "pfd_reset_min_ps = $reset_min"
 echo "pfd_window_errors = $errors"
+
+* Report the CPU time of the run
+shell cut -d" " -f4 /proc/self/stat | xargs -I@ cut -d" " -f4 /proc/@/stat | xargs ps -o cputimes -p | tail -1 | xargs echo cpu_s "="
 .endc
 
 .end
