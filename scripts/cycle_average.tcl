@@ -87,6 +87,31 @@ proc cycle_average::averages {times integrals edges} {
     return $result
 }
 
+# Moving average over a window, from a running integral
+# Samples within half a window of either end are left out.
+proc cycle_average::smooth {times integrals window} {
+    check_samples $times $integrals
+    if {![string is double -strict $window] || $window <= 0} {
+        error "window '$window' is not a positive time"
+    }
+    set half [expr {0.5 * $window}]
+    set first [expr {[lindex $times 0] + $half}]
+    set last [expr {[lindex $times end] - $half}]
+    set kept {}
+    set values {}
+    foreach t $times {
+        if {$t >= $first && $t <= $last} {
+            lappend kept $t
+            lappend values [expr {([value_at $times $integrals [expr {$t + $half}]]
+                                   - [value_at $times $integrals [expr {$t - $half}]]) / $window}]
+        }
+    }
+    if {[llength $kept] < 2} {
+        error "the window is longer than the samples"
+    }
+    return [list $kept $values]
+}
+
 # Largest peak-to-peak within one cycle over the last cycles
 proc cycle_average::ripple {times values cycles count} {
     check_samples $times $values

@@ -34,6 +34,7 @@ set commands [join [list \
     "set label 1 '$label' at graph 0.98, graph 0.12 right noenhanced" \
     "plot '$vctrl_path' using 1:2 with linespoints pointtype 7 pointsize 0.3 linewidth 1.5" \
     "unset label 1" \
+    "set xrange \[GPVAL_X_MIN:GPVAL_X_MAX\]" \
     "set xlabel 'time (ns)'" \
     "set ylabel 'phase error, fb - ref (ps)'" \
     "plot '$phase_path' using (\$1*1e9):(\$2*1e12) with linespoints pointtype 7 pointsize 0.4" \

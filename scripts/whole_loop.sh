@@ -27,7 +27,7 @@ echo
 cat "$verdict"
 echo
 echo "Lock figures ($corner):"
-grep -E '^(lock_time_ns|phase_error_release_ps|static_phase_error_ps|wrong_counts|counts_checked|wrong_sign_cycles|sign_cycles_checked|power_mw|vctrl_ripple_mv|whole_cpu_s|whole_simulated_ns) = ' \
+grep -E '^(lock_time_ns|phase_error_release_ps|static_phase_error_ps|wrong_counts|counts_checked|wrong_sign_cycles|sign_cycles_checked|power_mw|vctrl_ripple_mv|vctrl_ripple_unfiltered_mv|whole_cpu_s|whole_simulated_ns) = ' \
     "$run/command.log" 2>/dev/null | sed 's/^/  /'
 for table in whole_vctrl whole_phase_error; do
     [ -s "$run/$table.txt" ] && echo "Plot data: $run/$table.txt"

@@ -53,6 +53,18 @@ namespace eval cycle_average_test {
     check_near "average with the ripple in V" [lindex $cycles 3 2] 0.6 2e-5
     check_near "ripple is the fast ripple in mV" [expr {1e3 * [cycle_average::ripple $times $values $cycles 4]}] 30.0 0.3
 
+    puts "  a moving average over two ripple periods keeps the pulses and drops the ripple"
+    set window [expr {2.0 / 12.6e9}]
+    lassign [waveform 6 0.6 [lrepeat 6 0.0] 0.015] times values
+    lassign [cycle_average::smooth $times [cycle_average::integral $times $values] $window] smooth_times smooth_values
+    check_near "ripple left after smoothing, in mV" [expr {1e3 * [cycle_average::ripple $smooth_times $smooth_values [lrange $cycles 0 end-1] 4]}] 0.0 0.5
+    lassign [waveform 6 0.6 [lrepeat 6 0.04] 0.015] times values
+    lassign [cycle_average::smooth $times [cycle_average::integral $times $values] $window] smooth_times smooth_values
+    check_near "pulse kept after smoothing, in mV" [expr {1e3 * [cycle_average::ripple $smooth_times $smooth_values [lrange $cycles 0 end-1] 4]}] 40.0 0.5
+    check_near "smoothing keeps the level in V" [lindex $smooth_values 100] 0.6 1e-4
+    check_error "window of zero" {cycle_average::smooth $times [cycle_average::integral $times $values] 0}
+    check_error "window longer than the samples" {cycle_average::smooth {0 1e-12} {0 1e-12} 1e-9}
+
     puts "  a falling pulse gives a lower average"
     lassign [waveform 6 0.6 [lrepeat 6 -0.04]] times values
     set cycles [cycle_average::averages $times [cycle_average::integral $times $values] [edges 6]]

@@ -86,10 +86,25 @@ puts $output
 set slow [loop_cycles::read_table [file join $lock_dir cycles_slow.txt] {time vctrl}]
 set slow_times [dict get $slow time]
 set slow_vctrl [dict get $slow vctrl]
+set slow_integral [cycle_average::integral $slow_times $slow_vctrl]
 set whole_ref_edges [loop_cycles::crossings [dict get $fast time] [dict get $fast ref] [expr {$vdd / 2.0}] rise]
-set vctrl_cycles [cycle_average::averages $slow_times [cycle_average::integral $slow_times $slow_vctrl] $whole_ref_edges]
-set vctrl_ripple [cycle_average::ripple $slow_times $slow_vctrl $vctrl_cycles $locked_cycles]
+set vctrl_cycles [cycle_average::averages $slow_times $slow_integral $whole_ref_edges]
+set vctrl_ripple_unfiltered [cycle_average::ripple $slow_times $slow_vctrl $vctrl_cycles $locked_cycles]
+
+# Ripple at the reference rate, from vctrl averaged over one tank period
+# The varactors put a ripple at twice the tank frequency on vctrl, which that window cancels,
+# so what remains is the pump's pulse.
+lassign [cycle_average::smooth $slow_times $slow_integral [expr {1.0 / ($divide * $reference_hz)}]] \
+    smooth_times smooth_vctrl
+set ripple_cycles {}
+foreach cycle $vctrl_cycles {
+    if {[lindex $cycle 0] >= [lindex $smooth_times 0] && [lindex $cycle 1] <= [lindex $smooth_times end]} {
+        lappend ripple_cycles $cycle
+    }
+}
+set vctrl_ripple [cycle_average::ripple $smooth_times $smooth_vctrl $ripple_cycles $locked_cycles]
 cycle_average::write_table [file join $run_dir whole_vctrl.txt] $vctrl_cycles $vctrl_ripple $locked_cycles
 figure vctrl_ripple_mv [expr {$vctrl_ripple * 1e3}] %.2f
+figure vctrl_ripple_unfiltered_mv [expr {$vctrl_ripple_unfiltered * 1e3}] %.2f
 figure whole_cpu_s [expr {$step1_cpu + $prerun_cpu + $probe_cpu + $lock_cpu}] %.1f
 figure whole_simulated_ns [expr {$whole_stop * 1e9}] %.1f
