@@ -542,6 +542,8 @@ foreach needed [list $cycles_template $cycles_script] {
 }
 set cycles_dir [file join $run_dir cycles]
 file mkdir $cycles_dir
+source $cycles_script
+set probed_top [loop_cycles::probed_top $top_file [file join $cycles_dir coilclk_probed.spice]]
 # Stop 0.7 of a period after the twelfth ref edge
 # The step 3 measurement reads the pump charge half a period after the last pair, so ten whole
 # cycles follow the first pair only with that much left over. The whole deck's clk_logic divider
@@ -550,13 +552,13 @@ file mkdir $cycles_dir
 set cycles_stop [expr {$release_time + 12.7 * $reference_period}]
 set deck [file join $cycles_dir cycles.sp]
 write_deck $cycles_template $deck [list \
-    @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @STIM@ $stimulus_file \
+    @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @TOP@ $probed_top @STIM@ $stimulus_file \
     @REFERENCE@ [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
                      $vdd [expr {$cycles_stop + $reference_period}] $release_index 0.0] \
     @VCTRL0@ [format %.6f $vctrl_6g4] @STOP@ [format %.4e $cycles_stop] \
     @BAND@ $preset_band @TAIL@ $preset_tail]
 set cycles_cpu [run_deck $deck]
-if {[catch {exec tclsh $cycles_script $cycles_dir [format %.4e $c_total] 2>@ stderr} output]} {
+if {[catch {exec tclsh $cycles_script $cycles_dir 2>@ stderr} output]} {
     error "step 3 measurement failed: $output"
 }
 puts $output

@@ -2,24 +2,19 @@
 # Count and correction from a short whole-loop run
 
 namespace eval loop_cycles {
-    variable here [file dirname [file normalize [info script]]]
     variable defaults {
-        dead_band_ps 2
+        dead_band_ps 3
+        fit_span_ps 30
+        min_fit_spread_ps 6
+        min_gain_fc_per_ps 0.05
         min_periods 9
         min_cycles 10
         power_cycles 5
         before_ns 2
         divide 32
-        c1 ""
-        c2 ""
     }
     variable fast_columns {time tank ref fb}
-    variable slow_columns {time div_rst vctrl zero vdd q_vdd q_vco}
-
-    # Kit MIM density and edge term at the typical corner, and the wiring on vctrl
-    variable mim_area 1.5e-3
-    variable mim_edge 40e-12
-    variable vctrl_wiring 20e-15
+    variable slow_columns {time div_rst vctrl vdd q_vdd q_vco q_pump}
 }
 
 proc loop_cycles::say {message} {
@@ -173,26 +168,118 @@ proc loop_cycles::between {edges from to} {
     return $inside
 }
 
-# Filter capacitances from the loop filter's cap_cmim sizes
-proc loop_cycles::filter_capacitances {} {
-    variable here
-    variable mim_area
-    variable mim_edge
-    variable vctrl_wiring
-    set path [file join $here .. circuits loop_filter.spice]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach {name node} {c1 zero c2 vctrl} {
-        set pattern "\\n\\s*x\\S+\\s+$node\\s+vss\\s+cap_cmim\\s+w=(\[0-9.\]+)u\\s+l=(\[0-9.\]+)u"
-        if {![regexp -nocase $pattern $text -> width length]} {
-            error "$path has no cap_cmim from $node to vss"
+# Tank period around a time, from the rising edges on either side
+proc loop_cycles::tank_period {edges t} {
+    set before ""
+    foreach edge $edges {
+        if {$edge > $t} {
+            if {$before eq ""} {
+                return ""
+            }
+            return [list $before $edge]
         }
-        set area [expr {$width * $length * 1e-12}]
-        set edge [expr {2.0 * ($width + $length) * 1e-6}]
-        set $name [expr {$area * $mim_area + $edge * $mim_edge}]
+        set before $edge
     }
-    return [list $c1 [expr {$c2 + $vctrl_wiring}]]
+    return ""
+}
+
+# Least-squares line through points, as slope and intercept
+proc loop_cycles::line {xs ys} {
+    set n [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $n}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $n}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
+}
+
+# Locked phase error, where a line through the cycles' charge against their error crosses zero
+# The fit starts from every cycle and is repeated on the cycles within span of the crossing
+# until that set holds still, because over a long lock transient the pump's current moves
+# with vctrl, which moves a single line's crossing away from the lock.
+proc loop_cycles::locked_error {errors charges span min_spread} {
+    set chosen {}
+    for {set i 0} {$i < [llength $errors]} {incr i} {
+        lappend chosen $i
+    }
+    set result ""
+    for {set pass 0} {$pass < 10} {incr pass} {
+        set xs {}
+        set ys {}
+        foreach i $chosen {
+            lappend xs [lindex $errors $i]
+            lappend ys [lindex $charges $i]
+        }
+        set spread [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs] : 0.0}]
+        if {[llength $xs] < 3 || $spread < $min_spread} {
+            if {$result ne ""} {
+                break
+            }
+            error [format "the cycles' phase errors span %.1f ps over %d cycles, too little to find the locked error" \
+                [expr {$spread * 1e12}] [llength $xs]]
+        }
+        lassign [line $xs $ys] slope intercept
+        if {$slope == 0} {
+            error "the cycles' charge does not follow their phase error"
+        }
+        set locked [expr {-$intercept / $slope}]
+        set result [list $locked $slope [llength $chosen]]
+        set near {}
+        for {set i 0} {$i < [llength $errors]} {incr i} {
+            if {abs([lindex $errors $i] - $locked) <= $span} {
+                lappend near $i
+            }
+        }
+        if {$near eq $chosen} {
+            break
+        }
+        set chosen $near
+    }
+    return $result
+}
+
+# Copy of the top level with a 0 V source in series with the pump's output
+# The source sits between the pump's vctrl pin and the net, so its current is the pump's own
+# output, without the filter's or the varactor's. Nothing else in the copy changes.
+proc loop_cycles::probed_top {top_path copy_path} {
+    if {![file isfile $top_path]} {
+        error "no such file: $top_path"
+    }
+    set channel [open $top_path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set found {}
+    set index 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] > 2 && [string tolower [lindex $fields end]] eq "charge_pump"} {
+            lappend found $index
+        }
+        incr index
+    }
+    if {[llength $found] != 1} {
+        error "$top_path holds [llength $found] single-line charge_pump instances, one is needed"
+    }
+    if {[lsearch -regexp $lines {\mpump_out\M}] >= 0} {
+        error "$top_path already uses the net pump_out"
+    }
+    set index [lindex $found 0]
+    set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+    set instance [lindex $fields 0]
+    if {[lindex $fields end-1] ne "vctrl"} {
+        error "$top_path: $instance drives '[lindex $fields end-1]', not vctrl"
+    }
+    set probed [join [lreplace $fields end-1 end-1 pump_out] " "]
+    set lines [lreplace $lines $index $index $probed "vpump_out pump_out vctrl 0"]
+    set channel [open $copy_path w]
+    puts -nonewline $channel [join $lines "\n"]
+    close $channel
+    return $copy_path
 }
 
 # Measure a run folder
@@ -207,9 +294,6 @@ proc loop_cycles::measure {folder args} {
     }
     set options [dict merge $defaults $args]
     dict with options {}
-    if {$c1 eq "" || $c2 eq ""} {
-        lassign [filter_capacitances] c1 c2
-    }
 
     # Read both tables
     set fast [read_table [file join $folder cycles_fast.txt] $fast_columns]
@@ -281,7 +365,10 @@ proc loop_cycles::measure {folder args} {
         error "only $periods fb periods after the release, at least $min_periods are needed"
     }
 
-    # Read the stored charge at quiet points between the pairs
+    # Read the pump's charge at quiet points between the pairs
+    # Each quiet point lies midway between two pairs, so a window between neighbours holds one
+    # pump pulse. The charge is averaged over the tank period around the point, which removes
+    # the varactor's ripple current at the tank frequency and its harmonics.
     set period [expr {([lindex $ref_edges end] - [lindex $ref_edges 0]) / ([llength $ref_edges] - 1)}]
     set quiet [list [expr {($release + min([lindex $refs 0], [lindex $fbs 0])) / 2.0}]]
     for {set k 1} {$k < $pairs} {incr k} {
@@ -289,35 +376,53 @@ proc loop_cycles::measure {folder args} {
         set next [expr {min([lindex $refs $k], [lindex $fbs $k])}]
         lappend quiet [expr {($previous + $next) / 2.0}]
     }
-    set last [expr {max([lindex $refs end], [lindex $fbs end]) + $period / 2.0}]
-    if {$last <= [lindex $slow_time end]} {
-        lappend quiet $last
-    }
-    set charges {}
+    lappend quiet [expr {max([lindex $refs end], [lindex $fbs end]) + $period / 2.0}]
+    set readings {}
     foreach t $quiet {
-        set zero [value_at $slow_time [dict get $slow zero] $t]
-        set vctrl [value_at $slow_time [dict get $slow vctrl] $t]
-        lappend charges [expr {$c1 * $zero + $c2 * $vctrl}]
+        set around [tank_period $tank_edges $t]
+        if {$around eq "" || [lindex $around 1] > [lindex $slow_time end]} {
+            break
+        }
+        lappend readings [average $slow_time [dict get $slow q_pump] {*}$around]
     }
 
-    # Judge every cycle after the first pair
-    set dead_band [expr {$dead_band_ps * 1e-12}]
-    set cycles [expr {[llength $charges] - 2}]
+    # Net charge and phase error of every cycle after the first pair
+    set cycles [expr {[llength $readings] - 2}]
     if {$cycles < $min_cycles} {
         error "only [expr {max($cycles, 0)}] reference cycles after the first pair, at least $min_cycles are needed"
     }
+    set cycle_errors {}
+    set cycle_charges {}
+    for {set k 1} {$k <= $cycles} {incr k} {
+        lappend cycle_errors [lindex $errors $k]
+        lappend cycle_charges [expr {[lindex $readings [expr {$k + 1}]] - [lindex $readings $k]}]
+        say [format "cycle %d: fb %+.1f ps, pump %+.3f fC" [expr {$k + 1}] \
+            [expr {[lindex $cycle_errors end] * 1e12}] [expr {[lindex $cycle_charges end] * 1e15}]]
+    }
+
+    # Judge each sign about the locked error, outside the dead band
+    # A slope without the correcting sign makes every judged cycle wrong.
+    lassign [locked_error $cycle_errors $cycle_charges [expr {$fit_span_ps * 1e-12}] \
+        [expr {$min_fit_spread_ps * 1e-12}]] locked slope fitted
+    if {abs($slope) < $min_gain_fc_per_ps * 1e-3} {
+        error [format "the cycles' charge follows their phase error by %.4f fC a ps, under %.2f, so no pump is seen" \
+            [expr {$slope * 1e3}] $min_gain_fc_per_ps]
+    }
+    say [format "locked error %+.2f ps from %d cycles, %.3f fC a ps" \
+        [expr {$locked * 1e12}] $fitted [expr {$slope * 1e3}]]
+    set dead_band [expr {$dead_band_ps * 1e-12}]
     set wrong_sign 0
     set judged 0
-    for {set k 1} {$k <= $cycles} {incr k} {
-        set error_s [lindex $errors $k]
-        set charge [expr {[lindex $charges [expr {$k + 1}]] - [lindex $charges $k]}]
-        if {abs($error_s) <= $dead_band} {
+    foreach error_s $cycle_errors charge $cycle_charges {
+        set offset [expr {$error_s - $locked}]
+        if {abs($offset) <= $dead_band} {
             continue
         }
         incr judged
-        if {$error_s * $charge <= 0} {
+        if {$slope <= 0 || $offset * $charge <= 0} {
             incr wrong_sign
-            say [format "cycle %d: fb %+.1f ps with %+.3f fC" [expr {$k + 1}] [expr {$error_s * 1e12}] [expr {$charge * 1e15}]]
+            say [format "wrong sign: fb %+.1f ps, %+.1f ps from lock, %+.3f fC" \
+                [expr {$error_s * 1e12}] [expr {$offset * 1e12}] [expr {$charge * 1e15}]]
         }
     }
     say "$judged of $cycles cycles after the first pair are outside the ${dead_band_ps} ps dead band"
@@ -344,6 +449,8 @@ proc loop_cycles::measure {folder args} {
         power_mw [expr {$power * 1e3}] \
         f_before_release_ghz [expr {$f_before * 1e-9}] \
         phase_error_release_ps [expr {[lindex $errors 0] * 1e12}] \
+        locked_error_ps [expr {$locked * 1e12}] \
+        pump_gain_fc_per_ps [expr {$slope * 1e3}] \
         vctrl_end_v $vctrl_end \
         release_ns [expr {$release * 1e9}]]
     if {$judged > 0} {
@@ -352,32 +459,24 @@ proc loop_cycles::measure {folder args} {
     return $result
 }
 
-# The optional second argument is the total capacitance on vctrl in farads, as a bench measured
-# it. The varactor and the pump's own capacitance hold charge that the filter's C2 leaves out.
 proc loop_cycles::main {argv} {
-    if {[llength $argv] < 1 || [llength $argv] > 2} {
-        error "usage: loop_cycles.tcl RUN_FOLDER ?C_VCTRL?"
+    if {[llength $argv] != 1} {
+        error "usage: loop_cycles.tcl RUN_FOLDER"
     }
-    set options {}
-    if {[llength $argv] == 2} {
-        set c_vctrl [lindex $argv 1]
-        if {![string is double -strict $c_vctrl] || $c_vctrl <= 0 || $c_vctrl > 1e-9} {
-            error "the capacitance on vctrl '$c_vctrl' is not a value in farads"
-        }
-        lassign [filter_capacitances] c1
-        set options [list c1 $c1 c2 $c_vctrl]
-    }
-    set result [measure [lindex $argv 0] {*}$options]
+    set result [measure [lindex $argv 0]]
     puts [format "wrong_counts = %d" [dict get $result wrong_counts]]
     puts [format "counts_checked = %d" [dict get $result counts_checked]]
     if {[dict exists $result wrong_sign_cycles]} {
         puts [format "wrong_sign_cycles = %d" [dict get $result wrong_sign_cycles]]
     }
     puts [format "sign_cycles_checked = %d" [dict get $result sign_cycles_checked]]
+    puts [format "cycles_locked_error_ps = %.2f" [dict get $result locked_error_ps]]
+    puts [format "cycles_pump_gain_fc_per_ps = %.4f" [dict get $result pump_gain_fc_per_ps]]
     puts [format "power_mw = %.3f" [dict get $result power_mw]]
     puts [format "f_before_release_ghz = %.5f" [dict get $result f_before_release_ghz]]
     puts [format "cycles_phase_error_release_ps = %.1f" [dict get $result phase_error_release_ps]]
     puts [format "cycles_vctrl_end_v = %.4f" [dict get $result vctrl_end_v]]
+    puts [format "cycles_release_ns = %.3f" [dict get $result release_ns]]
 
     # A run without one cycle outside the dead band shows no correction
     if {![dict exists $result wrong_sign_cycles]} {

@@ -1,7 +1,7 @@
 * coilclk loop, reference cycles from lock
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/circuits/coilclk.spice
+.include @TOP@
 
 * Newton tolerances as in the lock run
 * The operating point at ff_1v26_m40C failed every stepping method with rshunt at 1e12 and
@@ -101,7 +101,7 @@ set num_threads=1
 set xtrtol=7
 
 save v(xip.tankp) v(xip.tankn) v(xip.ref) v(xip.fb) v(div_rst)
-+ v(xip.vctrl) v(xip.xfilter.zero) v(vdd) i(vdd) i(vvco)
++ v(xip.vctrl) v(vdd) i(vdd) i(vvco) i(v.xip.vpump_out)
 tran 3p $&stop_time 0 3p
 rusage time
 rusage trantime
@@ -130,10 +130,10 @@ let ref = v(xip.ref)
 let fb = v(xip.fb)
 let div_rst = v(div_rst)
 let vctrl = v(xip.vctrl)
-let zero = v(xip.xfilter.zero)
 let vdd = v(vdd)
 let q_vdd = integ(i(vdd))
 let q_vco = integ(i(vvco))
+let q_pump = integ(i(v.xip.vpump_out))
 set raw_plot = $curplot
 set polydegree=1
 set wr_singlescale
@@ -149,19 +149,21 @@ let ref = interpolate({$raw_plot}.ref)
 let fb = interpolate({$raw_plot}.fb)
 wrdata cycles_fast.txt tank ref fb
 
-* Supply charge is integrated before resampling, so the 10 ps grid does not alias the
-* current spikes of the clock edges. Seven digits resolve the 10 uV that 0.2 fC moves on C1.
+* Supply and pump charge are integrated before resampling, so the 10 ps grid does not alias
+* the pump's pulse or the current spikes of the clock edges. The pump's charge is its own
+* output current, read through the 0 V source that the bench puts in series with its vctrl
+* pin. Seven digits resolve 0.01 fC on the few pC that flow before release.
 set numdgt=7
 setplot new
 let time = vector({$raw_plot}.slow_rows)*{$raw_plot}.slow_step + {$raw_plot}.window_start
 setscale time
 let div_rst = interpolate({$raw_plot}.div_rst)
 let vctrl = interpolate({$raw_plot}.vctrl)
-let zero = interpolate({$raw_plot}.zero)
 let vdd = interpolate({$raw_plot}.vdd)
 let q_vdd = interpolate({$raw_plot}.q_vdd)
 let q_vco = interpolate({$raw_plot}.q_vco)
-wrdata cycles_slow.txt div_rst vctrl zero vdd q_vdd q_vco
+let q_pump = interpolate({$raw_plot}.q_pump)
+wrdata cycles_slow.txt div_rst vctrl vdd q_vdd q_vco q_pump
 .endc
 
 .end

@@ -8,9 +8,10 @@ proc whole_run {name stop delta vctrl0} {
     global reference_edge reference_high vdd release_index preset_band preset_tail whole_dir
     set folder [file join $whole_dir $name]
     file mkdir $folder
+    set top [loop_cycles::probed_top [file join $root circuits coilclk.spice] [file join $folder coilclk_probed.spice]]
     set deck [file join $folder cycles.sp]
     write_deck [file join $templates cycles.sp] $deck [list \
-        @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @STIM@ $stimulus_file \
+        @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @TOP@ $top @STIM@ $stimulus_file \
         @REFERENCE@ [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
                          $vdd [expr {$stop + $reference_period}] $release_index $delta] \
         @VCTRL0@ [format %.6f $vctrl0] @STOP@ [format %.4e $stop] \
@@ -75,7 +76,7 @@ figure phase_error_release_ps [dict get $result phase_error_release_ps] %.1f
 figure static_phase_error_ps [dict get $result static_phase_error_ps] %.2f
 
 # Counts, signs and power over the whole run, and vctrl for the plot
-if {[catch {exec tclsh [file join $root scripts loop_cycles.tcl] $lock_dir [format %.4e $c_total] 2>@ stderr} output]} {
+if {[catch {exec tclsh [file join $root scripts loop_cycles.tcl] $lock_dir 2>@ stderr} output]} {
     error "whole-loop measurement failed: $output"
 }
 puts $output
