@@ -544,17 +544,64 @@ set cycles_dir [file join $run_dir cycles]
 file mkdir $cycles_dir
 source $cycles_script
 set probed_top [loop_cycles::probed_top $top_file [file join $cycles_dir coilclk_probed.spice]]
+
+# Clock the logic at 500 MHz until its register writes end
+# Before the release the logic only counts cycles, so the reference runs at 1 GHz through the
+# reset, the three writes and most of the bias wait, as in the amplitude bench. The reference's
+# own 200 MHz edges start on the first edge of its grid after the writes, and the bench requires
+# at least three of them before the releasing edge, so the release flop, the PFD, the clk_logic
+# divider and the logic's last cycles run on the real reference. The tank, bias and filter
+# start from the same initial conditions, and C1 loses less of its charge to the hold switch
+# before release.
+set fast_scale 0.2
+set fast_period [expr {$fast_scale * $reference_period}]
+set fast_stimulus [loop_fit::stimulus $preset_tail $preset_band $fast_scale]
+set fast_stimulus_file [file join $cycles_dir fast.stim]
+write_file $fast_stimulus_file $fast_stimulus
+set fast_writes_end [lindex [split [string trim $fast_stimulus] "\n"] end 0]
+set fast_index [expr {int(ceil(($fast_writes_end - $reference_first) / $reference_period))}]
+set fast_until [expr {$reference_first + $fast_index * $reference_period}]
+set real_edges_needed 3
+figure cycles_fast_reference_until_ns [expr {$fast_until * 1e9}] %.2f
+
+# Find the release with the fast start on the pre-run's light deck
+set fast_prerun_stop [expr {$fast_until + 8 * $reference_period}]
+set deck [file join $cycles_dir prerun.sp]
+write_deck [file join $templates prerun.sp] $deck [list \
+    @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $settle_dir prerun_part.spice] @ROOT@ $root \
+    @STIM@ $fast_stimulus_file \
+    @REFERENCE@ [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
+                     $vdd [expr {$fast_prerun_stop + $reference_period}] $fast_index 0.0 $fast_period $fast_until] \
+    @VCTRL@ $vpreset_guess @VCTRL_HIGH@ $vpreset_guess \
+    @STEP_TIME@ [format %.4e $load_step_time] @STEP_END@ [format %.4e [expr {$load_step_time + 50e-12}]] \
+    @STOP@ [format %.4e $fast_prerun_stop] @MAXSTEP@ [format %.3e $settle_step]]
+set cycles_prerun_cpu [run_deck $deck]
+set rows [loop_fit::read_table [file join $cycles_dir prerun_edges.txt] 6]
+set releases [loop_fit::crossings [loop_fit::column $rows 0] [loop_fit::column $rows 3] [expr {$vdd / 2.0}] fall]
+if {[llength $releases] != 1} {
+    error "chain_rst falls [llength $releases] times in the fast pre-run; the logic must release once"
+}
+set fast_release [lindex $releases 0]
+set real_edges [expr {int(floor(($fast_release - $fast_until) / $reference_period)) + 1}]
+if {$fast_release < $fast_writes_end || $real_edges - 1 < $real_edges_needed} {
+    error [format "with the fast start chain_rst falls at %.3f ns, %d reference edges after the fast clock ends at %.1f ns" \
+        [expr {$fast_release * 1e9}] [expr {$real_edges - 1}] [expr {$fast_until * 1e9}]]
+}
+say [format "fast start: chain_rst falls at %.3f ns, on the reference's own edge %d" \
+    [expr {$fast_release * 1e9}] $real_edges]
+figure cycles_prerun_cpu_s $cycles_prerun_cpu %.1f
+
 # Stop 0.7 of a period after the twelfth ref edge
 # The step 3 measurement reads the pump charge half a period after the last pair, so ten whole
 # cycles follow the first pair only with that much left over. The whole deck's clk_logic divider
 # can start in the other phase from the pre-run's, which releases the chain one reference period
 # later, so one more period is run.
-set cycles_stop [expr {$release_time + 12.7 * $reference_period}]
+set cycles_stop [expr {$fast_release + 12.7 * $reference_period}]
 set deck [file join $cycles_dir cycles.sp]
 write_deck $cycles_template $deck [list \
-    @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @TOP@ $probed_top @STIM@ $stimulus_file \
+    @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root @TOP@ $probed_top @STIM@ $fast_stimulus_file \
     @REFERENCE@ [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
-                     $vdd [expr {$cycles_stop + $reference_period}] $release_index 0.0] \
+                     $vdd [expr {$cycles_stop + $reference_period}] $fast_index 0.0 $fast_period $fast_until] \
     @VCTRL0@ [format %.6f $vctrl_6g4] @STOP@ [format %.4e $cycles_stop] \
     @BAND@ $preset_band @TAIL@ $preset_tail]
 set cycles_cpu [run_deck $deck]
@@ -562,5 +609,14 @@ if {[catch {exec tclsh $cycles_script $cycles_dir 2>@ stderr} output]} {
     error "step 3 measurement failed: $output"
 }
 puts $output
+
+# The whole deck must release on the reference's own edges too
+if {![regexp {(?:^|\n)cycles_release_ns = ([-+0-9.eE]+)} $output -> cycles_release_ns]} {
+    error "step 3 measurement printed no cycles_release_ns"
+}
+if {$cycles_release_ns * 1e-9 - $fast_until < $real_edges_needed * $reference_period} {
+    error [format "the ten-cycle run released at %.3f ns, fewer than %d reference periods after the fast clock" \
+        $cycles_release_ns $real_edges_needed]
+}
 figure cycles_cpu_s $cycles_cpu %.1f
-figure total_cpu_s [expr {$step1_cpu + $prerun_cpu + $settle_cpu + $cycles_cpu}] %.1f
+figure total_cpu_s [expr {$step1_cpu + $prerun_cpu + $settle_cpu + $cycles_prerun_cpu + $cycles_cpu}] %.1f

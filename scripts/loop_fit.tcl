@@ -433,12 +433,30 @@ proc loop_fit::release_figures {reset_fall fb_edges ref_edges} {
 
 # Reference source as a PWL value list with a phase step
 # Edge n rises at first + n period; every edge after the releasing one moves by delta.
-proc loop_fit::reference_pwl {first period edge high vdd stop release_index delta} {
+# With a fast period, edges come at that period until fast_until, which must lie on the
+# reference's own grid, and the reference's own edges follow from there.
+proc loop_fit::reference_pwl {first period edge high vdd stop release_index delta {fast_period 0} {fast_until 0}} {
     if {$period <= 0 || $edge <= 0 || $high <= $edge || $high + 2 * $edge >= $period + $delta} {
         error "reference shape doesn't fit: period $period, edge $edge, high $high, delta $delta"
     }
     set points [list 0 0]
     set n 0
+    if {$fast_period > 0} {
+        set fast_high [expr {0.5 * $fast_period - $edge}]
+        set grid [expr {($fast_until - $first) / $period}]
+        if {$fast_high <= $edge || $fast_period >= $period || abs($grid - round($grid)) > 1e-6 || $grid < 1} {
+            error "fast reference doesn't fit: period $fast_period until $fast_until"
+        }
+        set n [expr {int(round($grid))}]
+        if {$n > $release_index} {
+            error "the fast reference runs past the releasing edge $release_index"
+        }
+        for {set m 0} {$first + ($m + 1) * $fast_period <= $fast_until + 1e-15} {incr m} {
+            set start [expr {$first + $m * $fast_period}]
+            lappend points $start 0 [expr {$start + $edge}] $vdd \
+                [expr {$start + $edge + $fast_high}] $vdd [expr {$start + 2 * $edge + $fast_high}] 0
+        }
+    }
     while 1 {
         set start [expr {$first + $n * $period + ($n > $release_index ? $delta : 0.0)}]
         if {$start >= $stop} {
@@ -498,22 +516,26 @@ proc loop_fit::edge_index {first period time} {
 # takes two clk_logic cycles (20 ns) to leave the synchroniser, so the first write comes at
 # 25 ns. Each write holds for 11 ns, longer than a logic cycle, so the logic samples it at least
 # once. The writes follow back to back, and d_source changes every bit at one instant, so no
-# edge sees half of one write and half of the next.
-proc loop_fit::stimulus {tail band} {
+# edge sees half of one write and half of the next. A faster logic clock scales every time
+# after the reset pulse; the co-simulated logic misses a reset edge much earlier than 0.5 ns.
+proc loop_fit::stimulus {tail band {scale 1.0}} {
     foreach {name value limit} [list tail $tail 63 band $band 15] {
         if {![string is integer -strict $value] || $value < 0 || $value > $limit} {
             error "$name code '$value' is not within 0-$limit"
         }
     }
+    if {![string is double -strict $scale] || $scale <= 0 || $scale > 1} {
+        error "time scale '$scale' is not within 0-1"
+    }
     set rows {}
     lappend rows [list 0.0 1 1 0 0]
     lappend rows [list 0.5e-9 1 0 0 0]
     lappend rows [list 1.0e-9 0 0 0 0]
-    lappend rows [list 4.0e-9 0 1 0 0]
-    set time 25.0e-9
+    lappend rows [list [expr {1.0e-9 + 3.0e-9 * $scale}] 0 1 0 0]
+    set time [expr {1.0e-9 + 24.0e-9 * $scale}]
     foreach {address data} [list 5 $tail 1 $band 0 5] {
         lappend rows [list $time 0 1 $address $data 1]
-        set time [expr {$time + 11e-9}]
+        set time [expr {$time + 11e-9 * $scale}]
     }
     lappend rows [list $time 0 1 $address $data 0]
 

@@ -125,6 +125,22 @@ set starts [lmap {a b c d} [lmap {t v} [lrange $text 2 end] {set t}] {set a}]
 check_near "a negative step moves edge 3 early" [expr {[lindex $starts 3] * 1e9}] 15.42 1e-9
 check_error "a high time longer than the period fails" {loop_fit::reference_pwl 0 5e-9 100e-12 5e-9 1.2 30e-9 2 0}
 check_error "a reference that stops at release fails" {loop_fit::reference_pwl 0 5e-9 100e-12 2.4e-9 1.2 12e-9 2 0}
+set text [loop_fit::reference_pwl 0.5e-9 5e-9 100e-12 2.4e-9 1.2 40e-9 4 0 1e-9 15.5e-9]
+set starts [lmap {a b c d} [lmap {t v} [lrange $text 2 end] {set t}] {set a}]
+set highs [lmap {a b c d} [lmap {t v} [lrange $text 2 end] {set t}] {expr {$c - $b}}]
+check "fast reference: fifteen 1 GHz edges and five at 200 MHz" {[llength $starts] == 20}
+check_near "fast reference: 1 ns apart" [expr {([lindex $starts 1] - [lindex $starts 0]) * 1e9}] 1.0 1e-9
+check_near "fast reference: edge 14 at 14.5 ns" [expr {[lindex $starts 14] * 1e9}] 14.5 1e-9
+check_near "fast reference: 0.4 ns high at 1 GHz" [expr {[lindex $highs 3] * 1e9}] 0.4 1e-9
+check_near "fast reference: own edges from 15.5 ns" [expr {[lindex $starts 15] * 1e9}] 15.5 1e-9
+check_near "fast reference: own period after" [expr {([lindex $starts 16] - [lindex $starts 15]) * 1e9}] 5.0 1e-9
+check_near "fast reference: 2.4 ns high at 200 MHz" [expr {[lindex $highs 16] * 1e9}] 2.4 1e-9
+set text [loop_fit::reference_pwl 0.5e-9 5e-9 100e-12 2.4e-9 1.2 40e-9 4 150e-12 1e-9 15.5e-9]
+set starts [lmap {a b c d} [lmap {t v} [lrange $text 2 end] {set t}] {set a}]
+check_near "fast reference: the step still follows the releasing edge" [expr {[lindex $starts 17] * 1e9}] 25.65 1e-9
+check_error "a fast reference off the grid fails" {loop_fit::reference_pwl 0.5e-9 5e-9 100e-12 2.4e-9 1.2 40e-9 4 0 1e-9 14e-9}
+check_error "a fast reference past release fails" {loop_fit::reference_pwl 0.5e-9 5e-9 100e-12 2.4e-9 1.2 40e-9 2 0 1e-9 15.5e-9}
+check_error "a fast period too short for its edges fails" {loop_fit::reference_pwl 0.5e-9 5e-9 100e-12 2.4e-9 1.2 40e-9 4 0 0.3e-9 15.5e-9}
 check "edge index of a time" {[loop_fit::edge_index 0.5e-9 5e-9 15.6e-9] == 3}
 check_error "a time before the first edge" {loop_fit::edge_index 0.5e-9 5e-9 0.1e-9}
 
@@ -162,6 +178,14 @@ check "writes start at 25 ns and hold 11 ns each" \
 check "band write to address 1 with 9" {[lrange [lindex $lines 5] 3 end] eq {0s 0s 0s 1s 0s 0s 0s 0s 1s 0s 0s 1s 1s}}
 check "control write of 0b101" {[lrange [lindex $lines 6] 3 end] eq {0s 0s 0s 0s 0s 0s 0s 0s 0s 1s 0s 1s 1s}}
 check "write released with the data held" {[lrange [lindex $lines 7] 3 end] eq {0s 0s 0s 0s 0s 0s 0s 0s 0s 1s 0s 1s 0s}}
+set lines [lrange [split [string trim [loop_fit::stimulus 23 9 0.2]] "\n"] 1 end]
+check "scaled: the reset pulse keeps its times" {[lindex $lines 1 0] == 0.5e-9 && [lindex $lines 2 0] == 1e-9}
+check "scaled: rst_n rises at 1.6 ns" {abs([lindex $lines 3 0] - 1.6e-9) < 1e-15}
+check "scaled: writes start at 5.8 ns and hold 2.2 ns each" \
+    {abs([lindex $lines 4 0] - 5.8e-9) < 1e-15 && abs([lindex $lines 5 0] - 8e-9) < 1e-15 && abs([lindex $lines 7 0] - 12.4e-9) < 1e-15}
+check "scaled: the same control write" {[lrange [lindex $lines 6] 3 end] eq {0s 0s 0s 0s 0s 0s 0s 0s 0s 1s 0s 1s 1s}}
+check_error "a scale of zero" {loop_fit::stimulus 23 9 0}
+check_error "a scale above one" {loop_fit::stimulus 23 9 2}
 check_error "tail code out of range" {loop_fit::stimulus 64 9}
 check_error "band code not a number" {loop_fit::stimulus 24 nine}
 
