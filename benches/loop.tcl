@@ -532,6 +532,9 @@ if {$first_error < $phase_step_low || $first_error > $phase_step_high} {
 # Step 3: ten reference cycles on transistors, started in lock
 # The reference has no phase step here. The CML divider runs free, so the first pair's error
 # follows the tank's phase at release, which the chain deck can't predict; it is printed.
+# Each cycle's net charge is read from the pump's own output current, and its sign is judged
+# about the run's locked error, where a line through the cycles' charge against their phase
+# error crosses zero (cycles_locked_error_ps). The static phase error keeps its own row.
 
 set cycles_template [file join $templates cycles.sp]
 set cycles_script [file join $root scripts loop_cycles.tcl]
