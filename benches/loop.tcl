@@ -558,7 +558,7 @@ set probed_top [loop_cycles::probed_top $top_file [file join $cycles_dir coilclk
 # before release.
 set fast_scale 0.2
 set fast_period [expr {$fast_scale * $reference_period}]
-set fast_stimulus [loop_fit::stimulus $preset_tail $preset_band $fast_scale]
+set fast_stimulus [loop_fit::stimulus $preset_tail $preset_band $fast_scale $fast_period $reference_first]
 set fast_stimulus_file [file join $cycles_dir fast.stim]
 write_file $fast_stimulus_file $fast_stimulus
 set fast_writes_end [lindex [split [string trim $fast_stimulus] "\n"] end 0]

@@ -510,6 +510,14 @@ proc loop_fit::edge_index {first period time} {
     return $index
 }
 
+# Nearest point of a grid, or the time itself without one
+proc loop_fit::snap {time grid origin} {
+    if {$grid <= 0} {
+        return $time
+    }
+    return [expr {$origin + round(($time - $origin) / $grid) * $grid}]
+}
+
 # Reset and register writes for the logic's d_source
 # rst_n starts high and falls at 0.5 ns, so the logic sees a falling edge and resets at once
 # whatever the phase of clk_logic; a reset held from time zero shows no edge. The reset then
@@ -518,7 +526,10 @@ proc loop_fit::edge_index {first period time} {
 # once. The writes follow back to back, and d_source changes every bit at one instant, so no
 # edge sees half of one write and half of the next. A faster logic clock scales every time
 # after the reset pulse; the co-simulated logic misses a reset edge much earlier than 0.5 ns.
-proc loop_fit::stimulus {tail band {scale 1.0}} {
+# With a grid, those times move to the nearest grid point, the start of a fast reference edge.
+# A write that lands between the fast edges can meet a rejected time step, which Icarus can't
+# take back ("time reversal"), while the edge's own breakpoint is never stepped over.
+proc loop_fit::stimulus {tail band {scale 1.0} {grid 0.0} {origin 0.0}} {
     foreach {name value limit} [list tail $tail 63 band $band 15] {
         if {![string is integer -strict $value] || $value < 0 || $value > $limit} {
             error "$name code '$value' is not within 0-$limit"
@@ -531,13 +542,13 @@ proc loop_fit::stimulus {tail band {scale 1.0}} {
     lappend rows [list 0.0 1 1 0 0]
     lappend rows [list 0.5e-9 1 0 0 0]
     lappend rows [list 1.0e-9 0 0 0 0]
-    lappend rows [list [expr {1.0e-9 + 3.0e-9 * $scale}] 0 1 0 0]
+    lappend rows [list [snap [expr {1.0e-9 + 3.0e-9 * $scale}] $grid $origin] 0 1 0 0]
     set time [expr {1.0e-9 + 24.0e-9 * $scale}]
     foreach {address data} [list 5 $tail 1 $band 0 5] {
-        lappend rows [list $time 0 1 $address $data 1]
+        lappend rows [list [snap $time $grid $origin] 0 1 $address $data 1]
         set time [expr {$time + 11e-9 * $scale}]
     }
-    lappend rows [list $time 0 1 $address $data 0]
+    lappend rows [list [snap $time $grid $origin] 0 1 $address $data 0]
 
     set text "* power_on rst_n reg_addr\[3:0\] reg_wdata\[7:0\] reg_write\n"
     foreach row $rows {

@@ -184,6 +184,11 @@ check "scaled: rst_n rises at 1.6 ns" {abs([lindex $lines 3 0] - 1.6e-9) < 1e-15
 check "scaled: writes start at 5.8 ns and hold 2.2 ns each" \
     {abs([lindex $lines 4 0] - 5.8e-9) < 1e-15 && abs([lindex $lines 5 0] - 8e-9) < 1e-15 && abs([lindex $lines 7 0] - 12.4e-9) < 1e-15}
 check "scaled: the same control write" {[lrange [lindex $lines 6] 3 end] eq {0s 0s 0s 0s 0s 0s 0s 0s 0s 1s 0s 1s 1s}}
+set lines [lrange [split [string trim [loop_fit::stimulus 23 9 0.2 1e-9 0.5e-9]] "\n"] 1 end]
+set times [lmap line $lines {lindex $line 0}]
+check "on a 1 ns grid from 0.5 ns: rst_n at 1.5 ns, writes at 5.5, 7.5, 10.5 and 12.5 ns" \
+    {[lmap t [lrange $times 3 end] {expr {round($t * 1e10)}}] eq {15 55 75 105 125}}
+check "on the grid: the reset pulse keeps its times" {[lindex $times 1] == 0.5e-9 && [lindex $times 2] == 1e-9}
 check_error "a scale of zero" {loop_fit::stimulus 23 9 0}
 check_error "a scale above one" {loop_fit::stimulus 23 9 2}
 check_error "tail code out of range" {loop_fit::stimulus 64 9}
