@@ -109,8 +109,9 @@ proc run_deck {deck} {
     foreach line [split $text "\n"] {
         # Read a warning that the OSDI debug output runs into as a warning
         # The kit's models print "OSDI(debug) n." without a newline, and ngspice's own
-        # warning during gmin stepping then starts in the middle of that line.
-        regsub {^OSDI\(debug\) n\.} $line {} line
+        # warning during gmin stepping then starts in the middle of that line, sometimes after
+        # a model's unfinished vmax message.
+        regsub {^OSDI\(debug\) n\.(\S+: WARNING: .*? specified by)?} $line {} line
         if {[regexp -nocase {^\s*warning:} $line]} {
             continue
         }
