@@ -11,10 +11,10 @@
 .param max_step={vdd_vco > 0.975 ? 3e-12 : 4e-12}
 .csparam max_step={max_step}
 
-* KLU with a 1 TOhm shunt on every node
-* KLU factors and solves a tt run in 7.6 s where Sparse takes 10.5 s, with the same steps and
-* amplitude. Alone it fails the operating point of the whole loop deck, so the shunt goes with it.
-.options method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10 klu rshunt=1e12
+* Keep the Sparse solver
+* KLU with a 1 TOhm shunt saved about 3 s of a 170 s run, but with it the run at ss_1v14_125C
+* in band 5 stopped with "timestep too small" at 13 ns, which Sparse runs at the same step.
+.options method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10
 
 * supplies
 vdd vdd 0 {vdd}
