@@ -66,8 +66,13 @@ xdump2 dump code2 leg2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xleg3 leg3 pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=8                $ eight units
 xon3 refp code3_b leg3 vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ 5 uA at a few tens of mV
 xdump3 dump code3 leg3 vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ as xon3
-xrf refp dump vss rppd w=0.5u l=29.93u b=0                            $ 15.45 kOhm, one step for each unit
-xro dump foot vss rppd w=2u l=6.36u b=0                              $ 860 Ohm, carries all 32 units and sets the base between whole units
+* rf and rf_l end in a silicided part. The detector's reading barely moves with temperature, while
+* vref falls by about 0.9 mV/K at the slow corner, so with an rppd-only ratio the trip fell by 5%
+* from tt to ss. rsil's larger temperature coefficient (3100 against 170 ppm/K) raises the steps by
+* about 200 ppm/K.
+xrf refp dump_t vss rppd w=0.5u l=28.25u b=0                           $ 14.59 kOhm
+xrf_t dump_t dump vss rsil w=0.5u l=78.2u b=0                          $ 1.10 kOhm, 7% of the step
+xro dump foot vss rppd w=2u l=6.46u b=0                              $ 873 Ohm, carries all 32 units and sets the base between whole units
 
 * Valley DAC
 * refn sits below rep_l by the current through rf_l. A fixed sink of 32 units pulls refn, and the
@@ -86,7 +91,8 @@ xdump2_l refn code2 leg2_l vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xleg3_l leg3_l pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=8            $ eight units
 xon3_l foot_l code3_b leg3_l vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ as xon3
 xdump3_l refn code3 leg3_l vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ as xon3
-xrf_l foot_l refn vss rppd w=0.5u l=29.93u b=0                       $ as xrf
+xrf_l foot_l refn_t vss rppd w=0.5u l=28.25u b=0                     $ as xrf
+xrf_lt refn_t refn vss rsil w=0.5u l=78.2u b=0                          $ as xrf_t
 xcas_l refn rep_l sink_ld vss sg13_lv_nmos w=8u l=0.5u ng=4        $ holds the drain of xsink_l at that of xsink_dl at every code
 xsink_l sink_ld gate_l sink_ls vss sg13_lv_nmos w=8u l=1u ng=4     $ 32 units, twice xsink_dl
 xsink_l_deg sink_ls vss vss rppd w=2u l=58.2u b=0                   $ 7.5 kOhm, as xsink_dl_deg
