@@ -66,10 +66,11 @@ xdump2 dump code2 leg2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xleg3 leg3 pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=8                $ eight units
 xon3 refp code3_b leg3 vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ 5 uA at a few tens of mV
 xdump3 dump code3 leg3 vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ as xon3
-* rf and rf_l end in a silicided part. The detector's reading barely moves with temperature, while
-* vref falls by about 0.9 mV/K at the slow corner, so with an rppd-only ratio the trip fell by 5%
-* from tt to ss. rsil's larger temperature coefficient (3100 against 170 ppm/K) raises the steps by
-* about 200 ppm/K.
+* The trip follows vref over the detector's gain. vref falls by about 0.9 mV/K while the gain
+* barely moves with temperature, so with rppd alone the trip sat 4.8% lower at ss than at tt.
+* An rsil part in rf and rf_l (3100 against 170 ppm/K) raises the steps by about 200 ppm/K.
+* rf and ro are 1.5% above the values that tripped at 102.3% of the target at tt, which centres
+* the calibration on the transistor tank.
 xrf refp dump_t vss rppd w=0.5u l=28.25u b=0                           $ 14.59 kOhm
 xrf_t dump_t dump vss rsil w=0.5u l=78.2u b=0                          $ 1.10 kOhm, 7% of the step
 xro dump foot vss rppd w=2u l=6.46u b=0                              $ 873 Ohm, carries all 32 units and sets the base between whole units
