@@ -69,11 +69,11 @@ xdump3 dump code3 leg3 vdd sg13_lv_pmos w=2u l=0.13u ng=1           $ as xon3
 * The trip follows vref over the detector's gain. vref falls by about 0.9 mV/K while the gain
 * barely moves with temperature, so with rppd alone the trip sat 4.8% lower at ss than at tt.
 * An rsil part in rf and rf_l (3100 against 170 ppm/K) raises the steps by about 200 ppm/K.
-* rf and ro are 1.5% above the values that tripped at 102.3% of the target at tt, which centres
+* rf and ro are 1.7% above the values that tripped at 102.3% of the target at tt, which centres
 * the calibration on the transistor tank.
-xrf refp dump_t vss rppd w=0.5u l=28.25u b=0                           $ 14.59 kOhm
-xrf_t dump_t dump vss rsil w=0.5u l=78.2u b=0                          $ 1.10 kOhm, 7% of the step
-xro dump foot vss rppd w=2u l=6.46u b=0                              $ 873 Ohm, carries all 32 units and sets the base between whole units
+xrf refp dump_t vss rppd w=0.5u l=28.31u b=0                           $ 14.62 kOhm
+xrf_t dump_t dump vss rsil w=0.5u l=78.36u b=0                         $ 1.10 kOhm, 7% of the step
+xro dump foot vss rppd w=2u l=6.47u b=0                              $ 875 Ohm, carries all 32 units and sets the base between whole units
 
 * Valley DAC
 * refn sits below rep_l by the current through rf_l. A fixed sink of 32 units pulls refn, and the
@@ -92,8 +92,8 @@ xdump2_l refn code2 leg2_l vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xleg3_l leg3_l pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=8            $ eight units
 xon3_l foot_l code3_b leg3_l vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ as xon3
 xdump3_l refn code3 leg3_l vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ as xon3
-xrf_l foot_l refn_t vss rppd w=0.5u l=28.25u b=0                     $ as xrf
-xrf_lt refn_t refn vss rsil w=0.5u l=78.2u b=0                          $ as xrf_t
+xrf_l foot_l refn_t vss rppd w=0.5u l=28.31u b=0                     $ as xrf
+xrf_lt refn_t refn vss rsil w=0.5u l=78.36u b=0                         $ as xrf_t
 xcas_l refn rep_l sink_ld vss sg13_lv_nmos w=8u l=0.5u ng=4        $ holds the drain of xsink_l at that of xsink_dl at every code
 xsink_l sink_ld gate_l sink_ls vss sg13_lv_nmos w=8u l=1u ng=4     $ 32 units, twice xsink_dl
 xsink_l_deg sink_ls vss vss rppd w=2u l=58.2u b=0                   $ 7.5 kOhm, as xsink_dl_deg
