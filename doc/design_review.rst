@@ -315,3 +315,53 @@ The peak and valley detector, the second reference DAC on rep_l and the comparat
      - Full scale drives the tank nodes to about 1.85 V during every calibration.
      - Not changed. The design notes give the peaks and their duration (Amplitude calibration bench).
      - Design notes, Full-scale swing.
+
+Review of the amplitude landing
+-------------------------------
+
+After the loop locked in CI at every corner and the calibration worked on transistors in every band, the netlists, benches, waveforms and documents of that landing were read side by side by reviewers with no part in them: the amplitude path, the loop with its release, and whether the figures and sign-off were true. The README's first command was also run from a fresh clone. Each finding was shown by a short run at one corner or by reading and arithmetic from the CI run of that landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - A1
+     - serious
+     - The ten-cycle run read each cycle's charge as C1 v(zero) plus the total on vctrl times v(vctrl). The varactor's ripple at twice the tank frequency (12.6 GHz, about 14 mV peak) moved a reading by up to 8 fC against about 4 fC for a cycle 10 ps from lock, and the capacitance terms outweighed the pump's 0.4 fC a ps. The wrong-sign cycle at tt lay between zero and the loop's locked error, where a down charge is right, and the same reader counted 84 wrong signs in 92 locked cycles of the whole transistor loop.
+     - The bench integrates the pump's own output current through a 0 V probe in a bench-side copy of the top level, reads one pump pulse a cycle with the ends averaged over a tank period, finds the locked error where a straight line through charge against phase error crosses zero, and judges each sign about it outside a 3 ps dead band (design notes, Charge read from the capacitors).
+     - tests/test_loop_cycles.tcl: a known answer, a 12.6 GHz, 30 mV peak-to-peak ripple on vctrl with its current, a locked error of +10 ps with a cycle at +4 ps drawing down charge, and missing or garbled tables. Row ``loop_correction_sign`` at every corner (loop bench). ``make loop`` prints the whole run's figure.
+   * - A2
+     - serious
+     - With settled band switch terminals the full-scale tail at ff in band 0 gives 1.73 V differential, 1.75 V from drain to source and 1.73 V from drain to gate on the pair, above the kit's 1.65 V rating (SG13G2 Process Specification, Section 2.1). The amplitude bench started the terminals unsettled, which hid it (1.46 V).
+     - The bench starts the terminals settled by initial condition and prints the largest oxide and drain-source voltages of the pair, the varactor and the off switches during and after calibration, and the time above 1.65 V. The logic applies full scale only for the last two cycles of the wait before the first decision (20 ns instead of 40 ns). The band search still runs at full scale, about 26 us a start (design notes, Full-scale swing).
+     - Project row ``amplitude_overstress_time`` (at most 50 ns a calibration, every band at every corner, amplitude bench). Pending row ``band_search_amplitude`` for the search.
+   * - A3
+     - serious
+     - Every band at ss calibrated 2.7-6.1% low. The comparator decides 5 ns after each tail step, the detector still reads about 1.9% high after a coarse fall, and the final code was taken on that reading.
+     - The logic steps back up one code after the fine pass reads low and judges that code again, at one more cycle a calibration. The trip point followed vref, which is highest at tt, over a detector gain that moves with process, so ss tripped 4.8% below tt on a sinusoidal tank. rf and rf_l now end in a silicided part that raises the steps by about 200 ppm/K, and the steps were raised by 1.7% to centre the calibration on the transistor tank (design notes, Final code judged right after a coarse fall, and Trip lower at the slow corner).
+     - benches/logic/calibration_tb.sv with three planted copies (tests/test_logic_calibration.tcl). The amplitude bench at every corner, with the mean signed error of the 16 bands printed a corner after the sign-off run (scripts/amplitude_mean.tcl).
+   * - A4
+     - serious
+     - The six mismatch samples spread about one tail step a sigma, so a few parts in a hundred would miss 12%.
+     - The amplitude reference's V-to-I amplifier and valley sink mirror, found by mismatch on one block and one group at a time, were resized. The trip sigma fell from 2.70% to 2.04% over 30 samples at tt, an expected 3-sigma amplitude error of 6.5-7.6% against a 6% goal (design notes, Trip spread of the detection path).
+     - The amp_trip block bench with 30 samples at tt, outside CI. Row ``amplitude_accuracy_mismatch``. Pending row ``amplitude_offset_goal``.
+   * - A5
+     - serious
+     - The README's loop figures named a CI run from before the peak and valley detector entered the loop bench, and the lock plots drew vctrl written every 1.0-1.05 ns, which aliased the pump's 300 ps pulse into dips every 50 ns and an apparent 40 mV ripple. A pending reason was untrue of the run it stood beside.
+     - Every figure in the README names the CI run of the commit it comes from or its own older run. The plots draw vctrl averaged over each reference cycle with the locked ripple beside it. Pending reasons were rewritten from the final run.
+     - tests/test_cycle_average.tcl. README results against the CI run of the landed code.
+   * - A6
+     - serious
+     - The pfd bench loaded the PFD with 10 fF estimates although the charge pump exists.
+     - The pfd bench drives the charge pump, biased from vref_bias, into the loop filter.
+     - The four lock-window rows at every corner (pfd bench).
+   * - A7
+     - serious
+     - ``make loop`` exited 1 after the loop had locked, because the whole-loop configuration held model_agreement, which no run prints yet, and it printed nothing while it ran.
+     - The whole-loop configuration holds the locked corners and only the rows the run measures, a test holds them to their originals, and the make target follows the bench's log, so each deck shows with its CPU seconds as it runs.
+     - tests/test_whole_loop_config.tcl. ``make loop`` from a fresh clone, recorded in the README.

@@ -31,6 +31,9 @@ A lock run with calibration needs about 440 ns before release (start, 80 ns of d
 The loop bench therefore takes the specification's two runs at every corner. Step 1 measures the transistor core's tuning at tail code 23 and picks the band that crosses 6.4 GHz nearest 0.6 V, then runs the core with the whole chain for the release delay, the steady delay and the varactor's capacitance on vctrl. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors with the logic co-simulated, and fits the oscillator and dividers as a Verilog-A model (model/README.md). A short probe of the same deck finds the model's own first-pair error, and the reference is then shifted once after the releasing edge so that the first pair starts 150 ps apart. The run goes on to 2.2 us after release. The ten-cycle run is the whole transistor deck from the same preset codes with `set xtrtol=7`, KLU with rshunt, and a 3 ps maximum step, at about 4.5 CPU s a simulated ns. At tt the bench took 208 CPU s for step 1, 19 s for the pre-run, 279 s for the settling run with its probe and 754 s for the ten-cycle run, 21 CPU minutes in all; ss took 20.6 minutes.
 
 - **Warning read as an error.** In the CI run of commit 81063c1 the ten-cycle run at tt stopped the loop bench. Its operating point needed source stepping after gmin stepping failed, with the larger detector, reference and comparator in the deck, and ngspice's warning "singular matrix" from the gmin steps was printed after an unfinished debug line of the kit's models ("OSDI(debug) n."), so the bench's log check took it for an error. The check now strips that prefix before it tells warnings from errors, and errors still stop the bench.
+- **Ten-cycle run's start.** The ten-cycle deck ran 96 ns before chain_rst fell, for the reset, the register writes and the bench's six-cycle bias wait, at about 2.9 CPU s a simulated ns. The reference now runs at 1 GHz until 15.5 ns, so the logic passes its reset, writes and wait on fast edges while the oscillator runs from its preset codes with vctrl held, and the release comes at about 35.7 ns. A light pre-run of the same stimulus finds the release, and the bench requires at least three 200 MHz reference edges before the releasing edge. At tt the step took 354 CPU s against 535 s for the old deck run beside it under the same load (-34%). The ten cycles after release cost about 294 s at 4.6 CPU s a ns and are the same in both decks, so half is out of reach without a larger step, which moves the tank frequency by about 0.45% at 6 ps (about 22 ps of phase a reference period), or fewer devices.
+- **Time reversal with fast writes.** Register writes placed between the 1 GHz edges met rejected time steps, which the co-simulated logic cannot take back. The writes sit on the fast reference's edges.
+- **Charge read from the capacitors.** The old reading summed C1 v(zero) and the total capacitance on vctrl times v(vctrl) at one instant. The varactor puts a ripple at twice the tank frequency on vctrl (about 50 mV peak to peak at 12.8 GHz in the tt run), and the capacitance terms outweighed the pump's 0.4 fC a ps. The bench now writes a copy of the top level with a 0 V probe in series with the pump's vctrl pin, integrates that current before resampling, and reads each cycle's net charge over one pump pulse (between the midpoints of successive pairs), with the charge at each end averaged over a tank period. The locked error is where a straight line through the cycles' charge against their phase error crosses zero, refitted on the cycles within 30 ps of the crossing until the set stops changing, and each cycle's sign is judged about it outside a 3 ps dead band. At tt this gives a locked error of +9.0 ps against the settling run's 8.4 ps static error, and no wrong sign in six judged cycles.
 
 ### Whole transistor loop at tt
 
@@ -100,6 +103,10 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Comparator tails floating while disabled.** With en low the preamplifier's tails were held only by leakage, and amp_enable stopped at ss with a vanishing time step at a clock edge. A weak diode on each tail gives them a path, at 0.26-0.35 uA while disabled.
 - **Vanishing time step at 15 ns.** With the new blocks amp_enable at ss_1v14_125C stopped with a time step too small on the clock edge at 15 ns, at a 4 ps step. A 3.9 ps step removes it.
 - **Reading centred on the sinusoid.** The reference was first scaled to trip at 98.5% on a sinusoidal tank, where the reading is 0.70-0.71 of A. On the transistor tank the reading is 2-5% higher, and the calibrations without mismatch at tt, ss and ff ended 0.5-7% low, at ff in band 0 with cal_fail at code 0 (0.479 V against 0.5 V). rf, rf_l and ro were raised by 3%.
+- **Trip spread of the detection path.** The block bench benches/blocks/amp_trip.sp drives the tank nodes with a 6.4 GHz sinusoid through 10 Ohm a side, loaded by cml_div2, and finds the amplitude at which the comparator's decision changes by halving the interval six times. At code 11 and tt it tripped 3.05% above the target without mismatch and spread by 2.70% sigma over 30 fixed-seed samples. With mismatch in one block at a time (scratch copies with mm_ok=0 on the other blocks' devices, eight samples each), amp_reference gave 2.9%, the detector 0.75%, the comparator 0.63% and vref_bias 0.48%, and within amp_reference the V-to-I amplifier gave 1.8%, the valley sink mirror 1.1% and the peak return sink 0.46% (five samples each).
+- **Degeneration scaled the V-to-I amplifier's mismatch.** With 51 kOhm between the pair's sources, load and tail mismatch reached the converted voltage as a current error over a small transconductance, about 0.31 V per unit of relative mismatch. The degeneration is now 25.5 kOhm, and pgate has 1.7 times the capacitance (xslow and a larger xkick) to keep the loop's crossover and the enable kick where they were.
+- **Valley sink mirror.** A 2 um2 diode with 53 mV of degeneration set Vn, and its error also flowed into rep_l. It is now a 16-unit copy at 10 uA with a 4u/1u diode and 0.15 V of degeneration, which costs 5 uA.
+- **Trip sigma after the change.** The same 30 samples at tt then spread by 2.07% sigma (2.70% before), with the nominal trip 0.75% lower. Combined with the tail step (2-5% of the amplitude, a uniform error of plus or minus half a step after centring, 0.58-1.44% sigma) the expected 3-sigma amplitude error is 6.5-7.6% by root-sum-square, against a design goal of 6%. The remaining reference terms (the amplifier's residual offset, the conversion devices and the peak DAC's sources) were not narrowed, and the detector and comparator were not enlarged (pending row amplitude_offset_goal).
 
 ## Amplitude calibration bench
 
@@ -111,7 +118,12 @@ The amplitude bench (bench `amplitude` of signoff/coilclk.toml) runs one calibra
 - **Reading depended on band and amplitude.** With the peak-only detector (CI run of commit 681a367) the calibrated amplitude at code 11 ran from 6.3% high in band 1 to 5.9% low in band 15 at tt, and to 9.2% low at ss in band 15. At the lowest target (0.5 V) in band 0 it was 14.9% high at tt, 10.6% at ss and 17.7% at ff, while bands 14 and 15 read within 2%. The cause was the tank's common mode (Amplitude detection). With the peak and valley detector and the reference raised by 3%, every band at code 11 calibrates within -3.1% to +1.1% at tt, -6.1% to -2.7% at ss and -4.4% to +2.0% at ff, and the lowest target within -5.3% to +3.2% (amplitude bench, schematic, before the CI run of the commit that landed the detector). Part of the spread is the tail step itself, 2-5% of the amplitude, since the calibration keeps the lowest code that reads above the trip.
 - **Mismatch moved the trip by about 5%.** With the peak-only detector and the old comparator, six fixed-seed mismatch samples at tt read from -2.5% to +12.7% in band 0 and from -9.3% to +5.2% in band 15, about 5% sigma of amplitude. Probing them showed the comparator's kick as the cause (Amplitude detection). With the preamplifier the same row reads -2.0% to +6.4% in band 0 and -6.8% to +3.8% in band 15. The draws differ from those of the first run, because the netlist changed.
 - **Band switch terminals unsettled.** The bench writes the band 3 ns before calibration starts, so the terminals of cleared band bits start near vss and self-bias over hundreds of ns, during which the off switches conduct at the valleys and load the tank. With the terminals of band 0 started at 0.3 V or 0.5 V (scratch runs), the full-scale amplitude is 1.68 V at tt and 1.38 V at ss against 1.34 V and 1.19 V in the bench, while the amplitude at codes 22 and below moves by under 1%. The calibrated result barely depends on it, but the swing at full scale does, and the sequencer does not yet wait after a band change (pending row band_switch_settling).
-- **Full-scale swing.** Calibration holds the tail at full scale for the four logic cycles before its first comparison (40 ns) and then steps it down by 8 codes a cycle. The largest differential swing during calibration in the bench is 1.37 V at tt, 1.19 V at ss and 1.57 V at ff, and with settled band switch terminals band 0 reaches 1.68 V at tt (see above). The tank's common mode lifts the peaks above ct + A/2, so a node reaches 1.96 V at tt with settled terminals (scratch run, band 0), and more at ff, which was not run with settled terminals. The kit's process specification (SG13G2 Process Specification, Section 2.1, NMOS) allows a gate-source voltage of 1.65 V at 125 C and gives a drain-source breakdown of at least 2.0 V. The logic bounds the exposure to about 60 ns a calibration, the full-scale wait and the first two or three coarse steps. A calibration runs after each start, band search and band or amplitude change, so the exposure adds up to microseconds over the part's life.
+- **Full-scale swing.** The amplitude bench first started the terminals of cleared band bits near vss, so the off switches loaded the tank while they self-biased and hid most of the full-scale swing (1.34 V instead of 1.68 V in band 0 at tt). The bench now starts those terminals at their settled level by initial condition (0.34 V at ss, 0.39 V at tt and 0.43 V at ff, extrapolated from 160 ns runs at full scale in band 0 and good to about 30 mV), and the post script reads the largest voltage across the gate oxide and from drain to source of the cross-coupled pair, the varactor and the off band switches, during calibration and after it, and the time a calibration spends with any of them above 1.65 V. The kit's process specification (SG13G2 Process Specification, Section 2.1, NMOS) allows a gate-source voltage of 1.65 V at 125 C and gives a drain-source breakdown of at least 2.0 V. With the full-scale tail held for the whole 40 ns wait, band 0 at ff spent 14.4 ns above 1.65 V, with the pair at 1.94 V from drain to source (4.6 ns at tt and none at ss, amplitude bench before the logic change below, uncommitted runs). The logic now holds the tail at its previous code through the first two cycles of the wait and applies full scale only for the last two (20 ns), and at ff the worst band then spends 8.4 ns above 1.65 V. The project's row amplitude_overstress_time holds this to 50 ns a calibration at every corner. After calibration every device stays below 0.89 V at tt and 0.84 V at ff. Outside calibration the band search still runs the tail at full scale for five count windows of 520 logic cycles, about 26 us a start, so the exposure of a start is set by the search, not by the calibration, until the search moves to the reset tail code. The varactor reads 1.38 V at ff in the bench, where vctrl is held at vref; at 0.35 V on vctrl it reaches about 1.67 V.
+- **Final code judged right after a coarse fall.** The fine pass took code c + 1 as final when c read low, but c + 1 could have read high only just after a fall of eight codes, while the detector still read about 1.9% high (ss band 1 ended at code 23, 6.1% low, CI run of commit ea03a99). The logic now steps back up to c + 1 after the low reading and judges it once more, which the detector follows fast because the tail rises by one code. A high reading keeps c + 1 and a low one takes c + 2. This costs one logic cycle a calibration. At ss the 16 bands then calibrated between -3.8% and -1.8% (mean -2.9%) against -6.1% to -2.7% before (amplitude bench, uncommitted runs on the logic of commit a363b98). benches/logic/calibration_tb.sv holds the cases, with three planted copies.
+- **A one-code fall also reads slightly high.** In bands 2, 4 and 10 at ss a code read high after a one-code fall and low after a one-code rise, so the re-judgement took the code above. That code can be one that was never judged, one above the last coarse code. It is within one step of the trip.
+- **Tank overshoot after the rise to full scale.** The tank rises 5-10% above its settled full-scale level for about 2 ns after the tail steps to full scale (ss band 0: 1.215 V peak, 1.148 V at the first decision), and the overstress time counts it.
+- **Timestep too small at ff and ss.** With the switch terminals settled, the run at ff stopped with "timestep too small" near vref within 1 ns of the full-scale step at a 4 ps or 5 ps maximum step, whatever the solver and iteration limits. ff runs at 3 ps. With KLU and a 1 TOhm shunt the run at ss in band 5 stopped the same way at 13 ns, and Sparse runs it at 4 ps, so the bench keeps Sparse.
+- **Where the amplitude bench's time goes.** A run at tt in band 9 took 169 CPU s, of which 0.4-0.6 s is the operating point. The register writes take 8% (0-9 ns), the wait before the first decision 34% (9-53 ns), the decisions 51% and the 9 ns after cal_done 7%. 87.5% of the time is device evaluation, the step sits at its 4 ps limit (32,075 steps) with 3.3 Newton iterations a step, and a 60 ns run took 71 s with every block, 25 s without the detector, reference and comparator and 50 s without the divider. The run's length is the IP's own sequence, and the step sets the figure (6 ps moved it 0.28%), so a third less CPU would need fewer device evaluations in the detection blocks or a shorter wait in the logic. The changes that landed (settled switch terminals, one more cycle a calibration, 3 ps at ff) make the bench slower, not faster (CPU by bench, below).
 
 ## Dividers and output buffer
 
@@ -161,3 +173,7 @@ With the CML divider running free the release is quantised to a div2 period (312
 - **More capacitance on vctrl than the model's C2.** The loop bench measures 0.36-0.41 pF on vctrl from the pump, filter and wiring and 0.14-0.20 pF of varactor, 0.56 pF in total at every corner against the 0.48 pF that the filter was sized for. The model bench must refit the pole and the phase margin with it.
 - **Started in lock, but not at vctrl for 6.4 GHz.** Until release the pump's hold switch pulls vctrl to vref, so the ten-cycle run starts with the filter's C1 at the 6.4 GHz voltage and C2 near vref, and the oscillator runs 0.6-0.9% slow before release. The run prints that frequency, so a model run can start from it.
 - **Wrong-sign cycle at ff.** In the ten-cycle run at ff a cycle with fb 21 ps late read -14 fC. The reading sums C1 v(zero) and the total on vctrl times v(vctrl), with C1 at its typical value (the ff corner's MIM is about 10% lower) and the total measured at the 6.4 GHz control voltage. In these cycles vctrl swings by 0.25 V over the varactor's nonlinear capacitance and about 70 fC a cycle flows through R, so a few percent of error in either capacitance moves the reading by more than the 10 fC of the pulse. With C1 at -10% the cycle still reads -10 fC. The next step is a reading from the pump's switch currents. After the tail DAC's follower was added (Oscillator), the CI run of commit 681a367 read no cycle of the wrong sign at any corner, so the row is met. The reading is unchanged, and its error at ff is as large as before.
+- **make loop stopped after a lock.** The whole-loop configuration included the locked limits, so `signoff sim` also judged model_agreement, which no run prints yet, and exited 1 after the loop had locked. benches/whole_loop.toml now holds the locked corners and only the rows the run measures, and tests/test_whole_loop_config.tcl holds them to their originals. scripts/whole_loop.sh follows the bench's log while it runs, so each deck and its CPU seconds show on the console.
+- **Aliased lock plots.** vctrl was written every 1.0-1.05 ns, which aliased the pump's 300 ps pulse into dips every 50 ns and an apparent 40 mV ripple. The plots now draw vctrl averaged over each reference cycle, from its integral over every time step (settling run) or over the 10 ps table (whole run), with the ripple of the locked cycles beside it.
+- **Tank ripple on vctrl.** On the whole transistor deck the varactors put a ripple at twice the tank frequency on vctrl, 77 mV peak to peak within a cycle against 22 mV after averaging over one tank period (make loop, tt, commit 01c1d54). The settling run, whose varactor is a plain capacitor, shows 26 mV.
+- **PFD bench load.** The pfd bench loaded the PFD's outputs with 10 fF estimates. It now drives the charge pump, biased from vref_bias, into the loop filter. The PFD is 14-29 ps faster, because the pump loads only up and dn, and the window edges move out by 12-37 ps; the lock-window rows are met as before. The bench's operating point now converges only through ngspice's transient fallback in each of its 24 transients, which brings it to 5-6 CPU minutes a corner against half a minute before.
