@@ -69,11 +69,18 @@ xmnrep nrep ng vss vss sg13_lv_nmos w=3u l=1u                ; one eighth of mns
 
 * Error amplifier
 xmea ea rep etail vss sg13_lv_nmos w=8u l=1u ng=2            ; weak inversion, keeps the tail alive at 0.35 V common mode
-xmeb ng vctrl etail vss sg13_lv_nmos w=8u l=1u ng=2          ; same as mea
+xmeb ng vslow etail vss sg13_lv_nmos w=8u l=1u ng=2          ; same as mea, on vctrl through xrslow
 xmec ea ea vdd vdd sg13_lv_pmos w=16u l=1u ng=2              ; low Vsg keeps mea saturated at 0.85 V common mode
 xmed ng ea vdd vdd sg13_lv_pmos w=16u l=1u ng=2              ; same as mec
 xmet etail iref vss vss sg13_lv_nmos w=2u l=2u               ; one finger, 12.5 uA tail
 xcc ng rep cap_cmim w=36u l=36u                              ; 2 pF Miller capacitor around the replica sink
+
+* Replica reference
+* The replica follows vctrl averaged over about 20 reference cycles. Every step of vctrl that
+* it follows is paid in Miller charge from its sink, which holds ng and the main sink off for
+* tens of ns and makes each cycle's charge depend on the cycles before.
+xrslow vctrl vslow vss rppd w=0.5u l=196u b=0                ; 100 kOhm
+xcslow vslow vss cap_cmim w=26u l=26u                        ; 1 pF, 100 ns
 
 * Idle buffer
 xmba ba vctrl btail vss sg13_lv_nmos w=8u l=1u ng=2          ; weak inversion, keeps the tail alive at 0.35 V common mode
