@@ -146,11 +146,16 @@ proc run_deck {deck} {
         error "$name: ngspice failed ($message), see $log"
     }
     foreach line [split $text "\n"] {
-        # Read a warning that the OSDI debug output runs into as a warning
-        # The kit's models print "OSDI(debug) n." without a newline, and ngspice's own
-        # warning during gmin stepping then starts in the middle of that line, sometimes after
-        # a model's unfinished vmax message.
-        regsub {^OSDI\(debug\) n\.(\S+: WARNING: .*? specified by)?} $line {} line
+        # Read a message that the OSDI debug output runs into by its own prefix
+        # The kit's models print "OSDI(debug) n." and their vmax message without a newline,
+        # and ngspice's own warning during gmin stepping then starts anywhere in that line,
+        # even inside the unfinished vmax message. Keep the line from its last prefix on.
+        if {[string match "OSDI(debug)*" $line]} {
+            set starts [regexp -all -inline -indices -nocase {(warning|error|fatal)\s*:} $line]
+            if {[llength $starts]} {
+                set line [string range $line [lindex $starts end-1 0] end]
+            }
+        }
         if {[regexp -nocase {^\s*warning:} $line]} {
             continue
         }
