@@ -61,10 +61,10 @@ On a fresh machine, two commands do all the set-up. Each installs what it needs,
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the whole loop on transistors at the typical corner from preset codes, with the logic co-simulated, to lock and 40 locked cycles. It took 61 CPU minutes for 596 simulated ns and stays outside CI. |
+| `make loop` | Runs the whole loop on transistors at the typical corner from preset codes, with the logic co-simulated, to lock and about 100 reference cycles. It shows each deck and its CPU seconds as it runs, ends with the lock figures and the paths of the plot data, and exits 0 when the lock, count and power rows of benches/whole_loop.toml are met. It stays outside CI. |
 | `make test` | Runs the project's own tests, then `signoff run signoff/coilclk.toml` whole. CI (`.ci/run`) calls this. |
 
-`make vco` runs the tuning bench at the typical corner, and `make amplitude` runs one calibration on transistors in band 9. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.
+`make vco` runs the tuning bench at the typical corner, and `make amplitude` runs one calibration on transistors in band 9. After `make test`, `make amplitude-mean AMPLITUDE_RESULTS=build/signoff/coilclk` prints the mean and worst signed amplitude error of the 16 bands at each corner, and `tclsh scripts/bench_cpu.tcl build/signoff/coilclk` the CPU time of each bench. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.
 
 ### Tools
 
@@ -94,10 +94,11 @@ A preset release (CTRL = 5) waits for the bias like every other start, then rele
 
 - The varactor is an sg13_lv_nmos pair with rfmode=1 in inversion mode (gate on the tank, source and drain on vctrl, bulk on vss), not an accumulation-mode device. The kit's accumulation-mode varicap stops a transient above 50 C, so it can't serve from -40 C to 125 C.
 - The calibration steps the tail down in coarse steps of 8 codes, then in single codes, instead of one code at a time. This is one of the faster routines that the calibration paper's Section V allows, and it keeps a calibration within 16 steps.
-- The calibration makes its first comparison 35 ns after det_en and then steps once a logic cycle (10 ns), not every 20 ns after an 80 ns wait. The tail DAC's mirror gate is driven by a follower from the oscillator supply so that the tail settles within 4 ns of a step.
-- The amplitude reference is two current DACs into rppd resistors with their own return sinks, not a switched ladder on the detector's replica. It draws about 91 uA while the detector is on.
+- The calibration makes its first comparison 35 ns after det_en and then steps once a logic cycle (10 ns), not every 20 ns after an 80 ns wait. The tail holds its previous code for the first half of that wait and runs at full scale only for the last two cycles (20 ns), which keeps the tank above the oxide rating for at most a few ns. After the fine pass reads low, the logic steps back up one code and judges that code once more, so the final code is never taken on a reading made right after a coarse fall. The tail DAC's mirror gate is driven by a follower from the oscillator supply so that the tail settles within 4 ns of a step.
+- The amplitude reference is two current DACs into rppd resistors with their own return sinks, not a switched ladder on the detector's replica. About 7% of each step resistor is silicided (rsil), whose temperature coefficient lifts the steps by about 200 ppm/K, because vref falls with temperature while the detector's gain does not. It draws about 96 uA while the detector is on.
 - The peak detector also holds the valleys of the tank (ports val and rep_l), and the comparator has a static preamplifier in front of its latch. Together they draw about 74 uA while the detector is on.
 - The fixed tail leg is 1.3 mA, and a calibration that never trips leaves the tail at code 0 with cal_fail set.
+- The pump's replica amplifier reads vctrl through a 100 kOhm, 1 pF low-pass, so the replica follows only the average of vctrl and a large pulse leaves no charge in the cycles after it.
 - The loop filter is sized for the oscillator gain at the calibrated amplitude (about 320 MHz/V): 8.1 kOhm, 19 pF and 0.48 pF in total on vctrl.
 - The CML divider and the converter after it run free. Only the later divider stages and the PFD are held until the reference edge that releases the chain, and fb is retimed onto div4.
 

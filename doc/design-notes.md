@@ -18,6 +18,9 @@ These notes keep each design failure met while building coilclk, with its cause 
 | Amplitude reference | rppd ladder on rep, 20 uA | two current DACs into rppd, refp on rep and refn on rep_l, each with its own return sink, about 91 uA while enabled, 3 nA disabled | No switch sits between the references and the comparator, the path settles within 25 ns of det_en, and the replicas' currents do not depend on vref over rppd (Amplitude detection). |
 | Peak detector | peaks only, ports ending det rep | peaks and valleys, ports ending det rep val rep_l, about 35 uA while enabled | The tank's even-order common mode moved a peak-only reading by up to 18% (Amplitude detection). |
 | Comparator | StrongARM latch with two input pairs, 20 uA | static preamplifier of two pairs on equal tails before the latch, about 39 uA while enabled at tt (33.5 uA measured before the second tail was raised from 5 to 10 uA), 0.3 uA disabled | The latch kicked its inputs in the direction of each decision and raised the offset in the circuit fivefold (Amplitude detection). inn takes val. |
+| Full scale before the first decision | the tail at full scale from the start of the calibration | the previous code for the first two cycles of the wait, full scale for the last two (20 ns) | With settled band switch terminals the full-scale tank at ff exceeds the 1.65 V oxide rating, so the time at full scale is kept to what the tank and detector need to follow the rise (Full-scale swing). |
+| Amplitude reference resistors | rppd | rppd with about 7% of rsil in each step resistor | vref falls about 0.84 mV/K while the detector's gain holds over temperature, so with rppd alone the trip sat 4.8% lower at ss than at tt (Trip lower at the slow corner). |
+| Pump replica amplifier input | vctrl | vctrl through 100 kOhm and 1 pF | A replica that followed every step of vctrl pulled the main sink off for tens of ns after a large pulse, and later cycles carried 10-15 fC of it (Charge pump memory at ss). |
 | Preset release | none | CTRL bit 2 with the manual bit releases at the band and tail registers without calibration | The loop benches start from preset codes, as the specification's lock rows ask. A user can also set the codes by hand. |
 
 ## Whole-loop simulation cost
@@ -75,6 +78,8 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Disabling the pump lost its operating point.** cp_en cut every current leg, so the source, replica, error amplifier and idle buffer started from nothing at release and kicked +55, +85 and +38 fC into the filter at ss (review finding L3). The legs now stay on. cp_en enters a NAND with each PFD output, so while it is low both currents flow through the idle switches. The pump_release block bench (hold and cp_en released together, ref and fb aligned) reads at most 5.3, 2.3 and 8.5 fC a cycle over the first 20 cycles at tt, ss and ff, which is the steady offset of the aligned pump (-4.8, +2.8 and -11.6 ps) with no kick at release.
 - **Switch gate skew.** Each switch pair is now driven from one PFD output, through an inverter on one side and an always-on transmission gate on the other, with a weak cross-coupled pair between them. The dn pair's gates cross within 2.5-7 ps at every corner. The up pair's drivers rise slowly on purpose so that the PMOS pair crosses near 0.4 V, which leaves 34-62 ps between its gates at mid-rail, so review finding L2 is only partly repaired. The net charge a cycle with aligned inputs depends on the driver ratio by several fC, and no single ratio nulls tt, ss and ff together. With the sizes drawn, the open-loop static offset is -4.8 ps at tt, +2.8 ps at ss and -11.6 ps at ff (pump_release, cycles 10-19).
 - **Slow wander after release.** idle - vctrl moved by up to 25 mV and the sink gate by 3-4 mV over about 100 ns after release at ss. Doubling the idle buffer's tail to 50 uA reduced the wander without removing it. A 20 kOhm, 0.25 pF low-pass on the error amplifier's vctrl input helped little and was taken out, because it stored charge from vctrl that the ten-cycle run's charge reading could not see (at ff it made a cycle with fb 24 ps late read -9 fC). The slow loop is not identified yet.
+- **Charge pump memory at ss.** The replica amplifier made rep follow every step of vctrl. The charge for its 2 pF Miller capacitor came from the one-eighth replica sink, so after a large pulse ng and the main sink sat 15-20 mV off for 20-30 ns, the idle buffer saturated on the difference between source and sink (idle up to about 100 mV from vctrl), and each cycle carried 10-15 fC from the cycles before it. The ten-cycle run at ss read two wrong-sign cycles of nine and a fitted gain of 1.3 fC a ps against 0.4 expected (loop bench, commit 346b11a). The amplifier now reads vctrl through 100 kOhm and 1 pF, so the replica follows only the average of vctrl, and the loop bench reads no wrong sign at tt, ss or ff. The price is a slower tail of the settling run: lock from the 150 ps first pair took 84.5 ns at tt and 44.5 ns at ff, against 54.5 and 34.5 ns before (loop bench, commit 21f4f96). A doubled idle buffer tail halved the idle offsets but barely changed the charges, and was not kept. After a 90 ps cycle the next cycles still carry about 3.5, 2.3, 1.5 and 0.7 fC at tt.
+- **Switch nodes collapse at ss.** The dn switch pair crosses at 0.52 V while nsnk sits at 0.42 V, so at each switching event nsnk falls to 0.14-0.19 V and psrc rises to 0.82 V, which kicks ng by 30-45 mV for about 200 ps (scratch bench at ss, commit 346b11a). This is open, with pump_switch_skew.
 
 ## Amplitude detection
 
@@ -107,6 +112,9 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Degeneration scaled the V-to-I amplifier's mismatch.** With 51 kOhm between the pair's sources, load and tail mismatch reached the converted voltage as a current error over a small transconductance, about 0.31 V per unit of relative mismatch. The degeneration is now 25.5 kOhm, and pgate has 1.7 times the capacitance (xslow and a larger xkick) to keep the loop's crossover and the enable kick where they were.
 - **Valley sink mirror.** A 2 um2 diode with 53 mV of degeneration set Vn, and its error also flowed into rep_l. It is now a 16-unit copy at 10 uA with a 4u/1u diode and 0.15 V of degeneration, which costs 5 uA.
 - **Trip sigma after the change.** The same 30 samples at tt then spread by 2.07% sigma (2.70% before), with the nominal trip 0.75% lower. Combined with the tail step (2-5% of the amplitude, a uniform error of plus or minus half a step after centring, 0.58-1.44% sigma) the expected 3-sigma amplitude error is 6.5-7.6% by root-sum-square, against a design goal of 6%. The remaining reference terms (the amplifier's residual offset, the conversion devices and the peak DAC's sources) were not narrowed, and the detector and comparator were not enlarged (pending row amplitude_offset_goal).
+- **Trip lower at the slow corner.** The trip follows vref times the step resistors over the reference resistor, divided by the detector's gain. On the sinusoidal tank the detector's gain is 0.7065 at tt, 0.7183 at ss and 0.6945 at ff and holds within 0.5% from -40 to 125 C at each process corner, while vref is 0.609, 0.592 and 0.594 V and falls about 0.84 mV/K. The comparator's offset at the trip was under 1 mV at every corner, so the headroom of its low pair (review finding D2) is not the cause at code 11. The trip sat 4.8% lower at ss than at tt and 0.7% lower at ff (scratch probes of amp_trip, commit 8021dce). rf and rf_l now end in about 7% of rsil (3100 against 170 ppm/K), which lifts the steps by about 200 ppm/K, and the sine-bench trip is +3.8% at tt, +0.4% at ss and +1.6% at ff (amp_trip, commit d0aec42). The 3.4% left is vref's peak at tt, which a term that rises steadily from ff through tt to ss can't cancel. A flatter vref would remove it (pending row vref_crossings).
+- **Reference centred on the transistor tank.** The calibration reads about 2.2% below the sine bench's trip at tt, 0.5% at ss and 2.75% at ff, so the steps were raised by 1.7% in all to centre the calibrations' mean errors between the corners rather than to flatten the sine trip.
+- **Comparator output slow near the trip at ss.** At ss cmp_out takes about 2 ns after the decision edge to cross half the supply when the input is small. The logic samples it 5 ns after the edge, so the IP is not affected, but amp_trip's post script reads it at 1.9 ns and disagreed with the deck's own search once (scratch run, commit 8021dce).
 
 ## Amplitude calibration bench
 
