@@ -10,7 +10,7 @@ LOGIC_SOURCES := $(wildcard logic/*.sv)
 VA_SOURCES := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA_SOURCES))
 
-.PHONY: all deps build logic models test loop vco amplitude amplitude-mean signoff plots clean
+.PHONY: all deps build logic models test loop vco amplitude amplitude-mean offset signoff plots clean
 
 all: build
 
@@ -54,6 +54,10 @@ amplitude: deps build
 # Mean and worst signed amplitude error a corner over the 16 bands of the last run
 # Set AMPLITUDE_RESULTS=build/signoff/coilclk.sim.amplitude after a signoff sim of the bench.
 AMPLITUDE_RESULTS ?= build/signoff/coilclk
+# Spread of the detection path's trip, 30 mismatch samples at tt
+offset: deps build
+	$(SIGNOFF) sim benches/blocks.toml amp_trip --corner tt_1v20_27C --samples 30
+
 amplitude-mean:
 	tclsh scripts/amplitude_mean.tcl $(AMPLITUDE_RESULTS)
 
