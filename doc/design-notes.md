@@ -111,7 +111,7 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Trip spread of the detection path.** The block bench benches/blocks/amp_trip.sp drives the tank nodes with a 6.4 GHz sinusoid through 10 Ohm a side, loaded by cml_div2, and finds the amplitude at which the comparator's decision changes by halving the interval six times. At code 11 and tt it tripped 3.05% above the target without mismatch and spread by 2.70% sigma over 30 fixed-seed samples. With mismatch in one block at a time (scratch copies with mm_ok=0 on the other blocks' devices, eight samples each), amp_reference gave 2.9%, the detector 0.75%, the comparator 0.63% and vref_bias 0.48%, and within amp_reference the V-to-I amplifier gave 1.8%, the valley sink mirror 1.1% and the peak return sink 0.46% (five samples each).
 - **Degeneration scaled the V-to-I amplifier's mismatch.** With 51 kOhm between the pair's sources, load and tail mismatch reached the converted voltage as a current error over a small transconductance, about 0.31 V per unit of relative mismatch. The degeneration is now 25.5 kOhm, and pgate has 1.7 times the capacitance (xslow and a larger xkick) to keep the loop's crossover and the enable kick where they were.
 - **Valley sink mirror.** A 2 um2 diode with 53 mV of degeneration set Vn, and its error also flowed into rep_l. It is now a 16-unit copy at 10 uA with a 4u/1u diode and 0.15 V of degeneration, which costs 5 uA.
-- **Trip sigma after the change.** The same 30 samples at tt then spread by 2.07% sigma (2.70% before), with the nominal trip 0.75% lower. Combined with the tail step (2-5% of the amplitude, a uniform error of plus or minus half a step after centring, 0.58-1.44% sigma) the expected 3-sigma amplitude error is 6.5-7.6% by root-sum-square, against a design goal of 6%. The remaining reference terms (the amplifier's residual offset, the conversion devices and the peak DAC's sources) were not narrowed, and the detector and comparator were not enlarged (pending row amplitude_offset_goal).
+- **Trip sigma after the change.** The same 30 samples at tt then spread by 2.07% sigma (2.70% before), with the nominal trip 0.75% lower, and with the reference's final resistors (below) by 1.98% (`make offset`, commit 03d22e2, schematic, trip from -0.7% to +8.3%). Combined with the tail step (2-5% of the amplitude, a uniform error of plus or minus half a step after centring, 0.58-1.44% sigma) the expected 3-sigma amplitude error is 6.2-7.4% by root-sum-square, against a design goal of 6%. The remaining reference terms (the amplifier's residual offset, the conversion devices and the peak DAC's sources) were not narrowed, and the detector and comparator were not enlarged (pending row amplitude_offset_goal).
 - **Trip lower at the slow corner.** The trip follows vref times the step resistors over the reference resistor, divided by the detector's gain. On the sinusoidal tank the detector's gain is 0.7065 at tt, 0.7183 at ss and 0.6945 at ff and holds within 0.5% from -40 to 125 C at each process corner, while vref is 0.609, 0.592 and 0.594 V and falls about 0.84 mV/K. The comparator's offset at the trip was under 1 mV at every corner, so the headroom of its low pair (review finding D2) is not the cause at code 11. The trip sat 4.8% lower at ss than at tt and 0.7% lower at ff (scratch probes of amp_trip, commit 8021dce). rf and rf_l now end in about 7% of rsil (3100 against 170 ppm/K), which lifts the steps by about 200 ppm/K, and the sine-bench trip is +3.8% at tt, +0.4% at ss and +1.6% at ff (amp_trip, commit d0aec42). The 3.4% left is vref's peak at tt, which a term that rises steadily from ff through tt to ss can't cancel. A flatter vref would remove it (pending row vref_crossings).
 - **Reference centred on the transistor tank.** The calibration reads about 2.2% below the sine bench's trip at tt, 0.5% at ss and 2.75% at ff, so the steps were raised by 1.7% in all to centre the calibrations' mean errors between the corners rather than to flatten the sine trip.
 - **Comparator output slow near the trip at ss.** At ss cmp_out takes about 2 ns after the decision edge to cross half the supply when the input is small. The logic samples it 5 ns after the edge, so the IP is not affected, but amp_trip's post script reads it at 1.9 ns and disagreed with the deck's own search once (scratch run, commit 8021dce).
