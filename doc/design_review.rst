@@ -348,8 +348,8 @@ After the loop locked in CI at every corner and the calibration worked on transi
    * - A4
      - serious
      - The six mismatch samples spread about one tail step a sigma, so a few parts in a hundred would miss 12%.
-     - The amplitude reference's V-to-I amplifier and valley sink mirror, found by mismatch on one block and one group at a time, were resized. The trip sigma fell from 2.70% to 2.04% over 30 samples at tt, an expected 3-sigma amplitude error of 6.5-7.6% against a 6% goal (design notes, Trip spread of the detection path).
-     - The amp_trip block bench with 30 samples at tt, outside CI. Row ``amplitude_accuracy_mismatch``. Pending row ``amplitude_offset_goal``.
+     - The amplitude reference's V-to-I amplifier and valley sink mirror, found by mismatch on one block and one group at a time, were resized. The trip sigma fell from 2.70% to 1.98% over 30 samples at tt, an expected 3-sigma amplitude error of 6.2-7.4% against a 6% goal (design notes, Trip spread of the detection path).
+     - The amp_trip block bench with 30 samples at tt, outside CI (`make offset`). Row ``amplitude_accuracy_mismatch``. Pending row ``amplitude_offset_goal``.
    * - A5
      - serious
      - The README's loop figures named a CI run from before the peak and valley detector entered the loop bench, and the lock plots drew vctrl written every 1.0-1.05 ns, which aliased the pump's 300 ps pulse into dips every 50 ns and an apparent 40 mV ripple. A pending reason was untrue of the run it stood beside.
