@@ -14,46 +14,53 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. The loop and vco figures are from the CI run of commit 681a367, which landed the amplitude bench. The amplitude and amp_enable figures are from the CI run of commit 81063c1, which landed the peak and valley detector (the same figures as the `signoff sim` runs made before it). The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `signoff sim benches/whole_loop.toml loop` or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 04e63a1 (clean clone, empty HOME, 8 cores, 51 minutes of wall time). Later commits change only documents, plots, the block configuration outside CI and a make target that CI does not call. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
 | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C | Limit | Run |
 |---|---|---|---|---|---|
-| Lock from preset codes, first pair about 150 ps apart | 214.5 ns (first pair 142.1 ps) | 324.8 ns (first pair 149.7 ps) | 174.5 ns (first pair 153.3 ps) | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
-| Preset band, vctrl for 6.4 GHz, oscillator gain | 9, 0.679 V, 312 MHz/V | 8, 0.710 V, 302 MHz/V | 10, 0.715 V, 284 MHz/V | | loop, step 1 (transistor VCO core, tail code 23) |
-| Capacitance on vctrl, against the filter's 0.48 pF | 0.590 pF (varactor 0.177 pF) | 0.581 pF (varactor 0.143 pF) | 0.599 pF (varactor 0.211 pF) | | loop, step 1 and pre-run (transistors) |
+| Lock from preset codes, first pair about 150 ps apart | 84.5 ns (first pair 148.0 ps) | 44.8 ns (152.3 ps) | 44.5 ns (150.7 ps) | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
+| Static phase error and vctrl in lock, ripple within a reference cycle | 8.8 ps, 0.575 V, 26.8 mV | 9.2 ps, 0.605 V, 31.1 mV | 16.9 ps, 0.610 V, 30.7 mV | | loop, settling run |
+| Preset band, vctrl for 6.4 GHz, oscillator gain at tail code 23 | 8, 0.567 V, 312 MHz/V | 7, 0.600 V, 386 MHz/V | 9, 0.600 V, 255 MHz/V | | loop, step 1 (transistor VCO core) |
+| Capacitance on vctrl, against the filter's 0.48 pF | 0.597 pF (varactor 0.207 pF) | 0.589 pF (0.170 pF) | 0.598 pF (0.238 pF) | | loop, step 1 and pre-run |
 | Wrong VCO counts in the fb periods after release | 0 of 11 | 0 of 10 | 0 of 10 | 0 | loop, ten-cycle run (whole transistor deck) |
-| Cycles whose pump charge does not oppose the phase error | 0 of 11 (1 of 11 with the peak and valley detector, loop bench run after commit 2d26602, pending) | 0 of 10 | 0 of 10 | 0 | loop, ten-cycle run (whole transistor deck) |
-| First pair and oscillator frequency before release, vctrl held at vpreset | -41.7 ps, 6.3640 GHz | +115.8 ps, 6.3633 GHz | -315.8 ps, 6.3479 GHz | | loop, ten-cycle run (whole transistor deck) |
-| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 12.4 mW | 10.3 mW | 15.1 mW | 40 mW at tt | loop, ten-cycle run (whole transistor deck) |
-| Loop bench CPU time | 22.6 min | 21.7 min | 22.5 min | 30 min a run | loop |
-| Whole transistor loop from preset codes, first pair 150 ps apart | 213.6 ns, 0 wrong counts in 99 fb periods, 0 wrong signs in 98 cycles, 18.5 ps static phase error, 11.2 mW | | | 2000 ns at most | `make loop` (whole_loop, loop), outside CI, 61 CPU minutes, run on commit 9e83c77, before the tail DAC's follower |
-| First fb edge after release, against its reference edge | -183 to +25 ps | -36 to +172 ps | -313 to -105 ps (missed) | 200 ps | benches/blocks/div_release.sp, three VCO phases |
-| Tank amplitude after calibration at code 11 (0.793 V), worst of the 16 bands | -3.1% (band 12) | -6.1% (band 1) | -4.4% (band 12) | 12% | amplitude (calibration on transistors, logic co-simulated) |
-| Same, worst of six mismatch samples in bands 0 and 15 | -6.8% (band 15) | | | 12% | amplitude, mismatch samples at tt |
-| Lowest target (0.5 V), bands 0 and 15 | +1.7%, -0.6% | -5.3%, -0.7% | +3.2%, +1.7% | 12% | amplitude |
-| Highest target (0.9 V), bands 0 and 15 | +0.4%, -0.4% | -1.8%, -2.1% | -1.9%, -2.5% | 12% | amplitude |
-| Largest tank swing during calibration (full-scale tail, band switch terminals starting unsettled) | 1.37 V | 1.19 V | 1.57 V | | amplitude |
-| Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.65% | under 0.01% | 0.26% | 1% | amp_enable |
-| Band coverage | 5.806-6.999 GHz | 5.708-6.975 GHz | 5.907-6.984 GHz | 6.24-6.56 GHz | vco, CI run |
-| Least band overlap | 36.6% | 34.1% | 34.4% | 25% at least | vco, CI run |
-| Largest pump charge a cycle in the 20 cycles after hold and cp_en release, aligned inputs (steady offset) | 5.3 fC (-4.8 ps) | 2.3 fC (+2.8 ps) | 8.5 fC (-11.6 ps) | | benches/blocks/pump_release.sp |
-| Pump current over 0.35-0.85 V, up/down mismatch | 397-421 uA, 0.62% | 334-356 uA, 0.68% | 455-484 uA, 1.09% | | benches/blocks/pump_dc.sp |
-| Converter clock at /2, 6.4 GHz | 806 mVpp, 49.2% duty | | | 400 mVpp, 45-55% | benches/blocks/clock_chain.sp |
+| Cycles whose pump charge does not oppose the error about the run's locked error | 0 of 11 (locked error 21.0 ps) | 0 of 10 (12.9 ps) | 0 of 10 (18.0 ps) | 0 | loop, ten-cycle run |
+| First pair and oscillator frequency before release, vctrl held at vpreset | -62.2 ps, 6.4067 GHz | +94.4 ps, 6.3967 GHz | -167.2 ps, 6.3908 GHz | | loop, ten-cycle run |
+| First fb edge after release, against its reference edge (chain step) | -233 ps (missed) | +53 ps | -325 ps (missed) | 200 ps | loop, step 1 (pending row release_phase_error) |
+| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.2 mW | 9.6 mW | 13.8 mW | 40 mW at tt | loop, ten-cycle run |
+| Loop bench CPU time (ten-cycle run) | 812 s (401 s) | 808 s (370 s) | 801 s (391 s) | 30 min a run | loop |
+| Whole transistor loop from preset codes, first pair 150.2 ps apart | locked in 33.8 ns, 17.7 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 59 judged cycles (locked error 18.3 ps), 11.6 mW, vctrl ripple 22.5 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit 04e63a1, outside CI, exit 0, 2962 CPU s for 596 simulated ns |
+| Tank amplitude after calibration at code 11 (0.793 V), 16 bands: worst, and mean signed error | +3.2% (band 2), mean +0.98% | -2.4% (band 6), mean -0.48% | -3.7% (band 14), mean -0.86% | 12% | amplitude, with `make amplitude-mean` |
+| Same, worst of six mismatch samples in bands 0 and 15 | +7.3% (band 0) | | | 12% | amplitude, mismatch samples at tt |
+| Lowest target (0.5 V), bands 0 and 15 | +1.6%, +3.7% | -0.6%, -0.7% | +3.1%, +2.0% | 12% | amplitude |
+| Highest target (0.9 V), bands 0 and 15 | +2.0%, +1.2% | +0.1%, -0.6% | +1.1%, -0.4% | 12% | amplitude |
+| Time above 1.65 V on any oxide or drain-source of the pair, varactor and off switches, a calibration | 3.4 ns | 0 ns | 8.4 ns | 50 ns (own row) | amplitude, switch terminals started settled |
+| Largest drain-source voltage of the pair during calibration, and largest on any device after it | 1.80 V, 0.99 V | 1.49 V, 1.02 V | 1.95 V, 0.95 V | | amplitude |
+| Detection path's trip, sigma of 30 mismatch samples at code 11 | 1.98% of the target | | | design goal 2% (3-sigma amplitude error 6%) | `make offset` at commit 03d22e2, outside CI |
+| Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.72% | 0.37% | 0.40% | 1% | amp_enable |
+| Band coverage, tail at full scale | 5.806-6.999 GHz | 5.708-6.975 GHz | 5.907-6.984 GHz | 6.24-6.56 GHz | vco |
+| Least band overlap, tail at full scale | 36.6% | 34.1% | 34.4% | 25% at least | vco |
+| Oscillator gain at 6.4 GHz with the tail at full scale, against the preset band at tail code 23 | 204 MHz/V (band 6), against 312 MHz/V (band 8) | 298 MHz/V (band 6), against 386 MHz/V (band 7) | 194 MHz/V (band 7), against 255 MHz/V (band 9) | | vco; loop, step 1 |
+| PFD lock window with the charge pump as its load | 531 ps | 631 ps | 431 ps | win_bad set at 1 ns, clear at 400 ps | pfd |
+| Largest pump charge a cycle in the 20 cycles after hold and cp_en release, aligned inputs (steady offset) | 4.6 fC (-5.8 ps) | 1.8 fC (+1.7 ps) | 7.7 fC (-12.2 ps) | | benches/blocks/pump_release.sp, commit 21f4f96 |
+| Pump current over 0.35-0.85 V, up/down mismatch | 397-421 uA, 0.62% | 334-356 uA, 0.68% | 455-484 uA, 1.09% | | benches/blocks/pump_dc.sp, commit 21f4f96 (mismatch) and earlier runs (currents) |
+| Converter clock at /2, 6.4 GHz | 806 mVpp, 49.2% duty | | | 400 mVpp, 45-55% | benches/blocks/clock_chain.sp, earlier run |
+
+The amplitude calibration's 3-sigma error, with the trip sigma above and the tail step of 2-5% of the amplitude, is expected to be 6.2-7.4% (estimate, design notes), against a design goal of 6% (pending row amplitude_offset_goal).
 
 ### Amplitude calibration
 
-The amplitude bench runs one calibration a band on transistors: vref_bias, the VCO core with its coil and first divider, the peak detector, the amplitude reference and the comparator, with the logic co-simulated and clocked at 100 MHz. The logic steps the tail down from full scale in steps of 8 codes, then in single codes, one step a logic cycle, and the bench reads the tank amplitude averaged over at least 20 cycles after the detector is off. The detector holds both the peaks and the valleys of the tank, so the tank's even-order common-mode swing cancels in its reading. At code 11 every band calibrates within 12% at every corner, and so do six mismatch samples in bands 0 and 15 (schematic, amplitude bench). The tail codes chosen at tt are below.
+The amplitude bench runs one calibration a band on transistors: vref_bias, the VCO core with its coil and first divider, the peak detector, the amplitude reference and the comparator, with the logic co-simulated and clocked at 100 MHz. The terminals of the cleared band bits start at their settled level. The logic holds the tail at its previous code, steps it to full scale two cycles before the first decision, then steps it down in steps of 8 codes and in single codes, one step a logic cycle, and judges the final code once more after a one-code rise. The bench reads the tank amplitude averaged over at least 20 cycles after the detector is off. The detector holds both the peaks and the valleys of the tank, so the tank's even-order common-mode swing cancels in its reading. The tail codes chosen at tt are below.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Tail code | 15 | 15 | 17 | 18 | 19 | 20 | 20 | 21 | 21 | 23 | 23 | 23 | 23 | 25 | 26 | 26 |
-| Error (%) | -0.5 | -3.0 | +0.0 | +0.2 | +0.6 | +0.8 | -0.8 | -0.5 | -1.4 | +1.1 | -0.4 | -2.0 | -3.1 | -0.6 | +0.0 | -1.5 |
+| Tail code | 16 | 16 | 18 | 18 | 19 | 20 | 21 | 21 | 22 | 23 | 23 | 24 | 24 | 26 | 26 | 27 |
+| Error (%) | +2.7 | +0.2 | +3.2 | +0.9 | +1.3 | +1.6 | +2.1 | +0.2 | +0.9 | +1.3 | -0.2 | +0.2 | -1.0 | +1.4 | +0.1 | +0.5 |
 
-A calibration takes 8-16 steps and 110-190 ns, and a run took 142-401 CPU s in the runs above, more than the 5 CPU minutes planned for the slowest (16 steps at ff). doc/amplitude_tt.png shows the tail code and the tank amplitude against time in band 9 at tt.
+A calibration takes 5-16 steps and 90-200 ns, and a run took 108-323 CPU s, 14770 CPU s for the bench's 72 runs. doc/amplitude_tt.png shows the tail code and the tank amplitude against time in band 9 at tt.
 
-The first fb edge after release misses its 200 ps bound at ff and the divider chain miscounts at ss in the highest band (design notes). These and every row that is not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
+The first fb edge after release misses its 200 ps bound at tt and ff, and the divider chain miscounts at ss in the highest band (design notes). These and every row that is not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
 
 ## Setting up and running
 

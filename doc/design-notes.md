@@ -36,11 +36,26 @@ The loop bench therefore takes the specification's two runs at every corner. Ste
 - **Warning read as an error.** In the CI run of commit 81063c1 the ten-cycle run at tt stopped the loop bench. Its operating point needed source stepping after gmin stepping failed, with the larger detector, reference and comparator in the deck, and ngspice's warning "singular matrix" from the gmin steps was printed after an unfinished debug line of the kit's models ("OSDI(debug) n."), so the bench's log check took it for an error. The check now strips that prefix before it tells warnings from errors, and errors still stop the bench.
 - **Ten-cycle run's start.** The ten-cycle deck ran 96 ns before chain_rst fell, for the reset, the register writes and the bench's six-cycle bias wait, at about 2.9 CPU s a simulated ns. The reference now runs at 1 GHz until 15.5 ns, so the logic passes its reset, writes and wait on fast edges while the oscillator runs from its preset codes with vctrl held, and the release comes at about 35.7 ns. A light pre-run of the same stimulus finds the release, and the bench requires at least three 200 MHz reference edges before the releasing edge. At tt the step took 354 CPU s against 535 s for the old deck run beside it under the same load (-34%). The ten cycles after release cost about 294 s at 4.6 CPU s a ns and are the same in both decks, so half is out of reach without a larger step, which moves the tank frequency by about 0.45% at 6 ps (about 22 ps of phase a reference period), or fewer devices.
 - **Time reversal with fast writes.** Register writes placed between the 1 GHz edges met rejected time steps, which the co-simulated logic cannot take back. The writes sit on the fast reference's edges.
-- **Charge read from the capacitors.** The old reading summed C1 v(zero) and the total capacitance on vctrl times v(vctrl) at one instant. The varactor puts a ripple at twice the tank frequency on vctrl (about 50 mV peak to peak at 12.8 GHz in the tt run), and the capacitance terms outweighed the pump's 0.4 fC a ps. The bench now writes a copy of the top level with a 0 V probe in series with the pump's vctrl pin, integrates that current before resampling, and reads each cycle's net charge over one pump pulse (between the midpoints of successive pairs), with the charge at each end averaged over a tank period. The locked error is where a straight line through the cycles' charge against their phase error crosses zero, refitted on the cycles within 30 ps of the crossing until the set stops changing, and each cycle's sign is judged about it outside a 3 ps dead band. At tt this gives a locked error of +9.0 ps against the settling run's 8.4 ps static error, and no wrong sign in six judged cycles.
+- **Charge read from the capacitors.** The old reading summed C1 v(zero) and the total capacitance on vctrl times v(vctrl) at one instant. The varactor puts a ripple at twice the tank frequency on vctrl (about 50 mV peak to peak at 12.8 GHz in the tt run), and the capacitance terms outweighed the pump's 0.4 fC a ps. The bench now writes a copy of the top level with a 0 V probe in series with the pump's vctrl pin, integrates that current before resampling, and reads each cycle's net charge over one pump pulse (between the midpoints of successive pairs), with the charge at each end averaged over a tank period. The locked error is where a straight line through the cycles' charge against their phase error crosses zero, refitted on the cycles within 30 ps of the crossing until the set stops changing, and each cycle's sign is judged about it outside a 3 ps dead band. At tt this gave a locked error of +9.0 ps against the settling run's 8.4 ps static error and no wrong sign in six judged cycles (loop bench, commit 11af20c). With the pump's filtered replica (Charge pump memory at ss) the CI run of commit 04e63a1 reads locked errors of 21.0, 12.9 and 18.0 ps at tt, ss and ff and no wrong sign in 11, 10 and 10 judged cycles, and the whole transistor loop no wrong sign in 59 (make loop from a fresh clone of that commit), where the old reading counted 84 wrong of 92.
 
 ### Whole transistor loop at tt
 
 `make loop` runs the whole deck at tt from the same preset codes. A first run to just past the first pair finds its error, and the second run shifts the reference after the releasing edge so that the first pair is 150 ps apart, which leaves everything before that edge as it was. It then runs 100 reference cycles. The run at tt (commit 9e83c77, schematic) released with the first pair 150.2 ps apart and locked in 213.6 ns, settling to 18.5 ps of static phase error with vctrl at about 0.70 V. Every one of 99 fb periods held 32 VCO cycles, no cycle's charge had the wrong sign, and the power was 11.2 mW. It took 61 CPU minutes for 596 simulated ns (doc/lock_whole_tt.png). The settling run at tt locked in 224.5 ns with 7.5 ps of static phase error (doc/lock_settle_tt.png).
+
+### CPU by bench
+
+The CI run of commit 04e63a1 on 8 cores took 51 minutes of wall time (3080 s, with a `make loop` and a 30-sample block run on the same machine for its first 40 minutes). Each bench's CPU, summed over its runs by scripts/bench_cpu.tcl:
+
+| Bench | Runs | CPU s | CPU min a run | Plan's CPU table |
+|---|---|---|---|---|
+| amplitude | 72 | 14770 | 3.4 (1.8-5.4) | 1.4 |
+| loop | 3 | 2421 | 13.5 | 8.5 |
+| pfd | 3 | 1232 | 6.8 | 0.5 |
+| amp_enable | 3 | 943 | 5.2 | 3.4 |
+| vco | 3 | 802 | 4.5 | 4 |
+| all | 84 | 20168 | | |
+
+This machine is slower than the one the plan's table was measured on: the same 16 amplitude runs at tt took 2786 CPU s here at commit ea03a99, about 2.9 minutes a run against the table's measured 2.0. At 04e63a1 they took 3152 s, so the amplitude bench is about 13% more expensive, not a third less, for the reasons under Where the amplitude bench's time goes (pending row amplitude_run_cost). The loop bench's ten-cycle run took 370-401 CPU s against 539-593 s for the old deck (pending row loop_cycles_cost), and the loop bench 801-812 s a corner against 908-983 s before. The pfd bench rose from under a minute to about 7 minutes a corner with the pump as its load (pending row pfd_bench_cost).
 
 ### First whole-loop runs
 
