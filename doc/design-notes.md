@@ -40,7 +40,7 @@ The loop bench therefore takes the specification's two runs at every corner. Ste
 
 ### Whole transistor loop at tt
 
-`make loop` runs the whole deck at tt from the same preset codes. A first run to just past the first pair finds its error, and the second run shifts the reference after the releasing edge so that the first pair is 150 ps apart, which leaves everything before that edge as it was. It then runs 100 reference cycles. The run at tt (commit 9e83c77, schematic) released with the first pair 150.2 ps apart and locked in 213.6 ns, settling to 18.5 ps of static phase error with vctrl at about 0.70 V. Every one of 99 fb periods held 32 VCO cycles, no cycle's charge had the wrong sign, and the power was 11.2 mW. It took 61 CPU minutes for 596 simulated ns (doc/lock_whole_tt.png). The settling run at tt locked in 224.5 ns with 7.5 ps of static phase error (doc/lock_settle_tt.png).
+`make loop` runs the whole deck at tt from the same preset codes. A first run to just past the first pair finds its error, and the second run shifts the reference after the releasing edge so that the first pair is 150 ps apart, which leaves everything before that edge as it was. It then runs 100 reference cycles. The run at tt (commit 9e83c77, schematic) released with the first pair 150.2 ps apart and locked in 213.6 ns, settling to 18.5 ps of static phase error with vctrl at about 0.70 V. Every one of 99 fb periods held 32 VCO cycles, no cycle's charge had the wrong sign, and the power was 11.2 mW. It took 61 CPU minutes for 596 simulated ns. The same run from a fresh clone of commit 04e63a1, with the pump's filtered replica and the current-based sign reading, locked in 33.8 ns from a 150.2 ps first pair with 17.7 ps of static phase error, 0 wrong counts in 99 fb periods, no wrong sign in 59 judged cycles about a locked error of 18.3 ps, 11.6 mW and 22.5 mV of vctrl ripple within a reference cycle, in 2962 CPU s (doc/lock_whole_tt.png). The settling run at tt locked in 224.5 ns with 7.5 ps of static phase error (doc/lock_settle_tt.png).
 
 ### CPU by bench
 
