@@ -31,7 +31,7 @@ A lock run with calibration needs about 440 ns before release (start, 80 ns of d
 
 ### Loop bench
 
-The loop bench therefore takes the specification's two runs at every corner. Step 1 measures the transistor core's tuning at tail code 23 and picks the band that crosses 6.4 GHz nearest 0.6 V, then runs the core with the whole chain for the release delay, the steady delay and the varactor's capacitance on vctrl. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors with the logic co-simulated, and fits the oscillator and dividers as a Verilog-A model (model/README.md). A short probe of the same deck finds the model's own first-pair error, and the reference is then shifted once after the releasing edge so that the first pair starts 150 ps apart. The run goes on to 2.2 us after release. The ten-cycle run is the whole transistor deck from the same preset codes with `set xtrtol=7`, KLU with rshunt, and a 3 ps maximum step, at about 4.5 CPU s a simulated ns. At tt the bench took 208 CPU s for step 1, 19 s for the pre-run, 279 s for the settling run with its probe and 754 s for the ten-cycle run, 21 CPU minutes in all; ss took 20.6 minutes.
+The loop bench therefore takes the specification's two runs at every corner. Step 1 measures the transistor core's tuning at tail code 23 and picks the band that crosses 6.4 GHz nearest 0.6 V, then runs the core with the whole chain for the release delay, the steady delay and the varactor's capacitance on vctrl. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors with the logic co-simulated, and fits the oscillator and dividers as a Verilog-A model (model/README.md). A short probe of the same deck finds the model's own first-pair error, and the reference is then shifted once after the releasing edge so that the first pair starts 150 ps apart. The run goes on to 2.2 us after release. The ten-cycle run is the whole transistor deck from the same preset codes with `set xtrtol=7`, KLU with rshunt, and a 3 ps maximum step, at about 4.5 CPU s a simulated ns. At tt the bench took 208 CPU s for step 1, 19 s for the pre-run, 279 s for the settling run with its probe and 754 s for the ten-cycle run, 21 CPU minutes in all, in the CI run of commit 0ee1219. In the CI run of commit 04e63a1, with the ten-cycle run's fast start, it took 152, 13, 237 and 401 s (with an 8 s light pre-run), 812 s in all.
 
 - **Warning read as an error.** In the CI run of commit 81063c1 the ten-cycle run at tt stopped the loop bench. Its operating point needed source stepping after gmin stepping failed, with the larger detector, reference and comparator in the deck, and ngspice's warning "singular matrix" from the gmin steps was printed after an unfinished debug line of the kit's models ("OSDI(debug) n."), so the bench's log check took it for an error. The check now strips that prefix before it tells warnings from errors, and errors still stop the bench.
 - **Ten-cycle run's start.** The ten-cycle deck ran 96 ns before chain_rst fell, for the reset, the register writes and the bench's six-cycle bias wait, at about 2.9 CPU s a simulated ns. The reference now runs at 1 GHz until 15.5 ns, so the logic passes its reset, writes and wait on fast edges while the oscillator runs from its preset codes with vctrl held, and the release comes at about 35.7 ns. A light pre-run of the same stimulus finds the release, and the bench requires at least three 200 MHz reference edges before the releasing edge. At tt the step took 354 CPU s against 535 s for the old deck run beside it under the same load (-34%). The ten cycles after release cost about 294 s at 4.6 CPU s a ns and are the same in both decks, so half is out of reach without a larger step, which moves the tank frequency by about 0.45% at 6 ps (about 22 ps of phase a reference period), or fewer devices.
@@ -40,7 +40,7 @@ The loop bench therefore takes the specification's two runs at every corner. Ste
 
 ### Whole transistor loop at tt
 
-`make loop` runs the whole deck at tt from the same preset codes. A first run to just past the first pair finds its error, and the second run shifts the reference after the releasing edge so that the first pair is 150 ps apart, which leaves everything before that edge as it was. It then runs 100 reference cycles. The run at tt (commit 9e83c77, schematic) released with the first pair 150.2 ps apart and locked in 213.6 ns, settling to 18.5 ps of static phase error with vctrl at about 0.70 V. Every one of 99 fb periods held 32 VCO cycles, no cycle's charge had the wrong sign, and the power was 11.2 mW. It took 61 CPU minutes for 596 simulated ns. The same run from a fresh clone of commit 04e63a1, with the pump's filtered replica and the current-based sign reading, locked in 33.8 ns from a 150.2 ps first pair with 17.7 ps of static phase error, 0 wrong counts in 99 fb periods, no wrong sign in 59 judged cycles about a locked error of 18.3 ps, 11.6 mW and 22.5 mV of vctrl ripple within a reference cycle, in 2962 CPU s (doc/lock_whole_tt.png). The settling run at tt locked in 224.5 ns with 7.5 ps of static phase error (doc/lock_settle_tt.png).
+`make loop` runs the whole deck at tt from the same preset codes. A first run to just past the first pair finds its error, and the second run shifts the reference after the releasing edge so that the first pair is 150 ps apart, which leaves everything before that edge as it was. It then runs 100 reference cycles. The run at tt (commit 9e83c77, schematic) released with the first pair 150.2 ps apart and locked in 213.6 ns, settling to 18.5 ps of static phase error with vctrl at about 0.70 V. Every one of 99 fb periods held 32 VCO cycles, no cycle's charge had the wrong sign, and the power was 11.2 mW. It took 61 CPU minutes for 596 simulated ns. The same run from a fresh clone of commit 04e63a1, with the pump's filtered replica and the current-based sign reading, locked in 33.8 ns from a 150.2 ps first pair with 17.7 ps of static phase error, 0 wrong counts in 99 fb periods, no wrong sign in 59 judged cycles about a locked error of 18.3 ps, 11.6 mW and 22.5 mV of vctrl ripple within a reference cycle, in 2962 CPU s (doc/lock_whole_tt.png). The settling run at tt locked in 224.5 ns with 7.5 ps of static phase error in the CI run of commit 0ee1219, and in 84.5 ns with 8.8 ps in the CI run of commit 04e63a1 (doc/lock_settle_tt.png).
 
 ### CPU by bench
 
