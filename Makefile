@@ -23,7 +23,7 @@ build: logic models
 # Compile the logic for co-simulation
 # The transistor benches start from a settled operating point, so their copy waits 6 logic
 # cycles for the bias instead of 6400.
-logic: build/logic/coilclk_ctrl.vvp build/logic/coilclk_ctrl_bench.vvp
+logic: build/logic/coilclk_ctrl.vvp build/logic/coilclk_ctrl_bench.vvp build/logic/coilclk_ctrl_short.vvp
 
 build/logic/coilclk_ctrl.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(dir $@)
@@ -32,6 +32,13 @@ build/logic/coilclk_ctrl.vvp: $(LOGIC_SOURCES)
 build/logic/coilclk_ctrl_bench.vvp: $(LOGIC_SOURCES) Makefile
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s coilclk_ctrl -P coilclk_ctrl.BIAS_WAIT=6 -o $@ $(LOGIC_SOURCES)
+
+# Only the logic bench's cold start checks the bias wait, so its other cases run a copy that
+# waits 64 cycles, long enough for the writes they make before the sequence, and each saves
+# 63 us of simulated time.
+build/logic/coilclk_ctrl_short.vvp: $(LOGIC_SOURCES) Makefile
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s coilclk_ctrl -P coilclk_ctrl.BIAS_WAIT=64 -o $@ $(LOGIC_SOURCES)
 
 # Compile the Verilog-A models
 models: $(OSDI)

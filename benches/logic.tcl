@@ -1,0 +1,452 @@
+# Logic bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts logic_bench.tcl]
+source [file join $root scripts loop_fit.tcl]
+
+# Reference, window and logic settings
+set nominal 200e6
+set window {0.35 0.85}
+set reset_band 8
+set reset_amp_code 11
+set count_window 512
+set bias_wait 6400
+set reset_release 4e-9
+set max_step 2e-9
+set tail_slack 1
+set hold_ohms 1000
+set references_low 195e6
+set references_high 205e6
+
+proc say {message} {
+    puts stderr "logic: $message"
+    flush stderr
+}
+
+proc figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+    flush stdout
+}
+
+# Read the signoff environment
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists ::env($name)]} {
+        puts stderr "logic: $name is not set; run this bench through signoff"
+        exit 1
+    }
+}
+set run_dir $::env(SIGNOFF_DIR)
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set vdd $::env(SIGNOFF_VDD)
+file mkdir $run_dir
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Load only what a deck needs in its run folder
+proc write_spiceinit {directory kit_models} {
+    set lines [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue"]
+    if {$kit_models} {
+        set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+        foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+            lappend lines "osdi [file join $kit $model.osdi]"
+        }
+    }
+    write_file [file join $directory .spiceinit] "[join $lines \n]\n"
+}
+
+# Fill a deck template
+proc write_deck {template path substitutions} {
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+    set text [string map $substitutions $text]
+    if {[regexp {@[A-Z0-9_]+@} $text left]} {
+        error "$template: placeholder $left left unfilled"
+    }
+    write_file $path $text
+}
+
+# Run one deck and return its CPU seconds
+# ngspice exits 0 after many errors, so the log is searched as well.
+set total_cpu 0.0
+proc run_deck {deck kit_models} {
+    set directory [file dirname $deck]
+    set name [file rootname [file tail $deck]]
+    set log [file join $directory $name.log]
+    set times [file join $directory $name.cpu]
+    write_spiceinit $directory $kit_models
+    set here [pwd]
+    cd $directory
+    set status [catch {exec /usr/bin/time -f "%U %S" -o $times ngspice -b $deck >& $log} message]
+    cd $here
+    if {$status} {
+        error "$name: ngspice failed ($message), see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*warning:} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|fatal)|error:|aborted|timestep too small|singular matrix|cannot open file} $line]} {
+            error "$name: $line (see $log)"
+        }
+    }
+    set channel [open $times r]
+    lassign [read $channel] user system
+    close $channel
+    set cpu [expr {$user + $system}]
+    set ::total_cpu [expr {$::total_cpu + $cpu}]
+    return $cpu
+}
+
+# Figures printed by a deck as name = number
+proc deck_figures {log} {
+    set channel [open $log r]
+    set figures {}
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    close $channel
+    return $figures
+}
+
+# Step 1: block fits at the corner
+set fit_script [file join $root scripts logic_fit.tcl]
+if {![file exists $fit_script]} {
+    say "$fit_script is missing, so the model has no fitted blocks"
+    exit 1
+}
+source $fit_script
+if {[catch {logic_fit::measure $run_dir $header $netlist $vdd} fit]} {
+    say "the block fits failed: $fit"
+    exit 1
+}
+if {[catch {logic_bench::check_fit $fit} message]} {
+    say "the block fits are incomplete: $message"
+    exit 1
+}
+set fit_cpu [expr {[dict exists $fit cpu] ? [dict get $fit cpu] : 0.0}]
+figure fit_cpu_s $fit_cpu %.1f
+
+# Step 2: loop filter and the wiring on vctrl at the corner
+set filter_dir [file join $run_dir filter]
+file mkdir $filter_dir
+write_file [file join $filter_dir part.spice] [loop_fit::part_netlist [file join $root circuits coilclk.spice] \
+    coilclk filter_part {loop_filter} {vss vctrl}]
+set deck [file join $filter_dir filter.sp]
+write_deck [file join $root benches logic filter.sp] $deck [list \
+    @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $filter_dir part.spice]]
+if {[catch {run_deck $deck 1} filter_cpu]} {
+    say "the filter run failed: $filter_cpu"
+    exit 1
+}
+set filter [deck_figures [file join $filter_dir filter.log]]
+foreach name {r_ohm c1_f c2_f} {
+    if {![dict exists $filter $name] || [dict get $filter $name] <= 0} {
+        say "the filter run printed no positive $name"
+        exit 1
+    }
+}
+figure filter_r_kohm [expr {[dict get $filter r_ohm] / 1e3}] %.3f
+figure filter_c1_pf [expr {[dict get $filter c1_f] * 1e12}] %.3f
+figure filter_c2_pf [expr {[dict get $filter c2_f] * 1e12}] %.4f
+
+# Step 3: model tables and the fitted deck values
+set model_dir [file join $run_dir model]
+file mkdir $model_dir
+write_file [file join $model_dir amplitude.tbl] [logic_bench::amplitude_table $fit]
+write_file [file join $model_dir up.tbl] [logic_bench::pump_table $fit up $vdd]
+write_file [file join $model_dir down.tbl] [logic_bench::pump_table $fit down $vdd]
+write_file [file join $model_dir start.txt] "* power_on rst_n\n0 1s 1s\n0.5e-9 1s 0s\n1.0e-9 0s 0s\n$reset_release 0s 1s\n"
+set common [concat [logic_bench::model_substitutions $fit $vdd $nominal $max_step] [list \
+    @ROOT@ $root @START@ [file join $model_dir start.txt] \
+    @AMPLITUDE_TABLE@ [file join $model_dir amplitude.tbl] \
+    @PUMP_UP@ [file join $model_dir up.tbl] @PUMP_DOWN@ [file join $model_dir down.tbl] \
+    @HOLD_OHMS@ $hold_ohms @R_FILTER@ [dict get $filter r_ohm] \
+    @C1_FILTER@ [dict get $filter c1_f] @C2_FILTER@ [dict get $filter c2_f]]]
+
+# Records every case writes
+set signals {ref_d fb_d clk_d chain_rst_d band3_d band2_d band1_d band0_d tail5_d tail4_d tail3_d
+             tail2_d tail1_d tail0_d amp3_d amp2_d amp1_d amp0_d hold_d cp_en_d det_en_d div_rst_d
+             cmp_d win_bad_d locked_d cal_done_d cal_fail_d write_d}
+set record [list "eprvcd [join $signals { }] > logic.vcd" \
+    "linearize v(vctrl) v(filter_zero) v(frequency) v(amplitude)" \
+    "wrdata analog.txt v(vctrl) v(filter_zero) v(frequency) v(amplitude)"]
+
+# Step 4: the cases, chosen from the model
+
+# Search code: the first calibration in the reset band at the reset target
+set vpreset [dict get $fit vpreset]
+set search_tail [logic_bench::lowest_tail $fit $reset_band $reset_amp_code 1.0]
+
+# Reference at a band edge: a quarter of the way from band k+1 to band k, where four trials keep
+# band k and the fifth moves to k+1
+set edge_choice ""
+for {set band 0} {$band < 15} {incr band} {
+    set fast [logic_bench::frequency $fit $band $vpreset [logic_bench::amplitude $fit $band $search_tail]]
+    set slow [logic_bench::frequency $fit [expr {$band + 1}] $vpreset [logic_bench::amplitude $fit [expr {$band + 1}] $search_tail]]
+    set reference [expr {($slow + 0.25 * ($fast - $slow)) / 32.0}]
+    if {$reference < $references_low || $reference > $references_high} {
+        continue
+    }
+    set search [logic_bench::emulate_search $fit $search_tail 1.0 $vpreset $reference]
+    if {[dict get $search four_trials] == $band && [dict get $search chosen] == $band + 1} {
+        if {$edge_choice eq "" || abs($reference - $nominal) < abs([lindex $edge_choice 0] - $nominal)} {
+            set edge_choice [list $reference $band]
+        }
+    }
+}
+
+# Reference midway between the two adjacent bands furthest apart at their calibrated codes
+set middle_choice ""
+for {set band 0} {$band < 15} {incr band} {
+    set pair {}
+    foreach k [list $band [expr {$band + 1}]] {
+        set tail [logic_bench::lowest_tail $fit $k $reset_amp_code 1.0]
+        lappend pair [logic_bench::frequency $fit $k $vpreset [logic_bench::amplitude $fit $k $tail]]
+    }
+    lassign $pair fast slow
+    set reference [expr {sqrt($fast * $slow) / 32.0}]
+    if {$reference < $references_low || $reference > $references_high} {
+        continue
+    }
+    if {$middle_choice eq "" || $fast / $slow > [lindex $middle_choice 2]} {
+        set middle_choice [list $reference $band [expr {$fast / $slow}]]
+    }
+}
+
+# Amplitude scales for the failed calibrations
+set full_scale {}
+set lowest_code {}
+for {set band 0} {$band < 16} {incr band} {
+    lappend full_scale [logic_bench::amplitude $fit $band 63]
+    lappend lowest_code [logic_bench::amplitude $fit $band 0]
+}
+set weak_scale [expr {0.8 * [logic_bench::target $reset_amp_code] / [tcl::mathfunc::max {*}$full_scale]}]
+set strong_scale [expr {1.25 * [logic_bench::target 0] / [tcl::mathfunc::min {*}$lowest_code]}]
+
+# Band the model reaches best at the nominal reference, and a far band for the manual writes
+set best_band ""
+for {set band 0} {$band < 16} {incr band} {
+    set tail [logic_bench::lowest_tail $fit $band 8 1.0]
+    set needed [logic_bench::vctrl_for $fit $band [logic_bench::amplitude $fit $band $tail] [expr {32 * $nominal}]]
+    if {$needed ne "" && ($best_band eq "" || abs($needed - 0.6) < abs([lindex $best_band 1] - 0.6))} {
+        set best_band [list $band $needed]
+    }
+}
+set manual_band [lindex $best_band 0]
+set far_band [expr {($manual_band + 8) % 16}]
+
+# Phase step: the reference runs 20% fast for phase_step_time, 2.2 ns at 205 MHz
+set phase_step_time [expr {2.2e-9 / 0.2}]
+
+set vvp_full [file join $root build logic coilclk_ctrl.vvp]
+set vvp_short [file join $root build logic coilclk_ctrl_short.vvp]
+set cases [list \
+    [dict create name case1 label "cold start at 200 MHz" vvp $vvp_full reference $nominal scale 1.0 limit 130e-6 \
+        steps {{until locked} {mark locked} {until after 1e-6}}] \
+    [dict create name case2 label "205 MHz" vvp $vvp_short reference 205e6 scale 1.0 limit 60e-6 \
+        steps {{until locked} {mark locked} {until after 1e-6}}] \
+    [dict create name case3 label "band edge" vvp $vvp_short reference [lindex $edge_choice 0] scale 1.0 limit 60e-6 \
+        steps {{until locked} {mark locked} {until after 1e-6}}] \
+    [dict create name case4 label "midway between bands" vvp $vvp_short reference [lindex $middle_choice 0] scale 1.0 limit 70e-6 \
+        steps {{until locked} {mark locked} {until after 1e-6}}] \
+    [dict create name case5_weak label "weak tank" vvp $vvp_short reference $nominal scale $weak_scale limit 60e-6 \
+        steps {{until released} {until after 0.3e-6}}] \
+    [dict create name case5_strong label "strong tank" vvp $vvp_short reference $nominal scale $strong_scale limit 60e-6 \
+        steps {{until time 100e-9} {write 2 0} {until released} {until after 0.3e-6}}] \
+    [dict create name case6 label "register writes" vvp $vvp_short reference $nominal scale 1.0 limit 90e-6 \
+        steps [list {until calibrating} {until calibrated} {until after 3e-6} {write 2 14} \
+                   {until locked} {until after 0.3e-6} {write 2 8} {until unlocked} {until locked} {until after 0.3e-6} \
+                   [list write 1 $far_band] {write 0 1} [list write 1 $manual_band] \
+                   {until locked} {until after 0.5e-6}]] \
+    [dict create name case7 label "195 MHz, loss of lock and relock" vvp $vvp_short reference 195e6 scale 1.0 limit 140e-6 \
+        steps [list {until locked} {mark locked} {until after 0.5e-6} {reference 205e6} {mark step} \
+                   {until unlocked} {until locked} {mark relocked} {until after 0.5e-6} \
+                   {reference 246e6} {mark phase} [list until after $phase_step_time] {reference 205e6} {mark phase_end} \
+                   {until unlocked} {until locked} {mark phase_relocked} {until after 0.5e-6}]]]
+
+figure search_tail $search_tail %d
+if {$edge_choice ne ""} {
+    figure case3_reference_mhz [expr {[lindex $edge_choice 0] / 1e6}] %.4f
+    figure case3_four_trial_band [lindex $edge_choice 1] %d
+}
+if {$middle_choice ne ""} {
+    figure case4_reference_mhz [expr {[lindex $middle_choice 0] / 1e6}] %.4f
+    figure case4_band_step_pct [expr {([lindex $middle_choice 2] - 1) * 100}] %.3f
+}
+
+set failures 0
+set cases_run 0
+set broken 0
+set case_cpu 0.0
+
+# Count a case's verdicts and print the failed ones
+proc judge {label outcome} {
+    lassign $outcome results figures
+    foreach result $results {
+        lassign $result name passed message
+        if {!$passed} {
+            incr ::failures
+            say "$label: FAIL $name: $message"
+        }
+    }
+    return $figures
+}
+
+# Print a case's figures under its name
+proc case_figures {name figures {keys {}}} {
+    dict for {key value} $figures {
+        if {[llength $keys] && $key ni $keys} {
+            continue
+        }
+        if {[string is double -strict $value]} {
+            figure ${name}_$key $value
+        }
+    }
+}
+
+# Run the cases named on the command line, or every case
+if {[llength $argv]} {
+    set cases [lmap case $cases {expr {[dict get $case name] in $argv ? $case : [continue]}}]
+}
+
+foreach case $cases {
+    dict with case {}
+    incr cases_run
+    set directory [file join $run_dir $name]
+    file mkdir $directory
+    say "$name: $label"
+    if {$reference eq ""} {
+        incr failures
+        incr broken
+        say "$name: FAIL reference: the model gives no reference for this case within [expr {$references_low / 1e6}]-[expr {$references_high / 1e6}] MHz"
+        continue
+    }
+
+    # Run the case
+    set deck [file join $directory loop.sp]
+    if {[catch {
+        write_deck [file join $root benches logic loop.sp] $deck [concat $common [list \
+            @VVP@ $vvp @REFERENCE_OFFSET@ [format %.9g [expr {($reference - $nominal) / 1e9}]] \
+            @REFERENCE_LOW@ [format %.9e [expr {$nominal - 1e8}]] @REFERENCE_HIGH@ [format %.9e [expr {$nominal + 1e8}]] \
+            @AMPLITUDE_SCALE@ [format %.6g $scale] \
+            @CONTROL@ [logic_bench::control_script $steps $limit $reference $nominal $vdd $max_step $record]]]
+        set cpu [run_deck $deck 0]
+        set log [deck_figures [file join $directory loop.log]]
+        set records [logic_bench::read_vcd [file join $directory logic.vcd]]
+        set rows [logic_bench::read_analog [file join $directory analog.txt]]
+        set summary [logic_bench::summarize $records]
+        foreach needed {timed_out_step stop_time} {
+            if {![dict exists $log $needed]} {
+                error "the run printed no $needed"
+            }
+        }
+    } message]} {
+        incr failures
+        incr broken
+        say "$name: FAIL run: $message"
+        continue
+    }
+    set case_cpu [expr {$case_cpu + $cpu}]
+    set stop [dict get $log stop_time]
+
+    # Drop the rows that linearize pads past the last stop
+    set rows [logic_bench::rows_between $rows 0 $stop]
+    set stuck [expr {int([dict get $log timed_out_step])}]
+    if {$stuck} {
+        incr failures
+        say "$name: FAIL steps: the run reached its limit waiting on step $stuck, '[lindex $steps $stuck-1]'"
+    }
+    say [format "%s: %.1f us simulated in %.1f CPU s" $name [expr {$stop * 1e6}] $cpu]
+    figure ${name}_cpu_s $cpu %.1f
+    figure ${name}_simulated_us [expr {$stop * 1e6}] %.2f
+    set context [dict create reference $reference scale $scale window $window tail_slack $tail_slack]
+
+    # Codes that must not move during a sweep, in every case
+    judge $name [logic_bench::sweep_checks $summary 0 $stop]
+
+    switch -glob -- $name {
+        case1 {
+            case_figures $name [judge $name [logic_bench::wait_checks $summary $reset_release $bias_wait]]
+            judge $name [logic_bench::sequence_checks $summary $reset_release $stop $reset_band $count_window]
+            set figures [judge $name [logic_bench::end_checks $summary $rows $fit $reset_release $stop $context]]
+            case_figures $name $figures {band tail lock_after_release_us release_error_ps model_release_delay_ps model_vctrl_v vctrl_v}
+            if {[dict exists $figures lock_time]} {
+                figure lock_time_us [expr {([dict get $figures lock_time] - $reset_release) * 1e6}] %.3f
+                figure lock_after_release_us [dict get $figures lock_after_release_us] %.3f
+            }
+            if {[dict exists $figures release_error_ps]} {
+                figure release_error_ps [dict get $figures release_error_ps] %.1f
+            }
+        }
+        case2 - case3 - case4 {
+            set sequence [judge $name [logic_bench::sequence_checks $summary $reset_release $stop $reset_band $count_window]]
+            case_figures $name $sequence
+            set figures [judge $name [logic_bench::end_checks $summary $rows $fit $reset_release $stop $context]]
+            case_figures $name $figures {band tail lock_after_release_us release_error_ps model_vctrl_v vctrl_v}
+        }
+        case5_weak {
+            case_figures $name [judge $name [logic_bench::failed_calibration_checks $summary $reset_release $stop 63]]
+        }
+        case5_strong {
+            set first [lindex [dict get $summary calibrations] 0]
+            judge $name [list [list [logic_bench::verdict written_target \
+                [expr {$first ne "" && [dict get $first amp_code] == 0}] "the first calibration does not run at the written target 0"]] {}]
+            case_figures $name [judge $name [logic_bench::failed_calibration_checks $summary $reset_release $stop 0]]
+        }
+        case6 {
+            set writes [dict get $summary writes]
+            if {[llength $writes] != 5} {
+                judge $name [list [list [logic_bench::verdict writes 0 "[llength $writes] write pulses, 5 expected"]] {}]
+            } else {
+                lassign $writes amp_held amp_prompt band_far manual band_held
+                case_figures ${name}_held_target [judge "$name held target" \
+                    [logic_bench::held_write_checks $summary $amp_held amp_code 14 $fit $scale $tail_slack]]
+                case_figures ${name}_prompt_target [judge "$name prompt target" \
+                    [logic_bench::prompt_write_checks $summary $amp_prompt amp_code 8 $fit $scale $tail_slack 8]]
+                case_figures ${name}_prompt_band [judge "$name prompt band" \
+                    [logic_bench::prompt_write_checks $summary $manual band $far_band $fit $scale $tail_slack 8]]
+                case_figures ${name}_held_band [judge "$name held band" \
+                    [logic_bench::held_write_checks $summary $band_held band $manual_band $fit $scale $tail_slack]]
+                set figures [judge $name [logic_bench::end_checks $summary $rows $fit $band_held $stop $context]]
+                case_figures $name $figures {band tail lock_after_release_us}
+            }
+        }
+        case7 {
+            foreach mark {step phase phase_end} {
+                if {![dict exists $log mark_$mark]} {
+                    dict set log mark_$mark $stop
+                }
+            }
+            set step [dict get $log mark_step]
+            set phase [dict get $log mark_phase]
+            set before [dict merge $context [dict create reference 195e6]]
+            set figures [judge "$name at 195 MHz" [logic_bench::end_checks $summary $rows $fit $reset_release $step $before]]
+            case_figures case2_195 $figures {band tail lock_after_release_us release_error_ps model_vctrl_v vctrl_v}
+            case_figures $name [judge "$name reference step" [logic_bench::relock_checks $summary $step $phase 1100]]
+            set after [dict merge $context [dict create reference 205e6]]
+            set figures [judge "$name at 205 MHz" [logic_bench::end_checks $summary $rows $fit $step $phase $after]]
+            case_figures ${name}_205 $figures {band tail}
+            case_figures $name [judge "$name phase step" [logic_bench::phase_step_checks $summary $phase $stop]]
+            if {![catch {logic_bench::phase_step_size [dict get $summary ref_edges] $phase [dict get $log mark_phase_end]} size]} {
+                figure ${name}_phase_step_ns [expr {[lindex $size 0] * 1e9}] %.3f
+            }
+        }
+    }
+}
+
+figure cases $cases_run %d
+figure failures $failures %d
+figure cpu_s [expr {$fit_cpu + $total_cpu}] %.1f
+figure cases_cpu_s $case_cpu %.1f
+exit [expr {$broken ? 1 : 0}]
