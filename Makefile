@@ -21,8 +21,9 @@ deps:
 build: logic models
 
 # Compile the logic for co-simulation
-# The transistor benches start from a settled operating point, so their copy waits 6 logic
-# cycles for the bias instead of 6400.
+# The transistor benches start from a settled operating point and write their band during the
+# bias wait, with the amplitude bench's switch terminals settled by initial condition, so their
+# copy waits 6 logic cycles for the bias instead of 6400 and 1 after a band change instead of 100.
 logic: build/logic/coilclk_ctrl.vvp build/logic/coilclk_ctrl_bench.vvp
 
 build/logic/coilclk_ctrl.vvp: $(LOGIC_SOURCES)
@@ -31,7 +32,7 @@ build/logic/coilclk_ctrl.vvp: $(LOGIC_SOURCES)
 
 build/logic/coilclk_ctrl_bench.vvp: $(LOGIC_SOURCES) Makefile
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -s coilclk_ctrl -P coilclk_ctrl.BIAS_WAIT=6 -o $@ $(LOGIC_SOURCES)
+	$(IVERILOG) -g2012 -s coilclk_ctrl -P coilclk_ctrl.BIAS_WAIT=6 -P coilclk_ctrl.BAND_WAIT=1 -o $@ $(LOGIC_SOURCES)
 
 # Compile the Verilog-A models
 models: $(OSDI)

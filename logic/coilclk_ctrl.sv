@@ -2,10 +2,11 @@
 
 `timescale 1ns / 1ps
 
-// BIAS_WAIT is overridden only by the transistor benches, whose bias starts settled from the
-// operating point.
+// BIAS_WAIT and BAND_WAIT are overridden only by the transistor benches, which start from a
+// settled operating point and write their band during the bias wait.
 module coilclk_ctrl #(
-    parameter int BIAS_WAIT = 6400
+    parameter int BIAS_WAIT = 6400,
+    parameter int BAND_WAIT = 100
 ) (
     input  logic       clk_logic,
     input  logic       rst_n,
@@ -72,15 +73,24 @@ module coilclk_ctrl #(
         S_RUN     = 3'd5
     } state_t;
 
-    typedef enum logic [1:0] {
-        CAL_SETTLE  = 2'd0,
-        CAL_COARSE  = 2'd1,
-        CAL_FINE    = 2'd2,
-        CAL_CONFIRM = 2'd3
+    typedef enum logic [2:0] {
+        CAL_SETTLE  = 3'd0,
+        CAL_COARSE  = 3'd1,
+        CAL_FINE    = 3'd2,
+        CAL_CONFIRM = 3'd3,
+        CAL_BAND    = 3'd4
     } cal_phase_t;
+
+    // Step that follows a calibration
+    typedef enum logic [1:0] {
+        NEXT_RELEASE = 2'd0,
+        NEXT_SEARCH  = 2'd1,
+        NEXT_RECOUNT = 2'd2
+    } cal_next_t;
 
     state_t     state;
     cal_phase_t cal_phase;
+    cal_next_t  cal_next;
 
     assign ldo_en = 1'b1;
 
@@ -243,7 +253,7 @@ module coilclk_ctrl #(
     logic        search_neighbour;
     logic [3:0]  best_band;
     logic [10:0] best_distance;
-    logic        recount_pending;
+    logic        count_due;
     logic [2:0]  cal_timer;
     logic [5:0]  fine_upper;
     logic [10:0] last_count;
@@ -260,7 +270,10 @@ module coilclk_ctrl #(
     logic [5:0] tail_next;
 
     always_comb begin
-        cal_sample = (cal_phase != CAL_SETTLE) || (cal_timer == 3'(AMP_SETTLE - 1));
+        if (cal_phase == CAL_SETTLE)
+            cal_sample = (cal_timer == 3'(AMP_SETTLE - 1));
+        else
+            cal_sample = (cal_phase != CAL_BAND);
         cal_finish = 1'b0;
         cal_failed = 1'b0;
         tail_next  = tail;
@@ -291,11 +304,12 @@ module coilclk_ctrl #(
                 end else
                     tail_next = tail - 6'd1;
             end
-            default: begin
+            CAL_CONFIRM: begin
                 cal_finish = 1'b1;
                 if (!cmp_out && tail != TAIL_FULL)
                     tail_next = tail + 6'd1;
             end
+            default: ;
         endcase
 
         cal_finish = cal_finish && cal_sample;
@@ -311,13 +325,24 @@ module coilclk_ctrl #(
     logic       enter_release;
     logic       enter_preset;
     logic [3:0] cal_band;
+    cal_next_t  cal_after;
+    logic [3:0] band_next;
+    logic       band_wait;
     logic [3:0] search_resolved;
     logic [3:0] search_other;
+    logic       run_window;
+    logic       count_lost;
 
     // A preset loop runs uncalibrated, so its amplitude target waits, and its tail code is
     // applied while running without a new release.
     assign pending = (!preset && (amp_reg != amp_code)) || (manual && (band_reg != band));
     assign wait_done = (wait_timer == 13'(BIAS_WAIT - 1));
+
+    // Every window that starts in S_RUN counts, the first after release too. The phase settles
+    // within about 1 us of release, and a phase error that stays inside one reference period
+    // moves a 512-cycle count by at most one edge, so only a loop that slips cycles reads more
+    // than LOCK_TOLERANCE off.
+    assign count_lost = window_done && run_window && (count_distance > 11'(LOCK_TOLERANCE));
 
     always_comb begin
         search_resolved = band_up ? band : (band & ~(4'b0001 << search_bit));
@@ -329,6 +354,9 @@ module coilclk_ctrl #(
             search_other = search_resolved + 4'd1;
     end
 
+    // The automatic sequence calibrates in the reset band and searches at that tail code,
+    // because the oscillator runs 2.6-2.8% faster at the calibrated amplitude than at full
+    // scale, about 2.5 band steps.
     always_comb begin
         enter_search  = 1'b0;
         enter_cal     = 1'b0;
@@ -337,6 +365,7 @@ module coilclk_ctrl #(
         enter_preset  = 1'b0;
         sequence_end  = 1'b0;
         cal_band      = band;
+        cal_after     = NEXT_RELEASE;
 
         if (restart && state != S_WAIT) begin
             if (restart_preset)
@@ -344,34 +373,52 @@ module coilclk_ctrl #(
             else if (restart_manual) begin
                 enter_cal = 1'b1;
                 cal_band  = band_reg;
-            end else
-                enter_search = 1'b1;
+            end else begin
+                enter_cal = 1'b1;
+                cal_band  = BAND_RESET;
+                cal_after = NEXT_SEARCH;
+            end
         end else begin
             case (state)
                 // Every mode waits for the bias and LDO before the oscillator is used.
-                S_WAIT, S_SEARCH: begin
-                    if (state == S_WAIT && !wait_done)
+                S_WAIT: begin
+                    if (!wait_done)
                         ;
                     else if (preset)
                         enter_preset = 1'b1;
                     else if (manual) begin
                         enter_cal = 1'b1;
                         cal_band  = band_reg;
-                    end else if (state == S_WAIT) begin
-                        enter_search = 1'b1;
+                    end else begin
+                        enter_cal = 1'b1;
+                        cal_band  = BAND_RESET;
+                        cal_after = NEXT_SEARCH;
+                    end
+                end
+                S_SEARCH: begin
+                    if (preset)
+                        enter_preset = 1'b1;
+                    else if (manual) begin
+                        enter_cal = 1'b1;
+                        cal_band  = band_reg;
                     end else if (window_result && search_neighbour) begin
                         enter_cal = 1'b1;
                         cal_band  = (count_distance < best_distance) ? band : best_band;
+                        cal_after = NEXT_RECOUNT;
                     end
                 end
                 S_CAL: begin
                     if (cal_finish) begin
-                        if (recount_pending && !manual)
+                        if (cal_next == NEXT_SEARCH && !manual)
+                            enter_search = 1'b1;
+                        else if (cal_next == NEXT_RECOUNT && !manual)
                             enter_recount = 1'b1;
                         else
                             sequence_end = 1'b1;
                     end
                 end
+                // A move is calibrated once more and released without a second recount, so
+                // the sequence ends even with the reference midway between two bands.
                 S_RECOUNT: begin
                     if (window_result) begin
                         if (count_distance > 11'(BAND_HALF_STEP) && band_up && band != 4'd15) begin
@@ -384,8 +431,16 @@ module coilclk_ctrl #(
                             sequence_end = 1'b1;
                     end
                 end
+                // A count off by more than LOCK_TOLERANCE means that the loop cannot reach the
+                // reference in this band, so the automatic mode searches again without the bias
+                // wait. A loss through win_bad alone is left to the loop, and manual and preset
+                // loops never restart on their own.
                 S_RUN: begin
-                    if (pending && preset)
+                    if (count_lost && !manual) begin
+                        enter_cal = 1'b1;
+                        cal_band  = BAND_RESET;
+                        cal_after = NEXT_SEARCH;
+                    end else if (pending && preset)
                         enter_preset = 1'b1;
                     else if (pending) begin
                         enter_cal = 1'b1;
@@ -406,6 +461,43 @@ module coilclk_ctrl #(
         end
     end
 
+    always_comb begin
+        if (enter_search)
+            band_next = 4'b1000;
+        else if (enter_cal)
+            band_next = cal_band;
+        else if (enter_preset || state == S_WAIT)
+            band_next = band_reg;
+        else if (state == S_SEARCH && window_result && search_bit != 2'd0)
+            band_next = search_resolved | (4'b0001 << (search_bit - 2'd1));
+        else if (state == S_SEARCH && window_result)
+            band_next = search_other;
+        else
+            band_next = band;
+    end
+
+    // Band switch settling
+    // The switch terminals of a cleared bank bit float and self-bias over hundreds of ns (a time
+    // constant of 100-150 ns at full scale in band 0), and the off switches load the tank
+    // meanwhile. A calibration or count therefore starts BAND_WAIT cycles (1 us) after a band
+    // change, about seven of those time constants and still three if the drift at the calibrated
+    // amplitude is twice as slow. COUNT_SETTLE follows the wait and covers only the synchroniser
+    // and a tail step.
+    logic [$clog2(BAND_WAIT + 1) - 1:0] band_timer;
+    logic                               band_settled;
+
+    always_ff @(posedge clk_logic or negedge reset_n) begin
+        if (!reset_n)
+            band_timer <= '0;
+        else if (band_next != band)
+            band_timer <= $bits(band_timer)'(BAND_WAIT - 1);
+        else if (band_timer != '0)
+            band_timer <= band_timer - 1'b1;
+    end
+
+    assign band_settled = (band_timer == '0);
+    assign band_wait    = (band_next != band) || !band_settled;
+
     // Sequencer
     always_ff @(posedge clk_logic or negedge reset_n) begin
         if (!reset_n) begin
@@ -425,13 +517,15 @@ module coilclk_ctrl #(
             search_neighbour <= 1'b0;
             best_band        <= '0;
             best_distance    <= '0;
-            recount_pending  <= 1'b0;
+            cal_next         <= NEXT_RELEASE;
+            count_due        <= 1'b0;
             cal_phase        <= CAL_SETTLE;
             cal_timer        <= '0;
             fine_upper       <= TAIL_FULL;
             last_count       <= 11'(COUNT_WINDOW);
         end else begin
             window_start <= 1'b0;
+            band         <= band_next;
 
             if (window_done)
                 last_count <= window_count;
@@ -444,49 +538,52 @@ module coilclk_ctrl #(
                 cal_fail <= cal_failed;
             end
 
+            // Search at the tail code of the calibration just finished, whose status is
+            // cleared because only the calibration in the chosen band reports.
             if (enter_search) begin
                 state            <= S_SEARCH;
-                band             <= 4'b1000;
                 search_bit       <= 2'd3;
                 search_neighbour <= 1'b0;
-                recount_pending  <= 1'b0;
-                tail             <= TAIL_FULL;
                 hold             <= 1'b1;
                 cp_en            <= 1'b0;
                 det_en           <= 1'b0;
                 div_rst          <= 1'b0;
                 cal_done         <= 1'b0;
                 cal_fail         <= 1'b0;
-                window_start     <= 1'b1;
+                window_start     <= !band_wait;
+                count_due        <= band_wait;
             end else if (enter_cal) begin
                 state           <= S_CAL;
-                band            <= cal_band;
                 amp_code        <= amp_reg;
-                recount_pending <= (state == S_SEARCH) && !manual && !restart;
+                cal_next        <= cal_after;
                 hold            <= 1'b1;
                 cp_en           <= 1'b0;
-                det_en          <= 1'b1;
+                det_en          <= !band_wait;
                 div_rst         <= 1'b0;
                 cal_done        <= 1'b0;
                 cal_fail        <= 1'b0;
-                cal_phase       <= CAL_SETTLE;
                 cal_timer       <= '0;
                 fine_upper      <= TAIL_FULL;
+                count_due       <= 1'b0;
+                if (band_wait)
+                    cal_phase <= CAL_BAND;
+                else
+                    cal_phase <= CAL_SETTLE;
             end else if (enter_recount) begin
                 state           <= S_RECOUNT;
-                recount_pending <= 1'b0;
-                window_start    <= 1'b1;
+                window_start    <= !band_wait;
+                count_due       <= band_wait;
             end else if (enter_preset) begin
-                state    <= S_RELEASE;
-                band     <= band_reg;
-                amp_code <= amp_reg;
-                tail     <= tail_reg;
-                hold     <= 1'b1;
-                cp_en    <= 1'b0;
-                det_en   <= 1'b0;
-                div_rst  <= 1'b1;
-                cal_done <= 1'b0;
-                cal_fail <= 1'b0;
+                state     <= S_RELEASE;
+                amp_code  <= amp_reg;
+                tail      <= tail_reg;
+                hold      <= 1'b1;
+                cp_en     <= 1'b0;
+                det_en    <= 1'b0;
+                div_rst   <= 1'b1;
+                cal_done  <= 1'b0;
+                cal_fail  <= 1'b0;
+                count_due <= 1'b0;
             end else if (enter_release) begin
                 state   <= S_RELEASE;
                 div_rst <= 1'b1;
@@ -496,7 +593,6 @@ module coilclk_ctrl #(
                     // release finds it settled. Calibration keeps this code until shortly before
                     // its first decision, which is made at full scale.
                     S_WAIT: begin
-                        band       <= band_reg;
                         amp_code   <= amp_reg;
                         tail       <= tail_reg;
                         wait_timer <= wait_timer + 13'd1;
@@ -504,25 +600,32 @@ module coilclk_ctrl #(
 
                     S_SEARCH: begin
                         if (window_result) begin
-                            if (search_bit != 2'd0) begin
-                                band       <= search_resolved | (4'b0001 << (search_bit - 2'd1));
+                            if (search_bit != 2'd0)
                                 search_bit <= search_bit - 2'd1;
-                            end else begin
+                            else begin
                                 best_band        <= band;
                                 best_distance    <= count_distance;
-                                band             <= search_other;
                                 search_neighbour <= 1'b1;
                             end
+                            window_start <= !band_wait;
+                            count_due    <= band_wait;
+                        end else if (count_due && band_settled) begin
                             window_start <= 1'b1;
+                            count_due    <= 1'b0;
                         end
                     end
 
-                    // Hold the previous code through the detector's settling and raise the
-                    // tail to full scale only for the last cycles before the first decision.
-                    // Full scale can take the tank above the oxide rating in the low bands at
-                    // ff, and the tank and detector follow the rise within these cycles.
+                    // Hold the previous code through the band wait and the detector's settling,
+                    // and raise the tail to full scale only for the last cycles before the first
+                    // decision. Full scale can take the tank above the oxide rating in the low
+                    // bands at ff, and the tank and detector follow the rise within these cycles.
                     S_CAL: begin
-                        if (cal_phase == CAL_SETTLE) begin
+                        if (cal_phase == CAL_BAND) begin
+                            if (band_settled) begin
+                                det_en    <= 1'b1;
+                                cal_phase <= CAL_SETTLE;
+                            end
+                        end else if (cal_phase == CAL_SETTLE) begin
                             if (cal_sample) begin
                                 tail      <= tail_next;
                                 cal_phase <= CAL_COARSE;
@@ -551,6 +654,13 @@ module coilclk_ctrl #(
                         state   <= S_RUN;
                     end
 
+                    S_RECOUNT: begin
+                        if (count_due && band_settled) begin
+                            window_start <= 1'b1;
+                            count_due    <= 1'b0;
+                        end
+                    end
+
                     S_RUN: begin
                         if (preset)
                             tail <= tail_reg;
@@ -562,31 +672,28 @@ module coilclk_ctrl #(
         end
     end
 
-    assign window_free_run = (state == S_RUN);
+    assign window_free_run = (state == S_RUN) && band_settled;
 
     // Lock detection
     logic [4:0] clean_count;
     logic [1:0] bad_count;
-    logic       window_clean;
 
     always_ff @(posedge clk_logic or negedge reset_n) begin
         if (!reset_n) begin
-            locked       <= 1'b0;
-            clean_count  <= '0;
-            bad_count    <= '0;
-            window_clean <= 1'b0;
+            locked      <= 1'b0;
+            clean_count <= '0;
+            bad_count   <= '0;
+            run_window  <= 1'b0;
         end else if (state != S_RUN) begin
-            locked       <= 1'b0;
-            clean_count  <= '0;
-            bad_count    <= '0;
-            window_clean <= 1'b0;
+            locked      <= 1'b0;
+            clean_count <= '0;
+            bad_count   <= '0;
+            run_window  <= 1'b0;
         end else begin
             if (window_free_run && !window_busy)
-                window_clean <= locked;
-            else if (!locked)
-                window_clean <= 1'b0;
+                run_window <= 1'b1;
 
-            if (window_done && window_clean && count_distance > 11'(LOCK_TOLERANCE)) begin
+            if (count_lost) begin
                 locked      <= 1'b0;
                 clean_count <= '0;
             end else if (win_bad_sync[1]) begin
