@@ -21,7 +21,7 @@ set planted {
     "if (!cmp_out) begin\n\\1tail_next = tail + 6'd1;\n\\1cal_finish = 1'b1;\n\\2end else if (tail == 6'd0)"
     full_scale_wait
     {the tail goes to full scale as the calibration starts.}
-    {(\n(\s*)hold            <= 1'b1;\n\s*cp_en           <= 1'b0;\n\s*det_en          <= 1'b1;)}
+    {(\n(\s*)hold            <= 1'b1;\n\s*cp_en           <= 1'b0;\n\s*det_en          <= !band_wait;)}
     "\n\\2tail            <= TAIL_FULL;\\1"
     wrapped_full_scale
     {a low second reading at full scale wraps the tail to code 0.}

@@ -21,7 +21,7 @@ set planted {
     "\n\\1if (div_rst == 1'b0) begin hold <= 1'b0; cp_en <= 1'b1; state <= S_RUN; end"
     skipped_wait
     {a preset release no longer waits for the bias.}
-    {if \(state == S_WAIT && !wait_done\)\n\s*;\n\s*else if \(preset\)}
+    {if \(!wait_done\)\n\s*;\n\s*else if \(preset\)}
     "if (preset)"
 }
 foreach {name comment pattern replacement} $planted {

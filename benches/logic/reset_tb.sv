@@ -160,7 +160,8 @@ module reset_tb;
         // Switch to manual band mode and restart
         write_register(4'h1, 8'd3);
         write_register(4'h0, 8'h03);
-        repeat (12) @(posedge clk_logic);
+        wait (det_en === 1'b1);
+        repeat (3) @(posedge clk_logic);
         $display("manual calibration running: det_en %b, band %0d, tail %0d", det_en, band, tail);
 
         // Reset again in the middle of the calibration
