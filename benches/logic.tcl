@@ -11,12 +11,19 @@ set reset_band 8
 set reset_amp_code 11
 set count_window 512
 set bias_wait 6400
+set research_cycles 1200
+set band_wait 100
+set response_cycles 8
 set reset_release 4e-9
 set max_step 2e-9
 set tail_slack 1
 set hold_ohms 1000
 set references_low 195e6
 set references_high 205e6
+set reference_grid 0.02e6
+set band_half_step 3
+set count_margin 0.2
+set search_margin 0.5
 
 proc say {message} {
     puts stderr "logic: $message"
@@ -188,41 +195,13 @@ set record [list "eprvcd [join $signals { }] > logic.vcd" \
 set vpreset [dict get $fit vpreset]
 set search_tail [logic_bench::lowest_tail $fit $reset_band $reset_amp_code 1.0]
 
-# Reference at a band edge: a quarter of the way from band k+1 to band k, where four trials keep
-# band k and the fifth moves to k+1
-set edge_choice ""
-for {set band 0} {$band < 15} {incr band} {
-    set fast [logic_bench::frequency $fit $band $vpreset [logic_bench::amplitude $fit $band $search_tail]]
-    set slow [logic_bench::frequency $fit [expr {$band + 1}] $vpreset [logic_bench::amplitude $fit [expr {$band + 1}] $search_tail]]
-    set reference [expr {($slow + 0.25 * ($fast - $slow)) / 32.0}]
-    if {$reference < $references_low || $reference > $references_high} {
-        continue
-    }
-    set search [logic_bench::emulate_search $fit $search_tail 1.0 $vpreset $reference]
-    if {[dict get $search four_trials] == $band && [dict get $search chosen] == $band + 1} {
-        if {$edge_choice eq "" || abs($reference - $nominal) < abs([lindex $edge_choice 0] - $nominal)} {
-            set edge_choice [list $reference $band]
-        }
-    }
-}
+# Reference at a band edge, where four search trials end one band off and out of reach
+set edge_choice [logic_bench::edge_reference $fit $search_tail $reset_amp_code $vpreset $window \
+    $references_low $references_high $reference_grid]
 
-# Reference midway between the two adjacent bands furthest apart at their calibrated codes
-set middle_choice ""
-for {set band 0} {$band < 15} {incr band} {
-    set pair {}
-    foreach k [list $band [expr {$band + 1}]] {
-        set tail [logic_bench::lowest_tail $fit $k $reset_amp_code 1.0]
-        lappend pair [logic_bench::frequency $fit $k $vpreset [logic_bench::amplitude $fit $k $tail]]
-    }
-    lassign $pair fast slow
-    set reference [expr {sqrt($fast * $slow) / 32.0}]
-    if {$reference < $references_low || $reference > $references_high} {
-        continue
-    }
-    if {$middle_choice eq "" || $fast / $slow > [lindex $middle_choice 2]} {
-        set middle_choice [list $reference $band [expr {$fast / $slow}]]
-    }
-}
+# Reference between two bands, where the count after calibration is most likely to move the band
+set middle_choice [logic_bench::recount_reference $fit $search_tail $reset_amp_code $vpreset \
+    $references_low $references_high $reference_grid $band_half_step $count_margin $search_margin]
 
 # Amplitude scales for the failed calibrations
 set full_scale {}
@@ -269,20 +248,26 @@ set cases [list \
                    {until locked} {until after 0.3e-6} {write 2 8} {until unlocked} {until locked} {until after 0.3e-6} \
                    [list write 1 $far_band] {write 0 1} [list write 1 $manual_band] \
                    {until locked} {until after 0.5e-6}]] \
-    [dict create name case7 label "195 MHz, loss of lock and relock" vvp $vvp_short reference 195e6 scale 1.0 limit 140e-6 \
+    [dict create name case7 label "195 MHz, loss of lock and relock" vvp $vvp_full reference 195e6 scale 1.0 limit 200e-6 \
         steps [list {until locked} {mark locked} {until after 0.5e-6} {reference 205e6} {mark step} \
                    {until unlocked} {until locked} {mark relocked} {until after 0.5e-6} \
                    {reference 246e6} {mark phase} [list until after $phase_step_time] {reference 205e6} {mark phase_end} \
                    {until unlocked} {until locked} {mark phase_relocked} {until after 0.5e-6}]]]
 
 figure search_tail $search_tail %d
-if {$edge_choice ne ""} {
-    figure case3_reference_mhz [expr {[lindex $edge_choice 0] / 1e6}] %.4f
-    figure case3_four_trial_band [lindex $edge_choice 1] %d
+if {[llength $edge_choice]} {
+    lassign $edge_choice edge_reference edge_four edge_kept
+    figure case3_reference_mhz [expr {$edge_reference / 1e6}] %.4f
+    figure case3_four_trial_band $edge_four %d
+    figure case3_model_band $edge_kept %d
 }
-if {$middle_choice ne ""} {
-    figure case4_reference_mhz [expr {[lindex $middle_choice 0] / 1e6}] %.4f
-    figure case4_band_step_pct [expr {([lindex $middle_choice 2] - 1) * 100}] %.3f
+if {[llength $middle_choice]} {
+    lassign $middle_choice middle_reference middle_kept middle_moved middle_counts middle_moved_counts middle_certain
+    figure case4_reference_mhz [expr {$middle_reference / 1e6}] %.4f
+    figure case4_model_search_band $middle_kept %d
+    figure case4_model_moved_band $middle_moved %d
+    figure case4_model_recount_counts $middle_counts %.2f
+    figure case4_model_moved_counts $middle_moved_counts %.2f
 }
 
 set failures 0
@@ -394,6 +379,18 @@ foreach case $cases {
             case_figures $name $sequence
             set figures [judge $name [logic_bench::end_checks $summary $rows $fit $reset_release $stop $context]]
             case_figures $name $figures {band tail lock_after_release_us release_error_ps model_vctrl_v vctrl_v}
+            set band [expr {[dict exists $figures band] ? [dict get $figures band] : ""}]
+            if {$name eq "case3"} {
+                set four [lindex $edge_choice 1]
+                judge $name [list [list [logic_bench::verdict not_four_trial_band [expr {$band ne "" && $band != $four}] \
+                    "the loop ends in band $band, where four search trials would end"]] {}]
+            }
+            # A move the model makes certain must happen
+            if {$name eq "case4" && $middle_certain} {
+                set count [expr {[dict exists $sequence calibrations] ? [dict get $sequence calibrations] : 0}]
+                judge $name [list [list [logic_bench::verdict recount_moved [expr {$count == 3 && $band eq $middle_moved}] \
+                    "$count calibrations and final band $band, where the model's count moves the band to $middle_moved"]] {}]
+            }
         }
         case5_weak {
             case_figures $name [judge $name [logic_bench::failed_calibration_checks $summary $reset_release $stop 63]]
@@ -413,9 +410,9 @@ foreach case $cases {
                 case_figures ${name}_held_target [judge "$name held target" \
                     [logic_bench::held_write_checks $summary $amp_held amp_code 14 $fit $scale $tail_slack]]
                 case_figures ${name}_prompt_target [judge "$name prompt target" \
-                    [logic_bench::prompt_write_checks $summary $amp_prompt amp_code 8 $fit $scale $tail_slack 8]]
+                    [logic_bench::prompt_write_checks $summary $amp_prompt amp_code 8 $fit $scale $tail_slack $response_cycles 0]]
                 case_figures ${name}_prompt_band [judge "$name prompt band" \
-                    [logic_bench::prompt_write_checks $summary $manual band $far_band $fit $scale $tail_slack 8]]
+                    [logic_bench::prompt_write_checks $summary $manual band $far_band $fit $scale $tail_slack $response_cycles $band_wait]]
                 case_figures ${name}_held_band [judge "$name held band" \
                     [logic_bench::held_write_checks $summary $band_held band $manual_band $fit $scale $tail_slack]]
                 set figures [judge $name [logic_bench::end_checks $summary $rows $fit $band_held $stop $context]]
@@ -431,9 +428,10 @@ foreach case $cases {
             set step [dict get $log mark_step]
             set phase [dict get $log mark_phase]
             set before [dict merge $context [dict create reference 195e6]]
+            judge "$name at 195 MHz" [logic_bench::sequence_checks $summary $reset_release $step $reset_band $count_window]
             set figures [judge "$name at 195 MHz" [logic_bench::end_checks $summary $rows $fit $reset_release $step $before]]
             case_figures case2_195 $figures {band tail lock_after_release_us release_error_ps model_vctrl_v vctrl_v}
-            case_figures $name [judge "$name reference step" [logic_bench::relock_checks $summary $step $phase 1100]]
+            case_figures $name [judge "$name reference step" [logic_bench::relock_checks $summary $step $phase $research_cycles]]
             set after [dict merge $context [dict create reference 205e6]]
             set figures [judge "$name at 205 MHz" [logic_bench::end_checks $summary $rows $fit $step $phase $after]]
             case_figures ${name}_205 $figures {band tail}

@@ -31,11 +31,10 @@ module logic_vco(vctrl, rst, hold, band3, band2, band1, band0, amplitude, i, q, 
     parameter real vdd = 1.2 from (0:inf);
     parameter real settling = 0.05 from (0:1);
     parameter real hold_gain = 40 from (0:inf);
-    parameter real hold_rate = 1e10 from (0:inf);
     parameter real scale = 1e-9 from (0:inf);
     parameter real step = 0 from [0:inf);
 
-    real v, inverse, omega, omega0, offset, held, growth, turns, angle, left;
+    real v, inverse, omega, omega0, offset, held, pull, growth, turns, angle, left;
     integer near;
 
     analog begin
@@ -66,17 +65,23 @@ module logic_vco(vctrl, rst, hold, band3, band2, band1, band0, amplitude, i, q, 
 
         // Count the time since release in ns
         // elapsed grows at exactly 1 ns a ns, which trapezoidal steps follow without error at any
-        // step, and falls to 0 within about 2 ns of the chain's reset.
-        I(elapsed) <+ scale * (ddt(V(elapsed)) - 1e9 * (1 - held) + hold_rate * held * V(elapsed));
+        // step. Its charge is scaled by 1 - held, so while the chain is held a pull far stiffer
+        // than any step sets it to 0, from up to 1e5 ns within one step. The trapezoidal current
+        // left over from that step alternates through the hold, which the pull keeps below a few fs,
+        // and chain_rst's breakpoint at release restarts the integration without it.
+        I(elapsed) <+ scale * (ddt((1 - held) * V(elapsed)) - 1e9 * (1 - held) + 1e20 * held * V(elapsed));
 
         // Turn the state at the divided frequency's offset from nominal
         // The nominal rotation comes from elapsed, so the state turns by a few percent of the
         // divided frequency at most and the step error of its integration stays negligible.
+        // While the chain is held, the state is pulled to (1, 0) at twice the inverse maximum
+        // step, which trapezoidal steps follow without ringing.
+        pull = step > 0 ? 2 / step : 1e10;
         growth = settling * omega0 * (1 - V(i) * V(i) - V(q) * V(q));
-        I(i) <+ scale * (ddt(V(i)) + (1 - held) * offset * V(q) - growth * V(i) + hold_rate * held * (V(i) - 1));
-        I(q) <+ scale * (ddt(V(q)) - (1 - held) * offset * V(i) - growth * V(q) + hold_rate * held * V(q));
+        I(i) <+ scale * (ddt(V(i)) + (1 - held) * (offset * V(q) - growth * V(i)) + pull * held * (V(i) - 1));
+        I(q) <+ scale * (ddt(V(q)) - (1 - held) * (offset * V(i) + growth * V(q)) + pull * held * V(q));
 
-        // Time left to the next rising edge of fb, in ns
+        // Time left to the next rising edge of fb
         // fb rises as the divided phase passes 3 pi/2.
         turns = nominal * V(elapsed) * 1e-9;
         angle = phase0 + `M_TWO_PI * (turns - floor(turns)) + atan2(V(q), V(i));
@@ -84,7 +89,6 @@ module logic_vco(vctrl, rst, hold, band3, band2, band1, band0, amplitude, i, q, 
         left = left - `M_TWO_PI * floor(left / `M_TWO_PI);
         if (left < 0)
             left = 0;
-        V(remaining) <+ 1e9 * left / omega;
 
         // Arm the edge within the horizon before it
         // A oneshot started by arm ends its pulse after the time left, on a breakpoint of its own, so
@@ -94,11 +98,16 @@ module logic_vco(vctrl, rst, hold, band3, band2, band1, band0, amplitude, i, q, 
         // While hold is high the pump is off and the logic only counts fb, so coarse marks the same
         // window and fb rises at the first time point after its edge, which saves the oneshot's
         // breakpoints through the long bias wait, band search and calibrations.
+        // remaining is held at 0 outside the armed window, because XSPICE takes a moving input of
+        // the oneshot as unconverged and iterates about three times more at every time point.
         near = held < 0.5 && V(elapsed) > 1e9 * arm_time && left / omega < horizon;
-        if (near && V(hold) < 0.5 * vdd)
+        if (near && V(hold) < 0.5 * vdd) begin
             V(arm) <+ vdd;
-        else
+            V(remaining) <+ 1e9 * left / omega;
+        end else begin
             V(arm) <+ 0;
+            V(remaining) <+ 0;
+        end
         if (near && V(hold) >= 0.5 * vdd)
             V(coarse) <+ vdd;
         else

@@ -5,92 +5,6 @@ namespace eval logic_bench {
                    amp_code {amp3 amp2 amp1 amp0}}
 }
 
-# Rising edges of a reference with steps
-# changes lists {time frequency delta}: from the first edge after time on, the reference runs at
-# frequency (when not empty) and every later edge moves by delta seconds.
-proc logic_bench::reference_edges {first frequency stop changes} {
-    if {![string is double -strict $frequency] || $frequency <= 0} {
-        error "reference frequency '$frequency' is not positive"
-    }
-    set changes [lsort -real -index 0 $changes]
-    set edges {}
-    set time $first
-    set shift 0.0
-    while {$time + $shift < $stop} {
-        while {[llength $changes] && [lindex $changes 0 0] <= $time + $shift} {
-            lassign [lindex $changes 0] at next delta
-            if {$next ne ""} {
-                if {![string is double -strict $next] || $next <= 0} {
-                    error "reference frequency '$next' is not positive"
-                }
-                set frequency $next
-            }
-            if {$delta ne ""} {
-                set shift [expr {$shift + $delta}]
-            }
-            set changes [lrange $changes 1 end]
-        }
-        lappend edges [expr {$time + $shift}]
-        set time [expr {$time + 1.0 / $frequency}]
-    }
-    return $edges
-}
-
-# d_source text of a reference, high for half of each period
-proc logic_bench::reference_text {edges} {
-    set text "* ref\n"
-    foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
-        append text [format "%.6e 1s\n%.6e 0s\n" $edge [expr {0.5 * ($edge + $next)}]]
-    }
-    return $text
-}
-
-# d_source text of the reset and register writes
-# rst_n starts high and falls at 0.5 ns, so the logic sees a falling edge and resets at once;
-# a reset held from time zero shows it no edge. Each write is held from the middle of a reference
-# period to the middle of the period two edges later, so exactly one clk_logic edge captures it
-# whatever the divider's phase. writes lists {time address data}, each placed after its time.
-proc logic_bench::stimulus_text {edges writes} {
-    set rows [list {0.0 1 1 0 0 0} {0.5e-9 1 0 0 0 0} {1.0e-9 0 0 0 0 0} {4.0e-9 0 1 0 0 0}]
-    set busy 4.0e-9
-    foreach write [lsort -real -index 0 $writes] {
-        lassign $write time address data
-        if {![string is integer -strict $address] || $address < 0 || $address > 15} {
-            error "register address '$address' is not within 0-15"
-        }
-        if {![string is integer -strict $data] || $data < 0 || $data > 255} {
-            error "register data '$data' is not within 0-255"
-        }
-        set index 0
-        while {$index + 3 < [llength $edges] &&
-               ([lindex $edges $index] < $time || [lindex $edges $index] < $busy)} {
-            incr index
-        }
-        if {$index + 3 >= [llength $edges]} {
-            error [format "a write at %.3f us lies past the reference's end" [expr {$time * 1e6}]]
-        }
-        set start [expr {0.5 * ([lindex $edges $index] + [lindex $edges $index+1])}]
-        set end [expr {0.5 * ([lindex $edges $index+2] + [lindex $edges $index+3])}]
-        lappend rows [list $start 0 1 $address $data 1] [list $end 0 1 0 0 0]
-        set busy $end
-    }
-
-    set text "* power_on rst_n reg_addr\[3:0\] reg_wdata\[7:0\] reg_write\n"
-    foreach row $rows {
-        lassign $row time power_on reset_n address data write
-        set line [format "%.6e %ds %ds" $time $power_on $reset_n]
-        for {set i 3} {$i >= 0} {incr i -1} {
-            append line " [expr {($address >> $i) & 1}]s"
-        }
-        for {set i 7} {$i >= 0} {incr i -1} {
-            append line " [expr {($data >> $i) & 1}]s"
-        }
-        append line " ${write}s"
-        append text "$line\n"
-    }
-    return $text
-}
-
 # Linear interpolation in a table, held at its ends
 proc logic_bench::interpolate {xs ys x} {
     if {[llength $xs] != [llength $ys] || ![llength $xs]} {
@@ -527,9 +441,9 @@ proc logic_bench::check_fit {fit} {
 # The model's divided phase starts at phase0 when the analog view of chain_rst crosses half the
 # supply, 10 ps into its 20 ps fall, and fb rises as the phase passes 3 pi/2, so the first edge comes
 # release_delay after chain_rst falls with the steady delay added after the model. The chain's
-# release delay is taken at the nominal frequency. Edges are armed from a quarter period before
-# that crossing, or from half the lead when the lead is shorter.
-proc logic_bench::release_parameters {fit nominal} {
+# release delay is taken at the nominal frequency. Edges are armed from one horizon before that
+# crossing, or from release when it comes sooner, so the crossing a period earlier is skipped.
+proc logic_bench::release_parameters {fit nominal horizon} {
     set divider [dict get $fit divider]
     set period [expr {1.0 / $nominal}]
     set lead [expr {[dict get $divider release_delay] - [dict get $divider steady_delay] - 10e-12}]
@@ -537,10 +451,13 @@ proc logic_bench::release_parameters {fit nominal} {
         error [format "release delay %.1f ps is shorter than the steady delay %.1f ps" \
             [expr {[dict get $divider release_delay] * 1e12}] [expr {[dict get $divider steady_delay] * 1e12}]]
     }
+    if {$horizon >= $period} {
+        error [format "the edge horizon of %.2f ns is not shorter than the divided period" [expr {$horizon * 1e9}]]
+    }
     set pi [expr {acos(-1)}]
     set phase [expr {1.5 * $pi - 2 * $pi * $lead / $period}]
     set phase [expr {$phase - 2 * $pi * floor($phase / (2 * $pi))}]
-    set arm [expr {$lead > 0.25 * $period ? $lead - 0.25 * $period : 0.5 * $lead}]
+    set arm [expr {max(0.0, $lead - $horizon)}]
     return [list $phase $arm]
 }
 
@@ -550,7 +467,8 @@ proc logic_bench::model_substitutions {fit vdd nominal max_step} {
     set model [dict get $fit inv_f2]
     set divider [dict get $fit divider]
     set pfd [dict get $fit pfd]
-    lassign [release_parameters $fit $nominal] phase0 arm
+    set horizon [expr {1.2 * $max_step}]
+    lassign [release_parameters $fit $nominal $horizon] phase0 arm
     set clk_to_out [dict get $pfd clk_to_out]
     set reset_pulse [dict get $pfd reset_pulse]
 
@@ -572,7 +490,7 @@ proc logic_bench::model_substitutions {fit vdd nominal max_step} {
     }
     lappend substitutions \
         @NOMINAL@ [format %.9e $nominal] @PHASE0@ [format %.9f $phase0] @ARM@ [format %.6e $arm] \
-        @HORIZON@ [format %.6e [expr {1.2 * $max_step}]] @MAXSTEP@ [format %.6e $max_step] \
+        @HORIZON@ [format %.6e $horizon] @MAXSTEP@ [format %.6e $max_step] \
         @FB_BRIDGE_DELAY@ [format %.6e $bridge_delay] @EDGE_RISE@ [format %.6e $edge_ramp] @EDGE_FALL@ [format %.6e $edge_ramp] \
         @FB_DIV2_DELAY@ [format %.6e [dict get $divider fb_div2_delay]] \
         @LOGIC_CLOCK_DELAY@ [format %.6e [dict get $divider logic_clock_delay]] \
@@ -861,12 +779,18 @@ proc logic_bench::sequence_checks {summary from to reset_band window} {
         [format "the search runs at tail codes %s, not at the calibrated %s" \
             [concat [value_after [dict get $summary tail] $search_from] [dict values $tails]] [dict get $first tail]]]
 
-    # Recount after the calibration in the chosen band
-    set recount_to [expr {$count == 3 ? [dict get $third start] : $release}]
+    # Recount after the calibration in the chosen band, up to the move's band change or release
+    set recount_to $release
+    if {$count == 3} {
+        set change [changes_between [dict get $summary band] [dict get $second end] [dict get $third start]]
+        if {[llength $change]} {
+            set recount_to [lindex $change 0]
+        }
+    }
     set cycles [llength [between $clk [dict get $second end] $recount_to]]
     set moves [changes_between [dict get $summary band] [dict get $second end] [expr {$recount_to - 1e-12}]]
     lappend results [verdict recount [expr {$cycles >= $window && ![llength $moves]}] \
-        "[expr {[llength $moves] / 2}] band changes and $cycles logic cycles between the chosen band's calibration and its end, a $window-cycle count expected"]
+        "[expr {[llength $moves] / 2}] band changes and $cycles logic cycles between the chosen band's calibration and the count's end, a $window-cycle count expected"]
     if {$count == 3} {
         set step [expr {abs([dict get $third band] - [dict get $second band])}]
         lappend results [verdict recount_move [expr {$step == 1}] \
@@ -932,8 +856,9 @@ proc logic_bench::end_checks {summary rows fit from to context} {
     }
 
     # The tail is the lowest code that keeps the model amplitude at its target
+    # The logic may end one code higher on a reading taken before the detector settled, never lower.
     set lowest [lowest_tail $fit $band $amp_code $scale]
-    lappend results [verdict tail_code [expr {abs($tail - $lowest) <= $tail_slack}] \
+    lappend results [verdict tail_code [expr {$tail >= $lowest && $tail <= $lowest + $tail_slack}] \
         "tail $tail in band $band, the lowest code at the target of code $amp_code is $lowest"]
 
     # vctrl stays inside the window while locked
@@ -1024,33 +949,40 @@ proc logic_bench::held_write_checks {summary write code value fit scale slack} {
     lappend results [verdict held_write_applied [expr {[dict get $last $code] == $value}] \
         "the last calibration before release runs at $code [dict get $last $code], not the written $value"]
     set lowest [lowest_tail $fit [dict get $last band] [dict get $last amp_code] $scale]
-    lappend results [verdict held_write_tail [expr {abs([dict get $last tail] - $lowest) <= $slack}] \
+    lappend results [verdict held_write_tail [expr {[dict get $last tail] >= $lowest && [dict get $last tail] <= $lowest + $slack}] \
         "tail [dict get $last tail] after the write, the lowest code at its target is $lowest"]
     return [list $results [dict create tail [dict get $last tail] band [dict get $last band]]]
 }
 
-# A register write after lock: calibration starts at once, at the written band or target
-proc logic_bench::prompt_write_checks {summary write code value fit scale slack cycles} {
+# A register write after lock: the loop is held at once and calibrates at the written band or
+# target, after the band wait when the band changes
+proc logic_bench::prompt_write_checks {summary write code value fit scale slack response wait} {
     set results {}
-    set start [first_after [lmap calibration [dict get $summary calibrations] {dict get $calibration start}] $write]
     set clk [dict get $summary clk_edges]
+    set hold [first_after [dict get $summary holds] $write]
+    set held [expr {$hold eq "" ? -1 : [llength [between $clk $write $hold]]}]
+    lappend results [verdict prompt_write_hold [expr {$held >= 0 && $held <= $response}] \
+        "hold rises $held logic cycles after the write, within $response expected"]
+    set start [first_after [lmap calibration [dict get $summary calibrations] {dict get $calibration start}] $write]
     if {$start eq ""} {
-        return [list [list [verdict prompt_write_calibration 0 "no calibration after the write"]] {}]
+        lappend results [verdict prompt_write_calibration 0 "no calibration after the write"]
+        return [list $results {}]
     }
     set delay [llength [between $clk $write $start]]
-    lappend results [verdict prompt_write_start [expr {$delay <= $cycles}] \
-        "calibration starts $delay logic cycles after the write, within $cycles expected"]
+    lappend results [verdict prompt_write_start [expr {$delay <= $response + $wait}] \
+        "calibration starts $delay logic cycles after the write, within [expr {$response + $wait}] expected"]
     set calibration [lindex [calibrations_between $summary [expr {$start - 1e-12}] [expr {$start + 1e-12}]] 0]
     lappend results [verdict prompt_write_applied [expr {[dict get $calibration $code] == $value}] \
         "the calibration after the write runs at $code [dict get $calibration $code], not the written $value"]
     if {[dict get $calibration end] ne ""} {
         set lowest [lowest_tail $fit [dict get $calibration band] [dict get $calibration amp_code] $scale]
-        lappend results [verdict prompt_write_tail [expr {abs([dict get $calibration tail] - $lowest) <= $slack}] \
-            "tail [dict get $calibration tail] after the write, the lowest code at its target is $lowest"]
+        set tail [dict get $calibration tail]
+        lappend results [verdict prompt_write_tail [expr {$tail >= $lowest && $tail <= $lowest + $slack}] \
+            "tail $tail after the write, the lowest code at its target is $lowest"]
     } else {
         lappend results [verdict prompt_write_tail 0 "the calibration after the write never ends"]
     }
-    return [list $results [dict create start_cycles $delay]]
+    return [list $results [dict create hold_cycles $held start_cycles $delay]]
 }
 
 # Loss of lock on a reference step the band can't follow: lock drops, the band search and
@@ -1133,4 +1065,81 @@ proc logic_bench::phase_step_size {edges from to} {
     set cycles [expr {([lindex $after 0] - [lindex $before end]) / $period}]
     set shift [expr {([lindex $after 0] - [lindex $before end]) - round($cycles) * $period}]
     return [list $shift $period $later]
+}
+
+# Control voltage a band needs for a frequency at its own calibrated tail, or "" when out of reach
+proc logic_bench::needed_vctrl {fit band amp_code frequency} {
+    set tail [lowest_tail $fit $band $amp_code 1.0]
+    return [vctrl_for $fit $band [amplitude $fit $band $tail] $frequency]
+}
+
+# Reference at a band edge, on a grid from low to high
+# The four binary trials must end one band from the band the fifth trial keeps, and that
+# four-trial band must be out of reach of the window while the kept band reaches inside it.
+# Of those references the one nearest the centre of the range is returned with both bands,
+# or an empty list when there is none.
+proc logic_bench::edge_reference {fit search_tail amp_code vpreset window low high step} {
+    lassign $window bottom top
+    set best {}
+    set centre [expr {0.5 * ($low + $high)}]
+    for {set reference $low} {$reference <= $high + 1.0} {set reference [expr {$reference + $step}]} {
+        set search [emulate_search $fit $search_tail 1.0 $vpreset $reference]
+        set four [dict get $search four_trials]
+        set kept [dict get $search chosen]
+        if {$four == $kept} {
+            continue
+        }
+        set target [expr {32.0 * $reference}]
+        set four_v [needed_vctrl $fit $four $amp_code $target]
+        set kept_v [needed_vctrl $fit $kept $amp_code $target]
+        if {$kept_v eq "" || $kept_v < $bottom || $kept_v > $top} {
+            continue
+        }
+        if {$four_v ne "" && $four_v >= $bottom && $four_v <= $top} {
+            continue
+        }
+        if {![llength $best] || abs($reference - $centre) < abs([lindex $best 0] - $centre)} {
+            set best [list $reference $four $kept]
+        }
+    }
+    return $best
+}
+
+# Reference between two bands at which the count after calibration is most likely to move
+# The search must keep its band by at least search_margin counts over the other candidate, so
+# the band is certain. Of those references the one at which the kept band, counted at its own
+# calibrated tail with vctrl at vpreset, reads furthest off is returned with the kept band, the
+# band a move goes to, both bands' distances and whether the move is certain (the distance
+# exceeds half + 1 + margin, so the count moves it whatever the phase of the window), or an empty
+# list when there is none.
+proc logic_bench::recount_reference {fit search_tail amp_code vpreset low high step half margin search_margin {window 512}} {
+    set best {}
+    for {set reference $low} {$reference <= $high + 1.0} {set reference [expr {$reference + $step}]} {
+        set search [emulate_search $fit $search_tail 1.0 $vpreset $reference $window]
+        set kept [dict get $search chosen]
+        set distances {}
+        foreach {band count} [lrange [dict get $search trials] end-3 end] {
+            dict set distances $band [expr {abs([window_count $fit $band $search_tail 1.0 $vpreset $reference $window] - $window)}]
+        }
+        set others [lmap {band distance} $distances {expr {$band == $kept ? [continue] : $distance}}]
+        if {![dict exists $distances $kept] || ![llength $others]
+            || [tcl::mathfunc::min {*}$others] - [dict get $distances $kept] < $search_margin} {
+            continue
+        }
+        set tail [lowest_tail $fit $kept $amp_code 1.0]
+        set error [expr {[window_count $fit $kept $tail 1.0 $vpreset $reference $window] - $window}]
+
+        # A higher band is slower, so a fast count moves up
+        set moved [expr {$error > 0 ? $kept + 1 : $kept - 1}]
+        if {$moved < 0 || $moved > 15} {
+            continue
+        }
+        set tail [lowest_tail $fit $moved $amp_code 1.0]
+        set after [expr {abs([window_count $fit $moved $tail 1.0 $vpreset $reference $window] - $window)}]
+        if {![llength $best] || abs($error) > [lindex $best 3]} {
+            set certain [expr {abs($error) >= $half + 1 + $margin}]
+            set best [list $reference $kept $moved [expr {abs($error)}] $after $certain]
+        }
+    }
+    return $best
 }

@@ -1,6 +1,6 @@
 * Behavioural loop around the co-simulated logic
 
-.options method=trap
+.options method=trap itl4=50
 .param vdd=@VDD@
 
 * Reference, its offset from nominal in GHz on vfrequency
@@ -42,13 +42,15 @@ awrite [request1_d request2_d] write_d port_xor
 .model port_xor d_xor rise_delay=1p fall_delay=1p
 
 * control logic
+* Its outputs change 100 ps after clk_logic. With 10 ps, the release's outputs met a time step
+* that another breakpoint had shortened, and Icarus was asked to go back in time.
 actrl [clk_d rst_n_d fb_div2_d cmp_d win_bad_d addr3_d addr2_d addr1_d addr0_d
 +      data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d write_d]
 +     [band3_d band2_d band1_d band0_d tail5_d tail4_d tail3_d tail2_d tail1_d tail0_d
 +      icp1_d icp0_d hold_logic cp_en_d det_en_d amp3_d amp2_d amp1_d amp0_d out1_d out0_d
 +      div_rst_logic ldo_en_d rdata7_d rdata6_d rdata5_d rdata4_d rdata3_d rdata2_d rdata1_d rdata0_d
 +      locked_d cal_done_d cal_fail_d] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=10p
+.model ctrl d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=100p
 
 * Hold hold and div_rst at their reset values through the operating point
 * The co-simulated logic gives its reset values only after time zero.
