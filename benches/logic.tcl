@@ -4,26 +4,37 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts logic_bench.tcl]
 source [file join $root scripts loop_fit.tcl]
 
-# Reference, window and logic settings
+# Reference range and control-voltage window
 set nominal 200e6
+set references_low 195e6
+set references_high 205e6
+set reference_grid 0.02e6
 set window {0.35 0.85}
+
+# Logic constants the checks follow
 set reset_band 8
 set reset_amp_code 11
 set count_window 512
 set bias_wait 6400
-set research_cycles 1200
 set band_wait 100
-set response_cycles 8
-set reset_release 4e-9
-set max_step 2e-9
-set tail_slack 1
-set hold_ohms 1000
-set references_low 195e6
-set references_high 205e6
-set reference_grid 0.02e6
 set band_half_step 3
+set reset_release 4e-9
+
+# Check limits
+# A loss of lock by count is seen at the end of the window running at the loss, so the new search
+# starts within two windows and the band wait. The written codes reach the sequencer within a
+# few logic cycles of the write pulse.
+set research_cycles 1200
+set response_cycles 8
+set tail_slack 1
 set count_margin 0.2
 set search_margin 0.5
+
+# Model settings
+# The hold resistor is a few times the hold switch's on resistance, so that with 2 ns steps the
+# trapezoidal integration of vctrl on C2 damps instead of ringing.
+set max_step 2e-9
+set hold_ohms 1000
 
 proc say {message} {
     puts stderr "logic: $message"
@@ -225,8 +236,9 @@ for {set band 0} {$band < 16} {incr band} {
 set manual_band [lindex $best_band 0]
 set far_band [expr {($manual_band + 8) % 16}]
 
-# Phase step: the reference runs 20% fast for phase_step_time, 2.2 ns at 205 MHz
-set phase_step_time [expr {2.2e-9 / 0.2}]
+# Phase step: the reference runs 20% fast for 11 ns, which moves its edges 2.2 ns early
+set phase_step_time 11e-9
+set phase_step_reference [expr {1.2 * 205e6}]
 
 set vvp_full [file join $root build logic coilclk_ctrl.vvp]
 set vvp_short [file join $root build logic coilclk_ctrl_short.vvp]
@@ -251,7 +263,7 @@ set cases [list \
     [dict create name case7 label "195 MHz, loss of lock and relock" vvp $vvp_full reference 195e6 scale 1.0 limit 200e-6 \
         steps [list {until locked} {mark locked} {until after 0.5e-6} {reference 205e6} {mark step} \
                    {until unlocked} {until locked} {mark relocked} {until after 0.5e-6} \
-                   {reference 246e6} {mark phase} [list until after $phase_step_time] {reference 205e6} {mark phase_end} \
+                   [list reference $phase_step_reference] {mark phase} [list until after $phase_step_time] {reference 205e6} {mark phase_end} \
                    {until unlocked} {until locked} {mark phase_relocked} {until after 0.5e-6}]]]
 
 figure search_tail $search_tail %d
@@ -261,6 +273,7 @@ if {[llength $edge_choice]} {
     figure case3_four_trial_band $edge_four %d
     figure case3_model_band $edge_kept %d
 }
+set middle_certain 0
 if {[llength $middle_choice]} {
     lassign $middle_choice middle_reference middle_kept middle_moved middle_counts middle_moved_counts middle_certain
     figure case4_reference_mhz [expr {$middle_reference / 1e6}] %.4f
