@@ -64,11 +64,11 @@ module logic_vco(vctrl, rst, hold, band3, band2, band1, band0, amplitude, i, q, 
         held = 0.5 * (1 + tanh(hold_gain * (V(rst) - 0.5 * vdd)));
 
         // Count the time since release in ns
-        // elapsed grows at exactly 1 ns a ns, which trapezoidal steps follow without error at any
-        // step. Its charge is scaled by 1 - held, so while the chain is held a pull far stiffer
-        // than any step sets it to 0, from up to 1e5 ns within one step. The trapezoidal current
-        // left over from that step alternates through the hold, which the pull keeps below a few fs,
-        // and chain_rst's breakpoint at release restarts the integration without it.
+        // elapsed grows at exactly 1 ns a ns, which trapezoidal steps follow at any step. Its charge
+        // is scaled by 1 - held, so while the chain is held a pull far stiffer than any step sets it
+        // to 0 from up to 1e5 ns. The current that trap carries over from that step alternates
+        // through the hold, the pull keeps its effect below a few fs, and chain_rst's breakpoint at
+        // release restarts the integration without it.
         I(elapsed) <+ scale * (ddt((1 - held) * V(elapsed)) - 1e9 * (1 - held) + 1e20 * held * V(elapsed));
 
         // Turn the state at the divided frequency's offset from nominal
@@ -91,15 +91,12 @@ module logic_vco(vctrl, rst, hold, band3, band2, band1, band0, amplitude, i, q, 
             left = 0;
 
         // Arm the edge within the horizon before it
-        // A oneshot started by arm ends its pulse after the time left, on a breakpoint of its own, so
-        // fb rises at its exact time without a short time step. The horizon exceeds the maximum step,
-        // so a time point always falls within it. The chain's first edge after release can come more
-        // than a divided period later, so nothing is armed before arm_time.
-        // While hold is high the pump is off and the logic only counts fb, so coarse marks the same
-        // window and fb rises at the first time point after its edge, which saves the oneshot's
-        // breakpoints through the long bias wait, band search and calibrations.
-        // remaining is held at 0 outside the armed window, because XSPICE takes a moving input of
-        // the oneshot as unconverged and iterates about three times more at every time point.
+        // A oneshot started by arm counts out the time left and ends on a breakpoint of its own, so
+        // fb rises on time without short steps. The horizon is longer than the maximum step, so a
+        // time point falls in it, and nothing is armed before arm_time after release. While hold is
+        // high the logic only counts fb, so coarse marks the window instead and saves the oneshot's
+        // breakpoints. remaining stays at 0 outside the window, because XSPICE takes a moving
+        // oneshot input as unconverged and iterates about three times more.
         near = held < 0.5 && V(elapsed) > 1e9 * arm_time && left / omega < horizon;
         if (near && V(hold) < 0.5 * vdd) begin
             V(arm) <+ vdd;

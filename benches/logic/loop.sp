@@ -52,7 +52,7 @@ actrl [clk_d rst_n_d fb_div2_d cmp_d win_bad_d addr3_d addr2_d addr1_d addr0_d
 +      locked_d cal_done_d cal_fail_d] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=100p
 
-* Hold hold and div_rst at their reset values through the operating point
+* Keep hold and div_rst at their reset values through the operating point
 * The co-simulated logic gives its reset values only after time zero.
 ahold_por [hold_logic power_on_d] hold_d power_on_or
 adivrst_por [div_rst_logic power_on_d] div_rst_d power_on_or

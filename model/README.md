@@ -118,3 +118,85 @@ The 1.5 us run takes 26-29 s of CPU, which is about 19 ms per simulated ns.
 | arm | time after release at which fb is armed |
 
 `tests/test_loop_vco.tcl` runs the model alone and checks the first edge, the period, the rise time and the duty cycle.
+
+## Logic bench model
+
+The logic bench (`benches/logic.tcl`, command bench `logic`) runs the product logic through d_cosim with Icarus around a behavioural loop, and checks what the sequencer does in eight cases. It first runs the block fits of `scripts/logic_fit.tcl` and one AC run of the IP's loop filter at the signoff corner, then fills `benches/logic/loop.sp` from them. Every delay and current comes from the fit, so no XSPICE default of 1 ns is left in the deck.
+
+| Part | Model | Values |
+|---|---|---|
+| Reference | `d_osc`, its frequency set from the control script | 195-205 MHz, steps and phase steps by `alter` at a stop |
+| clk_logic | `d_fdiv` by 2 on ref | logic clock delay |
+| Oscillator and divider chain | `logic_vco.va` | fitted 1/f^2 model of the band bits, vctrl and amplitude |
+| fb edges | `oneshot` on the oscillator's time left, `adc_bridge` | steady delay of the chain |
+| fb /2 | `d_fdiv` | fb_div2 delay |
+| Release | `d_dff` on ref, data div_rst | retime delay |
+| PFD | two `d_dff` reset through an inertial `d_and`, held by chain_rst | clock-to-output delay and reset pulse |
+| Lock window | a `d_dff` sampling up after ref, one sampling dn after fb | window edges early and late |
+| Tank amplitude | `table2D` against tail and band code, then 1 kOhm and 2 pF | fitted table, scaled in the failed-calibration cases |
+| Comparator | `d_dff` on the falling edge of clk_logic, cleared while det_en is low | target 0.5 + k 0.4/15 V |
+| Charge pump | two `table2D`, current against vctrl and switch level | fitted up and down currents at icp_sel 1 |
+| Hold switch | B-source conductance to vpreset | 1 kOhm, vpreset from the fit |
+| Loop filter | R, C1 and C2 from the IP's own loop_filter and vctrl wiring | measured at the corner, with the fitted varactor on vctrl |
+
+### Oscillator
+
+`logic_vco.va` takes 1/f^2 = p0 + c0 b0 + c1 b1 + c2 b2 + c3 b3 + q1 v + q2 v^2 + q3 v^3 + h A, with the band bits b0-b3, vctrl clamped to the fitted range and the lagged tank amplitude A. The divided phase is the nominal reference phase, computed from `elapsed` (the time since the chain's release, a ramp that trapezoidal steps follow exactly), plus the angle of a bounded quadrature state that turns at the offset of the divided frequency from nominal. The state therefore turns by a few percent of the divided frequency at most, and its integration error stays negligible at steps of 2 ns. The offset is pre-warped for the transient's maximum step (`step`).
+
+While chain_rst is high, `elapsed` is set to 0 and the state to (1, 0). On release the phase starts at `phase0`, chosen from the fitted release delay at the nominal frequency, so that the first fb edge comes the release delay after chain_rst falls. The model then arms each rising edge of fb within a horizon of 1.2 maximum steps before it and gives the time left on `remaining`. A `oneshot` started by `arm` ends its pulse after that time, on a breakpoint of its own, and the bridge reads the end of its fall, so every fb edge is placed to 1 ps without a short time step. While hold is high, the logic only counts fb, so the model gives the cheaper `coarse` window instead, and fb rises at the first time point after its edge.
+
+| Parameter | Meaning |
+|---|---|
+| p0, c0-c3, q1-q3, h, vmin, vmax | fitted 1/f^2 model |
+| divide, nominal | divide ratio (32) and the nominal divided frequency |
+| phase0, arm_time | start phase and the time after release before which no edge is armed |
+| horizon | time before an edge at which it is armed, longer than the maximum step |
+| step | maximum step, for the pre-warp and the hold pull |
+
+### Simulation
+
+The bench runs the transient with the truncation-error limit turned off (`xtrtol=1000`), a 2 ns maximum step and `itl4=50`. d_cosim cannot take back a time step, and a rejected step that held an input of the logic ran Icarus ahead of ngspice ("time reversal"). Without rejected steps, the maximum step and the breakpoints of every digital edge into the analog parts set the steps. The comparator's decisions get a breakpoint of their own while det_en is high, because the bridge on the amplitude reads it only at time points. The logic's outputs change 100 ps after clk_logic.
+
+Each case runs from its own folder. The control script stops the transient on a condition (locked, released, calibrating, a time), changes a DC source, and resumes. Register writes are set on DC sources and turned into one write pulse from one falling edge of clk_logic to the next. Every stop is bounded by the case's simulated-time limit. The records are the logic signals as VCD (`eprvcd`) and vctrl, the oscillator frequency and the amplitude every 5 ns.
+
+### Cases
+
+| Case | Stimulus | Checks |
+|---|---|---|
+| 1 | 200 MHz, full 6400-cycle bias wait | no band or tail change before 6400 logic cycles; calibration in band 8, search at its code, calibration, recount, release; cal_done without cal_fail; the band reaches the reference at 0.35-0.85 V by the model; the tail is the lowest code at or above target, or one more; locked rises and vctrl stays in the window |
+| 2 | 205 MHz, and 195 MHz at the start of case 7 | as case 1 after the wait |
+| 3 | a reference at which four search trials end in a band that can't reach it and the fifth moves one band | as case 2, and the loop does not end in the four-trial band |
+| 4 | a reference between two bands at which the count after calibration moves the band | the sequence ends with at most one move and one more calibration, and locks |
+| 5 | the model amplitude scaled to 80% of the target at full scale, and to 125% of the 0.5 V target at code 0 | cal_fail with the tail at 63, and at 0 |
+| 6 | a target write during the search, a target write and a band write in manual mode after lock, a band write during that calibration | held writes apply at the next calibration before release, later writes hold the loop at once, no code moves during a sweep, every tail matches its target |
+| 7 | 195 MHz, then 205 MHz, then a 2 ns phase step | loss of lock, a new search without the bias wait and lock in another band; a loss through win_bad and a new lock with no new search |
+
+Cases 1 and 7 run the logic with the full bias wait. The others run `build/logic/coilclk_ctrl_short.vvp`, which waits 64 cycles. The references of cases 3 and 4 are chosen by the bench from the model on a 20 kHz grid.
+
+### Running it
+
+```
+signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C -j 1
+```
+
+The run folder holds each case's deck, log, `logic.vcd` and `analog.txt`. You can run a case's `loop.sp` by hand from its folder with `ngspice -b loop.sp`. With arguments, `benches/logic.tcl` runs only the cases named (for example `case3 case4`).
+
+The planted fault `tests/faults/comparator_sense.patch` reads the comparator with its sense inverted at a calibration's first decision, and the bench must fail on it.
+
+### Results
+
+The figures below come from the model, fitted at tt_1v20_27C (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C -j 1` at commit ed09b15).
+
+| Case | Reference | Band, tail | vctrl in lock (model) | Release to lock | First fb edge against ref | CPU |
+|---|---|---|---|---|---|---|
+| 1 | 200 MHz | 8, 24 | 0.549 V (0.549 V) | 0.33 us (100.04 us from reset) | -65 ps | 7.9 s for 101 us |
+| 2 | 205 MHz | 6, 23 | 0.592 V (0.592 V) | 0.32 us | -39 ps | 5.7 s for 37 us |
+| 2 | 195 MHz | 10, 26 | 0.520 V (0.520 V) | 0.34 us | -88 ps | in case 7 |
+| 3 | 202.42 MHz, four trials end in band 6 | 7, 23 | 0.575 V (0.575 V) | 0.33 us | -51 ps | 6.0 s for 38 us |
+| 4 | 195.20 MHz, band 11 counted 4.05 slow | 10, 26 after one move | 0.540 V (0.540 V) | 0.34 us | -83 ps | 6.6 s for 41 us |
+| 5 | 200 MHz, weak tank | 9, 63 with cal_fail | | | | 4.2 s for 37 us |
+| 5 | 200 MHz, strong tank, target 0 | 8, 0 with cal_fail | | | | 4.5 s for 37 us |
+| 6 | 200 MHz, writes | 9, 20 in manual mode at target 8 | | 0.33 us | | 7.2 s for 41 us |
+| 7 | 195 then 205 MHz | 10, then 6, 23 | | relock 40.4 us after the step, 0.41 us after the phase step | | 21.0 s for 147 us |
+
+The eight cases took 63 CPU s and the bench 163 CPU s in all, of which the block fits took 100 s. The release errors are the model's, from the fitted release and retime delays; the transistor chain's own release error is an open item (release_phase_error).
