@@ -10,7 +10,7 @@ namespace eval logic_fit {
     # Time step of the decks that hold the tank
     variable step 3e-12
 
-    # Reset tail code of the logic, at which the band search counts
+    # Reset tail code of the logic
     variable reset_tail 23
 
     # Tail codes of the amplitude table, in the order they are stepped
@@ -32,9 +32,9 @@ namespace eval logic_fit {
 
     # Lock window search
     # The pfd bench's rows hold win_bad clear at 400 ps and set at 1 ns on both sides, so the
-    # first run tries that span and each later run splits the bracket it leaves into four.
+    # first run tries that span and the second splits the bracket it leaves into four.
     variable window_first {1000e-12 800e-12 600e-12 400e-12}
-    variable window_runs 3
+    variable window_runs 2
     variable window_split 4
     variable window_step 5e-12
     variable window_max_step 25e-12
@@ -42,16 +42,18 @@ namespace eval logic_fit {
     # First fb edge of a lock window run, on the stand-in div4 clock's third edge
     variable window_fb 1.45e-9
 
-    # Windows below this amplitude stay out of the oscillator fit
-    # 1/f^2 bends away from a line in the amplitude below the lowest target, and the tank only
-    # passes there during a calibration, when nothing counts its cycles.
+    # Amplitudes of the windows that enter the oscillator fit
+    # The logic counts fb only at a calibrated amplitude, so the fit takes the targets (0.5-0.9 V)
+    # with some margin. Outside them 1/f^2 bends away from a line in the amplitude, and the tank
+    # passes there only during a calibration.
     variable amplitude_floor 0.45
+    variable amplitude_ceiling 1.05
 
     # Physical checks of the fit, and its allowed frequency error, under half a band step
     variable bit_ratio_low 1.6
     variable bit_ratio_high 2.4
-    variable fit_tolerance 0.006
-    variable check_tolerance 0.006
+    variable fit_tolerance 0.005
+    variable check_tolerance 0.005
 
     # ngspice runs at once, one core each
     variable slots 3
@@ -250,7 +252,7 @@ proc logic_fit::code_sources {prefix bits changes vdd} {
 # Stimulus and windows of a tuning run
 # steps lists dicts of band, code, vctrl, hold, settle and role. Each step holds its codes and
 # control voltage for hold seconds, and its window is the part after settle. Codes and the
-# control voltage move 25 ps before a step starts.
+# control voltage move in 50 ps around the start of each step.
 proc logic_fit::tuning_schedule {steps vdd} {
     set time 0.0
     set band_changes {}
@@ -698,6 +700,24 @@ proc logic_fit::band_vctrl {fit band amplitude frequency} {
     return [expr {($low + $high) / 2.0}]
 }
 
+# Band whose control voltage for a frequency lies nearest the middle, at a tail code
+# Returns the band and that control voltage.
+proc logic_fit::chain_band {fit amplitude code frequency middle} {
+    set best ""
+    for {set band 0} {$band < 16} {incr band} {
+        set level [band_vctrl $fit $band [table_amplitude $amplitude $band $code] $frequency]
+        if {$level ne "" && ($best eq "" || abs($level - $middle) < abs($best_level - $middle))} {
+            set best $band
+            set best_level $level
+        }
+    }
+    if {$best eq ""} {
+        error [format "no band reaches %.4g GHz within %.2f-%.2f V at tail code %d" \
+            [expr {$frequency / 1e9}] [dict get $fit vmin] [dict get $fit vmax] $code]
+    }
+    return [list $best $best_level]
+}
+
 # Charge against control voltage from the staircase
 # Each step's charge comes from lines fitted before and after it, so the varactor's charge at
 # every level follows from the first by summing the steps in the order they were taken.
@@ -1034,6 +1054,7 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     variable window_step
     variable window_max_step
     variable amplitude_floor
+    variable amplitude_ceiling
     variable fit_tolerance
     variable check_tolerance
     variable total_cpu 0.0
@@ -1119,12 +1140,14 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     set check_points {}
     set rows [loop_fit::read_table [file join $fit_dir tuning_table tuning_tank.txt] 3]
     set corrections {}
-    set low_points {}
+    set outside_points {}
     foreach window $windows {
+        set level [dict get $window amplitude]
         if {[dict get $window role] eq "check"} {
             lappend check_points $window
-        } elseif {[dict get $window amplitude] < $amplitude_floor} {
-            lappend low_points $window
+        } elseif {$level < $amplitude_floor || $level > $amplitude_ceiling} {
+            dict set window role outside
+            lappend outside_points $window
         } else {
             lappend fit_points $window
         }
@@ -1144,22 +1167,17 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     check_fit $fit $vmin $vmax
     set fit_residuals [residuals $fit $fit_points]
     set check_residuals [residuals $fit $check_points]
-    set low_residuals [residuals $fit $low_points]
+    set outside_residuals [residuals $fit $outside_points]
     set fit_worst [largest_magnitude $fit_residuals]
     set check_worst [largest_magnitude $check_residuals]
     say [format "oscillator fit: %d windows within %.3f%%, band %d within %.3f%%" \
         [llength $fit_points] [expr {100 * $fit_worst}] $check_band [expr {100 * $check_worst}]]
 
     append notes "# Tuning windows: role band code vctrl_v amplitude_v freq_ghz residual_pct\n"
-    append notes "# Roles table, vctrl and bit are fitted, low lies below the amplitude floor, check is never fitted\n"
-    foreach point $low_points {
-        dict set point role low
-        lappend marked_low $point
-    }
-    if {![llength $low_points]} {
-        set marked_low {}
-    }
-    foreach window [concat $fit_points $marked_low $check_points] residual [concat $fit_residuals $low_residuals $check_residuals] {
+    append notes [format "# Roles table, vctrl and bit are fitted, outside lies beyond %.2f-%.2f V, check is never fitted\n" \
+        $amplitude_floor $amplitude_ceiling]
+    foreach window [concat $fit_points $outside_points $check_points] \
+        residual [concat $fit_residuals $outside_residuals $check_residuals] {
         append notes [format "%-6s %2d %2d %.3f %.4f %.5f %+.3f\n" [dict get $window role] [dict get $window band] \
             [dict get $window code] [dict get $window vctrl] [dict get $window amplitude] \
             [expr {[dict get $window frequency] / 1e9}] [expr {100 * $residual}]]
@@ -1173,6 +1191,18 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     }
     append notes [format "Estimated worst linear interpolation error of the table at 0.5-0.9 V: %.2f%%\n" \
         [expr {100 * $interpolation}]]
+
+    # Compare the table with the bands it interpolates
+    append notes "# Amplitude of bands between the table's: band code measured_v table_v error_pct\n"
+    foreach window $windows {
+        set band [dict get $window band]
+        if {$band in [dict get $amplitude bands] || [dict get $window vctrl] != $vctrl_middle} {
+            continue
+        }
+        set table_value [table_amplitude $amplitude $band [dict get $window code]]
+        append notes [format "%2d %2d %.4f %.4f %+.2f\n" $band [dict get $window code] [dict get $window amplitude] \
+            $table_value [expr {100 * ($table_value / [dict get $window amplitude] - 1)}]]
+    }
 
     # Varactor charge against control voltage, its slope at the middle less the wiring
     set staircase [varactor_charge [file join $fit_dir tuning_table tuning_tank.txt] $measured(table)]
@@ -1189,17 +1219,7 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     append notes [format "Wiring on vctrl in the part: %.1f fF\n" [expr {$wiring * 1e15}]]
 
     # Chain deck in the band that reaches 6.4 GHz nearest the middle at the reset code
-    set best ""
-    for {set band 0} {$band < 16} {incr band} {
-        set level [band_vctrl $fit $band [table_amplitude $amplitude $band $reset_tail] 6.4e9]
-        if {$level ne "" && ($best eq "" || abs($level - $vctrl_middle) < abs($best_level - $vctrl_middle))} {
-            set best $band
-            set best_level $level
-        }
-    }
-    if {$best eq ""} {
-        error "no band reaches 6.4 GHz within $vmin-$vmax V at tail code $reset_tail"
-    }
+    lassign [chain_band $fit $amplitude $reset_tail 6.4e9 $vctrl_middle] best best_level
     set chain_dir [file join $fit_dir chain]
     file mkdir $chain_dir
     set release_edge 3.5e-9

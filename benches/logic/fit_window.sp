@@ -6,7 +6,7 @@
 .options method=trap
 
 * Skip gmin stepping
-* It fails on this deck every time and spends about 4 s before source stepping converges.
+* It fails on this deck every time and spends about 5 s before source stepping converges.
 .options gminsteps=0
 
 * supplies
@@ -23,7 +23,7 @@ rdiv4 drive_div4 div4 500
 vfbr drive_fbr 0 pulse(0 {vdd} @DATA_DELAY@ 50p 50p 2.45n 5n)
 rfbr drive_fbr fbr 500
 
-* Release the retime flop and PFD at once, through 500 Ohm as by the logic
+* Drop div_rst before the releasing edge, through 500 Ohm as by the logic
 vdivrst drive_div_rst 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)
 rdivrst drive_div_rst div_rst 500
 
