@@ -14,11 +14,11 @@ namespace eval logic_fit {
     variable reset_tail 23
 
     # Tail codes of the amplitude table, in the order they are stepped
-    variable table_codes {63 48 40 32 23 16 8 4 0}
+    variable table_codes {63 48 32 23 16 8 4 0}
 
     # Control voltage range of the oscillator fit
     variable vctrl_middle 0.6
-    variable vctrl_levels {0.5 0.4 0.3 0.2 0.7 0.8 0.9 1.0}
+    variable vctrl_levels {0.45 0.3 0.2 0.75 0.9 1.0}
 
     # Bands of the bit run, each with one more bit set, and the band no run fits
     variable bit_bands {0 1 3 7 15}
@@ -305,7 +305,7 @@ proc logic_fit::tuning_steps {} {
     variable check_band
     variable check_levels
     set start {hold 4.5e-9 settle 3.0e-9}
-    set code_step {hold 3.0e-9 settle 1.5e-9}
+    set code_step {hold 2.6e-9 settle 1.3e-9}
     set level_step {hold 2.5e-9 settle 0.5e-9}
     set band_step {hold 2.5e-9 settle 0.7e-9}
 
@@ -1135,7 +1135,7 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     }
     set vpreset [deck_figure [file join $fit_dir tuning_table tuning.log] vref_v]
 
-    # Fit the oscillator on every window but the check band's
+    # Fit the oscillator on the windows within the amplitude range, the check band's left out
     set fit_points {}
     set check_points {}
     set rows [loop_fit::read_table [file join $fit_dir tuning_table tuning_tank.txt] 3]
@@ -1152,10 +1152,11 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
             lappend fit_points $window
         }
     }
-    set lower_times [loop_fit::column $rows 0]
+    # Step bias: the trapezoidal correction of the table run's windows, taken to 6.4 GHz
+    set table_times [loop_fit::column $rows 0]
     foreach window $measured(table) {
         set frequency [dict get $window frequency]
-        set correction [step_correction $frequency $lower_times [dict get $window start] [dict get $window stop]]
+        set correction [step_correction $frequency $table_times [dict get $window start] [dict get $window stop]]
         lappend corrections [expr {$correction * (6.4e9 / $frequency) ** 2}]
     }
     set fit [fit_inv_f2 $fit_points]
@@ -1219,9 +1220,11 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     append notes [format "Wiring on vctrl in the part: %.1f fF\n" [expr {$wiring * 1e15}]]
 
     # Chain deck in the band that reaches 6.4 GHz nearest the middle at the reset code
-    lassign [chain_band $fit $amplitude $reset_tail 6.4e9 $vctrl_middle] best best_level
+    lassign [chain_band $fit $amplitude $reset_tail 6.4e9 $vctrl_middle] near_band near_vctrl
     set chain_dir [file join $fit_dir chain]
     file mkdir $chain_dir
+
+    # Stop a little over 32 tank periods after release, past the first fb edge
     set release_edge 3.5e-9
     set period [expr {1.0 / 6.4e9}]
     set chain_stop [expr {$release_edge + 0.15e-9 + 32 * $period + 0.2e-9}]
@@ -1233,7 +1236,7 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
         @HEADER@ $header @NETLIST@ $netlist @PART@ $part_file(chain) \
         @REFERENCE@ [join [lmap value $reference {format %.4e $value}]] \
         @RELEASE@ 1.8e-9 @RELEASE_END@ 1.85e-9 \
-        @BAND@ $best @TAIL@ $reset_tail @VCTRL@ [format %.6f $best_level] \
+        @BAND@ $near_band @TAIL@ $reset_tail @VCTRL@ [format %.6f $near_vctrl] \
         @STOP@ [format %.4e $chain_stop] @STEP@ [format %.3e $step]]
     dict set runs chain [start_deck $deck]
 
@@ -1310,16 +1313,16 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     set cpu [finish_deck [dict get $runs chain]]
     dict set cpu_parts chain $cpu
     set chain [chain_timing [file join $chain_dir chain_edges.txt] $vdd [expr {$release_edge - 0.5e-9}]]
-    set chain_point [dict create band $best vctrl $best_level amplitude [dict get $chain amplitude] \
+    set chain_point [dict create band $near_band vctrl $near_vctrl amplitude [dict get $chain amplitude] \
         frequency [dict get $chain frequency]]
     set chain_residual [lindex [residuals $fit [list $chain_point]] 0]
-    set table_residual [expr {[model_frequency $fit $best $best_level [table_amplitude $amplitude $best $reset_tail]] \
+    set table_residual [expr {[model_frequency $fit $near_band $near_vctrl [table_amplitude $amplitude $near_band $reset_tail]] \
         / [dict get $chain frequency] - 1}]
     say [format "chain deck in band %d at %.4f V: %.5f GHz, fit %+.3f%% (%+.3f%% from the table's amplitude)" \
-        $best $best_level [expr {[dict get $chain frequency] / 1e9}] [expr {100 * $chain_residual}] \
+        $near_band $near_vctrl [expr {[dict get $chain frequency] / 1e9}] [expr {100 * $chain_residual}] \
         [expr {100 * $table_residual}]]
     append notes [format "Chain deck: band %d, code %d, %.4f V, %.4f V amplitude (table %.4f V), %.5f GHz, fit %+.3f%%, with the table's amplitude %+.3f%%\n" \
-        $best $reset_tail $best_level [dict get $chain amplitude] [table_amplitude $amplitude $best $reset_tail] \
+        $near_band $reset_tail $near_vctrl [dict get $chain amplitude] [table_amplitude $amplitude $near_band $reset_tail] \
         [expr {[dict get $chain frequency] / 1e9}] [expr {100 * $chain_residual}] [expr {100 * $table_residual}]]
     set cpu [finish_deck [dict get $runs pump]]
     dict set cpu_parts pump $cpu
@@ -1331,15 +1334,6 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
             [dict get $pump vref] $vpreset]
     }
     dict unset pump vref
-
-    # Judge the oscillator fit, including the band it did not fit and the chain deck
-    set check_worst [expr {max($check_worst, abs($chain_residual))}]
-    if {$fit_worst > $fit_tolerance} {
-        error [format "the oscillator fit misses a fitted window by %.3f%%" [expr {100 * $fit_worst}]]
-    }
-    if {$check_worst > $check_tolerance} {
-        error [format "the oscillator fit misses an unfitted band by %.3f%%" [expr {100 * $check_worst}]]
-    }
 
     set divider [dict create \
         release_delay [dict get $chain release_delay] \
@@ -1358,5 +1352,14 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
         vpreset $vpreset cpu $total_cpu]
     dump [file join $fit_dir logic_model.txt] $result $notes
     say [format "fit step took %.1f CPU s" $total_cpu]
+
+    # Judge the oscillator fit, with the band it did not fit and the chain deck, once the dump is written
+    set check_worst [expr {max($check_worst, abs($chain_residual))}]
+    if {$fit_worst > $fit_tolerance} {
+        error [format "the oscillator fit misses a fitted window by %.3f%%" [expr {100 * $fit_worst}]]
+    }
+    if {$check_worst > $check_tolerance} {
+        error [format "the oscillator fit misses an unfitted band by %.3f%%" [expr {100 * $check_worst}]]
+    }
     return $result
 }
