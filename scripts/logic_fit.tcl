@@ -10,15 +10,15 @@ namespace eval logic_fit {
     # Time step of the decks that hold the tank
     variable step 3e-12
 
-    # Reset tail code of the logic, at which the band search counts
+    # Reset tail code of the logic
     variable reset_tail 23
 
     # Tail codes of the amplitude table, in the order they are stepped
-    variable table_codes {63 48 40 32 23 16 8 4 0}
+    variable table_codes {63 48 32 23 16 8 4 0}
 
     # Control voltage range of the oscillator fit
     variable vctrl_middle 0.6
-    variable vctrl_levels {0.5 0.4 0.3 0.2 0.7 0.8 0.9 1.0}
+    variable vctrl_levels {0.45 0.3 0.2 0.75 0.9 1.0}
 
     # Bands of the bit run, each with one more bit set, and the band no run fits
     variable bit_bands {0 1 3 7 15}
@@ -32,9 +32,9 @@ namespace eval logic_fit {
 
     # Lock window search
     # The pfd bench's rows hold win_bad clear at 400 ps and set at 1 ns on both sides, so the
-    # first run tries that span and each later run splits the bracket it leaves into four.
+    # first run tries that span and the second splits the bracket it leaves into four.
     variable window_first {1000e-12 800e-12 600e-12 400e-12}
-    variable window_runs 3
+    variable window_runs 2
     variable window_split 4
     variable window_step 5e-12
     variable window_max_step 25e-12
@@ -42,16 +42,18 @@ namespace eval logic_fit {
     # First fb edge of a lock window run, on the stand-in div4 clock's third edge
     variable window_fb 1.45e-9
 
-    # Windows below this amplitude stay out of the oscillator fit
-    # 1/f^2 bends away from a line in the amplitude below the lowest target, and the tank only
-    # passes there during a calibration, when nothing counts its cycles.
+    # Amplitudes of the windows that enter the oscillator fit
+    # The logic counts fb only at a calibrated amplitude, so the fit takes the targets (0.5-0.9 V)
+    # with some margin. Outside them 1/f^2 bends away from a line in the amplitude, and the tank
+    # passes there only during a calibration.
     variable amplitude_floor 0.45
+    variable amplitude_ceiling 1.05
 
     # Physical checks of the fit, and its allowed frequency error, under half a band step
     variable bit_ratio_low 1.6
     variable bit_ratio_high 2.4
-    variable fit_tolerance 0.006
-    variable check_tolerance 0.006
+    variable fit_tolerance 0.005
+    variable check_tolerance 0.005
 
     # ngspice runs at once, one core each
     variable slots 3
@@ -250,7 +252,7 @@ proc logic_fit::code_sources {prefix bits changes vdd} {
 # Stimulus and windows of a tuning run
 # steps lists dicts of band, code, vctrl, hold, settle and role. Each step holds its codes and
 # control voltage for hold seconds, and its window is the part after settle. Codes and the
-# control voltage move 25 ps before a step starts.
+# control voltage move in 50 ps around the start of each step.
 proc logic_fit::tuning_schedule {steps vdd} {
     set time 0.0
     set band_changes {}
@@ -303,7 +305,7 @@ proc logic_fit::tuning_steps {} {
     variable check_band
     variable check_levels
     set start {hold 4.5e-9 settle 3.0e-9}
-    set code_step {hold 3.0e-9 settle 1.5e-9}
+    set code_step {hold 2.6e-9 settle 1.3e-9}
     set level_step {hold 2.5e-9 settle 0.5e-9}
     set band_step {hold 2.5e-9 settle 0.7e-9}
 
@@ -698,6 +700,24 @@ proc logic_fit::band_vctrl {fit band amplitude frequency} {
     return [expr {($low + $high) / 2.0}]
 }
 
+# Band whose control voltage for a frequency lies nearest the middle, at a tail code
+# Returns the band and that control voltage.
+proc logic_fit::chain_band {fit amplitude code frequency middle} {
+    set best ""
+    for {set band 0} {$band < 16} {incr band} {
+        set level [band_vctrl $fit $band [table_amplitude $amplitude $band $code] $frequency]
+        if {$level ne "" && ($best eq "" || abs($level - $middle) < abs($best_level - $middle))} {
+            set best $band
+            set best_level $level
+        }
+    }
+    if {$best eq ""} {
+        error [format "no band reaches %.4g GHz within %.2f-%.2f V at tail code %d" \
+            [expr {$frequency / 1e9}] [dict get $fit vmin] [dict get $fit vmax] $code]
+    }
+    return [list $best $best_level]
+}
+
 # Charge against control voltage from the staircase
 # Each step's charge comes from lines fitted before and after it, so the varactor's charge at
 # every level follows from the first by summing the steps in the order they were taken.
@@ -1034,6 +1054,7 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     variable window_step
     variable window_max_step
     variable amplitude_floor
+    variable amplitude_ceiling
     variable fit_tolerance
     variable check_tolerance
     variable total_cpu 0.0
@@ -1114,25 +1135,28 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     }
     set vpreset [deck_figure [file join $fit_dir tuning_table tuning.log] vref_v]
 
-    # Fit the oscillator on every window but the check band's
+    # Fit the oscillator on the windows within the amplitude range, the check band's left out
     set fit_points {}
     set check_points {}
     set rows [loop_fit::read_table [file join $fit_dir tuning_table tuning_tank.txt] 3]
     set corrections {}
-    set low_points {}
+    set outside_points {}
     foreach window $windows {
+        set level [dict get $window amplitude]
         if {[dict get $window role] eq "check"} {
             lappend check_points $window
-        } elseif {[dict get $window amplitude] < $amplitude_floor} {
-            lappend low_points $window
+        } elseif {$level < $amplitude_floor || $level > $amplitude_ceiling} {
+            dict set window role outside
+            lappend outside_points $window
         } else {
             lappend fit_points $window
         }
     }
-    set lower_times [loop_fit::column $rows 0]
+    # Step bias: the trapezoidal correction of the table run's windows, taken to 6.4 GHz
+    set table_times [loop_fit::column $rows 0]
     foreach window $measured(table) {
         set frequency [dict get $window frequency]
-        set correction [step_correction $frequency $lower_times [dict get $window start] [dict get $window stop]]
+        set correction [step_correction $frequency $table_times [dict get $window start] [dict get $window stop]]
         lappend corrections [expr {$correction * (6.4e9 / $frequency) ** 2}]
     }
     set fit [fit_inv_f2 $fit_points]
@@ -1144,22 +1168,17 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     check_fit $fit $vmin $vmax
     set fit_residuals [residuals $fit $fit_points]
     set check_residuals [residuals $fit $check_points]
-    set low_residuals [residuals $fit $low_points]
+    set outside_residuals [residuals $fit $outside_points]
     set fit_worst [largest_magnitude $fit_residuals]
     set check_worst [largest_magnitude $check_residuals]
     say [format "oscillator fit: %d windows within %.3f%%, band %d within %.3f%%" \
         [llength $fit_points] [expr {100 * $fit_worst}] $check_band [expr {100 * $check_worst}]]
 
     append notes "# Tuning windows: role band code vctrl_v amplitude_v freq_ghz residual_pct\n"
-    append notes "# Roles table, vctrl and bit are fitted, low lies below the amplitude floor, check is never fitted\n"
-    foreach point $low_points {
-        dict set point role low
-        lappend marked_low $point
-    }
-    if {![llength $low_points]} {
-        set marked_low {}
-    }
-    foreach window [concat $fit_points $marked_low $check_points] residual [concat $fit_residuals $low_residuals $check_residuals] {
+    append notes [format "# Roles table, vctrl and bit are fitted, outside lies beyond %.2f-%.2f V, check is never fitted\n" \
+        $amplitude_floor $amplitude_ceiling]
+    foreach window [concat $fit_points $outside_points $check_points] \
+        residual [concat $fit_residuals $outside_residuals $check_residuals] {
         append notes [format "%-6s %2d %2d %.3f %.4f %.5f %+.3f\n" [dict get $window role] [dict get $window band] \
             [dict get $window code] [dict get $window vctrl] [dict get $window amplitude] \
             [expr {[dict get $window frequency] / 1e9}] [expr {100 * $residual}]]
@@ -1173,6 +1192,18 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     }
     append notes [format "Estimated worst linear interpolation error of the table at 0.5-0.9 V: %.2f%%\n" \
         [expr {100 * $interpolation}]]
+
+    # Compare the table with the bands it interpolates
+    append notes "# Amplitude of bands between the table's: band code measured_v table_v error_pct\n"
+    foreach window $windows {
+        set band [dict get $window band]
+        if {$band in [dict get $amplitude bands] || [dict get $window vctrl] != $vctrl_middle} {
+            continue
+        }
+        set table_value [table_amplitude $amplitude $band [dict get $window code]]
+        append notes [format "%2d %2d %.4f %.4f %+.2f\n" $band [dict get $window code] [dict get $window amplitude] \
+            $table_value [expr {100 * ($table_value / [dict get $window amplitude] - 1)}]]
+    }
 
     # Varactor charge against control voltage, its slope at the middle less the wiring
     set staircase [varactor_charge [file join $fit_dir tuning_table tuning_tank.txt] $measured(table)]
@@ -1189,19 +1220,11 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     append notes [format "Wiring on vctrl in the part: %.1f fF\n" [expr {$wiring * 1e15}]]
 
     # Chain deck in the band that reaches 6.4 GHz nearest the middle at the reset code
-    set best ""
-    for {set band 0} {$band < 16} {incr band} {
-        set level [band_vctrl $fit $band [table_amplitude $amplitude $band $reset_tail] 6.4e9]
-        if {$level ne "" && ($best eq "" || abs($level - $vctrl_middle) < abs($best_level - $vctrl_middle))} {
-            set best $band
-            set best_level $level
-        }
-    }
-    if {$best eq ""} {
-        error "no band reaches 6.4 GHz within $vmin-$vmax V at tail code $reset_tail"
-    }
+    lassign [chain_band $fit $amplitude $reset_tail 6.4e9 $vctrl_middle] near_band near_vctrl
     set chain_dir [file join $fit_dir chain]
     file mkdir $chain_dir
+
+    # Stop a little over 32 tank periods after release, past the first fb edge
     set release_edge 3.5e-9
     set period [expr {1.0 / 6.4e9}]
     set chain_stop [expr {$release_edge + 0.15e-9 + 32 * $period + 0.2e-9}]
@@ -1213,7 +1236,7 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
         @HEADER@ $header @NETLIST@ $netlist @PART@ $part_file(chain) \
         @REFERENCE@ [join [lmap value $reference {format %.4e $value}]] \
         @RELEASE@ 1.8e-9 @RELEASE_END@ 1.85e-9 \
-        @BAND@ $best @TAIL@ $reset_tail @VCTRL@ [format %.6f $best_level] \
+        @BAND@ $near_band @TAIL@ $reset_tail @VCTRL@ [format %.6f $near_vctrl] \
         @STOP@ [format %.4e $chain_stop] @STEP@ [format %.3e $step]]
     dict set runs chain [start_deck $deck]
 
@@ -1290,16 +1313,16 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     set cpu [finish_deck [dict get $runs chain]]
     dict set cpu_parts chain $cpu
     set chain [chain_timing [file join $chain_dir chain_edges.txt] $vdd [expr {$release_edge - 0.5e-9}]]
-    set chain_point [dict create band $best vctrl $best_level amplitude [dict get $chain amplitude] \
+    set chain_point [dict create band $near_band vctrl $near_vctrl amplitude [dict get $chain amplitude] \
         frequency [dict get $chain frequency]]
     set chain_residual [lindex [residuals $fit [list $chain_point]] 0]
-    set table_residual [expr {[model_frequency $fit $best $best_level [table_amplitude $amplitude $best $reset_tail]] \
+    set table_residual [expr {[model_frequency $fit $near_band $near_vctrl [table_amplitude $amplitude $near_band $reset_tail]] \
         / [dict get $chain frequency] - 1}]
     say [format "chain deck in band %d at %.4f V: %.5f GHz, fit %+.3f%% (%+.3f%% from the table's amplitude)" \
-        $best $best_level [expr {[dict get $chain frequency] / 1e9}] [expr {100 * $chain_residual}] \
+        $near_band $near_vctrl [expr {[dict get $chain frequency] / 1e9}] [expr {100 * $chain_residual}] \
         [expr {100 * $table_residual}]]
     append notes [format "Chain deck: band %d, code %d, %.4f V, %.4f V amplitude (table %.4f V), %.5f GHz, fit %+.3f%%, with the table's amplitude %+.3f%%\n" \
-        $best $reset_tail $best_level [dict get $chain amplitude] [table_amplitude $amplitude $best $reset_tail] \
+        $near_band $reset_tail $near_vctrl [dict get $chain amplitude] [table_amplitude $amplitude $near_band $reset_tail] \
         [expr {[dict get $chain frequency] / 1e9}] [expr {100 * $chain_residual}] [expr {100 * $table_residual}]]
     set cpu [finish_deck [dict get $runs pump]]
     dict set cpu_parts pump $cpu
@@ -1311,15 +1334,6 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
             [dict get $pump vref] $vpreset]
     }
     dict unset pump vref
-
-    # Judge the oscillator fit, including the band it did not fit and the chain deck
-    set check_worst [expr {max($check_worst, abs($chain_residual))}]
-    if {$fit_worst > $fit_tolerance} {
-        error [format "the oscillator fit misses a fitted window by %.3f%%" [expr {100 * $fit_worst}]]
-    }
-    if {$check_worst > $check_tolerance} {
-        error [format "the oscillator fit misses an unfitted band by %.3f%%" [expr {100 * $check_worst}]]
-    }
 
     set divider [dict create \
         release_delay [dict get $chain release_delay] \
@@ -1338,5 +1352,14 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
         vpreset $vpreset cpu $total_cpu]
     dump [file join $fit_dir logic_model.txt] $result $notes
     say [format "fit step took %.1f CPU s" $total_cpu]
+
+    # Judge the oscillator fit, with the band it did not fit and the chain deck, once the dump is written
+    set check_worst [expr {max($check_worst, abs($chain_residual))}]
+    if {$fit_worst > $fit_tolerance} {
+        error [format "the oscillator fit misses a fitted window by %.3f%%" [expr {100 * $fit_worst}]]
+    }
+    if {$check_worst > $check_tolerance} {
+        error [format "the oscillator fit misses an unfitted band by %.3f%%" [expr {100 * $check_worst}]]
+    }
     return $result
 }
