@@ -22,6 +22,8 @@ These notes keep each design failure met while building coilclk, with its cause 
 | Amplitude reference resistors | rppd | rppd with about 7% of rsil in each step resistor | vref falls about 0.84 mV/K while the detector's gain holds over temperature, so with rppd alone the trip sat 4.8% lower at ss than at tt (Trip lower at the slow corner). |
 | Pump replica amplifier input | vctrl | vctrl through 100 kOhm and 1 pF | A replica that followed every step of vctrl pulled the main sink off for tens of ns after a large pulse, and later cycles carried 10-15 fC of it (Charge pump memory at ss). |
 | Preset release | none | CTRL bit 2 with the manual bit releases at the band and tail registers without calibration | The loop benches start from preset codes, as the specification's lock rows ask. A user can also set the codes by hand. |
+| Band search amplitude | search at full-scale tail, calibration after it | calibration in the reset band first, search at the code it found, calibration in the chosen band | The oscillator runs 2.6-2.8% faster at the calibrated amplitude than at full scale, about 2.5 band steps, so a search at full scale picks the wrong band. |
+| After a lost count | not stated | in automatic mode a running count off by more than two edges drops locked and starts the sequence again from the reset-band calibration, without the bias wait | A loop railed in a band that can't reach the reference never locks, and without a new search it would stay there. A loss through win_bad alone is left to the loop, and manual and preset loops never restart on their own. |
 
 ## Whole-loop simulation cost
 
@@ -183,6 +185,12 @@ With the CML divider running free the release is quantised to a div2 period (312
 - **Full-scale start before a preset release.** The tail reset to full scale and changed to the preset code only at release. The tank then took tens of ns to settle, because the tail DAC's mirror gate (about 10 pF of gate on a 50 uA diode) is kicked when the legs switch, and the whole-loop run released with the amplitude still rising by 18%. The tail now follows its register from reset while the sequencer waits, and calibration still starts from full scale.
 - **Logic never reset at ss.** A d_source that holds rst_n low from time zero gives the co-simulated logic no falling edge, so it is reset only by a clk_logic edge inside the pulse, which at ss came after rst_n rose. The benches' stimulus starts rst_n high, pulls it low at 0.5 ns and writes the registers from 25 ns, after the reset synchroniser has let go. A write at 10 ns was lost inside the synchroniser.
 - **False cal_fail after a coarse step to code 0.** At ff_1v26_m40C in band 0 with the 0.5 V target, the coarse steps went from code 7 (0.69 V) to code 0 (0.48 V), and the decision 5 ns later still read 349 mV against a 344 mV reference, 4% above the settled reading, because the detector was still following the 30% fall. Code 0 reading high ended the calibration in cal_fail. A coarse step that stops at code 0 now starts the fine pass one code below the last coarse code that read high, so code 0 is judged after a single-code step. A calibration that never trips by code 0 still ends in cal_fail, seven cycles later.
+
+- **Band change seen a cycle late.** The first wait after a band change compared the band with its value one cycle earlier, so the wait started a cycle late and came out a different length before a calibration than before a count. The next band is now computed in one place (band_next), and the wait's timer loads on the edge that changes the band. benches/logic/sequence_tb.sv checks the 100 cycles exactly.
+- **Band wait in the transistor benches.** With the full 100-cycle wait the amplitude bench's manual calibration started about 97 cycles late, because the bench writes its band during its short bias wait (Icarus trace with the bench's clock and writes). That bench starts the switch terminals settled by initial condition, so its copy of the logic waits one cycle after a band change, as it waits 6 cycles for the bias. The wait of 1 us is about seven of the 100-150 ns time constants seen at full scale in band 0. It has not been measured at the calibrated amplitude on transistors.
+- **A railed loop was never judged by count.** A running count window was judged only when the loop was already locked as it started, so a loop railed in the wrong band never locked, was never counted, and never searched again. Every window that starts in S_RUN now counts, the first after release too. While the loop acquires without slipping, its phase error stays within one reference period and moves a 512-cycle count by at most one edge.
+- **Reset test missed the calibration.** With the band wait, a reset 12 cycles into a calibration fell in the wait instead. benches/logic/reset_tb.sv now waits for det_en before its reset in mid-calibration.
+- **Icarus limits.** Icarus rejects a conditional between two enum constants in a nonblocking assignment without an explicit cast, so the logic uses if and else. It also does not run `always @*` at time zero, so a real value computed there stayed 0.0 in a testbench and a delay divided by it hung vvp with no output.
 
 ## Model and measurement
 
