@@ -34,9 +34,10 @@ build/logic/coilclk_ctrl_bench.vvp: $(LOGIC_SOURCES) Makefile
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s coilclk_ctrl -P coilclk_ctrl.BIAS_WAIT=6 -P coilclk_ctrl.BAND_WAIT=1 -o $@ $(LOGIC_SOURCES)
 
-# Only the logic bench's cold start checks the bias wait, so its other cases run a copy that
-# waits 64 cycles, long enough for the writes they make before the sequence, and each saves
-# 63 us of simulated time.
+# Of the logic bench's cases only the cold start, which checks the bias wait, and the loss of
+# lock, which must tell a new search from one after the wait, need the full wait. The others run
+# a copy that waits 64 cycles, long enough for the writes they make before the sequence, and each
+# saves 63 us of simulated time.
 build/logic/coilclk_ctrl_short.vvp: $(LOGIC_SOURCES) Makefile
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s coilclk_ctrl -P coilclk_ctrl.BIAS_WAIT=64 -o $@ $(LOGIC_SOURCES)

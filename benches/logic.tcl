@@ -210,9 +210,18 @@ set search_tail [logic_bench::lowest_tail $fit $reset_band $reset_amp_code 1.0]
 set edge_choice [logic_bench::edge_reference $fit $search_tail $reset_amp_code $vpreset $window \
     $references_low $references_high $reference_grid]
 
-# Reference between two bands, where the count after calibration is most likely to move the band
-set middle_choice [logic_bench::recount_reference $fit $search_tail $reset_amp_code $vpreset \
-    $references_low $references_high $reference_grid $band_half_step $count_margin $search_margin]
+# Reference between two bands, where the count after calibration moves the band
+# The fitted bands may step too little for a certain move within the reference range, so the
+# range is widened 10 MHz at a time, as far as the bank reaches, until one is found.
+set middle_choice {}
+foreach widen {0 10e6 20e6} {
+    set middle_choice [logic_bench::recount_reference $fit $search_tail $reset_amp_code $vpreset \
+        [expr {$references_low - $widen}] [expr {$references_high + $widen}] $reference_grid \
+        $band_half_step $count_margin $search_margin]
+    if {[llength $middle_choice] && [lindex $middle_choice end]} {
+        break
+    }
+}
 
 # Amplitude scales for the failed calibrations
 set full_scale {}
@@ -240,6 +249,8 @@ set far_band [expr {($manual_band + 8) % 16}]
 set phase_step_time 11e-9
 set phase_step_reference [expr {1.2 * 205e6}]
 
+# Cases 1 and 7 run the full bias wait: case 1 checks it, and case 7 tells a new search after a
+# lost count from one after the wait.
 set vvp_full [file join $root build logic coilclk_ctrl.vvp]
 set vvp_short [file join $root build logic coilclk_ctrl_short.vvp]
 set cases [list \
@@ -281,6 +292,7 @@ if {[llength $middle_choice]} {
     figure case4_model_moved_band $middle_moved %d
     figure case4_model_recount_counts $middle_counts %.2f
     figure case4_model_moved_counts $middle_moved_counts %.2f
+    figure case4_model_move_certain $middle_certain %d
 }
 
 set failures 0

@@ -1105,15 +1105,17 @@ proc logic_bench::edge_reference {fit search_tail amp_code vpreset window low hi
     return $best
 }
 
-# Reference between two bands at which the count after calibration is most likely to move
+# Reference between two bands at which the count after calibration moves the band
 # The search must keep its band by at least search_margin counts over the other candidate, so
-# the band is certain. Of those references the one at which the kept band, counted at its own
-# calibrated tail with vctrl at vpreset, reads furthest off is returned with the kept band, the
-# band a move goes to, both bands' distances and whether the move is certain (the distance
-# exceeds half + 1 + margin, so the count moves it whatever the phase of the window), or an empty
-# list when there is none.
+# the band is certain, and the kept band, counted at its own calibrated tail with vctrl at
+# vpreset, must read beyond half + 1 + margin counts, so the count moves it whatever the phase of
+# its window. Of those references the one that leaves the new band furthest off, nearest to
+# moving it back, is returned with the kept band, the band it moves to, both distances and 1.
+# Without such a reference, the one at which the kept band reads furthest off is returned with 0,
+# or an empty list when the search never keeps a band by the margin.
 proc logic_bench::recount_reference {fit search_tail amp_code vpreset low high step half margin search_margin {window 512}} {
-    set best {}
+    set certain {}
+    set likely {}
     for {set reference $low} {$reference <= $high + 1.0} {set reference [expr {$reference + $step}]} {
         set search [emulate_search $fit $search_tail 1.0 $vpreset $reference $window]
         set kept [dict get $search chosen]
@@ -1136,10 +1138,20 @@ proc logic_bench::recount_reference {fit search_tail amp_code vpreset low high s
         }
         set tail [lowest_tail $fit $moved $amp_code 1.0]
         set after [expr {abs([window_count $fit $moved $tail 1.0 $vpreset $reference $window] - $window)}]
-        if {![llength $best] || abs($error) > [lindex $best 3]} {
-            set certain [expr {abs($error) >= $half + 1 + $margin}]
-            set best [list $reference $kept $moved [expr {abs($error)}] $after $certain]
+        set candidate [list $reference $kept $moved [expr {abs($error)}] $after]
+        if {abs($error) >= $half + 1 + $margin} {
+            if {![llength $certain] || $after > [lindex $certain 4]} {
+                set certain $candidate
+            }
+        } elseif {![llength $likely] || abs($error) > [lindex $likely 3]} {
+            set likely $candidate
         }
     }
-    return $best
+    if {[llength $certain]} {
+        return [concat $certain 1]
+    }
+    if {[llength $likely]} {
+        return [concat $likely 0]
+    }
+    return {}
 }

@@ -195,6 +195,8 @@ check "no edge reference in a window out of the model's range" \
 set middle [logic_bench::recount_reference $fit 25 11 0.6 195e6 205e6 0.05e6 3 0.2 0.5]
 check "the recount reference moves up from a fast count or down from a slow one" {[llength $middle] == 6
     && abs([lindex $middle 1] - [lindex $middle 2]) == 1 && [lindex $middle 3] > 3}
+check "without an amplitude term no count is off by more than half a step, so no move is certain" \
+    {[lindex $middle 3] < 3.3 && [lindex $middle 5] == 0}
 
 puts "  model tables and deck values"
 set table [split [string trim [logic_bench::pump_table $fit up 1.2]] "\n"]

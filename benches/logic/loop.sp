@@ -41,9 +41,7 @@ arequest2 request1_d clk_n_d NULL NULL request2_d NULL port_flop
 awrite [request1_d request2_d] write_d port_xor
 .model port_xor d_xor rise_delay=1p fall_delay=1p
 
-* control logic
-* Its outputs change 100 ps after clk_logic. With 10 ps, the release's outputs met a time step
-* that another breakpoint had shortened, and Icarus was asked to go back in time.
+* control logic, its outputs 100 ps after clk_logic
 actrl [clk_d rst_n_d fb_div2_d cmp_d win_bad_d addr3_d addr2_d addr1_d addr0_d
 +      data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d write_d]
 +     [band3_d band2_d band1_d band0_d tail5_d tail4_d tail3_d tail2_d tail1_d tail0_d
@@ -110,12 +108,12 @@ aclock_n clk_d clk_n_d inverter
 adet_off det_en_d det_off_d inverter
 acmp above_d decide_d NULL det_off_d cmp_d NULL comparator_flop
 
-* Put a time point on every decision while det_en is high
-* The bridge above reads the amplitude only at time points, and the steps can reach the maximum
-* step, so each falling edge of clk_logic gets a breakpoint through a dac_bridge and the decision
-* follows 5 ps later, after the bridge.
-asample [clk_n_d det_en_d] sample_d and_switch
-asample_view [sample_d] [sample] to_analog
+* Put a time point on every edge of clk_logic
+* d_cosim runs Icarus to the end of the analog step that holds a clock edge and can't take a step
+* back, and a step that a later breakpoint shortened asked it to go back in time at the release.
+* The bridge on the amplitude reads it only at time points, so each decision follows the falling
+* edge by 5 ps, after the bridge.
+aclock_view [clk_d] [clock_view] to_analog
 adecide clk_n_d decide_d decision_delay
 .model decision_delay d_buffer rise_delay=5p fall_delay=5p
 .model comparator_flop d_dff clk_delay=45p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
