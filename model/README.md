@@ -141,37 +141,37 @@ The logic bench (`benches/logic.tcl`, command bench `logic`) runs the product lo
 
 ### Oscillator
 
-`logic_vco.va` takes 1/f^2 = p0 + c0 b0 + c1 b1 + c2 b2 + c3 b3 + q1 v + q2 v^2 + q3 v^3 + h A, with the band bits b0-b3, vctrl clamped to the fitted range and the lagged tank amplitude A. The divided phase is the nominal reference phase, computed from `elapsed` (the time since the chain's release, a ramp that trapezoidal steps follow exactly), plus the angle of a bounded quadrature state that turns at the offset of the divided frequency from nominal. The state therefore turns by a few percent of the divided frequency at most, and its integration error stays negligible at steps of 2 ns. The offset is pre-warped for the transient's maximum step (`step`).
+`logic_vco.va` takes 1/f^2 = p0 + c0 b0 + c1 b1 + c2 b2 + c3 b3 + q1 v + q2 v^2 + q3 v^3 + h A, with the band bits b0-b3, vctrl clamped to the fitted range and the lagged tank amplitude A. The divided phase is the nominal phase, from the time since release (`elapsed`, a ramp that trapezoidal steps follow exactly), plus the angle of a bounded quadrature state turning at the offset of the divided frequency from nominal. That offset is a few percent at most, and it is pre-warped for the maximum step (`step`), so steps of 2 ns keep the phase accurate.
 
-While chain_rst is high, `elapsed` is set to 0 and the state to (1, 0). On release the phase starts at `phase0`, chosen from the fitted release delay at the nominal frequency, so that the first fb edge comes the release delay after chain_rst falls. The model then arms each rising edge of fb within a horizon of 1.2 maximum steps before it and gives the time left on `remaining`. A `oneshot` started by `arm` ends its pulse after that time, on a breakpoint of its own, and the bridge reads the end of its fall, so every fb edge is placed to 1 ps without a short time step. While hold is high, the logic only counts fb, so the model gives the cheaper `coarse` window instead, and fb rises at the first time point after its edge.
+While chain_rst is high, `elapsed` is 0 and the state (1, 0). The phase starts at `phase0`, set from the fitted release delay at the nominal frequency. Within a horizon before each rising edge of fb the model raises `arm` and gives the time left on `remaining`, and a `oneshot` counts that time out and ends on a breakpoint of its own, so fb rises to 1 ps without short steps. While hold is high the logic only counts fb, and the cheaper `coarse` window gives fb at the first time point after each edge.
 
 | Parameter | Meaning |
 |---|---|
 | p0, c0-c3, q1-q3, h, vmin, vmax | fitted 1/f^2 model |
 | divide, nominal | divide ratio (32) and the nominal divided frequency |
-| phase0, arm_time | start phase and the time after release before which no edge is armed |
+| phase0, arm_time | start phase, and the time after release before which no edge is armed |
 | horizon | time before an edge at which it is armed, longer than the maximum step |
 | step | maximum step, for the pre-warp and the hold pull |
 
 ### Simulation
 
-The bench runs the transient with the truncation-error limit turned off (`xtrtol=1000`), a 2 ns maximum step and `itl4=50`. d_cosim cannot take back a time step, and a rejected step that held an input of the logic ran Icarus ahead of ngspice ("time reversal"). Without rejected steps, the maximum step and the breakpoints of every digital edge into the analog parts set the steps. The comparator's decisions get a breakpoint of their own while det_en is high, because the bridge on the amplitude reads it only at time points. The logic's outputs change 100 ps after clk_logic.
+d_cosim cannot take back a time step, and a rejected step that held an input of the logic ran Icarus ahead of ngspice ("time reversal"). The deck therefore turns the truncation-error limit off (`xtrtol=1000`), allows 50 iterations a point, and puts a time point on every clk_logic edge. The maximum step of 2 ns and the breakpoints of the digital edges into the analog parts set the steps. The comparator decides 5 ps after the falling edge, because the bridge on the amplitude reads it only at time points.
 
-Each case runs from its own folder. The control script stops the transient on a condition (locked, released, calibrating, a time), changes a DC source, and resumes. Register writes are set on DC sources and turned into one write pulse from one falling edge of clk_logic to the next. Every stop is bounded by the case's simulated-time limit. The records are the logic signals as VCD (`eprvcd`) and vctrl, the oscillator frequency and the amplitude every 5 ns.
+Each case runs from its own folder. The control script stops the transient on a condition (locked, released, calibrating, a time), changes a DC source with `alter` and resumes, always within the case's simulated-time limit. A register write sets the address and data sources and toggles a request, which the deck turns into one write pulse from a falling edge of clk_logic to the next. The records are the logic signals as VCD (`eprvcd`), and vctrl, the oscillator frequency and the amplitude every 5 ns.
 
 ### Cases
 
 | Case | Stimulus | Checks |
 |---|---|---|
-| 1 | 200 MHz, full 6400-cycle bias wait | no band or tail change before 6400 logic cycles; calibration in band 8, search at its code, calibration, recount, release; cal_done without cal_fail; the band reaches the reference at 0.35-0.85 V by the model; the tail is the lowest code at or above target, or one more; locked rises and vctrl stays in the window |
+| 1 | 200 MHz, full 6400-cycle bias wait | No band or tail change before 6400 logic cycles. Calibration in band 8, a search at its code, calibration, recount and release. cal_done without cal_fail. The band reaches the reference at 0.35-0.85 V by the model, the tail is the lowest code at or above target or one more, locked rises and vctrl stays in the window. |
 | 2 | 205 MHz, and 195 MHz at the start of case 7 | as case 1 after the wait |
 | 3 | a reference at which four search trials end in a band that can't reach it and the fifth moves one band | as case 2, and the loop does not end in the four-trial band |
-| 4 | a reference between two bands at which the count after calibration moves the band | the sequence ends with at most one move and one more calibration, and locks |
+| 4 | a reference between two bands at which the count after calibration must move the band, widened past 195-205 MHz when the bank allows no such reference there | the move happens, the sequence ends with no second move and one more calibration, and the loop locks |
 | 5 | the model amplitude scaled to 80% of the target at full scale, and to 125% of the 0.5 V target at code 0 | cal_fail with the tail at 63, and at 0 |
 | 6 | a target write during the search, a target write and a band write in manual mode after lock, a band write during that calibration | held writes apply at the next calibration before release, later writes hold the loop at once, no code moves during a sweep, every tail matches its target |
-| 7 | 195 MHz, then 205 MHz, then a 2 ns phase step | loss of lock, a new search without the bias wait and lock in another band; a loss through win_bad and a new lock with no new search |
+| 7 | 195 MHz, then 205 MHz, then a 2 ns phase step | After the frequency step, loss of lock, a new search without the bias wait and lock in another band. After the phase step, a loss through win_bad and a new lock with no new search. |
 
-Cases 1 and 7 run the logic with the full bias wait. The others run `build/logic/coilclk_ctrl_short.vvp`, which waits 64 cycles. The references of cases 3 and 4 are chosen by the bench from the model on a 20 kHz grid.
+Cases 1 and 7 run the logic with the full bias wait. The others run `build/logic/coilclk_ctrl_short.vvp`, which waits 64 cycles. The bench chooses the references of cases 3 and 4 from the model on a 20 kHz grid.
 
 ### Running it
 
@@ -185,18 +185,18 @@ The planted fault `tests/faults/comparator_sense.patch` reads the comparator wit
 
 ### Results
 
-The figures below come from the model, fitted at tt_1v20_27C (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C -j 1` at commit ed09b15).
+The figures below come from the model, fitted at tt_1v20_27C (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C -j 1` at commit b0539d3). vctrl in lock is the simulated value, with the model's own solution in parentheses.
 
-| Case | Reference | Band, tail | vctrl in lock (model) | Release to lock | First fb edge against ref | CPU |
+| Case | Reference | Band, tail | vctrl in lock | Release to lock | First fb edge against ref | CPU |
 |---|---|---|---|---|---|---|
-| 1 | 200 MHz | 8, 24 | 0.549 V (0.549 V) | 0.33 us (100.04 us from reset) | -65 ps | 7.9 s for 101 us |
-| 2 | 205 MHz | 6, 23 | 0.592 V (0.592 V) | 0.32 us | -39 ps | 5.7 s for 37 us |
-| 2 | 195 MHz | 10, 26 | 0.520 V (0.520 V) | 0.34 us | -88 ps | in case 7 |
-| 3 | 202.42 MHz, four trials end in band 6 | 7, 23 | 0.575 V (0.575 V) | 0.33 us | -51 ps | 6.0 s for 38 us |
-| 4 | 195.20 MHz, band 11 counted 4.05 slow | 10, 26 after one move | 0.540 V (0.540 V) | 0.34 us | -83 ps | 6.6 s for 41 us |
-| 5 | 200 MHz, weak tank | 9, 63 with cal_fail | | | | 4.2 s for 37 us |
-| 5 | 200 MHz, strong tank, target 0 | 8, 0 with cal_fail | | | | 4.5 s for 37 us |
-| 6 | 200 MHz, writes | 9, 20 in manual mode at target 8 | | 0.33 us | | 7.2 s for 41 us |
-| 7 | 195 then 205 MHz | 10, then 6, 23 | | relock 40.4 us after the step, 0.41 us after the phase step | | 21.0 s for 147 us |
+| 1 | 200 MHz | 8, 25 | 0.584 V (0.584 V) | 0.33 us (100.04 us from reset) | -64 ps | 10.6 s for 101 us |
+| 2 | 205 MHz | 6, 23 | 0.586 V (0.586 V) | 0.32 us | -48 ps | 6.9 s for 37 us |
+| 2 | 195 MHz | 10, 27 | 0.554 V (0.554 V) | 0.34 us | -88 ps | in case 7 |
+| 3 | 202.26 MHz, four trials end in band 6 | 7, 24 | 0.576 V (0.576 V) | 0.33 us | -59 ps | 7.3 s for 38 us |
+| 4 | 215.00 MHz, band 2 counted 4.57 fast | 3, 20 after one move | 0.691 V (0.694 V) | 0.30 us | +10 ps | 6.5 s for 36 us |
+| 5 | 200 MHz, weak tank | 9, 63 with cal_fail | | | | 5.8 s for 37 us |
+| 5 | 200 MHz, strong tank, target 0 | 8, 0 with cal_fail | | | | 5.1 s for 37 us |
+| 6 | 200 MHz, writes | 9, 20 in manual mode at target 8 | | 0.33 us | | 6.8 s for 41 us |
+| 7 | 195 MHz, then 205 MHz | 10, then 6, 23 | | 40.4 us after the step, 0.41 us after a 2.03 ns phase step | | 27.1 s for 145 us |
 
-The eight cases took 63 CPU s and the bench 163 CPU s in all, of which the block fits took 100 s. The release errors are the model's, from the fitted release and retime delays; the transistor chain's own release error is an open item (release_phase_error).
+No band step of the fitted bank leaves a count after calibration more than four counts off between 195 and 205 MHz, so case 4 runs at 215 MHz, where the move is certain and leaves the new band furthest off within 185-215 MHz. The eight cases took 76 CPU s and the bench 192 CPU s in all, of which the block fits took 116 s. The release errors are the model's, from the fitted release and retime delays. The transistor chain's own release error is an open item (release_phase_error).
