@@ -192,6 +192,8 @@ With the CML divider running free the release is quantised to a div2 period (312
 - **Reset test missed the calibration.** With the band wait, a reset 12 cycles into a calibration fell in the wait instead. benches/logic/reset_tb.sv now waits for det_en before its reset in mid-calibration.
 - **Icarus limits.** Icarus rejects a conditional between two enum constants in a nonblocking assignment without an explicit cast, so the logic uses if and else. It also does not run `always @*` at time zero, so a real value computed there stayed 0.0 in a testbench and a delay divided by it hung vvp with no output.
 
+- **Band switch settling at the calibrated code.** The block bench band_settle (benches/blocks/band_settle.sp, `signoff sim benches/blocks.toml band_settle --corner tt_1v20_27C`, schematic, 370 CPU s) starts band 0 at tail code 23 with every switch terminal at vss, where the set bits held them. The tank runs at 7.1214 GHz and 0.9293 V after 100 ns, 7.1165 GHz and 0.9482 V after 500 ns, and 7.1164 GHz and 0.9522 V after 950 ns. After the logic's 1 us wait the frequency has settled to about 0.001% and the amplitude still rises by about 0.1% in 100 ns, well inside one count (0.2%) and one tail step (5%). The terminal of the largest bit is still rising at 0.11 V after 950 ns, far below the 0.39 V at which the amplitude bench starts it at tt (taken from full-scale runs). With the terminals lower, the off switches load the tank more at its valleys, so the bench's full-scale swing and overstress time read high, not low, and the calibrated amplitude moved by under 1% with the start level in earlier runs (Band switch terminals unsettled).
+
 ## Model and measurement
 
 - **Oscillator ran slow under trap.** The behavioural oscillator ran 0.13% slow at 50 steps a cycle. A parameter `step`, set to the transient's maximum step, corrects its frequency.
