@@ -338,8 +338,8 @@ After the loop locked in CI at every corner and the calibration worked on transi
    * - A2
      - serious
      - With settled band switch terminals the full-scale tail at ff in band 0 gives 1.73 V differential, 1.75 V from drain to source and 1.73 V from drain to gate on the pair, above the kit's 1.65 V rating (SG13G2 Process Specification, Section 2.1). The amplitude bench started the terminals unsettled, which hid it (1.46 V).
-     - The bench starts the terminals settled by initial condition and prints the largest oxide and drain-source voltages of the pair, the varactor and the off switches during and after calibration, and the time above 1.65 V. The logic applies full scale only for the last two cycles of the wait before the first decision (20 ns instead of 40 ns). The band search still runs at full scale, about 26 us a start (design notes, Full-scale swing).
-     - Project row ``amplitude_overstress_time`` (at most 50 ns a calibration, every band at every corner, amplitude bench). Pending row ``band_search_amplitude`` for the search.
+     - The bench starts the terminals settled by initial condition and prints the largest oxide and drain-source voltages of the pair, the varactor and the off switches during and after calibration, and the time above 1.65 V. The logic applies full scale only for the last two cycles of the wait before the first decision (20 ns instead of 40 ns). The band search runs at the code that calibration found in the reset band, so a start spends at most 20 ns at full scale in each of its two or three calibrations (design notes, Full-scale swing).
+     - Project row ``amplitude_overstress_time`` (at most 50 ns a calibration, every band at every corner, amplitude bench). The search code is checked by benches/logic/sequence_tb.sv in Icarus and by the logic bench's cold-start case.
    * - A3
      - serious
      - Every band at ss calibrated 2.7-6.1% low. The comparator decides 5 ns after each tail step, the detector still reads about 1.9% high after a coarse fall, and the final code was taken on that reading.
