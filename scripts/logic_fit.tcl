@@ -55,8 +55,8 @@ namespace eval logic_fit {
     variable fit_tolerance 0.005
     variable check_tolerance 0.005
 
-    # ngspice runs at once, one core each
-    variable slots 3
+    # Run one deck at a time, because signoff gives the bench one worker
+    variable slots 1
 
     variable total_cpu 0.0
     variable running {}
