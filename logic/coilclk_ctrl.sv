@@ -2,8 +2,9 @@
 
 `timescale 1ns / 1ps
 
-// BIAS_WAIT and BAND_WAIT are overridden only by the transistor benches, which start from a
-// settled operating point and write their band during the bias wait.
+// BIAS_WAIT and BAND_WAIT are overridden only in simulation. The transistor benches start from a
+// settled operating point and write their band during the bias wait, and most cases of the logic
+// bench shorten the bias wait that its cold start checks in full.
 module coilclk_ctrl #(
     parameter int BIAS_WAIT = 6400,
     parameter int BAND_WAIT = 100
