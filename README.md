@@ -14,7 +14,7 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 04e63a1 (clean clone, empty HOME, 8 cores, 51 minutes of wall time). Later commits change only documents, plots, the block configuration outside CI and a make target that CI does not call. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 04e63a1 (clean clone, empty HOME, 8 cores, 51 minutes of wall time). Later commits change the logic's automatic sequence, which no transistor bench runs (the manual and preset sequences that they use are unchanged cycle for cycle in Icarus, and one amplitude run in band 9 at tt chose the same codes), add the logic benches and a block bench outside CI, and change documents. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
@@ -46,6 +46,8 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Largest pump charge a cycle in the 20 cycles after hold and cp_en release, aligned inputs (steady offset) | 4.6 fC (-5.8 ps) | 1.8 fC (+1.7 ps) | 7.7 fC (-12.2 ps) | | benches/blocks/pump_release.sp, commit 21f4f96 |
 | Pump current over 0.35-0.85 V, up/down mismatch | 397-421 uA, 0.62% | 334-356 uA, 0.68% | 455-484 uA, 1.09% | | benches/blocks/pump_dc.sp, commit 21f4f96 (mismatch) and earlier runs (currents) |
 | Converter clock at /2, 6.4 GHz | 806 mVpp, 49.2% duty | | | 400 mVpp, 45-55% | benches/blocks/clock_chain.sp, earlier run |
+| Logic bench: failed checks, and cases run | 0, 8 (model fitted at tt) | | | 0, and at least 5 cases | logic, run of commit b32fe26 (Control logic) |
+| Outputs unknown after reset, Icarus | 0 | | | 0 | logic_reset, run of commit c410235 |
 
 The amplitude calibration's 3-sigma error, with the trip sigma above and the tail step of 2-5% of the amplitude, is expected to be 6.2-7.4% (estimate, design notes), against a design goal of 6% (pending row amplitude_offset_goal).
 
@@ -82,7 +84,29 @@ You need these tools on the path:
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 - Tcl 8.6 with tcllib, Python 3 with NumPy, and gnuplot for the plots. `make` installs the Debian and PyPI packages when they are missing.
 
-## Registers
+## Control logic
+
+coilclk_ctrl runs the IP from clk_logic, the reference divided by 2. After reset it enables the bias and LDO and waits 6400 logic cycles (64 us). In automatic mode it then calibrates the amplitude in band 8, runs the band search at the tail code that calibration found (four binary trials and a fifth on the neighbouring band, each counting fb /2 for 512 logic cycles), calibrates in the chosen band and counts that band once more. A count off by more than half a band step moves the band by one, and the new band is calibrated once more and released with no further move. The search runs at the calibrated code because the oscillator runs 2.6-2.8% faster at 0.8 V than at full scale, about 2.5 band steps. Every band change is followed by a wait of 100 logic cycles (1 us) before a calibration or count starts, while the switch terminals of the cleared bank bits self-bias.
+
+The release is retimed by a reference edge in div_release, and hold and cp_en change on the logic edge at which div_rst falls. Lock is declared after 32 logic cycles in a row without win_bad and lost after four in a row with it. In automatic mode a 512-cycle count that is off by more than two edges while the loop runs also drops locked, and the sequence starts again from the calibration in band 8 without the bias wait, so a loop that can't reach the reference in its band searches again. Writes to the target or band during a sequence wait until it ends and then rerun the calibration. cal_done and cal_fail report the calibration in the chosen band. A calibration that finds the amplitude below target at full scale ends with cal_fail and the tail at 63, and one that never trips by code 0 ends with cal_fail and the tail at 0.
+
+### Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk_logic, rst_n | in | logic clock (reference /2) and asynchronous active-low reset, synchronised inside |
+| fb_div2 | in | feedback divided by 2, counted in its own domain with a Gray counter |
+| cmp_out | in | comparator decision, settled on the falling edge of clk_logic |
+| win_bad | in | phase error outside the PFD's lock window, synchronised inside |
+| band[3:0], tail[5:0] | out | bank code and tail DAC code |
+| icp_sel[1:0], out_sel[1:0] | out | pump current and output divide, from the PUMP register |
+| hold, cp_en | out | vctrl held at vpreset, pump enabled |
+| det_en, amp_code[3:0] | out | detector, reference and comparator enabled, amplitude target |
+| div_rst, ldo_en | out | divider chain reset, LDO enable |
+| reg_addr[3:0], reg_wdata[7:0], reg_write, reg_rdata[7:0] | in, out | register port, synchronous to clk_logic |
+| locked, cal_done, cal_fail | out | status |
+
+### Registers
 
 | Address | Name | Bits |
 |---|---|---|
@@ -96,6 +120,24 @@ You need these tools on the path:
 | 7 | COUNT | last 512-cycle feedback count less 512 (read only) |
 
 A preset release (CTRL = 5) waits for the bias like every other start, then releases the loop at the BAND and TAIL codes without calibration. While it runs, a TAIL write changes the tail at once, an AMP write waits, and a BAND write releases the loop again.
+
+### Logic bench
+
+The logic bench (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C`) runs the product logic through d_cosim with Icarus around a behavioural loop whose oscillator, amplitude table, pump, PFD and divider delays are fitted in the same run from short transistor runs at tt (model/README.md, Logic bench model). Each case states what must happen, and the bench prints the failed checks and the cases run. The figures below are from the model, in the run of commit b32fe26 (156.6 CPU s, of which 91.1 s are the fits).
+
+| Case | Stimulus | Result |
+|---|---|---|
+| 1, cold start | 200 MHz, full bias wait | no code change for 6404 logic cycles, band 8, tail 25, locked 0.33 us after release and 100.04 us after reset, vctrl 0.584 V |
+| 2, reference range | 205 MHz, and 195 MHz at the start of case 7 | band 6, tail 23, vctrl 0.586 V, and band 10, tail 27, vctrl 0.554 V, each locked about 0.33 us after release |
+| 3, band edge (R2) | 202.26 MHz, where four trials end in band 6, which can't reach it | band 7, tail 24, locked |
+| 4, band move (S3) | 215 MHz, where the count after calibration is 4.57 edges off | moved once from band 2 to band 3, three calibrations in all, locked |
+| 5, failed calibration | amplitude scaled to 80% of the target at full scale, and to 125% of the 0.5 V target at code 0 | cal_fail with the tail at 63, and at 0 |
+| 6, register writes (R9) | target write during the search, target and band writes in manual mode after lock and during the new calibration | held writes apply before release, later writes rerun the calibration at once, no code moves during a sweep |
+| 7, loss of lock (R6) | 195 MHz, then 205 MHz, then a 2.03 ns phase step | new search 433 cycles after the step, relocked in band 6 after 40.35 us; after the phase step, lost through win_bad and relocked in 0.41 us with no new search |
+
+With this bank no reference within 195-205 MHz leaves a count after calibration that is certain to move the band, so case 4 widens the reference in 10 MHz steps until it is, which the bench does at 215 MHz. The model's first fb edge after release lands -88 to +10 ps from its reference edge. That figure comes from the fitted delays and is printed, not checked, because the transistor chain's own release error is open (pending row release_phase_error).
+
+The reset test (`logic_reset`) runs benches/logic/reset_tb.sv in Icarus and finds no unknown output after reset. A planted slip (tests/faults/comparator_sense.patch, which inverts the comparator's sense at a calibration's first decision) makes the logic bench fail with 22 failed checks (run on a scratch copy of commit b0539d3).
 
 ## Departures from the specification and the plan
 
@@ -117,7 +159,7 @@ These are explained in the design notes (doc/design-notes.md), and the review of
 |---|---|
 | circuits | One SPICE subcircuit a block, and the analog top level (coilclk.spice) |
 | logic | The control logic, coilclk_ctrl |
-| benches | The signoff benches (loop, vco), the loop bench's decks and the block benches |
+| benches | The signoff benches (amplitude, logic, loop, vco), the loop and logic benches' decks, the logic's Icarus testbenches and the block benches |
 | model | The behavioural oscillators and the loop equations |
 | scripts | Measurements, plots and set-up |
 | signoff | The sign-off configuration, the locked limits and the pending list |

@@ -194,6 +194,27 @@ With the CML divider running free the release is quantised to a div2 period (312
 
 - **Band switch settling at the calibrated code.** The block bench band_settle (benches/blocks/band_settle.sp, `signoff sim benches/blocks.toml band_settle --corner tt_1v20_27C`, schematic, 370 CPU s) starts band 0 at tail code 23 with every switch terminal at vss, where the set bits held them. The tank runs at 7.1214 GHz and 0.9293 V after 100 ns, 7.1165 GHz and 0.9482 V after 500 ns, and 7.1164 GHz and 0.9522 V after 950 ns. After the logic's 1 us wait the frequency has settled to about 0.001% and the amplitude still rises by about 0.1% in 100 ns, well inside one count (0.2%) and one tail step (5%). The terminal of the largest bit is still rising at 0.11 V after 950 ns, far below the 0.39 V at which the amplitude bench starts it at tt (taken from full-scale runs). With the terminals lower, the off switches load the tank more at its valleys, so the bench's full-scale swing and overstress time read high, not low, and the calibrated amplitude moved by under 1% with the start level in earlier runs (Band switch terminals unsettled).
 
+## Logic bench
+
+The logic bench fits its model in its own run from short transistor runs at tt (about 91-116 CPU s) and then runs eight cases of the co-simulated logic (about 60-80 CPU s).
+
+- **Cleared bank bits loaded the fit.** A tuning run that cleared bits from band 15 down read 0.69 V in band 1 at code 23, against 0.86 V when band 1 was reached by setting a bit from band 0, and the fitted bit weights came out 1.5:1. A freshly cleared bit's switch terminals start at vss and load the tank (Band switch settling at the calibrated code). The fit's runs now only set bits, and the weights come out 1.95-2.01:1.
+- **One amplitude term is not enough.** 1/f^2 is not linear in the tank amplitude outside about 0.5-1.0 V, and the amplitude moves band 0 about 1.5 times as much as band 15. The fit uses only windows from 0.45 to 1.05 V, where the logic counts fb, and is then within 0.22% on its windows and 0.20% on band 9, which it never fits. It is off by up to 0.71% at full scale and 1.83% below 0.45 V, where the logic never counts. Two more terms (A^2 and band times A) would bring every window within 0.31%.
+- **Lock window pairs shifted by a cycle.** The reference edge that released the chain came before the first fb edge, so the PFD paired each fb edge with the next reference edge and every pair was about 4 ns early, while the brackets still looked plausible. The releasing edge now follows the first fb edge, and every pair must show up and dn within 0.5 ns of their own inputs.
+- **gmin stepping fails on the chain and window decks.** Both reached their operating point only by source stepping, after 5-8 s of failed gmin stepping. `.options gminsteps=0` gives the same operating point in 1.3-1.5 s.
+- **The whole chain is expensive.** At a 3 ps step the core with its bias, detector gates and CML divider costs 0.55-0.75 CPU s a simulated ns, and with the whole chain 2.8. The chain deck therefore releases after one early reference edge and stops at the first fb edge. The lock window deck drives the real retime flop from pulse sources for div4 and fbr, which is the same gap as the pending row pfd_bench_drive.
+- **Icarus time reversal on rejected steps.** d_cosim can't take back a time step, and a rejected step that held an input of the logic ran Icarus ahead of ngspice. The deck turns the truncation-error limit off (`xtrtol=1000`), allows 50 iterations a point, sets the logic's outputs 100 ps after the clock and puts a time point on every clk_logic edge. A time reversal that still happens makes the case fail.
+- **fb edges a time step late.** At steps of 1-2 ns the bridge saw the crossings late. The model gives the time left to each edge, and a oneshot counts it out on its own breakpoint, to 1 ps. While hold is high a cheaper window gives fb at the first time point after each edge, because the logic only counts it then.
+- **State turning at the divided frequency.** A quadrature state turning at the oscillator frequency over 32 was accurate only at steps of about 100 ps, about five times the cost. The model takes the nominal phase from a ramp of the time since release, which trapezoidal steps follow exactly, and turns the bounded quadrature state only at the offset from the nominal divided frequency, a few percent at most. That departs from the plan's wording, which asks for a state at the VCO frequency over 32.
+- **Stiff pulls rang.** At long steps the hold pulls on the ramp and state rang under trapezoidal integration, the ramp did not reset and the first edge after release was missed. The ramp's charge is scaled by one less the held level, with a stiff algebraic pull, the state is pulled at 2/step, and the arming window opens one horizon before the edge. The hold switch is 1 kOhm, so that 2 ns steps damp rather than ring, against a few hundred Ohm in the IP.
+- **Comparator read late.** The bridge on the amplitude updates only at time points. A time point is placed on each falling clk_logic edge, and the decision is taken 5 ps after it.
+- **PFD stuck in reset.** A `d_and` with a 147 ps rise and 1 ps fall left its output high. It now has `inertial_delay=true`.
+- **Slow expression tables, and a oneshot that tripled the iterations.** Expression-source tables took 2.5 s of a 6.6 s load, and `table2D` replaced them for the amplitude and pump. A moving oneshot input tripled the Newton iterations, so its time-left input is held at 0 outside the armed window.
+- **Reference at 603 MHz.** `d_osc` clamped a negative frequency in its table. Its control voltage is now the offset from the nominal frequency.
+- **Two calibrations read as one.** det_en stays high between calibrations with no band change between them, so the checks split calibrations at band or target changes.
+- **`alter` with a computed value did nothing.** An `alter` whose value came from a `$&` expression left the source unchanged without an error. The control script's levels are written by the bench's Tcl.
+- **No band move within the reference range.** With this bank no reference within 195-205 MHz leaves a count after calibration that is certain to move the band (at most about 3.6 edges off, against the move's threshold of 3). The recount case widens the reference in 10 MHz steps until the move is certain, at 215 MHz. A move that repeats for ever would need a band step of more than about 8 edges, and the largest step of this bank is about 6.3.
+
 ## Model and measurement
 
 - **Oscillator ran slow under trap.** The behavioural oscillator ran 0.13% slow at 50 steps a cycle. A parameter `step`, set to the transient's maximum step, corrects its frequency.
