@@ -26,7 +26,7 @@ First review
      - serious
      - A four-trial binary band search at vctrl 0.6 V can end one band off, where the varactor can't reach the target, so the loop never locks.
      - A fifth trial on the neighbouring band, keeping the count nearest the expected one, and a recount after calibration.
-     - Logic bench with the reference at a band edge: ``coilclk:spec:logic_cases``.
+     - Logic bench case 3 (a reference of 202.26 MHz, at which four trials end in band 6, which can't reach it, and the loop locks in band 7). Rows ``logic_bench`` and ``logic_cases``.
    * - R3
      - serious
      - A pump current from the constant-gm core moves Icp R by 1.3 to 1.8 times at the slow corner, so phase margin falls to 41-51 degrees.
@@ -46,7 +46,7 @@ First review
      - serious
      - Lock from count windows takes 2.56 us, and a loop slipping one band off still reads locked.
      - Lock from a phase window on the PFD (win_bad, 32 clean logic cycles). lock_time_ns is measured on the phase-error waveform.
-     - pfd bench (win_bad early and late). Loop bench (lock_time_ns from the edges of ref and fb).
+     - pfd bench (win_bad early and late). Loop bench (lock_time_ns from the edges of ref and fb). Logic bench case 7: a reference step from 195 to 205 MHz drops locked and the loop relocks in another band after a new search, and a 2 ns phase step drops it through win_bad and the loop relocks with no new search.
    * - R7
      - serious
      - Weak-inversion source followers read below the peak by a term that a replica at the same current does not cancel, -4% to +5.3% over temperature.
@@ -61,12 +61,12 @@ First review
      - minor
      - A new amplitude target written after calibration never took effect, and one written during the step-down moved the threshold mid-sweep.
      - Target and band writes go to a shadow register, and a change reruns the calibration.
-     - Logic bench register-write case: ``coilclk:spec:logic_cases``.
+     - Logic bench case 6 (target and band writes during a sequence and after lock), rows ``logic_bench`` and ``logic_cases``. benches/logic/sequence_tb.sv in Icarus.
    * - R10
      - minor
      - Band search could start before the LDO's filtered reference settled.
      - The sequencer waits 6400 logic cycles after enabling the bias and LDO.
-     - Logic bench cold-start case: ``coilclk:spec:logic_cases``.
+     - Logic bench case 1 (no code changes for 6404 logic cycles after reset), rows ``logic_bench`` and ``logic_cases``.
    * - R11
      - minor
      - A comparator fired by the logic's own clock edge changes cmp_out inside the clock tree's insertion delay.
@@ -104,7 +104,7 @@ Second reading
      - serious
      - After calibration the band may be moved by one. Either the new band is never calibrated, or calibration and recount can alternate for ever between two bands.
      - After a move, calibrate once in the new band, then release hold with no further move.
-     - Logic bench case with the target midway between two bands: ``coilclk:spec:logic_cases``.
+     - Logic bench case 4 (a move from band 2 to band 3 after the count, one more calibration and no second move). With this bank no reference within 195-205 MHz makes the move certain, so the case runs at 215 MHz.
    * - S4
      - serious
      - At the fast corner in band 15 with a 0.5 V target, code 0 may still be above the target. The plan then set cal_fail with the tail at full scale, driving the tank far above its range.

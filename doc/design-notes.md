@@ -22,6 +22,7 @@ These notes keep each design failure met while building coilclk, with its cause 
 | Amplitude reference resistors | rppd | rppd with about 7% of rsil in each step resistor | vref falls about 0.84 mV/K while the detector's gain holds over temperature, so with rppd alone the trip sat 4.8% lower at ss than at tt (Trip lower at the slow corner). |
 | Pump replica amplifier input | vctrl | vctrl through 100 kOhm and 1 pF | A replica that followed every step of vctrl pulled the main sink off for tens of ns after a large pulse, and later cycles carried 10-15 fC of it (Charge pump memory at ss). |
 | Preset release | none | CTRL bit 2 with the manual bit releases at the band and tail registers without calibration | The loop benches start from preset codes, as the specification's lock rows ask. A user can also set the codes by hand. |
+| Logic bench oscillator | a quadrature state at the VCO frequency over 32 | the nominal divided phase from a ramp of the time since release, and a bounded quadrature state turning at the offset from it | A state turning at the divided frequency was accurate only at steps of about 100 ps, about five times the cost (Logic bench, State turning at the divided frequency). |
 | Band search amplitude | search at full-scale tail, calibration after it | calibration in the reset band first, search at the code it found, calibration in the chosen band | The oscillator runs 2.6-2.8% faster at the calibrated amplitude than at full scale, about 2.5 band steps, so a search at full scale picks the wrong band. |
 | After a lost count | not stated | in automatic mode a running count off by more than two edges drops locked and starts the sequence again from the reset-band calibration, without the bias wait | A loop railed in a band that can't reach the reference never locks, and without a new search it would stay there. A loss through win_bad alone is left to the loop, and manual and preset loops never restart on their own. |
 
