@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts logic_bench.tcl]
 source [file join $root scripts loop_fit.tcl]
+source [file join $root scripts logic_fit.tcl]
 
 # Reference range and control-voltage window
 set nominal 200e6
@@ -59,45 +60,14 @@ set netlist $::env(SIGNOFF_NETLIST)
 set vdd $::env(SIGNOFF_VDD)
 file mkdir $run_dir
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Load only what a deck needs in its run folder
-proc write_spiceinit {directory kit_models} {
-    set lines [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue"]
-    if {$kit_models} {
-        set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-        foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-            lappend lines "osdi [file join $kit $model.osdi]"
-        }
-    }
-    write_file [file join $directory .spiceinit] "[join $lines \n]\n"
-}
-
-# Fill a deck template
-proc write_deck {template path substitutions} {
-    set channel [open $template r]
-    set text [read $channel]
-    close $channel
-    set text [string map $substitutions $text]
-    if {[regexp {@[A-Z0-9_]+@} $text left]} {
-        error "$template: placeholder $left left unfilled"
-    }
-    write_file $path $text
-}
-
 # Run one deck and return its CPU seconds
-# ngspice exits 0 after many errors, so the log is searched as well.
 set total_cpu 0.0
 proc run_deck {deck kit_models} {
     set directory [file dirname $deck]
     set name [file rootname [file tail $deck]]
     set log [file join $directory $name.log]
     set times [file join $directory $name.cpu]
-    write_spiceinit $directory $kit_models
+    logic_fit::write_spiceinit $directory $kit_models
     set here [pwd]
     cd $directory
     set status [catch {exec /usr/bin/time -f "%U %S" -o $times ngspice -b $deck >& $log} message]
@@ -108,14 +78,7 @@ proc run_deck {deck kit_models} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*warning:} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*(error|fatal)|error:|aborted|timestep too small|singular matrix|cannot open file} $line]} {
-            error "$name: $line (see $log)"
-        }
-    }
+    logic_fit::check_log $name $log $text 1
     set channel [open $times r]
     lassign [read $channel] user system
     close $channel
@@ -138,12 +101,6 @@ proc deck_figures {log} {
 }
 
 # Step 1: block fits at the corner
-set fit_script [file join $root scripts logic_fit.tcl]
-if {![file exists $fit_script]} {
-    say "$fit_script is missing, so the model has no fitted blocks"
-    exit 1
-}
-source $fit_script
 if {[catch {logic_fit::measure $run_dir $header $netlist $vdd} fit]} {
     say "the block fits failed: $fit"
     exit 1
@@ -158,10 +115,10 @@ figure fit_cpu_s $fit_cpu %.1f
 # Step 2: loop filter and the wiring on vctrl at the corner
 set filter_dir [file join $run_dir filter]
 file mkdir $filter_dir
-write_file [file join $filter_dir part.spice] [loop_fit::part_netlist [file join $root circuits coilclk.spice] \
+logic_fit::write_file [file join $filter_dir part.spice] [loop_fit::part_netlist [file join $root circuits coilclk.spice] \
     coilclk filter_part {loop_filter} {vss vctrl}]
 set deck [file join $filter_dir filter.sp]
-write_deck [file join $root benches logic filter.sp] $deck [list \
+logic_fit::write_deck [file join $root benches logic filter.sp] $deck [list \
     @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $filter_dir part.spice]]
 if {[catch {run_deck $deck 1} filter_cpu]} {
     say "the filter run failed: $filter_cpu"
@@ -181,10 +138,10 @@ figure filter_c2_pf [expr {[dict get $filter c2_f] * 1e12}] %.4f
 # Step 3: model tables and the fitted deck values
 set model_dir [file join $run_dir model]
 file mkdir $model_dir
-write_file [file join $model_dir amplitude.tbl] [logic_bench::amplitude_table $fit]
-write_file [file join $model_dir up.tbl] [logic_bench::pump_table $fit up $vdd]
-write_file [file join $model_dir down.tbl] [logic_bench::pump_table $fit down $vdd]
-write_file [file join $model_dir start.txt] "* power_on rst_n\n0 1s 1s\n0.5e-9 1s 0s\n1.0e-9 0s 0s\n$reset_release 0s 1s\n"
+logic_fit::write_file [file join $model_dir amplitude.tbl] [logic_bench::amplitude_table $fit]
+logic_fit::write_file [file join $model_dir up.tbl] [logic_bench::pump_table $fit up $vdd]
+logic_fit::write_file [file join $model_dir down.tbl] [logic_bench::pump_table $fit down $vdd]
+logic_fit::write_file [file join $model_dir start.txt] "* power_on rst_n\n0 1s 1s\n0.5e-9 1s 0s\n1.0e-9 0s 0s\n$reset_release 0s 1s\n"
 set common [concat [logic_bench::model_substitutions $fit $vdd $nominal $max_step] [list \
     @ROOT@ $root @START@ [file join $model_dir start.txt] \
     @AMPLITUDE_TABLE@ [file join $model_dir amplitude.tbl] \
@@ -346,7 +303,7 @@ foreach case $cases {
     # Run the case
     set deck [file join $directory loop.sp]
     if {[catch {
-        write_deck [file join $root benches logic loop.sp] $deck [concat $common [list \
+        logic_fit::write_deck [file join $root benches logic loop.sp] $deck [concat $common [list \
             @VVP@ $vvp @REFERENCE_OFFSET@ [format %.9g [expr {($reference - $nominal) / 1e9}]] \
             @REFERENCE_LOW@ [format %.9e [expr {$nominal - 1e8}]] @REFERENCE_HIGH@ [format %.9e [expr {$nominal + 1e8}]] \
             @AMPLITUDE_SCALE@ [format %.6g $scale] \

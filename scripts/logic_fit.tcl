@@ -88,12 +88,14 @@ proc logic_fit::write_deck {template path substitutions} {
     write_file $path $text
 }
 
-# Load the kit's device models in a run folder
-proc logic_fit::write_spiceinit {directory} {
-    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+# Load the kit's device models in a run folder, or only the settings for a behavioural deck
+proc logic_fit::write_spiceinit {directory {kit_models 1}} {
     set text "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        append text "osdi [file join $kit $model.osdi]\n"
+    if {$kit_models} {
+        set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+        foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+            append text "osdi [file join $kit $model.osdi]\n"
+        }
     }
     write_file [file join $directory .spiceinit] $text
 }
@@ -157,8 +159,33 @@ proc logic_fit::stop_running {} {
     set running {}
 }
 
+# Stop on an error in a deck's log
+# ngspice exits 0 after many errors, so the log is searched as well. A deck whose control
+# script stops the transient on a condition and resumes it sets stops.
+proc logic_fit::check_log {name log text {stops 0}} {
+    foreach line [split $text "\n"] {
+        # Read a message that the OSDI debug output runs into by its own prefix
+        # The kit's models print "OSDI(debug) n." without a newline, so ngspice's own
+        # warning can start anywhere in that line. Keep the line from its last prefix on.
+        if {[string match "OSDI(debug)*" $line]} {
+            set starts [regexp -all -inline -indices -nocase {(warning|error|fatal)\s*:} $line]
+            if {[llength $starts]} {
+                set line [string range $line [lindex $starts end-1 0] end]
+            }
+        }
+        if {[regexp -nocase {^\s*warning:} $line]} {
+            continue
+        }
+        if {!$stops && [string match -nocase "*simulation interrupted*" $line]} {
+            error "$name: $line (see $log)"
+        }
+        if {[regexp -nocase {^\s*(error|fatal)|error:|aborted|timestep too small|singular matrix|cannot open file} $line]} {
+            error "$name: $line (see $log)"
+        }
+    }
+}
+
 # Wait for a deck, check its log and return its CPU seconds
-# ngspice exits 0 after many errors, so the log is searched as well.
 proc logic_fit::finish_deck {run} {
     variable total_cpu
     variable running
@@ -177,23 +204,7 @@ proc logic_fit::finish_deck {run} {
     if {$status} {
         error "$name: ngspice failed ($message), see $log"
     }
-    foreach line [split $text "\n"] {
-        # Read a message that the OSDI debug output runs into by its own prefix
-        # The kit's models print "OSDI(debug) n." without a newline, so ngspice's own
-        # warning can start anywhere in that line. Keep the line from its last prefix on.
-        if {[string match "OSDI(debug)*" $line]} {
-            set starts [regexp -all -inline -indices -nocase {(warning|error|fatal)\s*:} $line]
-            if {[llength $starts]} {
-                set line [string range $line [lindex $starts end-1 0] end]
-            }
-        }
-        if {[regexp -nocase {^\s*warning:} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|aborted|timestep too small|singular matrix} $line]} {
-            error "$name: $line (see $log)"
-        }
-    }
+    check_log $name $log $text
     if {![file exists $times]} {
         error "$name: no CPU time recorded"
     }

@@ -376,4 +376,18 @@ check_near "20f" [logic_fit::spice_number 20f] 20e-15 1e-24
 check_near "1.5meg" [logic_fit::spice_number 1.5meg] 1.5e6 1e-6
 check_error "twenty" {logic_fit::spice_number twenty}
 
+puts "  deck logs"
+check "a log with warnings only passes" {![catch {logic_fit::check_log deck deck.log "Warning: gmin stepping failed\nNo. of Data Rows : 20\n"}]}
+check "a warning that the kit's debug output runs into passes" \
+    {![catch {logic_fit::check_log deck deck.log "OSDI(debug) 1.Warning: model check\n"}]}
+check_error "an error line fails" {logic_fit::check_log deck deck.log "Error: unknown subckt: xdut\n"}
+check_error "an error that the kit's debug output runs into fails" \
+    {logic_fit::check_log deck deck.log "OSDI(debug) 1.error: no such model\n"}
+check_error "timestep too small fails" {logic_fit::check_log deck deck.log "doAnalyses: TRAN:  Timestep too small\n"}
+check_error "an interrupted transient fails" {logic_fit::check_log deck deck.log "tran simulation interrupted\n"}
+check "an interrupted transient passes when the deck stops it" \
+    {![catch {logic_fit::check_log deck deck.log "tran simulation interrupted\n" 1}]}
+check_error "a missing include fails even when the deck stops" \
+    {logic_fit::check_log deck deck.log "cannot open file model.inc\n" 1}
+
 file delete -force $logic_fit_test::scratch
