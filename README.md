@@ -14,7 +14,7 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 04e63a1 (clean clone, empty HOME, 8 cores, 51 minutes of wall time). Later commits change the logic's automatic sequence, which no transistor bench runs (the manual and preset sequences that they use are unchanged cycle for cycle in Icarus, and one amplitude run in band 9 at tt chose the same codes), add the logic benches and a block bench outside CI, and change documents. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 04e63a1 (clean clone, empty HOME, 8 cores, 51 minutes of wall time). Later commits change the logic's automatic sequence, which no transistor bench runs (the manual and preset sequences that they use are unchanged cycle for cycle in Icarus), and add the logic benches and a block bench outside CI. The CI run of commit e1f054d (clean clone, empty HOME, 8 cores, 31.6 minutes of wall time) gave the same figures for every transistor bench, apart from CPU times, which follow the machine's load. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
@@ -30,7 +30,7 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | First fb edge after release, against its reference edge (chain step) | -233 ps (missed) | +53 ps | -325 ps (missed) | 200 ps | loop, step 1 (pending row release_phase_error) |
 | Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.2 mW | 9.6 mW | 13.8 mW | 40 mW at tt | loop, ten-cycle run |
 | Loop bench CPU time (ten-cycle run) | 812 s (401 s) | 808 s (370 s) | 801 s (391 s) | 30 min a run | loop |
-| Whole transistor loop from preset codes, first pair 150.2 ps apart | locked in 33.8 ns, 17.7 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 59 judged cycles (locked error 18.3 ps), 11.6 mW, vctrl ripple 22.5 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit 04e63a1, outside CI, exit 0, 2962 CPU s for 596 simulated ns |
+| Whole transistor loop from preset codes, first pair 150.2 ps apart | locked in 33.8 ns, 17.7 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 59 judged cycles (locked error 18.3 ps), 11.6 mW, vctrl ripple 22.5 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit e1f054d, outside CI, exit 0, 1549 CPU s for 596 simulated ns (the same figures as from commit 04e63a1) |
 | Tank amplitude after calibration at code 11 (0.793 V), 16 bands: worst, and mean signed error | +3.2% (band 2), mean +0.98% | -2.4% (band 6), mean -0.48% | -3.7% (band 14), mean -0.86% | 12% | amplitude, with `make amplitude-mean` |
 | Same, worst of six mismatch samples in bands 0 and 15 | +7.3% (band 0) | | | 12% | amplitude, mismatch samples at tt |
 | Lowest target (0.5 V), bands 0 and 15 | +1.6%, +3.7% | -0.6%, -0.7% | +3.1%, +2.0% | 12% | amplitude |

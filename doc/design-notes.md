@@ -43,7 +43,7 @@ The loop bench therefore takes the specification's two runs at every corner. Ste
 
 ### Whole transistor loop at tt
 
-`make loop` runs the whole deck at tt from the same preset codes. A first run to just past the first pair finds its error, and the second run shifts the reference after the releasing edge so that the first pair is 150 ps apart, which leaves everything before that edge as it was. It then runs 100 reference cycles. The run at tt (commit 9e83c77, schematic) released with the first pair 150.2 ps apart and locked in 213.6 ns, settling to 18.5 ps of static phase error with vctrl at about 0.70 V. Every one of 99 fb periods held 32 VCO cycles, no cycle's charge had the wrong sign, and the power was 11.2 mW. It took 61 CPU minutes for 596 simulated ns. The same run from a fresh clone of commit 04e63a1, with the pump's filtered replica and the current-based sign reading, locked in 33.8 ns from a 150.2 ps first pair with 17.7 ps of static phase error, 0 wrong counts in 99 fb periods, no wrong sign in 59 judged cycles about a locked error of 18.3 ps, 11.6 mW and 22.5 mV of vctrl ripple within a reference cycle, in 2962 CPU s (doc/lock_whole_tt.png). The settling run at tt locked in 224.5 ns with 7.5 ps of static phase error in the CI run of commit 0ee1219, and in 84.5 ns with 8.8 ps in the CI run of commit 04e63a1 (doc/lock_settle_tt.png).
+`make loop` runs the whole deck at tt from the same preset codes. A first run to just past the first pair finds its error, and the second run shifts the reference after the releasing edge so that the first pair is 150 ps apart, which leaves everything before that edge as it was. It then runs 100 reference cycles. The run at tt (commit 9e83c77, schematic) released with the first pair 150.2 ps apart and locked in 213.6 ns, settling to 18.5 ps of static phase error with vctrl at about 0.70 V. Every one of 99 fb periods held 32 VCO cycles, no cycle's charge had the wrong sign, and the power was 11.2 mW. It took 61 CPU minutes for 596 simulated ns. The same run from a fresh clone of commit 04e63a1, with the pump's filtered replica and the current-based sign reading, locked in 33.8 ns from a 150.2 ps first pair with 17.7 ps of static phase error, 0 wrong counts in 99 fb periods, no wrong sign in 59 judged cycles about a locked error of 18.3 ps, 11.6 mW and 22.5 mV of vctrl ripple within a reference cycle, in 2962 CPU s (doc/lock_whole_tt.png). A fresh clone of commit e1f054d, with the completed logic sequence, gave the same figures in 1549 CPU s on a less loaded machine. The settling run at tt locked in 224.5 ns with 7.5 ps of static phase error in the CI run of commit 0ee1219, and in 84.5 ns with 8.8 ps in the CI run of commit 04e63a1 (doc/lock_settle_tt.png).
 
 ### CPU by bench
 
@@ -57,6 +57,8 @@ The CI run of commit 04e63a1 on 8 cores took 51 minutes of wall time (3080 s, wi
 | amp_enable | 3 | 943 | 5.2 | 3.4 |
 | vco | 3 | 802 | 4.5 | 4 |
 | all | 84 | 20168 | | |
+
+The CI run of commit e1f054d on 8 cores took 31.6 minutes of wall time (1893 s, with a `make loop` on the same machine for its first 30 minutes), 186 CPU minutes over the benches: amplitude 8054 s over 72 runs, loop 1305 s, pfd 688 s, amp_enable 511 s, vco 472 s, logic 121 s and logic_reset 1 s, and the planted logic slip's rerun of the logic bench 203 s. The figures of every transistor bench were the same as in the run of commit 04e63a1.
 
 This machine is slower than the one the plan's table was measured on: the same 16 amplitude runs at tt took 2786 CPU s here at commit ea03a99, about 2.9 minutes a run against the table's measured 2.0. At 04e63a1 they took 3152 s, so the amplitude bench is about 13% more expensive, not a third less, for the reasons under Where the amplitude bench's time goes (pending row amplitude_run_cost). The loop bench's ten-cycle run took 370-401 CPU s against 539-593 s for the old deck (pending row loop_cycles_cost), and the loop bench 801-812 s a corner against 908-983 s before. The pfd bench rose from under a minute to about 7 minutes a corner with the pump as its load (pending row pfd_bench_cost).
 
