@@ -4,6 +4,7 @@ namespace eval harness {
     variable passed 0
     variable failed 0
     variable misses {}
+    variable case_files 0
 }
 
 # Record one check
@@ -31,6 +32,15 @@ proc check_error {name script} {
 # Compare within a tolerance
 proc check_near {name value expected tolerance} {
     check "$name ($value ~ $expected)" [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# Write a case file into a test's scratch folder and return its path
+proc case_file {scratch text} {
+    set path [file join $scratch case[incr harness::case_files].txt]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
 # Record a known miss that does not fail the run

@@ -3,7 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts logic_bench.tcl]
 
 namespace eval logic_bench_test {
-    variable cases 0
     variable scratch [file join [file dirname [file normalize [info script]]] .. build tests logic_bench]
 }
 file mkdir $logic_bench_test::scratch
@@ -11,12 +10,7 @@ file mkdir $logic_bench_test::scratch
 # Write a case file under build/tests, which the last line of this file removes
 proc logic_bench_test::temporary {text} {
     variable scratch
-    variable cases
-    set path [file join $scratch case[incr cases].txt]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [case_file $scratch $text]
 }
 
 # A fit with known answers

@@ -4,7 +4,6 @@ source [file join [file dirname [file normalize [info script]]] .. scripts logic
 
 namespace eval logic_fit_test {
     variable pi [expr {acos(-1)}]
-    variable cases 0
     variable scratch [file join [file dirname [file normalize [info script]]] .. build tests logic_fit]
     variable truth {p0 1.75e-20 c0 6.0e-22 c1 1.2e-21 c2 2.4e-21 c3 4.8e-21
                     q1 1.1e-21 q2 -5.9e-21 q3 2.9e-21 h 3.7e-21}
@@ -14,12 +13,7 @@ file mkdir $logic_fit_test::scratch
 # Write a case file under build/tests, which the last line of this file removes
 proc logic_fit_test::temporary {text} {
     variable scratch
-    variable cases
-    set path [file join $scratch case[incr cases].txt]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [case_file $scratch $text]
 }
 
 # Frequency of the model with the given coefficients, bit order and signs

@@ -4,7 +4,6 @@ source [file join [file dirname [file normalize [info script]]] .. scripts loop_
 
 namespace eval loop_fit_test {
     variable pi [expr {acos(-1)}]
-    variable cases 0
 }
 
 # Write a case file under build/tests, which the last line of this file removes
@@ -12,12 +11,7 @@ set loop_fit_test::scratch [file join [file dirname [file normalize [info script
 file mkdir $loop_fit_test::scratch
 proc loop_fit_test::temporary {text} {
     variable scratch
-    variable cases
-    set path [file join $scratch case[incr cases].txt]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [case_file $scratch $text]
 }
 
 puts "  crossings of a ramp"
