@@ -98,6 +98,73 @@ def design_filter(kvco, icp, divide=DIVIDE, crossover_hz=CROSSOVER_HZ,
     return resistance, c1, c2
 
 
+def closed_loop(frequency, kvco, icp, divide, resistance, c1, c2, **delays):
+    """G/(1+G) and 1/(1+G) at the given frequencies."""
+    gain = open_loop_gain(frequency, kvco, icp, divide, resistance, c1, c2, **delays)
+    return gain / (1 + gain), 1 / (1 + gain)
+
+
+NOISE_KINDS = ("phase", "current", "time")
+
+
+def output_phase_noise(kind, spectrum, frequency, kvco, icp, divide, resistance, c1, c2,
+                       reference_hz=REFERENCE_HZ, divider_delay=DIVIDER_DELAY_S):
+    """One-sided output phase noise in rad^2/Hz of one source.
+
+    phase: the free-running oscillator's phase noise, through 1/(1+G).
+    current: a noise current into vctrl in A^2/Hz, through (2 pi N / Icp) G/(1+G).
+    time: a timing noise at the PFD inputs in s^2/Hz, through 2 pi N f_ref G/(1+G).
+    """
+    if kind not in NOISE_KINDS:
+        raise ValueError(f"unknown noise kind '{kind}'")
+    spectrum = np.asarray(spectrum, dtype=float)
+    if np.any(spectrum < 0) or not np.all(np.isfinite(spectrum)):
+        raise ValueError(f"{kind} spectrum holds negative or non-finite values")
+    tracking, error = closed_loop(frequency, kvco, icp, divide, resistance, c1, c2,
+                                  reference_hz=reference_hz, divider_delay=divider_delay)
+    if kind == "phase":
+        return spectrum * np.abs(error) ** 2
+    if kind == "current":
+        return spectrum * (2 * math.pi * divide / icp) ** 2 * np.abs(tracking) ** 2
+    return spectrum * (2 * math.pi * divide * reference_hz) ** 2 * np.abs(tracking) ** 2
+
+
+def log_interpolate(frequency, points, values):
+    """Values at the frequencies, interpolated on log scales between the given points."""
+    points = np.asarray(points, dtype=float)
+    values = np.asarray(values, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if np.any(np.diff(points) <= 0):
+        raise ValueError("points must rise")
+    if np.any(values <= 0):
+        raise ValueError("values must be positive for log interpolation")
+    if frequency.min() < points[0] * (1 - 1e-9) or frequency.max() > points[-1] * (1 + 1e-9):
+        raise ValueError("frequencies outside the points")
+    return np.exp(np.interp(np.log(frequency), np.log(points), np.log(values)))
+
+
+def integrate_power_law(frequency, values):
+    """Integral of values over frequency, each interval taken as a power law."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("integration needs at least two rising frequencies")
+    if np.any(values <= 0):
+        raise ValueError("integration needs positive values")
+    ratio = frequency[1:] / frequency[:-1]
+    slope = np.log(values[1:] / values[:-1]) / np.log(ratio)
+    start = values[:-1] * frequency[:-1]
+    near = np.abs(slope + 1) < 1e-9
+    power = np.where(near, 1.0, slope + 1)
+    pieces = np.where(near, start * np.log(ratio), start / power * (ratio ** power - 1))
+    return float(np.sum(pieces))
+
+
+def rms_jitter(frequency, phase_noise, carrier_hz):
+    """rms jitter in s of a one-sided phase noise integrated over the given frequencies."""
+    return math.sqrt(integrate_power_law(frequency, phase_noise)) / (2 * math.pi * carrier_hz)
+
+
 def report(kvco, icp, divide, resistance, c1, c2, **delays):
     """Lines of the loop figures for given values."""
     margin, fc = phase_margin(kvco, icp, divide, resistance, c1, c2, **delays)

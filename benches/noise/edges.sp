@@ -1,0 +1,70 @@
+* Edges of the reference and feedback paths near lock
+.include @HEADER@
+.include @NETLIST@
+.include @PART@
+
+.options method=trap
+
+* supplies
+vdd vdd 0 {vdd}
+vvco vdd_vco 0 {vdd_vco}
+
+* Reference through 50 Ohm with 100 ps edges. The first edge clears chain_rst if the
+* operating point left it set, fb then clears the PFD, and the second edge is the one measured.
+vref ref_source 0 pwl(@REFERENCE@)
+rref ref_source ref_in 50
+
+* chain released, through 500 Ohm as from the logic
+vdivrst drive_div_rst 0 0
+rdivrst drive_div_rst div_rst 500
+
+* The retime flop's data stands in for the last divider stage, through 500 Ohm with 50 ps
+* edges. Its timing is off the measured path, which starts at the flop's clock.
+vfbr drive_fbr 0 pwl(@FBR@)
+rfbr drive_fbr fbr 500
+
+* reference and feedback paths, core and coil, output buffer and pump as in the IP
+xip vdd 0 vdd_vco ref_in vctrl div_rst fbr band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
++ det_en ldo_en cp_en hold icp_sel1 icp_sel0 out_sel1 out_sel0 clk_outp clk_outn edges_part
+
+* converter clock input
+cload_p clk_outp 0 150f
+cload_n clk_outn 0 150f
+
+* detector off, bias on, /2 output, pump enabled at the reset current code
+vdet drive_det 0 0
+rdet drive_det det_en 500
+vldo drive_ldo 0 {vdd}
+rldo drive_ldo ldo_en 500
+vsel1 drive_sel1 0 0
+rsel1 drive_sel1 out_sel1 500
+vsel0 drive_sel0 0 0
+rsel0 drive_sel0 out_sel0 500
+vcpen drive_cp_en 0 {vdd}
+rcpen drive_cp_en cp_en 500
+vhold drive_hold 0 0
+rhold drive_hold hold 500
+vicp1 drive_icp1 0 0
+ricp1 drive_icp1 icp_sel1 500
+vicp0 drive_icp0 0 {vdd}
+ricp0 drive_icp0 icp_sel0 500
+
+* band and tail codes through 500 Ohm, as from the logic
+@CODES@
+
+* control voltage of the lock point
+vctl vctrl 0 @VCTRL@
+
+* Start the coil current near its steady peak, so the tank settles in a few ns
+.ic v(xip.tankp)=@IC_P@ v(xip.tankn)=@IC_N@
+
+.control
+save @SAVES@
+tran @STEP@ @STOP@ 0 @STEP@
+set wr_singlescale
+set wr_vecnames
+wrdata edges_nets.txt @SAVES@
+echo "edges transient done"
+.endc
+
+.end

@@ -1,0 +1,42 @@
+* Oscillator impulse sensitivity from charge kicks
+.include @HEADER@
+.include @NETLIST@
+.include @PART@
+
+.options method=trap
+
+* supplies
+vdd vdd 0 {vdd}
+vvco vdd_vco 0 {vdd_vco}
+
+* core, coil, bias, detector and divider input as in the IP
+xip vdd 0 vdd_vco vctrl band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
++ det_en ldo_en tankp tankn core_part
+
+* detector off and bias on, as after calibration
+vdet drive_det 0 0
+rdet drive_det det_en 500
+vldo drive_ldo 0 {vdd}
+rldo drive_ldo ldo_en 500
+
+* band and tail codes through 500 Ohm, as from the logic
+@CODES@
+
+* control voltage of the lock point
+vctl vctrl 0 @VCTRL@
+
+* Kick charge into tankp and out of tankn. Each kick is a triangle of @KICK_WIDTH@ s.
+ikick tankn tankp pwl(@KICKS@)
+
+* Start the coil current near its steady peak, so the tank settles in a few ns
+.ic v(tankp)=@IC_P@ v(tankn)=@IC_N@
+
+.control
+save v(tankp) v(tankn)
+tran @STEP@ @STOP@ 0 @STEP@
+set wr_singlescale
+wrdata isf_tank.txt v(tankp) v(tankn)
+echo "isf transient done"
+.endc
+
+.end
