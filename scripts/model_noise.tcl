@@ -14,8 +14,8 @@ namespace eval model_noise {
 
     # Impulse sensitivity run
     # 20 kicks step through the cycle and a 21st of twice the charge repeats the first phase for
-    # the linearity check. The tank recovers its amplitude with a time constant of about
-    # 0.37 ns at tt, and its phase keeps moving while it does, so each kick's step is fitted
+    # the linearity check. The tank recovers its amplitude with a time constant of 0.36-0.45 ns
+    # over the corners, and its phase keeps moving while it does, so each kick's step is fitted
     # together with that recovery over the 1.2 ns before the next kick.
     variable kick_count 20
     variable kick_charge 5e-15
@@ -23,10 +23,17 @@ namespace eval model_noise {
     variable kick_cycles 8
     variable kick_skip 0.15e-9
     variable kick_guard 20e-12
-    variable kick_start 5e-9
+    variable kick_start 4e-9
     variable recovery_low 0.05e-9
     variable recovery_high 3e-9
     variable steps_per_cycle 200
+
+    # Start-up kick
+    # A charge of 0.3 pC across the tank starts it near its final amplitude in every band, so it
+    # settles within about 2 ns. An initial condition on the tank nodes would force a large coil
+    # current, and the operating point with it failed at ff_1v26_m40C.
+    variable start_charge 0.3e-12
+    variable start_width 20e-12
 
     # Bias points of the noise runs, a cycle split into this many phases
     variable phase_count 20
@@ -65,8 +72,6 @@ namespace eval model_noise {
         {xretime4 q fall slewing} {xretime4 qb rise slewing}
         {xpfd dnb fall slewing} {xpfd dn rise slewing}
     }
-
-    variable total_cpu 0.0
 }
 
 proc model_noise::say {message} {
@@ -1090,21 +1095,6 @@ proc model_noise::edge_timing {event frequencies spectrum current conductance of
         time_constant [expr {$conductance == 0 ? "" : $capacitance / $conductance}]]
 }
 
-# Value of a .param in the corner's header
-proc model_noise::header_param {header name} {
-    if {![file exists $header]} {
-        error "no such file: $header"
-    }
-    set channel [open $header r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line -nocase "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $text -> value] ||
-        ![string is double -strict $value]} {
-        error "$header sets no number for $name"
-    }
-    return $value
-}
-
 # CPU seconds of this process so far
 proc model_noise::own_cpu {} {
     set fields [logic_fit::process_stat [pid]]
@@ -1207,6 +1197,8 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
     variable recovery_low
     variable recovery_high
     variable steps_per_cycle
+    variable start_charge
+    variable start_width
     variable phase_count
     variable decade_points
     variable offset_low
@@ -1233,8 +1225,6 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
     }
     check_loop $loop
     dict with loop {}
-    set vdd_vco [header_param $header vdd_vco]
-    set coil_q [header_param $header coil_q]
     set folder [file join $run_dir noise]
     file mkdir $folder
     set top [file join $root circuits coilclk.spice]
@@ -1251,7 +1241,7 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
         edges [list {vref_bias ref_buffer pfd charge_pump div_release vco_core coil peak_detector cml_div2 cml_to_cmos
                      {tspc_div2 2 div2} {tspc_div2 2 div4} tspc_dff output_buffer {cmos_div2 2 ref} {cmos_div2 2 fb}} \
             {vdd vss vdd_vco ref_in vctrl div_rst fbr band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
-             det_en ldo_en cp_en hold icp_sel1 icp_sel0 out_sel1 out_sel0 clk_outp clk_outn}] \
+             det_en ldo_en cp_en hold icp_sel1 icp_sel0 out_sel1 out_sel0 clk_outp clk_outn tankp tankn}] \
         pump [list {vref_bias charge_pump loop_filter} \
             {vdd vss ldo_en up upb dn dnb cp_en hold icp_sel1 icp_sel0 vctrl}]]
     dict for {name spec} $parts {
@@ -1261,10 +1251,8 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
     set codes "[logic_fit::code_sources band 4 [list 0 $band] $vdd][logic_fit::code_sources tail 6 [list 0 $tail] $vdd]"
     set codes [string trimright $codes]
 
-    # Start the coil current near the peak of a 0.75 V tank
-    set start_current [expr {0.375 / 20.106}]
-    set ic_p [format %.5f [expr {$vdd_vco + $start_current * 20.106 / $coil_q}]]
-    set ic_n [format %.5f [expr {$vdd_vco - $start_current * 20.106 / $coil_q}]]
+    set start_kick [dict create time $start_width charge $start_charge]
+    set start_pwl [kick_pwl [list $start_kick] $start_width]
 
     # Step 1: edges of the reference and feedback paths
     set blocks [dict create]
@@ -1292,7 +1280,7 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
         dict set blocks $instance [dict create cell [dict get $placed cell] ports [dict get $block ports] \
             nets [dict get $placed nets] lines [dict get $block lines] held $held vectors $vectors]
     }
-    foreach vector {v(xip.tankp) v(xip.tankn)} {
+    foreach vector {v(tankp) v(tankn)} {
         if {$vector ni $saves} {
             lappend saves $vector
         }
@@ -1317,13 +1305,13 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
         @HEADER@ $header @NETLIST@ $netlist @PART@ $part(edges) @CODES@ $codes \
         @VCTRL@ [format %.6f $vctrl_v] @REFERENCE@ [join $reference_points] \
         @FBR@ [join $data_points] \
-        @IC_P@ $ic_p @IC_N@ $ic_n @SAVES@ [join $saves] \
+        @START@ $start_pwl @SAVES@ [join $saves] \
         @STEP@ [format %.4e [expr {$nominal / $edge_steps_per_cycle}]] @STOP@ [format %.4e $edge_stop]]
     dict set cpu edges [run_deck $deck]
     set record [read_record [file join $edge_dir edges_nets.txt]]
     set times [dict get $record time]
     set tank {}
-    foreach p [dict get $record v(xip.tankp)] n [dict get $record v(xip.tankn)] {
+    foreach p [dict get $record v(tankp)] n [dict get $record v(tankn)] {
         lappend tank [expr {$p - $n}]
     }
     set frequency [loop_fit::window_frequency $times $tank [expr {$edge_stop - $edge_window}] $edge_stop]
@@ -1342,7 +1330,7 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
     logic_fit::write_deck [file join $templates isf.sp] $deck [list \
         @HEADER@ $header @NETLIST@ $netlist @PART@ $part(core) @CODES@ $codes \
         @VCTRL@ [format %.6f $vctrl_v] @KICK_WIDTH@ [format %.3g $kick_width] \
-        @KICKS@ [kick_pwl $kicks $kick_width] @IC_P@ $ic_p @IC_N@ $ic_n \
+        @KICKS@ [kick_pwl $kicks $kick_width] @START@ $start_pwl \
         @STEP@ [format %.4e [expr {$period / $steps_per_cycle}]] @STOP@ [format %.4e $isf_stop]]
     dict set cpu isf [run_deck $deck]
     set rows [loop_fit::read_table [file join $isf_dir isf_tank.txt] 3]

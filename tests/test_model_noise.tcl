@@ -293,9 +293,7 @@ check_error "a band past 15 fails" {model_noise::check_loop [dict replace $loop 
 check_error "a negative gain fails" {model_noise::check_loop [dict replace $loop kvco_hz_per_v -1e8]}
 check_error "a reset pulse as long as the period fails" {model_noise::check_loop [dict replace $loop reset_pulse_s 5e-9]}
 check_error "a list that isn't a dictionary fails" {model_noise::check_loop {1 2 3}}
-set header [model_noise_test::temporary "* corner\n.param vdd=1.2\n.param vdd_vco=0.95\n.param coil_q=11\n"]
-check_near "header parameter" [model_noise::header_param $header vdd_vco] 0.95 1e-12
-check_error "a missing parameter fails" {model_noise::header_param $header temp_k}
+set header [model_noise_test::temporary "* corner\n.param vdd=1.2\n"]
 check_error "the measurement fails without its files" {model_noise::measure $model_noise_test::scratch \
     [file join $model_noise_test::scratch none.spice] $header 1.2 $loop}
 

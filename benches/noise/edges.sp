@@ -3,7 +3,9 @@
 .include @NETLIST@
 .include @PART@
 
-.options method=trap
+* The operating point fails at ff_1v26_m40C without a shunt of 10 GOhm or less on every node,
+* which draws 0.1 nA at 1 V.
+.options method=trap rshunt=1e10
 
 * supplies
 vdd vdd 0 {vdd}
@@ -25,13 +27,13 @@ rfbr drive_fbr fbr 500
 
 * reference and feedback paths, core and coil, output buffer and pump as in the IP
 xip vdd 0 vdd_vco ref_in vctrl div_rst fbr band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
-+ det_en ldo_en cp_en hold icp_sel1 icp_sel0 out_sel1 out_sel0 clk_outp clk_outn edges_part
++ det_en ldo_en cp_en hold icp_sel1 icp_sel0 out_sel1 out_sel0 clk_outp clk_outn tankp tankn edges_part
 
 * converter clock input
 cload_p clk_outp 0 150f
 cload_n clk_outn 0 150f
 
-* detector off, bias on, /2 output, pump enabled at the reset current code
+* detector off, bias on, /2 output, pump at the reset current code
 vdet drive_det 0 0
 rdet drive_det det_en 500
 vldo drive_ldo 0 {vdd}
@@ -40,14 +42,14 @@ vsel1 drive_sel1 0 0
 rsel1 drive_sel1 out_sel1 500
 vsel0 drive_sel0 0 0
 rsel0 drive_sel0 out_sel0 500
-vcpen drive_cp_en 0 {vdd}
-rcpen drive_cp_en cp_en 500
 vhold drive_hold 0 0
 rhold drive_hold hold 500
 vicp1 drive_icp1 0 0
 ricp1 drive_icp1 icp_sel1 500
 vicp0 drive_icp0 0 {vdd}
 ricp0 drive_icp0 icp_sel0 500
+vcpen drive_cp_en 0 {vdd}
+rcpen drive_cp_en cp_en 500
 
 * band and tail codes through 500 Ohm, as from the logic
 @CODES@
@@ -55,8 +57,8 @@ ricp0 drive_icp0 icp_sel0 500
 * control voltage of the lock point
 vctl vctrl 0 @VCTRL@
 
-* Start the coil current near its steady peak, so the tank settles in a few ns
-.ic v(xip.tankp)=@IC_P@ v(xip.tankn)=@IC_N@
+* Start the tank with a kick of charge across it
+istart tankn tankp pwl(@START@)
 
 .control
 save @SAVES@

@@ -28,8 +28,8 @@ vctl vctrl 0 @VCTRL@
 * Kick charge into tankp and out of tankn. Each kick is a triangle of @KICK_WIDTH@ s.
 ikick tankn tankp pwl(@KICKS@)
 
-* Start the coil current near its steady peak, so the tank settles in a few ns
-.ic v(tankp)=@IC_P@ v(tankn)=@IC_N@
+* Start the tank with a large kick of the same kind
+istart tankn tankp pwl(@START@)
 
 .control
 save v(tankp) v(tankn)
