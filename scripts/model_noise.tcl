@@ -1228,7 +1228,6 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
     set folder [file join $run_dir noise]
     file mkdir $folder
     set top [file join $root circuits coilclk.spice]
-    set pi [expr {acos(-1)}]
     set cpu [dict create]
     say "every figure is an estimate from simulated sensitivities and device noise; the reference is noiseless"
 
@@ -1251,6 +1250,7 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
     set codes "[logic_fit::code_sources band 4 [list 0 $band] $vdd][logic_fit::code_sources tail 6 [list 0 $tail] $vdd]"
     set codes [string trimright $codes]
 
+    # Start each transient's tank with one kick
     set start_kick [dict create time $start_width charge $start_charge]
     set start_pwl [kick_pwl [list $start_kick] $start_width]
 

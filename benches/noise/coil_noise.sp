@@ -2,6 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 
+* KLU breaks .noise, so the sparse solver runs it
 .options sparse
 
 * coil with its centre tap on the oscillator supply, both ends held there

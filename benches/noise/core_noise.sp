@@ -3,6 +3,7 @@
 .include @NETLIST@
 .include @PART@
 
+* KLU breaks .noise, so the sparse solver runs it
 .options sparse
 
 * supplies
