@@ -13,8 +13,8 @@ namespace eval model_noise {
         reset_pulse_s}
 
     # Impulse sensitivity run
-    # 20 kicks step through the cycle and a 21st of twice the charge repeats the first phase for
-    # the linearity check. The tank recovers its amplitude with a time constant of 0.36-0.45 ns
+    # 21 kicks step through the cycle, the last on the first one's phase, and a 22nd of twice
+    # the charge checks the linearity. The tank recovers its amplitude with a time constant of 0.36-0.45 ns
     # over the corners, and its phase keeps moving while it does, so each kick's step is fitted
     # together with that recovery over the 1.2 ns before the next kick.
     variable kick_count 20
@@ -80,15 +80,16 @@ proc model_noise::say {message} {
 }
 
 # Kick times and charges
-# Kick k comes cycles and k/count periods after the first, so the kicks step through the cycle.
-# The kick after the last repeats the first phase with twice the charge.
+# Kick k comes k (cycles + 1/count) periods after the first, so the kicks step through the cycle.
+# Kick count repeats the first phase, so a period that is a little off leaves no gap at the end
+# of the cycle, and one more kick of twice the charge follows.
 proc model_noise::kick_schedule {start period count charge cycles} {
     if {![string is double -strict $period] || $period <= 0 || $count < 2 || $charge == 0 || $cycles < 1} {
         error "kick schedule: period $period, count $count, charge $charge, cycles $cycles"
     }
     set kicks {}
-    for {set k 0} {$k <= $count} {incr k} {
-        set q [expr {$k == $count ? 2.0 * $charge : $charge}]
+    for {set k 0} {$k <= $count + 1} {incr k} {
+        set q [expr {$k > $count ? 2.0 * $charge : $charge}]
         lappend kicks [dict create time [expr {$start + $k * ($cycles + 1.0 / $count) * $period}] charge $q]
     }
     return $kicks
@@ -334,7 +335,9 @@ proc model_noise::isf_at {table theta} {
 
 # Mean and rms of the impulse sensitivity over a cycle, and the linearity of the last kick
 # steps lists the kicks of one charge first and the kick of twice the charge last. Their
-# phases are sorted and integrated by the trapezoid rule around the cycle.
+# phases are sorted and integrated by the trapezoid rule around the cycle. The kicks are timed
+# from a period that can be off by 0.05%, which moves the last kicks by up to a step, so a gap
+# of three steps is allowed.
 proc model_noise::isf_summary {steps} {
     set pi [expr {acos(-1)}]
     if {[llength $steps] < 5} {
@@ -360,7 +363,7 @@ proc model_noise::isf_summary {steps} {
         set sum [expr {$sum + 0.5 * ($g0 + $g1) * $width}]
         set squares [expr {$squares + ($g0 * $g0 + $g0 * $g1 + $g1 * $g1) / 3.0 * $width}]
     }
-    if {$widest > 4 * $pi / $count} {
+    if {$widest > 6 * $pi / $count} {
         error [format "the kicks leave a gap of %.2f rad in the cycle" $widest]
     }
     set last [lindex $steps end]
@@ -1322,16 +1325,20 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
     set feedback_events [path_events $record $blocks $feedback_path $window_start]
 
     # Step 2: impulse sensitivity
+    # Trapezoidal steps of a 200th of a period run the tank slow by (2 pi / 200)^2 / 12, so the
+    # kicks are timed on that longer period.
     set isf_dir [file join $folder isf]
     file mkdir $isf_dir
-    set kicks [kick_schedule $kick_start $period $kick_count $kick_charge $kick_cycles]
+    set step [expr {$period / $steps_per_cycle}]
+    set slow [expr {1 + (2 * acos(-1) * $step / $period) ** 2 / 12.0}]
+    set kicks [kick_schedule $kick_start [expr {$period * $slow}] $kick_count $kick_charge $kick_cycles]
     set isf_stop [expr {[dict get [lindex $kicks end] time] + ($kick_cycles + 1) * $period}]
     set deck [file join $isf_dir isf.sp]
     logic_fit::write_deck [file join $templates isf.sp] $deck [list \
         @HEADER@ $header @NETLIST@ $netlist @PART@ $part(core) @CODES@ $codes \
         @VCTRL@ [format %.6f $vctrl_v] @KICK_WIDTH@ [format %.3g $kick_width] \
         @KICKS@ [kick_pwl $kicks $kick_width] @START@ $start_pwl \
-        @STEP@ [format %.4e [expr {$period / $steps_per_cycle}]] @STOP@ [format %.4e $isf_stop]]
+        @STEP@ [format %.4e $step] @STOP@ [format %.4e $isf_stop]]
     dict set cpu isf [run_deck $deck]
     set rows [loop_fit::read_table [file join $isf_dir isf_tank.txt] 3]
     set times [loop_fit::column $rows 0]

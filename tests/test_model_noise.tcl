@@ -61,11 +61,12 @@ proc model_noise_test::sine_gamma {theta} {
 puts "  kick schedule"
 set period 156.25e-12
 set kicks [model_noise::kick_schedule 5e-9 $period 20 5e-15 8]
-check "21 kicks" {[llength $kicks] == 21}
+check "22 kicks" {[llength $kicks] == 22}
 check "the last kick carries twice the charge" {[dict get [lindex $kicks end] charge] == 10e-15}
+check "the one before it carries the charge" {[dict get [lindex $kicks end-1] charge] == 5e-15}
 check_near "kicks step by 8.05 periods" [expr {([dict get [lindex $kicks 1] time] - [dict get [lindex $kicks 0] time]) / $period}] 8.05 1e-9
-check_near "the last kick repeats the first phase" \
-    [expr {fmod(([dict get [lindex $kicks end] time] - 5e-9) / $period, 1.0)}] 0.0 1e-9
+check_near "kick 20 repeats the first phase" \
+    [expr {fmod(([dict get [lindex $kicks 20] time] - 5e-9) / $period, 1.0)}] 0.0 1e-9
 check_error "a negative period fails" {model_noise::kick_schedule 5e-9 -1e-12 20 5e-15 8}
 check_error "a period that isn't a number fails" {model_noise::kick_schedule 5e-9 fast 20 5e-15 8}
 set pwl [model_noise::kick_pwl [lrange $kicks 0 1] 2e-12]
@@ -106,6 +107,10 @@ check_near "sensitivity interpolated at 1.17 rad, its peak" \
 set wrong [model_noise::kick_fit $crossings $kicks 1.5e-9 0.15e-9 20e-12]
 check "a wrong time constant leaves a larger residual" {[lindex $wrong 1] > 10 * [dict get $fit residual]}
 check_error "kicks that leave a gap fail" {model_noise::isf_summary [lrange [dict get $fit steps] 0 9]}
+set drifted [model_noise::kick_schedule 2e-9 [expr {$period * 0.9995}] 20 5e-15 8]
+set crossings [model_noise_test::kicked_crossings $drifted $period model_noise_test::sine_gamma 0.37e-9 -0.3 3e-15 $stop]
+set fit [model_noise::recovery_fit $crossings $drifted 0.15e-9 20e-12 0.05e-9 3e-9]
+check "kicks timed on a period 0.05% short still cover the cycle" {[catch {model_noise::isf_summary [dict get $fit steps]}] == 0}
 check_error "a time constant range that misses fails" {model_noise::recovery_fit $crossings $kicks 0.15e-9 20e-12 1e-9 3e-9}
 
 puts "  spectra with spaced names and repeated columns"
