@@ -31,6 +31,10 @@ ikick tankn tankp pwl(@KICKS@)
 * Start the tank with a large kick of the same kind
 istart tankn tankp pwl(@START@)
 
+* Start the CML divider off its balanced state, which the symmetric deck held for 3.5 ns at
+* ss_1v14_125C before the divider began to toggle and moved the tank frequency by 0.025%
+.ic v(xip.div2p)={vdd} v(xip.div2n)={vdd-0.3}
+
 .control
 save v(tankp) v(tankn)
 tran @STEP@ @STOP@ 0 @STEP@
