@@ -337,7 +337,8 @@ proc model_noise::isf_at {table theta} {
 # steps lists the kicks of one charge first and the kick of twice the charge last. Their
 # phases are sorted and integrated by the trapezoid rule around the cycle. The kicks are timed
 # from a period that can be off by 0.05%, which moves the last kicks by up to a step, so a gap
-# of three steps is allowed.
+# of three steps is allowed. A double kick that reads more than 10% off the others means that a
+# step was misread, and fails.
 proc model_noise::isf_summary {steps} {
     set pi [expr {acos(-1)}]
     if {[llength $steps] < 5} {
@@ -371,8 +372,12 @@ proc model_noise::isf_summary {steps} {
     if {$expected == 0} {
         error "the linearity kick fell where the impulse sensitivity is zero"
     }
+    set linearity [expr {[dict get $last gamma] / $expected}]
+    if {abs($linearity - 1) > 0.1} {
+        error [format "the kick of twice the charge reads %.3f times the sensitivity at its phase" $linearity]
+    }
     return [dict create table $table dc [expr {$sum / (2 * $pi)}] rms [expr {sqrt($squares / (2 * $pi))}] \
-        linearity [expr {[dict get $last gamma] / $expected}] widest_gap $widest]
+        linearity $linearity widest_gap $widest]
 }
 
 # Spectra written by wrdata with vector names

@@ -107,6 +107,9 @@ check_near "sensitivity interpolated at 1.17 rad, its peak" \
 set wrong [model_noise::kick_fit $crossings $kicks 1.5e-9 0.15e-9 20e-12]
 check "a wrong time constant leaves a larger residual" {[lindex $wrong 1] > 10 * [dict get $fit residual]}
 check_error "kicks that leave a gap fail" {model_noise::isf_summary [lrange [dict get $fit steps] 0 9]}
+set misread [lreplace [dict get $fit steps] end end [dict replace [lindex [dict get $fit steps] end] \
+    gamma [expr {1.5 * [dict get [lindex [dict get $fit steps] end] gamma]}]]]
+check_error "a double kick 50% off fails" {model_noise::isf_summary $misread}
 set drifted [model_noise::kick_schedule 2e-9 [expr {$period * 0.9995}] 20 5e-15 8]
 set crossings [model_noise_test::kicked_crossings $drifted $period model_noise_test::sine_gamma 0.37e-9 -0.3 3e-15 $stop]
 set fit [model_noise::recovery_fit $crossings $drifted 0.15e-9 20e-12 0.05e-9 3e-9]
@@ -273,7 +276,23 @@ check_near "b crosses at 330 ps" [expr {[dict get [lindex $events 1] time] * 1e1
 check_near "slew 1.2 V in 20 ps" [expr {[dict get [lindex $events 2] slew] * 1e-12}] 0.06 1e-9
 check_near "b held at 0.6 V at its own crossing" [dict get [lindex $events 1] voltages b] 0.6 1e-9
 check_near "c held low at b's crossing" [dict get [lindex $events 1] voltages c] 0.0 1e-9
-check_error "a wrong direction fails" {model_noise::path_events $record $blocks {{x1 a fall slewing} {x1 c rise slewing}} 0.0}
+check_error "a net that only rises fails as a fall" {model_noise::path_events $record $blocks {{x1 a fall slewing} {x1 c rise slewing}} 0.0}
+proc model_noise_test::square {times period delay} {
+    set values {}
+    foreach t $times {
+        set phase [expr {fmod($t - $delay + 10 * $period, $period) / $period}]
+        lappend values [expr {$phase < 0.5 ? 1.2 : 0.0}]
+    }
+    return $values
+}
+set periodic [dict create time $times v(a) [model_noise_test::square $times 200e-12 100e-12] \
+    v(b) [model_noise_test::square $times 200e-12 130e-12]]
+set blocks [dict create x1 [dict create held {a b} vectors {a v(a) b v(b)}]]
+set events [model_noise::path_events $periodic $blocks {{x1 a rise slewing} {x1 b rise slewing}} 0.0]
+check_near "periodic: b's last rise 30 ps after a's" \
+    [expr {([dict get [lindex $events 1] time] - [dict get [lindex $events 0] time]) * 1e12}] 30.0 1.0
+check_error "periodic: the wrong edge of a leads by more than half its period" \
+    {model_noise::path_events $periodic $blocks {{x1 a fall slewing} {x1 b rise slewing}} 0.0}
 check_error "a net that never crosses fails" {model_noise::path_events $record $blocks {{x1 a rise slewing}} 0.5e-9}
 check_error "a path element without mode fails" {model_noise::path_events $record $blocks {{x1 a rise}} 0.0}
 
