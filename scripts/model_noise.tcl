@@ -47,13 +47,11 @@ namespace eval model_noise {
     variable pump_high 2e10
 
     # Edges run
-    # The first reference edge at 2.5 ns sets up, and the first fb edge, on the first div4 edge
-    # after the retime flop's data rises at 2.7 ns, resets the PFD. The data falls at 3.7 ns and
-    # rises again at 4.45 ns, so the second fb edge comes within a div4 period before 5.1 ns,
-    # near the second reference edge at 5 ns. The tank has settled by then.
+    # The first reference edge at 2.5 ns clears chain_rst if the operating point left it set.
+    # The retime flop takes div8 as its data, so fb rises every second div4 period, and the
+    # second reference edge at 5 ns comes between two fb edges. The tank has settled by then.
     variable edge_steps_per_cycle 50
     variable edge_reference {2.5e-9 5.0e-9}
-    variable edge_data {2.7e-9 3.7e-9 4.45e-9}
     variable edge_stop 6.0e-9
     variable edge_window 2e-9
 
@@ -834,8 +832,9 @@ proc model_noise::path_waveform {record vectors net} {
 # blocks maps each instance to its ports, nets, held nets and vector names. Each crossing is the
 # last one before the crossing of the next net, or the nearest one where the next net is coupled
 # and can cross first. It must lie within half the net's own period of the next crossing, so a
-# wrong edge direction shows up as an error. Each event keeps the held nets' voltages.
-proc model_noise::path_events {record blocks path start} {
+# wrong edge direction shows up as an error, and a net that swings less than least_swing volts
+# has no edge. Each event keeps the held nets' voltages.
+proc model_noise::path_events {record blocks path start {least_swing 0.1}} {
     set times [dict get $record time]
     set events {}
     set next ""
@@ -859,8 +858,11 @@ proc model_noise::path_events {record blocks path start} {
         set high [tcl::mathfunc::max {*}$window]
         set low [tcl::mathfunc::min {*}$window]
         set threshold [expr {[llength $net] == 2 ? 0.0 : ($high + $low) / 2.0}]
-        set found [slew_crossings $times $values $threshold $direction $start]
         set label "$instance [join $net /]"
+        if {$high - $low < $least_swing} {
+            error [format "%s swings only %.3f V after %.4g s" $label [expr {$high - $low}] $start]
+        }
+        set found [slew_crossings $times $values $threshold $direction $start]
         if {![llength $found]} {
             error "$label never crosses [format %.3f $threshold] V ($direction) after [format %.4g $start] s"
         }
@@ -1216,7 +1218,6 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
     variable pump_high
     variable edge_steps_per_cycle
     variable edge_reference
-    variable edge_data
     variable edge_stop
     variable edge_window
     variable reference_path
@@ -1247,7 +1248,7 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
             {vdd vss vdd_vco vctrl band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 det_en ldo_en tankp tankn}] \
         edges [list {vref_bias ref_buffer pfd charge_pump div_release vco_core coil peak_detector cml_div2 cml_to_cmos
                      {tspc_div2 2 div2} {tspc_div2 2 div4} tspc_dff output_buffer {cmos_div2 2 ref} {cmos_div2 2 fb}} \
-            {vdd vss vdd_vco ref_in vctrl div_rst fbr band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
+            {vdd vss vdd_vco ref_in vctrl div_rst div8 fbr band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
              det_en ldo_en cp_en hold icp_sel1 icp_sel0 out_sel1 out_sel0 clk_outp clk_outn tankp tankn}] \
         pump [list {vref_bias charge_pump loop_filter} \
             {vdd vss ldo_en up upb dn dnb cp_en hold icp_sel1 icp_sel0 vctrl}]]
@@ -1299,20 +1300,12 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
         lappend reference_points [format %.4e [expr {$edge - 50e-12}]] 0 [format %.4e [expr {$edge + 50e-12}]] $vdd \
             [format %.4e [expr {$edge + 1.2e-9}]] $vdd [format %.4e [expr {$edge + 1.3e-9}]] 0
     }
-    set data_points [list 0 0]
-    set level 0
-    foreach edge $edge_data {
-        set next [expr {$level ? 0 : $vdd}]
-        lappend data_points [format %.4e $edge] $level [format %.4e [expr {$edge + 50e-12}]] $next
-        set level $next
-    }
     set edge_dir [file join $folder edges]
     file mkdir $edge_dir
     set deck [file join $edge_dir edges.sp]
     logic_fit::write_deck [file join $templates edges.sp] $deck [list \
         @HEADER@ $header @NETLIST@ $netlist @PART@ $part(edges) @CODES@ $codes \
         @VCTRL@ [format %.6f $vctrl_v] @REFERENCE@ [join $reference_points] \
-        @FBR@ [join $data_points] \
         @START@ $start_pwl @SAVES@ [join $saves] \
         @STEP@ [format %.4e [expr {$nominal / $edge_steps_per_cycle}]] @STOP@ [format %.4e $edge_stop]]
     dict set cpu edges [run_deck $deck]

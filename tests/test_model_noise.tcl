@@ -294,6 +294,8 @@ check_near "periodic: b's last rise 30 ps after a's" \
 check_error "periodic: the wrong edge of a leads by more than half its period" \
     {model_noise::path_events $periodic $blocks {{x1 a fall slewing} {x1 b rise slewing}} 0.0}
 check_error "a net that never crosses fails" {model_noise::path_events $record $blocks {{x1 a rise slewing}} 0.5e-9}
+set flat [dict replace $record v(b) [lrepeat [llength $times] 0.6]]
+check_error "a net that barely moves fails" {model_noise::path_events $flat [dict create x1 [dict create held {a b c} vectors {a v(a) b v(b) c v(c)}]] {{x1 a rise slewing} {x1 b fall slewing}} 0.0}
 check_error "a path element without mode fails" {model_noise::path_events $record $blocks {{x1 a rise}} 0.0}
 
 puts "  a coupled net takes its driver's nearest crossing, in both orders"
