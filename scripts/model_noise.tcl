@@ -14,9 +14,9 @@ namespace eval model_noise {
 
     # Impulse sensitivity run
     # 21 kicks step through the cycle, the last on the first one's phase, and a 22nd of twice
-    # the charge checks the linearity. The tank recovers its amplitude with a time constant of 0.36-0.45 ns
-    # over the corners, and its phase keeps moving while it does, so each kick's step is fitted
-    # together with that recovery over the 1.2 ns before the next kick.
+    # the charge checks the linearity. The tank recovers its amplitude with a time constant of
+    # 0.36-0.45 ns over the corners, and its phase keeps moving while it does, so each kick's
+    # step is fitted together with that recovery over the 1.2 ns before the next kick.
     variable kick_count 20
     variable kick_charge 5e-15
     variable kick_width 2e-12
@@ -335,8 +335,9 @@ proc model_noise::isf_at {table theta} {
 # steps lists the kicks of one charge first and the kick of twice the charge last. Their
 # phases are sorted and integrated by the trapezoid rule around the cycle. The kicks are timed
 # from a period that can be off by 0.05%, which moves the last kicks by up to a step, so a gap
-# of three steps is allowed. A double kick that reads more than 10% off the others means that a
-# step was misread, and fails.
+# of three steps is allowed. The double kick's sensitivity is compared with the others' at its
+# phase, in percent of the rms, because it can land where the sensitivity crosses zero. More than
+# 10% means that a step was misread, and fails.
 proc model_noise::isf_summary {steps} {
     set pi [expr {acos(-1)}]
     if {[llength $steps] < 5} {
@@ -365,17 +366,16 @@ proc model_noise::isf_summary {steps} {
     if {$widest > 6 * $pi / $count} {
         error [format "the kicks leave a gap of %.2f rad in the cycle" $widest]
     }
+    set rms [expr {sqrt($squares / (2 * $pi))}]
+    if {$rms == 0} {
+        error "the impulse sensitivity is zero"
+    }
     set last [lindex $steps end]
-    set expected [isf_at $table [dict get $last theta]]
-    if {$expected == 0} {
-        error "the linearity kick fell where the impulse sensitivity is zero"
+    set linearity [expr {100 * ([dict get $last gamma] - [isf_at $table [dict get $last theta]]) / $rms}]
+    if {abs($linearity) > 10} {
+        error [format "the kick of twice the charge reads %.1f%% of the rms off the others" $linearity]
     }
-    set linearity [expr {[dict get $last gamma] / $expected}]
-    if {abs($linearity - 1) > 0.1} {
-        error [format "the kick of twice the charge reads %.3f times the sensitivity at its phase" $linearity]
-    }
-    return [dict create table $table dc [expr {$sum / (2 * $pi)}] rms [expr {sqrt($squares / (2 * $pi))}] \
-        linearity $linearity widest_gap $widest]
+    return [dict create table $table dc [expr {$sum / (2 * $pi)}] rms $rms linearity_pct $linearity widest_gap $widest]
 }
 
 # Spectra written by wrdata with vector names
@@ -1359,7 +1359,7 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
     write_table [file join $folder isf.txt] "theta_rad gamma_rad_per_c charge_c step_rad (last row: linearity kick)" $isf_rows
     figure isf_rms_rad_per_fc [expr {[dict get $isf rms] * 1e-15}]
     figure isf_dc_rad_per_fc [expr {[dict get $isf dc] * 1e-15}]
-    figure isf_linearity [dict get $isf linearity]
+    figure isf_linearity_pct [dict get $isf linearity_pct] %.2f
     figure isf_recovery_ns [expr {[dict get $fit tau] * 1e9}]
     figure oscillator_ghz [expr {$carrier / 1e9}] %.5f
 

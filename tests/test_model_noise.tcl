@@ -98,7 +98,7 @@ check_near "recovery time constant in ns" [expr {[dict get $fit tau] * 1e9}] 0.3
 set summary [model_noise::isf_summary [dict get $fit steps]]
 check_near "rms in 1e12 rad/C" [expr {[dict get $summary rms] / 1e12}] [expr {sqrt(2.0 + 0.01)}] 0.02
 check_near "mean in 1e12 rad/C" [expr {[dict get $summary dc] / 1e12}] 0.1 0.01
-check_near "linear, so the double kick reads 1" [dict get $summary linearity] 1.0 0.01
+check_near "linear, so the double kick reads 0% off" [dict get $summary linearity_pct] 0.0 1.0
 set step [lindex [dict get $fit steps] 0]
 check_near "first kick's sensitivity" [expr {[dict get $step gamma] / 1e12}] \
     [expr {[model_noise_test::sine_gamma [dict get $step theta]] / 1e12}] 0.01
@@ -108,8 +108,8 @@ set wrong [model_noise::kick_fit $crossings $kicks 1.5e-9 0.15e-9 20e-12]
 check "a wrong time constant leaves a larger residual" {[lindex $wrong 1] > 10 * [dict get $fit residual]}
 check_error "kicks that leave a gap fail" {model_noise::isf_summary [lrange [dict get $fit steps] 0 9]}
 set misread [lreplace [dict get $fit steps] end end [dict replace [lindex [dict get $fit steps] end] \
-    gamma [expr {1.5 * [dict get [lindex [dict get $fit steps] end] gamma]}]]]
-check_error "a double kick 50% off fails" {model_noise::isf_summary $misread}
+    gamma [expr {[dict get [lindex [dict get $fit steps] end] gamma] + 0.15 * [dict get $summary rms]}]]]
+check_error "a double kick 15% of the rms off fails" {model_noise::isf_summary $misread}
 set drifted [model_noise::kick_schedule 2e-9 [expr {$period * 0.9995}] 20 5e-15 8]
 set crossings [model_noise_test::kicked_crossings $drifted $period model_noise_test::sine_gamma 0.37e-9 -0.3 3e-15 $stop]
 set fit [model_noise::recovery_fit $crossings $drifted 0.15e-9 20e-12 0.05e-9 3e-9]
