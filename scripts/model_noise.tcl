@@ -48,12 +48,13 @@ namespace eval model_noise {
 
     # Edges run
     # The first reference edge at 2.5 ns clears chain_rst if the operating point left it set.
-    # The retime flop takes div8 as its data, so fb rises every second div4 period, and the
-    # second reference edge at 5 ns comes between two fb edges. The tank has settled by then.
+    # The retime flop takes div8 as its data, so fb rises every 1.25 ns, and the second reference
+    # edge at 5 ns resets the PFD. The run goes on for one more fb edge, which raises dn from
+    # reset. The tank has settled by 4 ns, where the window of edges starts.
     variable edge_steps_per_cycle 50
     variable edge_reference {2.5e-9 5.0e-9}
-    variable edge_stop 6.0e-9
-    variable edge_window 2e-9
+    variable edge_stop 6.6e-9
+    variable edge_window 2.6e-9
 
     # Edges that set the reference and feedback timing at the PFD, each a block instance, its
     # net or differential pair, the crossing's direction and how the net is driven. A coupled
