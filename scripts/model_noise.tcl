@@ -47,14 +47,14 @@ namespace eval model_noise {
     variable pump_high 2e10
 
     # Edges run
-    # The first reference edge at 2.5 ns clears chain_rst if the operating point left it set.
-    # The retime flop takes div8 as its data, so fb rises every 1.25 ns, and the second reference
-    # edge at 5 ns resets the PFD. The run goes on for one more fb edge, which raises dn from
-    # reset. The tank has settled by 4 ns, where the window of edges starts.
+    # The whole chain down to the retime flop's data runs, and the reference's first edge at
+    # 0.5 ns clears chain_rst if the operating point left it set. After a reference period the
+    # PFD resets once a period, as in lock though at some phase offset, and the edges are read
+    # in the last period and a ns before it, so that the last dn edge has its whole path there.
     variable edge_steps_per_cycle 50
-    variable edge_reference {2.5e-9 5.0e-9}
-    variable edge_stop 6.6e-9
-    variable edge_window 2.6e-9
+    variable edge_first 0.5e-9
+    variable edge_periods 2.3
+    variable edge_lead 1e-9
 
     # Edges that set the reference and feedback timing at the PFD, each a block instance, its
     # net or differential pair, the crossing's direction and how the net is driven. A coupled
@@ -1218,9 +1218,9 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
     variable edge_high
     variable pump_high
     variable edge_steps_per_cycle
-    variable edge_reference
-    variable edge_stop
-    variable edge_window
+    variable edge_first
+    variable edge_periods
+    variable edge_lead
     variable reference_path
     variable feedback_path
 
@@ -1248,8 +1248,8 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
         core_noise [list {vref_bias vco_core peak_detector cml_div2} \
             {vdd vss vdd_vco vctrl band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 det_en ldo_en tankp tankn}] \
         edges [list {vref_bias ref_buffer pfd charge_pump div_release vco_core coil peak_detector cml_div2 cml_to_cmos
-                     {tspc_div2 2 div2} {tspc_div2 2 div4} tspc_dff output_buffer {cmos_div2 2 ref} {cmos_div2 2 fb}} \
-            {vdd vss vdd_vco ref_in vctrl div_rst div8 fbr band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
+                     tspc_div2* cmos_div2* tspc_dff output_buffer} \
+            {vdd vss vdd_vco ref_in vctrl div_rst band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
              det_en ldo_en cp_en hold icp_sel1 icp_sel0 out_sel1 out_sel0 clk_outp clk_outn tankp tankn}] \
         pump [list {vref_bias charge_pump loop_filter} \
             {vdd vss ldo_en up upb dn dnb cp_en hold icp_sel1 icp_sel0 vctrl}]]
@@ -1296,10 +1296,13 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
         }
     }
     set nominal [expr {1.0 / ($divide * $reference_hz)}]
+    set reference_period [expr {1.0 / $reference_hz}]
+    set edge_stop [expr {$edge_first + $edge_periods * $reference_period}]
     set reference_points [list 0 0]
-    foreach edge $edge_reference {
+    for {set edge $edge_first} {$edge < $edge_stop} {set edge [expr {$edge + $reference_period}]} {
         lappend reference_points [format %.4e [expr {$edge - 50e-12}]] 0 [format %.4e [expr {$edge + 50e-12}]] $vdd \
-            [format %.4e [expr {$edge + 1.2e-9}]] $vdd [format %.4e [expr {$edge + 1.3e-9}]] 0
+            [format %.4e [expr {$edge + 0.5 * $reference_period - 50e-12}]] $vdd \
+            [format %.4e [expr {$edge + 0.5 * $reference_period + 50e-12}]] 0
     }
     set edge_dir [file join $folder edges]
     file mkdir $edge_dir
@@ -1316,10 +1319,10 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
     foreach p [dict get $record v(tankp)] n [dict get $record v(tankn)] {
         lappend tank [expr {$p - $n}]
     }
-    set frequency [loop_fit::window_frequency $times $tank [expr {$edge_stop - $edge_window}] $edge_stop]
+    set window_start [expr {$edge_stop - $reference_period - $edge_lead}]
+    set frequency [loop_fit::window_frequency $times $tank $window_start $edge_stop]
     set period [expr {1.0 / $frequency}]
     say [format "tank runs at %.4f GHz in band %d, tail %d, %.4f V" [expr {$frequency / 1e9}] $band $tail $vctrl_v]
-    set window_start [expr {$edge_stop - $edge_window}]
     set reference_events [path_events $record $blocks $reference_path $window_start]
     set feedback_events [path_events $record $blocks $feedback_path $window_start]
 

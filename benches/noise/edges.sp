@@ -1,4 +1,4 @@
-* Edges of the reference and feedback paths near lock
+* Edges of the reference and feedback paths
 .include @HEADER@
 .include @NETLIST@
 .include @PART@
@@ -11,8 +11,7 @@
 vdd vdd 0 {vdd}
 vvco vdd_vco 0 {vdd_vco}
 
-* Reference through 50 Ohm with 100 ps edges. The first edge clears chain_rst if the
-* operating point left it set, and the second is the one measured.
+* reference through 50 Ohm with 100 ps edges
 vref ref_source 0 pwl(@REFERENCE@)
 rref ref_source ref_in 50
 
@@ -20,10 +19,8 @@ rref ref_source ref_in 50
 vdivrst drive_div_rst 0 0
 rdivrst drive_div_rst div_rst 500
 
-* Reference and feedback paths, core and coil, output buffer and pump as in the IP. The retime
-* flop's data is div8, which changes just after each div4 edge as the last divider's output
-* does, so fb rises every second div4 period.
-xip vdd 0 vdd_vco ref_in vctrl div_rst fbr fbr band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
+* reference and feedback paths, core and coil, output buffer and pump as in the IP
+xip vdd 0 vdd_vco ref_in vctrl div_rst band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
 + det_en ldo_en cp_en hold icp_sel1 icp_sel0 out_sel1 out_sel0 clk_outp clk_outn tankp tankn edges_part
 
 * converter clock input
