@@ -997,6 +997,106 @@ proc logic_fit::chain_timing {path vdd window_start} {
         step_correction [step_correction $frequency $times $window_start $first_fb]]
 }
 
+# Part netlists of the fit decks, cut from the top level
+# Returns a dict of part name to its path and text.
+proc logic_fit::write_parts {fit_dir} {
+    variable root
+    set top [file join $root circuits coilclk.spice]
+    set parts [dict create \
+        tuning [list {vref_bias vco_core coil peak_detector cml_div2} \
+            {vdd vss vdd_vco vctrl band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 det_en ldo_en}] \
+        chain [list {vref_bias ref_buffer pfd div_release vco_core coil peak_detector cml_div2 cml_to_cmos
+                     tspc_div2* cmos_div2* output_buffer tspc_dff} \
+            {vdd vss vdd_vco ref_in vctrl div_rst band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
+             det_en ldo_en out_sel1 out_sel0 clk_outp clk_outn}] \
+        window [list {vref_bias ref_buffer pfd charge_pump loop_filter div_release {cmos_div2 2 ref}
+                      {cmos_div2 2 fb} tspc_dff} \
+            {vdd vss ref_in div4 fbr div_rst hold cp_en icp_sel1 icp_sel0 ldo_en vctrl win_bad}] \
+        pump [list {vref_bias charge_pump} \
+            {vdd vss ldo_en up upb dn dnb cp_en hold icp_sel1 icp_sel0 vctrl}]]
+    set result {}
+    dict for {name spec} $parts {
+        set text [loop_fit::part_netlist $top coilclk ${name}_part {*}$spec]
+        set path [file join $fit_dir ${name}_part.spice]
+        write_file $path $text
+        dict set result $name [dict create path $path text $text]
+    }
+    return $result
+}
+
+# Write and start one tuning run
+# Returns the run and its schedule.
+proc logic_fit::start_tuning {folder steps header netlist part vdd} {
+    variable templates
+    variable step
+    set schedule [tuning_schedule $steps $vdd]
+    file mkdir $folder
+    set deck [file join $folder tuning.sp]
+    write_deck [file join $templates fit_tuning.sp] $deck [list \
+        @HEADER@ $header @NETLIST@ $netlist @PART@ $part \
+        @CODES@ [string trimright [dict get $schedule codes]] \
+        @VCTRL@ [dict get $schedule vctrl] \
+        @STOP@ [format %.4e [dict get $schedule stop]] @STEP@ [format %.3e $step]]
+    return [list [start_deck $deck] $schedule]
+}
+
+# Phase errors of the first lock window run, falling
+proc logic_fit::first_window_errors {} {
+    variable window_first
+    set errors {}
+    foreach magnitude $window_first {
+        lappend errors $magnitude
+    }
+    foreach magnitude [lreverse $window_first] {
+        lappend errors [expr {-$magnitude}]
+    }
+    return [lsort -real -decreasing $errors]
+}
+
+# Write and start the chain deck in one band at a tail code and control voltage
+# It stops a little over 32 tank periods after release, past the first fb edge. Returns the run
+# and the start of the window in which the chain's tank frequency and amplitude are read.
+proc logic_fit::start_chain {folder header netlist part vdd band code vctrl} {
+    variable templates
+    variable step
+    file mkdir $folder
+    set release_edge 3.5e-9
+    set period [expr {1.0 / 6.4e9}]
+    set chain_stop [expr {$release_edge + 0.15e-9 + 32 * $period + 0.2e-9}]
+    set reference [list 0 0 0.45e-9 0 0.55e-9 $vdd 1.45e-9 $vdd 1.55e-9 0 \
+        [expr {$release_edge - 50e-12}] 0 [expr {$release_edge + 50e-12}] $vdd \
+        [expr {$release_edge + 2.45e-9}] $vdd [expr {$release_edge + 2.55e-9}] 0]
+    set deck [file join $folder chain.sp]
+    write_deck [file join $templates fit_chain.sp] $deck [list \
+        @HEADER@ $header @NETLIST@ $netlist @PART@ $part \
+        @REFERENCE@ [join [lmap value $reference {format %.4e $value}]] \
+        @RELEASE@ 1.8e-9 @RELEASE_END@ 1.85e-9 \
+        @BAND@ $band @TAIL@ $code @VCTRL@ [format %.6f $vctrl] \
+        @STOP@ [format %.4e $chain_stop] @STEP@ [format %.3e $step]]
+    return [list [start_deck $deck] [expr {$release_edge - 0.5e-9}]]
+}
+
+# Write and start the pump sweeps at the reset current code
+proc logic_fit::start_pump {folder header netlist part vdd} {
+    variable templates
+    variable pump_low
+    variable pump_high
+    variable pump_step
+    file mkdir $folder
+    set deck [file join $folder pump.sp]
+    write_deck [file join $templates fit_pump.sp] $deck [list \
+        @HEADER@ $header @NETLIST@ $netlist @PART@ $part @VDD@ $vdd \
+        @VLOW@ $pump_low @VHIGH@ $pump_high @VSTEP@ $pump_step]
+    return [start_deck $deck]
+}
+
+# Up and down currents of a finished pump sweep
+proc logic_fit::read_pump {folder} {
+    variable pump_low
+    variable pump_high
+    return [pump_currents [file join $folder pump_up.txt] [file join $folder pump_down.txt] $pump_low $pump_high]
+}
+
 # Readable dump of the model
 proc logic_fit::dump {path result notes} {
     set text "# Behavioural model of the logic bench, fitted at this corner\n\n"
@@ -1048,22 +1148,13 @@ proc logic_fit::measure {run_dir header netlist vdd} {
 }
 
 proc logic_fit::measure_decks {run_dir header netlist vdd} {
-    variable root
-    variable templates
-    variable step
     variable vctrl_middle
     variable vctrl_levels
     variable check_band
     variable reset_tail
     variable table_codes
-    variable pump_low
-    variable pump_high
-    variable pump_step
-    variable window_first
     variable window_runs
     variable window_split
-    variable window_step
-    variable window_max_step
     variable amplitude_floor
     variable amplitude_ceiling
     variable fit_tolerance
@@ -1080,57 +1171,29 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     }
     set fit_dir [file join $run_dir fit]
     file mkdir $fit_dir
-    set top [file join $root circuits coilclk.spice]
     set notes ""
     set cpu_parts {}
 
     # Write the part netlists
-    set parts [dict create \
-        tuning [list {vref_bias vco_core coil peak_detector cml_div2} \
-            {vdd vss vdd_vco vctrl band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 det_en ldo_en}] \
-        chain [list {vref_bias ref_buffer pfd div_release vco_core coil peak_detector cml_div2 cml_to_cmos
-                     tspc_div2* cmos_div2* output_buffer tspc_dff} \
-            {vdd vss vdd_vco ref_in vctrl div_rst band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
-             det_en ldo_en out_sel1 out_sel0 clk_outp clk_outn}] \
-        window [list {vref_bias ref_buffer pfd charge_pump loop_filter div_release {cmos_div2 2 ref}
-                      {cmos_div2 2 fb} tspc_dff} \
-            {vdd vss ref_in div4 fbr div_rst hold cp_en icp_sel1 icp_sel0 ldo_en vctrl win_bad}] \
-        pump [list {vref_bias charge_pump} \
-            {vdd vss ldo_en up upb dn dnb cp_en hold icp_sel1 icp_sel0 vctrl}]]
-    dict for {name spec} $parts {
-        set part_text($name) [loop_fit::part_netlist $top coilclk ${name}_part {*}$spec]
-        set part_file($name) [file join $fit_dir ${name}_part.spice]
-        write_file $part_file($name) $part_text($name)
+    dict for {name part} [write_parts $fit_dir] {
+        set part_text($name) [dict get $part text]
+        set part_file($name) [dict get $part path]
     }
 
     # Tuning runs
     set runs {}
     set tuning [tuning_steps]
     dict for {name steps} $tuning {
-        set schedule($name) [tuning_schedule $steps $vdd]
-        set folder [file join $fit_dir tuning_$name]
-        file mkdir $folder
-        set deck [file join $folder tuning.sp]
-        write_deck [file join $templates fit_tuning.sp] $deck [list \
-            @HEADER@ $header @NETLIST@ $netlist @PART@ $part_file(tuning) \
-            @CODES@ [string trimright [dict get $schedule($name) codes]] \
-            @VCTRL@ [dict get $schedule($name) vctrl] \
-            @STOP@ [format %.4e [dict get $schedule($name) stop]] @STEP@ [format %.3e $step]]
-        dict set runs tuning_$name [start_deck $deck]
+        lassign [start_tuning [file join $fit_dir tuning_$name] $steps $header $netlist $part_file(tuning) $vdd] \
+            run schedule($name)
+        dict set runs tuning_$name $run
     }
 
     # Lock window, first run, beside the tuning runs
     set window_offset 0.0
     set window_pairs {}
     set window_cpu 0.0
-    set errors {}
-    foreach magnitude $window_first {
-        lappend errors $magnitude
-    }
-    foreach magnitude [lreverse $window_first] {
-        lappend errors [expr {-$magnitude}]
-    }
-    set errors [lsort -real -decreasing $errors]
+    set errors [first_window_errors]
     set intended($fit_dir/window_1) $errors
     dict set runs window_1 [start_deck [window_deck [file join $fit_dir window_1] $errors \
         $header $netlist $part_file(window) $vdd $window_offset]]
@@ -1233,32 +1296,13 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     # Chain deck in the band that reaches 6.4 GHz nearest the middle at the reset code
     lassign [chain_band $fit $amplitude $reset_tail 6.4e9 $vctrl_middle] near_band near_vctrl
     set chain_dir [file join $fit_dir chain]
-    file mkdir $chain_dir
-
-    # Stop a little over 32 tank periods after release, past the first fb edge
-    set release_edge 3.5e-9
-    set period [expr {1.0 / 6.4e9}]
-    set chain_stop [expr {$release_edge + 0.15e-9 + 32 * $period + 0.2e-9}]
-    set reference [list 0 0 0.45e-9 0 0.55e-9 $vdd 1.45e-9 $vdd 1.55e-9 0 \
-        [expr {$release_edge - 50e-12}] 0 [expr {$release_edge + 50e-12}] $vdd \
-        [expr {$release_edge + 2.45e-9}] $vdd [expr {$release_edge + 2.55e-9}] 0]
-    set deck [file join $chain_dir chain.sp]
-    write_deck [file join $templates fit_chain.sp] $deck [list \
-        @HEADER@ $header @NETLIST@ $netlist @PART@ $part_file(chain) \
-        @REFERENCE@ [join [lmap value $reference {format %.4e $value}]] \
-        @RELEASE@ 1.8e-9 @RELEASE_END@ 1.85e-9 \
-        @BAND@ $near_band @TAIL@ $reset_tail @VCTRL@ [format %.6f $near_vctrl] \
-        @STOP@ [format %.4e $chain_stop] @STEP@ [format %.3e $step]]
-    dict set runs chain [start_deck $deck]
+    lassign [start_chain $chain_dir $header $netlist $part_file(chain) $vdd $near_band $reset_tail $near_vctrl] \
+        run chain_window
+    dict set runs chain $run
 
     # Pump sweeps beside the chain deck
     set pump_dir [file join $fit_dir pump]
-    file mkdir $pump_dir
-    set deck [file join $pump_dir pump.sp]
-    write_deck [file join $templates fit_pump.sp] $deck [list \
-        @HEADER@ $header @NETLIST@ $netlist @PART@ $part_file(pump) @VDD@ $vdd \
-        @VLOW@ $pump_low @VHIGH@ $pump_high @VSTEP@ $pump_step]
-    dict set runs pump [start_deck $deck]
+    dict set runs pump [start_pump $pump_dir $header $netlist $part_file(pump) $vdd]
 
     # Lock window: narrow the bracket on both sides, one run at a time
     for {set run 1} {$run <= $window_runs} {incr run} {
@@ -1323,7 +1367,7 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
     # Chain and pump results
     set cpu [finish_deck [dict get $runs chain]]
     dict set cpu_parts chain $cpu
-    set chain [chain_timing [file join $chain_dir chain_edges.txt] $vdd [expr {$release_edge - 0.5e-9}]]
+    set chain [chain_timing [file join $chain_dir chain_edges.txt] $vdd $chain_window]
     set chain_point [dict create band $near_band vctrl $near_vctrl amplitude [dict get $chain amplitude] \
         frequency [dict get $chain frequency]]
     set chain_residual [lindex [residuals $fit [list $chain_point]] 0]
@@ -1337,7 +1381,7 @@ proc logic_fit::measure_decks {run_dir header netlist vdd} {
         [expr {[dict get $chain frequency] / 1e9}] [expr {100 * $chain_residual}] [expr {100 * $table_residual}]]
     set cpu [finish_deck [dict get $runs pump]]
     dict set cpu_parts pump $cpu
-    set pump [pump_currents [file join $pump_dir pump_up.txt] [file join $pump_dir pump_down.txt] $pump_low $pump_high]
+    set pump [read_pump $pump_dir]
     append notes [format "vref in the pump sweeps %.5f V, at the table run's operating point %.5f V\n" \
         [dict get $pump vref] $vpreset]
     if {abs([dict get $pump vref] - $vpreset) > 1e-3} {
