@@ -181,8 +181,8 @@ proc measure {run_dir header netlist vdd} {
 
     # Step 3: divider chain in the lock band at its code and the 6.4 GHz control voltage
     set chain_dir [file join $fit_dir chain]
-    lassign [logic_fit::start_chain $chain_dir $header $netlist $part_file(chain) $vdd $lock_band $lock_code $lock_vctrl] \
-        run chain_window
+    lassign [logic_fit::start_chain $chain_dir $header $netlist $part_file(chain) $vdd $lock_band $lock_code $lock_vctrl \
+        $model_fit::chain_overrun] run chain_window
     set chain_cpu [logic_fit::finish_deck $run]
     set chain [logic_fit::chain_timing [file join $chain_dir chain_edges.txt] $vdd $chain_window]
     set divider_delay [dict get $chain steady_delay]
@@ -381,7 +381,10 @@ dict for {key value} $loop {
 close $channel
 
 # Step 8: jitter estimate
-source [file join $root scripts model_noise.tcl]
+if {[catch {source [file join $root scripts model_noise.tcl]} message]} {
+    say "the jitter step can't be loaded: $message"
+    exit 1
+}
 if {[catch {model_noise::measure $run_dir $header $netlist $vdd $loop} noise]} {
     say "the jitter estimate failed: $noise"
     exit 1

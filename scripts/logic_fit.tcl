@@ -1054,15 +1054,16 @@ proc logic_fit::first_window_errors {} {
 }
 
 # Write and start the chain deck in one band at a tail code and control voltage
-# It stops a little over 32 tank periods after release, past the first fb edge. Returns the run
-# and the start of the window in which the chain's tank frequency and amplitude are read.
-proc logic_fit::start_chain {folder header netlist part vdd band code vctrl} {
+# It stops 32 tank periods and a little more after the releasing edge, past the first fb edge at
+# tt; slower corners need a longer overrun. Returns the run and the start of the window in which
+# the chain's tank frequency and amplitude are read.
+proc logic_fit::start_chain {folder header netlist part vdd band code vctrl {overrun 0.2e-9}} {
     variable templates
     variable step
     file mkdir $folder
     set release_edge 3.5e-9
     set period [expr {1.0 / 6.4e9}]
-    set chain_stop [expr {$release_edge + 0.15e-9 + 32 * $period + 0.2e-9}]
+    set chain_stop [expr {$release_edge + 0.15e-9 + 32 * $period + $overrun}]
     set reference [list 0 0 0.45e-9 0 0.55e-9 $vdd 1.45e-9 $vdd 1.55e-9 0 \
         [expr {$release_edge - 50e-12}] 0 [expr {$release_edge + 50e-12}] $vdd \
         [expr {$release_edge + 2.45e-9}] $vdd [expr {$release_edge + 2.55e-9}] 0]

@@ -20,12 +20,16 @@ namespace eval model_fit {
     variable amp_code 11
 
     # Band runs: the tank starts at the low end of the window, then vctrl ramps to the high end
-    # The .ic kick brings the tank within 0.5% of its amplitude in 1.5 ns at tt.
+    # The .ic kick brings the tank within 1% of its amplitude in 1.5 ns (tt, band 9).
     variable band_settle 2.0e-9
     variable band_ramp 6.0e-9
     variable band_order 3
     variable band_tolerance 0.0005
     variable least_cycles 20
+
+    # Chain deck's run past 32 tank periods after the releasing edge
+    # At ss the first fb edge came after the stop that serves at tt.
+    variable chain_overrun 1.5e-9
 
     # Amplitude a band run may show at the middle of the window, against the target
     variable amplitude_tolerance 0.12
@@ -45,11 +49,6 @@ namespace eval model_fit {
 
     # Points a lockable span of a band is sampled at
     variable margin_points 11
-}
-
-proc model_fit::say {message} {
-    puts stderr "model: $message"
-    flush stderr
 }
 
 proc model_fit::number {value what} {
@@ -347,10 +346,10 @@ proc model_fit::pair_charges {path pairs period} {
 
 # Gain, zero and dead zone of charge against phase error
 # points lists phase error, net charge and parity. The clk_logic and fb /2 dividers load ref and
-# fb differently on alternate cycles, which moves the charge by about 1.6 fC at tt, so a term of
-# opposite sign on the two parities is fitted with the line and taken out. The gain is the
-# line's slope, and the dead zone the summed width of the intervals between neighbouring errors
-# over which the corrected charge rises by less than half that gain.
+# fb differently on alternate cycles, which moves the charge by up to 1.3 fC between them, so a
+# term of opposite sign on the two parities is fitted with the line and taken out. The gain is
+# the line's slope, and the dead zone the summed width of the intervals between neighbouring
+# errors over which the corrected charge rises by less than half that gain.
 proc model_fit::dead_zone {points} {
     if {[llength $points] < 5} {
         error "[llength $points] phase errors, at least 5 needed for the dead zone"

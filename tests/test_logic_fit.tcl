@@ -384,4 +384,11 @@ check "an interrupted transient passes when the deck stops it" \
 check_error "a missing include fails even when the deck stops" \
     {logic_fit::check_log deck deck.log "cannot open file model.inc\n" 1}
 
+puts "  first lock window run"
+set errors [logic_fit::first_window_errors]
+check "the first run places every error on both sides" {[llength $errors] == 2 * [llength $logic_fit::window_first]}
+check "its errors fall from fb late to fb early" {$errors eq [lsort -real -decreasing $errors] &&
+    [lindex $errors 0] == [tcl::mathfunc::max {*}$logic_fit::window_first] &&
+    [lindex $errors end] == -[tcl::mathfunc::max {*}$logic_fit::window_first]}
+
 file delete -force $logic_fit_test::scratch
