@@ -350,13 +350,26 @@ proc measure {run_dir header netlist vdd} {
     figure lockable_bands [dict size $by_band] %d
     figure kvco_lock_least_mhz_per_v [expr {[tcl::mathfunc::min {*}$lock_gains] / 1e6}] %.1f
     figure kvco_lock_largest_mhz_per_v [expr {[tcl::mathfunc::max {*}$lock_gains] / 1e6}] %.1f
-    figure phase_margin_deg [dict get $worst margin] %.2f
-    figure worst_band [dict get $worst band] %d
-    figure worst_vctrl_v [dict get $worst vctrl] %.4f
-    figure crossover_mhz [expr {[dict get $worst crossover] / 1e6}] %.3f
+    figure icp_margin_deg [dict get $worst margin] %.2f
+    figure icp_worst_band [dict get $worst band] %d
+    figure icp_worst_vctrl_v [dict get $worst vctrl] %.4f
+    figure icp_crossover_mhz [expr {[dict get $worst crossover] / 1e6}] %.3f
     figure charge_gain_margin_deg [dict get $charge_worst margin] %.2f
     figure charge_gain_worst_band [dict get $charge_worst band] %d
+    figure charge_gain_worst_vctrl_v [dict get $charge_worst vctrl] %.4f
     figure charge_gain_crossover_mhz [expr {[dict get $charge_worst crossover] / 1e6}] %.3f
+
+    # Judge the worse of the two detector gains
+    # Near lock the pump's net charge grows 1.5-1.9 times faster with the phase error than Icp
+    # gives, while a large error sees Icp, so the row takes the lower margin of the two.
+    set judged $worst
+    if {[dict get $charge_worst margin] < [dict get $worst margin]} {
+        set judged $charge_worst
+    }
+    figure phase_margin_deg [dict get $judged margin] %.2f
+    figure worst_band [dict get $judged band] %d
+    figure worst_vctrl_v [dict get $judged vctrl] %.4f
+    figure crossover_mhz [expr {[dict get $judged crossover] / 1e6}] %.3f
     figure margin_cpu_s $margin_cpu %.1f
 
     set fit_cpu [tcl::mathop::+ {*}[dict values $cpu]]
