@@ -661,4 +661,155 @@ if {$cycles_release_ns * 1e-9 - $fast_until < $real_edges_needed * $reference_pe
         $cycles_release_ns $real_edges_needed]
 }
 figure cycles_cpu_s $cycles_cpu %.1f
-figure total_cpu_s [expr {$step1_cpu + $prerun_cpu + $settle_cpu + $cycles_prerun_cpu + $cycles_cpu}] %.1f
+
+# Step 4: the model against the ten transistor cycles
+# The model's pump, PFD and filter come from short runs of this corner's blocks, and its
+# oscillator from step 1's tuning curve. It starts from the ten-cycle run's state at the start
+# of the window in which that run measured the tank before release, so the model's oscillator
+# runs at the frequency measured there, and its first pair matches the ten-cycle run's.
+
+source [file join $root scripts loop_model.tcl]
+source [file join $root scripts logic_fit.tcl]
+source [file join $root scripts logic_bench.tcl]
+set model_dir [file join $run_dir model]
+set model_fit_cpu 0.0
+
+# Pump currents at the reset current code
+set pump_dir [file join $model_dir pump]
+file mkdir $pump_dir
+write_file [file join $pump_dir part.spice] [loop_fit::part_netlist $top_file coilclk pump_part \
+    {vref_bias charge_pump} {vdd vss ldo_en up upb dn dnb cp_en hold icp_sel1 icp_sel0 vctrl}]
+set deck [file join $pump_dir pump.sp]
+write_deck [file join $root benches logic fit_pump.sp] $deck [list \
+    @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $pump_dir part.spice] @VDD@ $vdd \
+    @VLOW@ $logic_fit::pump_low @VHIGH@ $logic_fit::pump_high @VSTEP@ $logic_fit::pump_step]
+set model_fit_cpu [expr {$model_fit_cpu + [run_deck $deck]}]
+set pump [logic_fit::pump_currents [file join $pump_dir pump_up.txt] [file join $pump_dir pump_down.txt] \
+    $logic_fit::pump_low $logic_fit::pump_high]
+write_file [file join $pump_dir up.tbl] [logic_bench::pump_table [dict create pump $pump] up $vdd]
+write_file [file join $pump_dir down.tbl] [logic_bench::pump_table [dict create pump $pump] down $vdd]
+
+# PFD delays and reset pulse over pairs within the first pairs' range
+set window_dir [file join $model_dir window]
+file mkdir $window_dir
+write_file [file join $window_dir part.spice] [loop_fit::part_netlist $top_file coilclk window_part \
+    {vref_bias ref_buffer pfd charge_pump loop_filter div_release {cmos_div2 2 ref} {cmos_div2 2 fb} tspc_dff} \
+    {vdd vss ref_in div4 fbr div_rst hold cp_en icp_sel1 icp_sel0 ldo_en vctrl win_bad}]
+set deck [logic_fit::window_deck $window_dir {200e-12 100e-12 40e-12 -40e-12 -100e-12 -200e-12} \
+    $header $netlist [file join $window_dir part.spice] $vdd 0.0]
+set model_fit_cpu [expr {$model_fit_cpu + [run_deck $deck]}]
+set ref_to_up {}
+set fb_to_dn {}
+set reset_pulses {}
+foreach pair [logic_fit::window_pairs [file join $window_dir window_edges.txt] $vdd] {
+    lappend ref_to_up [dict get $pair ref_to_up]
+    lappend fb_to_dn [dict get $pair fb_to_dn]
+    lappend reset_pulses [dict get $pair reset_pulse]
+}
+set pfd [dict create ref_to_up [logic_fit::mean $ref_to_up] fb_to_dn [logic_fit::mean $fb_to_dn] \
+    reset_pulse [logic_fit::mean $reset_pulses]]
+
+# Loop filter and its wiring
+set filter_dir [file join $model_dir filter]
+file mkdir $filter_dir
+write_file [file join $filter_dir part.spice] [loop_fit::part_netlist $top_file coilclk filter_part \
+    {loop_filter} {vss vctrl}]
+set deck [file join $filter_dir filter.sp]
+write_deck [file join $root benches logic filter.sp] $deck [list \
+    @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $filter_dir part.spice]]
+set model_fit_cpu [expr {$model_fit_cpu + [run_deck $deck]}]
+set filter_figures [deck_figures $deck]
+set filter [dict create \
+    r [need $filter_figures r_ohm $deck] c1 [need $filter_figures c1_f $deck] c2 $c_total]
+
+figure model_pump_up_ua [expr {[logic_fit::interpolate [dict get $pump vctrl] [dict get $pump up] $vctrl_6g4] * 1e6}] %.2f
+figure model_pump_down_ua [expr {[logic_fit::interpolate [dict get $pump vctrl] [dict get $pump down] $vctrl_6g4] * 1e6}] %.2f
+figure model_ref_to_up_ps [expr {[dict get $pfd ref_to_up] * 1e12}] %.1f
+figure model_fb_to_dn_ps [expr {[dict get $pfd fb_to_dn] * 1e12}] %.1f
+figure model_reset_pulse_ps [expr {[dict get $pfd reset_pulse] * 1e12}] %.1f
+figure model_filter_r_kohm [expr {[dict get $filter r] / 1e3}] %.3f
+figure model_filter_c1_pf [expr {[dict get $filter c1] * 1e12}] %.3f
+figure model_c2_total_pf [expr {$c_total * 1e12}] %.4f
+figure model_fit_cpu_s $model_fit_cpu %.1f
+
+# Start state of the ten-cycle run
+set start [loop_model::read_start [file join $cycles_dir cycles_start.txt]]
+set transistor_errors [dict get $start errors]
+set model_window [expr {[dict get $start release_s] - [dict get $start window_start_s]}]
+set vctrl0 [dict get $start vctrl_start_v]
+set zero0 [dict get $start zero_start_v]
+set f_before [dict get $start f_before_hz]
+set model_vmin [expr {$window_low - 0.05}]
+set model_vmax [expr {$window_high + 0.05}]
+set model_curve [loop_model::anchored $coefficients $model_vmin $model_vmax $filter $vctrl0 $zero0 \
+    $model_window $f_before]
+set first_fb [expr {$model_window + $reference_period + [lindex $transistor_errors 0]}]
+set start_phase [loop_model::start_phase $model_curve $model_vmin $model_vmax $filter $vctrl0 $zero0 \
+    $first_fb $divide $chain_delay]
+set first_frequency [loop_model::curve $model_curve $model_vmin $model_vmax \
+    [loop_model::relaxed $filter $vctrl0 $zero0 $first_fb]]
+set start_arm [expr {$first_fb - 0.25 * $divide / $first_frequency}]
+set model_edges {}
+for {set k 1} {$k <= [llength $transistor_errors] + 1} {incr k} {
+    lappend model_edges [expr {$model_window + $k * $reference_period}]
+}
+set reference_file [file join $model_dir reference.txt]
+write_file $reference_file [loop_model::reference_text $model_edges $reference_period]
+set model_stop [expr {$model_window + ([llength $transistor_errors] + 0.6) * $reference_period}]
+say [format "model: start %.4f V on vctrl, %.4f V on the zero node, %.5f GHz before release" \
+    $vctrl0 $zero0 [expr {$f_before / 1e9}]]
+
+# Run the model, and once more with its phase moved if its first pair misses the transistors'
+# Nothing acts on the oscillator before the first pair but the filter's own relaxation, so the
+# move lands the first pair within a small fraction of a ps.
+set model_cpu 0.0
+set model_step 1e-12
+for {set attempt 1} {$attempt <= 2} {incr attempt} {
+    set folder [file join $model_dir run$attempt]
+    file mkdir $folder
+    set deck [file join $folder model.sp]
+    write_deck [file join $templates model.sp] $deck [list \
+        @VDD@ $vdd @ROOT@ $root @RELEASE@ [format %.4e $model_window] @REFERENCE@ $reference_file \
+        @C0@ [lindex $model_curve 0] @C1@ [lindex $model_curve 1] \
+        @C2@ [lindex $model_curve 2] @C3@ [lindex $model_curve 3] \
+        @VMIN@ $model_vmin @VMAX@ $model_vmax \
+        @PHASE0@ [format %.9f $start_phase] @I0@ [format %.9f [expr {cos($start_phase)}]] @Q0@ [format %.9f [expr {sin($start_phase)}]] \
+        @DELAY@ [format %.4e $chain_delay] @ARM@ [format %.4e $start_arm] \
+        @FB_RISE@ [format %.4e [expr {0.6 * $fb_rise_time}]] @ROUT@ $model_rout \
+        @REF_TO_UP@ [format %.4e [expr {[dict get $pfd ref_to_up] - 1e-12}]] \
+        @FB_TO_DN@ [format %.4e [expr {[dict get $pfd fb_to_dn] - 2e-12}]] \
+        @RESET_DELAY@ [format %.4e [expr {[dict get $pfd reset_pulse] - 2e-12}]] \
+        @PUMP_UP@ [file join $pump_dir up.tbl] @PUMP_DOWN@ [file join $pump_dir down.tbl] \
+        @R_FILTER@ [dict get $filter r] @C1_FILTER@ [dict get $filter c1] @C2_FILTER@ [dict get $filter c2] \
+        @VCTRL0@ [format %.6f $vctrl0] @ZERO0@ [format %.6f $zero0] \
+        @STOP@ [format %.4e $model_stop] @MAXSTEP@ [format %.3e $model_step]]
+    set model_cpu [expr {$model_cpu + [run_deck $deck]}]
+    set model_run [loop_model::read_run [file join $folder model_run.txt] $vdd $model_window $divide]
+    set model_errors [dict get $model_run errors]
+    if {![llength $model_errors]} {
+        error "the model run holds no pair after release"
+    }
+    set miss [expr {[lindex $model_errors 0] - [lindex $transistor_errors 0]}]
+    say [format "model run %d: first pair %+.2f ps, %+.2f ps from the transistors'" $attempt \
+        [expr {[lindex $model_errors 0] * 1e12}] [expr {$miss * 1e12}]]
+    if {abs($miss) < 0.2e-12} {
+        break
+    }
+    set start_phase [expr {$start_phase + 2 * acos(-1) * $first_frequency / $divide * $miss}]
+}
+
+# Compare every cycle after the first pair
+set model_errors [lrange $model_errors 0 [expr {[llength $transistor_errors] - 1}]]
+set agreement [loop_model::agreement $transistor_errors $model_errors]
+set k 0
+foreach transistor_error $transistor_errors model_error $model_errors {
+    say [format "pair %2d: transistors %+7.1f ps, model %+7.1f ps, difference %+6.1f ps" [expr {$k + 1}] \
+        [expr {$transistor_error * 1e12}] [expr {$model_error * 1e12}] [expr {($model_error - $transistor_error) * 1e12}]]
+    incr k
+}
+figure model_error_pct [dict get $agreement error_pct] %.1f
+figure model_frequency_offset_pct [expr {100 * ([dict get $model_run frequency] / $f_before - 1)}] %.4f
+figure model_worst_pair [expr {[dict get $agreement worst_pair] + 1}] %d
+figure model_cpu_s $model_cpu %.1f
+figure model_step_cpu_s [expr {$model_fit_cpu + $model_cpu}] %.1f
+figure total_cpu_s [expr {$step1_cpu + $prerun_cpu + $settle_cpu + $cycles_prerun_cpu + $cycles_cpu + $model_fit_cpu + $model_cpu}] %.1f

@@ -14,7 +14,7 @@ namespace eval loop_cycles {
         divide 32
     }
     variable fast_columns {time tank ref fb}
-    variable slow_columns {time div_rst vctrl vdd q_vdd q_vco q_pump}
+    variable slow_columns {time div_rst vctrl zero vdd q_vdd q_vco q_pump}
 }
 
 proc loop_cycles::say {message} {
@@ -22,7 +22,9 @@ proc loop_cycles::say {message} {
 }
 
 # Read a wrdata table with a header of vector names
-proc loop_cycles::read_table {path required} {
+# Raw time points written to a few digits can print one time twice after a breakpoint; with
+# repeats set to first, the first of such rows is kept instead of failing.
+proc loop_cycles::read_table {path required {repeats fail}} {
     if {![file isfile $path]} {
         error "no such file: $path"
     }
@@ -77,6 +79,9 @@ proc loop_cycles::read_table {path required} {
             }
         }
         set time [lindex $fields [lindex $indices 0]]
+        if {$last_time ne "" && $time == $last_time && $repeats eq "first"} {
+            continue
+        }
         if {$last_time ne "" && $time <= $last_time} {
             error "$path line $line_number: time does not increase"
         }
@@ -340,6 +345,16 @@ proc loop_cycles::measure {folder args} {
     }
     set f_before [expr {([llength $before] - 1) / ([lindex $before end] - [lindex $before 0])}]
 
+    # Control voltage and the filter's zero node where that window starts
+    # vctrl is averaged over the tank period around the start, which removes the varactor's ripple.
+    set around [tank_period $tank_edges $from]
+    if {$around eq "" || [lindex $around 0] < [lindex $slow_time 0]} {
+        error "no tank period around the start of the window before the release"
+    }
+    set vctrl_start [average $slow_time [dict get $slow vctrl] {*}$around]
+    set zero_start [value_at $slow_time [dict get $slow zero] $from]
+    set window_start $from
+
     # Pair the edges in order, as the PFD sees them
     set refs [between $ref_edges $release [lindex $fast_time end]]
     set fbs [between $fb_edges $release [lindex $fast_time end]]
@@ -452,11 +467,30 @@ proc loop_cycles::measure {folder args} {
         locked_error_ps [expr {$locked * 1e12}] \
         pump_gain_fc_per_ps [expr {$slope * 1e3}] \
         vctrl_end_v $vctrl_end \
-        release_ns [expr {$release * 1e9}]]
+        release_ns [expr {$release * 1e9}] \
+        start [dict create release_s $release window_start_s $window_start f_before_hz $f_before \
+            vctrl_start_v $vctrl_start zero_start_v $zero_start] \
+        pair_errors [lrange $errors 0 $cycles]]
     if {$judged > 0} {
         dict set result wrong_sign_cycles $wrong_sign
     }
     return $result
+}
+
+# Start state and pair errors for the model run, at full precision
+proc loop_cycles::write_start {path result} {
+    set text "# Start of the window before release, and fb - ref of the first pair and each cycle after it (s)\n"
+    dict for {name value} [dict get $result start] {
+        append text [format "%-15s %.12g\n" $name $value]
+    }
+    set index 0
+    foreach error_s [dict get $result pair_errors] {
+        append text [format "pair %2d %.6e\n" $index $error_s]
+        incr index
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
 proc loop_cycles::main {argv} {
@@ -477,6 +511,7 @@ proc loop_cycles::main {argv} {
     puts [format "cycles_phase_error_release_ps = %.1f" [dict get $result phase_error_release_ps]]
     puts [format "cycles_vctrl_end_v = %.4f" [dict get $result vctrl_end_v]]
     puts [format "cycles_release_ns = %.3f" [dict get $result release_ns]]
+    write_start [file join [lindex $argv 0] cycles_start.txt] $result
 
     # A run without one cycle outside the dead band shows no correction
     if {![dict exists $result wrong_sign_cycles]} {

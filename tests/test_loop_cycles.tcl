@@ -157,7 +157,7 @@ proc cycles_test::write_run {errors charges counts args} {
 
     # Slow table, with the varactor's ripple on vctrl and its current through the pump's
     # own capacitance
-    set names {time div_rst vctrl vdd q_vdd q_vco q_pump}
+    set names {time div_rst vctrl zero vdd q_vdd q_vco q_pump}
     set channel [open [file join $folder cycles_slow.txt] w]
     puts $channel [join [lsearch -all -inline -not -exact $names [dict get $options drop]] " "]
     set rows [expr {int(($stop - $start) / $slow_step)}]
@@ -179,7 +179,7 @@ proc cycles_test::write_run {errors charges counts args} {
         }
         set ripple [expr {$ripple_amplitude * sin($ripple_omega * $t)}]
         set values [dict create time $t div_rst $div_rst \
-            vctrl [expr {0.6 + $pumped / $c_vctrl + $ripple}] vdd $vdd \
+            vctrl [expr {0.6 + $pumped / $c_vctrl + $ripple}] zero [expr {0.57 + 1e6 * $t}] vdd $vdd \
             q_vdd [expr {-$i_vdd * ($t - $start) - ($i_vdd_end - $i_vdd) * max($t - $power_from, 0.0)}] \
             q_vco [expr {-$i_vco * ($t - $start)}] \
             q_pump [expr {1e-12 + $pumped + $c_pump * $ripple}]]
@@ -305,6 +305,15 @@ check_near "late: release error" [dict get $result phase_error_release_ps] 37.0 
 check_near "late: tank before release" [dict get $result f_before_release_ghz] 6.3 0.0005
 check_near "late: power with the oscillator at vdd" [dict get $result power_mw] [expr {1.2 * (6 + 3)}] 0.01
 check_near "late: final control voltage" [dict get $result vctrl_end_v] [cycles_test::vctrl_average $late $late_charges] 2e-6
+set start [dict get $result start]
+check_near "late: release at the releasing ref edge (ns)" [expr {[dict get $start release_s] * 1e9}] 20.5 0.001
+check_near "late: window starts 2 ns before the release (ns)" [expr {[dict get $start window_start_s] * 1e9}] 18.5 0.001
+check_near "late: frequency before release at full precision (GHz)" [expr {[dict get $start f_before_hz] * 1e-9}] 6.3 0.0005
+check_near "late: vctrl at the window's start" [dict get $start vctrl_start_v] 0.6 1e-6
+check_near "late: zero node at the window's start" [dict get $start zero_start_v] [expr {0.57 + 1e6 * 18.5e-9}] 1e-6
+check "late: the first pair and ten cycles are kept" {[llength [dict get $result pair_errors]] == 11}
+check_near "late: first pair kept (ps)" [expr {[lindex [dict get $result pair_errors] 0] * 1e12}] 37.0 0.05
+check_near "late: last cycle kept (ps)" [expr {[lindex [dict get $result pair_errors] end] * 1e12}] 1.5 0.05
 
 puts "  varactor ripple, 30 mV peak to peak at 12.6 GHz"
 set folder [cycles_test::write_run $late $late_charges $counts ripple_pp 0.03 c_pump 100e-15]
@@ -314,6 +323,7 @@ check "ripple: eight cycles outside the dead band" {[dict get $result sign_cycle
 check_near "ripple: locked error" [dict get $result locked_error_ps] 10.0 0.1
 check_near "ripple: pump gain" [dict get $result pump_gain_fc_per_ps] 0.4 0.004
 check_near "ripple: final control voltage" [dict get $result vctrl_end_v] [cycles_test::vctrl_average $late $late_charges] 5e-5
+check_near "ripple: vctrl at the window's start, over a tank period" [dict get [dict get $result start] vctrl_start_v] 0.6 2e-4
 set bare [loop_cycles::measure $folder]
 set spoiled [cycles_test::write_run $late [cycles_test::flip $late_charges 8] $counts ripple_pp 0.03 c_pump 100e-15]
 check "ripple: the down charge at +4 ps read up is one wrong sign" {[dict get [cycles_test::measure $spoiled] wrong_sign_cycles] == 1}
@@ -422,6 +432,9 @@ check_error "missing fb column" {cycles_test::measure $folder}
 set folder [cycles_test::write_run $late $late_charges $counts drop q_pump]
 check_error "missing pump charge column" {cycles_test::measure $folder}
 
+set folder [cycles_test::write_run $late $late_charges $counts drop zero]
+check_error "missing zero node column" {cycles_test::measure $folder}
+
 set folder [cycles_test::copy_run $good]
 cycles_test::garble $folder cycles_fast.txt 2000 " 1.0e-8 0.1 abc 0.0"
 check_error "non-numeric value" {cycles_test::measure $folder}
@@ -460,6 +473,12 @@ foreach name {wrong_counts counts_checked wrong_sign_cycles sign_cycles_checked 
     check "prints $name" {[regexp "(^|\n)$name = -?\[0-9.\]+" $output]}
 }
 check "prints the locked error" {[regexp {(^|\n)cycles_locked_error_ps = 10\.0[0-9]} $output]}
+set channel [open [file join $good cycles_start.txt] r]
+set written [read $channel]
+close $channel
+check "writes the window's start" {[regexp {(^|\n)window_start_s +1\.85e-08\n} $written]}
+check "writes the first pair" {[regexp {\npair +0 3\.70*e-11\n} $written]}
+check "writes ten cycles after it" {[regexp {\npair +10 } $written] && ![regexp {\npair +11 } $written]}
 check_error "exits non-zero on a missing folder" {exec [info nameofexecutable] $script /nonexistent/run 2>@1}
 check_error "exits non-zero on a second argument" {exec [info nameofexecutable] $script $good 0.56e-12 2>@1}
 

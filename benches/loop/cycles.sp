@@ -101,7 +101,7 @@ set num_threads=1
 set xtrtol=7
 
 save v(xip.tankp) v(xip.tankn) v(xip.ref) v(xip.fb) v(div_rst)
-+ v(xip.vctrl) v(vdd) i(vdd) i(vvco) i(v.xip.vpump_out)
++ v(xip.vctrl) v(xip.xfilter.zero) v(vdd) i(vdd) i(vvco) i(v.xip.vpump_out)
 tran 3p $&stop_time 0 3p
 rusage time
 rusage trantime
@@ -130,6 +130,7 @@ let ref = v(xip.ref)
 let fb = v(xip.fb)
 let div_rst = v(div_rst)
 let vctrl = v(xip.vctrl)
+let zero = v(xip.xfilter.zero)
 let vdd = v(vdd)
 let q_vdd = integ(i(vdd))
 let q_vco = integ(i(vvco))
@@ -159,11 +160,12 @@ let time = vector({$raw_plot}.slow_rows)*{$raw_plot}.slow_step + {$raw_plot}.win
 setscale time
 let div_rst = interpolate({$raw_plot}.div_rst)
 let vctrl = interpolate({$raw_plot}.vctrl)
+let zero = interpolate({$raw_plot}.zero)
 let vdd = interpolate({$raw_plot}.vdd)
 let q_vdd = interpolate({$raw_plot}.q_vdd)
 let q_vco = interpolate({$raw_plot}.q_vco)
 let q_pump = interpolate({$raw_plot}.q_pump)
-wrdata cycles_slow.txt div_rst vctrl vdd q_vdd q_vco q_pump
+wrdata cycles_slow.txt div_rst vctrl zero vdd q_vdd q_vco q_pump
 .endc
 
 .end

@@ -1,0 +1,244 @@
+# Behavioural loop against the ten transistor cycles
+
+source [file join [file dirname [file normalize [info script]]] loop_cycles.tcl]
+
+namespace eval loop_model {
+    # Smallest first-pair error that the share is judged on
+    # Each side reads its edges to about 1 ps, so a 25 ps step keeps that reading under a tenth
+    # of the step and under half the 20% allowance.
+    variable floor 25e-12
+
+    # Largest miss of the model's first pair against the transistors'
+    variable first_tolerance 1e-12
+
+    # Cycles compared after the first pair
+    variable min_cycles 10
+
+    variable start_keys {release_s window_start_s f_before_hz vctrl_start_v zero_start_v}
+}
+
+proc loop_model::say {message} {
+    puts stderr "loop_model: $message"
+}
+
+proc loop_model::number {value what} {
+    if {![string is double -strict $value]} {
+        error "$what '$value' is not a number"
+    }
+    return $value
+}
+
+# Start state and pair errors written by the ten-cycle measurement
+# Lines hold a name and a number, or "pair", its index and its error in s.
+proc loop_model::read_start {path} {
+    variable start_keys
+    if {![file isfile $path]} {
+        error "no such file: $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set start {}
+    set errors {}
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields] || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        set name [lindex $fields 0]
+        if {$name eq "pair" && [llength $fields] == 3} {
+            set index [lindex $fields 1]
+            if {![string is integer -strict $index] || $index != [llength $errors]} {
+                error "$path line $line_number: pair '$index' out of order"
+            }
+            lappend errors [number [lindex $fields 2] "$path line $line_number: error"]
+        } elseif {$name in $start_keys && [llength $fields] == 2} {
+            if {[dict exists $start $name]} {
+                error "$path line $line_number: $name given twice"
+            }
+            dict set start $name [number [lindex $fields 1] "$path line $line_number: $name"]
+        } else {
+            error "$path line $line_number: can't read '[string range $line 0 60]'"
+        }
+    }
+    foreach name $start_keys {
+        if {![dict exists $start $name]} {
+            error "$path gives no $name"
+        }
+    }
+    if {![llength $errors]} {
+        error "$path gives no pair"
+    }
+    dict set start errors $errors
+    return $start
+}
+
+# Worst difference of the model's pair errors from the transistors', as a share of the step
+# Both lists start with the first pair after release, whose transistor error is the step. The
+# model starts from that pair, so it must match it; every later pair is compared.
+proc loop_model::agreement {transistor model {floor ""} {first_tolerance ""} {min_cycles ""}} {
+    foreach name {floor first_tolerance min_cycles} {
+        if {[set $name] eq ""} {
+            set $name [set [namespace current]::$name]
+        }
+    }
+    foreach name {transistor model} {
+        foreach value [set $name] {
+            number $value "$name pair error"
+        }
+    }
+    if {[llength $transistor] != [llength $model]} {
+        error "[llength $transistor] transistor pairs against [llength $model] model pairs"
+    }
+    if {[llength $transistor] < $min_cycles + 1} {
+        error "[llength $transistor] pairs, the first and $min_cycles more are needed"
+    }
+    set step [lindex $transistor 0]
+    if {abs($step) < $floor} {
+        error [format "the first pair's error of %.1f ps is below the %.0f ps floor" \
+            [expr {$step * 1e12}] [expr {$floor * 1e12}]]
+    }
+    set first_miss [expr {[lindex $model 0] - $step}]
+    if {abs($first_miss) > $first_tolerance} {
+        error [format "the model's first pair is %.2f ps from the transistors'" [expr {$first_miss * 1e12}]]
+    }
+    set worst 0.0
+    set worst_pair 0
+    for {set k 1} {$k < [llength $transistor]} {incr k} {
+        set difference [expr {abs([lindex $model $k] - [lindex $transistor $k])}]
+        if {$difference > $worst || $worst_pair == 0} {
+            set worst $difference
+            set worst_pair $k
+        }
+    }
+    return [dict create error_pct [expr {100.0 * $worst / abs($step)}] worst_s $worst \
+        worst_pair $worst_pair step_s $step]
+}
+
+# Control voltage while no pump pulse flows, as C2 shares its charge with C1 through R
+proc loop_model::relaxed {filter vctrl0 zero0 t} {
+    dict with filter {}
+    set sum [expr {$c1 + $c2}]
+    set tau [expr {$r * $c1 * $c2 / $sum}]
+    return [expr {($c1 * $zero0 + $c2 * $vctrl0) / $sum + $c1 / $sum * ($vctrl0 - $zero0) * exp(-$t / $tau)}]
+}
+
+proc loop_model::curve {coefficients vmin vmax v} {
+    set v [expr {min(max($v, $vmin), $vmax)}]
+    return [loop_fit::polyval $coefficients $v]
+}
+
+# Integral of the oscillator frequency over the relaxation, in cycles, by Simpson's rule
+proc loop_model::cycles {coefficients vmin vmax filter vctrl0 zero0 from to {intervals 400}} {
+    if {$to <= $from} {
+        error "no time from $from to $to s"
+    }
+    set h [expr {($to - $from) / double($intervals)}]
+    set sum 0.0
+    for {set n 0} {$n <= $intervals} {incr n} {
+        set t [expr {$from + $n * $h}]
+        set weight [expr {$n == 0 || $n == $intervals ? 1 : ($n % 2 ? 4 : 2)}]
+        set sum [expr {$sum + $weight * [curve $coefficients $vmin $vmax [relaxed $filter $vctrl0 $zero0 $t]]}]
+    }
+    return [expr {$sum * $h / 3.0}]
+}
+
+# Tuning curve moved to the measured frequency
+# The fitted curve keeps its gain, and its constant term moves so that the mean frequency over
+# the window before release, along the model's own relaxation of vctrl, is the one measured.
+proc loop_model::anchored {coefficients vmin vmax filter vctrl0 zero0 window frequency} {
+    set mean [expr {[cycles $coefficients $vmin $vmax $filter $vctrl0 $zero0 0.0 $window] / $window}]
+    lset coefficients 0 [expr {[lindex $coefficients 0] + $frequency - $mean}]
+    return $coefficients
+}
+
+# Start phase of the divided state that puts the first fb edge at a time
+# fb rises as the state, less the chain delay's rotation, passes 3 pi/2.
+proc loop_model::start_phase {coefficients vmin vmax filter vctrl0 zero0 first_fb divide delay} {
+    set pi [expr {acos(-1)}]
+    set turns [expr {[cycles $coefficients $vmin $vmax $filter $vctrl0 $zero0 0.0 $first_fb] / $divide}]
+    set frequency [curve $coefficients $vmin $vmax [relaxed $filter $vctrl0 $zero0 $first_fb]]
+    set theta [expr {2 * $pi * $frequency / $divide * $delay}]
+    set phase [expr {1.5 * $pi + $theta - 2 * $pi * $turns}]
+    return [expr {$phase - 2 * $pi * floor($phase / (2 * $pi))}]
+}
+
+# Reference for the d_source, rising at each edge and falling half a period later
+proc loop_model::reference_text {edges period} {
+    set text "* ref\n0 0s\n"
+    set last 0.0
+    foreach edge $edges {
+        if {$edge <= $last} {
+            error "reference edges must rise after time zero and after each other"
+        }
+        append text [format "%.6e 1s\n%.6e 0s\n" $edge [expr {$edge + 0.5 * $period}]]
+        set last [expr {$edge + 0.5 * $period}]
+    }
+    return $text
+}
+
+# Pair each ref edge after a time with the fb edge of the same order
+proc loop_model::pair_errors {ref_edges fb_edges after} {
+    set refs {}
+    foreach t $ref_edges {
+        if {$t > $after} {
+            lappend refs $t
+        }
+    }
+    set fbs {}
+    foreach t $fb_edges {
+        if {$t > $after} {
+            lappend fbs $t
+        }
+    }
+    set errors {}
+    foreach ref $refs fb $fbs {
+        if {$ref eq "" || $fb eq ""} {
+            break
+        }
+        lappend errors [expr {$fb - $ref}]
+    }
+    return $errors
+}
+
+# Edges, pair errors and the oscillator's mean frequency over the window from a model run
+# A reference edge is where its view starts to rise, and an fb edge where the model's own fb
+# crosses half the supply, ahead of the bridge that feeds the PFD.
+proc loop_model::read_run {path vdd window divide} {
+    set table [loop_cycles::read_table $path {time v(ref_view) v(fb) v(vctrl) v(zero) v(vco_i) v(vco_q)} first]
+    set times [dict get $table time]
+    set ref_edges [loop_cycles::crossings $times [dict get $table v(ref_view)] [expr {0.01 * $vdd}] rise]
+    set fb_edges [loop_cycles::crossings $times [dict get $table v(fb)] [expr {0.5 * $vdd}] rise]
+    if {$window <= [lindex $times 0] || $window >= [lindex $times end]} {
+        error "the model run does not cover the window of [format %.3g $window] s"
+    }
+
+    # Turn of the divided state over the window, unwrapped at every time point
+    set pi [expr {acos(-1)}]
+    set turned 0.0
+    set previous ""
+    foreach t $times i [dict get $table v(vco_i)] q [dict get $table v(vco_q)] {
+        if {$t > $window} {
+            break
+        }
+        set angle [expr {atan2($q, $i)}]
+        if {$previous ne ""} {
+            set step [expr {$angle - $previous}]
+            set step [expr {$step - 2 * $pi * round($step / (2 * $pi))}]
+            set turned [expr {$turned + $step}]
+        }
+        set previous $angle
+    }
+    set i_end [loop_cycles::value_at $times [dict get $table v(vco_i)] $window]
+    set q_end [loop_cycles::value_at $times [dict get $table v(vco_q)] $window]
+    set step [expr {atan2($q_end, $i_end) - $previous}]
+    set turned [expr {$turned + $step - 2 * $pi * round($step / (2 * $pi))}]
+
+    return [dict create \
+        errors [pair_errors $ref_edges $fb_edges $window] \
+        frequency [expr {$divide * $turned / (2 * $pi * $window)}] \
+        vctrl_release [loop_cycles::value_at $times [dict get $table v(vctrl)] $window] \
+        zero_release [loop_cycles::value_at $times [dict get $table v(zero)] $window]]
+}

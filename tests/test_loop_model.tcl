@@ -1,0 +1,200 @@
+# Model against transistor cycles tests
+
+set loop_model_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $loop_model_root scripts loop_fit.tcl]
+source [file join $loop_model_root scripts loop_model.tcl]
+
+namespace eval model_test {
+    variable scratch [file join $::loop_model_root build tests loop_model]
+    variable transistor_ps {-62.2 -57.2 -48.8 -40.1 -31.0 -22.4 -14.9 -8.0 -1.9 4.1 12.5}
+}
+file mkdir $model_test::scratch
+
+proc model_test::seconds {values} {
+    return [lmap value $values {expr {$value * 1e-12}}]
+}
+
+# Model errors: the transistors' with a difference added at some pairs
+proc model_test::moved {base args} {
+    foreach {index difference} $args {
+        lset base $index [expr {[lindex $base $index] + $difference}]
+    }
+    return [seconds $base]
+}
+
+proc model_test::share {transistor model args} {
+    return [dict get [loop_model::agreement [seconds $transistor] $model {*}$args] error_pct]
+}
+
+set transistor $model_test::transistor_ps
+
+puts "  known answers"
+check_near "equal runs agree exactly" [model_test::share $transistor [model_test::seconds $transistor]] 0.0 1e-9
+check_near "6.22 ps off at one cycle of a -62.2 ps step is 10%" \
+    [model_test::share $transistor [model_test::moved $transistor 4 6.22]] 10.0 1e-6
+check_near "twice the difference is twice the share" \
+    [model_test::share $transistor [model_test::moved $transistor 4 12.44]] 20.0 1e-6
+check_near "a difference below the transistors' counts the same" \
+    [model_test::share $transistor [model_test::moved $transistor 4 -6.22]] 10.0 1e-6
+set result [loop_model::agreement [model_test::seconds $transistor] [model_test::moved $transistor 9 -3.11]]
+check "the worst pair is the one moved" {[dict get $result worst_pair] == 9}
+check_near "the worst difference in ps" [expr {[dict get $result worst_s] * 1e12}] 3.11 1e-9
+check_near "the step is the first pair" [expr {[dict get $result step_s] * 1e12}] -62.2 1e-9
+
+puts "  a late first pair"
+set late {94.4 88.5 80.1 70.2 61.0 52.3 44.8 37.9 31.2 26.0 21.6}
+check_near "9.44 ps off a +94.4 ps step is 10%" [model_test::share $late [model_test::moved $late 6 9.44]] 10.0 1e-6
+check_near "the same miss of the mirrored run is 10%" \
+    [model_test::share [lmap value $late {expr {-$value}}] [model_test::moved [lmap value $late {expr {-$value}}] 6 -9.44]] 10.0 1e-6
+
+puts "  swapped sign"
+set swapped [list [lindex $transistor 0]]
+foreach value [lrange $transistor 1 end] {
+    lappend swapped [expr {-$value}]
+}
+check_near "a model that corrects the wrong way is 2 x 57.2 / 62.2 off" \
+    [model_test::share $transistor [model_test::seconds $swapped]] [expr {100 * 2 * 57.2 / 62.2}] 1e-6
+check_error "a model whose first pair has the other sign" \
+    {model_test::share $transistor [model_test::seconds [lmap value $transistor {expr {-$value}}]]}
+
+puts "  unequal differences in both orders"
+set forward [loop_model::agreement [model_test::seconds $transistor] [model_test::moved $transistor 2 3.0 7 -5.0]]
+set backward [loop_model::agreement [model_test::seconds $transistor] [model_test::moved $transistor 2 -5.0 7 3.0]]
+check_near "small then large: the large one" [expr {[dict get $forward worst_s] * 1e12}] 5.0 1e-9
+check "small then large: at the later pair" {[dict get $forward worst_pair] == 7}
+check_near "large then small: the large one" [expr {[dict get $backward worst_s] * 1e12}] 5.0 1e-9
+check "large then small: at the earlier pair" {[dict get $backward worst_pair] == 2}
+
+puts "  lists and inputs that must fail"
+check_error "one model pair fewer" {model_test::share $transistor [lrange [model_test::seconds $transistor] 0 end-1]}
+check_error "one transistor pair fewer" {model_test::share [lrange $transistor 0 end-1] [model_test::seconds $transistor]}
+check_error "nine cycles after the first pair" {model_test::share [lrange $transistor 0 9] [model_test::seconds [lrange $transistor 0 9]]}
+check_error "no pairs at all" {loop_model::agreement {} {}}
+check_error "a garbled model error" {loop_model::agreement [model_test::seconds $transistor] [lreplace [model_test::seconds $transistor] 3 3 -4.0e-1x]}
+check_error "a missing transistor error" {loop_model::agreement [lreplace [model_test::seconds $transistor] 5 5 {}] [model_test::seconds $transistor]}
+check_error "a model first pair 1.5 ps off" {model_test::share $transistor [model_test::moved $transistor 0 1.5]}
+set small [lmap value $transistor {expr {$value * 0.35}}]
+check_error "a 21.8 ps step is below the 25 ps floor" {model_test::share $small [model_test::seconds $small]}
+set just [lmap value $transistor {expr {$value * 0.41}}]
+check_near "a 25.5 ps step is judged" [model_test::share $just [model_test::seconds $just]] 0.0 1e-9
+
+puts "  start state file"
+set good "# start\nrelease_s 4.0752e-08\nwindow_start_s 3.8752e-08\nf_before_hz 6406730000\n"
+append good "vctrl_start_v 0.5912\nzero_start_v 0.5668\n"
+set index 0
+foreach value $transistor {
+    append good [format "pair %2d %.6e\n" $index [expr {$value * 1e-12}]]
+    incr index
+}
+set start [loop_model::read_start [case_file $model_test::scratch $good]]
+check_near "release" [dict get $start release_s] 4.0752e-08 1e-18
+check_near "frequency before release" [dict get $start f_before_hz] 6.40673e9 1
+check_near "zero node" [dict get $start zero_start_v] 0.5668 1e-9
+check "eleven pairs" {[llength [dict get $start errors]] == 11}
+check_near "last pair (ps)" [expr {[lindex [dict get $start errors] end] * 1e12}] 12.5 1e-6
+check_error "a missing file" {loop_model::read_start /nonexistent/cycles_start.txt}
+check_error "a garbled number" {loop_model::read_start [case_file $model_test::scratch [string map {0.5912 0.59l2} $good]]}
+check_error "no zero node" {loop_model::read_start [case_file $model_test::scratch [regsub {zero_start_v[^\n]*\n} $good ""]]}
+check_error "no pairs" {loop_model::read_start [case_file $model_test::scratch [regsub -all {pair[^\n]*\n} $good ""]]}
+check_error "pairs out of order" {loop_model::read_start [case_file $model_test::scratch [string map {"pair  3" "pair  4"} $good]]}
+check_error "a name given twice" {loop_model::read_start [case_file $model_test::scratch "${good}release_s 4e-8\n"]}
+check_error "an unknown line" {loop_model::read_start [case_file $model_test::scratch "${good}vctrl 0.6\n"]}
+check_error "an empty file" {loop_model::read_start [case_file $model_test::scratch ""]}
+
+puts "  filter relaxation and the anchored curve"
+set filter [dict create r 8e3 c1 19e-12 c2 0.57e-12]
+set tau [expr {8e3 * 19e-12 * 0.57e-12 / (19.57e-12)}]
+set final [expr {(19e-12 * 0.56 + 0.57e-12 * 0.60) / 19.57e-12}]
+check_near "vctrl at time zero" [loop_model::relaxed $filter 0.60 0.56 0.0] 0.60 1e-12
+check_near "vctrl after one time constant (mV)" [expr {1e3 * [loop_model::relaxed $filter 0.60 0.56 $tau]}] \
+    [expr {1e3 * ($final + (0.60 - $final) * exp(-1))}] 1e-9
+check_near "vctrl settles where the charge shares (mV)" [expr {1e3 * [loop_model::relaxed $filter 0.60 0.56 1e-6]}] [expr {1e3 * $final}] 1e-9
+check_near "cycles of a flat curve" [loop_model::cycles {6.4e9 0 0 0} 0.3 0.9 $filter 0.6 0.56 0.0 2e-9] 12.8 1e-9
+check_near "cycles of a line at a still vctrl" [loop_model::cycles {6.2e9 0.3e9 0 0} 0.3 0.9 $filter 0.6 0.6 0.0 2e-9] \
+    [expr {(6.2e9 + 0.18e9) * 2e-9}] 1e-6
+set curve [loop_model::anchored {6.2e9 0.3e9 0 0} 0.3 0.9 $filter 0.6 0.6 2e-9 6.40673e9]
+check_near "anchored at a still vctrl, the curve meets the frequency there (MHz)" \
+    [expr {[loop_model::curve $curve 0.3 0.9 0.6] / 1e6}] 6406.73 1e-6
+check_near "anchored keeps the gain" [lindex $curve 1] 0.3e9 1e-3
+set curve [loop_model::anchored {6.2e9 0.3e9 0 0} 0.3 0.9 $filter 0.6 0.56 2e-9 6.40673e9]
+check_near "anchored on a relaxing vctrl, the mean over the window is the frequency (MHz)" \
+    [expr {[loop_model::cycles $curve 0.3 0.9 $filter 0.6 0.56 0.0 2e-9] / 2e-9 / 1e6}] 6406.73 1e-6
+check "relaxing down, the anchored frequency at time zero is above the mean" \
+    {[loop_model::curve $curve 0.3 0.9 0.6] > 6.40673e9}
+
+puts "  start phase"
+set pi [expr {acos(-1)}]
+set phase [loop_model::start_phase {6.4e9 0 0 0} 0.3 0.9 $filter 0.6 0.56 6.9378e-9 32 0.0]
+set expected [expr {1.5 * $pi - 2 * $pi * 200e6 * 6.9378e-9}]
+set expected [expr {$expected - 2 * $pi * floor($expected / (2 * $pi))}]
+check_near "a flat curve turns back by the time to the first edge" $phase $expected 1e-9
+set delayed [loop_model::start_phase {6.4e9 0 0 0} 0.3 0.9 $filter 0.6 0.56 6.9378e-9 32 0.5e-9]
+set difference [expr {$delayed - $phase}]
+set difference [expr {$difference - 2 * $pi * floor($difference / (2 * $pi))}]
+check_near "a chain delay moves the state ahead by its turn" $difference [expr {2 * $pi * 200e6 * 0.5e-9}] 1e-9
+
+puts "  reference and pairs"
+set text [loop_model::reference_text {7e-9 12e-9} 5e-9]
+check "the reference rises and falls at each edge" {[string match "*7.000000e-09 1s\n9.500000e-09 0s\n1.200000e-08 1s\n1.450000e-08 0s\n" $text]}
+check_error "edges out of order" {loop_model::reference_text {7e-9 6e-9} 5e-9}
+check_error "an edge at time zero" {loop_model::reference_text {0 5e-9} 5e-9}
+set errors [loop_model::pair_errors {2e-9 7e-9 12e-9 17e-9} {6.94e-9 12.05e-9 16.9e-9} 2e-9]
+check "pairs after the release in order" {[llength $errors] == 3}
+check_near "first pair (ps)" [expr {[lindex $errors 0] * 1e12}] -60.0 1e-6
+check_near "second pair (ps)" [expr {[lindex $errors 1] * 1e12}] 50.0 1e-6
+
+puts "  model run table"
+# A state turning at 200.2 MHz, ref edges every 5 ns from 7 ns and fb 40 ps late
+# The reference's view ramps up over 20 ps from each edge, so it crosses 1% of the supply 0.2 ps
+# after it, and fb crosses half the supply at its edge.
+proc model_test::write_run {path args} {
+    set options [dict merge {drop "" fb_late 40e-12 repeat 0 fall 0} $args]
+    set names {time v(ref_view) v(fb) v(vctrl) v(zero) v(vco_i) v(vco_q)}
+    set names [lsearch -all -inline -not -exact $names [dict get $options drop]]
+    set text "[join $names " "]\n"
+    set pi [expr {acos(-1)}]
+    set last ""
+    for {set n 0} {$n <= 2000} {incr n} {
+        set t [expr {$n * 10e-12}]
+        set ref 0.0
+        set fb 0.0
+        foreach edge {7e-9 12e-9 17e-9} {
+            set ref [expr {max($ref, min(max(($t - $edge) / 20e-12, 0.0), 1.0) * 1.2 * ($t < $edge + 2.5e-9))}]
+            set late [expr {$edge + [dict get $options fb_late]}]
+            set fb [expr {max($fb, min(max(($t - $late) / 40e-12 + 0.5, 0.0), 1.0) * 1.2 * ($t < $late + 2.5e-9))}]
+        }
+        set angle [expr {0.3 + 2 * $pi * 200.2e6 * $t}]
+        set values [dict create time $t v(ref_view) $ref v(fb) $fb v(vctrl) [expr {0.6 - 1e6 * $t}] \
+            v(zero) 0.57 v(vco_i) [expr {cos($angle)}] v(vco_q) [expr {sin($angle)}]]
+        set row [lmap name $names {format %.12g [dict get $values $name]}]
+        append text "[join $row " "]\n"
+        if {$n == 500 && [dict get $options repeat]} {
+            append text "[join $row " "]\n"
+        }
+        if {$n == 600 && [dict get $options fall]} {
+            append text "[join [lreplace $row 0 0 [format %.12g [expr {$t - 5e-12}]]] " "]\n"
+        }
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+set path [model_test::write_run [file join $model_test::scratch run.txt]]
+set run [loop_model::read_run $path 1.2 2e-9 32]
+check "three pairs after the release" {[llength [dict get $run errors]] == 3}
+check_near "each pair 40 ps late, less the view's 0.2 ps (ps)" [expr {[lindex [dict get $run errors] 2] * 1e12}] 39.8 0.01
+check_near "frequency over the window (GHz)" [expr {[dict get $run frequency] / 1e9}] [expr {32 * 0.2002}] 1e-6
+check_near "vctrl at release" [dict get $run vctrl_release] 0.598 1e-9
+set path [model_test::write_run [file join $model_test::scratch early.txt] fb_late -25e-12]
+check_near "fb early reads negative (ps)" [expr {[lindex [dict get [loop_model::read_run $path 1.2 2e-9 32] errors] 0] * 1e12}] -25.2 0.01
+set path [model_test::write_run [file join $model_test::scratch repeat.txt] repeat 1]
+check "a time printed twice keeps the first row" {[llength [dict get [loop_model::read_run $path 1.2 2e-9 32] errors]] == 3}
+set path [model_test::write_run [file join $model_test::scratch fall.txt] fall 1]
+check_error "time that falls" {loop_model::read_run $path 1.2 2e-9 32}
+set path [model_test::write_run [file join $model_test::scratch drop.txt] drop v(vco_q)]
+check_error "no quadrature column" {loop_model::read_run $path 1.2 2e-9 32}
+check_error "a missing run table" {loop_model::read_run /nonexistent/model_run.txt 1.2 2e-9 32}
+check_error "a window past the run" {loop_model::read_run [file join $model_test::scratch run.txt] 1.2 30e-9 32}
+
+file delete -force $model_test::scratch
