@@ -674,6 +674,15 @@ source [file join $root scripts logic_bench.tcl]
 set model_dir [file join $run_dir model]
 set model_fit_cpu 0.0
 
+# Start state of the ten-cycle run
+set start [loop_model::read_start [file join $cycles_dir cycles_start.txt]]
+set transistor_errors [dict get $start errors]
+set phase_step [lindex $transistor_errors 0]
+if {abs($phase_step) < $loop_model::floor} {
+    error [format "the ten-cycle run's first pair is %.1f ps apart, under the %.0f ps floor of the comparison" \
+        [expr {$phase_step * 1e12}] [expr {$loop_model::floor * 1e12}]]
+}
+
 # Pump currents at the reset current code
 set pump_dir [file join $model_dir pump]
 file mkdir $pump_dir
@@ -686,28 +695,65 @@ write_deck [file join $root benches logic fit_pump.sp] $deck [list \
 set model_fit_cpu [expr {$model_fit_cpu + [run_deck $deck]}]
 set pump [logic_fit::pump_currents [file join $pump_dir pump_up.txt] [file join $pump_dir pump_down.txt] \
     $logic_fit::pump_low $logic_fit::pump_high]
-write_file [file join $pump_dir up.tbl] [logic_bench::pump_table [dict create pump $pump] up $vdd]
-write_file [file join $pump_dir down.tbl] [logic_bench::pump_table [dict create pump $pump] down $vdd]
+set pump_dc [expr {0.5 * ([logic_fit::interpolate [dict get $pump vctrl] [dict get $pump up] $vctrl_6g4]
+                          + [logic_fit::interpolate [dict get $pump vctrl] [dict get $pump down] $vctrl_6g4])}]
 
-# PFD delays and reset pulse over pairs within the first pairs' range
-set window_dir [file join $model_dir window]
-file mkdir $window_dir
-write_file [file join $window_dir part.spice] [loop_fit::part_netlist $top_file coilclk window_part \
-    {vref_bias ref_buffer pfd charge_pump loop_filter div_release {cmos_div2 2 ref} {cmos_div2 2 fb} tspc_dff} \
-    {vdd vss ref_in div4 fbr div_rst hold cp_en icp_sel1 icp_sel0 ldo_en vctrl win_bad}]
-set deck [logic_fit::window_deck $window_dir {200e-12 100e-12 40e-12 -40e-12 -100e-12 -200e-12} \
-    $header $netlist [file join $window_dir part.spice] $vdd 0.0]
+# PFD and pump over pairs around the range that ten cycles from the first pair cover
+# The loop's error runs from the first pair towards zero and about a third past it, so the
+# pairs span that. The placed edges come out about 30 ps early, so they are set that much
+# later, and the pairs within 20 ps of the range enter the pump's line.
+set pairs_low [expr {min($phase_step, -$phase_step / 3.0)}]
+set pairs_high [expr {max($phase_step, -$phase_step / 3.0)}]
+set pairs_count 8
+set placed {}
+for {set k 0} {$k < $pairs_count} {incr k} {
+    lappend placed [expr {$pairs_high + 30e-12 - ($pairs_high - $pairs_low) * $k / ($pairs_count - 1.0)}]
+}
+set pairs_dir [file join $model_dir pairs]
+file mkdir $pairs_dir
+write_file [file join $pairs_dir part.spice] [loop_fit::part_netlist $probed_top coilclk pairs_part \
+    {vref_bias ref_buffer pfd charge_pump div_release {cmos_div2 2 ref} {cmos_div2 2 fb} tspc_dff} \
+    {vdd vss ref_in div4 fbr div_rst hold cp_en icp_sel1 icp_sel0 ldo_en pump_out win_bad}]
+lassign [logic_fit::window_reference $placed $logic_fit::window_fb 0.0 $vdd] pairs_reference pairs_stop
+set deck [file join $pairs_dir pairs.sp]
+write_deck [file join $templates pairs.sp] $deck [list \
+    @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $pairs_dir part.spice] @REFERENCE@ $pairs_reference \
+    @CLOCK_DELAY@ 0.18n @DATA_DELAY@ 1.3n @VCTRL@ [format %.6f $vctrl_6g4] \
+    @STOP@ [format %.4e $pairs_stop] @STEP@ [format %.3e $logic_fit::window_step] \
+    @MAXSTEP@ [format %.3e $logic_fit::window_max_step]]
 set model_fit_cpu [expr {$model_fit_cpu + [run_deck $deck]}]
+set pairs [logic_fit::window_pairs [file join $pairs_dir window_edges.txt] $vdd]
+set table [loop_cycles::read_table [file join $pairs_dir pairs_charge.txt] {time q_pump} first]
+set charges [loop_model::pair_charges $pairs [dict get $table time] [dict get $table q_pump] $reference_period]
+set errors {}
 set ref_to_up {}
 set fb_to_dn {}
 set reset_pulses {}
-foreach pair [logic_fit::window_pairs [file join $window_dir window_edges.txt] $vdd] {
+foreach pair $pairs charge $charges {
+    lappend errors [dict get $pair error]
     lappend ref_to_up [dict get $pair ref_to_up]
     lappend fb_to_dn [dict get $pair fb_to_dn]
     lappend reset_pulses [dict get $pair reset_pulse]
+    say [format "pump pair: fb %+6.1f ps, %+6.2f fC" [expr {[dict get $pair error] * 1e12}] [expr {$charge * 1e15}]]
 }
 set pfd [dict create ref_to_up [logic_fit::mean $ref_to_up] fb_to_dn [logic_fit::mean $fb_to_dn] \
     reset_pulse [logic_fit::mean $reset_pulses]]
+set pump_line [loop_model::pump_line $errors $charges [expr {$pairs_low - 20e-12}] [expr {$pairs_high + 20e-12}]]
+
+# Scale the pump's currents to the pairs' charge against error, and turn its switches on
+# apart by what the pairs' charge at zero error asks beyond the PFD's own skew
+set pump_scale [expr {[dict get $pump_line slope] / $pump_dc}]
+set pump_skew [expr {[dict get $pump_line intercept] / [dict get $pump_line slope]}]
+set switch_skew [expr {$pump_skew - ([dict get $pfd fb_to_dn] - [dict get $pfd ref_to_up])}]
+if {abs($switch_skew) > 0.5 * [dict get $pfd reset_pulse]} {
+    error [format "the pump's switches would turn on %.1f ps apart, more than half the %.1f ps reset pulse" \
+        [expr {$switch_skew * 1e12}] [expr {[dict get $pfd reset_pulse] * 1e12}]]
+}
+set scaled [dict create vctrl [dict get $pump vctrl] \
+    up [lmap value [dict get $pump up] {expr {$value * $pump_scale}}] \
+    down [lmap value [dict get $pump down] {expr {$value * $pump_scale}}]]
+write_file [file join $pump_dir up.tbl] [logic_bench::pump_table [dict create pump $scaled] up $vdd]
+write_file [file join $pump_dir down.tbl] [logic_bench::pump_table [dict create pump $scaled] down $vdd]
 
 # Loop filter and its wiring
 set filter_dir [file join $model_dir filter]
@@ -722,8 +768,10 @@ set filter_figures [deck_figures $deck]
 set filter [dict create \
     r [need $filter_figures r_ohm $deck] c1 [need $filter_figures c1_f $deck] c2 $c_total]
 
-figure model_pump_up_ua [expr {[logic_fit::interpolate [dict get $pump vctrl] [dict get $pump up] $vctrl_6g4] * 1e6}] %.2f
-figure model_pump_down_ua [expr {[logic_fit::interpolate [dict get $pump vctrl] [dict get $pump down] $vctrl_6g4] * 1e6}] %.2f
+figure model_pump_dc_ua [expr {$pump_dc * 1e6}] %.2f
+figure model_pump_pairs_ua [expr {[dict get $pump_line slope] * 1e6}] %.2f
+figure model_pump_skew_ps [expr {$pump_skew * 1e12}] %.1f
+figure model_pump_pairs_used [dict get $pump_line pairs] %d
 figure model_ref_to_up_ps [expr {[dict get $pfd ref_to_up] * 1e12}] %.1f
 figure model_fb_to_dn_ps [expr {[dict get $pfd fb_to_dn] * 1e12}] %.1f
 figure model_reset_pulse_ps [expr {[dict get $pfd reset_pulse] * 1e12}] %.1f
@@ -732,9 +780,7 @@ figure model_filter_c1_pf [expr {[dict get $filter c1] * 1e12}] %.3f
 figure model_c2_total_pf [expr {$c_total * 1e12}] %.4f
 figure model_fit_cpu_s $model_fit_cpu %.1f
 
-# Start state of the ten-cycle run
-set start [loop_model::read_start [file join $cycles_dir cycles_start.txt]]
-set transistor_errors [dict get $start errors]
+# Oscillator at the ten-cycle run's start
 set model_window [expr {[dict get $start release_s] - [dict get $start window_start_s]}]
 set vctrl0 [dict get $start vctrl_start_v]
 set zero0 [dict get $start zero_start_v]
@@ -743,7 +789,7 @@ set model_vmin [expr {$window_low - 0.05}]
 set model_vmax [expr {$window_high + 0.05}]
 set model_curve [loop_model::anchored $coefficients $model_vmin $model_vmax $filter $vctrl0 $zero0 \
     $model_window $f_before]
-set first_fb [expr {$model_window + $reference_period + [lindex $transistor_errors 0]}]
+set first_fb [expr {$model_window + $reference_period + $phase_step}]
 set start_phase [loop_model::start_phase $model_curve $model_vmin $model_vmax $filter $vctrl0 $zero0 \
     $first_fb $divide $chain_delay]
 set first_frequency [loop_model::curve $model_curve $model_vmin $model_vmax \
@@ -778,6 +824,8 @@ for {set attempt 1} {$attempt <= 2} {incr attempt} {
         @FB_RISE@ [format %.4e [expr {0.6 * $fb_rise_time}]] @ROUT@ $model_rout \
         @REF_TO_UP@ [format %.4e [expr {[dict get $pfd ref_to_up] - 1e-12}]] \
         @FB_TO_DN@ [format %.4e [expr {[dict get $pfd fb_to_dn] - 2e-12}]] \
+        @UP_ON@ [format %.4e [expr {1e-12 + max(0.0, -$switch_skew)}]] \
+        @DN_ON@ [format %.4e [expr {1e-12 + max(0.0, $switch_skew)}]] \
         @RESET_DELAY@ [format %.4e [expr {[dict get $pfd reset_pulse] - 2e-12}]] \
         @PUMP_UP@ [file join $pump_dir up.tbl] @PUMP_DOWN@ [file join $pump_dir down.tbl] \
         @R_FILTER@ [dict get $filter r] @C1_FILTER@ [dict get $filter c1] @C2_FILTER@ [dict get $filter c2] \

@@ -10,7 +10,7 @@ module loop_filter(vctrl, zero, vss);
     // Zero branch and the whole capacitance on vctrl
     parameter real r = 8.1e3 from (0:inf);
     parameter real c1 = 19e-12 from (0:inf);
-    parameter real c2 = 0.48e-12 from (0:inf);
+    parameter real c2 = 0.48e-12 from [0:inf);
 
     analog begin
         I(vctrl, zero) <+ V(vctrl, zero) / r;

@@ -242,3 +242,58 @@ proc loop_model::read_run {path vdd window divide} {
         vctrl_release [loop_cycles::value_at $times [dict get $table v(vctrl)] $window] \
         zero_release [loop_cycles::value_at $times [dict get $table v(zero)] $window]]
 }
+
+# Net pump charge of each PFD pair
+# pairs lists dicts with the ref and fb edge of each pair. The charge is read midway between
+# neighbouring pairs, and half a reference period before the first and after the last, so each
+# reading spans one pair's pulses and their tails.
+proc loop_model::pair_charges {pairs times charges period} {
+    if {![llength $pairs]} {
+        error "no pairs to read the pump's charge over"
+    }
+    set points [list [expr {min([dict get [lindex $pairs 0] ref], [dict get [lindex $pairs 0] fb]) - 0.5 * $period}]]
+    for {set k 1} {$k < [llength $pairs]} {incr k} {
+        set previous [lindex $pairs $k-1]
+        set next [lindex $pairs $k]
+        lappend points [expr {(max([dict get $previous ref], [dict get $previous fb])
+                               + min([dict get $next ref], [dict get $next fb])) / 2.0}]
+    }
+    set last [lindex $pairs end]
+    lappend points [expr {max([dict get $last ref], [dict get $last fb]) + 0.5 * $period}]
+    set readings {}
+    foreach t $points {
+        lappend readings [loop_cycles::value_at $times $charges $t]
+    }
+    set result {}
+    for {set k 0} {$k < [llength $pairs]} {incr k} {
+        lappend result [expr {[lindex $readings $k+1] - [lindex $readings $k]}]
+    }
+    return $result
+}
+
+# Line through the pump's charge against phase error, over the pairs within a range
+# Returns the slope (A), the charge at zero error (C) and the pairs used.
+proc loop_model::pump_line {errors charges low high {least 3}} {
+    if {[llength $errors] != [llength $charges]} {
+        error "[llength $errors] pair errors against [llength $charges] charges"
+    }
+    set xs {}
+    set ys {}
+    foreach x $errors y $charges {
+        number $x "pair error"
+        number $y "pair charge"
+        if {$x >= $low && $x <= $high} {
+            lappend xs $x
+            lappend ys $y
+        }
+    }
+    if {[llength $xs] < $least} {
+        error [format "%d pairs between %.1f and %.1f ps, %d needed for the pump's line" \
+            [llength $xs] [expr {$low * 1e12}] [expr {$high * 1e12}] $least]
+    }
+    lassign [loop_fit::line_fit $xs $ys] intercept slope
+    if {$slope <= 0} {
+        error [format "the pump's charge falls with the phase error (%.4g A)" $slope]
+    }
+    return [dict create slope $slope intercept $intercept pairs [llength $xs]]
+}

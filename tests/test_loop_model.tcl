@@ -197,4 +197,54 @@ check_error "no quadrature column" {loop_model::read_run $path 1.2 2e-9 32}
 check_error "a missing run table" {loop_model::read_run /nonexistent/model_run.txt 1.2 2e-9 32}
 check_error "a window past the run" {loop_model::read_run [file join $model_test::scratch run.txt] 1.2 30e-9 32}
 
+puts "  pump charge over pairs"
+# Three pairs 5 ns apart, each charge a ramp of 200 ps from the earlier edge of its pair
+proc model_test::pairs_and_charge {pair_errors pair_charges} {
+    set pairs {}
+    set times {}
+    set charges {}
+    set total 0.0
+    set k 0
+    foreach error_s $pair_errors charge $pair_charges {
+        set ref [expr {10e-9 + 5e-9 * $k}]
+        set fb [expr {$ref + $error_s}]
+        lappend pairs [dict create ref $ref fb $fb error $error_s]
+        set begin [expr {min($ref, $fb)}]
+        lappend times [expr {$begin - 1e-9}] $begin [expr {$begin + 200e-12}]
+        lappend charges $total $total [expr {$total + $charge}]
+        set total [expr {$total + $charge}]
+        incr k
+    }
+    lappend times [expr {10e-9 + 5e-9 * $k + 1e-9}]
+    lappend charges $total
+    return [list $pairs [linsert $times 0 0.0] [linsert $charges 0 0.0]]
+}
+lassign [model_test::pairs_and_charge {-60e-12 20e-12 90e-12} {-30e-15 5e-15 41e-15}] pairs times charges
+set read [loop_model::pair_charges $pairs $times $charges 5e-9]
+check_near "first pair's charge (fC)" [expr {[lindex $read 0] * 1e15}] -30.0 1e-9
+check_near "second pair's charge (fC)" [expr {[lindex $read 1] * 1e15}] 5.0 1e-9
+check_near "third pair's charge (fC)" [expr {[lindex $read 2] * 1e15}] 41.0 1e-9
+check_error "no pairs" {loop_model::pair_charges {} $times $charges 5e-9}
+check_error "a table that ends before the last pair settles" {loop_model::pair_charges $pairs [lrange $times 0 end-1] [lrange $charges 0 end-1] 5e-9}
+
+puts "  pump line"
+set pair_errors {}
+set pair_charges {}
+foreach e_ps {-180 -120 -62 -40 -20 0 20 45 300} {
+    lappend pair_errors [expr {$e_ps * 1e-12}]
+    lappend pair_charges [expr {($e_ps < 200 ? 0.51e-3 * $e_ps * 1e-12 - 10.7e-15 : 0.0)}]
+}
+set line [loop_model::pump_line $pair_errors $pair_charges -200e-12 100e-12]
+check_near "510 uA of charge a ps" [expr {[dict get $line slope] * 1e6}] 510.0 1e-6
+check_near "-10.7 fC at zero error" [expr {[dict get $line intercept] * 1e15}] -10.7 1e-6
+check "the pair outside the range is left out" {[dict get $line pairs] == 8}
+set line [loop_model::pump_line $pair_errors $pair_charges -70e-12 30e-12]
+check "a narrower range takes five pairs" {[dict get $line pairs] == 5}
+check_near "the same line over them" [expr {[dict get $line slope] * 1e6}] 510.0 1e-6
+check_error "two pairs in range" {loop_model::pump_line $pair_errors $pair_charges -70e-12 -30e-12}
+check_error "a pump whose charge falls with the error" \
+    {loop_model::pump_line $pair_errors [lmap value $pair_charges {expr {-$value}}] -200e-12 100e-12}
+check_error "one charge fewer" {loop_model::pump_line $pair_errors [lrange $pair_charges 1 end] -200e-12 100e-12}
+check_error "a garbled charge" {loop_model::pump_line $pair_errors [lreplace $pair_charges 2 2 nan] -200e-12 100e-12}
+
 file delete -force $model_test::scratch

@@ -30,8 +30,12 @@ adn high fb_d NULL pfd_clear dn_d NULL dn_flop
 aboth [up_d dn_d] pfd_clear and_gate
 .model and_gate d_and rise_delay=@RESET_DELAY@ fall_delay=1p inertial_delay=true
 
-* Charge pump with the fitted up and down currents
-apump [up_d dn_d] [up_on dn_on] to_level
+* Charge pump with the currents and switch skew of the fitted pairs
+aup_switch up_d up_switch_d up_switch
+.model up_switch d_buffer rise_delay=@UP_ON@ fall_delay=1p
+adn_switch dn_d dn_switch_d dn_switch
+.model dn_switch d_buffer rise_delay=@DN_ON@ fall_delay=1p
+apump [up_switch_d dn_switch_d] [up_on dn_on] to_level
 .model to_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p
 aup_current %v(vctrl) %v(up_on) %id(0 vctrl) up_table
 .model up_table table2d order=2 file="@PUMP_UP@"
