@@ -856,7 +856,7 @@ foreach transistor_error $transistor_errors model_error $model_errors {
     incr k
 }
 figure model_error_pct [dict get $agreement error_pct] %.1f
-figure model_frequency_offset_pct [expr {100 * ([dict get $model_run frequency] / $f_before - 1)}] %.4f
+figure model_frequency_offset_pct [expr {100 * ([dict get $model_run frequency] / $f_before - 1)}] %.5f
 figure model_worst_pair [expr {[dict get $agreement worst_pair] + 1}] %d
 figure model_cpu_s $model_cpu %.1f
 figure model_step_cpu_s [expr {$model_fit_cpu + $model_cpu}] %.1f

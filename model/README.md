@@ -119,6 +119,56 @@ The 1.5 us run takes 26-29 s of CPU, which is about 19 ms per simulated ns.
 
 `tests/test_loop_vco.tcl` runs the model alone and checks the first edge, the period, the rise time and the duty cycle.
 
+## Model against the ten transistor cycles
+
+The loop bench's step 4 runs a behavioural loop from the start of the ten-cycle run and compares its phase errors with the transistors', pair by pair (specification row model_agreement). The deck is `benches/loop/model.sp`, and `scripts/loop_model.tcl` holds its fits and the comparison. Every part comes from runs of the same bench at the same corner.
+
+| Part | Model | Values and where they come from |
+|---|---|---|
+| Reference | `d_source` on the ten-cycle run's 200 MHz grid | the releasing edge is left out, because the PFD is held through it |
+| Oscillator and divider chain | `loop_vco.va`, free from time zero | step 1's cubic tuning curve of the preset band, moved to the frequency that the ten-cycle run shows before release; step 1's chain delay and fb rise time |
+| PFD | two `d_dff` reset through an inertial `d_and` | ref to up, fb to dn and the reset pulse from the pairs run |
+| Charge pump | two `table2D` on `d_buffer` switch delays | DC up and down currents against vctrl, scaled and skewed to the pairs run |
+| Loop filter | `loop_filter.va` | R and C1 from an AC run of the IP's filter, C2 the whole capacitance on vctrl from step 1 and the pre-run (pump, filter, wiring and varactor) |
+
+`loop_filter.va` is R from vctrl to the zero node, C1 from the zero node to vss and C2 from vctrl to vss. Both nodes are ports, so the deck can start them where the transistors were.
+
+### Start
+
+Time zero of the model is the start of the 2 ns window in which the ten-cycle run measures the tank before release (`f_before_release_ghz`). The ten-cycle run writes its state there to `cycles/cycles_start.txt`: vctrl averaged over the tank period around that time (which removes the varactor's ripple), the filter's zero node, the frequency before release and the error of every pair. The model starts from those voltages. Its tuning curve keeps step 1's gain and is moved so that the mean frequency over the window, along the model's own relaxation of vctrl into C1, is the measured one. The state's start phase puts the first fb edge at the transistors' first-pair error, and the bench runs the model a second time with its phase moved if its first pair misses by more than 0.2 ps. The model's own frequency over the window, from the turn of its state, is printed against the measured one as `model_frequency_offset_pct`.
+
+### Pump
+
+The pump's DC currents leave out its switch drivers, which turn the down current on about 20 ps ahead of the up current and deliver more charge a ps than the DC sweep (30-50% more at ss). The bench therefore runs the transistor PFD and pump from the reference buffer and the fb retime flop, as in the logic fit's lock window run, with vctrl held at the 6.4 GHz voltage through a 0 V source that reads the pump's output (`benches/loop/pairs.sp`). Eight pairs are placed from the first pair's error to a third of it past zero, where the ten cycles run. A line through their charge against error gives the pump's current a ps (`model_pump_pairs_ua`), which scales the DC tables, and its charge at zero error gives the total skew (`model_pump_skew_ps`). The part of that skew beyond the PFD's own delays is set as a turn-on delay of one switch.
+
+### Comparison
+
+`model_error_pct` is the largest difference between the model's and the transistors' errors over the pairs after the first, as a percentage of the first pair's error. The model's errors are read where its fb crosses half the supply and where the reference's view starts to rise. The comparison fails rather than prints when the lists differ in length, hold fewer than ten pairs after the first, hold a value that is not a number, when the model's first pair misses the transistors' by more than 1 ps, or when the first pair is below 25 ps, because each side reads its edges to about 1 ps.
+
+| Figure | Meaning |
+|---|---|
+| model_error_pct | largest difference after the first pair, % of the first pair's error |
+| model_frequency_offset_pct | model's mean frequency over the window before release against the transistors' |
+| model_worst_pair | pair of the largest difference, the first pair being 1 |
+| model_pump_dc_ua, model_pump_pairs_ua, model_pump_skew_ps | pump's DC current at the 6.4 GHz voltage, its charge a ps over the pairs, and the skew at zero error |
+| model_ref_to_up_ps, model_fb_to_dn_ps, model_reset_pulse_ps | PFD delays over the pairs |
+| model_filter_r_kohm, model_filter_c1_pf, model_c2_total_pf | filter values of the model |
+| model_fit_cpu_s, model_cpu_s, model_step_cpu_s | CPU of the fits, of the model runs, and of the step |
+
+The bench writes each pair of both runs to its log. `tests/test_loop_model.tcl` checks the comparison, the start file reader, the filter's relaxation, the anchored curve, the start phase, the pair charges and the pump's line without ngspice.
+
+### Results
+
+The figures below come from the loop bench on the schematic (`signoff sim signoff/coilclk.toml loop --corner CORNER -j 1` at commit fe2e9b0). The model run itself takes under a second of CPU, and the whole step about 11 s.
+
+| Corner | First pair | model_error_pct | Worst pair | Pump over the pairs, skew | model_frequency_offset_pct |
+|---|---|---|---|---|---|
+| tt_1v20_27C | -62.2 ps | 19.7 | 12 (+12.5 ps on transistors, +0.3 ps in the model) | 510 uA (DC 418 uA), -21.0 ps | under 0.0001 |
+| ss_1v14_125C | +94.4 ps | 10.3 | 6 (+45.6 ps, +35.9 ps) | 531 uA (DC 353 uA), -17.4 ps | under 0.0001 |
+| ff_1v26_m40C | -167.2 ps | 3.0 | 4 (-88.0 ps, -83.1 ps) | 576 uA (DC 479 uA), -15.3 ps | under 0.0001 |
+
+At tt the model falls behind by about 1 ps a cycle. Once the pump starts, the transistor oscillator runs 1.9-3.1 MHz below the frequency that its tuning curve gives at the same vctrl (about 1 MHz at ff, rising to 3 MHz over the ten cycles at ss), while the model keeps the relation of the window before release. Scratch runs at tt of the core with the pump pulsing, with vctrl held or on the IP's filter, and of the chain's release moved the frequency by at most 1.2 MHz, so no block run here reproduces the shift in full. A scratch model run with the transistors' own shift added comes to 6.2% at tt, so the rest of the model follows the transistors.
+
 ## Logic bench model
 
 The logic bench (`benches/logic.tcl`, command bench `logic`) runs the product logic through d_cosim with Icarus around a behavioural loop, and checks what the sequencer does in eight cases. It first runs the block fits of `scripts/logic_fit.tcl` and one AC run of the IP's loop filter at the signoff corner, then fills `benches/logic/loop.sp` from them. Every delay and current comes from the fit, so no XSPICE default of 1 ns is left in the deck.
