@@ -40,14 +40,16 @@ foreach name [lrange $columns($locked_path) 1 end] {
     lappend plots "'$locked_path' using 1:$column with lines linecolor rgb '$colour' linewidth 1.5 title '$label'"
     incr column
 }
+# Double a quote in the title, as gnuplot's quoted strings need
+set quoted [string map {' ''} $title]
 set commands [join [list \
     "set terminal pngcairo size 800,560 font ',10'" \
     "set output '$png_path'" \
-    "set title '$title' noenhanced" \
+    "set title '$quoted' noenhanced" \
     "set logscale x" \
     "set format x '10^{%L}'" \
     "set grid" \
-    "set key outside right" \
+    "set key below maxrows 2" \
     "set xlabel 'offset from 6.4 GHz (Hz)'" \
     "set ylabel 'L(f), estimate (dBc/Hz)'" \
     "plot [join $plots ", "]"] \n]
