@@ -408,6 +408,5 @@ foreach key {jitter_rms_ps cpu_s} {
         exit 1
     }
 }
-figure jitter_rms_ps [dict get $noise jitter_rms_ps] %.4f
 figure jitter_cpu_s [dict get $noise cpu_s] %.1f
 figure total_cpu_s [expr {[dict get $result fit_cpu] + [dict get $noise cpu_s]}] %.1f
