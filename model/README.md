@@ -66,11 +66,25 @@ A 300,000-row table takes about 2 s. The tests are in `tests/test_lock_time.tcl`
 
 ## Loop equations
 
-`loop.py` needs Python 3 and numpy. The open-loop gain is
+`loop.py` needs Python 3 and numpy. It holds the loop as equations, and the model bench calls it through `phase_margin.py` and `noise_budget.py` with the values that it fits at its corner.
+
+### Open-loop gain and phase margin
+
+The open-loop gain is
 
 G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) exp(-s Td) / N
 
-with Kvco in Hz/V, Z(s) the impedance of R in series with C1, in parallel with C2, and Td half a reference period plus the divider and PFD delay (3 ns). Crossover is found by bisection on |G| = 1, and the closed-loop bandwidth is the -3 dB point of G/(1 + G).
+with Kvco in Hz/V, N = 32, Z(s) the impedance of R in series with C1, in parallel with C2, and Td half a reference period plus the divider and PFD delay. Crossover is found by bisection on |G| = 1, the phase margin is 180 degrees plus the phase of G there, and the closed-loop bandwidth is the -3 dB point of G/(1 + G).
+
+| Term | Fitted figure that feeds it (model bench) |
+|---|---|
+| Kvco | each band's gain at the control voltage of the point, from a cubic through the band's ramp run at its calibrated tail code (`bands.txt`) |
+| Icp | the pump's up and down current at that control voltage (mean of the two), and separately its measured charge gain near lock (`pump_gain_fc_per_ps`) |
+| R, C1 | the filter's AC impedance with the idle pump attached, fitted over 1-50 MHz at 0.35, 0.6 and 0.85 V and interpolated |
+| C2 | the same fit's shunt capacitance plus the varactor's large-signal capacitance from the band's ramp charge |
+| Td | half the reference period at that frequency, plus the chain's steady delay and the PFD's clock-to-output delay |
+
+Near lock the pump's net charge grows 1.5-1.9 times faster with the phase error than its DC current gives, because its switches turn on late and unevenly within the short pulses. A small error sees that gain and a large one sees the DC current, so the bench computes every margin with both and judges the lower (`phase_margin_deg`). A point is every control voltage in 0.35-0.85 V at which the band's frequency lies within 6.24-6.56 GHz, sampled at 11 points a band, which covers every lock that the band search and its recount can leave.
 
 Without `--r`, `--c1` and `--c2` the script sizes the filter for a 6 MHz crossover, with the zero at fc/5 and the pole at 8 fc. C1/C2 is then the pole-to-zero ratio minus 1, and the total capacitance sets |G| = 1 at the crossover.
 
@@ -85,7 +99,47 @@ python3 model/loop.py --kvco 375e6 --icp 400e-6 --r 12e3 --c1 11e-12 --c2 0.28e-
 | Drawn values, 250 MHz/V | 12 kOhm | 11 pF | 0.28 pF | 5.90 MHz | 65.2 deg | 9.08 MHz |
 | Drawn values, 375 MHz/V | 12 kOhm | 11 pF | 0.28 pF | 8.68 MHz | 62.6 deg | 14.96 MHz |
 
-The closed-loop bandwidth comes out at about 1.5 times the crossover at this damping, and G/(1 + G) peaks by 1.3 dB at 2.2 MHz.
+The closed-loop bandwidth comes out at about 1.5 times the crossover at this damping, and G/(1 + G) peaks by 1.3 dB at 2.2 MHz. These design cases use the plan's values; the drawn filter was resized later (8.1 kOhm, 19 pF, 0.28 pF drawn).
+
+### Noise transfer functions
+
+Every source is turned into one-sided output phase noise S_out(f) in rad^2/Hz.
+
+| Source | Measured as | Transfer to the output phase |
+|---|---|---|
+| Oscillator devices and coil | free-running phase noise S_phi(f) | S_phi \|1/(1 + G)\|^2 |
+| Pump, filter resistor | noise current into vctrl S_i(f) in A^2/Hz | S_i (2 pi N / Icp)^2 \|G/(1 + G)\|^2 |
+| Reference buffer, PFD and feedback path edges | timing noise at the PFD inputs S_t(f) in s^2/Hz | S_t (2 pi N f_ref)^2 \|G/(1 + G)\|^2 |
+
+The reference source is taken as noiseless. The pump's noise uses its DC current, which is the larger of its two gains in the input-referred figure.
+
+### Oscillator phase noise from the impulse sensitivity function
+
+One transient of the transistor core at 200 steps a cycle carries 20 differential charge kicks, spread over the phases of the cycle, plus one repeating the first phase and one of twice the charge. Around each kick the zero crossings are fitted with a line, a step s_k and the kick's own exponential recovery, so the sensitivity is
+
+Gamma(theta_k) = 2 pi s_k / (T q_k)
+
+in rad/C, with theta counted from the rising zero crossing of the differential tank voltage. The core's device noise comes from .noise with the tank nodes held at their voltages at 20 phases of one cycle. Each device gives the one-sided density S_d(theta, f) of its differential noise current into the tank, (i_p - i_n)/2. With mean values over theta written as <>, the free-running phase noise is
+
+S_phi(df) = sum over devices of { <Gamma sqrt(S_d(theta, df))>^2 + <Gamma^2 S_d(theta, f0)> - <Gamma sqrt(S_d(theta, f0))>^2 } / (2 pi df)^2
+
+The first term is the noise near the carrier that the mean sensitivity converts, flicker included. The rest is the noise around the carrier's harmonics, taken at the carrier's level. The coil is linear, so its noise S_c is stationary and gives [Gamma_dc^2 S_c(df) + (Gamma_rms^2 - Gamma_dc^2) S_c(f0)] / (2 pi df)^2. Single-sideband L(df) is S_phi/2.
+
+### Pump, filter and edges
+
+The pump's output noise S_on flows only while both switches conduct, for the reset pulse t_r of each reference period, so with d = t_r f_ref
+
+S_i(f) = d^2 S_on(f) + sum over n >= 1 of 2 d^2 sinc^2(n d) S_on(n f_ref) + S_idle(f)
+
+summed to 20 GHz. The filter's figure is the noise current of the resistor with C1 into vctrl held at the lock voltage, with the idle pump attached. Each net of the reference and feedback paths is held at its voltages at its own crossing, taken from a transient of the chain in lock, and its output noise over its slew rate gives a timing variance sigma^2 at every edge. Sampled once a reference period, each net adds 2 sigma^2 / f_ref of white timing noise plus its slow part. This edge estimate is an approximation.
+
+### Jitter integral
+
+The estimate is
+
+sigma_t = sqrt(integral from 10 kHz to 100 MHz of sum of S_out(f) df) / (2 pi N f_ref)
+
+integrated on a log grid with each interval taken as a power law. The share of a source is its part of the integral. Random jitter from these equations is an estimate from simulated sensitivities and small-signal device noise, never a measurement of a noisy run.
 
 ## Results
 
@@ -118,6 +172,29 @@ The 1.5 us run takes 26-29 s of CPU, which is about 19 ms per simulated ns.
 | arm | time after release at which fb is armed |
 
 `tests/test_loop_vco.tcl` runs the model alone and checks the first edge, the period, the rise time and the duty cycle.
+
+## Model bench
+
+The command bench `model` (`benches/model.tcl`, with `scripts/model_fit.tcl` and `scripts/model_noise.tcl`) fits the loop at the signoff corner from short transistor runs of its own and prints the specification's rows phase_margin and jitter. Nothing comes from another bench or a file. Run it with
+
+```
+signoff sim signoff/coilclk.toml model --corner tt_1v20_27C -j 1
+```
+
+| Step | Runs | Figures |
+|---|---|---|
+| 1 | the logic fit's table and bit runs, which give the tank amplitude against tail code in bands 0 and 15 | tuning_cpu_s |
+| 2 | one run a band from its own operating point at the tail code that a calibration to 0.793 V (code 11) ends on, vctrl held at 0.35 V for 2 ns and then ramped to 0.85 V over 6 ns, 3 ps step with the trapezoidal correction | lock_band, lock_tail, vctrl_6g4_v, kvco_6g4_mhz_per_v, kvco_least_mhz_per_v, kvco_largest_mhz_per_v, amplitude_error_pct |
+| 3 | the logic fit's chain deck in the lock band | divider_delay_ps |
+| 4 | the transistor PFD driving the pump from the reference buffer and the retime flop, nine phase errors from -20 to +20 ps, vctrl held | dead_zone_ps, pump_gain_fc_per_ps, charge_zero_ps, pfd_delay_ps, reset_pulse_ps |
+| 5 | the logic fit's pump sweep over 0.2-1.0 V | icp_ua, icp_mismatch_pct |
+| 6 | AC of the filter with the idle pump attached at three control voltages, and the idle pump's output current over the window | r_kohm, c1_pf, c2_filter_pf, c_varactor_pf, c2_total_pf, leakage_na |
+| 7 | `phase_margin.py` at every lockable point of every band, with Icp and with the measured charge gain | phase_margin_deg, worst_band, worst_vctrl_v, crossover_mhz |
+| 8 | the kick transient, .noise of the core, coil, pump and filter, and the edge transient and .noise of the reference and feedback paths, then `noise_budget.py` | jitter_rms_ps (estimate), jitter_share_SOURCE_pct, vco_phase_noise_1mhz_dbc, locked_phase_noise_1mhz_dbc |
+
+Each step prints its CPU seconds and the bench prints total_cpu_s. The bench writes `bands.txt`, `margins.txt`, `dead_zone.txt` and `loop.txt` into its run folder, and the phase noise by source into `noise/phase_noise.txt`, which `scripts/plot_noise.tcl` draws (`make plots`).
+
+The amplitude table is measured with the tail stepped down within one run, which reads up to 4% low in the higher bands against a run held at one code. Each band's table value is therefore scaled by the ratio that the bit run measures at the reset code.
 
 ## Model against the ten transistor cycles
 
