@@ -31,12 +31,12 @@ First review
      - serious
      - A pump current from the constant-gm core moves Icp R by 1.3 to 1.8 times at the slow corner, so phase margin falls to 41-51 degrees.
      - Icp is vref over an rppd matched to the filter resistor (iref_cp of the bias block).
-     - Bias block bench (iref_cp against vref and rppd). Phase margin in every band: ``coilclk:spec:phase_margin``.
+     - Bias block bench (iref_cp against vref and rppd). The model bench (``signoff/coilclk.toml``, bench ``model``) fits the pump current and the filter resistor at every corner, prints their product (icp_r_v) and the phase margin at every lockable point of every band (row ``phase_margin``).
    * - R4
      - serious
      - The varactor and pump add about 0.17 pF to C2 through vctrl, which pulls the pole down and the margin to 53 degrees at tt.
      - C2 is the total on vctrl. The drawn C2 is what remains after the varactor, pump and wiring.
-     - Loop filter values in the loop filter netlist. Model fit of C2: ``coilclk:spec:phase_margin``.
+     - The model bench fits R, C1 and C2 from the filter's AC impedance with the idle pump attached, adds the varactor's large-signal capacitance from each band's run at its calibrated code, and computes every margin with that total (c2_total_pf; row ``phase_margin``).
    * - R5
      - serious
      - The LDO reference and amplitude ladder followed vdd, so the LDO output could leave 0.90-1.00 V and the amplitude target moved 5% with the supply.
@@ -174,12 +174,12 @@ The plan changed after the first landing, so the specification and the changed p
      - serious
      - A behavioural oscillator that loads vctrl with nothing moves the ripple pole from about 47 MHz to 74-88 MHz, so the settling run's filter is neither the IP's nor the model's.
      - The behavioural oscillator loads vctrl with the varactor capacitance measured at the corner, and the loop bench prints the total on vctrl against the model's C2.
-     - Loop bench step 1 measures the varactor's capacitance on vctrl and the settling run loads vctrl with it; the bench prints c_vctrl_total_pf, 0.56 pF at every corner against the model's 0.48 pF. The margin with that total: ``coilclk:spec:phase_margin``.
+     - Loop bench step 1 measures the varactor's capacitance on vctrl and the settling run loads vctrl with it; the bench prints c_vctrl_total_pf, 0.56 pF at every corner against the model's 0.48 pF. The model bench computes the margin with the total that it measures (row ``phase_margin``).
    * - P3
      - serious
      - Over ten reference cycles a fractional frequency offset r adds about r x 20 ns of phase error, so a model fitted at another time step than the transistor deck would be judged on the step, not the loop.
      - The transistor deck prints the oscillator frequency before release, so the model can start from it.
-     - The loop bench's ten-cycle run prints f_before_release_ghz. The comparison: ``coilclk:spec:model_agreement``.
+     - The loop bench's ten-cycle run prints f_before_release_ghz, and its step 4 starts the model at that frequency and prints model_error_pct with model_frequency_offset_pct beside it (row ``model_agreement``).
    * - P4
      - serious
      - The amplitude run as sequenced is about 350 ns, so 60 runs take 360-420 CPU minutes and CI about 70 minutes.
@@ -244,7 +244,7 @@ The divider reset, the release timing, the pump's enable, the preset release and
      - minor
      - The plan's loop table does not match the filter as built.
      - The filter is 8.1 kOhm, 19 pF and 0.48 pF, sized for the 320 MHz/V at the calibrated amplitude (design notes, Departures from the plan). The loop bench measures 0.56 pF in total on vctrl.
-     - ``coilclk:spec:phase_margin``.
+     - The model bench, row ``phase_margin``, with the total on vctrl that it measures.
    * - C9
      - minor
      - The ten-cycle run's pre-release part and a second run for the sign cases would take the loop bench to about 22 CPU minutes a corner.

@@ -14,7 +14,7 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 04e63a1 (clean clone, empty HOME, 8 cores, 51 minutes of wall time). Later commits change the logic's automatic sequence, which no transistor bench runs (the manual and preset sequences that they use are unchanged cycle for cycle in Icarus), and add the logic benches and a block bench outside CI. The CI run of commit e1f054d (clean clone, empty HOME, 8 cores, 31.6 minutes of wall time) gave the same figures for every transistor bench, apart from CPU times, which follow the machine's load. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Random jitter and phase noise are not estimated yet.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 04e63a1 (clean clone, empty HOME, 8 cores, 51 minutes of wall time). Later commits change the logic's automatic sequence, which no transistor bench runs (the manual and preset sequences that they use are unchanged cycle for cycle in Icarus), and add the logic benches and a block bench outside CI. The CI run of commit e1f054d (clean clone, empty HOME, 8 cores, 31.6 minutes of wall time) gave the same figures for every transistor bench, apart from CPU times, which follow the machine's load, and so did the CI run of commit db02bba (clean clone, empty HOME, 8 cores, 38 minutes of wall time beside other simulations), which adds the model bench and the model's comparison with the ten transistor cycles. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Phase margin and random jitter come from the model, fitted at each corner to the model bench's own schematic runs of the blocks. Random jitter and phase noise are estimates from the impulse sensitivity function and small-signal device noise (model/README.md, Loop equations), with the reference taken as noiseless.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
@@ -28,6 +28,13 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Cycles whose pump charge does not oppose the error about the run's locked error | 0 of 11 (locked error 21.0 ps) | 0 of 10 (12.9 ps) | 0 of 10 (18.0 ps) | 0 | loop, ten-cycle run |
 | First pair and oscillator frequency before release, vctrl held at vpreset | -62.2 ps, 6.4067 GHz | +94.4 ps, 6.3967 GHz | -167.2 ps, 6.3908 GHz | | loop, ten-cycle run |
 | First fb edge after release, against its reference edge (chain step) | -233 ps (missed) | +53 ps | -325 ps (missed) | 200 ps | loop, step 1 (pending row release_phase_error) |
+| Phase margin, worst lockable point of every band, with the pump's DC current or its charge gain near lock, whichever is lower | 62.5 deg (band 6 at 0.539 V, charge gain, 7.44 MHz crossover) | 62.1 deg (band 4 at 0.485 V, charge gain, 7.12 MHz) | 57.6 deg (band 11 at 0.35 V, DC current, 2.77 MHz) | 55 deg at least | model, CI run of commit db02bba |
+| Loop at 6.4 GHz: lock band and calibrated tail code, gain, Icp, Icp R, total capacitance on vctrl | band 8, code 24, 316 MHz/V, 418 uA, 3.17 V, 0.578 pF | band 6, code 37, 308 MHz/V, 353 uA, 3.00 V, 0.596 pF | band 10, code 19, 296 MHz/V, 474 uA, 3.20 V, 0.543 pF | | model bench fits (schematic block runs), CI run of commit db02bba |
+| Oscillator gain at the lockable points, and over every band's 0.35-0.85 V | 206-324 MHz/V, 174-369 MHz/V | 186-324 MHz/V, 155-378 MHz/V | 160-308 MHz/V, 145-338 MHz/V | | model bench, CI run of commit db02bba |
+| PFD and pump dead zone, charge gain near lock | 0 ps, 0.64 fC/ps | 0 ps, 0.55 fC/ps | 0 ps, 0.92 fC/ps | | model bench, CI run of commit db02bba |
+| Random jitter, 10 kHz-100 MHz at 6.4 GHz (estimate), largest sources | 0.180 ps (pump 52%, feedback path 26%) | 0.250 ps (pump 51%, feedback path 31%) | 0.132 ps (pump 49%, feedback path 22%) | 1.5 ps (stretch 1.1 ps) | model, estimate, CI run of commit db02bba |
+| Phase noise at 1 MHz (estimate), free-running oscillator and locked | -112.2, -115.3 dBc/Hz | -111.6, -111.9 dBc/Hz | -112.7, -118.3 dBc/Hz | | model, estimate, CI run of commit db02bba |
+| Model against the ten transistor cycles, largest difference as a share of the first pair's error | 19.7% of 62.2 ps (pair 12) | 10.3% of 94.4 ps (pair 6) | 3.0% of 167.2 ps (pair 4) | 20% | loop, step 4 (model against the whole transistor deck), CI run of commit db02bba |
 | Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.2 mW | 9.6 mW | 13.8 mW | 40 mW at tt | loop, ten-cycle run |
 | Loop bench CPU time (ten-cycle run) | 812 s (401 s) | 808 s (370 s) | 801 s (391 s) | 30 min a run | loop |
 | Whole transistor loop from preset codes, first pair 150.2 ps apart | locked in 33.8 ns, 17.7 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 59 judged cycles (locked error 18.3 ps), 11.6 mW, vctrl ripple 22.5 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit e1f054d, outside CI, exit 0, 1549 CPU s for 596 simulated ns (the same figures as from commit 04e63a1) |
@@ -48,6 +55,10 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Converter clock at /2, 6.4 GHz | 806 mVpp, 49.2% duty | | | 400 mVpp, 45-55% | benches/blocks/clock_chain.sp, earlier run |
 | Logic bench: failed checks, and cases run | 0, 8 (model fitted at tt) | | | 0, and at least 5 cases | logic, run of commit b32fe26 (Control logic) |
 | Outputs unknown after reset, Icarus | 0 | | | 0 | logic_reset, run of commit c410235 |
+
+The worst margin at ff sits at the low end of the control window, where the oscillator gain falls to 160 MHz/V and the crossover comes within about twice the filter's zero (1.3 MHz there). The pump dominates the jitter estimate because its noise flows for the reset pulse of each reference period (3% of it at tt). `doc/phase_noise_tt.png` shows the phase noise by source at tt (estimate, CI run of commit db02bba, drawn by `scripts/plot_noise.tcl`).
+
+The model's comparison at tt has little room. Once the pump starts, the transistor oscillator runs 2-3 MHz below the frequency that its tuning curve gives at the same vctrl, while the model keeps the relation of the window before release (design notes, Model against the ten transistor cycles).
 
 The amplitude calibration's 3-sigma error, with the trip sigma above and the tail step of 2-5% of the amplitude, is expected to be 6.2-7.4% (estimate, design notes), against a design goal of 6% (pending row amplitude_offset_goal).
 

@@ -227,10 +227,41 @@ The logic bench fits its model in its own run from short transistor runs at tt (
 - **Model released early.** In the settling run chain_rst drives only the PFD, so it falls 9-16 ps earlier after its reference edge than in the chain deck. The pre-run measures that difference and adds it to the model's release delay, which brought the model's first edge within 0.2 ps of the transistor chain's at tt.
 - **Files written into the project root.** ngspice wrote its wrdata files where it was started. The loop bench runs each deck from its own folder with the kit's start-up file.
 - **Names.** `$code.txt` in a wrdata name is read as a variable, and `edge` is a reserved word in OpenVAF.
-- **More capacitance on vctrl than the model's C2.** The loop bench measures 0.36-0.41 pF on vctrl from the pump, filter and wiring and 0.14-0.20 pF of varactor, 0.56 pF in total at every corner against the 0.48 pF that the filter was sized for. The model bench must refit the pole and the phase margin with it.
+- **More capacitance on vctrl than the model's C2.** The loop bench measures 0.36-0.41 pF on vctrl from the pump, filter and wiring and 0.14-0.20 pF of varactor, 0.56 pF in total at every corner against the 0.48 pF that the filter was sized for. The model bench refits the pole and the phase margin with the total that it measures at each point (Model bench).
 - **Started in lock, but not at vctrl for 6.4 GHz.** Until release the pump's hold switch pulls vctrl to vref, so the ten-cycle run starts with the filter's C1 at the 6.4 GHz voltage and C2 near vref, and the oscillator runs 0.6-0.9% slow before release. The run prints that frequency, so a model run can start from it.
 - **Wrong-sign cycle at ff.** In the ten-cycle run at ff a cycle with fb 21 ps late read -14 fC. The reading sums C1 v(zero) and the total on vctrl times v(vctrl), with C1 at its typical value (the ff corner's MIM is about 10% lower) and the total measured at the 6.4 GHz control voltage. In these cycles vctrl swings by 0.25 V over the varactor's nonlinear capacitance and about 70 fC a cycle flows through R, so a few percent of error in either capacitance moves the reading by more than the 10 fC of the pulse. With C1 at -10% the cycle still reads -10 fC. The next step is a reading from the pump's switch currents. After the tail DAC's follower was added (Oscillator), the CI run of commit 681a367 read no cycle of the wrong sign at any corner, so the row is met. The reading is unchanged, and its error at ff is as large as before.
 - **make loop stopped after a lock.** The whole-loop configuration included the locked limits, so `signoff sim` also judged model_agreement, which no run prints yet, and exited 1 after the loop had locked. benches/whole_loop.toml now holds the locked corners and only the rows the run measures, and tests/test_whole_loop_config.tcl holds them to their originals. scripts/whole_loop.sh follows the bench's log while it runs, so each deck and its CPU seconds show on the console.
 - **Aliased lock plots.** vctrl was written every 1.0-1.05 ns, which aliased the pump's 300 ps pulse into dips every 50 ns and an apparent 40 mV ripple. The plots now draw vctrl averaged over each reference cycle, from its integral over every time step (settling run) or over the 10 ps table (whole run), with the ripple of the locked cycles beside it.
 - **Tank ripple on vctrl.** On the whole transistor deck the varactors put a ripple at twice the tank frequency on vctrl, 77 mV peak to peak within a cycle against 22 mV after averaging over one tank period (make loop, tt, commit 01c1d54). The settling run, whose varactor is a plain capacitor, shows 26 mV.
 - **PFD bench load.** The pfd bench loaded the PFD's outputs with 10 fF estimates. It now drives the charge pump, biased from vref_bias, into the loop filter. The PFD is 14-29 ps faster, because the pump loads only up and dn, and the window edges move out by 12-37 ps; the lock-window rows are met as before. The bench's operating point now converges only through ngspice's transient fallback in each of its 24 transients, which brings it to 5-6 CPU minutes a corner against half a minute before.
+
+## Model bench
+
+The model bench fits the loop at its corner in about 125 CPU s and estimates the jitter in about 80 CPU s (runs of `signoff sim signoff/coilclk.toml model` at each corner).
+
+- **Amplitude table read low in the higher bands.** The logic fit's table is measured with the tail stepped down within one run. It read band 15 at code 32 as 0.81 V at tt, where a run held at that code settles at 0.845 V, so the codes picked from it landed 3-5% above the target. Each band's table value is now scaled by the ratio that the bit run measures at the reset code (1.039 in band 15 at tt, 1.088 at ss). The cause within the stepped run is not found, and the logic bench's own model still uses the unscaled table.
+- **Dead-zone errors placed on one side.** The first run put every phase error about 56 ps early, because the probe's offset had the wrong sign. It is now the intended less the measured error, as in the logic fit's window runs.
+- **Chain deck stopped before the first fb edge at ss.** The logic fit's stop, set at tt, came 7 ps before the first fb edge at ss, where the release delay is 5.07 ns. The chain deck now takes an overrun, 1.5 ns in the model bench and 0.2 ns in the logic bench as before.
+- **Charge alternating between cycles.** ref and fb also clock the clk_logic and fb/2 dividers, whose state alternates each cycle, so the net charge alternated by up to 1.3 fC at one phase error and read as a 2.9 ps dead zone at tt. A term of alternating sign is fitted and removed, and the dead zone reads 0 ps at every corner.
+- **Pump gain near lock above Icp.** Near zero error the net charge grows 1.5-1.9 times faster with the phase error than the DC current gives (0.64 fC/ps against 0.42 at tt). The PFD's pulse-width difference follows the error one to one, so the excess comes from the pump's switches within the short pulses. The margin is computed with both gains and the row takes the lower.
+- **Coarse step in the dead-zone run.** A 25 ps maximum step shifted the edge readings by about 1.5 ps and showed a false 3 ps dead zone at ss. The run uses 10 ps.
+- **The filter with the pump is not a plain R, C1, C2.** The pump's replica input (100 kOhm and 1 pF) and its amplifier sit on vctrl, so over 100 kHz-200 MHz the three-element fit misses by up to 8.7%. Over 1-50 MHz, where the margin is decided, it fits within 1.1-1.2%, with R 7.58 kOhm against 8.09 kOhm for the filter alone at tt and C1 20.2 pF against 19.0 pF.
+- **Large initial kick failed.** A 0.8 V differential start stopped the band run with "timestep too small" at 86 ps. The runs start from the logic fit's 0.1 V kick, which settles within 1% by 1.5 ns.
+- **Phase kept moving after a kick.** The tank's phase moves for about 2 ns after a kick while the amplitude recovers (time constant 0.33-0.45 ns), and reading it 0.6 ns after the kick gave a sensitivity several percent low. The recovery is fitted as an exponential together with the step.
+- **Rising and falling crossings not symmetric.** They sit about 8 fs apart, and without an offset term the recovery's time constant fitted equally well from 0.37 to 0.67 ns and the rms sensitivity moved by 13%. With the term the residual is about 0.1 fs rms.
+- **CML divider started late.** In the symmetric kick deck the CML divider stayed balanced until about 3.5 ns at ss, and its start moved the tank frequency by 0.025% and spoiled the first kick (the double kick read 2.2 times). The divider starts from an initial condition, and the step fails when the double kick reads more than 10% of the rms sensitivity off the others.
+- **Operating point of the noise decks at ff.** An initial condition on the tank nodes forced a large coil current. The tank now starts from a 0.3 pC charge kick, and the edge deck needs `rshunt` of 10 GOhm (1e12 was not enough).
+- **Kicks drifted across the cycle.** Kicks timed from the edge deck's frequency drifted 0.05% against the 200-step run and left a 0.69 rad gap in the sweep at ss. The kick times take the trapezoidal correction, the first phase is repeated at the end, and a gap of up to three kick steps is allowed.
+- **Double kick near a zero of the sensitivity.** The double kick can land where the sensitivity crosses zero, so its ratio read 0.84 at ff. Its deviation is judged in percent of the rms sensitivity.
+- **Feedback net that did not switch.** A data source on the retime flop, and later div8 as its data, left the fb net idle at ss or the PFD under-armed in the edge deck. The deck runs the whole divider chain for 2.3 reference periods, and a path net that does not switch fails the step.
+- **ngspice's noise output.** `wrdata` repeats the frequency column and some part names, and the kit resistor's part names hold spaces, so the reader joins words and keeps the first of repeated names. A one-point noise sweep makes only the spectrum plot, so `setplot noise1` follows `destroy all`. With `.options sparse` the kit's OSDI devices give per-device contributions that add up exactly to `onoise_spectrum`.
+- **Slow drift after each kick.** The phase drifts by 0.5-0.7 fs a ns for more than 10 ns after each kick, for a cause not found. It acts below about 1 MHz, where the loop suppresses the oscillator, and is left out of the sensitivity.
+
+## Model against the ten transistor cycles
+
+- **Pump from its DC currents.** With the DC currents and the logic fit's PFD delays the model corrected too slowly, 46.6% at tt, 9.4% at ss and 12.5% at ff. The pump's switch gates trail the PFD's outputs by 130-170 ps with the up side slower, and PFD and pump pairs deliver 510-576 uA a ps with -15 to -21 ps of skew. The model's pump is now scaled and skewed to a pairs run of the transistor PFD and pump over the range the ten cycles cover.
+- **Replica branch on vctrl.** About 0.65 uA flows after each pulse, which is the pump's output capacitance following vctrl as it relaxes, and C2 already holds it. Modelling the replica branch made tt worse (51.3%).
+- **First pair read after the bridge.** The model's first pair was 1.5 ps off, from the bridge's 1 ps delay and up to one 1 ps step. fb is read at its own analog crossing, and the start phase is set along the filter's relaxation, which puts the first pair within 0.01 ps.
+- **Oscillator shift after release.** Once the pump starts, the transistor oscillator runs 1.9-3.1 MHz below the frequency that its tuning curve gives at the same vctrl, while the model keeps the relation of the window before release, so the model falls behind by about 1 ps a cycle at tt (19.7%). A scratch model run with the transistors' own shift added came to 6.2%, and a scratch tuning run with vctrl driven through a realistic impedance read 3.7 MHz lower and 2.5% more gain than with a stiff source.
+- **Concurrent runs of one bench.** A second run of the same bench needs its own `--out`, and a script edited while a bench runs changes that run, because step 3 runs it as its own process.
+
