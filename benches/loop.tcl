@@ -23,6 +23,9 @@ set phase_step_low 100e-12
 set phase_step_high 200e-12
 set settle_after_release 2.2e-6
 set model_c2_pf 0.48
+set drift_step 4e-12
+set drift_bin 2.5e-9
+set drift_shift_limit 0.5e-9
 set whole_cycles 100
 set whole [expr {[lsearch -exact $argv --whole] >= 0}]
 set settle_step 50e-12
@@ -787,13 +790,59 @@ set zero0 [dict get $start zero_start_v]
 set f_before [dict get $start f_before_hz]
 set model_vmin [expr {$window_low - 0.05}]
 set model_vmax [expr {$window_high + 0.05}]
+set model_stop [expr {$model_window + ([llength $transistor_errors] + 0.6) * $reference_period}]
+
+# Oscillator drift from the ten-cycle run's start, at a still vctrl
+# The ten-cycle run's logic sets the band and tail codes only after its power-on pulse, and
+# the tank then drifts by a few MHz over the ten cycles at a fixed vctrl, which step 1's curve
+# doesn't hold. The same logic, stimulus and reference run the core, bias, pump and filter
+# here, with the pump's switches idle, and the tank's frequency less the curve's at its vctrl
+# gives the drift that the model's oscillator follows.
+set drift_dir [file join $model_dir drift]
+file mkdir $drift_dir
+write_file [file join $drift_dir clock_part.spice] [loop_fit::part_netlist $top_file coilclk clock_part \
+    {ref_buffer {cmos_div2* 2 ref}} {vdd vss ref_in clk_logic}]
+write_file [file join $drift_dir part.spice] [loop_fit::part_netlist $top_file coilclk drift_part \
+    {vref_bias charge_pump loop_filter vco_core coil peak_detector cml_div2} \
+    {vdd vss vdd_vco vctrl band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 det_en ldo_en
+     hold cp_en icp_sel1 icp_sel0 up upb dn dnb}]
+set drift_stop [expr {[dict get $start window_start_s] + $model_stop + $drift_bin}]
+set deck [file join $drift_dir drift.sp]
+write_deck [file join $templates drift.sp] $deck [list \
+    @HEADER@ $header @NETLIST@ $netlist @CLOCK_PART@ [file join $drift_dir clock_part.spice] \
+    @PART@ [file join $drift_dir part.spice] @ROOT@ $root @STIM@ $fast_stimulus_file \
+    @REFERENCE@ [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
+                     $vdd [expr {$drift_stop + $reference_period}] $fast_index 0.0 $fast_period $fast_until] \
+    @VCTRL0@ [format %.6f $vctrl_6g4] @STOP@ [format %.4e $drift_stop] @STEP@ [format %.3e $drift_step]]
+set drift_cpu [run_deck $deck]
+
+# Line the drift run up with the ten-cycle run on the fall of div_rst, which opens the hold switch
+set table [loop_cycles::read_table [file join $cycles_dir cycles_slow.txt] {time div_rst}]
+set cycles_falls [loop_cycles::crossings [dict get $table time] [dict get $table div_rst] [expr {$vdd / 2.0}] fall]
+set table [loop_cycles::read_table [file join $drift_dir drift_run.txt] {time tank vctrl div_rst} first]
+set drift_falls [loop_cycles::crossings [dict get $table time] [dict get $table div_rst] [expr {$vdd / 2.0}] fall]
+if {[llength $cycles_falls] != 1 || [llength $drift_falls] != 1} {
+    error "div_rst falls [llength $cycles_falls] times in the ten-cycle run and [llength $drift_falls] times in the drift run, once each is needed"
+}
+set drift_shift [expr {[lindex $drift_falls 0] - [lindex $cycles_falls 0]}]
+if {abs($drift_shift) > $drift_shift_limit} {
+    error [format "div_rst falls %.1f ps apart in the drift run and the ten-cycle run" [expr {$drift_shift * 1e12}]]
+}
+set drift_window [expr {[dict get $start window_start_s] + $drift_shift}]
+set drift [loop_model::drift [dict get $table time] [dict get $table tank] [dict get $table vctrl] \
+    $coefficients $model_vmin $model_vmax $drift_window [expr {$drift_window + $model_window}] $drift_bin]
+set last_pair [expr {$model_window + [llength $transistor_errors] * $reference_period}]
+figure model_drift_mhz [expr {[loop_model::drift_at $drift $last_pair] / 1e6}] %.3f
+figure model_drift_shift_ps [expr {$drift_shift * 1e12}] %.1f
+figure model_drift_cpu_s $drift_cpu %.1f
+
 set model_curve [loop_model::anchored $coefficients $model_vmin $model_vmax $filter $vctrl0 $zero0 \
-    $model_window $f_before]
+    $model_window $f_before $drift]
 set first_fb [expr {$model_window + $reference_period + $phase_step}]
 set start_phase [loop_model::start_phase $model_curve $model_vmin $model_vmax $filter $vctrl0 $zero0 \
-    $first_fb $divide $chain_delay]
-set first_frequency [loop_model::curve $model_curve $model_vmin $model_vmax \
-    [loop_model::relaxed $filter $vctrl0 $zero0 $first_fb]]
+    $first_fb $divide $chain_delay $drift]
+set first_frequency [expr {[loop_model::curve $model_curve $model_vmin $model_vmax \
+    [loop_model::relaxed $filter $vctrl0 $zero0 $first_fb]] + [loop_model::drift_at $drift $first_fb]}]
 set start_arm [expr {$first_fb - 0.25 * $divide / $first_frequency}]
 set model_edges {}
 for {set k 1} {$k <= [llength $transistor_errors] + 1} {incr k} {
@@ -801,7 +850,6 @@ for {set k 1} {$k <= [llength $transistor_errors] + 1} {incr k} {
 }
 set reference_file [file join $model_dir reference.txt]
 write_file $reference_file [loop_model::reference_text $model_edges $reference_period]
-set model_stop [expr {$model_window + ([llength $transistor_errors] + 0.6) * $reference_period}]
 say [format "model: start %.4f V on vctrl, %.4f V on the zero node, %.5f GHz before release" \
     $vctrl0 $zero0 [expr {$f_before / 1e9}]]
 
@@ -830,6 +878,7 @@ for {set attempt 1} {$attempt <= 2} {incr attempt} {
         @PUMP_UP@ [file join $pump_dir up.tbl] @PUMP_DOWN@ [file join $pump_dir down.tbl] \
         @R_FILTER@ [dict get $filter r] @C1_FILTER@ [dict get $filter c1] @C2_FILTER@ [dict get $filter c2] \
         @VCTRL0@ [format %.6f $vctrl0] @ZERO0@ [format %.6f $zero0] \
+        @DRIFT@ [loop_model::drift_pwl $drift] \
         @STOP@ [format %.4e $model_stop] @MAXSTEP@ [format %.3e $model_step]]
     set model_cpu [expr {$model_cpu + [run_deck $deck]}]
     set model_run [loop_model::read_run [file join $folder model_run.txt] $vdd $model_window $divide]
@@ -859,5 +908,5 @@ figure model_error_pct [dict get $agreement error_pct] %.1f
 figure model_frequency_offset_pct [expr {100 * ([dict get $model_run frequency] / $f_before - 1)}] %.5f
 figure model_worst_pair [expr {[dict get $agreement worst_pair] + 1}] %d
 figure model_cpu_s $model_cpu %.1f
-figure model_step_cpu_s [expr {$model_fit_cpu + $model_cpu}] %.1f
-figure total_cpu_s [expr {$step1_cpu + $prerun_cpu + $settle_cpu + $cycles_prerun_cpu + $cycles_cpu + $model_fit_cpu + $model_cpu}] %.1f
+figure model_step_cpu_s [expr {$model_fit_cpu + $drift_cpu + $model_cpu}] %.1f
+figure total_cpu_s [expr {$step1_cpu + $prerun_cpu + $settle_cpu + $cycles_prerun_cpu + $cycles_cpu + $model_fit_cpu + $drift_cpu + $model_cpu}] %.1f

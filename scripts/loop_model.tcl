@@ -131,7 +131,8 @@ proc loop_model::curve {coefficients vmin vmax v} {
 }
 
 # Integral of the oscillator frequency over the relaxation, in cycles, by Simpson's rule
-proc loop_model::cycles {coefficients vmin vmax filter vctrl0 zero0 from to {intervals 400}} {
+# A drift, as time and Hz pairs, adds its own integral.
+proc loop_model::cycles {coefficients vmin vmax filter vctrl0 zero0 from to {intervals 400} {drift {}}} {
     if {$to <= $from} {
         error "no time from $from to $to s"
     }
@@ -142,24 +143,30 @@ proc loop_model::cycles {coefficients vmin vmax filter vctrl0 zero0 from to {int
         set weight [expr {$n == 0 || $n == $intervals ? 1 : ($n % 2 ? 4 : 2)}]
         set sum [expr {$sum + $weight * [curve $coefficients $vmin $vmax [relaxed $filter $vctrl0 $zero0 $t]]}]
     }
-    return [expr {$sum * $h / 3.0}]
+    set total [expr {$sum * $h / 3.0}]
+    if {[llength $drift]} {
+        set total [expr {$total + [drift_cycles $drift $from $to]}]
+    }
+    return $total
 }
 
 # Tuning curve moved to the measured frequency
 # The fitted curve keeps its gain, and its constant term moves so that the mean frequency over
-# the window before release, along the model's own relaxation of vctrl, is the one measured.
-proc loop_model::anchored {coefficients vmin vmax filter vctrl0 zero0 window frequency} {
-    set mean [expr {[cycles $coefficients $vmin $vmax $filter $vctrl0 $zero0 0.0 $window] / $window}]
+# the window before release, along the model's own relaxation of vctrl and with its drift, is
+# the one measured.
+proc loop_model::anchored {coefficients vmin vmax filter vctrl0 zero0 window frequency {drift {}}} {
+    set mean [expr {[cycles $coefficients $vmin $vmax $filter $vctrl0 $zero0 0.0 $window 400 $drift] / $window}]
     lset coefficients 0 [expr {[lindex $coefficients 0] + $frequency - $mean}]
     return $coefficients
 }
 
 # Start phase of the divided state that puts the first fb edge at a time
 # fb rises as the state, less the chain delay's rotation, passes 3 pi/2.
-proc loop_model::start_phase {coefficients vmin vmax filter vctrl0 zero0 first_fb divide delay} {
+proc loop_model::start_phase {coefficients vmin vmax filter vctrl0 zero0 first_fb divide delay {drift {}}} {
     set pi [expr {acos(-1)}]
-    set turns [expr {[cycles $coefficients $vmin $vmax $filter $vctrl0 $zero0 0.0 $first_fb] / $divide}]
-    set frequency [curve $coefficients $vmin $vmax [relaxed $filter $vctrl0 $zero0 $first_fb]]
+    set turns [expr {[cycles $coefficients $vmin $vmax $filter $vctrl0 $zero0 0.0 $first_fb 400 $drift] / $divide}]
+    set frequency [expr {[curve $coefficients $vmin $vmax [relaxed $filter $vctrl0 $zero0 $first_fb]]
+                         + [drift_at $drift $first_fb]}]
     set theta [expr {2 * $pi * $frequency / $divide * $delay}]
     set phase [expr {1.5 * $pi + $theta - 2 * $pi * $turns}]
     return [expr {$phase - 2 * $pi * floor($phase / (2 * $pi))}]
@@ -296,4 +303,130 @@ proc loop_model::pump_line {errors charges low high {least 3}} {
         error [format "the pump's charge falls with the phase error (%.4g A)" $slope]
     }
     return [dict create slope $slope intercept $intercept pairs [llength $xs]]
+}
+
+# Oscillator drift against its tuning curve, relative to the window before release
+# Each tank period gives a frequency and its mean vctrl, and the curve's frequency at that
+# vctrl is taken off, so what is left moves with time alone. The means over bins of a given
+# width, from the window's start on, are returned as time and Hz pairs, time counted from the
+# window's start, less the mean over the window itself, to which the model is anchored.
+proc loop_model::drift {times tank vctrl coefficients vmin vmax window_start window_end bin {least 4}} {
+    foreach name {times tank vctrl} {
+        foreach value [set $name] {
+            number $value "drift run $name"
+        }
+    }
+    if {[llength $tank] != [llength $times] || [llength $vctrl] != [llength $times]} {
+        error "the drift run's columns differ in length"
+    }
+    if {$window_end <= $window_start || $bin <= 0} {
+        error "no window from $window_start to $window_end s in bins of $bin s"
+    }
+    if {$window_start < [lindex $times 0] || $window_end >= [lindex $times end]} {
+        error "the drift run does not cover the window from [format %.4g $window_start] s"
+    }
+
+    # Frequency of each tank period less the curve's at its mean vctrl
+    # The mean comes from a running integral, because a run holds tens of thousands of points.
+    set edges [loop_cycles::crossings $times $tank 0.0 rise]
+    set integral [list 0.0]
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $vctrl 0 end-1] v1 [lrange $vctrl 1 end] {
+        if {$t1 <= $t0} {
+            error "the drift run's time does not rise at [format %.6g $t1] s"
+        }
+        lappend integral [expr {[lindex $integral end] + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    set centres {}
+    set offsets {}
+    foreach from [lrange $edges 0 end-1] to [lrange $edges 1 end] {
+        if {$to < $window_start} {
+            continue
+        }
+        set v [expr {([loop_cycles::value_at $times $integral $to] - [loop_cycles::value_at $times $integral $from])
+                     / ($to - $from)}]
+        lappend centres [expr {0.5 * ($from + $to)}]
+        lappend offsets [expr {1.0 / ($to - $from) - [curve $coefficients $vmin $vmax $v]}]
+    }
+
+    # Mean over the window, then over each bin after its start
+    set reference [bin_mean $centres $offsets $window_start $window_end $least]
+    set result {}
+    for {set from $window_start} {$from + $bin <= [lindex $times end]} {set from [expr {$from + $bin}]} {
+        set mean [bin_mean $centres $offsets $from [expr {$from + $bin}] $least]
+        lappend result [expr {$from + 0.5 * $bin - $window_start}] [expr {$mean - $reference}]
+    }
+    if {[llength $result] < 4} {
+        error "the drift run covers fewer than two bins after the window's start"
+    }
+    return $result
+}
+
+proc loop_model::bin_mean {centres values from to least} {
+    set sum 0.0
+    set count 0
+    foreach t $centres value $values {
+        if {$t >= $from && $t < $to} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count < $least} {
+        error [format "%d tank periods from %.3f to %.3f ns, %d needed" $count [expr {$from * 1e9}] \
+            [expr {$to * 1e9}] $least]
+    }
+    return [expr {$sum / $count}]
+}
+
+# Drift pairs as the points of a PWL source in MHz, held flat from time zero to the first
+proc loop_model::drift_pwl {pairs} {
+    if {[llength $pairs] < 4 || [llength $pairs] % 2} {
+        error "a drift needs time and value pairs, at least two"
+    }
+    set text [format "0 %.6f" [expr {[lindex $pairs 1] * 1e-6}]]
+    set last 0.0
+    foreach {t value} $pairs {
+        number $t "drift time"
+        number $value "drift"
+        if {$t <= $last} {
+            error "drift times must rise after time zero"
+        }
+        append text [format " %.6e %.6f" $t [expr {$value * 1e-6}]]
+        set last $t
+    }
+    return $text
+}
+
+# Drift at a time, on the line between its points and held flat outside them
+proc loop_model::drift_at {pairs t} {
+    if {![llength $pairs]} {
+        return 0.0
+    }
+    lassign $pairs last_time last_value
+    if {$t <= $last_time} {
+        return $last_value
+    }
+    foreach {time value} [lrange $pairs 2 end] {
+        if {$t <= $time} {
+            return [expr {$last_value + ($value - $last_value) * ($t - $last_time) / ($time - $last_time)}]
+        }
+        set last_time $time
+        set last_value $value
+    }
+    return $last_value
+}
+
+# Integral of the drift from one time to another, in cycles
+proc loop_model::drift_cycles {pairs from to} {
+    set times [list $from]
+    foreach {time value} $pairs {
+        if {$time > $from && $time < $to} {
+            lappend times $time
+        }
+    }
+    lappend times $to
+    set total 0.0
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        set total [expr {$total + 0.5 * ([drift_at $pairs $a] + [drift_at $pairs $b]) * ($b - $a)}]
+    }
+    return $total
 }

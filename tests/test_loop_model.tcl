@@ -133,6 +133,83 @@ set difference [expr {$delayed - $phase}]
 set difference [expr {$difference - 2 * $pi * floor($difference / (2 * $pi))}]
 check_near "a chain delay moves the state ahead by its turn" $difference [expr {2 * $pi * 200e6 * 0.5e-9}] 1e-9
 
+puts "  drift against the curve"
+
+# Tank of a drifting oscillator on a 2 ps grid, with vctrl as given
+# The frequency is the curve's at vctrl plus a drift that falls by rate Hz a second from start
+# on. The tank's phase is integrated step by step, so its period follows both.
+proc model_test::drift_run {curve vctrl_of rate start stop} {
+    set times {}
+    set tank {}
+    set vctrl {}
+    set phase 0.0
+    set pi [expr {acos(-1)}]
+    for {set n 0} {$n * 2e-12 <= $stop} {incr n} {
+        set t [expr {$n * 2e-12}]
+        set v [expr $vctrl_of]
+        set frequency [expr {[loop_model::curve $curve 0.3 0.9 $v] - ($t > $start ? $rate * ($t - $start) : 0.0)}]
+        lappend times $t
+        lappend tank [expr {sin($phase)}]
+        lappend vctrl $v
+        set phase [expr {$phase + 2 * $pi * $frequency * 2e-12}]
+    }
+    return [list $times $tank $vctrl]
+}
+
+set curve {6.2e9 0.3e9 0 0}
+lassign [model_test::drift_run $curve {0.6} 1e14 4e-9 14e-9] times tank vctrl
+set drift [loop_model::drift $times $tank $vctrl $curve 0.3 0.9 2e-9 4e-9 2.5e-9]
+check_near "no drift over the window (MHz)" [expr {[loop_model::drift_at $drift 1.25e-9] / 1e6}] 0.0 0.02
+check_near "a bin centred 6.75 ns after the drift starts is 0.675 MHz down" \
+    [expr {[lindex $drift 7] / 1e6}] -0.675 0.02
+check_near "its time from the window's start (ns)" [expr {[lindex $drift 6] * 1e9}] 8.75 1e-9
+check "the drift falls from bin to bin" {[lindex $drift 5] > [lindex $drift 7] && [lindex $drift 7] > [lindex $drift 9]}
+lassign [model_test::drift_run $curve {0.6} -1e14 4e-9 14e-9] times tank vctrl
+set rising [loop_model::drift $times $tank $vctrl $curve 0.3 0.9 2e-9 4e-9 2.5e-9]
+check_near "a rising drift has the other sign (MHz)" [expr {[lindex $rising 7] / 1e6}] 0.675 0.02
+
+# A vctrl ramp moves the frequency along the curve, which the drift leaves out
+lassign [model_test::drift_run $curve {0.55 + 2e6 * $t} 1e14 4e-9 14e-9] times tank vctrl
+set ramped [loop_model::drift $times $tank $vctrl $curve 0.3 0.9 2e-9 4e-9 2.5e-9]
+check_near "a vctrl ramp of 2 mV a ns under the same drift (MHz)" [expr {[lindex $ramped 7] / 1e6}] -0.675 0.02
+check_near "a curve of twice the gain reads 0.6 MHz a ns of the ramp as drift, 7.75 ns past the window's middle (MHz)" \
+    [expr {[lindex [loop_model::drift $times $tank $vctrl {6.2e9 0.6e9 0 0} 0.3 0.9 2e-9 4e-9 2.5e-9] 7] / 1e6}] \
+    [expr {-0.675 - 0.6 * 7.75}] 0.05
+
+puts "  drift inputs that must fail"
+check_error "a window before the run" {loop_model::drift $times $tank $vctrl $curve 0.3 0.9 -1e-9 1e-9 2.5e-9}
+check_error "a window past the run" {loop_model::drift $times $tank $vctrl $curve 0.3 0.9 13e-9 15e-9 2.5e-9}
+check_error "a window that ends before it starts" {loop_model::drift $times $tank $vctrl $curve 0.3 0.9 4e-9 2e-9 2.5e-9}
+check_error "one vctrl point fewer" {loop_model::drift $times $tank [lrange $vctrl 1 end] $curve 0.3 0.9 2e-9 4e-9 2.5e-9}
+check_error "a garbled tank value" {loop_model::drift $times [lreplace $tank 100 100 0.3x] $vctrl $curve 0.3 0.9 2e-9 4e-9 2.5e-9}
+check_error "a time that steps back" {loop_model::drift [lreplace $times 200 200 1e-12] $tank $vctrl $curve 0.3 0.9 2e-9 4e-9 2.5e-9}
+check_error "a tank that never turns" {loop_model::drift $times [lrepeat [llength $tank] 0.1] $vctrl $curve 0.3 0.9 2e-9 4e-9 2.5e-9}
+
+puts "  drift points, value and integral"
+set pairs {1e-9 0.0 3e-9 -2e6 5e-9 -4e6}
+check_near "held at the first point before it" [loop_model::drift_at $pairs 0.2e-9] 0.0 1e-9
+check_near "on the line between points (MHz)" [expr {[loop_model::drift_at $pairs 4e-9] / 1e6}] -3.0 1e-9
+check_near "held at the last point after it (MHz)" [expr {[loop_model::drift_at $pairs 9e-9] / 1e6}] -4.0 1e-9
+check_near "no drift, no value" [loop_model::drift_at {} 4e-9] 0.0 0.0
+check_near "integral from 0 to 5 ns (cycles)" [loop_model::drift_cycles $pairs 0.0 5e-9] -0.008 1e-12
+check_near "integral from 4 to 7 ns (cycles)" [loop_model::drift_cycles $pairs 4e-9 7e-9] -0.0115 1e-12
+check_near "a drift adds its turns to the curve's" \
+    [expr {[loop_model::cycles {6.4e9 0 0 0} 0.3 0.9 $filter 0.6 0.56 0.0 5e-9 400 $pairs] - 32.0}] -0.008 1e-9
+set curve [loop_model::anchored {6.4e9 0 0 0} 0.3 0.9 $filter 0.6 0.56 2e-9 6.4e9 $pairs]
+check_near "anchored with a drift, the mean over the window is still the frequency (MHz)" \
+    [expr {[loop_model::cycles $curve 0.3 0.9 $filter 0.6 0.56 0.0 2e-9 400 $pairs] / 2e-9 / 1e6}] 6400.0 1e-6
+set plain [loop_model::start_phase {6.4e9 0 0 0} 0.3 0.9 $filter 0.6 0.56 5e-9 32 0.0]
+set drifting [loop_model::start_phase {6.4e9 0 0 0} 0.3 0.9 $filter 0.6 0.56 5e-9 32 0.0 $pairs]
+set difference [expr {$drifting - $plain}]
+set difference [expr {$difference - 2 * $pi * round($difference / (2 * $pi))}]
+check_near "a slower start turns the start phase ahead by its lost turns" $difference [expr {2 * $pi * 0.008 / 32}] 1e-9
+set text [loop_model::drift_pwl $pairs]
+check "the PWL is in MHz and held from time zero" {$text eq "0 0.000000 1.000000e-09 0.000000 3.000000e-09 -2.000000 5.000000e-09 -4.000000"}
+check_error "a PWL of one point" {loop_model::drift_pwl {1e-9 0.0}}
+check_error "a PWL with a value missing" {loop_model::drift_pwl {1e-9 0.0 3e-9}}
+check_error "a PWL out of order" {loop_model::drift_pwl {3e-9 0.0 1e-9 -2e6}}
+check_error "a garbled PWL value" {loop_model::drift_pwl {1e-9 0.0 3e-9 -2e6x}}
+
 puts "  reference and pairs"
 set text [loop_model::reference_text {7e-9 12e-9} 5e-9]
 check "the reference rises and falls at each edge" {[string match "*7.000000e-09 1s\n9.500000e-09 0s\n1.200000e-08 1s\n1.450000e-08 0s\n" $text]}

@@ -11,9 +11,13 @@ aref [ref_d] reference
 .model reference d_source input_file="@REFERENCE@"
 
 * Oscillator and divider chain, free from time zero
-* fb is held low until a quarter period before its first edge, as the held chain keeps it.
+* fb is held low until a quarter period before its first edge, as the held chain keeps it. The
+* oscillator reads vctrl plus the measured drift (in MHz), turned into volts by the curve's slope.
 vrst rst 0 0
-nvco vctrl rst vco_i vco_q vco_age fb vco_model
+vdrift drift 0 pwl(@DRIFT@)
+bdrift vco_vctrl 0 v = v(vctrl) + 1e6 * v(drift) / (@C1@ + 2 * @C2@ * max(@VMIN@, min(@VMAX@, v(vctrl)))
++ + 3 * @C3@ * max(@VMIN@, min(@VMAX@, v(vctrl)))^2)
+nvco vco_vctrl rst vco_i vco_q vco_age fb vco_model
 .model vco_model loop_vco c0=@C0@ c1=@C1@ c2=@C2@ c3=@C3@ vmin=@VMIN@ vmax=@VMAX@
 + divide=32 phase0=@PHASE0@ vdd={vdd} delay=@DELAY@ arm=@ARM@ rise=@FB_RISE@ rout=@ROUT@
 .ic v(vco_i)=@I0@ v(vco_q)=@Q0@ v(vco_age)=0
