@@ -126,7 +126,7 @@ The loop bench's step 4 runs a behavioural loop from the start of the ten-cycle 
 | Part | Model | Values and where they come from |
 |---|---|---|
 | Reference | `d_source` on the ten-cycle run's 200 MHz grid | the releasing edge is left out, because the PFD is held through it |
-| Oscillator and divider chain | `loop_vco.va`, free from time zero | step 1's cubic tuning curve of the preset band, moved to the frequency that the ten-cycle run shows before release; step 1's chain delay and fb rise time |
+| Oscillator and divider chain | `loop_vco.va`, free from time zero | step 1's cubic tuning curve of the preset band, moved to the frequency that the ten-cycle run shows before release, plus the drift run's drift; step 1's chain delay and fb rise time |
 | PFD | two `d_dff` reset through an inertial `d_and` | ref to up, fb to dn and the reset pulse from the pairs run |
 | Charge pump | two `table2D` on `d_buffer` switch delays | DC up and down currents against vctrl, scaled and skewed to the pairs run |
 | Loop filter | `loop_filter.va` | R and C1 from an AC run of the IP's filter, C2 the whole capacitance on vctrl from step 1 and the pre-run (pump, filter, wiring and varactor) |
@@ -135,7 +135,15 @@ The loop bench's step 4 runs a behavioural loop from the start of the ten-cycle 
 
 ### Start
 
-Time zero of the model is the start of the 2 ns window in which the ten-cycle run measures the tank before release (`f_before_release_ghz`). The ten-cycle run writes its state there to `cycles/cycles_start.txt`: vctrl averaged over the tank period around that time (which removes the varactor's ripple), the filter's zero node, the frequency before release and the error of every pair. The model starts from those voltages. Its tuning curve keeps step 1's gain and is moved so that the mean frequency over the window, along the model's own relaxation of vctrl into C1, is the measured one. The state's start phase puts the first fb edge at the transistors' first-pair error, and the bench runs the model a second time with its phase moved if its first pair misses by more than 0.2 ps. The model's own frequency over the window, from the turn of its state, is printed against the measured one as `model_frequency_offset_pct`.
+Time zero of the model is the start of the 2 ns window in which the ten-cycle run measures the tank before release (`f_before_release_ghz`). The ten-cycle run writes its state there to `cycles/cycles_start.txt`: vctrl averaged over the tank period around that time (which removes the varactor's ripple), the filter's zero node, the frequency before release and the error of every pair. The model starts from those voltages. Its tuning curve keeps step 1's gain and is moved so that the mean frequency over the window, along the model's own relaxation of vctrl into C1 and with the drift below, is the measured one. The state's start phase puts the first fb edge at the transistors' first-pair error, and the bench runs the model a second time with its phase moved if its first pair misses by more than 0.2 ps. The model's own frequency over the window, from the turn of its state, is printed against the measured one as `model_frequency_offset_pct`.
+
+### Drift
+
+The ten-cycle run starts its tank about 35 ns before release, from an operating point at which the logic's outputs are still low. The band and tail codes reach the pins only after the 1 ns power-on pulse, and from then on the tank's frequency falls at a fixed vctrl, by about 2.5 MHz over the ten cycles at tt. Step 1's curve is measured with the codes set from the operating point and holds no such drift. The drift begins before release and doesn't depend on the pump, because the ten-cycle run with the pump's enable tied low shows it too.
+
+The bench therefore runs the core, coil, detector, CML divider, bias, pump and filter from the same logic, stimulus and reference as the ten-cycle run (`benches/loop/drift.sp`). The reference buffer and the logic clock divider clock the logic, the pump's switches are held idle and vctrl sits on the IP's filter, so the hold switch holds it at vpreset until div_rst falls and then leaves it on the filter. The run is lined up with the ten-cycle run on the fall of div_rst and fails if the two are more than 0.5 ns apart. Each tank period gives a frequency less step 1's curve at its mean vctrl, and these are averaged over 2.5 ns bins from the window's start, less their mean over the window itself. The model's oscillator reads vctrl plus that drift, turned into volts by the curve's slope, so the model still starts at the frequency measured before release.
+
+The drift run takes about 60 CPU s, with a 4 ps step. At 3 ps the drift differs by under 0.03 MHz, and the drift run matches the ten-cycle run with the pump's enable tied low to 0.05 MHz over the ten cycles (scratch runs at tt, on the schematic).
 
 ### Pump
 
@@ -153,21 +161,25 @@ The pump's DC currents leave out its switch drivers, which turn the down current
 | model_pump_dc_ua, model_pump_pairs_ua, model_pump_skew_ps | pump's DC current at the 6.4 GHz voltage, its charge a ps over the pairs, and the skew at zero error |
 | model_ref_to_up_ps, model_fb_to_dn_ps, model_reset_pulse_ps | PFD delays over the pairs |
 | model_filter_r_kohm, model_filter_c1_pf, model_c2_total_pf | filter values of the model |
-| model_fit_cpu_s, model_cpu_s, model_step_cpu_s | CPU of the fits, of the model runs, and of the step |
+| model_drift_mhz | drift at the last pair, from the drift run, against the window before release |
+| model_drift_shift_ps | fall of div_rst in the drift run less that in the ten-cycle run |
+| model_fit_cpu_s, model_drift_cpu_s, model_cpu_s, model_step_cpu_s | CPU of the fits, of the drift run, of the model runs, and of the step |
 
-The bench writes each pair of both runs to its log. `tests/test_loop_model.tcl` checks the comparison, the start file reader, the filter's relaxation, the anchored curve, the start phase, the pair charges and the pump's line without ngspice.
+The bench writes each pair of both runs to its log. `tests/test_loop_model.tcl` checks the comparison, the start file reader, the filter's relaxation, the anchored curve, the start phase, the drift reader and its PWL, the pair charges and the pump's line without ngspice.
 
 ### Results
 
-The figures below come from the loop bench on the schematic (`signoff sim signoff/coilclk.toml loop --corner CORNER -j 1` at commit fe2e9b0). The model run itself takes under a second of CPU, and the whole step about 11 s.
+The figures below come from the loop bench on the schematic (`signoff sim signoff/coilclk.toml loop --corner CORNER -j 1` at commit 3a269b6). The model run itself takes about a second of CPU, the drift run 54-61 s and the whole step 69-74 s. The three corners ran at once on a loaded machine, where the steps before step 4 took about a quarter more CPU than in a run of the same code alone.
 
-| Corner | First pair | model_error_pct | Worst pair | Pump over the pairs, skew | model_frequency_offset_pct |
-|---|---|---|---|---|---|
-| tt_1v20_27C | -62.2 ps | 19.7 | 12 (+12.5 ps on transistors, +0.3 ps in the model) | 510 uA (DC 418 uA), -21.0 ps | under 0.0001 |
-| ss_1v14_125C | +94.4 ps | 10.3 | 6 (+45.6 ps, +35.9 ps) | 531 uA (DC 353 uA), -17.4 ps | under 0.0001 |
-| ff_1v26_m40C | -167.2 ps | 3.0 | 4 (-88.0 ps, -83.1 ps) | 576 uA (DC 479 uA), -15.3 ps | under 0.0001 |
+| Corner | First pair | model_error_pct | Worst pair | Pump over the pairs, skew | model_drift_mhz | model_frequency_offset_pct |
+|---|---|---|---|---|---|---|
+| tt_1v20_27C | -62.2 ps | 8.1 | 12 (+12.5 ps on transistors, +7.5 ps in the model) | 510 uA (DC 418 uA), -21.0 ps | -2.54 | under 0.0001 |
+| ss_1v14_125C | +94.4 ps | 5.7 | 4 (+65.5 ps, +60.1 ps) | 531 uA (DC 353 uA), -17.4 ps | -3.31 | under 0.0001 |
+| ff_1v26_m40C | -167.2 ps | 3.6 | 5 (-61.6 ps, -55.6 ps) | 576 uA (DC 479 uA), -15.3 ps | -0.59 | under 0.0001 |
 
-At tt the model falls behind by about 1 ps a cycle. Once the pump starts, the transistor oscillator runs 1.9-3.1 MHz below the frequency that its tuning curve gives at the same vctrl (about 1 MHz at ff, rising to 3 MHz over the ten cycles at ss), while the model keeps the relation of the window before release. Scratch runs at tt of the core with the pump pulsing, with vctrl held or on the IP's filter, and of the chain's release moved the frequency by at most 1.2 MHz, so no block run here reproduces the shift in full. A scratch model run with the transistors' own shift added comes to 6.2% at tt, so the rest of the model follows the transistors.
+Without the drift (commit fe2e9b0) the model read 19.7% at tt (pair 12, +0.3 ps in the model), 10.3% at ss and 3.0% at ff (pair 4, -88.0 ps on transistors, -83.1 ps in the model). The drift takes most of the difference at tt and ss. At ff the model's fb already came later than the transistors' over the first pairs, and the drift of -0.59 MHz delays it further, so the figure rises by 0.6 points.
+
+With the pump running, the ten-cycle run's tank at tt sits below the curve and the drift by a further 0.9 MHz over the first cycle after the first pair, 1.5-1.7 MHz over the next three and 0.7 MHz by the last, and most right after each pump pulse. Scratch runs at tt of the core on the IP's pump and filter, with the pump's inputs driven by the transistors' pair sequence, show part of that. It isn't carried in the model.
 
 ## Logic bench model
 
