@@ -169,7 +169,7 @@ The bench writes each pair of both runs to its log. `tests/test_loop_model.tcl` 
 
 ### Results
 
-The figures below come from the loop bench on the schematic (`signoff sim signoff/coilclk.toml loop --corner CORNER -j 1` at commit 3a269b6). The model run itself takes about a second of CPU, the drift run 54-61 s and the whole step 69-74 s. The three corners ran at once on a loaded machine, where the steps before step 4 took about a quarter more CPU than in a run of the same code alone.
+The figures below come from the loop bench on the schematic (`signoff sim signoff/coilclk.toml loop --corner CORNER -j 1` at commit 3a269b6). The model run itself takes about a second of CPU, the drift run 54-61 s and the whole step 69-74 s. The three corners ran at once on a loaded machine, where the steps before step 4 took about a quarter more CPU than in a run of the same code alone. A second run at tt on a quieter machine gave the same figures in 496 CPU s, 58 s of them in the drift run.
 
 | Corner | First pair | model_error_pct | Worst pair | Pump over the pairs, skew | model_drift_mhz | model_frequency_offset_pct |
 |---|---|---|---|---|---|---|
