@@ -34,7 +34,7 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | PFD and pump dead zone, charge gain near lock | 0 ps, 0.64 fC/ps | 0 ps, 0.55 fC/ps | 0 ps, 0.92 fC/ps | | model bench, CI run of commit db02bba |
 | Random jitter, 10 kHz-100 MHz at 6.4 GHz (estimate), largest sources | 0.180 ps (pump 52%, feedback path 26%) | 0.250 ps (pump 51%, feedback path 31%) | 0.132 ps (pump 49%, feedback path 22%) | 1.5 ps (stretch 1.1 ps) | model, estimate, CI run of commit db02bba |
 | Phase noise at 1 MHz (estimate), free-running oscillator and locked | -112.2, -115.3 dBc/Hz | -111.6, -111.9 dBc/Hz | -112.7, -118.3 dBc/Hz | | model, estimate, CI run of commit db02bba |
-| Model against the ten transistor cycles, largest difference as a share of the first pair's error | 19.7% of 62.2 ps (pair 12) | 10.3% of 94.4 ps (pair 6) | 3.0% of 167.2 ps (pair 4) | 20% | loop, step 4 (model against the whole transistor deck), CI run of commit db02bba |
+| Model against the ten transistor cycles, largest difference as a share of the first pair's error | 8.1% of 62.2 ps (pair 12) | 5.7% of 94.4 ps (pair 4) | 3.6% of 167.2 ps (pair 5) | 20% | loop, step 4 (model against the whole transistor deck), runs of commit 3a269b6 at each corner |
 | Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.2 mW | 9.6 mW | 13.8 mW | 40 mW at tt | loop, ten-cycle run |
 | Loop bench CPU time (ten-cycle run) | 812 s (401 s) | 808 s (370 s) | 801 s (391 s) | 30 min a run | loop |
 | Whole transistor loop from preset codes, first pair 150.2 ps apart | locked in 33.8 ns, 17.7 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 59 judged cycles (locked error 18.3 ps), 11.6 mW, vctrl ripple 22.5 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit e1f054d, outside CI, exit 0, 1549 CPU s for 596 simulated ns (the same figures as from commit 04e63a1) |
@@ -58,7 +58,7 @@ The loop's lock is shown by the two runs that the specification allows when the 
 
 The worst margin at ff sits at the low end of the control window, where the oscillator gain falls to 160 MHz/V and the crossover comes within about twice the filter's zero (1.3 MHz there). The pump dominates the jitter estimate because its noise flows for the reset pulse of each reference period (3% of it at tt). `doc/phase_noise_tt.png` shows the phase noise by source at tt (estimate, CI run of commit db02bba, drawn by `scripts/plot_noise.tcl`).
 
-The model's comparison at tt has little room. Once the pump starts, the transistor oscillator runs 2-3 MHz below the frequency that its tuning curve gives at the same vctrl, while the model keeps the relation of the window before release (design notes, Model against the ten transistor cycles).
+The ten-cycle run starts its tank about 35 ns before release, and its band and tail codes arrive 1 ns after the operating point, so at a still vctrl its frequency falls by 0.6-3.3 MHz over the ten cycles. The model carries that drift, measured by a run of the core, bias, pump and filter under the same logic and stimulus. Without it the model read 19.7%, 10.3% and 3.0% (model/README.md, Model against the ten transistor cycles).
 
 The amplitude calibration's 3-sigma error, with the trip sigma above and the tail step of 2-5% of the amplitude, is expected to be 6.2-7.4% (estimate, design notes), against a design goal of 6% (pending row amplitude_offset_goal).
 

@@ -262,6 +262,9 @@ The model bench fits the loop at its corner in about 125 CPU s and estimates the
 - **Pump from its DC currents.** With the DC currents and the logic fit's PFD delays the model corrected too slowly, 46.6% at tt, 9.4% at ss and 12.5% at ff. The pump's switch gates trail the PFD's outputs by 130-170 ps with the up side slower, and PFD and pump pairs deliver 510-576 uA a ps with -15 to -21 ps of skew. The model's pump is now scaled and skewed to a pairs run of the transistor PFD and pump over the range the ten cycles cover.
 - **Replica branch on vctrl.** About 0.65 uA flows after each pulse, which is the pump's output capacitance following vctrl as it relaxes, and C2 already holds it. Modelling the replica branch made tt worse (51.3%).
 - **First pair read after the bridge.** The model's first pair was 1.5 ps off, from the bridge's 1 ps delay and up to one 1 ps step. fb is read at its own analog crossing, and the start phase is set along the filter's relaxation, which puts the first pair within 0.01 ps.
-- **Oscillator shift after release.** Once the pump starts, the transistor oscillator runs 1.9-3.1 MHz below the frequency that its tuning curve gives at the same vctrl, while the model keeps the relation of the window before release, so the model falls behind by about 1 ps a cycle at tt (19.7%). A scratch model run with the transistors' own shift added came to 6.2%, and a scratch tuning run with vctrl driven through a realistic impedance read 3.7 MHz lower and 2.5% more gain than with a stiff source.
+- **Oscillator drift in the ten-cycle run.** Once the pump started, the transistor oscillator ran 1.9-3.1 MHz below the frequency that its tuning curve gives at the same vctrl, so the model fell behind by about 1 ps a cycle at tt (19.7%). The ten-cycle run's logic outputs are low through the operating point, and the band and tail codes reach the pins only after the 1 ns power-on pulse. At a still vctrl the tank then falls by about 2.5 MHz over the ten cycles at tt (3.3 at ss, 0.6 at ff) on a time constant of about 45 ns, and the same block started with its codes set from the operating point does not drift. A run of the whole deck with cp_en tied low drifted 2.3 MHz with vctrl still to 0.1 mV. Step 4 now runs the core, bias, pump and filter under the same logic and stimulus with the pump idle, and the model's oscillator follows the measured drift: 8.1% at tt, 5.7% at ss and 3.6% at ff (3.0% before, because the model's fb already came late there).
+- **The hold switch is not the cause.** With the pump idle, opening the hold switch moves the tank by about -0.4 MHz at equal vctrl in band 8 (-0.2 MHz in band 9). It opens with div_rst, 4.8 ns before release and before the window that anchors the model, which holds most of it.
+- **Drift run cost.** With the release flop and PFD in the drift deck it took 102 CPU s, and a larger step saves little (6 ps: 70 s with 0.2 MHz of noise; 8 ps stops with "timestep too small"). With only the reference buffer and logic clock divider and a 4 ps step it takes 54-61 s.
+- **Pump-related remainder.** With the pump running, the tank at tt sits a further 0.7-1.7 MHz below the curve and the drift over the cycles, most right after each pump pulse. Block runs of the core on the IP's pump and filter with the transistors' pulse sequence reproduce only part of it, and the model leaves it out.
 - **Concurrent runs of one bench.** A second run of the same bench needs its own `--out`, and a script edited while a bench runs changes that run, because step 3 runs it as its own process.
 
