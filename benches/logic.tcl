@@ -37,28 +37,9 @@ set search_margin 0.5
 set max_step 2e-9
 set hold_ohms 1000
 
-proc say {message} {
-    puts stderr "logic: $message"
-    flush stderr
-}
-
-proc figure {name value {format %.4g}} {
-    puts "$name = [format $format $value]"
-    flush stdout
-}
-
 # Read the signoff environment
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists ::env($name)]} {
-        puts stderr "logic: $name is not set; run this bench through signoff"
-        exit 1
-    }
-}
-set run_dir $::env(SIGNOFF_DIR)
-set header $::env(SIGNOFF_HEADER)
-set netlist $::env(SIGNOFF_NETLIST)
-set vdd $::env(SIGNOFF_VDD)
-file mkdir $run_dir
+source [file join $root scripts command_bench.tcl]
+lassign [bench_environment logic] run_dir header netlist vdd
 
 # Run one deck and return its CPU seconds
 set total_cpu 0.0

@@ -31,29 +31,10 @@ set whole [expr {[lsearch -exact $argv --whole] >= 0}]
 set settle_step 50e-12
 set locked_cycles 40
 
-proc say {message} {
-    puts stderr "loop: $message"
-    flush stderr
-}
-
-proc figure {name value {format %.4g}} {
-    puts "$name = [format $format $value]"
-    flush stdout
-}
-
 # Read the signoff environment
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
-    if {![info exists ::env($name)]} {
-        puts stderr "loop: $name is not set; run this bench through signoff"
-        exit 1
-    }
-}
-set run_dir $::env(SIGNOFF_DIR)
-set header $::env(SIGNOFF_HEADER)
-set netlist $::env(SIGNOFF_NETLIST)
-set vdd $::env(SIGNOFF_VDD)
+source [file join $root scripts command_bench.tcl]
+lassign [bench_environment loop SIGNOFF_CORNER] run_dir header netlist vdd
 set top_file [file join $root circuits coilclk.spice]
-file mkdir $run_dir
 
 # Load the kit's device models in every run folder
 proc write_spiceinit {directory} {

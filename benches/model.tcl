@@ -3,28 +3,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_fit.tcl]
 
-proc say {message} {
-    puts stderr "model: $message"
-    flush stderr
-}
-
-proc figure {name value {format %.4g}} {
-    puts "$name = [format $format $value]"
-    flush stdout
-}
-
 # Read the signoff environment
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists ::env($name)]} {
-        puts stderr "model: $name is not set; run this bench through signoff"
-        exit 1
-    }
-}
-set run_dir $::env(SIGNOFF_DIR)
-set header $::env(SIGNOFF_HEADER)
-set netlist $::env(SIGNOFF_NETLIST)
-set vdd $::env(SIGNOFF_VDD)
-file mkdir $run_dir
+source [file join $root scripts command_bench.tcl]
+lassign [bench_environment model] run_dir header netlist vdd
 
 # Run the decks a step holds and return their CPU seconds
 proc run_decks {decks} {

@@ -57,6 +57,9 @@ proc cycle_average::value_at {times values t} {
     set t1 [lindex $times $high]
     set v0 [lindex $values $low]
     set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 

@@ -3,6 +3,9 @@
 if {![namespace exists logic_fit]} {
     source [file join [file dirname [file normalize [info script]]] logic_fit.tcl]
 }
+if {![namespace exists cycle_average]} {
+    source [file join [file dirname [file normalize [info script]]] cycle_average.tcl]
+}
 
 namespace eval model_noise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -253,31 +256,6 @@ proc model_noise::recovery_fit {crossings kicks skip guard low high} {
     return [dict create tau $tau steps $steps residual $residual]
 }
 
-# Linear interpolation in a sorted sample list
-proc model_noise::sample_at {times values time} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
-        error [format "time %.4g s lies outside the record" $time]
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 == $t0} {
-        return $v0
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-}
-
 # Tank voltages at evenly spaced phases of the last whole cycle before a time
 # The phase is counted from the rising zero crossing of tankp - tankn.
 proc model_noise::phase_points {times tank_p tank_n crossings before count} {
@@ -290,7 +268,7 @@ proc model_noise::phase_points {times tank_p tank_n crossings before count} {
     for {set j 0} {$j < $count} {incr j} {
         set time [expr {$start + $period * $j / double($count)}]
         lappend points [dict create theta [expr {2 * $pi * $j / double($count)}] time $time \
-            tank_p [sample_at $times $tank_p $time] tank_n [sample_at $times $tank_n $time]]
+            tank_p [cycle_average::value_at $times $tank_p $time] tank_n [cycle_average::value_at $times $tank_n $time]]
     }
     return $points
 }
@@ -502,17 +480,22 @@ proc model_noise::device_block {device} {
 proc model_noise::block_sums {devices} {
     set sums [dict create]
     dict for {device values} $devices {
-        set block [device_block $device]
-        if {![dict exists $sums $block]} {
-            dict set sums $block $values
-        } else {
-            set added {}
-            foreach a [dict get $sums $block] b $values {
-                lappend added [expr {$a + $b}]
-            }
-            dict set sums $block $added
-        }
+        set sums [add_spectrum $sums [device_block $device] $values]
     }
+    return $sums
+}
+
+# Add a spectrum to a dictionary entry, element by element
+proc model_noise::add_spectrum {sums key values} {
+    if {![dict exists $sums $key]} {
+        dict set sums $key $values
+        return $sums
+    }
+    set added {}
+    foreach a [dict get $sums $key] b $values {
+        lappend added [expr {$a + $b}]
+    }
+    dict set sums $key $added
     return $sums
 }
 
@@ -567,15 +550,7 @@ proc model_noise::oscillator_phase_noise {gammas offsets offset_devices carrier_
             }
             lappend values [expr {($mean * $mean + $harmonics) / (2 * $pi * [lindex $offsets $i]) ** 2}]
         }
-        if {![dict exists $result $block]} {
-            dict set result $block $values
-        } else {
-            set added {}
-            foreach a [dict get $result $block] b $values {
-                lappend added [expr {$a + $b}]
-            }
-            dict set result $block $added
-        }
+        set result [add_spectrum $result $block $values]
     }
     return $result
 }
@@ -896,7 +871,7 @@ proc model_noise::path_events {record blocks path start {least_swing 0.1}} {
 
         set voltages [dict create]
         foreach held [dict get $blocks $instance held] {
-            dict set voltages $held [sample_at $times [dict get $record [dict get $vectors $held]] $time]
+            dict set voltages $held [cycle_average::value_at $times [dict get $record [dict get $vectors $held]] $time]
         }
         lappend events [dict create instance $instance net $net direction $direction mode $mode \
             time $time slew $slew swing [expr {$high - $low}] voltages $voltages]
@@ -1117,37 +1092,7 @@ proc model_noise::own_cpu {} {
 
 # Run one deck in its folder and return its CPU seconds
 proc model_noise::run_deck {deck} {
-    set directory [file dirname $deck]
-    set name [file rootname [file tail $deck]]
-    set log [file join $directory $name.log]
-    set times [file join $directory $name.cpu]
-    logic_fit::write_spiceinit $directory
-    file delete $log $times
-    say "running $name"
-    set here [pwd]
-    cd $directory
-    set status [catch {exec /usr/bin/time -f "%U %S" -o $times ngspice -b $deck >& $log} message]
-    cd $here
-    if {![file exists $log]} {
-        error "$name: ngspice wrote no log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {$status} {
-        error "$name: ngspice failed ($message), see $log"
-    }
-    logic_fit::check_log $name $log $text
-    set channel [open $times r]
-    set fields [read $channel]
-    close $channel
-    if {[llength $fields] < 2 || ![string is double -strict [lindex $fields 0]] ||
-        ![string is double -strict [lindex $fields 1]]} {
-        error "$name: unreadable CPU time '$fields'"
-    }
-    set cpu [expr {[lindex $fields 0] + [lindex $fields 1]}]
-    say [format "%s took %.1f CPU s" $name $cpu]
-    return $cpu
+    return [logic_fit::finish_deck [logic_fit::start_deck $deck]]
 }
 
 # Check the loop dictionary
@@ -1563,16 +1508,12 @@ proc model_noise::measure {run_dir header netlist vdd loop} {
 
 # Sum of named blocks' spectra, each missing block an error
 proc model_noise::add_blocks {sums names length} {
-    set total [lrepeat $length 0.0]
+    set total [dict create total [lrepeat $length 0.0]]
     foreach name $names {
         if {![dict exists $sums $name]} {
             error "no noise from block $name"
         }
-        set added {}
-        foreach a $total b [dict get $sums $name] {
-            lappend added [expr {$a + $b}]
-        }
-        set total $added
+        set total [add_spectrum $total total [dict get $sums $name]]
     }
-    return $total
+    return [dict get $total total]
 }
