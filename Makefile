@@ -10,7 +10,7 @@ LOGIC_SOURCES := $(wildcard logic/*.sv)
 VA_SOURCES := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA_SOURCES))
 
-.PHONY: all deps build logic models test loop vco amplitude amplitude-mean offset signoff plots clean
+.PHONY: all deps build logic models test loop vco model amplitude amplitude-mean offset signoff plots clean
 
 all: build
 
@@ -55,6 +55,10 @@ loop: deps build
 
 vco: deps build
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)
+
+# Block fits, phase margin and jitter estimate
+model: deps build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # One calibration on transistors in band 9
 amplitude: deps build
