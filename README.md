@@ -14,7 +14,7 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 04e63a1 (clean clone, empty HOME, 8 cores, 51 minutes of wall time). Later commits change the logic's automatic sequence, which no transistor bench runs (the manual and preset sequences that they use are unchanged cycle for cycle in Icarus), and add the logic benches and a block bench outside CI. The CI run of commit e1f054d (clean clone, empty HOME, 8 cores, 31.6 minutes of wall time) gave the same figures for every transistor bench, apart from CPU times, which follow the machine's load, and so did the CI run of commit db02bba (clean clone, empty HOME, 8 cores, 38 minutes of wall time beside other simulations), which adds the model bench and the model's comparison with the ten transistor cycles. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Phase margin and random jitter come from the model, fitted at each corner to the model bench's own schematic runs of the blocks. Random jitter and phase noise are estimates from the impulse sensitivity function and small-signal device noise (model/README.md, Loop equations), with the reference taken as noiseless.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 04e63a1 (clean clone, empty HOME, 8 cores, 51 minutes of wall time). Later commits change the logic's automatic sequence, which no transistor bench runs (the manual and preset sequences that they use are unchanged cycle for cycle in Icarus), and add the logic benches and a block bench outside CI. The CI run of commit e1f054d (clean clone, empty HOME, 8 cores, 31.6 minutes of wall time) gave the same figures for every transistor bench, apart from CPU times, which follow the machine's load, and so did the CI runs of commits db02bba and 684a0e1 (clean clones, empty HOME, 8 cores, 38 and 33 minutes of wall time beside other simulations), which add the model bench and the model's comparison with the ten transistor cycles. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Phase margin and random jitter come from the model, fitted at each corner to the model bench's own schematic runs of the blocks. Random jitter and phase noise are estimates from the impulse sensitivity function and small-signal device noise (model/README.md, Loop equations), with the reference taken as noiseless.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
@@ -34,10 +34,11 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | PFD and pump dead zone, charge gain near lock | 0 ps, 0.64 fC/ps | 0 ps, 0.55 fC/ps | 0 ps, 0.92 fC/ps | | model bench, CI run of commit db02bba |
 | Random jitter, 10 kHz-100 MHz at 6.4 GHz (estimate), largest sources | 0.180 ps (pump 52%, feedback path 26%) | 0.250 ps (pump 51%, feedback path 31%) | 0.132 ps (pump 49%, feedback path 22%) | 1.5 ps (stretch 1.1 ps) | model, estimate, CI run of commit db02bba |
 | Phase noise at 1 MHz (estimate), free-running oscillator and locked | -112.2, -115.3 dBc/Hz | -111.6, -111.9 dBc/Hz | -112.7, -118.3 dBc/Hz | | model, estimate, CI run of commit db02bba |
-| Model against the ten transistor cycles, largest difference as a share of the first pair's error | 8.1% of 62.2 ps (pair 12) | 5.7% of 94.4 ps (pair 4) | 3.6% of 167.2 ps (pair 5) | 20% | loop, step 4 (model against the whole transistor deck), runs of commit 3a269b6 at each corner |
+| Model against the ten transistor cycles, largest difference as a share of the first pair's error | 8.1% of 62.2 ps (pair 12) | 5.7% of 94.4 ps (pair 4) | 3.6% of 167.2 ps (pair 5) | 20% | loop, step 4 (model against the whole transistor deck), CI run of commit 684a0e1 |
 | Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.2 mW | 9.6 mW | 13.8 mW | 40 mW at tt | loop, ten-cycle run |
-| Loop bench CPU time (ten-cycle run) | 812 s (401 s) | 808 s (370 s) | 801 s (391 s) | 30 min a run | loop |
-| Whole transistor loop from preset codes, first pair 150.2 ps apart | locked in 33.8 ns, 17.7 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 59 judged cycles (locked error 18.3 ps), 11.6 mW, vctrl ripple 22.5 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit e1f054d, outside CI, exit 0, 1549 CPU s for 596 simulated ns (the same figures as from commit 04e63a1) |
+| Loop bench CPU time (ten-cycle run, model step) | 485 s (201 s, 72 s) | 482 s (191 s, 65 s) | 499 s (205 s, 74 s) | 8.5 min a corner (plan's CPU table) | loop, CI run of commit 684a0e1 |
+| Model bench CPU time (fits, jitter estimate) | 201 s (122 s, 79 s) | 200 s (122 s, 79 s) | 209 s (129 s, 80 s) | 6 min a corner (plan's CPU table) | model, CI run of commit 684a0e1 |
+| Whole transistor loop from preset codes, first pair 150.2 ps apart | locked in 33.8 ns, 17.7 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 59 judged cycles (locked error 18.3 ps), 11.6 mW, vctrl ripple 22.5 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit 684a0e1, outside CI, exit 0, 1511 CPU s for 596 simulated ns (the same figures as from commits 04e63a1 and e1f054d) |
 | Tank amplitude after calibration at code 11 (0.793 V), 16 bands: worst, and mean signed error | +3.2% (band 2), mean +0.98% | -2.4% (band 6), mean -0.48% | -3.7% (band 14), mean -0.86% | 12% | amplitude, with `make amplitude-mean` |
 | Same, worst of six mismatch samples in bands 0 and 15 | +7.3% (band 0) | | | 12% | amplitude, mismatch samples at tt |
 | Lowest target (0.5 V), bands 0 and 15 | +1.6%, +3.7% | -0.6%, -0.7% | +3.1%, +2.0% | 12% | amplitude |

@@ -60,6 +60,8 @@ The CI run of commit 04e63a1 on 8 cores took 51 minutes of wall time (3080 s, wi
 
 The CI run of commit e1f054d on 8 cores took 31.6 minutes of wall time (1893 s, with a `make loop` on the same machine for its first 30 minutes), 186 CPU minutes over the benches: amplitude 8054 s over 72 runs, loop 1305 s, pfd 688 s, amp_enable 511 s, vco 472 s, logic 121 s and logic_reset 1 s, and the faults check, which rebuilds the logic with the planted slip and reruns the logic bench, took 203 s of wall time. The figures of every transistor bench were the same as in the run of commit 04e63a1.
 
+The CI run of commit 684a0e1 on 8 cores took 33 minutes of wall time (1983 s, with a `make loop` on the same machine for its first 30 minutes), 193 CPU minutes over the benches: amplitude 7849 s over 72 runs, loop 1466 s (482-499 s a corner, with the model's step at 65-74 s), pfd 642 s, model 610 s (200-209 s a corner, of which the jitter estimate 79-80 s), amp_enable 488 s, vco 430 s, logic 116 s and logic_reset 1 s. The faults check, which now also reruns the model bench at every corner with the filter resistor at half its length, took 216 s of wall time. The transistor benches gave the same figures as before. `make loop` from a fresh clone of that commit gave the same figures in 1511 CPU s.
+
 This machine is slower than the one the plan's table was measured on: the same 16 amplitude runs at tt took 2786 CPU s here at commit ea03a99, about 2.9 minutes a run against the table's measured 2.0. At 04e63a1 they took 3152 s, so the amplitude bench is about 13% more expensive, not a third less, for the reasons under Where the amplitude bench's time goes (pending row amplitude_run_cost). The loop bench's ten-cycle run took 370-401 CPU s against 539-593 s for the old deck (pending row loop_cycles_cost), and the loop bench 801-812 s a corner against 908-983 s before. The pfd bench rose from under a minute to about 7 minutes a corner with the pump as its load (pending row pfd_bench_cost).
 
 ### First whole-loop runs
