@@ -148,7 +148,7 @@ The amplitude bench (bench `amplitude` of signoff/coilclk.toml) runs one calibra
 - **Reading depended on band and amplitude.** With the peak-only detector (CI run of commit 681a367) the calibrated amplitude at code 11 ran from 6.3% high in band 1 to 5.9% low in band 15 at tt, and to 9.2% low at ss in band 15. At the lowest target (0.5 V) in band 0 it was 14.9% high at tt, 10.6% at ss and 17.7% at ff, while bands 14 and 15 read within 2%. The cause was the tank's common mode (Amplitude detection). With the peak and valley detector and the reference raised by 3%, every band at code 11 calibrates within -3.1% to +1.1% at tt, -6.1% to -2.7% at ss and -4.4% to +2.0% at ff, and the lowest target within -5.3% to +3.2% (amplitude bench, schematic, before the CI run of the commit that landed the detector). Part of the spread is the tail step itself, 2-5% of the amplitude, since the calibration keeps the lowest code that reads above the trip.
 - **Mismatch moved the trip by about 5%.** With the peak-only detector and the old comparator, six fixed-seed mismatch samples at tt read from -2.5% to +12.7% in band 0 and from -9.3% to +5.2% in band 15, about 5% sigma of amplitude. Probing them showed the comparator's kick as the cause (Amplitude detection). With the preamplifier the same row reads -2.0% to +6.4% in band 0 and -6.8% to +3.8% in band 15. The draws differ from those of the first run, because the netlist changed.
 - **Band switch terminals unsettled.** The bench writes the band 3 ns before calibration starts, so the terminals of cleared band bits start near vss and self-bias over hundreds of ns, during which the off switches conduct at the valleys and load the tank. With the terminals of band 0 started at 0.3 V or 0.5 V (scratch runs), the full-scale amplitude is 1.68 V at tt and 1.38 V at ss against 1.34 V and 1.19 V in the bench, while the amplitude at codes 22 and below moves by under 1%. The calibrated result barely depends on it, but the swing at full scale does. The sequencer now waits 1 us after every band change (Band switch settling at the calibrated code).
-- **Full-scale swing.** The amplitude bench first started the terminals of cleared band bits near vss, so the off switches loaded the tank while they self-biased and hid most of the full-scale swing (1.34 V instead of 1.68 V in band 0 at tt). The bench now starts those terminals at their settled level by initial condition (0.34 V at ss, 0.39 V at tt and 0.43 V at ff, extrapolated from 160 ns runs at full scale in band 0 and good to about 30 mV), and the post script reads the largest voltage across the gate oxide and from drain to source of the cross-coupled pair, the varactor and the off band switches, during calibration and after it, and the time a calibration spends with any of them above 1.65 V. The kit's process specification (SG13G2 Process Specification, Section 2.1, NMOS) allows a gate-source voltage of 1.65 V at 125 C and gives a drain-source breakdown of at least 2.0 V. With the full-scale tail held for the whole 40 ns wait, band 0 at ff spent 14.4 ns above 1.65 V, with the pair at 1.94 V from drain to source (4.6 ns at tt and none at ss, amplitude bench before the logic change below, uncommitted runs). The logic now holds the tail at its previous code through the first two cycles of the wait and applies full scale only for the last two (20 ns), and at ff the worst band then spends 8.4 ns above 1.65 V. The project's row amplitude_overstress_time holds this to 50 ns a calibration at every corner. After calibration every device stays below 0.89 V at tt and 0.84 V at ff. Outside calibration the band search still runs the tail at full scale for five count windows of 520 logic cycles, about 26 us a start, so the exposure of a start is set by the search, not by the calibration, until the search moves to the reset tail code. The varactor reads 1.38 V at ff in the bench, where vctrl is held at vref; at 0.35 V on vctrl it reaches about 1.67 V.
+- **Full-scale swing.** The amplitude bench first started the terminals of cleared band bits near vss, so the off switches loaded the tank while they self-biased and hid most of the full-scale swing (1.34 V instead of 1.68 V in band 0 at tt). The bench now starts those terminals at their settled level by initial condition (0.34 V at ss, 0.39 V at tt and 0.43 V at ff, extrapolated from 160 ns runs at full scale in band 0 and good to about 30 mV), and the post script reads the largest voltage across the gate oxide and from drain to source of the cross-coupled pair, the varactor and the off band switches, during calibration and after it, and the time a calibration spends with any of them above 1.65 V. The kit's process specification (SG13G2 Process Specification, Section 2.1, NMOS) allows a gate-source voltage of 1.65 V at 125 C and gives a drain-source breakdown of at least 2.0 V. With the full-scale tail held for the whole 40 ns wait, band 0 at ff spent 14.4 ns above 1.65 V, with the pair at 1.94 V from drain to source (4.6 ns at tt and none at ss, amplitude bench before the logic change below, uncommitted runs). The logic now holds the tail at its previous code through the first two cycles of the wait and applies full scale only for the last two (20 ns), and at ff the worst band then spends 8.4 ns above 1.65 V. The project's row amplitude_overstress_time holds this to 50 ns a calibration at every corner. After calibration every device stays below 0.89 V at tt and 0.84 V at ff. Outside calibration the tail never runs at full scale. The band search counts at the code that the first calibration, in the reset band, ended on, so the exposure of a start is that of its calibrations, two or three of them, each with full scale for the last two cycles of its wait. The varactor reads 1.38 V at ff in the bench, where vctrl is held at vref; at 0.35 V on vctrl it reaches about 1.67 V.
 - **Final code judged right after a coarse fall.** The fine pass took code c + 1 as final when c read low, but c + 1 could have read high only just after a fall of eight codes, while the detector still read about 1.9% high (ss band 1 ended at code 23, 6.1% low, CI run of commit ea03a99). The logic now steps back up to c + 1 after the low reading and judges it once more, which the detector follows fast because the tail rises by one code. A high reading keeps c + 1 and a low one takes c + 2. This costs one logic cycle a calibration. At ss the 16 bands then calibrated between -3.8% and -1.8% (mean -2.9%) against -6.1% to -2.7% before (amplitude bench, uncommitted runs on the logic of commit a363b98). benches/logic/calibration_tb.sv holds the cases, with three planted copies.
 - **A one-code fall also reads slightly high.** In bands 2, 4 and 10 at ss a code read high after a one-code fall and low after a one-code rise, so the re-judgement took the code above. That code can be one that was never judged, one above the last coarse code. It is within one step of the trip.
 - **Tank overshoot after the rise to full scale.** The tank rises 5-10% above its settled full-scale level for about 2 ns after the tail steps to full scale (ss band 0: 1.215 V peak, 1.148 V at the first decision), and the overstress time counts it.
