@@ -38,7 +38,7 @@ module coilclk_ctrl #(
     localparam int COUNT_WINDOW   = 512;
     localparam int AMP_SETTLE     = 4;
     localparam int AMP_FULL_SCALE = 2;
-    localparam int LOCK_CYCLES    = 32;
+    localparam int LOCK_CYCLES    = 128;
     localparam int UNLOCK_CYCLES  = 4;
 
     // Codes and count limits
@@ -64,6 +64,7 @@ module coilclk_ctrl #(
     localparam logic [3:0] ADDR_TAIL   = 4'h5;
     localparam logic [3:0] ADDR_ACTIVE = 4'h6;
     localparam logic [3:0] ADDR_COUNT  = 4'h7;
+    localparam logic [3:0] ADDR_USED   = 4'h8;
 
     typedef enum logic [2:0] {
         S_WAIT    = 3'd0,
@@ -71,7 +72,8 @@ module coilclk_ctrl #(
         S_CAL     = 3'd2,
         S_RECOUNT = 3'd3,
         S_RELEASE = 3'd4,
-        S_RUN     = 3'd5
+        S_RUN     = 3'd5,
+        S_RANGE   = 3'd6
     } state_t;
 
     typedef enum logic [2:0] {
@@ -156,6 +158,10 @@ module coilclk_ctrl #(
     end
 
     // Count window
+    // Windows follow each other with no gap while the loop runs, so the edges of two counts in
+    // a row add up. A locked loop whose fb_div2 edge sits on the sampling edge can read 511 or
+    // 513 on jitter alone, but never twice the same way, because that would take a phase move
+    // of a whole edge.
     logic        window_start;
     logic        window_busy;
     logic        window_done;
@@ -164,6 +170,7 @@ module coilclk_ctrl #(
     logic [10:0] window_base;
     logic [10:0] window_count;
     logic        window_free_run;
+    logic        run_window;
 
     always_ff @(posedge clk_logic or negedge reset_n) begin
         if (!reset_n) begin
@@ -184,7 +191,11 @@ module coilclk_ctrl #(
                 if (window_timer == 10'(COUNT_SETTLE + COUNT_WINDOW - 1)) begin
                     window_count <= fb_count - window_base;
                     window_done  <= 1'b1;
-                    window_busy  <= 1'b0;
+                    if (window_free_run && run_window) begin
+                        window_base  <= fb_count;
+                        window_timer <= 10'(COUNT_SETTLE);
+                    end else
+                        window_busy  <= 1'b0;
                 end
             end
         end
@@ -331,8 +342,13 @@ module coilclk_ctrl #(
     logic       band_wait;
     logic [3:0] search_resolved;
     logic [3:0] search_other;
-    logic       run_window;
     logic       count_lost;
+    logic [1:0] run_offset;
+    logic [9:0] unlocked_timer;
+    logic       count_drift;
+    logic       lock_overdue;
+    logic       new_search;
+    logic       enter_range;
 
     // A preset loop runs uncalibrated, so its amplitude target waits, and its tail code is
     // applied while running without a new release.
@@ -344,6 +360,15 @@ module coilclk_ctrl #(
     // moves a 512-cycle count by at most one edge, so only a loop that slips cycles reads more
     // than LOCK_TOLERANCE off.
     assign count_lost = window_done && run_window && (count_distance > 11'(LOCK_TOLERANCE));
+
+    // Search again in automatic mode
+    // A loop a little beyond its band's reach slips cycles with counts one or two edges off, all
+    // the same way. One that slips faster than about 0.05% never stays inside the lock window for
+    // LOCK_CYCLES, and a slower one stays outside it for more than a window at each slip.
+    assign count_drift  = window_done && run_window
+                          && ((too_fast && run_offset[1]) || (too_slow && run_offset[0]));
+    assign lock_overdue = !locked && (unlocked_timer == 10'(COUNT_WINDOW - 1));
+    assign new_search   = (count_lost || count_drift || lock_overdue) && !manual;
 
     always_comb begin
         search_resolved = band_up ? band : (band & ~(4'b0001 << search_bit));
@@ -364,6 +389,7 @@ module coilclk_ctrl #(
         enter_recount = 1'b0;
         enter_release = 1'b0;
         enter_preset  = 1'b0;
+        enter_range   = 1'b0;
         sequence_end  = 1'b0;
         cal_band      = band;
         cal_after     = NEXT_RELEASE;
@@ -419,25 +445,27 @@ module coilclk_ctrl #(
                     end
                 end
                 // A move is calibrated once more and released without a second recount, so
-                // the sequence ends even with the reference midway between two bands.
+                // the sequence ends even with the reference midway between two bands. A count
+                // still off past band 0 or 15 stops the sequence, so that a reference outside
+                // every band does not search for ever.
                 S_RECOUNT: begin
                     if (window_result) begin
-                        if (count_distance > 11'(BAND_HALF_STEP) && band_up && band != 4'd15) begin
+                        if (count_distance <= 11'(BAND_HALF_STEP))
+                            sequence_end = 1'b1;
+                        else if (band_up && band != 4'd15) begin
                             enter_cal = 1'b1;
                             cal_band  = band + 4'd1;
-                        end else if (count_distance > 11'(BAND_HALF_STEP) && !band_up && band != 4'd0) begin
+                        end else if (!band_up && band != 4'd0) begin
                             enter_cal = 1'b1;
                             cal_band  = band - 4'd1;
                         end else
-                            sequence_end = 1'b1;
+                            enter_range = 1'b1;
                     end
                 end
-                // A count off by more than LOCK_TOLERANCE means that the loop cannot reach the
-                // reference in this band, so the automatic mode searches again without the bias
-                // wait. A loss through win_bad alone is left to the loop, and manual and preset
+                // The automatic mode searches again without the bias wait. Manual and preset
                 // loops never restart on their own.
                 S_RUN: begin
-                    if (count_lost && !manual) begin
+                    if (new_search) begin
                         enter_cal = 1'b1;
                         cal_band  = BAND_RESET;
                         cal_after = NEXT_SEARCH;
@@ -588,6 +616,14 @@ module coilclk_ctrl #(
             end else if (enter_release) begin
                 state   <= S_RELEASE;
                 div_rst <= 1'b1;
+            end else if (enter_range) begin
+                state    <= S_RANGE;
+                tail     <= TAIL_RESET;
+                hold     <= 1'b1;
+                cp_en    <= 1'b0;
+                det_en   <= 1'b0;
+                cal_done <= 1'b0;
+                cal_fail <= 1'b0;
             end else begin
                 case (state)
                     // Run the oscillator at the register codes while waiting, so that a preset
@@ -667,6 +703,13 @@ module coilclk_ctrl #(
                             tail <= tail_reg;
                     end
 
+                    // Start again from the wait, which is already over, so that the sequence
+                    // takes the mode and codes just written
+                    S_RANGE: begin
+                        if (reg_write)
+                            state <= S_WAIT;
+                    end
+
                     default: ;
                 endcase
             end
@@ -676,23 +719,36 @@ module coilclk_ctrl #(
     assign window_free_run = (state == S_RUN) && band_settled;
 
     // Lock detection
-    logic [4:0] clean_count;
-    logic [1:0] bad_count;
+    // Lock is declared only from win_bad. A count confirms nothing before 5.1-5.3 us after
+    // release, which would hold every start unlocked for a whole window.
+    logic [$clog2(LOCK_CYCLES) - 1:0] clean_count;
+    logic [1:0]                       bad_count;
 
     always_ff @(posedge clk_logic or negedge reset_n) begin
         if (!reset_n) begin
-            locked      <= 1'b0;
-            clean_count <= '0;
-            bad_count   <= '0;
-            run_window  <= 1'b0;
+            locked         <= 1'b0;
+            clean_count    <= '0;
+            bad_count      <= '0;
+            run_window     <= 1'b0;
+            run_offset     <= 2'b00;
+            unlocked_timer <= '0;
         end else if (state != S_RUN) begin
-            locked      <= 1'b0;
-            clean_count <= '0;
-            bad_count   <= '0;
-            run_window  <= 1'b0;
+            locked         <= 1'b0;
+            clean_count    <= '0;
+            bad_count      <= '0;
+            run_window     <= 1'b0;
+            run_offset     <= 2'b00;
+            unlocked_timer <= '0;
         end else begin
             if (window_free_run && !window_busy)
                 run_window <= 1'b1;
+            if (window_done && run_window)
+                run_offset <= {too_fast, too_slow};
+
+            if (locked)
+                unlocked_timer <= '0;
+            else if (!lock_overdue)
+                unlocked_timer <= unlocked_timer + 1'b1;
 
             if (count_lost) begin
                 locked      <= 1'b0;
@@ -705,10 +761,10 @@ module coilclk_ctrl #(
                     bad_count <= bad_count + 2'd1;
             end else begin
                 bad_count <= '0;
-                if (clean_count == 5'(LOCK_CYCLES - 1))
+                if (clean_count == $bits(clean_count)'(LOCK_CYCLES - 1))
                     locked <= 1'b1;
                 else
-                    clean_count <= clean_count + 5'd1;
+                    clean_count <= clean_count + 1'b1;
             end
         end
     end
@@ -731,10 +787,11 @@ module coilclk_ctrl #(
             ADDR_BAND:   reg_rdata = {4'd0, band_reg};
             ADDR_AMP:    reg_rdata = {4'd0, amp_reg};
             ADDR_PUMP:   reg_rdata = {2'd0, out_sel, 2'd0, icp_sel};
-            ADDR_STATUS: reg_rdata = {1'b0, state, pending, cal_fail, cal_done, locked};
-            ADDR_TAIL:   reg_rdata = {2'd0, tail};
+            ADDR_STATUS: reg_rdata = {state == S_RANGE, state, pending, cal_fail, cal_done, locked};
+            ADDR_TAIL:   reg_rdata = {2'd0, tail_reg};
             ADDR_ACTIVE: reg_rdata = {amp_code, band};
             ADDR_COUNT:  reg_rdata = count_reading;
+            ADDR_USED:   reg_rdata = {2'd0, tail};
             default:     reg_rdata = 8'd0;
         endcase
     end

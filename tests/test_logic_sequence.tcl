@@ -29,12 +29,12 @@ set planted {
     "\\1\n                            cal_after = NEXT_RECOUNT;"
     no_search_after_loss
     {a lost count never starts a new search.}
-    {if \(count_lost && !manual\) begin}
-    "if (1'b0) begin"
+    {assign new_search   = \(count_lost \|\| }
+    "assign new_search   = ("
     manual_search_after_loss
     {a manual loop searches again after a lost count.}
-    {if \(count_lost && !manual\) begin}
-    "if (count_lost) begin"
+    {lock_overdue\) && !manual;}
+    "lock_overdue);"
     first_window_ignored
     {the first window after release does not count.}
     {run_window <= 1'b1;}

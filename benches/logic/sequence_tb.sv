@@ -77,6 +77,8 @@ module sequence_tb;
     // slips with win_bad set.
     int  released_cycles = 0;
     bit  extra_win_bad = 1'b0;
+    // Holds win_bad clear, so that only a count can start a new search
+    bit  clean_win_bad = 1'b0;
 
     function automatic bit running();
         running = (hold === 1'b0) && (cp_en === 1'b1) && (div_rst === 1'b0);
@@ -103,7 +105,8 @@ module sequence_tb;
 
     always @(posedge clk_logic) begin
         released_cycles <= running() ? released_cycles + 1 : 0;
-        win_bad <= !running() || !reachable() || (released_cycles < SETTLE_CYCLES) || extra_win_bad;
+        win_bad <= !clean_win_bad
+                   && (!running() || !reachable() || (released_cycles < SETTLE_CYCLES) || extra_win_bad);
     end
 
     always #5.0 clk_logic = ~clk_logic;
@@ -325,17 +328,19 @@ module sequence_tb;
                        " cal 8=40 search at 40: 8 4 6 5 6 cal 5/100=10 recount cal 6/100=40 run 6/40",
                        6, 40, 3, 1);
 
-        // The first window after release counts
+        // The first window after release counts, with win_bad clear so that the loop locks
         for (int i = 0; i < 16; i++)
             trip_code[i] = 24;
         restart(8'b0000_0000);
         wait_state(S_RUN, 8000);
+        clean_win_bad = 1'b1;
         position = 10.3;
         clear_record();
         begin
             longint released;
             released = cycle;
             wait_state(S_CAL, 2000);
+            clean_win_bad = 1'b0;
             $display("  search again %0d cycles after release", cycle - released);
             expect_true("first window after release counts",
                         state == S_CAL && cycle - released <= TRIAL_CYCLES + 4);
