@@ -308,15 +308,8 @@ module recovery_tb;
                     locked === 1'b1 && band == start_band + 1);
     endtask
 
-    initial begin
-        logic [7:0] data;
-        #12 rst_n = 1'b1;
-
-        // Lock after the cold start
-        wait_locked(8000);
-        expect_true("start: locked in band 5 at code 24", locked === 1'b1 && band == 5 && tail == 24);
-
-        // Lock after LOCK_CYCLES clean cycles
+    // Lock after LOCK_CYCLES clean cycles
+    task automatic check_lock_rule();
         $display("lock rule");
         $display("  locked %0d cycles after win_bad cleared, %0d after release",
                  lock_rise - clean_start, lock_rise - run_start);
@@ -343,8 +336,10 @@ module recovery_tb;
         wait_locked(400);
         expect_true($sformatf("lock: declared again %0d cycles after win_bad clears", LOCK_CYCLES + SYNC_CYCLES),
                     locked === 1'b1 && lock_rise - clean_start == LOCK_CYCLES + SYNC_CYCLES);
+    endtask
 
-        // New search after a whole count window without lock
+    // New search after a whole count window without lock
+    task automatic check_window_rule();
         $display("window rule");
         clear_record();
         force_bad = 1'b1;
@@ -389,8 +384,10 @@ module recovery_tb;
             $display("  unlocked for %0d cycles", lock_rise - lost);
         end
         expect_true("window: no search after losses shorter than the window", searches == 0 && locked === 1'b1);
+    endtask
 
-        // New search after two counts off the same way. win_bad is held clear, so the loop stays
+    // New search after two counts off the same way. win_bad is held clear, so the loop stays
+    task automatic check_count_rule();
         // locked and only the counts can start it.
         $display("count rule");
         for (int direction = 0; direction < 2; direction++) begin
@@ -408,7 +405,7 @@ module recovery_tb;
                         state != S_RUN && run_end - stepped <= 3 * COUNT_WINDOW && locked_at_run_end);
             force_clean = 1'b0;
             position = 5.3;
-            wait (locked === 1'b0);
+            repeat (2) @(posedge clk_logic);
             wait_locked(8000);
         end
 
@@ -439,14 +436,19 @@ module recovery_tb;
         align_fb(7.5);
         force_clean = 1'b0;
         repeat (COUNT_WINDOW) @(posedge clk_logic);
+    endtask
 
-        // Slips just beyond reach
+    // Slips just beyond reach
+    task automatic check_slips();
         $display("slip cases");
         check_slip("0.095% beyond reach", 0.00095, 1100);
         check_slip("0.25% beyond reach", 0.0025, 1100);
         check_slip("0.375% beyond reach", 0.00375, 1100);
+    endtask
 
-        // A reference outside every band stops with the loop held until a register write
+    // A reference outside every band stops with the loop held until a register write
+    task automatic check_out_of_range();
+        logic [7:0] data;
         $display("out of range");
         for (int direction = 0; direction < 2; direction++) begin
             int end_band;
@@ -487,8 +489,11 @@ module recovery_tb;
         read_register(4'h4, data);
         expect_true("range: a restart in range locks in band 5 with STATUS bit 7 clear",
                     locked === 1'b1 && band == 5 && data[7] === 1'b0);
+    endtask
 
-        // TAIL reads back what was written, address 8 the tail in use
+    // TAIL reads back what was written, address 8 the tail in use
+    task automatic check_tail_readback();
+        logic [7:0] data;
         $display("tail read-back");
         write_register(4'h5, 8'd45);
         read_register(4'h5, data);
@@ -499,6 +504,30 @@ module recovery_tb;
         write_register(4'h5, 8'd23);
         read_register(4'h5, data);
         expect_true($sformatf("tail: TAIL reads back 23 (read %0d)", data), data == 8'd23);
+    endtask
+
+    // Run every group, or the one named by +group=NAME
+    string group = "all";
+
+    initial begin
+        void'($value$plusargs("group=%s", group));
+        if (group != "all" && group != "lock" && group != "window" && group != "count"
+            && group != "slip" && group != "range" && group != "tail") begin
+            $display("  FAIL  no group named %s", group);
+            $display("recovery_failures = 1");
+            $finish;
+        end
+        #12 rst_n = 1'b1;
+
+        // Lock after the cold start
+        wait_locked(8000);
+        expect_true("start: locked in band 5 at code 24", locked === 1'b1 && band == 5 && tail == 24);
+        if (group == "all" || group == "lock") check_lock_rule();
+        if (group == "all" || group == "window") check_window_rule();
+        if (group == "all" || group == "count") check_count_rule();
+        if (group == "all" || group == "slip") check_slips();
+        if (group == "all" || group == "range") check_out_of_range();
+        if (group == "all" || group == "tail") check_tail_readback();
 
         $display("recovery_failures = %0d", failures);
         $finish;
