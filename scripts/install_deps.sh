@@ -17,7 +17,7 @@ fi
 python3 -c 'import numpy' 2>/dev/null || python3 -m pip install -q numpy
 
 # Report the tools that come with the machine
-for tool in ngspice iverilog vvp openvaf signoff; do
+for tool in ngspice iverilog vvp openvaf yosys verilator signoff; do
     command -v $tool >/dev/null 2>&1 || { echo "install_deps: $tool not found"; exit 1; }
 done
 echo "install_deps: done"

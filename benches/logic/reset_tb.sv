@@ -31,11 +31,19 @@ module reset_tb;
 
     localparam int OUTPUT_BITS = 34;
     localparam int TAIL_THRESHOLD = 37;
+    // About twice the longest run of the design as written
+    localparam realtime TIMEOUT = 250us;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown_mask = '0;
     bit     checking = 1'b0;
     longint cycle = 0;
+
+    // Every register of the design, listed from its netlist by scripts/logic_reset.tcl:
+    // REGISTER_COUNT, register_name() and the flags register_unknown[]
+    `include "reset_registers.svh"
+
+    bit [REGISTER_COUNT-1:0] unknown_registers = '0;
 
     assign outputs = {band, tail, icp_sel, hold, cp_en, det_en, amp_code, out_sel,
                       div_rst, ldo_en, reg_rdata, locked, cal_done, cal_fail};
@@ -98,7 +106,7 @@ module reset_tb;
         endcase
     endfunction
 
-    // Check every output shortly after each clock edge
+    // Check every output and register shortly after each clock edge
     task automatic sample_outputs();
         for (int i = 0; i < OUTPUT_BITS; i++) begin
             if ($isunknown(outputs[i]) && !unknown_mask[i]) begin
@@ -108,9 +116,23 @@ module reset_tb;
         end
     endtask
 
+    task automatic sample_registers();
+        if (!(|(register_unknown & ~unknown_registers)))
+            return;
+        for (int i = 0; i < REGISTER_COUNT; i++) begin
+            if (register_unknown[i] && !unknown_registers[i]) begin
+                unknown_registers[i] = 1'b1;
+                $display("  unknown register %s at %0t (cycle %0d)", register_name(i), $time, cycle);
+            end
+        end
+    endtask
+
     always @(clk_logic) begin
         #0.1;
-        if (checking) sample_outputs();
+        if (checking) begin
+            sample_outputs();
+            sample_registers();
+        end
     end
 
     task automatic write_register(input logic [3:0] address, input logic [7:0] data);
@@ -127,6 +149,26 @@ module reset_tb;
         for (int i = 0; i < OUTPUT_BITS; i++)
             if (unknown_mask[i]) count_unknown++;
     endfunction
+
+    function automatic int count_unknown_registers();
+        count_unknown_registers = 0;
+        for (int i = 0; i < REGISTER_COUNT; i++)
+            if (unknown_registers[i]) count_unknown_registers++;
+    endfunction
+
+    task automatic report();
+        $display("registers_checked = %0d", REGISTER_COUNT);
+        $display("unknown_outputs = %0d", count_unknown());
+        $display("unknown_registers = %0d", count_unknown_registers());
+    endtask
+
+    // Fail a run that hangs, for example at a wait that a register left unknown never ends
+    initial begin
+        #(TIMEOUT);
+        $display("reset_timeout at %0t (cycle %0d)", $time, cycle);
+        report();
+        $finish;
+    end
 
     initial begin
         $timeformat(-9, 1, " ns", 0);
@@ -172,7 +214,7 @@ module reset_tb;
         $display("reset released at %0t", $time);
         repeat (200) @(posedge clk_logic);
 
-        $display("unknown_outputs = %0d", count_unknown());
+        report();
         $finish;
     end
 endmodule
