@@ -365,3 +365,38 @@ After the loop locked in CI at every corner and the calibration worked on transi
      - ``make loop`` exited 1 after the loop had locked, because the whole-loop configuration held model_agreement, which no run prints yet, and it printed nothing while it ran.
      - The whole-loop configuration holds the locked corners and only the rows the run measures, a test holds them to their originals, and the make target follows the bench's log, so each deck shows with its CPU seconds as it runs.
      - tests/test_whole_loop_config.tcl. ``make loop`` from a fresh clone, recorded in the README.
+
+Review of the logic and model landings
+--------------------------------------
+
+After the logic bench and the model bench landed, the logic, the model and their benches were read by reviewers with no part in them, who worked cases by arithmetic and with short runs of the model and of the logic in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - B4
+     - serious
+     - A loop a little beyond its band's reach never searched again. A count had to be more than 2 edges off in 512 logic cycles (0.39-0.59%), and a loss through win_bad alone was left to the loop. Locked at 200 MHz in band 8 and then given 205.0 MHz (band 8 reaches 204.63), the model slipped 21 cycles in 60 us with vctrl at the rail and locked rising 22 times. In Icarus, 0.25% and 0.375% beyond reach stayed in S_RUN for 208 us, and a later reading found that a slip of 0.095% (counts of 511 and 512, 0.56 us of every 5.26 us inside the lock window) escaped the first proposed fix.
+     - Lock is declared after 128 clean logic cycles (1.28 us). In automatic mode a new search starts after a whole count window (512 logic cycles) in a row without lock while the loop runs, or after two counts in a row off the same way by any amount. The count windows of a running loop follow each other with no gap, so jitter at the sampling edge can't make two counts off the same way (design notes, Lock and recovery rules).
+     - benches/logic/recovery_tb.sv in Icarus (tests/test_logic_recovery.tcl): lock after 128 clean cycles and not after 127, a new search 512 cycles after lock is lost or after a release that never locks, none after shorter losses, a new search on two counts above and on two below, none on one count off or on two off opposite ways or on jitter at the sampling edge for 40 windows, and 0.095%, 0.25% and 0.375% beyond reach each searching again and locking in the next band. Six planted patches, each caught by its rule's checks. Logic bench case drift (the reference stepped after lock to just beyond the band's reach), rows ``logic_bench`` and ``logic_cases``.
+   * - B5
+     - serious
+     - A reference outside every band made the automatic mode search, calibrate and release every 43 us for ever, resetting the divider chain and stepping the tail to full scale twice each time, while STATUS read calibrated and not locked.
+     - A search that ends in band 0 or 15 with the recount more than half a step off stops in a state of its own, with STATUS bit 7 set, the tail at its reset code, det_en low, hold high and cp_en low. Any register write starts the sequence again.
+     - recovery_tb: references 2.5 bands beyond band 15 and below band 0 stop after one search with bit 7 set and stay stopped for 10000 cycles, a write starts one more search, and a restart in range locks with bit 7 clear. Five planted patches, each caught. Logic bench case out of range, rows ``logic_bench`` and ``logic_cases``.
+   * - B8
+     - moderate
+     - The reset test saw only the outputs. With the reset of cal_phase, search_bit, window_busy or wait_timer removed it read no unknown output, because Icarus takes the else branch of an unknown condition, and a copy without the reset of state hung at a wait with no timeout.
+     - scripts/logic_reset.tcl lists every register from the Yosys netlist on each run, and the testbench checks each one for unknowns as well as the outputs. The testbench fails after 250 us.
+     - Row ``logic_reset_registers`` (bench ``logic_reset``). tests/test_logic_reset.tcl compares the register list with Verilator's reading of the source and runs eleven planted copies (tests/faults/reset), with the reset of cal_phase, search_bit, window_busy, wait_timer, state, tail, unlocked_timer, run_offset, clean_count or fb_binary removed, or a register added without one. Each is caught, state and fb_binary by the timeout.
+   * - B9
+     - minor
+     - The TAIL register read back the tail in use, not the preset written, so a read-modify-write stored the calibrated code.
+     - TAIL reads back the value written, and address 8 reads the tail in use.
+     - recovery_tb with two planted patches (TAIL reading the tail in use, address 8 reading the register).

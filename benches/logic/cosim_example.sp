@@ -56,7 +56,7 @@ aout [band3_d band2_d band1_d band0_d tail5_d tail4_d tail3_d tail2_d tail1_d ta
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 .control
-tran 1n 800n 0 50p
+tran 1n 1800n 0 50p
 
 * Edges of the sequence
 let half = vdd_level/2
@@ -67,8 +67,8 @@ meas tran div_rst_fall when v(div_rst)=half fall=1 td=det_fall
 meas tran hold_fall when v(hold)=half fall=1
 meas tran cp_en_rise when v(cp_en)=half rise=1
 meas tran lock_rise when v(locked)=half rise=1
-meas tran tail_final find v(code) at=780n
-meas tran tail_read find v(read) at=780n
+meas tran tail_final find v(code) at=1780n
+meas tran tail_read find v(read) at=1780n
 let calibration_ns = (det_fall - det_rise)*1e9
 let div_rst_pulse_ns = (div_rst_fall - div_rst_rise)*1e9
 let release_delay_ns = (hold_fall - div_rst_fall)*1e9
@@ -114,7 +114,7 @@ if abs(tran1.tail_final - 37) gt 0.1
 end
 if abs(tran1.tail_read - tran1.tail_final) gt 0.1
   let failures = failures + 1
-  echo "FAIL TAIL register read"
+  echo "FAIL tail in use read at address 8"
 end
 if coarse ne 4
   let failures = failures + 1

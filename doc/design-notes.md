@@ -24,7 +24,7 @@ These notes keep each design failure met while building coilclk, with its cause 
 | Preset release | none | CTRL bit 2 with the manual bit releases at the band and tail registers without calibration | The loop benches start from preset codes, as the specification's lock rows ask. A user can also set the codes by hand. |
 | Logic bench oscillator | a quadrature state at the VCO frequency over 32 | the nominal divided phase from a ramp of the time since release, and a bounded quadrature state turning at the offset from it | A state turning at the divided frequency was accurate only at steps of about 100 ps, about five times the cost (Logic bench, State turning at the divided frequency). |
 | Band search amplitude | search at full-scale tail, calibration after it | calibration in the reset band first, search at the code it found, calibration in the chosen band | The oscillator runs 2.6-2.8% faster at the calibrated amplitude than at full scale, about 2.5 band steps, so a search at full scale picks the wrong band. |
-| After a lost count | not stated | in automatic mode a running count off by more than two edges drops locked and starts the sequence again from the reset-band calibration, without the bias wait | A loop railed in a band that can't reach the reference never locks, and without a new search it would stay there. A loss through win_bad alone is left to the loop, and manual and preset loops never restart on their own. |
+| Count windows of a running loop | not stated | back to back, each 512 logic cycles, the end of one the start of the next | Two counts in a row off the same way start a new search, and with no gap between windows a locked loop can't read them on jitter alone (Lock and recovery rules). |
 
 ## Whole-loop simulation cost
 
@@ -198,6 +198,29 @@ With the CML divider running free the release is quantised to a div2 period (312
 - **Icarus limits.** Icarus rejects a conditional between two enum constants in a nonblocking assignment without an explicit cast, so the logic uses if and else. It also does not run `always @*` at time zero, so a real value computed there stayed 0.0 in a testbench and a delay divided by it hung vvp with no output.
 
 - **Band switch settling at the calibrated code.** The block bench band_settle (benches/blocks/band_settle.sp, `signoff sim benches/blocks.toml band_settle --corner tt_1v20_27C`, schematic, 370 CPU s) starts band 0 at tail code 23 with every switch terminal at vss, where the set bits held them. The tank runs at 7.1214 GHz and 0.9293 V after 100 ns, 7.1165 GHz and 0.9482 V after 500 ns, and 7.1164 GHz and 0.9522 V after 950 ns. After the logic's 1 us wait the frequency has settled to about 0.001% and the amplitude still rises by about 0.1% in 100 ns, well inside one count (0.2%) and one tail step (5%). The terminal of the largest bit is still rising at 0.11 V after 950 ns, far below the 0.39 V at which the amplitude bench starts it at tt (taken from full-scale runs). With the terminals lower, the off switches load the tank more at its valleys, so the bench's full-scale swing and overstress time read high, not low, and the calibrated amplitude moved by under 1% with the start level in earlier runs (Band switch terminals unsettled).
+
+## Lock and recovery rules
+
+Lock is declared after 128 logic cycles in a row without win_bad and lost after four in a row with it, or on a 512-cycle count more than two edges off. In automatic mode the sequence starts again from the calibration in band 8, without the bias wait, on any of three events while the loop runs: a count more than two edges off, a whole count window (512 logic cycles in a row) without lock, or two counts in a row off the same way. A search that ends in band 0 or 15 with the recount still more than half a step off stops, with the tail at its reset code (23), det_en low, hold high and cp_en low, until a register write. benches/logic/recovery_tb.sv checks each rule in Icarus, and tests/test_logic_recovery.tcl runs it on the design and on 13 planted patches in tests/faults/recovery, each caught by the checks of its own rule.
+
+- **Two counts off the same way.** A count is off when it reads anything but 512, both above or both below, so one edge is enough. A loop 0.25% beyond its band's reach counts 513 and 514 and starts a new search 883-1252 cycles after the reference step in recovery_tb, while still locked, depending on where in a window the step falls. A loop 0.095% beyond reach counts 511 and 512, which this rule can't see, and is caught by the window rule 575-576 cycles after the step, because it stays inside the lock window for only 56 cycles of every 526 and is never locked again.
+- **Jitter at the sampling edge.** fb /2 is not reset, so after each release its rising edge lands either near a clk_logic rising edge, apart by the difference of the two dividers' paths, or half a cycle from it. Near it, the synchroniser can sample the Gray counter just before or just after a step, and a count reads 511, 512 or 513 at random. With the nine-cycle gap that the windows of a running loop used to leave between them, and each sample falling either way with equal odds, 513 then 513 would come about once in 16 pairs (by arithmetic) and restart a locked loop. The windows of a running loop now follow each other with no gap, so the errors of two counts add up to the phase moved over both, and two counts the same way would need a whole edge (10 ns) of movement. recovery_tb scatters the fb_div2 edges 20 ps either side of the sampling edge for 40 windows, and a copy with the old gap starts a search there.
+- **Lock declared on a count.** Confirming lock with a count would hold locked low until the first count ends, 5.1-5.3 us after release, so the window rule would restart every start. Lock comes from win_bad alone, about 1.5 us after release in recovery_tb (130 cycles after win_bad clears, two of them in the synchroniser).
+- **0.095% slip with 32 clean cycles.** With lock declared after 32 clean cycles the slip of 0.095% locked for a few cycles in every 526 and was unlocked for about 498 cycles at a time, under the window, so neither rule caught it. A copy with 32 cycles (tests/faults/recovery/lock_cycles_32.patch) locks twice on the way and does not search within 1100 cycles.
+- **Out-of-range stop and restart.** The stop is its own sequencer state (6), which STATUS bit 7 shows. Any register write leaves it for the wait, which is already over, so the sequence starts again in the mode and with the codes just written, and a reference that is still out of range stops again after one search. A reference 2.5 bands beyond band 15 or below band 0 stops after one search and stays stopped for 10000 cycles with no calibration or release.
+- **Shifts lost in the test's oscillator.** The testbench's fb_div2 model cleared its one-off delay after each wait, so a delay set during the wait was lost and the count tests saw no shifted count. The delay is now taken before the wait. A scatter computed from an unsigned $urandom wrapped below zero and stalled fb_div2, so it is cast to int first.
+- **Stale locked between cases.** A case that waited for lock right after a new search read the locked flag of the same edge and went on in the middle of the search. It now waits two edges first.
+- **First window test overtaken.** Once the window rule came in, a loop railed in the wrong band was caught at 512 cycles whether or not the first count was judged, so the planted copy that ignores the first window passed sequence_tb. That case now holds win_bad clear, so that only the count can start the search, which it does 522 cycles after release.
+
+### Reset test
+
+The reset test (benches/logic/reset_tb.sv, run by scripts/logic_reset.tcl as the bench logic_reset) checks every output and every register for unknowns after the first clock edge of reset. Icarus takes the else branch of an unknown condition, so a register left out of reset can leave every output known, as cal_phase, search_bit, window_busy and wait_timer did. The script lists the registers from the Yosys netlist (read_slang, proc, the Q wires of every flop and latch) on every run, so a new register is checked without an edit, and a memory fails the run. tests/test_logic_reset.tcl compares that list with the names that Verilator's syntax tree shows written by a nonblocking assignment (49 of each). The testbench fails after 250 us, about 2.4 times its run.
+
+- **A state register without reset hangs.** With state unknown the sequencer never leaves its wait, and the testbench waited for det_en for ever. The global timeout now ends the run, which the script turns into a failure that names the unknown registers.
+- **Per-register checks were slow.** Checking 49 registers through a case function at every clock edge took the run from 3.4 to 12.5 CPU s. Each register now has a flag computed by a continuous assignment (the XOR reduction compared with x), and the testbench looks at them only when a flag is set.
+- **fb_binary without reset.** The fb domain's counter unknown makes the counts unknown, and the run times out, naming fb_binary and the registers that follow it.
+
+Every planted copy in tests/faults/reset is caught: cal_phase, search_bit, window_busy, wait_timer, tail, unlocked_timer, run_offset and clean_count by the count of unknown registers with the register named, state and fb_binary by the timeout with the register named, and a register added without a reset (lost_windows) by name.
 
 ## Logic bench
 
