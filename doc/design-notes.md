@@ -201,12 +201,12 @@ With the CML divider running free the release is quantised to a div2 period (312
 
 ## Lock and recovery rules
 
-Lock is declared after 128 logic cycles in a row without win_bad and lost after four in a row with it, or on a 512-cycle count more than two edges off. In automatic mode the sequence starts again from the calibration in band 8, without the bias wait, on any of three events while the loop runs: a count more than two edges off, a whole count window (512 logic cycles in a row) without lock, or two counts in a row off the same way. A search that ends in band 0 or 15 with the recount still more than half a step off stops, with the tail at its reset code (23), det_en low, hold high and cp_en low, until a register write. benches/logic/recovery_tb.sv checks each rule in Icarus, and tests/test_logic_recovery.tcl runs it on the design and on 13 planted patches in tests/faults/recovery, each caught by the checks of its own rule.
+Lock is declared after 128 logic cycles in a row without win_bad and lost after four in a row with it, or on a 512-cycle count more than two edges off. In automatic mode the sequence starts again from the calibration in band 8, without the bias wait, on any of three events while the loop runs: a count more than two edges off, a whole count window (512 logic cycles in a row) without lock, or two counts in a row off the same way. A search that ends in band 0 or 15 with the recount still more than half a step off stops, with the tail at its reset code (23), det_en low, hold high and cp_en low, until a register write. benches/logic/recovery_tb.sv checks each rule in Icarus, and tests/test_logic_recovery.tcl runs it on the design and on 13 planted patches in tests/faults/recovery, each caught by the checks of its own rule. With these rules the logic bench (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C`, model, commit 86903ed, 289.8 CPU s) failed no check in its eight cases. Its loops locked 1.19-1.32 us after release, case 7 started its new search 337 logic cycles after the reference step, and the loop relocked 1.34 us after the phase step, with no new search.
 
 - **Two counts off the same way.** A count is off when it reads anything but 512, both above or both below, so one edge is enough. A loop 0.25% beyond its band's reach counts 513 and 514 and starts a new search 883-1252 cycles after the reference step in recovery_tb, while still locked, depending on where in a window the step falls. A loop 0.095% beyond reach counts 511 and 512, which this rule can't see, and is caught by the window rule 575-576 cycles after the step, because it stays inside the lock window for only 56 cycles of every 526 and is never locked again.
 - **Jitter at the sampling edge.** fb /2 is not reset, so after each release its rising edge lands either near a clk_logic rising edge, apart by the difference of the two dividers' paths, or half a cycle from it. Near it, the synchroniser can sample the Gray counter just before or just after a step, and a count reads 511, 512 or 513 at random. With the nine-cycle gap that the windows of a running loop used to leave between them, and each sample falling either way with equal odds, 513 then 513 would come about once in 16 pairs (by arithmetic) and restart a locked loop. The windows of a running loop now follow each other with no gap, so the errors of two counts add up to the phase moved over both, and two counts the same way would need a whole edge (10 ns) of movement. recovery_tb scatters the fb_div2 edges 20 ps either side of the sampling edge for 40 windows, and a copy with the old gap starts a search there.
 - **Lock declared on a count.** Confirming lock with a count would hold locked low until the first count ends, 5.1-5.3 us after release, so the window rule would restart every start. Lock comes from win_bad alone, about 1.5 us after release in recovery_tb (130 cycles after win_bad clears, two of them in the synchroniser).
-- **0.095% slip with 32 clean cycles.** With lock declared after 32 clean cycles the slip of 0.095% locked for a few cycles in every 526 and was unlocked for about 498 cycles at a time, under the window, so neither rule caught it. A copy with 32 cycles (tests/faults/recovery/lock_cycles_32.patch) locks twice on the way and does not search within 1100 cycles.
+- **0.095% slip with 32 clean cycles.** With lock declared after 32 clean cycles the slip of 0.095% locks for about 28 cycles in every 526 and is unlocked for about 498 cycles at a time (by arithmetic), under the window, so neither rule caught it. A copy with 32 cycles (tests/faults/recovery/lock_cycles_32.patch) locks twice on the way and does not search within 1100 cycles.
 - **Out-of-range stop and restart.** The stop is its own sequencer state (6), which STATUS bit 7 shows. Any register write leaves it for the wait, which is already over, so the sequence starts again in the mode and with the codes just written, and a reference that is still out of range stops again after one search. A reference 2.5 bands beyond band 15 or below band 0 stops after one search and stays stopped for 10000 cycles with no calibration or release.
 - **Shifts lost in the test's oscillator.** The testbench's fb_div2 model cleared its one-off delay after each wait, so a delay set during the wait was lost and the count tests saw no shifted count. The delay is now taken before the wait. A scatter computed from an unsigned $urandom wrapped below zero and stalled fb_div2, so it is cast to int first.
 - **Stale locked between cases.** A case that waited for lock right after a new search read the locked flag of the same edge and went on in the middle of the search. It now waits two edges first.
