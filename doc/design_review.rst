@@ -45,7 +45,7 @@ First review
    * - R6
      - serious
      - Lock from count windows takes 2.56 us, and a loop slipping one band off still reads locked.
-     - Lock from a phase window on the PFD (win_bad, 32 clean logic cycles). lock_time_ns is measured on the phase-error waveform.
+     - Lock from a phase window on the PFD (win_bad, 128 clean logic cycles since review finding B4, 32 before). lock_time_ns is measured on the phase-error waveform.
      - pfd bench (win_bad early and late). Loop bench (lock_time_ns from the edges of ref and fb). Logic bench case 7: a reference step from 195 to 205 MHz drops locked and the loop relocks in another band after a new search, and a 2 ns phase step drops it through win_bad and the loop relocks with no new search.
    * - R7
      - serious
@@ -109,7 +109,7 @@ Second reading
      - serious
      - At the fast corner in band 15 with a 0.5 V target, code 0 may still be above the target. The plan then set cal_fail with the tail at full scale, driving the tank far above its range.
      - The logic stays at code 0 with cal_fail set, and the fixed tail leg is 1.3 mA.
-     - Logic co-simulation example. Amplitude bench at 0.5 V and 0.9 V: ``coilclk:spec:amplitude_accuracy``.
+     - Logic bench case 5 (an amplitude that never trips by code 0 ends with cal_fail and the tail at 0). Amplitude bench at 0.5 V and 0.9 V: ``coilclk:spec:amplitude_accuracy``.
 
 Review of the first transistor cuts
 -----------------------------------
