@@ -20,6 +20,8 @@ set bias_wait 6400
 set band_wait 100
 set band_half_step 3
 set reset_release 4e-9
+set reset_tail 23
+set status_address 4
 
 # Check limits
 # A loss of lock by count is seen at the end of the window running at the loss, so the new search
@@ -27,9 +29,22 @@ set reset_release 4e-9
 # few logic cycles of the write pulse.
 set research_cycles 1200
 set response_cycles 8
+# A new lock is watched for two count windows, long enough for either new-search rule to act on a
+# loop that still slips. A sequence takes about 3700 logic cycles from its first calibration, so a
+# reference outside every band must stop it within 4000, and it is then watched for as long as a
+# running loop takes to start a new search.
+set lock_watch 1024
+set stop_cycles 4000
+set stop_watch 1200
 set tail_slack 1
 set count_margin 0.2
 set search_margin 0.5
+
+# Drift cases: the reference beyond the reach of the band locked at the nominal reference, by
+# 0.18% (205.0 MHz at the first fits) and by 0.095%, which slips a cycle about every 5 us
+set drift_beyond 0.0018
+set slip_beyond 0.00095
+set outside_margin 0.02
 
 # Model settings
 # The hold resistor is a few times the hold switch's on resistance, so that with 2 ns steps the
@@ -133,7 +148,8 @@ set common [concat [logic_bench::model_substitutions $fit $vdd $nominal $max_ste
 # Records every case writes
 set signals {ref_d fb_d clk_d chain_rst_d band3_d band2_d band1_d band0_d tail5_d tail4_d tail3_d
              tail2_d tail1_d tail0_d amp3_d amp2_d amp1_d amp0_d hold_d cp_en_d det_en_d div_rst_d
-             cmp_d win_bad_d locked_d cal_done_d cal_fail_d write_d}
+             cmp_d win_bad_d locked_d cal_done_d cal_fail_d write_d
+             rdata7_d rdata6_d rdata5_d rdata4_d rdata3_d rdata2_d rdata1_d rdata0_d}
 set record [list "eprvcd [join $signals { }] > logic.vcd" \
     "linearize v(vctrl) v(filter_zero) v(frequency) v(amplitude)" \
     "wrdata analog.txt v(vctrl) v(filter_zero) v(frequency) v(amplitude)"]
@@ -156,10 +172,26 @@ foreach widen {0 10e6 20e6} {
     set middle_choice [logic_bench::recount_reference $fit $search_tail $reset_amp_code $vpreset \
         [expr {$references_low - $widen}] [expr {$references_high + $widen}] $reference_grid \
         $band_half_step $count_margin $search_margin]
+    if {$widen == 0} {
+        set range_choice $middle_choice
+    }
     if {[llength $middle_choice] && [lindex $middle_choice end]} {
         break
     }
 }
+
+# Reach of the band that the nominal reference locks in, at its calibrated tail
+set drift_band [logic_bench::sequence_band $fit $search_tail $reset_amp_code $vpreset $nominal $band_half_step]
+set drift_tail [logic_bench::lowest_tail $fit $drift_band $reset_amp_code 1.0]
+set drift_reach [expr {[logic_bench::frequency $fit $drift_band [dict get $fit inv_f2 vmax] \
+    [logic_bench::amplitude $fit $drift_band $drift_tail]] / 32.0}]
+set drift_reference [expr {$drift_reach * (1 + $drift_beyond)}]
+set slip_reference [expr {$drift_reach * (1 + $slip_beyond)}]
+
+# References outside every band, beyond band 0's highest and band 15's lowest frequency
+lassign [logic_bench::bank_span $fit $reset_amp_code] bank_low bank_high
+set outside_high [expr {$bank_high * (1 + $outside_margin)}]
+set outside_low [expr {$bank_low * (1 - $outside_margin)}]
 
 # Amplitude scales for the failed calibrations
 set full_scale {}
@@ -213,7 +245,23 @@ set cases [list \
         steps [list {until locked} {mark locked} {until after 0.5e-6} {reference 205e6} {mark step} \
                    {until unlocked} {until locked} {mark relocked} {until after 0.5e-6} \
                    [list reference $phase_step_reference] {mark phase} [list until after $phase_step_time] {reference 205e6} {mark phase_end} \
-                   {until unlocked} {until locked} {mark phase_relocked} {until after 0.5e-6}]]]
+                   {until unlocked} {until locked} {mark phase_relocked} {until after 0.5e-6}]] \
+    [dict create name case8 label "drift 0.18% beyond the band's reach" vvp $vvp_short reference $nominal scale 1.0 \
+        limit [logic_bench::cycles_time 11000 $nominal] \
+        steps [list {until locked} {mark locked} {until cycles 100} [list reference $drift_reference] {mark step} \
+                   {until held} {until released} {until locked} {mark relocked} [list until cycles $lock_watch]]] \
+    [dict create name case8_slow label "drift 0.095% beyond the band's reach" vvp $vvp_short reference $nominal scale 1.0 \
+        limit [logic_bench::cycles_time 11000 $nominal] \
+        steps [list {until locked} {mark locked} {until cycles 100} [list reference $slip_reference] {mark step} \
+                   {until held} {until released} {until locked} {mark relocked} [list until cycles $lock_watch]]] \
+    [dict create name case9 label "references outside every band" vvp $vvp_short reference $outside_high scale 1.0 \
+        limit [expr {[logic_bench::cycles_time [expr {$stop_cycles + $stop_watch + 200}] $outside_high] \
+                     + [logic_bench::cycles_time [expr {$stop_cycles + $stop_watch + 200}] $outside_low]}] \
+        steps [list {until calibrating} {mark start} [list until cycles $stop_cycles] [list read $status_address] {mark stop} \
+                   [list until cycles $stop_watch] [list read $status_address] {mark watched} \
+                   [list reference $outside_low] {write 0 2} {mark restart} [list until cycles $stop_cycles] \
+                   [list read $status_address] {mark stop_low} [list until cycles $stop_watch] [list read $status_address] \
+                   {mark watched_low}]]]
 
 figure search_tail $search_tail %d
 if {[llength $edge_choice]} {
@@ -232,6 +280,18 @@ if {[llength $middle_choice]} {
     figure case4_model_moved_counts $middle_moved_counts %.2f
     figure case4_model_move_certain $middle_certain %d
 }
+if {[llength $range_choice]} {
+    lassign $range_choice range_reference range_kept range_moved range_counts
+    figure range_move_reference_mhz [expr {$range_reference / 1e6}] %.4f
+    figure range_move_counts $range_counts %.2f
+    figure range_move_certain [lindex $range_choice end] %d
+}
+figure case8_model_band $drift_band %d
+figure case8_reach_mhz [expr {$drift_reach / 1e6}] %.4f
+figure case8_reference_mhz [expr {$drift_reference / 1e6}] %.4f
+figure case8_slow_reference_mhz [expr {$slip_reference / 1e6}] %.4f
+figure case9_high_reference_mhz [expr {$outside_high / 1e6}] %.3f
+figure case9_low_reference_mhz [expr {$outside_low / 1e6}] %.3f
 
 set failures 0
 set cases_run 0
@@ -402,6 +462,40 @@ foreach case $cases {
             if {![catch {logic_bench::phase_step_size [dict get $summary ref_edges] $phase [dict get $log mark_phase_end]} size]} {
                 figure ${name}_phase_step_ns [expr {[lindex $size 0] * 1e9}] %.3f
             }
+        }
+        case8 - case8_slow {
+            if {![dict exists $log mark_step]} {
+                dict set log mark_step $stop
+            }
+            set step [dict get $log mark_step]
+            set new_reference [expr {$name eq "case8" ? $drift_reference : $slip_reference}]
+            set before [dict merge $context [dict create reference $nominal]]
+            judge "$name at 200 MHz" [logic_bench::sequence_checks $summary $reset_release $step $reset_band $count_window]
+            set figures [judge "$name at 200 MHz" [logic_bench::end_checks $summary $rows $fit $reset_release $step $before]]
+            set band [expr {[dict exists $figures band] ? [dict get $figures band] : ""}]
+            judge $name [list [list [logic_bench::verdict start_band [expr {$band eq $drift_band}] \
+                "the loop locks in band $band at 200 MHz, not in band $drift_band, whose reach sets the step"]] {}]
+            set drift [judge "$name step" [logic_bench::drift_checks $summary $step $stop $research_cycles 1]]
+            case_figures $name $drift {band_before band_after research_start_cycles relock_after_step_us}
+            set after [dict merge $context [dict create reference $new_reference]]
+            case_figures $name [judge "$name new search" [logic_bench::sequence_checks $summary $step $stop $reset_band $count_window]]
+            set figures [judge "$name new lock" [logic_bench::end_checks $summary $rows $fit $step $stop $after]]
+            case_figures $name $figures {tail lock_after_release_us model_vctrl_v vctrl_v}
+            if {[dict exists $drift relock_time]} {
+                case_figures $name [judge "$name new lock" \
+                    [logic_bench::lock_hold_checks $summary [dict get $drift relock_time] $stop $lock_watch]]
+            }
+        }
+        case9 {
+            foreach mark {start stop watched restart stop_low watched_low} {
+                if {![dict exists $log mark_$mark]} {
+                    dict set log mark_$mark $stop
+                }
+            }
+            case_figures ${name}_high [judge "$name above band 0" [logic_bench::out_of_range_checks $summary \
+                [dict get $log mark_start] [dict get $log mark_stop] [dict get $log mark_watched] 0 $reset_tail $stop_watch]]
+            case_figures ${name}_low [judge "$name below band 15" [logic_bench::out_of_range_checks $summary \
+                [dict get $log mark_restart] [dict get $log mark_stop_low] [dict get $log mark_watched_low] 15 $reset_tail $stop_watch]]
         }
     }
 }

@@ -2,7 +2,7 @@
 
 namespace eval logic_bench {
     variable bits {band {band3 band2 band1 band0} tail {tail5 tail4 tail3 tail2 tail1 tail0}
-                   amp_code {amp3 amp2 amp1 amp0}}
+                   amp_code {amp3 amp2 amp1 amp0} rdata {rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0}}
 }
 
 # Linear interpolation in a table, held at its ends
@@ -296,15 +296,19 @@ proc logic_bench::edges {changes {direction rise}} {
 
 # Control script of a case
 # steps is a list of commands run in order, each stopping the transient or changing a source:
-#   until time T | until after D | until locked | until unlocked | until released | until calibrating | until calibrated
-#   write ADDRESS DATA | reference FREQUENCY | mark NAME
+#   until time T | until after D | until cycles N | until locked | until unlocked | until held
+#   until released | until calibrating | until calibrated
+#   write ADDRESS DATA | read ADDRESS | reference FREQUENCY | mark NAME
 # Every stop is bounded by limit (s), and a case that passes it records the step it waited on.
-# A write toggles the request, which the bench turns into one write pulse, and the script
-# then waits four logic cycles so that the address and data hold through it.
+# until cycles counts logic cycles at the reference of the moment. A write toggles the request,
+# which the bench turns into one write pulse, and the script then waits four logic cycles so that
+# the address and data hold through it. A read sets the address and waits four logic cycles, so a
+# mark after it times reg_rdata.
 proc logic_bench::control_script {steps limit frequency nominal vdd max_step record} {
     set conditions {
         locked {v(locked) > @HALF@}
         unlocked {v(locked) < @HALF@}
+        held {v(hold) > @HALF@}
         released {v(hold) < @HALF@}
         calibrating {v(det_en) > @HALF@}
         calibrated {v(det_en) < @HALF@}
@@ -327,6 +331,12 @@ proc logic_bench::control_script {steps limit frequency nominal vdd max_step rec
                     }
                     after {
                         lappend stop "let target = now + [format %.6e $value]" {stop when time > $&target}
+                    }
+                    cycles {
+                        if {![string is integer -strict $value] || $value <= 0} {
+                            error "step $index: '$value' is not a positive number of cycles"
+                        }
+                        lappend stop "let target = now + [format %.6e [expr {2.0 * $value / $frequency}]]" {stop when time > $&target}
                     }
                     default {
                         if {![dict exists $conditions $kind]} {
@@ -368,6 +378,23 @@ proc logic_bench::control_script {steps limit frequency nominal vdd max_step rec
                 lappend lines "  alter vrequest dc = [expr {$request * $vdd}]" \
                     "  echo \"write_[format %02d $index] = \$&now\"" \
                     "  delete all" {  stop when time > $&limit} \
+                    "  let target = now + [format %.6e [expr {8.0 / $frequency}]]" \
+                    {  stop when time > $&target} "  resume" \
+                    "  let now = time\[length(time) - 1\]" "end"
+            }
+            read {
+                set address [lindex $arguments 0]
+                if {[llength $arguments] != 1 || ![string is integer -strict $address] || $address < 0 || $address > 15} {
+                    error "step $index: read '$arguments' is not an address 0-15"
+                }
+                if {!$started} {
+                    error "step $index: a read must follow a stop"
+                }
+                lappend lines "if timed_out = 0"
+                for {set bit 3} {$bit >= 0} {incr bit -1} {
+                    lappend lines "  alter vaddr$bit dc = [expr {(($address >> $bit) & 1) * $vdd}]"
+                }
+                lappend lines "  delete all" {  stop when time > $&limit} \
                     "  let target = now + [format %.6e [expr {8.0 / $frequency}]]" \
                     {  stop when time > $&target} "  resume" \
                     "  let now = time\[length(time) - 1\]" "end"
@@ -1053,6 +1080,191 @@ proc logic_bench::phase_step_checks {summary step to} {
     return [list $results [dict create relock_after_phase_step_us [expr {($lock - $step) * 1e6}]]]
 }
 
+# Cycle slips of fb against the reference over an interval
+# The fb edge nearest the first reference edge is paired with it and each later fb edge with the
+# next reference edge, so a slip shows as a phase error that has moved by half a period or more.
+# Reference edges within a period of the interval's end are left out, because their fb edge may
+# come after the record ends. Returns the slips, the largest movement of the phase error and the
+# first phase error, both in s, and the number of reference edges compared.
+proc logic_bench::cycle_slips {ref fb from to} {
+    set all [between $ref $from $to]
+    if {[llength $all] < 3} {
+        error [format "fewer than three reference edges between %.3f and %.3f us" [expr {$from * 1e6}] [expr {$to * 1e6}]]
+    }
+    set period [expr {([lindex $all end] - [lindex $all 0]) / ([llength $all] - 1)}]
+    set refs [between $all $from [expr {$to - $period}]]
+    set first [lindex $refs 0]
+    set start ""
+    set index 0
+    foreach edge $fb {
+        if {$start eq "" || abs($edge - $first) < abs([lindex $fb $start] - $first)} {
+            set start $index
+        }
+        incr index
+    }
+    if {$start eq "" || abs([lindex $fb $start] - $first) > 0.5 * $period} {
+        error [format "no fb edge within half a period of the reference edge at %.3f us" [expr {$first * 1e6}]]
+    }
+    set offset [expr {[lindex $fb $start] - $first}]
+    set largest 0.0
+    set index $start
+    foreach edge $refs {
+        # fb edges that end early have missed at least one cycle
+        if {$index >= [llength $fb]} {
+            set largest [expr {max($largest, $period)}]
+            break
+        }
+        set largest [expr {max($largest, abs([lindex $fb $index] - $edge - $offset))}]
+        incr index
+    }
+    return [list [expr {int(floor($largest / $period + 0.5))}] $largest $offset [llength $refs]]
+}
+
+# A reference stepped beyond the reach of the locked band: a new search starts within wait logic
+# cycles of the step, and the loop locks again in a band on the reference's side, where a higher
+# band is slower
+proc logic_bench::drift_checks {summary step to wait up} {
+    set results {}
+    set clk [dict get $summary clk_edges]
+    set band_before [value_at [dict get $summary band] $step]
+    set figures [dict create band_before $band_before]
+    set hold [first_after [dict get $summary holds] $step]
+    if {$hold eq "" || $hold > $to} {
+        lappend results [verdict research_start 0 \
+            "no new search in the [llength [between $clk $step $to]] logic cycles after the step"]
+        return [list $results $figures]
+    }
+    set cycles [llength [between $clk $step $hold]]
+    dict set figures research_start_cycles $cycles
+    lappend results [verdict research_start [expr {$cycles <= $wait}] \
+        "the new search starts $cycles logic cycles after the step, within $wait expected"]
+    set release [first_after [dict get $summary releases] $hold]
+    set lock [expr {$release eq "" ? "" : [first_after [dict get $summary lock_rises] $release]}]
+    if {$lock eq "" || $lock > $to} {
+        lappend results [verdict relocked 0 "the loop never locks again after the new search"]
+        return [list $results $figures]
+    }
+    lappend results [verdict relocked 1 ""]
+    set band_after [value_after [dict get $summary band] $lock]
+    dict set figures band_after $band_after
+    dict set figures relock_after_step_us [expr {($lock - $step) * 1e6}]
+    dict set figures relock_time $lock
+    set side [expr {$up ? "lower" : "higher"}]
+    if {![string is integer -strict $band_before] || ![string is integer -strict $band_after]} {
+        lappend results [verdict new_band 0 "band $band_before before the step or $band_after after the new lock unknown"]
+    } else {
+        set moved [expr {$up ? $band_after < $band_before : $band_after > $band_before}]
+        lappend results [verdict new_band $moved "the loop locks again in band $band_after after band $band_before, a $side band expected"]
+    }
+    return [list $results $figures]
+}
+
+# A new lock that holds: for at least cycles logic cycles locked stays high, no new sequence
+# starts and fb slips no cycle against the reference
+proc logic_bench::lock_hold_checks {summary from to cycles} {
+    set results {}
+    set watched [llength [between [dict get $summary clk_edges] $from $to]]
+    set figures [dict create watch_cycles $watched]
+    lappend results [verdict watch_length [expr {$watched >= $cycles}] \
+        "the new lock is watched for $watched logic cycles, $cycles expected"]
+    set falls [between [dict get $summary lock_falls] $from $to]
+    set message ""
+    if {[llength $falls]} {
+        set message [format "locked falls %d times after the new lock, first at %.3f us" [llength $falls] [expr {[lindex $falls 0] * 1e6}]]
+    }
+    lappend results [verdict lock_held [expr {![llength $falls]}] $message]
+    set holds [llength [between [dict get $summary holds] $from $to]]
+    set moves [expr {[llength [changes_between [dict get $summary band] $from $to]] / 2}]
+    set sweeps [llength [between [edges [dict get $summary records det_en_d] rise] $from $to]]
+    lappend results [verdict no_new_sequence [expr {!$holds && !$moves && !$sweeps}] \
+        "$holds holds, $moves band changes and $sweeps calibrations after the new lock"]
+    if {[catch {cycle_slips [dict get $summary ref_edges] [dict get $summary fb_edges] $from $to} slip]} {
+        lappend results [verdict no_slip 0 "the slips can't be read: $slip"]
+        return [list $results $figures]
+    }
+    lassign $slip slips largest offset compared
+    dict set figures slips $slips
+    dict set figures phase_movement_ps [expr {$largest * 1e12}]
+    lappend results [verdict no_slip [expr {$slips == 0}] \
+        [format "%d cycle slips after the new lock, the phase error moving %.0f ps over %d reference cycles" \
+            $slips [expr {$largest * 1e12}] $compared]]
+    return [list $results $figures]
+}
+
+# A reference outside every band: the search ends in an end band, and the sequence stops with
+# the out-of-range bit set in STATUS, the loop never released and nothing moving while it waits
+# from starts the sequence, and STATUS is read at stop and again at watched, at least cycles
+# logic cycles later. div_rst is low while the sequence counts, and a release is its pulse
+# followed by the fall of hold.
+proc logic_bench::out_of_range_checks {summary from stop watched band reset_tail cycles} {
+    set results {}
+    set clk [dict get $summary clk_edges]
+    set records [dict get $summary records]
+    set rises [edges [dict get $records det_en_d] rise]
+
+    # The search ran
+    set calibrations [llength [calibrations_between $summary $from $stop]]
+    set trials [expr {[llength [changes_between [dict get $summary band] $from $stop]] / 2}]
+    lappend results [verdict searched [expr {$calibrations >= 1 && $trials >= 3}] \
+        "$calibrations calibrations and $trials band changes before the stop"]
+
+    # No release at any time
+    set releases [llength [between [dict get $summary releases] $from $watched]]
+    set pulses [llength [between [dict get $summary div_rst_rises] $from $watched]]
+    set pump [llength [between [edges [dict get $records cp_en_d] rise] $from $watched]]
+    lappend results [verdict no_release [expr {!$releases && !$pulses && !$pump}] \
+        "$releases falls of hold, $pulses div_rst pulses and $pump rises of cp_en in [llength [between $clk $from $watched]] logic cycles"]
+
+    # Status read through the register port
+    foreach time [list $stop $watched] name {status_at_stop status_watched} {
+        set status [value_at [dict get $summary rdata] $time]
+        if {![string is integer -strict $status]} {
+            lappend results [verdict $name 0 [format "STATUS reads %s at %.3f us" $status [expr {$time * 1e6}]]]
+        } else {
+            lappend results [verdict $name [expr {($status & 0x81) == 0x80}] \
+                [format "STATUS reads 0x%02x at %.3f us, out of range (bit 7) without locked (bit 0) expected" $status [expr {$time * 1e6}]]]
+        }
+    }
+
+    # Nothing moves while it waits, and the codes are parked
+    set watch [llength [between $clk $stop $watched]]
+    set moves {}
+    foreach code {band tail amp_code} {
+        set count [expr {[llength [changes_between [dict get $summary $code] $stop $watched]] / 2}]
+        if {$count} {
+            lappend moves "$count $code changes"
+        }
+    }
+    set sweeps [llength [between $rises $stop $watched]]
+    if {$sweeps} {
+        lappend moves "$sweeps calibrations"
+    }
+    lappend results [verdict stopped [expr {$watch >= $cycles && ![llength $moves]}] \
+        "[join [concat $moves [list "$watch logic cycles watched of $cycles"]] {, }] after the stop"]
+    set final [value_at [dict get $summary band] $watched]
+    lappend results [verdict stop_band [expr {$final eq $band}] "the search stops in band $final, not in band $band"]
+    set parked {}
+    foreach {name signal expected} [list tail {} $reset_tail det_en det_en_d 0 hold hold_d 1 cp_en cp_en_d 0] {
+        set value [expr {$signal eq "" ? [value_at [dict get $summary $name] $watched] : [value_at [dict get $records $signal] $watched]}]
+        if {$value ne $expected} {
+            lappend parked "$name $value, not $expected"
+        }
+    }
+    lappend results [verdict parked [expr {![llength $parked]}] "at the end of the watch: [join $parked {, }]"]
+
+    # Time from the start to the last code change before the stop
+    set last $from
+    foreach code {band tail} {
+        foreach {time value} [changes_between [dict get $summary $code] $from $stop] {
+            set last [expr {max($last, $time)}]
+        }
+    }
+    foreach time [concat [between $rises $from $stop] [between [edges [dict get $records det_en_d] fall] $from $stop]] {
+        set last [expr {max($last, $time)}]
+    }
+    return [list $results [dict create stop_cycles [llength [between $clk $from $last]] calibrations $calibrations band $final]]
+}
+
 # Phase step of a reference from its edges, against the period before it
 proc logic_bench::phase_step_size {edges from to} {
     set before [between $edges [expr {$from - 40e-9}] $from]
@@ -1071,6 +1283,48 @@ proc logic_bench::phase_step_size {edges from to} {
 proc logic_bench::needed_vctrl {fit band amp_code frequency} {
     set tail [lowest_tail $fit $band $amp_code 1.0]
     return [vctrl_for $fit $band [amplitude $fit $band $tail] $frequency]
+}
+
+# Simulated time of a number of logic cycles at a reference
+proc logic_bench::cycles_time {cycles reference} {
+    return [expr {2.0 * $cycles / $reference}]
+}
+
+# Band that the automatic sequence ends in by the model: the search, then one move when the
+# recount at the chosen band's calibrated tail, with vctrl at vpreset, is more than half a step off
+proc logic_bench::sequence_band {fit search_tail amp_code vpreset reference half {window 512}} {
+    set band [dict get [emulate_search $fit $search_tail 1.0 $vpreset $reference $window] chosen]
+    set tail [lowest_tail $fit $band $amp_code 1.0]
+    set error [expr {round([window_count $fit $band $tail 1.0 $vpreset $reference $window]) - $window}]
+    if {$error > $half && $band < 15} {
+        incr band
+    } elseif {$error < -$half && $band > 0} {
+        incr band -1
+    }
+    return $band
+}
+
+# Lowest and highest reference that the bank reaches by the model: band 15 and band 0 over the
+# fitted control range, each at its calibrated tail
+proc logic_bench::bank_span {fit amp_code} {
+    set vmin [dict get $fit inv_f2 vmin]
+    set vmax [dict get $fit inv_f2 vmax]
+    set fast [amplitude $fit 0 [lowest_tail $fit 0 $amp_code 1.0]]
+    set slow [amplitude $fit 15 [lowest_tail $fit 15 $amp_code 1.0]]
+    set low ""
+    set high ""
+    for {set k 0} {$k <= 40} {incr k} {
+        set vctrl [expr {$vmin + ($vmax - $vmin) * $k / 40.0}]
+        set top [expr {[frequency $fit 0 $vctrl $fast] / 32.0}]
+        set bottom [expr {[frequency $fit 15 $vctrl $slow] / 32.0}]
+        if {$high eq "" || $top > $high} {
+            set high $top
+        }
+        if {$low eq "" || $bottom < $low} {
+            set low $bottom
+        }
+    }
+    return [list $low $high]
 }
 
 # Reference at a band edge, on a grid from low to high

@@ -42,7 +42,8 @@ proc logic_bench_test::altered {data keys value} {
 proc logic_bench_test::records {events {start {}}} {
     set names {ref_d fb_d clk_d hold_d cp_en_d det_en_d div_rst_d chain_rst_d locked_d cal_done_d
                cal_fail_d win_bad_d write_d band3_d band2_d band1_d band0_d tail5_d tail4_d tail3_d
-               tail2_d tail1_d tail0_d amp3_d amp2_d amp1_d amp0_d}
+               tail2_d tail1_d tail0_d amp3_d amp2_d amp1_d amp0_d rdata7_d rdata6_d rdata5_d rdata4_d
+               rdata3_d rdata2_d rdata1_d rdata0_d}
     set records {}
     foreach name $names {
         dict set records $name [list 0.0 [expr {[dict exists $start $name] ? [dict get $start $name] : 0}]]
@@ -56,7 +57,7 @@ proc logic_bench_test::records {events {start {}}} {
 
 # Events that set a code's bits
 proc logic_bench_test::code {time name value} {
-    set bits [dict get {band 4 tail 6 amp 4} $name]
+    set bits [dict get {band 4 tail 6 amp 4 rdata 8} $name]
     set events {}
     for {set k 0} {$k < $bits} {incr k} {
         set prefix [expr {$name eq "amp" ? "amp" : $name}]
@@ -225,6 +226,14 @@ check "the reference moves 5 MHz up" {[string first "alter vfrequency dc = 0.005
 check_error "a write before the first stop fails" {logic_bench::control_script {{write 2 14} {until locked}} 1e-6 200e6 200e6 1.2 2e-9 {}}
 check_error "an unknown condition fails" {logic_bench::control_script {{until sideways}} 1e-6 200e6 200e6 1.2 2e-9 {}}
 check_error "an address over 15 fails" {logic_bench::control_script {{until locked} {write 16 1}} 1e-6 200e6 200e6 1.2 2e-9 {}}
+set script [logic_bench::control_script {{until locked} {read 4} {until cycles 100} {until held}} 60e-6 200e6 200e6 1.2 2e-9 {}]
+check "a read sets address 4 without a write request" {[string first "alter vaddr2 dc = 1.2" $script] > 0 && [string first "alter vaddr0 dc = 0" $script] > 0 && [string first "vrequest" $script] < 0}
+check "100 logic cycles at 200 MHz wait 1 us" {[string first "let target = now + 1.000000e-06" $script] > 0}
+check "held waits for hold to rise" {[string first "stop when v(hold) > 0.6" $script] > 0}
+check_error "a read before the first stop fails" {logic_bench::control_script {{read 4} {until locked}} 1e-6 200e6 200e6 1.2 2e-9 {}}
+check_error "a read of address 16 fails" {logic_bench::control_script {{until locked} {read 16}} 1e-6 200e6 200e6 1.2 2e-9 {}}
+check_error "a garbled cycle count fails" {logic_bench::control_script {{until cycles 1e3}} 1e-6 200e6 200e6 1.2 2e-9 {}}
+check_error "zero cycles fail" {logic_bench::control_script {{until cycles 0}} 1e-6 200e6 200e6 1.2 2e-9 {}}
 
 puts "  records"
 set vcd "\$timescale 1 ps \$end\n\$var wire 1 ! clk_d \$end\n\$var wire 1 \" band3_d \$end\n\$enddefinitions \$end\n\$dumpvars\n0!\nx\"\n\$end\n#5000\n1!\n1\"\n#10000\n0!\n"
@@ -352,6 +361,117 @@ check "a phase step through win_bad passes" {[logic_bench_test::failed [logic_be
 check "the same loss fails as a reference step, with no new release" {"relocked" in [logic_bench_test::failed [logic_bench::relock_checks $summary 1990e-9 3e-6 100]]}
 set summary [logic_bench::summarize [logic_bench_test::sequence]]
 check "no loss of lock fails" {[logic_bench_test::failed [logic_bench::phase_step_checks $summary 1990e-9 3e-6]] eq {phase_lock_lost}}
+
+puts "  cycle slips"
+set ref {}
+set steady {}
+set slow {}
+set fast {}
+for {set n 0} {$n < 500} {incr n} {
+    lappend ref [expr {$n * 5e-9}]
+    lappend steady [expr {$n * 5e-9 + 0.1e-9}]
+    lappend slow [expr {$n * 5.01e-9 + 0.1e-9}]
+    lappend fast [expr {$n * 4.99e-9 + 0.1e-9}]
+}
+lassign [logic_bench::cycle_slips $ref $steady 1e-9 2000e-9] slips largest offset compared
+check "a steady fb slips no cycle" {$slips == 0 && $largest < 1e-15}
+check_near "fb 100 ps after its reference edge" [expr {$offset * 1e12}] 100 1e-6
+check "every reference edge but the last period's is compared" {$compared == 398}
+lassign [logic_bench::cycle_slips $ref $slow 1e-9 1000e-9] slips largest
+check "fb 0.2% slow for 1 us moves 1.97 ns and slips no cycle" {$slips == 0 && abs($largest - 1.97e-9) < 1e-12}
+lassign [logic_bench::cycle_slips $ref $slow 1e-9 2000e-9] slips largest
+check "fb 0.2% slow for 2 us moves 3.97 ns and slips one cycle" {$slips == 1 && abs($largest - 3.97e-9) < 1e-12}
+lassign [logic_bench::cycle_slips $ref $fast 1e-9 2000e-9] slips largest
+check "fb 0.2% fast for 2 us slips one cycle" {$slips == 1 && abs($largest - 3.97e-9) < 1e-12}
+lassign [logic_bench::cycle_slips $ref [lreplace $steady 200 200] 1e-9 2000e-9] slips largest
+check "one fb edge missing slips one cycle" {$slips == 1 && abs($largest - 5e-9) < 1e-12}
+lassign [logic_bench::cycle_slips $ref [lrange $steady 0 300] 1e-9 2000e-9] slips
+check "fb edges that end early slip" {$slips >= 1}
+check_error "no fb edges fail" {logic_bench::cycle_slips $ref {} 1e-9 2000e-9}
+check_error "fb edges far from the reference's fail" {logic_bench::cycle_slips $ref [lrange $steady 300 end] 1e-9 1000e-9}
+check_error "too few reference edges fail" {logic_bench::cycle_slips [lrange $ref 0 1] $steady 0 2000e-9}
+
+puts "  drift beyond a band's reach"
+set research [concat {{1700 locked_d 0} {1800 hold_d 1}} [logic_bench_test::code 1800 band 8] \
+    {{1810 det_en_d 1} {1900 det_en_d 0}} [logic_bench_test::code 2000 band 4] [logic_bench_test::code 2100 band 6] \
+    [logic_bench_test::code 2200 band 5] {{2250 det_en_d 1} {2350 det_en_d 0} {2400 hold_d 0} {2600 locked_d 1}}]
+set summary [logic_bench::summarize [logic_bench_test::sequence extra $research]]
+set outcome [logic_bench::drift_checks $summary 1690e-9 3e-6 100 1]
+check "a new search within 100 cycles and a lock in band 5 pass" {[logic_bench_test::failed $outcome] eq {}}
+check "the new search starts 11 cycles after the step" {[dict get [lindex $outcome 1] research_start_cycles] == 11}
+check_near "relocked 0.91 us after the step" [dict get [lindex $outcome 1] relock_after_step_us] 0.91 1e-9
+check "from band 7 to band 5" {[dict get [lindex $outcome 1] band_before] == 7 && [dict get [lindex $outcome 1] band_after] == 5}
+check "a search later than 10 cycles fails" {[logic_bench_test::failed [logic_bench::drift_checks $summary 1690e-9 3e-6 10 1]] eq {research_start}}
+check "a lower band after a lower reference fails" {[logic_bench_test::failed [logic_bench::drift_checks $summary 1690e-9 3e-6 100 0]] eq {new_band}}
+check "a new lock after the end of the run fails" {[logic_bench_test::failed [logic_bench::drift_checks $summary 1690e-9 2.5e-6 100 1]] eq {relocked}}
+set summary [logic_bench::summarize [logic_bench_test::sequence extra {{1700 locked_d 0}}]]
+check "no new search fails" {[logic_bench_test::failed [logic_bench::drift_checks $summary 1690e-9 3e-6 100 1]] eq {research_start}}
+set summary [logic_bench::summarize [logic_bench_test::sequence extra [concat $research {{2450 band0_d x}}]]]
+check "an unknown band after the new lock fails" {[logic_bench_test::failed [logic_bench::drift_checks $summary 1690e-9 3e-6 100 1]] eq {new_band}}
+
+puts "  a new lock that holds"
+set summary [logic_bench::summarize [logic_bench_test::sequence]]
+set outcome [logic_bench::lock_hold_checks $summary 1500e-9 3e-6 120]
+check "a steady lock for 150 cycles passes" {[logic_bench_test::failed $outcome] eq {}}
+check "150 cycles watched with no slip" {[dict get [lindex $outcome 1] watch_cycles] == 150 && [dict get [lindex $outcome 1] slips] == 0}
+check "a watch short of 200 cycles fails" {[logic_bench_test::failed [logic_bench::lock_hold_checks $summary 1500e-9 3e-6 200]] eq {watch_length}}
+set summary [logic_bench::summarize [logic_bench_test::sequence extra {{2003.0 fb_d 1} {2004.0 fb_d 0}}]]
+set outcome [logic_bench::lock_hold_checks $summary 1500e-9 3e-6 120]
+check "an extra fb edge slips a cycle" {[logic_bench_test::failed $outcome] eq {no_slip}}
+check_near "the phase error moves 5 ns" [dict get [lindex $outcome 1] phase_movement_ps] 5000 1e-3
+set summary [logic_bench::summarize [logic_bench_test::sequence extra {{2000 locked_d 0} {2100 locked_d 1}}]]
+check "a loss of the new lock fails" {[logic_bench_test::failed [logic_bench::lock_hold_checks $summary 1500e-9 3e-6 120]] eq {lock_held}}
+set summary [logic_bench::summarize [logic_bench_test::sequence extra [concat {{2000 hold_d 1}} [logic_bench_test::code 2000 band 8]]]]
+check "a new search after the new lock fails" {"no_new_sequence" in [logic_bench_test::failed [logic_bench::lock_hold_checks $summary 1500e-9 3e-6 120]]}
+set summary [logic_bench::summarize [logic_bench_test::sequence drop fb_d]]
+check "no fb edges fail" {[logic_bench_test::failed [logic_bench::lock_hold_checks $summary 1500e-9 3e-6 120]] eq {no_slip}}
+
+puts "  reference outside every band"
+# Bias wait to 100 ns, calibration in band 8, a search down to band 0, its calibration and recount,
+# then the stop at 1000 ns with the tail at 23 and STATUS 0xe0 from 1100 ns
+proc logic_bench_test::outside {args} {
+    set options [dict merge {release "" status 0xe0 tail 23 extra {}} $args]
+    dict with options {}
+    set events {}
+    for {set t 5} {$t < 3000} {incr t 10} {
+        lappend events [list $t clk_d 1] [list [expr {$t + 5}] clk_d 0]
+    }
+    lappend events {*}[code 1 band 8] {*}[code 1 tail 23] {*}[code 1 amp 11]
+    lappend events {100 det_en_d 1} {100 div_rst_d 0} {105 chain_rst_d 0} {*}[code 120 tail 63] {*}[code 140 tail 25] {200 det_en_d 0}
+    lappend events {*}[code 300 band 4] {*}[code 400 band 2] {*}[code 500 band 1] {*}[code 600 band 0]
+    lappend events {700 det_en_d 1} {*}[code 720 tail 63] {*}[code 740 tail 17] {800 det_en_d 0}
+    lappend events {*}[code 1000 tail $tail] {*}[code 1100 rdata $status]
+    if {$release ne ""} {
+        lappend events [list [expr {$release - 10}] div_rst_d 1] [list [expr {$release - 5}] chain_rst_d 1] \
+            [list $release div_rst_d 0] [list $release hold_d 0] [list $release cp_en_d 1] [list [expr {$release + 5}] chain_rst_d 0]
+    }
+    lappend events {*}$extra
+    return [logic_bench::summarize [records $events {hold_d 1 div_rst_d 1 chain_rst_d 1}]]
+}
+set outcome [logic_bench::out_of_range_checks [logic_bench_test::outside] 95e-9 1200e-9 2000e-9 0 23 50]
+check "a stop in band 0 with the bit set passes" {[logic_bench_test::failed $outcome] eq {}}
+check "the sequence stops 90 cycles after it starts" {[dict get [lindex $outcome 1] stop_cycles] == 90}
+check "two calibrations in band 0" {[dict get [lindex $outcome 1] calibrations] == 2 && [dict get [lindex $outcome 1] band] == 0}
+check "band 15 expected fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside] 95e-9 1200e-9 2000e-9 15 23 50]] eq {stop_band}}
+check "a watch short of 90 cycles fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside] 95e-9 1200e-9 2000e-9 0 23 90]] eq {stopped}}
+check "STATUS without bit 7 fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside status 0x60] 95e-9 1200e-9 2000e-9 0 23 50]] eq {status_at_stop status_watched}}
+check "STATUS with locked fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside status 0xe1] 95e-9 1200e-9 2000e-9 0 23 50]] eq {status_at_stop status_watched}}
+check "STATUS read before it is set fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside] 95e-9 1050e-9 2000e-9 0 23 50]] eq {status_at_stop}}
+check "an unknown STATUS fails" {"status_watched" in [logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside extra {{1500 rdata7_d x}}] 95e-9 1200e-9 2000e-9 0 23 50]]}
+check "a release fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside release 1500] 95e-9 1200e-9 2000e-9 0 23 50]] eq {no_release parked}}
+check "a release before the stop fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside release 900 extra {{1000 hold_d 1} {1000 cp_en_d 0}}] 95e-9 1200e-9 2000e-9 0 23 50]] eq {no_release}}
+check "the calibrated tail left in use fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside tail 17] 95e-9 1200e-9 2000e-9 0 23 50]] eq {parked}}
+check "a new search while stopped fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside extra [concat [logic_bench_test::code 1500 band 8] {{1600 det_en_d 1}}]] 95e-9 1200e-9 2000e-9 0 23 50]] eq {stopped stop_band parked}}
+check "no search before the stop fails" {"searched" in [logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside] 650e-9 1200e-9 2000e-9 0 23 50]]}
+
+puts "  chosen references"
+check_near "100 logic cycles at 200 MHz take 1 us" [expr {[logic_bench::cycles_time 100 200e6] * 1e6}] 1.0 1e-12
+check "200 MHz ends in band 7" {[logic_bench::sequence_band $fit 25 11 0.6 200e6 3] == 7}
+check "200.8 MHz keeps band 7, counted 2 slow" {[logic_bench::sequence_band $fit 25 11 0.6 200.8e6 3] == 7}
+check "200.8 MHz moves to band 6 when half a step is 1" {[logic_bench::sequence_band $fit 25 11 0.6 200.8e6 1] == 6}
+lassign [logic_bench::bank_span $fit 11] low high
+check_near "band 15 reaches down to 179.79 MHz" [expr {$low / 1e6}] 179.79 0.01
+check_near "band 0 reaches up to 225.37 MHz" [expr {$high / 1e6}] 225.37 0.01
 
 puts "  phase step size"
 set edges {}
