@@ -24,9 +24,9 @@ set reset_tail 23
 set status_address 4
 
 # Check limits
-# A loss of lock by count is seen at the end of the window running at the loss, so the new search
-# starts within two windows and the band wait. The written codes reach the sequencer within a
-# few logic cycles of the write pulse.
+# A loss of lock by count is seen at the end of the window running at the loss, and a loop left
+# unlocked searches again after one window, so the new search starts within two windows and the
+# band wait. The written codes reach the sequencer within a few logic cycles of the write pulse.
 set research_cycles 1200
 set response_cycles 8
 # A new lock is watched for two count windows, long enough for either new-search rule to act on a

@@ -1202,8 +1202,8 @@ proc logic_bench::out_of_range_checks {summary from stop watched band reset_tail
     set records [dict get $summary records]
     set rises [edges [dict get $records det_en_d] rise]
 
-    # The search ran
-    set calibrations [llength [calibrations_between $summary $from $stop]]
+    # The search ran, from the calibration that starts it
+    set calibrations [llength [calibrations_between $summary [expr {$from - 1e-9}] $stop]]
     set trials [expr {[llength [changes_between [dict get $summary band] $from $stop]] / 2}]
     lappend results [verdict searched [expr {$calibrations >= 1 && $trials >= 3}] \
         "$calibrations calibrations and $trials band changes before the stop"]
@@ -1216,6 +1216,7 @@ proc logic_bench::out_of_range_checks {summary from stop watched band reset_tail
         "$releases falls of hold, $pulses div_rst pulses and $pump rises of cp_en in [llength [between $clk $from $watched]] logic cycles"]
 
     # Status read through the register port
+    set status ""
     foreach time [list $stop $watched] name {status_at_stop status_watched} {
         set status [value_at [dict get $summary rdata] $time]
         if {![string is integer -strict $status]} {
@@ -1262,7 +1263,8 @@ proc logic_bench::out_of_range_checks {summary from stop watched band reset_tail
     foreach time [concat [between $rises $from $stop] [between [edges [dict get $records det_en_d] fall] $from $stop]] {
         set last [expr {max($last, $time)}]
     }
-    return [list $results [dict create stop_cycles [llength [between $clk $from $last]] calibrations $calibrations band $final]]
+    return [list $results [dict create stop_cycles [llength [between $clk $from $last]] calibrations $calibrations \
+        band $final status $status]]
 }
 
 # Phase step of a reference from its edges, against the period before it

@@ -451,7 +451,10 @@ proc logic_bench_test::outside {args} {
 set outcome [logic_bench::out_of_range_checks [logic_bench_test::outside] 95e-9 1200e-9 2000e-9 0 23 50]
 check "a stop in band 0 with the bit set passes" {[logic_bench_test::failed $outcome] eq {}}
 check "the sequence stops 90 cycles after it starts" {[dict get [lindex $outcome 1] stop_cycles] == 90}
-check "two calibrations in band 0" {[dict get [lindex $outcome 1] calibrations] == 2 && [dict get [lindex $outcome 1] band] == 0}
+check "two calibrations, band 0 and STATUS 0xe0" {[dict get [lindex $outcome 1] calibrations] == 2 && [dict get [lindex $outcome 1] band] == 0
+    && [dict get [lindex $outcome 1] status] == 0xe0}
+set outcome [logic_bench::out_of_range_checks [logic_bench_test::outside] 100e-9 1200e-9 2000e-9 0 23 50]
+check "a calibration that starts with the sequence counts" {[dict get [lindex $outcome 1] calibrations] == 2}
 check "band 15 expected fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside] 95e-9 1200e-9 2000e-9 15 23 50]] eq {stop_band}}
 check "a watch short of 90 cycles fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside] 95e-9 1200e-9 2000e-9 0 23 90]] eq {stopped}}
 check "STATUS without bit 7 fails" {[logic_bench_test::failed [logic_bench::out_of_range_checks [logic_bench_test::outside status 0x60] 95e-9 1200e-9 2000e-9 0 23 50]] eq {status_at_stop status_watched}}
