@@ -30,7 +30,8 @@ set status_address 4
 set research_cycles 1200
 set response_cycles 8
 # A new lock is watched for two count windows, long enough for either new-search rule to act on a
-# loop that still slips. A sequence takes about 3700 logic cycles from its first calibration, so a
+# loop that still slips. A running loop costs about ten times the CPU of a held one, so the drift
+# cases step the reference 20 logic cycles after the first lock. A sequence takes about 3700 logic cycles from its first calibration, so a
 # reference outside every band must stop it within 4000, and it is then watched for as long as a
 # running loop takes to start a new search.
 set lock_watch 1024
@@ -248,11 +249,11 @@ set cases [list \
                    {until unlocked} {until locked} {mark phase_relocked} {until after 0.5e-6}]] \
     [dict create name case8 label "drift 0.18% beyond the band's reach" vvp $vvp_short reference $nominal scale 1.0 \
         limit [logic_bench::cycles_time 11000 $nominal] \
-        steps [list {until locked} {mark locked} {until cycles 100} [list reference $drift_reference] {mark step} \
+        steps [list {until locked} {mark locked} {until cycles 20} [list reference $drift_reference] {mark step} \
                    {until held} {until released} {until locked} {mark relocked} [list until cycles $lock_watch]]] \
     [dict create name case8_slow label "drift 0.095% beyond the band's reach" vvp $vvp_short reference $nominal scale 1.0 \
         limit [logic_bench::cycles_time 11000 $nominal] \
-        steps [list {until locked} {mark locked} {until cycles 100} [list reference $slip_reference] {mark step} \
+        steps [list {until locked} {mark locked} {until cycles 20} [list reference $slip_reference] {mark step} \
                    {until held} {until released} {until locked} {mark relocked} [list until cycles $lock_watch]]] \
     [dict create name case9 label "references outside every band" vvp $vvp_short reference $outside_high scale 1.0 \
         limit [expr {[logic_bench::cycles_time [expr {$stop_cycles + $stop_watch + 200}] $outside_high] \

@@ -384,12 +384,12 @@ After the logic bench and the model bench landed, the logic, the model and their
      - serious
      - A loop a little beyond its band's reach never searched again. A count had to be more than 2 edges off in 512 logic cycles (0.39-0.59%), and a loss through win_bad alone was left to the loop. Locked at 200 MHz in band 8 and then given 205.0 MHz (band 8 reaches 204.63), the model slipped 21 cycles in 60 us with vctrl at the rail and locked rising 22 times. In Icarus, 0.25% and 0.375% beyond reach stayed in S_RUN for 208 us, and a later reading found that a slip of 0.095% (counts of 511 and 512, 0.56 us of every 5.26 us inside the lock window) escaped the first proposed fix.
      - Lock is declared after 128 clean logic cycles (1.28 us). In automatic mode a new search starts after a whole count window (512 logic cycles) in a row without lock while the loop runs, or after two counts in a row off the same way by any amount. The count windows of a running loop follow each other with no gap, so jitter at the sampling edge can't make two counts off the same way (design notes, Lock and recovery rules).
-     - benches/logic/recovery_tb.sv in Icarus (tests/test_logic_recovery.tcl): lock after 128 clean cycles and not after 127, a new search 512 cycles after lock is lost or after a release that never locks, none after shorter losses, a new search on two counts above and on two below, none on one count off or on two off opposite ways or on jitter at the sampling edge for 40 windows, and 0.095%, 0.25% and 0.375% beyond reach each searching again and locking in the next band. Six planted patches, each caught by its rule's checks. Logic bench case drift (the reference stepped after lock to just beyond the band's reach), rows ``logic_bench`` and ``logic_cases``.
+     - benches/logic/recovery_tb.sv in Icarus (tests/test_logic_recovery.tcl): lock after 128 clean cycles and not after 127, a new search 512 cycles after lock is lost or after a release that never locks, none after shorter losses, a new search on two counts above and on two below, none on one count off or on two off opposite ways or on jitter at the sampling edge for 40 windows, and 0.095%, 0.25% and 0.375% beyond reach each searching again and locking in the next band. Six planted patches, each caught by its rule's checks. Logic bench case 8 (locked at 200 MHz in band 8, then the reference stepped 0.18% beyond band 8's reach by the bench's own fit, and in a second run 0.095% beyond it): a new search within 1200 logic cycles of the step, lock in a lower band that reaches the reference inside the window, and 1024 logic cycles of held lock with no cycle slip and no new search. Rows ``logic_bench`` and ``logic_cases``.
    * - B5
      - serious
      - A reference outside every band made the automatic mode search, calibrate and release every 43 us for ever, resetting the divider chain and stepping the tail to full scale twice each time, while STATUS read calibrated and not locked.
      - A search that ends in band 0 or 15 with the recount more than half a step off stops in a state of its own, with STATUS bit 7 set, the tail at its reset code, det_en low, hold high and cp_en low. Any register write starts the sequence again.
-     - recovery_tb: references 2.5 bands beyond band 15 and below band 0 stop after one search with bit 7 set and stay stopped for 10000 cycles, a write starts one more search, and a restart in range locks with bit 7 clear. Five planted patches, each caught. Logic bench case out of range, rows ``logic_bench`` and ``logic_cases``.
+     - recovery_tb: references 2.5 bands beyond band 15 and below band 0 stop after one search with bit 7 set and stay stopped for 10000 cycles, a write starts one more search, and a restart in range locks with bit 7 clear. Five planted patches, each caught. Logic bench case 9 (references 2% above band 0's reach and, after a CTRL restart, 2% below band 15's): the search stops in band 0 and in band 15 within 4000 logic cycles of its first calibration, STATUS read through the register port shows bit 7 without locked, and for 1200 more logic cycles there is no release, no code change and no calibration, with the tail at 23, det_en low, hold high and cp_en low. Rows ``logic_bench`` and ``logic_cases``.
    * - B8
      - moderate
      - The reset test saw only the outputs. With the reset of cal_phase, search_bit, window_busy or wait_timer removed it read no unknown output, because Icarus takes the else branch of an unknown condition, and a copy without the reset of state hung at a wait with no timeout.

@@ -260,7 +260,7 @@ With the pump running, the ten-cycle run's tank at tt sits below the curve and t
 
 ## Logic bench model
 
-The logic bench (`benches/logic.tcl`, command bench `logic`) runs the product logic through d_cosim with Icarus around a behavioural loop, and checks what the sequencer does in eight cases. It first runs the block fits of `scripts/logic_fit.tcl` and one AC run of the IP's loop filter at the signoff corner, then fills `benches/logic/loop.sp` from them. Every delay and current comes from the fit, so no XSPICE default of 1 ns is left in the deck.
+The logic bench (`benches/logic.tcl`, command bench `logic`) runs the product logic through d_cosim with Icarus around a behavioural loop, and checks what the sequencer does in nine cases, two of them in two runs. It first runs the block fits of `scripts/logic_fit.tcl` and one AC run of the IP's loop filter at the signoff corner, then fills `benches/logic/loop.sp` from them. Every delay and current comes from the fit, so no XSPICE default of 1 ns is left in the deck.
 
 | Part | Model | Values |
 |---|---|---|
@@ -296,7 +296,7 @@ While chain_rst is high, `elapsed` is 0 and the state (1, 0). The phase starts a
 
 d_cosim cannot take back a time step, and a rejected step that held an input of the logic ran Icarus ahead of ngspice ("time reversal"). The deck therefore turns the truncation-error limit off (`xtrtol=1000`), allows 50 iterations a point, and puts a time point on every clk_logic edge. The maximum step of 2 ns and the breakpoints of the digital edges into the analog parts set the steps. The comparator decides 5 ps after the falling edge, because the bridge on the amplitude reads it only at time points.
 
-Each case runs from its own folder. The control script stops the transient on a condition (locked, released, calibrating, a time), changes a DC source with `alter` and resumes, always within the case's simulated-time limit. A register write sets the address and data sources and toggles a request, which the deck turns into one write pulse from a falling edge of clk_logic to the next. The records are the logic signals as VCD (`eprvcd`), and vctrl, the oscillator frequency and the amplitude every 5 ns.
+Each case runs from its own folder. The control script stops the transient on a condition (locked, unlocked, held, released, calibrating, a time or a number of logic cycles), changes a DC source with `alter` and resumes, always within the case's simulated-time limit. A register write sets the address and data sources and toggles a request, which the deck turns into one write pulse from a falling edge of clk_logic to the next. A register read sets only the address and waits four logic cycles. The records are the logic signals with reg_rdata as VCD (`eprvcd`), and vctrl, the oscillator frequency and the amplitude every 5 ns.
 
 ### Cases
 
@@ -309,8 +309,10 @@ Each case runs from its own folder. The control script stops the transient on a 
 | 5 | the model amplitude scaled to 80% of the target at full scale, and to 125% of the 0.5 V target at code 0 | cal_fail with the tail at 63, and at 0 |
 | 6 | a target write during the search, a target write and a band write in manual mode after lock, a band write during that calibration | held writes apply at the next calibration before release, later writes hold the loop at once, no code moves during a sweep, every tail matches its target |
 | 7 | 195 MHz, then 205 MHz, then a 2 ns phase step | After the frequency step, loss of lock, a new search without the bias wait and lock in another band. After the phase step, a loss through win_bad and a new lock with no new search. |
+| 8 | 200 MHz, then 0.18% beyond the reach of the band locked in, and in a second run 0.095% beyond | as case 2 before the step. A new search within 1200 logic cycles of the step, as case 2 after it in a lower band, then 1024 logic cycles with locked high, no new sequence and no cycle slip of fb against the reference |
+| 9 | 2% above the reach of band 0, then after a CTRL restart 2% below that of band 15 | the search stops in band 0, and then in band 15, within 4000 logic cycles of its first calibration. STATUS read through the register port shows bit 7 without bit 0 at the stop and 1200 logic cycles later, with no release, code change or calibration in between, the tail at 23, det_en low, hold high and cp_en low. |
 
-Cases 1 and 7 run the logic with the full bias wait. The others run `build/logic/coilclk_ctrl_short.vvp`, which waits 64 cycles. The bench chooses the references of cases 3 and 4 from the model on a 20 kHz grid.
+Cases 1 and 7 run the logic with the full bias wait. The others run `build/logic/coilclk_ctrl_short.vvp`, which waits 64 cycles. The bench chooses the references of cases 3 and 4 from the model on a 20 kHz grid, and those of cases 8 and 9 from the reach of the fitted bands at their calibrated tails over the fitted control range (0.2-1.0 V).
 
 ### Running it
 
