@@ -257,11 +257,11 @@ Cases 8 and 9 of the logic bench check the recovery rules around the model. The 
 
 A cycle slip is read from the reference and fb edges. The fb edge nearest the first reference edge after the new lock is paired with it, and each later fb edge with the next reference edge, so a slip shows as a phase error that has moved by half a period or more.
 
-- **The cases failed on the old rules.** With the logic of commit 83755f2 (32 clean cycles for lock, a new search only on a count more than two edges off) and the bench of commit f2ac5c8, both drift runs slipped at the rail until their limit of 11000 logic cycles, with no new search in the 7406-7412 logic cycles after the step. Case 9 released in band 0 and in band 15 and was searching again at the first STATUS read, in band 4 and in band 12. The run failed 20 checks, four in each drift run (one of them the limit reached) and 12 in case 9. With the new rules (commit 32cb5e0) both drift runs searched again 521-522 logic cycles after the step, through the window rule, and locked in band 6 about 41 us after it. Case 9 stopped 3568 logic cycles after its first calibration above band 0 and 3758 after the restart below band 15.
+- **The cases failed on the old rules.** With the logic of commit 83755f2 (32 clean cycles for lock, a new search only on a count more than two edges off) and the bench of commit f2ac5c8, both drift runs slipped at the rail until their limit of 11000 logic cycles, with no new search in the 7406-7412 logic cycles after the step. In each half of case 9 the loop was released once (one fall of hold and one div_rst pulse) and was searching again at the first STATUS read, which gave 0x52 with the band at 4 above band 0 and at 12 below band 15. The run failed 20 checks, four in each drift run (one of them the limit reached) and 12 in case 9. With the new rules (run of commit fbe9060) both drift runs searched again 521-522 logic cycles after the step, through the window rule, and locked in band 6 about 41 us after it. Case 9 stopped 3568 logic cycles after its first calibration above band 0 and 3758 after the restart below band 15.
 - **The next band is band 6.** At 204.99 MHz the new search chooses band 6, not band 7, as case 2 does at 205 MHz, because band 6 is the band nearest the reference with vctrl at vpreset. Band 6 reaches 204.99 MHz at 0.586 V and band 7 only at 0.799 V. The case therefore asks for a lower band that reaches the reference inside the window, and does not name the band.
-- **A slipping loop is slow to simulate.** With vctrl above the fitted range (about 1.1 V, where the model's tuning is clamped at 1.0 V) the model ran at about 1.9 CPU s a simulated us, against about 0.3 in lock, and each drift run took 139 CPU s for 110 us on the old rules. The new rules end the slip within about 520 logic cycles, and each drift run then takes 41-46 CPU s (both on a machine shared with other runs).
+- **A slipping loop is slow to simulate.** With vctrl above the fitted range (about 1.1 V, where the model's tuning is clamped at 1.0 V) the model ran at about 1.9 CPU s a simulated us, against about 0.3 in lock, and each drift run took 139 CPU s for 110 us on the old rules. The new rules end the slip within about 520 logic cycles, and each drift run then takes 45.5-48.7 CPU s (both on a machine shared with other runs), about half of it in the 1024 logic cycles watched after the new lock. The drift therefore starts 20 logic cycles after the first lock.
 - **div_rst is low while the sequence counts.** The chain must run for the counts, so div_rst is high only after reset and for the one-cycle pulse of a release. Case 9 therefore judges a release by that pulse, the fall of hold and the rise of cp_en, and checks that hold stays high and cp_en low while stopped.
-- **No certain band move within 195-205 MHz.** The count after calibration was computed from the fitted bands for every reference from 195 to 205 MHz on a 20 kHz grid, with vctrl at vpreset. On the tt fit the chosen band is at most 3.63 edges off (203.84 MHz, band 6) where the search keeps its band by at least half a count, against the 4.2 edges that make a move certain. The one reference further off, 195.00 MHz with band 11 4.48 edges slow, is a tie in the search between bands 10 and 11, and case 7's run at 195 MHz chose band 10, which needs no move. On the fit at ff_1v26_m40C, taken from the bench's fit step at that corner, band 11 is 4.2-4.57 edges off at 198.70-198.84 MHz, again where the search is within half a count of band 10, and at most 3.96 edges off where it keeps its band. At ss_1v14_125C the fit step stopped at its chain deck, which saw no fb edge after chain_rst fell, so no ss fit was tried. Case 4 therefore stays at 215 MHz.
+- **No certain band move within 195-205 MHz.** The count after calibration was computed from the fitted bands for every reference from 195 to 205 MHz on a 20 kHz grid, with vctrl at vpreset. On the tt fit the chosen band is at most 3.63 edges off (203.84 MHz, band 6) where the search keeps its band by at least half a count, against the 4.2 edges that make a move certain. The references further off (3.66-3.76 edges at 199.26-199.30 MHz in band 9, and 4.48 at 195.00 MHz in band 11) are where the search's counts tie with a neighbouring band's, which a run can settle either way, and case 7's run at 195 MHz chose band 10, which needs no move. On the fit at ff_1v26_m40C, taken from the bench's fit step at that corner, band 11 is 4.2-4.57 edges off at 198.70-198.84 MHz, again where the search is within half a count of band 10, and at most 3.96 edges off where it keeps its band. At ss_1v14_125C the fit step stopped at its chain deck, which saw no fb edge after chain_rst fell, so no ss fit was tried. Case 4 therefore stays at 215 MHz.
 
 ## Model and measurement
 

@@ -326,18 +326,21 @@ The planted fault `tests/faults/comparator_sense.patch` reads the comparator wit
 
 ### Results
 
-The figures below come from the model, fitted at tt_1v20_27C (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C -j 1` at commit b0539d3). vctrl in lock is the simulated value, with the model's own solution in parentheses.
+The figures below come from the model, fitted at tt_1v20_27C (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C -j 1` at commit fbe9060). vctrl in lock is the simulated value, with the model's own solution in parentheses. Lock comes 128 clean logic cycles after win_bad clears, about 1.3 us after release.
 
 | Case | Reference | Band, tail | vctrl in lock | Release to lock | First fb edge against ref | CPU |
 |---|---|---|---|---|---|---|
-| 1 | 200 MHz | 8, 25 | 0.584 V (0.584 V) | 0.33 us (100.04 us from reset) | -64 ps | 10.6 s for 101 us |
-| 2 | 205 MHz | 6, 23 | 0.586 V (0.586 V) | 0.32 us | -48 ps | 6.9 s for 37 us |
-| 2 | 195 MHz | 10, 27 | 0.554 V (0.554 V) | 0.34 us | -88 ps | in case 7 |
-| 3 | 202.26 MHz, four trials end in band 6 | 7, 24 | 0.576 V (0.576 V) | 0.33 us | -59 ps | 7.3 s for 38 us |
-| 4 | 215.00 MHz, band 2 counted 4.57 fast | 3, 20 after one move | 0.691 V (0.694 V) | 0.30 us | +10 ps | 6.5 s for 36 us |
-| 5 | 200 MHz, weak tank | 9, 63 with cal_fail | | | | 5.8 s for 37 us |
-| 5 | 200 MHz, strong tank, target 0 | 8, 0 with cal_fail | | | | 5.1 s for 37 us |
-| 6 | 200 MHz, writes | 9, 20 in manual mode at target 8 | | 0.33 us | | 6.8 s for 41 us |
-| 7 | 195 MHz, then 205 MHz | 10, then 6, 23 | | 40.4 us after the step, 0.41 us after a 2.03 ns phase step | | 27.1 s for 145 us |
+| 1 | 200 MHz | 8, 25 | 0.584 V (0.584 V) | 1.29 us (101.00 us from reset) | -64 ps | 18.1 s for 102 us |
+| 2 | 205 MHz | 6, 23 | 0.586 V (0.586 V) | 1.26 us | -48 ps | 9.7 s for 38 us |
+| 2 | 195 MHz | 10, 27 | 0.554 V (0.554 V) | 1.32 us | -88 ps | in case 7 |
+| 3 | 202.26 MHz, four trials end in band 6 | 7, 24 | 0.576 V (0.576 V) | 1.28 us | -59 ps | 10.2 s for 39 us |
+| 4 | 215.00 MHz, band 2 counted 4.57 fast | 3, 20 after one move | 0.691 V (0.694 V) | 1.19 us | +10 ps | 10.6 s for 37 us |
+| 5 | 200 MHz, weak tank | 9, 63 with cal_fail | | | | 7.2 s for 37 us |
+| 5 | 200 MHz, strong tank, target 0 | 8, 0 with cal_fail | | | | 7.3 s for 37 us |
+| 6 | 200 MHz, writes | 9, 20 in manual mode at target 8 | | 1.29 us | | 16.5 s for 44 us |
+| 7 | 195 MHz, then 205 MHz | 10, then 6, 23 | | 40.35 us after the step (new search after 337 logic cycles), 1.34 us after a 2.03 ns phase step | | 36.9 s for 147 us |
+| 8 | 200 MHz, then 204.994 MHz, 0.18% beyond band 8's reach of 204.626 MHz | 8, then 6, 23 | 0.586 V (0.586 V) | 41.1 us after the step (new search after 521 logic cycles), no slip for 1024 logic cycles | | 48.7 s for 89 us |
+| 8 | 200 MHz, then 204.820 MHz, 0.095% beyond | 8, then 6, 23 | 0.572 V (0.572 V) | 41.15 us after the step (new search after 522 logic cycles), no slip for 1024 logic cycles | | 45.5 s for 89 us |
+| 9 | 234.10 MHz, 2% above band 0's reach, then 178.73 MHz, 2% below band 15's | stopped in 0, then in 15, tail 23, STATUS 0xe0 | | no release, stopped 3568 and 3758 logic cycles after the first calibration and watched 1200 more | | 21.6 s for 103 us |
 
-No band step of the fitted bank leaves a count after calibration more than four counts off between 195 and 205 MHz, so case 4 runs at 215 MHz, where the move is certain and leaves the new band furthest off within 185-215 MHz. The eight cases took 76 CPU s and the bench 192 CPU s in all, of which the block fits took 116 s. The release errors are the model's, from the fitted release and retime delays. The transistor chain's own release error is an open item (release_phase_error).
+Between 195 and 205 MHz no reference at which the search keeps its band by half a count leaves the count after calibration more than 3.63 edges off (203.84 MHz, printed as range_move_counts), against 4.2 for a certain move, so case 4 runs at 215 MHz, where the move is certain and leaves the new band furthest off within 185-215 MHz. The eleven runs took 232.3 CPU s and the bench 409.8 CPU s in all, of which the block fits took 177.2 s, on a machine shared with other runs. The same fits took 91.1 s in the run of commit b32fe26, so on a machine to itself the bench would take about 215 CPU s (scaled by the fits). A running loop costs the model about ten times the CPU of a held one, so the drift runs spend most of theirs in the slip before the new search and in the 1024 cycles watched after the new lock. The release errors are the model's, from the fitted release and retime delays. The transistor chain's own release error is an open item (release_phase_error).
