@@ -258,6 +258,7 @@ Cases 8 and 9 of the logic bench check the recovery rules around the model. The 
 A cycle slip is read from the reference and fb edges. The fb edge nearest the first reference edge after the new lock is paired with it, and each later fb edge with the next reference edge, so a slip shows as a phase error that has moved by half a period or more.
 
 - **The cases failed on the old rules.** With the logic of commit 83755f2 (32 clean cycles for lock, a new search only on a count more than two edges off) and the bench of commit f2ac5c8, both drift runs slipped at the rail until their limit of 11000 logic cycles, with no new search in the 7406-7412 logic cycles after the step. In each half of case 9 the loop was released once (one fall of hold and one div_rst pulse) and was searching again at the first STATUS read, which gave 0x52 with the band at 4 above band 0 and at 12 below band 15. The run failed 20 checks, four in each drift run (one of them the limit reached) and 12 in case 9. With the new rules (run of commit fbe9060) both drift runs searched again 521-522 logic cycles after the step, through the window rule, and locked in band 6 about 41 us after it. Case 9 stopped 3568 logic cycles after its first calibration above band 0 and 3758 after the restart below band 15.
+- **Only the slow drift needs the 128-cycle lock.** A scratch copy of commit fbe9060 with lock declared after 32 clean cycles (tests/faults/recovery/lock_cycles_32.patch), running cases 8 and 8_slow alone, passed case 8, which searched again 981 logic cycles after the step, and failed case8_slow with no new search in the 7487 logic cycles after the step (four failed checks). The slip of 0.095% therefore needs its own run.
 - **The next band is band 6.** At 204.99 MHz the new search chooses band 6, not band 7, as case 2 does at 205 MHz, because band 6 is the band nearest the reference with vctrl at vpreset. Band 6 reaches 204.99 MHz at 0.586 V and band 7 only at 0.799 V. The case therefore asks for a lower band that reaches the reference inside the window, and does not name the band.
 - **A slipping loop is slow to simulate.** With vctrl above the fitted range (about 1.1 V, where the model's tuning is clamped at 1.0 V) the model ran at about 1.9 CPU s a simulated us, against about 0.3 in lock, and each drift run took 139 CPU s for 110 us on the old rules. The new rules end the slip within about 520 logic cycles, and each drift run then takes 45.5-48.7 CPU s (both on a machine shared with other runs), about half of it in the 1024 logic cycles watched after the new lock. The drift therefore starts 20 logic cycles after the first lock.
 - **div_rst is low while the sequence counts.** The chain must run for the counts, so div_rst is high only after reset and for the one-cycle pulse of a release. Case 9 therefore judges a release by that pulse, the fall of hold and the rise of cp_en, and checks that hold stays high and cp_en low while stopped.
