@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import numbers
 import sys
 
 import numpy as np
@@ -27,9 +28,21 @@ def loop_delay(reference_hz=REFERENCE_HZ, divider_delay=DIVIDER_DELAY_S):
     return 0.5 / reference_hz + divider_delay
 
 
+def check_loop(kvco, icp, divide, resistance, c1, c2, reference_hz, divider_delay):
+    """Raise ValueError unless every loop value is a finite number of the right sign."""
+    values = {"kvco": kvco, "icp": icp, "divide": divide, "resistance": resistance,
+              "c1": c1, "c2": c2, "reference_hz": reference_hz}
+    for name, value in values.items():
+        if not (isinstance(value, numbers.Real) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} is {value!r}, not a positive number")
+    if not (isinstance(divider_delay, numbers.Real) and math.isfinite(divider_delay) and divider_delay >= 0):
+        raise ValueError(f"divider_delay is {divider_delay!r}, not a delay")
+
+
 def open_loop_gain(frequency, kvco, icp, divide, resistance, c1, c2,
                    reference_hz=REFERENCE_HZ, divider_delay=DIVIDER_DELAY_S):
     """G(s) with the phase detector at Icp/(2 pi) A/rad and the VCO at 2 pi Kvco rad/s/V."""
+    check_loop(kvco, icp, divide, resistance, c1, c2, reference_hz, divider_delay)
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
     detector = icp / (2 * math.pi)
     oscillator = 2 * math.pi * kvco / s
@@ -56,11 +69,34 @@ def crossover(kvco, icp, divide, resistance, c1, c2, **delays):
     return math.sqrt(low * high)
 
 
+def open_loop_phase(frequency, resistance, c1, c2, reference_hz=REFERENCE_HZ,
+                    divider_delay=DIVIDER_DELAY_S):
+    """Phase of G in radians, summed from its terms so that it never wraps.
+
+    The pump into the filter and the oscillator are two integrators (-pi), the filter adds its
+    zero at 1/(R C1) and its pole at 1/(R C1 C2/(C1 + C2)), and the loop delay lags by omega T.
+    """
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    series = c1 * c2 / (c1 + c2)
+    return (-math.pi + np.arctan(omega * resistance * c1) - np.arctan(omega * resistance * series)
+            - omega * loop_delay(reference_hz, divider_delay))
+
+
 def phase_margin(kvco, icp, divide, resistance, c1, c2, **delays):
     """Phase margin in degrees at the crossover."""
     frequency = crossover(kvco, icp, divide, resistance, c1, c2, **delays)
     gain = open_loop_gain(frequency, kvco, icp, divide, resistance, c1, c2, **delays)
-    return 180.0 + math.degrees(np.angle(gain)), frequency
+    phase = float(open_loop_phase(frequency, resistance, c1, c2, **delays))
+
+    # Check the summed phase against the gain's own angle, which is known only modulo 2 pi
+    difference = math.remainder(phase - float(np.angle(gain)), 2 * math.pi)
+    if abs(difference) > 1e-6:
+        raise ValueError(f"the phase from its terms is {math.degrees(difference):.3g} degrees off G")
+
+    margin = 180.0 + math.degrees(phase)
+    if not -180.0 <= margin <= 180.0:
+        raise ValueError(f"phase margin {margin:.1f} degrees at {frequency / 1e6:.4g} MHz lies outside -180 to 180")
+    return margin, frequency
 
 
 def closed_loop_bandwidth(kvco, icp, divide, resistance, c1, c2, **delays):

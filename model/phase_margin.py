@@ -2,6 +2,7 @@
 """Phase margin and crossover at fitted loop points"""
 
 import argparse
+import math
 import sys
 
 import loop
@@ -25,6 +26,10 @@ def read_points(path):
             except ValueError:
                 raise ValueError(f"{path} line {number}: not all numbers") from None
             point = dict(zip(COLUMNS, values))
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError(f"{path} line {number}: a value is not finite")
+            if point["band"] < 0 or point["band"] != int(point["band"]):
+                raise ValueError(f"{path} line {number}: band {point['band']} is not a band number")
             for name in COLUMNS[2:]:
                 if not point[name] > 0:
                     raise ValueError(f"{path} line {number}: {name} is {point[name]}, not positive")

@@ -39,6 +39,21 @@ set high [loop_figures --kvco 375e6 --icp 400e-6 --r 12e3 --c1 11e-12 --c2 0.28e
 check "crossover rises with gain" {[dict get $high crossover_mhz] > 1.4 * [dict get $figures crossover_mhz]}
 check "phase margin at least 60 degrees" {[dict get $high phase_margin_deg] >= 60}
 
+puts "  fitted loop at tt, 316 MHz/V, 418 uA, 20.2 pF, 0.578 pF and 3.06 ns, three resistors"
+# The answers come from the phase summed by hand: atan(w R C1) - atan(w R C1 C2 / (C1 + C2)) - w T.
+set fitted {--kvco 316e6 --icp 418e-6 --divide 32 --c1 20.2e-12 --c2 0.578e-12 --reference 200e6 --divider-delay 0.56e-9}
+foreach {resistance margin crossover} {3e3 41.01 2.681 300 2.28 2.247 100 -0.89 2.244} {
+    set figures [loop_figures {*}$fitted --r $resistance]
+    check_near "margin at $resistance Ohm in degrees" [dict get $figures phase_margin_deg] $margin 0.1
+    check_near "crossover at $resistance Ohm in MHz" [dict get $figures crossover_mhz] $crossover 0.005
+}
+check "100 Ohm leaves a negative margin" {[dict get $figures phase_margin_deg] < 0}
+check_error "a phase beyond -360 degrees at the crossover fails" {loop_figures {*}$fitted --r 100 --kvco 3.16e12}
+
 puts "  bad arguments"
 check_error "partial filter" {loop_figures --r 12e3}
 check_error "non-numeric gain" {loop_figures --kvco fast}
+check_error "negative C1" {loop_figures --kvco 316e6 --icp 418e-6 --r 3e3 --c1=-20.2e-12 --c2 0.578e-12}
+check_error "zero C2" {loop_figures --kvco 316e6 --icp 418e-6 --r 3e3 --c1 20.2e-12 --c2 0}
+check_error "C2 not a number" {loop_figures --kvco 316e6 --icp 418e-6 --r 3e3 --c1 20.2e-12 --c2 nan}
+check_error "negative delay" {loop_figures --kvco 316e6 --icp 418e-6 --r 3e3 --c1 20.2e-12 --c2 0.578e-12 --divider-delay=-1e-9}
