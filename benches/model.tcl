@@ -208,9 +208,40 @@ proc measure {run_dir header netlist vdd} {
     set pfd_delay [logic_fit::mean [concat [lmap pair $pairs {dict get $pair ref_to_up}] \
         [lmap pair $pairs {dict get $pair fb_to_dn}]]]
     set reset_pulse [logic_fit::mean [lmap pair $pairs {dict get $pair reset_pulse}]]
+
+    # Repeat the run at the other control voltages for the charge gain alone
+    # The probe at the lock point serves these runs too, because nothing on the edges' path sees vctrl.
+    set gains [dict create $lock_vctrl [dict get $zone gain]]
+    foreach level $model_fit::charge_levels {
+        set name [string map {. v} [format %.2f $level]]
+        set folder [file join $fit_dir dead_zone_$name]
+        file mkdir $folder
+        lassign [logic_fit::window_reference $model_fit::dead_zone_errors $logic_fit::window_fb $offset $vdd] reference stop
+        set deck [file join $folder dead_zone.sp]
+        logic_fit::write_deck [file join $templates dead_zone.sp] $deck [list \
+            @HEADER@ $header @NETLIST@ $netlist @PART@ $part_file(window) @REFERENCE@ $reference \
+            @CLOCK_DELAY@ 0.18n @DATA_DELAY@ 1.3n @VCTRL@ [format %.6f $level] \
+            @STOP@ [format %.4e $stop] @STEP@ [format %.3e $model_fit::dead_zone_step] \
+            @MAXSTEP@ [format %.3e $model_fit::dead_zone_max_step]]
+        set dead_zone_cpu [expr {$dead_zone_cpu + [run_decks [list $deck]]}]
+        set level_pairs [logic_fit::window_pairs [file join $folder dead_zone_edges.txt] $vdd]
+        if {[llength $level_pairs] != [llength $model_fit::dead_zone_errors]} {
+            error "the dead-zone run at $level V holds [llength $level_pairs] pairs for [llength $model_fit::dead_zone_errors] placed edges"
+        }
+        set level_zone [model_fit::dead_zone [model_fit::pair_charges [file join $folder dead_zone_current.txt] \
+            $level_pairs $period]]
+        dict set gains $level [dict get $level_zone gain]
+        figure pump_gain_${name}_fc_per_ps [expr {[dict get $level_zone gain] * 1e3}] %.4f
+    }
+    set spread [expr {([tcl::mathfunc::max {*}[dict values $gains]] - [tcl::mathfunc::min {*}[dict values $gains]]) \
+        / [dict get $zone gain]}]
+    say [format "charge gain %s fC/ps at %s V, and each lockable point takes the nearest" \
+        [join [lmap level [lsort -real [dict keys $gains]] {format %.4f [expr {[dict get $gains $level] * 1e3}]}] ", "] \
+        [join [lmap level [lsort -real [dict keys $gains]] {format %.3f $level}] ", "]]
     dict set cpu dead_zone $dead_zone_cpu
     figure dead_zone_ps [expr {[dict get $zone width] * 1e12}] %.1f
     figure pump_gain_fc_per_ps [expr {[dict get $zone gain] * 1e3}] %.4f
+    figure pump_gain_spread_pct [expr {100 * $spread}] %.1f
     figure charge_zero_ps [expr {[dict get $zone zero] * 1e12}] %.2f
     figure charge_alternation_fc [expr {[dict get $zone alternation] * 1e15}] %.3f
     figure pfd_delay_ps [expr {$pfd_delay * 1e12}] %.1f
@@ -295,31 +326,44 @@ proc measure {run_dir header netlist vdd} {
         error "no band reaches [format %.2f $model_fit::lock_low]-[format %.2f $model_fit::lock_high] GHz inside the window"
     }
     lassign [margins $margin_dir icp $points] results margin_cpu
-    lassign [model_fit::worst_margins $results] worst by_band
+    set worst [lindex [model_fit::worst_margins $results] 0]
 
     # Repeat with the pump's measured charge gain in place of its current
-    set charged [lmap point $points {lreplace $point 3 3 [dict get $zone gain]}]
+    set charged [lmap point $points {lreplace $point 3 3 [model_fit::nearest_gain $gains [lindex $point 1]]}]
     lassign [margins $margin_dir charge_gain $charged] charge_results cpu_used
     set margin_cpu [expr {$margin_cpu + $cpu_used}]
     set charge_worst [lindex [model_fit::worst_margins $charge_results] 0]
     dict set cpu margin $margin_cpu
 
+    # Take the lower margin of the two at each point
+    # Near lock the pump's net charge grows faster with the phase error than Icp gives, while a
+    # large error sees Icp, so neither gain alone is the loop's.
+    set lower [model_fit::lower_margins $results $charge_results]
+    lassign [model_fit::worst_margins $lower] judged by_band
+
     # Write the margin table
-    set text "# Phase margin over the control voltages at which the band lies within 6.24-6.56 GHz\n"
-    append text "# band tail from_v to_v worst_deg at_v crossover_mhz kvco_mhz_per_v icp_ua c2_total_pf\n"
+    set text "# Phase margin at each control voltage at which the band lies within 6.24-6.56 GHz, the lower of the\n"
+    append text "# margins with the pump's DC current and with its charge gain near lock, and the gain that set it\n"
+    append text "# band tail vctrl_v margin_deg set_by dc_current_deg charge_gain_deg crossover_mhz kvco_mhz_per_v icp_ua charge_gain_fc_per_ps c2_total_pf\n"
+    set index 0
     dict for {band fit} $fits {
         if {![dict exists $by_band $band]} {
-            append text [format "%2d %2d - - - - - - - -\n" $band [dict get $codes $band]]
+            append text [format "%2d %2d - - - - - - - - - -\n" $band [dict get $codes $band]]
             continue
         }
-        set result [dict get $by_band $band]
-        set v [dict get $result vctrl]
-        set levels [dict get $spans $band]
-        append text [format "%2d %2d %.3f %.3f %.2f %.3f %.3f %.1f %.1f %.4f\n" $band [dict get $codes $band] \
-            [lindex $levels 0] [lindex $levels end] [dict get $result margin] $v \
-            [expr {[dict get $result crossover] / 1e6}] [expr {[model_fit::gain $fit $v] / 1e6}] \
-            [expr {[lindex [model_fit::pump_current $pump $v] 0] * 1e6}] \
-            [expr {([dict get [model_fit::filter_at $filters $v] c2] + [model_fit::varactor $fit $v]) * 1e12}]]
+        foreach v [dict get $spans $band] {
+            set result [lindex $lower $index]
+            incr index
+            if {[dict get $result band] != $band} {
+                error "the margin of point $index belongs to band [dict get $result band], not $band"
+            }
+            append text [format "%2d %2d %.4f %.2f %-11s %.2f %.2f %.3f %.1f %.1f %.4f %.4f\n" $band [dict get $codes $band] \
+                $v [dict get $result margin] [dict get $result gain] [dict get $result dc_margin] \
+                [dict get $result charge_margin] [expr {[dict get $result crossover] / 1e6}] \
+                [expr {[model_fit::gain $fit $v] / 1e6}] [expr {[lindex [model_fit::pump_current $pump $v] 0] * 1e6}] \
+                [expr {[model_fit::nearest_gain $gains $v] * 1e3}] \
+                [expr {([dict get [model_fit::filter_at $filters $v] c2] + [model_fit::varactor $fit $v]) * 1e12}]]
+        }
     }
     logic_fit::write_file [file join $run_dir margins.txt] $text
     set lock_gains {}
@@ -340,13 +384,8 @@ proc measure {run_dir header netlist vdd} {
     figure charge_gain_worst_vctrl_v [dict get $charge_worst vctrl] %.4f
     figure charge_gain_crossover_mhz [expr {[dict get $charge_worst crossover] / 1e6}] %.3f
 
-    # Judge the worse of the two detector gains
-    # Near lock the pump's net charge grows 1.5-1.9 times faster with the phase error than Icp
-    # gives, while a large error sees Icp, so the row takes the lower margin of the two.
-    set judged $worst
-    if {[dict get $charge_worst margin] < [dict get $worst margin]} {
-        set judged $charge_worst
-    }
+    # Judge the lowest margin of all
+    say "the lowest margin is set by the [dict get {dc_current {pump's DC current} charge_gain {charge gain near lock}} [dict get $judged gain]]"
     figure phase_margin_deg [dict get $judged margin] %.2f
     figure worst_band [dict get $judged band] %d
     figure worst_vctrl_v [dict get $judged vctrl] %.4f

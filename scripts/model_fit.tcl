@@ -49,6 +49,12 @@ namespace eval model_fit {
 
     # Points a lockable span of a band is sampled at
     variable margin_points 11
+
+    # Control voltages at which the charge gain is also measured, beside the lock point
+    # A run at the low end too would take the bench to about 250 CPU s at ff. The high end is the
+    # one kept, because there the gain stands furthest above Icp (2.1 times at ff against 1.2 at
+    # the low end), and where it is near Icp the margin with Icp already counts.
+    variable charge_levels {0.85}
 }
 
 proc model_fit::number {value what} {
@@ -516,6 +522,58 @@ proc model_fit::worst_margins {results} {
         }
     }
     return [list $worst $by_band]
+}
+
+# Charge gain at a control voltage, taken from the measured level nearest it
+# gains is a dict of control voltage to charge gain in C/s. On a tie the lower level is taken.
+proc model_fit::nearest_gain {gains v} {
+    if {![dict size $gains]} {
+        error "no charge gain to take"
+    }
+    number $v "control voltage"
+    set nearest ""
+    foreach level [lsort -real [dict keys $gains]] {
+        number $level "control voltage"
+        if {$nearest eq "" || abs($level - $v) < abs($nearest - $v)} {
+            set nearest $level
+        }
+    }
+    set gain [number [dict get $gains $nearest] "charge gain"]
+    if {$gain <= 0} {
+        error "the charge gain at $nearest V is $gain C/s"
+    }
+    return $gain
+}
+
+# Lower of the two margins at each point
+# Both lists hold the results at the same points in the same order, one with the pump's DC
+# current and one with its charge gain. Each result returned names the gain that set it (gain is
+# dc_current or charge_gain, the DC current on a tie) and keeps both margins.
+proc model_fit::lower_margins {dc_results charge_results} {
+    if {![llength $dc_results] || [llength $dc_results] != [llength $charge_results]} {
+        error "[llength $dc_results] margins with the DC current against [llength $charge_results] with the charge gain"
+    }
+    set lower {}
+    foreach dc $dc_results charge $charge_results {
+        foreach result [list $dc $charge] {
+            foreach key {band vctrl margin crossover} {
+                if {![dict exists $result $key]} {
+                    error "a phase margin result has no $key"
+                }
+                number [dict get $result $key] $key
+            }
+        }
+        if {[dict get $dc band] != [dict get $charge band] || [dict get $dc vctrl] != [dict get $charge vctrl]} {
+            error "the two margin lists hold different points"
+        }
+        set both [dict create dc_margin [dict get $dc margin] charge_margin [dict get $charge margin]]
+        if {[dict get $charge margin] < [dict get $dc margin]} {
+            lappend lower [dict merge $charge $both [dict create gain charge_gain]]
+        } else {
+            lappend lower [dict merge $dc $both [dict create gain dc_current]]
+        }
+    }
+    return $lower
 }
 
 # Read the margins the loop equations give for the points

@@ -238,6 +238,35 @@ check_error "a margins file with a point missing fails" {model_fit::read_margins
 check_error "a garbled margins file fails" {model_fit::read_margins [model_fit_test::temporary "7 0.5 sixty 5e6\n"] 1}
 check_error "a zero crossover fails" {model_fit::read_margins [model_fit_test::temporary "7 0.5 60 0\n"] 1}
 
+puts "  charge gain nearest a point"
+set gains [dict create 0.588 6.4e-4 0.35 4.4e-4 0.85 7.2e-4]
+check "low point takes the low end" {[model_fit::nearest_gain $gains 0.36] == 4.4e-4}
+check "middle point takes the lock point" {[model_fit::nearest_gain $gains 0.70] == 6.4e-4}
+check "high point takes the high end" {[model_fit::nearest_gain $gains 0.74] == 7.2e-4}
+check "a tie takes the lower level" {[model_fit::nearest_gain [dict create 0.4 1e-4 0.6 2e-4] 0.5] == 1e-4}
+check "one level serves every point" {[model_fit::nearest_gain [dict create 0.588 6.4e-4] 0.85] == 6.4e-4}
+check_error "no gain fails" {model_fit::nearest_gain {} 0.5}
+check_error "a garbled gain fails" {model_fit::nearest_gain [dict create 0.588 fast] 0.5}
+check_error "a negative gain fails" {model_fit::nearest_gain [dict create 0.588 -6.4e-4] 0.5}
+
+puts "  lower margin of the two gains at each point"
+set dc [list [dict create band 7 vctrl 0.5 margin 62.0 crossover 5e6] [dict create band 8 vctrl 0.4 margin 58.5 crossover 3e6]]
+set charge [list [dict create band 7 vctrl 0.5 margin 60.0 crossover 7e6] [dict create band 8 vctrl 0.4 margin 61.5 crossover 4e6]]
+set lower [model_fit::lower_margins $dc $charge]
+check "charge gain sets the first point" {[dict get [lindex $lower 0] margin] == 60.0 && [dict get [lindex $lower 0] gain] eq "charge_gain"}
+check "its crossover is the charge gain's" {[dict get [lindex $lower 0] crossover] == 7e6}
+check "DC current sets the second point" {[dict get [lindex $lower 1] margin] == 58.5 && [dict get [lindex $lower 1] gain] eq "dc_current"}
+check "both margins are kept" {[dict get [lindex $lower 1] dc_margin] == 58.5 && [dict get [lindex $lower 1] charge_margin] == 61.5}
+set lower [model_fit::lower_margins $charge $dc]
+check "lists swapped, the lower margins stay" {[dict get [lindex $lower 0] margin] == 60.0 && [dict get [lindex $lower 1] margin] == 58.5}
+lassign [model_fit::worst_margins [model_fit::lower_margins $dc $charge]] worst
+check "worst of the lower margins" {[dict get $worst margin] == 58.5 && [dict get $worst gain] eq "dc_current"}
+check_error "lists of unequal length fail" {model_fit::lower_margins $dc [lrange $charge 0 0]}
+check_error "empty lists fail" {model_fit::lower_margins {} {}}
+check_error "lists of different points fail" {model_fit::lower_margins $dc [lreverse $charge]}
+check_error "a garbled margin fails" {model_fit::lower_margins [lrange $dc 0 0] [list [dict create band 7 vctrl 0.5 margin x crossover 7e6]]}
+check_error "a result without a crossover fails" {model_fit::lower_margins [lrange $dc 0 0] [list [dict create band 7 vctrl 0.5 margin 60]]}
+
 puts "  loop equations at points"
 set script [file join $model_fit_test::root model phase_margin.py]
 set points [model_fit_test::temporary \
@@ -258,7 +287,26 @@ if {![catch {exec python3 $script $halved $output}]} {
 } else {
     check "the loop equations run on half the resistor" 0
 }
+set fitted "8 0.588 316e6 418e-6 %s 20.2e-12 0.578e-12 0.56e-9 200e6\n"
+if {[catch {exec python3 $script [model_fit_test::temporary [format $fitted 3e3][format $fitted 100]] $output} message]} {
+    check "the loop equations run on the tt fits ($message)" 0
+} else {
+    set results [model_fit::read_margins $output 2]
+    check_near "41.0 degrees at the tt fits with 3 kOhm" [dict get [lindex $results 0] margin] 41.01 0.1
+    check_near "-0.9 degrees with 100 Ohm, read unwrapped" [dict get [lindex $results 1] margin] -0.89 0.1
+    check "the worst of the two is the negative one" {[dict get [lindex [model_fit::worst_margins $results] 0] margin] < 0}
+}
 check_error "a garbled point fails" {exec python3 $script [model_fit_test::temporary "3 0.6 fast\n"] $output}
+check_error "a negative capacitance fails" {
+    exec python3 $script [model_fit_test::temporary "8 0.588 316e6 418e-6 3e3 20.2e-12 -0.578e-12 0.56e-9 200e6\n"] $output}
+check_error "a capacitance that is not a number fails" {
+    exec python3 $script [model_fit_test::temporary "8 0.588 316e6 418e-6 3e3 20.2p 0.578e-12 0.56e-9 200e6\n"] $output}
+check_error "an infinite capacitance fails" {
+    exec python3 $script [model_fit_test::temporary "8 0.588 316e6 418e-6 3e3 inf 0.578e-12 0.56e-9 200e6\n"] $output}
+check_error "a point with a field missing fails" {
+    exec python3 $script [model_fit_test::temporary "8 0.588 316e6 418e-6 3e3 20.2e-12 0.56e-9 200e6\n"] $output}
+check_error "a fractional band fails" {
+    exec python3 $script [model_fit_test::temporary "8.5 0.588 316e6 418e-6 3e3 20.2e-12 0.578e-12 0.56e-9 200e6\n"] $output}
 check_error "a zero current fails" {
     exec python3 $script [model_fit_test::temporary "3 0.6 250e6 0 12e3 11e-12 0.28e-12 0.5e-9 200e6\n"] $output}
 check_error "a missing points file fails" {exec python3 $script [file join $model_fit_test::scratch none.txt] $output}
