@@ -365,3 +365,28 @@ After the loop locked in CI at every corner and the calibration worked on transi
      - ``make loop`` exited 1 after the loop had locked, because the whole-loop configuration held model_agreement, which no run prints yet, and it printed nothing while it ran.
      - The whole-loop configuration holds the locked corners and only the rows the run measures, a test holds them to their originals, and the make target follows the bench's log, so each deck shows with its CPU seconds as it runs.
      - tests/test_whole_loop_config.tcl. ``make loop`` from a fresh clone, recorded in the README.
+
+Review of the logic and model landings
+--------------------------------------
+
+After the logic bench, the model bench and the repairs of the amplitude landing, the model and its fits, the control logic and its benches, and the changed circuits were read side by side by reviewers with no part in them, each with short runs of its own at tt where a case needed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - serious
+     - The phase margin was 180 degrees plus the angle of G, which wraps into -180 to 180 degrees. With the tt fits (316 MHz/V, 418 uA, C1 20.2 pF, C2 0.578 pF, 3.06 ns of loop delay) and R cut to 100 Ohm it read 359.1 degrees where the margin is -0.9, and the row passed it.
+     - The phase is summed from its terms (two integrators, the filter's zero and pole, the delay) and checked against the angle of G modulo 360 degrees. A margin outside -180 to 180 degrees, or a loop value that is not a positive finite number, fails (design notes, Phase margin).
+     - tests/test_loop.tcl: 3 kOhm, 300 Ohm and 100 Ohm at those fits give 41.0, 2.3 and -0.9 degrees, and a phase past -360 degrees and garbled values fail. tests/test_model_fit.tcl: the same through ``phase_margin.py``, the negative margin taken as the worst, and a negative, non-numeric or infinite capacitance and a missing field fail. Row ``phase_margin`` at every corner, and the planted fault tests/faults/filter_resistor_length.patch.
+   * - B10
+     - minor
+     - margins.txt tabulated each band's worst margin with the pump's DC current, while the row judges the lower of that and the margin with the charge gain near lock. The charge gain was measured at one point (band 8, 0.588 V at tt) and applied to all 66 lockable points.
+     - margins.txt lists every lockable point with the lower margin, the gain that set it and both margins. The charge gain is also measured at 0.85 V, where it stands furthest above Icp, and each point takes the nearer of the two; the spread is printed. Both window ends would take the model bench past its 4 CPU minutes at ff (design notes, Phase margin).
+     - tests/test_model_fit.tcl (the lower margin in both orders of the two gains, the nearest gain, and unequal, empty, mismatched or garbled lists failing). Model bench at every corner: margins.txt, ``pump_gain_0v85_fc_per_ps`` and ``pump_gain_spread_pct``.

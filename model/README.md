@@ -74,17 +74,23 @@ The open-loop gain is
 
 G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) exp(-s Td) / N
 
-with Kvco in Hz/V, N = 32, Z(s) the impedance of R in series with C1, in parallel with C2, and Td half a reference period plus the divider and PFD delay. Crossover is found by bisection on |G| = 1, the phase margin is 180 degrees plus the phase of G there, and the closed-loop bandwidth is the -3 dB point of G/(1 + G).
+with Kvco in Hz/V, N = 32, Z(s) the impedance of R in series with C1, in parallel with C2, and Td half a reference period plus the divider and PFD delay. Crossover is found by bisection on |G| = 1, and the closed-loop bandwidth is the -3 dB point of G/(1 + G).
+
+The phase margin is 180 degrees plus the phase of G at the crossover, and the phase is summed from its terms:
+
+arg G = -180 deg + atan(w R C1) - atan(w R C1 C2 / (C1 + C2)) - w Td
+
+The two integrators give the -180 degrees, the filter its zero and pole, and the delay a lag that grows without bound. The angle of the complex G can't be used, because it wraps into -180 to 180 degrees, so a margin of -1 degree would read as 359. `loop.py` checks the sum against the angle of G modulo 360 degrees, and fails when they disagree, when the margin lies outside -180 to 180 degrees, or when any loop value is not a positive finite number (the delay may be zero).
 
 | Term | Fitted figure that feeds it (model bench) |
 |---|---|
 | Kvco | each band's gain at the control voltage of the point, from a cubic through the band's ramp run at its calibrated tail code (`bands.txt`) |
-| Icp | the pump's up and down current at that control voltage (mean of the two), and separately its measured charge gain near lock (`pump_gain_fc_per_ps`) |
+| Icp | the pump's up and down current at that control voltage (mean of the two), and separately its measured charge gain near lock at the 6.4 GHz voltage or at 0.85 V, whichever is nearer (`pump_gain_fc_per_ps`, `pump_gain_0v85_fc_per_ps`) |
 | R, C1 | the filter's AC impedance with the idle pump attached, fitted over 1-50 MHz at 0.35, 0.6 and 0.85 V and interpolated |
 | C2 | the same fit's shunt capacitance plus the varactor's large-signal capacitance from the band's ramp charge |
 | Td | half the reference period at that frequency, plus the chain's steady delay and the PFD's clock-to-output delay |
 
-Near lock the pump's net charge grows 1.5-1.9 times faster with the phase error than its DC current gives, because its switches turn on late and unevenly within the short pulses. A small error sees that gain and a large one sees the DC current, so the bench computes every margin with both and judges the lower (`phase_margin_deg`). A point is every control voltage in 0.35-0.85 V at which the band's frequency lies within 6.24-6.56 GHz, sampled at 11 points a band, which covers every lock that the band search and its recount can leave.
+Near lock the pump's net charge grows 1.5-1.9 times faster with the phase error than its DC current gives at the 6.4 GHz voltage, because its switches turn on late and unevenly within the short pulses. A small error sees that gain and a large one sees the DC current, so the bench computes every margin with both, keeps the lower at each point, and judges the lowest (`phase_margin_deg`). The gain rises with vctrl, so it is also measured at 0.85 V, and each point takes the measurement nearer to it. A point is every control voltage in 0.35-0.85 V at which the band's frequency lies within 6.24-6.56 GHz, sampled at 11 points a band, which covers every lock that the band search and its recount can leave.
 
 Without `--r`, `--c1` and `--c2` the script sizes the filter for a 6 MHz crossover, with the zero at fc/5 and the pole at 8 fc. C1/C2 is then the pole-to-zero ratio minus 1, and the total capacitance sets |G| = 1 at the crossover.
 
@@ -98,8 +104,11 @@ python3 model/loop.py --kvco 375e6 --icp 400e-6 --r 12e3 --c1 11e-12 --c2 0.28e-
 | Designed, 250 MHz/V | 12.23 kOhm | 10.85 pF | 0.278 pF | 6.00 MHz | 65.1 deg | 9.28 MHz |
 | Drawn values, 250 MHz/V | 12 kOhm | 11 pF | 0.28 pF | 5.90 MHz | 65.2 deg | 9.08 MHz |
 | Drawn values, 375 MHz/V | 12 kOhm | 11 pF | 0.28 pF | 8.68 MHz | 62.6 deg | 14.96 MHz |
+| Fitted at tt, 316 MHz/V, 418 uA, 3.06 ns | 3 kOhm | 20.2 pF | 0.578 pF | 2.68 MHz | 41.0 deg | 4.13 MHz |
+| The same | 300 Ohm | 20.2 pF | 0.578 pF | 2.25 MHz | 2.3 deg | 3.50 MHz |
+| The same | 100 Ohm | 20.2 pF | 0.578 pF | 2.24 MHz | -0.9 deg | unstable |
 
-The closed-loop bandwidth comes out at about 1.5 times the crossover at this damping, and G/(1 + G) peaks by 1.3 dB at 2.2 MHz. These design cases use the plan's values; the drawn filter was resized later (8.1 kOhm, 19 pF, 0.28 pF drawn).
+The closed-loop bandwidth comes out at about 1.5 times the crossover at this damping, and G/(1 + G) peaks by 1.3 dB at 2.2 MHz. These design cases use the plan's values; the drawn filter was resized later (8.1 kOhm, 19 pF, 0.28 pF drawn). The three fitted cases take the model bench's tt fits with the resistor cut, and pass 0.56 ns as `--divider-delay` so that Td is 3.06 ns. `tests/test_loop.tcl` and `tests/test_model_fit.tcl` hold them, the last as a negative margin.
 
 ### Noise transfer functions
 
@@ -186,13 +195,13 @@ signoff sim signoff/coilclk.toml model --corner tt_1v20_27C -j 1
 | 1 | the logic fit's table and bit runs, which give the tank amplitude against tail code in bands 0 and 15 | tuning_cpu_s |
 | 2 | one run a band from its own operating point at the tail code that a calibration to 0.793 V (code 11) ends on, vctrl held at 0.35 V for 2 ns and then ramped to 0.85 V over 6 ns, 3 ps step with the trapezoidal correction | lock_band, lock_tail, vctrl_6g4_v, kvco_6g4_mhz_per_v, kvco_least_mhz_per_v, kvco_largest_mhz_per_v, amplitude_error_pct |
 | 3 | the logic fit's chain deck in the lock band | divider_delay_ps |
-| 4 | the transistor PFD driving the pump from the reference buffer and the retime flop, nine phase errors from -20 to +20 ps, vctrl held | dead_zone_ps, pump_gain_fc_per_ps, charge_zero_ps, pfd_delay_ps, reset_pulse_ps |
+| 4 | the transistor PFD driving the pump from the reference buffer and the retime flop, nine phase errors from -20 to +20 ps, vctrl held at the 6.4 GHz voltage and then at 0.85 V | dead_zone_ps, pump_gain_fc_per_ps, pump_gain_0v85_fc_per_ps, pump_gain_spread_pct, charge_zero_ps, pfd_delay_ps, reset_pulse_ps |
 | 5 | the logic fit's pump sweep over 0.2-1.0 V | icp_ua, icp_mismatch_pct |
 | 6 | AC of the filter with the idle pump attached at three control voltages, and the idle pump's output current over the window | r_kohm, c1_pf, c2_filter_pf, c_varactor_pf, c2_total_pf, leakage_na |
-| 7 | `phase_margin.py` at every lockable point of every band, with Icp and with the measured charge gain | phase_margin_deg, worst_band, worst_vctrl_v, crossover_mhz |
+| 7 | `phase_margin.py` at every lockable point of every band, with Icp and with the nearer measured charge gain, the lower margin kept at each point | phase_margin_deg, worst_band, worst_vctrl_v, crossover_mhz, icp_margin_deg, charge_gain_margin_deg |
 | 8 | the kick transient, .noise of the core, coil, pump and filter, and the edge transient and .noise of the reference and feedback paths, then `noise_budget.py` | jitter_rms_ps (estimate), jitter_share_SOURCE_pct, vco_phase_noise_1mhz_dbc, locked_phase_noise_1mhz_dbc |
 
-Each step prints its CPU seconds and the bench prints total_cpu_s. The bench writes `bands.txt`, `margins.txt`, `dead_zone.txt` and `loop.txt` into its run folder, and the phase noise by source into `noise/phase_noise.txt`, which `scripts/plot_noise.tcl` draws (`make plots`).
+Each step prints its CPU seconds and the bench prints total_cpu_s. `pump_gain_spread_pct` is the difference between the two charge gains as a share of the one at the 6.4 GHz voltage. The bench writes `bands.txt`, `margins.txt` (each lockable point's lower margin, the gain that set it and both margins), `dead_zone.txt` and `loop.txt` into its run folder, and the phase noise by source into `noise/phase_noise.txt`, which `scripts/plot_noise.tcl` draws (`make plots`).
 
 The amplitude table is measured with the tail stepped down within one run, which reads up to 4% low in the higher bands against a run held at one code. Each band's table value is therefore scaled by the ratio that the bit run measures at the reset code.
 
