@@ -274,5 +274,5 @@ The model bench fits the loop at its corner in about 125 CPU s and estimates the
 
 - **Wrapped phase.** The margin was taken as 180 degrees plus the angle of the complex open-loop gain, which numpy returns within -180 to 180 degrees. Once the delay's lag takes the phase at the crossover past -180 degrees, the margin reads near 360 instead of just below zero. With the tt fits (316 MHz/V, 418 uA, C1 20.2 pF, C2 0.578 pF, 3.06 ns) and R cut to 100 Ohm it read 359.1 degrees for a margin of -0.9, and the row would have passed it. The phase is now summed from its terms, checked against the angle modulo 360 degrees, and a margin outside -180 to 180 degrees fails (model/README.md, Open-loop gain and phase margin). The drawn loop is nowhere near the wrap, so phase_margin_deg is unchanged by the fix: 62.46, 62.14 and 57.56 degrees at tt, ss and ff, before and after (model bench at commits 83755f2 and 8fef027, schematic).
 - **Known answers at the fitted loop.** With those fits and 3 kOhm, 300 Ohm and 100 Ohm, `loop.py` and a separate sum of the terms both give 41.0, 2.3 and -0.9 degrees. The design review (Review of the logic and model landings) quotes 39.6, 1.9 and -1.1, which the same equations give within 0.15 degrees with C1 at 19.0 pF, the drawn capacitor alone, instead of the 20.2 pF fitted with the pump attached. The tests hold the sums at 20.2 pF.
-- **Charge gain from one control voltage.** The pump's charge gain near lock was measured at the 6.4 GHz voltage only and applied at every lockable point. Dead-zone runs at the window's ends give 0.436 and 0.723 fC/ps at 0.35 and 0.85 V against 0.645 at 0.588 V at tt, and 0.594 and 0.974 against 0.915 at 0.685 V at ff (scratch runs from the model bench's own decks at commit 83755f2, schematic). Each run adds 6-11% to the bench's CPU, so by their share of these runs both ends would take the 201 and 209 CPU s of the CI run of commit 684a0e1 at tt and ff to about 232 and 250, past the bench's 4 CPU minutes. Only 0.85 V is run, where the gain stands furthest above Icp (1.8 times at tt, 2.1 at ff), and each point takes the nearer of the two gains. This lowers the margins above the midpoint by 0.6-1.1 degrees at tt and leaves the worst point unchanged at every corner (model bench at commit 8fef027, schematic). At the low end the lock point's gain stays above the measured one, which at tt reads those margins up to 2 degrees lower than the low end's gain would.
+- **Charge gain from one control voltage.** The pump's charge gain near lock was measured at the 6.4 GHz voltage only and applied at every lockable point. Dead-zone runs at the window's ends give 0.436 and 0.723 fC/ps at 0.35 and 0.85 V against 0.645 at 0.588 V at tt, and 0.594 and 0.974 against 0.915 at 0.685 V at ff (scratch runs from the model bench's own decks at commit 83755f2, schematic). Each run adds 6-11% to the bench's CPU, so by their share of these runs both ends would take the 201 and 209 CPU s of the CI run of commit 684a0e1 at tt and ff to about 232 and 250, past the bench's 4 CPU minutes. Only 0.85 V is run, where the gain stands furthest above Icp (1.8 times at tt, 2.1 at ff), and each point takes the nearer of the two gains. This lowers the margins of the points nearer 0.85 V by 0.6-1.1 degrees at tt and leaves the worst point unchanged at every corner (model bench at commit 8fef027, schematic). At the low end the lock point's gain stays above the measured one, which at tt reads those margins up to 2 degrees lower than the low end's gain would.
 - **Table of one gain.** `margins.txt` listed each band's worst margin with the DC current, while the row judged the lower of the two gains, so the table's worst (62.88 degrees at tt) was not the row's (62.46). It now lists every lockable point with the lower margin, the gain that set it and both margins.
