@@ -380,6 +380,11 @@ After the logic bench and the model bench landed, the logic, the model and their
      - Failing case
      - Fix
      - Test or run that covers it
+   * - B1
+     - serious
+     - The phase margin was 180 degrees plus the angle of G, which wraps into -180 to 180 degrees. With the tt fits (316 MHz/V, 418 uA, C1 20.2 pF, C2 0.578 pF, 3.06 ns of loop delay) and R cut to 100 Ohm it read 359.1 degrees where the margin is -0.9, and the row passed it.
+     - The phase is summed from its terms (two integrators, the filter's zero and pole, the delay) and checked against the angle of G modulo 360 degrees. A margin outside -180 to 180 degrees, or a loop value that is not a positive finite number, fails (design notes, Phase margin).
+     - tests/test_loop.tcl: 3 kOhm, 300 Ohm and 100 Ohm at those fits give 41.0, 2.3 and -0.9 degrees, and a phase past -360 degrees and garbled values fail. tests/test_model_fit.tcl: the same through ``phase_margin.py``, the negative margin taken as the worst, and a negative, non-numeric or infinite capacitance and a missing field fail. Row ``phase_margin`` at every corner, and the planted fault tests/faults/filter_resistor_length.patch.
    * - B4
      - serious
      - A loop a little beyond its band's reach never searched again. A count had to be more than 2 edges off in 512 logic cycles (0.39-0.59%), and a loss through win_bad alone was left to the loop. Locked at 200 MHz in band 8 and then given 205.0 MHz (band 8 reaches 204.63), the model slipped 21 cycles in 60 us with vctrl at the rail and locked rising 22 times. In Icarus, 0.25% and 0.375% beyond reach stayed in S_RUN for 208 us, and a later reading found that a slip of 0.095% (counts of 511 and 512, 0.56 us of every 5.26 us inside the lock window) escaped the first proposed fix.
@@ -400,3 +405,8 @@ After the logic bench and the model bench landed, the logic, the model and their
      - The TAIL register read back the tail in use, not the preset written, so a read-modify-write stored the calibrated code.
      - TAIL reads back the value written, and address 8 reads the tail in use.
      - recovery_tb with two planted patches (TAIL reading the tail in use, address 8 reading the register).
+   * - B10
+     - minor
+     - margins.txt tabulated each band's worst margin with the pump's DC current, while the row judges the lower of that and the margin with the charge gain near lock. The charge gain was measured at one point (band 8, 0.588 V at tt) and applied to all 66 lockable points.
+     - margins.txt lists every lockable point with the lower margin, the gain that set it and both margins. The charge gain is also measured at 0.85 V, where it stands furthest above Icp, and each point takes the nearer of the two; the spread is printed. Both window ends would take the model bench past its 4 CPU minutes at ff (design notes, Phase margin).
+     - tests/test_model_fit.tcl (the lower margin in both orders of the two gains, the nearest gain, and unequal, empty, mismatched or garbled lists failing). Model bench at every corner: margins.txt, ``pump_gain_0v85_fc_per_ps`` and ``pump_gain_spread_pct``.
