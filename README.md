@@ -100,7 +100,7 @@ You need these tools on the path:
 
 coilclk_ctrl runs the IP from clk_logic, the reference divided by 2. After reset it enables the bias and LDO and waits 6400 logic cycles (64 us). In automatic mode it then calibrates the amplitude in band 8, runs the band search at the tail code that calibration found (four binary trials and a fifth on the neighbouring band, each counting fb /2 for 512 logic cycles), calibrates in the chosen band and counts that band once more. A count off by more than half a band step moves the band by one, and the new band is calibrated once more and released with no further move. The search runs at the calibrated code because the oscillator runs 2.6-2.8% faster at 0.8 V than at full scale, about 2.5 band steps. Every band change is followed by a wait of 100 logic cycles (1 us) before a calibration or count starts, while the switch terminals of the cleared bank bits self-bias.
 
-The release is retimed by a reference edge in div_release, and hold and cp_en change on the logic edge at which div_rst falls. Lock is declared after 32 logic cycles in a row without win_bad and lost after four in a row with it. In automatic mode a 512-cycle count that is off by more than two edges while the loop runs also drops locked, and the sequence starts again from the calibration in band 8 without the bias wait, so a loop that can't reach the reference in its band searches again. Writes to the target or band during a sequence wait until it ends and then rerun the calibration. cal_done and cal_fail report the calibration in the chosen band. A calibration that finds the amplitude below target at full scale ends with cal_fail and the tail at 63, and one that never trips by code 0 ends with cal_fail and the tail at 0.
+The release is retimed by a reference edge in div_release, and hold and cp_en change on the logic edge at which div_rst falls. Lock is declared after 128 logic cycles in a row without win_bad (1.28 us), so a loop that slips cycles faster than about 0.05% never reads locked. It is lost after four cycles in a row with win_bad, or on a 512-cycle count that is off by more than two edges. While the loop runs, the count windows follow each other with no gap. In automatic mode the sequence starts again from the calibration in band 8, without the bias wait, when a count is off by more than two edges, when a whole count window passes without lock, or when two counts in a row are off the same way. A loop just beyond its band's reach therefore searches again within about 1200 logic cycles. A search that ends in band 0 or 15 with the recount still more than half a band step off stops with the out-of-range bit set, the tail at its reset code, the detector off and the loop held, so a reference outside every band does not retry for ever. Any register write starts the sequence again. Writes to the target or band during a sequence wait until it ends and then rerun the calibration. cal_done and cal_fail report the calibration in the chosen band. A calibration that finds the amplitude below target at full scale ends with cal_fail and the tail at 63, and one that never trips by code 0 ends with cal_fail and the tail at 0.
 
 ### Ports
 
@@ -126,30 +126,33 @@ The release is retimed by a reference edge in div_release, and hold and cp_en ch
 | 1 | BAND | 3:0 band code in manual mode |
 | 2 | AMP | 3:0 amplitude target, 0.5-0.9 V in 16 steps |
 | 3 | PUMP | 1:0 pump current, 5:4 output divide |
-| 4 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 write pending, 6:4 sequencer state (read only) |
-| 5 | TAIL | 5:0 tail code for a preset release, and the code the oscillator runs at while the sequencer waits (reset 23) |
+| 4 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 write pending, 6:4 sequencer state (0 wait, 1 search, 2 calibration, 3 recount, 4 release, 5 run, 6 out of range), 7 out of range (read only) |
+| 5 | TAIL | 5:0 tail code for a preset release, and the code the oscillator runs at while the sequencer waits (reset 23); reads back the value written |
 | 6 | ACTIVE | 7:4 amplitude code, 3:0 band code in use (read only) |
 | 7 | COUNT | last 512-cycle feedback count less 512 (read only) |
+| 8 | USED | 5:0 tail code in use (read only) |
 
 A preset release (CTRL = 5) waits for the bias like every other start, then releases the loop at the BAND and TAIL codes without calibration. While it runs, a TAIL write changes the tail at once, an AMP write waits, and a BAND write releases the loop again.
 
 ### Logic bench
 
-The logic bench (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C`) runs the product logic through d_cosim with Icarus around a behavioural loop whose oscillator, amplitude table, pump, PFD and divider delays are fitted in the same run from short transistor runs at tt (model/README.md, Logic bench model). Each case states what must happen, and the bench prints the failed checks and the cases run. The figures below are from the model, in the run of commit b32fe26 (156.6 CPU s, of which 91.1 s are the fits).
+The logic bench (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C`) runs the product logic through d_cosim with Icarus around a behavioural loop whose oscillator, amplitude table, pump, PFD and divider delays are fitted in the same run from short transistor runs at tt (model/README.md, Logic bench model). Each case states what must happen, and the bench prints the failed checks and the cases run. The figures below are from the model, in the run of commit fbe9060 (409.8 CPU s on a machine shared with other runs, of which 177.2 s are the fits).
 
 | Case | Stimulus | Result |
 |---|---|---|
-| 1, cold start | 200 MHz, full bias wait | no code change for 6404 logic cycles, band 8, tail 25, locked 0.33 us after release and 100.04 us after reset, vctrl 0.584 V |
-| 2, reference range | 205 MHz, and 195 MHz at the start of case 7 | band 6, tail 23, vctrl 0.586 V, and band 10, tail 27, vctrl 0.554 V, each locked about 0.33 us after release |
-| 3, band edge (R2) | 202.26 MHz, where four trials end in band 6, which can't reach it | band 7, tail 24, locked |
+| 1, cold start | 200 MHz, full bias wait | no code change for 6404 logic cycles, band 8, tail 25, locked 1.29 us after release and 101.00 us after reset, vctrl 0.584 V |
+| 2, reference range | 205 MHz, and 195 MHz at the start of case 7 | band 6, tail 23, vctrl 0.586 V, and band 10, tail 27, vctrl 0.554 V, locked 1.26 and 1.32 us after release |
+| 3, band edge (R2) | 202.26 MHz, where four trials end in band 6, which can't reach it | band 7, tail 24, locked 1.28 us after release |
 | 4, band move (S3) | 215 MHz, where the count after calibration is 4.57 edges off | moved once from band 2 to band 3, three calibrations in all, locked |
 | 5, failed calibration | amplitude scaled to 80% of the target at full scale, and to 125% of the 0.5 V target at code 0 | cal_fail with the tail at 63, and at 0 |
-| 6, register writes (R9) | target write during the search, target and band writes in manual mode after lock and during the new calibration | held writes apply before release, later writes rerun the calibration at once, no code moves during a sweep |
-| 7, loss of lock (R6) | 195 MHz, then 205 MHz, then a 2.03 ns phase step | new search 433 cycles after the step, relocked in band 6 after 40.35 us; after the phase step, lost through win_bad and relocked in 0.41 us with no new search |
+| 6, register writes (R9) | target write during the search, target and band writes in manual mode after lock and during the new calibration | held writes apply before release, later writes rerun the calibration at once, no code moves during a sweep, locked 1.29 us after release |
+| 7, loss of lock (R6) | 195 MHz, then 205 MHz, then a 2.03 ns phase step | new search 337 cycles after the step, relocked in band 6 after 40.35 us; after the phase step, lost through win_bad and relocked in 1.34 us with no new search |
+| 8, drift beyond reach (B4) | 200 MHz, then 204.994 MHz (0.18% beyond band 8's 204.626 MHz in the fit), and in a second run 204.820 MHz (0.095%) | new search 521 and 522 cycles after the step, relocked in band 6, tail 23, 41.1 us after it (vctrl 0.586 and 0.572 V), no cycle slip and no new search for 1024 cycles |
+| 9, out of range (B5) | 234.10 MHz, 2% above band 0's reach, then after a CTRL restart 178.73 MHz, 2% below band 15's | stopped in band 0 after 3568 cycles and in band 15 after 3758, STATUS 0xe0, tail 23, det_en low, no release for 1200 more cycles |
 
-With this bank no reference within 195-205 MHz leaves a count after calibration that is certain to move the band, so case 4 widens the reference in 10 MHz steps until it is, which the bench does at 215 MHz. The model's first fb edge after release lands -88 to +10 ps from its reference edge. That figure comes from the fitted delays and is printed, not checked, because the transistor chain's own release error is open (pending row release_phase_error).
+With this bank no reference within 195-205 MHz leaves a count after calibration that is certain to move the band, so case 4 widens the reference in 10 MHz steps until it is, which the bench does at 215 MHz. The count after calibration was computed from the fitted bands at every reference from 195 to 205 MHz on a 20 kHz grid, with the tt and ff_1v26_m40C fits. Away from ties between two bands in the search it is at most 3.63 edges off at tt and 3.96 at ff, against the 4.2 that makes a move certain (design notes, Logic bench recovery cases). The bench prints the reference of the range that comes nearest a move (range_move_reference_mhz) and its count (range_move_counts). The model's first fb edge after release lands -88 to +10 ps from its reference edge. That figure comes from the fitted delays and is printed, not checked, because the transistor chain's own release error is open (pending row release_phase_error).
 
-The reset test (`logic_reset`) runs benches/logic/reset_tb.sv in Icarus and finds no unknown output after reset. A planted slip (tests/faults/comparator_sense.patch, which inverts the comparator's sense at a calibration's first decision) makes the logic bench fail with 22 failed checks (run on a scratch copy of commit b0539d3).
+The reset test (`logic_reset`) runs benches/logic/reset_tb.sv in Icarus and finds no unknown output and none of the design's 49 registers unknown after reset. It reads the register list from the Yosys netlist on each run, and fails on a timeout. The tests plant eleven copies with one reset removed each, and catch every one. benches/logic/recovery_tb.sv tests each lock, new-search, out-of-range and TAIL rule in Icarus, with a planted copy that breaks each rule. A planted slip (tests/faults/comparator_sense.patch, which inverts the comparator's sense at a calibration's first decision) makes the logic bench fail with 39 failed checks (run on a scratch copy of commit fbe9060).
 
 ## Departures from the specification and the plan
 
