@@ -10,7 +10,7 @@ LOGIC_SOURCES := $(wildcard logic/*.sv)
 VA_SOURCES := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA_SOURCES))
 
-.PHONY: all deps build logic models test loop vco model amplitude amplitude-mean offset signoff plots clean
+.PHONY: all deps build logic models test loop loop-model vco model amplitude amplitude-mean offset signoff plots clean
 
 all: build
 
@@ -52,6 +52,10 @@ build/model/%.osdi: model/%.va
 # The whole loop is too long for CI, so it has its own configuration
 loop: deps build
 	@SIGNOFF=$(SIGNOFF) sh scripts/whole_loop.sh $(CORNER)
+
+# The model, fitted at tt, against the whole transistor run of make loop, which must run first
+loop-model: build
+	tclsh benches/loop.tcl --whole-model $(WHOLE_RUN)
 
 vco: deps build
 	$(SIGNOFF) sim $(CONFIG) vco --corner $(CORNER)

@@ -23,16 +23,46 @@ set phase_step_low 100e-12
 set phase_step_high 200e-12
 set settle_after_release 2.2e-6
 set model_c2_pf 0.48
-set drift_step 4e-12
+set cycles_step 3e-12
 set drift_bin 2.5e-9
 set drift_shift_limit 0.5e-9
 set whole_cycles 100
 set whole [expr {[lsearch -exact $argv --whole] >= 0}]
+set whole_model ""
+if {[set index [lsearch -exact $argv --whole-model]] >= 0} {
+    set whole_model [lindex $argv $index+1]
+    if {$whole_model eq ""} {
+        error "--whole-model needs the whole run's folder"
+    }
+}
 set settle_step 50e-12
+set model_rout 500
 set locked_cycles 40
 
 # Read the signoff environment
+# The comparison with make loop's whole run starts outside signoff, on that run's own header
+# and netlist, so that the model is fitted to the circuit it is compared with.
 source [file join $root scripts command_bench.tcl]
+if {$whole_model ne ""} {
+    source [file join $root scripts loop_model.tcl]
+    set whole_model [file normalize $whole_model]
+    if {[catch {loop_model::whole_inputs $whole_model} whole_files]} {
+        puts stderr "loop: $whole_files"
+        exit 1
+    }
+    set channel [open [dict get $whole_files header] r]
+    set whole_header [read $channel]
+    close $channel
+    if {![regexp -line {^\.param vdd=(\S+)$} $whole_header -> whole_vdd]} {
+        error "[dict get $whole_files header] sets no vdd"
+    }
+    set ::env(SIGNOFF_DIR) [file join $root build loop_model [file tail $whole_model]]
+    set ::env(SIGNOFF_HEADER) [dict get $whole_files header]
+    set ::env(SIGNOFF_NETLIST) [dict get $whole_files netlist]
+    set ::env(SIGNOFF_VDD) $whole_vdd
+    set ::env(SIGNOFF_CORNER) [file tail $whole_model]
+    file delete -force $::env(SIGNOFF_DIR)
+}
 lassign [bench_environment loop SIGNOFF_CORNER] run_dir header netlist vdd
 set top_file [file join $root circuits coilclk.spice]
 
@@ -179,6 +209,12 @@ proc need {figures name deck} {
 
 set templates [file join $root benches loop]
 set step1_cpu 0.0
+
+# The model against make loop's whole transistor run, outside CI
+if {$whole_model ne ""} {
+    source [file join $templates whole_model.tcl]
+    exit 0
+}
 
 # Step 1: oscillator tuning in the bands around the target
 
@@ -457,7 +493,6 @@ say [format "model: phase0 %.4f rad, delay %.1f ps" $phase0 [expr {$chain_delay 
 # Drive fb through about the on resistance of the flop that drives it
 # fb crosses later by the RC into its load (wiring and the PFD input, about 20 fF), so the
 # model's delay is shortened by that much.
-set model_rout 500
 set fb_load 20e-15
 set model_delay [expr {$chain_delay - $model_rout * $fb_load}]
 set model_arm [expr {$model_release_delay - 0.25 * $divide / $chain_frequency}]
@@ -629,7 +664,7 @@ write_deck $cycles_template $deck [list \
     @REFERENCE@ [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
                      $vdd [expr {$cycles_stop + $reference_period}] $fast_index 0.0 $fast_period $fast_until] \
     @VCTRL0@ [format %.6f $vctrl_6g4] @STOP@ [format %.4e $cycles_stop] \
-    @BAND@ $preset_band @TAIL@ $preset_tail]
+    @BAND@ $preset_band @TAIL@ $preset_tail @STEP@ [format %.3e $cycles_step]]
 set cycles_cpu [run_deck $deck]
 if {[catch {exec tclsh $cycles_script $cycles_dir 2>@ stderr} output]} {
     error "step 3 measurement failed: $output"
@@ -648,236 +683,29 @@ figure cycles_cpu_s $cycles_cpu %.1f
 
 # Step 4: the model against the ten transistor cycles
 # The model's pump, PFD and filter come from short runs of this corner's blocks, and its
-# oscillator from step 1's tuning curve. It starts from the ten-cycle run's state at the start
-# of the window in which that run measured the tank before release, so the model's oscillator
-# runs at the frequency measured there, and its first pair matches the ten-cycle run's.
+# oscillator from step 1's tuning curve, moved to the frequency that the drift run shows
+# before release. It starts from the drift run's state at the start of the window in which the
+# ten-cycle run measured the tank before release, and its first pair matches the ten-cycle run's.
 
 source [file join $root scripts loop_model.tcl]
-source [file join $root scripts logic_fit.tcl]
-source [file join $root scripts logic_bench.tcl]
 set model_dir [file join $run_dir model]
-set model_fit_cpu 0.0
-
-# Start state of the ten-cycle run
 set start [loop_model::read_start [file join $cycles_dir cycles_start.txt]]
-set transistor_errors [dict get $start errors]
-set phase_step [lindex $transistor_errors 0]
-if {abs($phase_step) < $loop_model::floor} {
-    error [format "the ten-cycle run's first pair is %.1f ps apart, under the %.0f ps floor of the comparison" \
-        [expr {$phase_step * 1e12}] [expr {$loop_model::floor * 1e12}]]
-}
-
-# Pump currents at the reset current code
-set pump_dir [file join $model_dir pump]
-file mkdir $pump_dir
-write_file [file join $pump_dir part.spice] [loop_fit::part_netlist $top_file coilclk pump_part \
-    {vref_bias charge_pump} {vdd vss ldo_en up upb dn dnb cp_en hold icp_sel1 icp_sel0 vctrl}]
-set deck [file join $pump_dir pump.sp]
-write_deck [file join $root benches logic fit_pump.sp] $deck [list \
-    @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $pump_dir part.spice] @VDD@ $vdd \
-    @VLOW@ $logic_fit::pump_low @VHIGH@ $logic_fit::pump_high @VSTEP@ $logic_fit::pump_step]
-set model_fit_cpu [expr {$model_fit_cpu + [run_deck $deck]}]
-set pump [logic_fit::pump_currents [file join $pump_dir pump_up.txt] [file join $pump_dir pump_down.txt] \
-    $logic_fit::pump_low $logic_fit::pump_high]
-set pump_dc [expr {0.5 * ([logic_fit::interpolate [dict get $pump vctrl] [dict get $pump up] $vctrl_6g4]
-                          + [logic_fit::interpolate [dict get $pump vctrl] [dict get $pump down] $vctrl_6g4])}]
-
-# PFD and pump over pairs around the range that ten cycles from the first pair cover
-# The loop's error runs from the first pair towards zero and about a third past it, so the
-# pairs span that. The placed edges come out about 30 ps early, so they are set that much
-# later, and the pairs within 20 ps of the range enter the pump's line.
-set pairs_low [expr {min($phase_step, -$phase_step / 3.0)}]
-set pairs_high [expr {max($phase_step, -$phase_step / 3.0)}]
-set pairs_count 8
-set placed {}
-for {set k 0} {$k < $pairs_count} {incr k} {
-    lappend placed [expr {$pairs_high + 30e-12 - ($pairs_high - $pairs_low) * $k / ($pairs_count - 1.0)}]
-}
-set pairs_dir [file join $model_dir pairs]
-file mkdir $pairs_dir
-write_file [file join $pairs_dir part.spice] [loop_fit::part_netlist $probed_top coilclk pairs_part \
-    {vref_bias ref_buffer pfd charge_pump div_release {cmos_div2 2 ref} {cmos_div2 2 fb} tspc_dff} \
-    {vdd vss ref_in div4 fbr div_rst hold cp_en icp_sel1 icp_sel0 ldo_en pump_out win_bad}]
-lassign [logic_fit::window_reference $placed $logic_fit::window_fb 0.0 $vdd] pairs_reference pairs_stop
-set deck [file join $pairs_dir pairs.sp]
-write_deck [file join $templates pairs.sp] $deck [list \
-    @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $pairs_dir part.spice] @REFERENCE@ $pairs_reference \
-    @CLOCK_DELAY@ 0.18n @DATA_DELAY@ 1.3n @VCTRL@ [format %.6f $vctrl_6g4] \
-    @STOP@ [format %.4e $pairs_stop] @STEP@ [format %.3e $logic_fit::window_step] \
-    @MAXSTEP@ [format %.3e $logic_fit::window_max_step]]
-set model_fit_cpu [expr {$model_fit_cpu + [run_deck $deck]}]
-set pairs [logic_fit::window_pairs [file join $pairs_dir window_edges.txt] $vdd]
-set table [loop_cycles::read_table [file join $pairs_dir pairs_charge.txt] {time q_pump} first]
-set charges [loop_model::pair_charges $pairs [dict get $table time] [dict get $table q_pump] $reference_period]
-set errors {}
-set ref_to_up {}
-set fb_to_dn {}
-set reset_pulses {}
-foreach pair $pairs charge $charges {
-    lappend errors [dict get $pair error]
-    lappend ref_to_up [dict get $pair ref_to_up]
-    lappend fb_to_dn [dict get $pair fb_to_dn]
-    lappend reset_pulses [dict get $pair reset_pulse]
-    say [format "pump pair: fb %+6.1f ps, %+6.2f fC" [expr {[dict get $pair error] * 1e12}] [expr {$charge * 1e15}]]
-}
-set pfd [dict create ref_to_up [logic_fit::mean $ref_to_up] fb_to_dn [logic_fit::mean $fb_to_dn] \
-    reset_pulse [logic_fit::mean $reset_pulses]]
-set pump_line [loop_model::pump_line $errors $charges [expr {$pairs_low - 20e-12}] [expr {$pairs_high + 20e-12}]]
-
-# Scale the pump's currents to the pairs' charge against error, and turn its switches on
-# apart by what the pairs' charge at zero error asks beyond the PFD's own skew
-set pump_scale [expr {[dict get $pump_line slope] / $pump_dc}]
-set pump_skew [expr {[dict get $pump_line intercept] / [dict get $pump_line slope]}]
-set switch_skew [expr {$pump_skew - ([dict get $pfd fb_to_dn] - [dict get $pfd ref_to_up])}]
-if {abs($switch_skew) > 0.5 * [dict get $pfd reset_pulse]} {
-    error [format "the pump's switches would turn on %.1f ps apart, more than half the %.1f ps reset pulse" \
-        [expr {$switch_skew * 1e12}] [expr {[dict get $pfd reset_pulse] * 1e12}]]
-}
-set scaled [dict create vctrl [dict get $pump vctrl] \
-    up [lmap value [dict get $pump up] {expr {$value * $pump_scale}}] \
-    down [lmap value [dict get $pump down] {expr {$value * $pump_scale}}]]
-write_file [file join $pump_dir up.tbl] [logic_bench::pump_table [dict create pump $scaled] up $vdd]
-write_file [file join $pump_dir down.tbl] [logic_bench::pump_table [dict create pump $scaled] down $vdd]
-
-# Loop filter and its wiring
-set filter_dir [file join $model_dir filter]
-file mkdir $filter_dir
-write_file [file join $filter_dir part.spice] [loop_fit::part_netlist $top_file coilclk filter_part \
-    {loop_filter} {vss vctrl}]
-set deck [file join $filter_dir filter.sp]
-write_deck [file join $root benches logic filter.sp] $deck [list \
-    @HEADER@ $header @NETLIST@ $netlist @PART@ [file join $filter_dir part.spice]]
-set model_fit_cpu [expr {$model_fit_cpu + [run_deck $deck]}]
-set filter_figures [deck_figures $deck]
-set filter [dict create \
-    r [need $filter_figures r_ohm $deck] c1 [need $filter_figures c1_f $deck] c2 $c_total]
-
-figure model_pump_dc_ua [expr {$pump_dc * 1e6}] %.2f
-figure model_pump_pairs_ua [expr {[dict get $pump_line slope] * 1e6}] %.2f
-figure model_pump_skew_ps [expr {$pump_skew * 1e12}] %.1f
-figure model_pump_pairs_used [dict get $pump_line pairs] %d
-figure model_ref_to_up_ps [expr {[dict get $pfd ref_to_up] * 1e12}] %.1f
-figure model_fb_to_dn_ps [expr {[dict get $pfd fb_to_dn] * 1e12}] %.1f
-figure model_reset_pulse_ps [expr {[dict get $pfd reset_pulse] * 1e12}] %.1f
-figure model_filter_r_kohm [expr {[dict get $filter r] / 1e3}] %.3f
-figure model_filter_c1_pf [expr {[dict get $filter c1] * 1e12}] %.3f
-figure model_c2_total_pf [expr {$c_total * 1e12}] %.4f
-figure model_fit_cpu_s $model_fit_cpu %.1f
-
-# Oscillator at the ten-cycle run's start
-set model_window [expr {[dict get $start release_s] - [dict get $start window_start_s]}]
-set vctrl0 [dict get $start vctrl_start_v]
-set zero0 [dict get $start zero_start_v]
-set f_before [dict get $start f_before_hz]
-set model_vmin [expr {$window_low - 0.05}]
-set model_vmax [expr {$window_high + 0.05}]
-set model_stop [expr {$model_window + ([llength $transistor_errors] + 0.6) * $reference_period}]
-
-# Oscillator drift from the ten-cycle run's start, at a still vctrl
-# The ten-cycle run's logic sets the band and tail codes only after its power-on pulse, and
-# the tank then drifts by a few MHz over the ten cycles at a fixed vctrl, which step 1's curve
-# doesn't hold. The same logic, stimulus and reference run the core, bias, pump and filter
-# here, with the pump's switches idle, and the tank's frequency less the curve's at its vctrl
-# gives the drift that the model's oscillator follows.
-set drift_dir [file join $model_dir drift]
-file mkdir $drift_dir
-write_file [file join $drift_dir clock_part.spice] [loop_fit::part_netlist $top_file coilclk clock_part \
-    {ref_buffer {cmos_div2* 2 ref}} {vdd vss ref_in clk_logic}]
-write_file [file join $drift_dir part.spice] [loop_fit::part_netlist $top_file coilclk drift_part \
-    {vref_bias charge_pump loop_filter vco_core coil peak_detector cml_div2} \
-    {vdd vss vdd_vco vctrl band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 det_en ldo_en
-     hold cp_en icp_sel1 icp_sel0 up upb dn dnb}]
-set drift_stop [expr {[dict get $start window_start_s] + $model_stop + $drift_bin}]
-set deck [file join $drift_dir drift.sp]
-write_deck [file join $templates drift.sp] $deck [list \
-    @HEADER@ $header @NETLIST@ $netlist @CLOCK_PART@ [file join $drift_dir clock_part.spice] \
-    @PART@ [file join $drift_dir part.spice] @ROOT@ $root @STIM@ $fast_stimulus_file \
-    @REFERENCE@ [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
-                     $vdd [expr {$drift_stop + $reference_period}] $fast_index 0.0 $fast_period $fast_until] \
-    @VCTRL0@ [format %.6f $vctrl_6g4] @STOP@ [format %.4e $drift_stop] @STEP@ [format %.3e $drift_step]]
-set drift_cpu [run_deck $deck]
-
-# Line the drift run up with the ten-cycle run on the fall of div_rst, which opens the hold switch
 set table [loop_cycles::read_table [file join $cycles_dir cycles_slow.txt] {time div_rst}]
 set cycles_falls [loop_cycles::crossings [dict get $table time] [dict get $table div_rst] [expr {$vdd / 2.0}] fall]
-set table [loop_cycles::read_table [file join $drift_dir drift_run.txt] {time tank vctrl div_rst} first]
-set drift_falls [loop_cycles::crossings [dict get $table time] [dict get $table div_rst] [expr {$vdd / 2.0}] fall]
-if {[llength $cycles_falls] != 1 || [llength $drift_falls] != 1} {
-    error "div_rst falls [llength $cycles_falls] times in the ten-cycle run and [llength $drift_falls] times in the drift run, once each is needed"
+if {[llength $cycles_falls] != 1} {
+    error "div_rst falls [llength $cycles_falls] times in the ten-cycle run, once is needed"
 }
-set drift_shift [expr {[lindex $drift_falls 0] - [lindex $cycles_falls 0]}]
-if {abs($drift_shift) > $drift_shift_limit} {
-    error [format "div_rst falls %.1f ps apart in the drift run and the ten-cycle run" [expr {$drift_shift * 1e12}]]
+set transistor_rst_fall [lindex $cycles_falls 0]
+set drift_stimulus_file $fast_stimulus_file
+set drift_vctrl0 $vctrl_6g4
+proc drift_reference {stop} {
+    global reference_first reference_period reference_edge reference_high vdd fast_index fast_period fast_until
+    return [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
+        $vdd $stop $fast_index 0.0 $fast_period $fast_until]
 }
-set drift_window [expr {[dict get $start window_start_s] + $drift_shift}]
-set drift [loop_model::drift [dict get $table time] [dict get $table tank] [dict get $table vctrl] \
-    $coefficients $model_vmin $model_vmax $drift_window [expr {$drift_window + $model_window}] $drift_bin]
-set last_pair [expr {$model_window + [llength $transistor_errors] * $reference_period}]
-figure model_drift_mhz [expr {[loop_model::drift_at $drift $last_pair] / 1e6}] %.3f
-figure model_drift_shift_ps [expr {$drift_shift * 1e12}] %.1f
-figure model_drift_cpu_s $drift_cpu %.1f
-
-set model_curve [loop_model::anchored $coefficients $model_vmin $model_vmax $filter $vctrl0 $zero0 \
-    $model_window $f_before $drift]
-set first_fb [expr {$model_window + $reference_period + $phase_step}]
-set start_phase [loop_model::start_phase $model_curve $model_vmin $model_vmax $filter $vctrl0 $zero0 \
-    $first_fb $divide $chain_delay $drift]
-set first_frequency [expr {[loop_model::curve $model_curve $model_vmin $model_vmax \
-    [loop_model::relaxed $filter $vctrl0 $zero0 $first_fb]] + [loop_model::drift_at $drift $first_fb]}]
-set start_arm [expr {$first_fb - 0.25 * $divide / $first_frequency}]
-set model_edges {}
-for {set k 1} {$k <= [llength $transistor_errors] + 1} {incr k} {
-    lappend model_edges [expr {$model_window + $k * $reference_period}]
-}
-set reference_file [file join $model_dir reference.txt]
-write_file $reference_file [loop_model::reference_text $model_edges $reference_period]
-say [format "model: start %.4f V on vctrl, %.4f V on the zero node, %.5f GHz before release" \
-    $vctrl0 $zero0 [expr {$f_before / 1e9}]]
-
-# Run the model, and once more with its phase moved if its first pair misses the transistors'
-# Nothing acts on the oscillator before the first pair but the filter's own relaxation, so the
-# move lands the first pair within a small fraction of a ps.
-set model_cpu 0.0
-set model_step 1e-12
-for {set attempt 1} {$attempt <= 2} {incr attempt} {
-    set folder [file join $model_dir run$attempt]
-    file mkdir $folder
-    set deck [file join $folder model.sp]
-    write_deck [file join $templates model.sp] $deck [list \
-        @VDD@ $vdd @ROOT@ $root @RELEASE@ [format %.4e $model_window] @REFERENCE@ $reference_file \
-        @C0@ [lindex $model_curve 0] @C1@ [lindex $model_curve 1] \
-        @C2@ [lindex $model_curve 2] @C3@ [lindex $model_curve 3] \
-        @VMIN@ $model_vmin @VMAX@ $model_vmax \
-        @PHASE0@ [format %.9f $start_phase] @I0@ [format %.9f [expr {cos($start_phase)}]] @Q0@ [format %.9f [expr {sin($start_phase)}]] \
-        @DELAY@ [format %.4e $chain_delay] @ARM@ [format %.4e $start_arm] \
-        @FB_RISE@ [format %.4e [expr {0.6 * $fb_rise_time}]] @ROUT@ $model_rout \
-        @REF_TO_UP@ [format %.4e [expr {[dict get $pfd ref_to_up] - 1e-12}]] \
-        @FB_TO_DN@ [format %.4e [expr {[dict get $pfd fb_to_dn] - 2e-12}]] \
-        @UP_ON@ [format %.4e [expr {1e-12 + max(0.0, -$switch_skew)}]] \
-        @DN_ON@ [format %.4e [expr {1e-12 + max(0.0, $switch_skew)}]] \
-        @RESET_DELAY@ [format %.4e [expr {[dict get $pfd reset_pulse] - 2e-12}]] \
-        @PUMP_UP@ [file join $pump_dir up.tbl] @PUMP_DOWN@ [file join $pump_dir down.tbl] \
-        @R_FILTER@ [dict get $filter r] @C1_FILTER@ [dict get $filter c1] @C2_FILTER@ [dict get $filter c2] \
-        @VCTRL0@ [format %.6f $vctrl0] @ZERO0@ [format %.6f $zero0] \
-        @DRIFT@ [loop_model::drift_pwl $drift] \
-        @STOP@ [format %.4e $model_stop] @MAXSTEP@ [format %.3e $model_step]]
-    set model_cpu [expr {$model_cpu + [run_deck $deck]}]
-    set model_run [loop_model::read_run [file join $folder model_run.txt] $vdd $model_window $divide]
-    set model_errors [dict get $model_run errors]
-    if {![llength $model_errors]} {
-        error "the model run holds no pair after release"
-    }
-    set miss [expr {[lindex $model_errors 0] - [lindex $transistor_errors 0]}]
-    say [format "model run %d: first pair %+.2f ps, %+.2f ps from the transistors'" $attempt \
-        [expr {[lindex $model_errors 0] * 1e12}] [expr {$miss * 1e12}]]
-    if {abs($miss) < 0.2e-12} {
-        break
-    }
-    set start_phase [expr {$start_phase + 2 * acos(-1) * $first_frequency / $divide * $miss}]
-}
+source [file join $templates model_step.tcl]
 
 # Compare every cycle after the first pair
-set model_errors [lrange $model_errors 0 [expr {[llength $transistor_errors] - 1}]]
 set agreement [loop_model::agreement $transistor_errors $model_errors]
 set k 0
 foreach transistor_error $transistor_errors model_error $model_errors {
@@ -886,8 +714,21 @@ foreach transistor_error $transistor_errors model_error $model_errors {
     incr k
 }
 figure model_error_pct [dict get $agreement error_pct] %.1f
-figure model_frequency_offset_pct [expr {100 * ([dict get $model_run frequency] / $f_before - 1)}] %.5f
 figure model_worst_pair [expr {[dict get $agreement worst_pair] + 1}] %d
-figure model_cpu_s $model_cpu %.1f
+figure model_worst_pair_last [dict get $agreement last] %d
+if {[dict get $agreement last]} {
+    say [format "the worst pair is the last compared (pair %d), so the difference may grow after it" \
+        [llength $transistor_errors]]
+}
+
+# Overshoot past zero of both runs over the pairs compared
+foreach side {transistors model} errors [list $transistor_errors $model_errors] {
+    set overshoot [loop_model::overshoot $errors]
+    figure model_overshoot_${side}_ps [expr {[dict get $overshoot overshoot_s] * 1e12}] %.1f
+    figure model_overshoot_${side}_pct [dict get $overshoot pct] %.1f
+    if {[dict get $overshoot last]} {
+        say "the $side' overshoot is largest at the last pair compared, so it may grow after it"
+    }
+}
 figure model_step_cpu_s [expr {$model_fit_cpu + $drift_cpu + $model_cpu}] %.1f
 figure total_cpu_s [expr {$step1_cpu + $prerun_cpu + $settle_cpu + $cycles_prerun_cpu + $cycles_cpu + $model_fit_cpu + $drift_cpu + $model_cpu}] %.1f

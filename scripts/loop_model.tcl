@@ -114,7 +114,7 @@ proc loop_model::agreement {transistor model {floor ""} {first_tolerance ""} {mi
         }
     }
     return [dict create error_pct [expr {100.0 * $worst / abs($step)}] worst_s $worst \
-        worst_pair $worst_pair step_s $step]
+        worst_pair $worst_pair step_s $step last [expr {$worst_pair == [llength $transistor] - 1}]]
 }
 
 # Control voltage while no pump pulse flows, as C2 shares its charge with C1 through R
@@ -429,4 +429,143 @@ proc loop_model::drift_cycles {pairs from to} {
         set total [expr {$total + 0.5 * ([drift_at $pairs $a] + [drift_at $pairs $b]) * ($b - $a)}]
     }
     return $total
+}
+
+# Mean frequency over a window, from the tank's rising zero crossings within it
+proc loop_model::window_frequency {times tank from to {least 3}} {
+    foreach name {times tank} {
+        foreach value [set $name] {
+            number $value "tank run $name"
+        }
+    }
+    if {[llength $tank] != [llength $times]} {
+        error "the tank run's columns differ in length"
+    }
+    if {$to <= $from} {
+        error "no window from $from to $to s"
+    }
+    if {![llength $times] || $from < [lindex $times 0] || $to > [lindex $times end]} {
+        error [format "the tank run does not cover %.4g-%.4g s" $from $to]
+    }
+    set edges [loop_cycles::between [loop_cycles::crossings $times $tank 0.0 rise] $from $to]
+    if {[llength $edges] < $least} {
+        error [format "%d tank edges from %.3f to %.3f ns, %d needed" [llength $edges] \
+            [expr {$from * 1e9}] [expr {$to * 1e9}] $least]
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# Control voltage over the tank period around a time, and the filter's zero node at it
+# The mean over one tank period removes the varactor's ripple, as the ten-cycle measurement does.
+proc loop_model::start_state {times tank vctrl zero at} {
+    foreach name {times tank vctrl zero} {
+        if {[llength [set $name]] != [llength $times]} {
+            error "the run's $name column differs in length"
+        }
+    }
+    set around [loop_cycles::tank_period [loop_cycles::crossings $times $tank 0.0 rise] $at]
+    if {$around eq "" || [lindex $around 0] < [lindex $times 0]} {
+        error [format "no tank period around %.3f ns" [expr {$at * 1e9}]]
+    }
+    return [dict create vctrl [loop_cycles::average $times $vctrl {*}$around] \
+        zero [loop_cycles::value_at $times $zero $at]]
+}
+
+# Largest excursion of the pair errors past a level, on the far side from the first pair
+# The excursion is zero, at pair -1, when no pair passes the level. last is 1 when the largest
+# excursion is at the last pair, so the response may go on past what was compared.
+proc loop_model::overshoot {errors {level 0.0}} {
+    foreach value $errors {
+        number $value "pair error"
+    }
+    number $level "level"
+    if {[llength $errors] < 2} {
+        error "[llength $errors] pairs, an overshoot needs the first and one more"
+    }
+    set first [expr {[lindex $errors 0] - $level}]
+    if {$first == 0} {
+        error "the first pair sits on the level, so no side is defined"
+    }
+    set side [expr {$first > 0 ? 1.0 : -1.0}]
+    set largest 0.0
+    set pair -1
+    for {set k 1} {$k < [llength $errors]} {incr k} {
+        set past [expr {-$side * ([lindex $errors $k] - $level)}]
+        if {$past > $largest} {
+            set largest $past
+            set pair $k
+        }
+    }
+    return [dict create overshoot_s $largest pair $pair \
+        pct [expr {100.0 * $largest / abs($first)}] \
+        last [expr {$pair == [llength $errors] - 1}]]
+}
+
+# Final error over the last pairs, and the first pair from which every error stays within a
+# window of it
+proc loop_model::settling {errors window {settled 20}} {
+    foreach value $errors {
+        number $value "pair error"
+    }
+    if {$window <= 0} {
+        error "a window of $window s"
+    }
+    set count [llength $errors]
+    if {$count < 2 * $settled} {
+        error "$count pairs, at least [expr {2 * $settled}] are needed to judge settling over the last $settled"
+    }
+    set final [expr {[tcl::mathop::+ {*}[lrange $errors end-[expr {$settled - 1}] end]] / double($settled)}]
+    set first $count
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $errors $k] - $final) > $window} {
+            break
+        }
+        set first $k
+    }
+    if {$count - $first < $settled} {
+        error [format "the errors stay within %.1f ps of their final %.1f ps only over the last %d pairs, %d needed" \
+            [expr {$window * 1e12}] [expr {$final * 1e12}] [expr {$count - $first}] $settled]
+    }
+    return [dict create final_s $final first_pair $first]
+}
+
+# Files of a whole transistor run of make loop that the model's comparison reads
+proc loop_model::whole_inputs {folder} {
+    if {![file isdirectory $folder]} {
+        error "no whole transistor run in $folder; run make loop first"
+    }
+    set paths [dict create \
+        header header.spice netlist cells.spice log command.log tuning tuning.txt \
+        stimulus settle/loop.stim deck whole/lock/cycles.sp start whole/lock/cycles_start.txt \
+        slow whole/lock/cycles_slow.txt]
+    dict for {name path} $paths {
+        set path [file join $folder $path]
+        if {![file isfile $path] || [file size $path] == 0} {
+            error "$path is missing or empty; run make loop first"
+        }
+        dict set paths $name $path
+    }
+    return $paths
+}
+
+# Figures printed as name = number in a log, each of the names given exactly once
+proc loop_model::log_figures {path names} {
+    if {![file isfile $path]} {
+        error "no such file: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set figures {}
+    foreach name $names {
+        set values [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
+        if {![llength $values]} {
+            error "$path gives no $name"
+        }
+        if {[llength $values] > 2} {
+            error "$path gives $name more than once"
+        }
+        dict set figures $name [number [lindex $values 1] "$path: $name"]
+    }
+    return $figures
 }

@@ -324,4 +324,111 @@ check_error "a pump whose charge falls with the error" \
 check_error "one charge fewer" {loop_model::pump_line $pair_errors [lrange $pair_charges 1 end] -200e-12 100e-12}
 check_error "a garbled charge" {loop_model::pump_line $pair_errors [lreplace $pair_charges 2 2 nan] -200e-12 100e-12}
 
+puts "  the worst pair when it is the last compared"
+set result [loop_model::agreement [model_test::seconds $transistor] [model_test::moved $transistor 10 5.0]]
+check "a difference at the last pair flags it" {[dict get $result last] == 1 && [dict get $result worst_pair] == 10}
+set result [loop_model::agreement [model_test::seconds $transistor] [model_test::moved $transistor 10 5.0 9 -6.0]]
+check "a larger one just before it does not" {[dict get $result last] == 0 && [dict get $result worst_pair] == 9}
+
+puts "  overshoot"
+set result [loop_model::overshoot [model_test::seconds $transistor]]
+check_near "the tt run overshoots zero by 12.5 ps" [expr {[dict get $result overshoot_s] * 1e12}] 12.5 1e-9
+check_near "20.1% of the 62.2 ps step" [dict get $result pct] [expr {100 * 12.5 / 62.2}] 1e-9
+check "at its last pair, which is flagged" {[dict get $result pair] == 10 && [dict get $result last] == 1}
+set result [loop_model::overshoot [model_test::seconds {94.4 40.0 -9.0 -20.0 -11.0 -3.0}]]
+check_near "a late first pair overshoots below zero (ps)" [expr {[dict get $result overshoot_s] * 1e12}] 20.0 1e-9
+check "at pair 3 of 5, not flagged" {[dict get $result pair] == 3 && [dict get $result last] == 0}
+set result [loop_model::overshoot [model_test::seconds {150.0 60.0 30.0 12.0 16.0 18.0}] 18e-12]
+check_near "about a final error of 18 ps, 6 ps past it" [expr {[dict get $result overshoot_s] * 1e12}] 6.0 1e-9
+check_near "as 4.6% of the 132 ps step to it" [dict get $result pct] [expr {100 * 6.0 / 132.0}] 1e-9
+set forward [loop_model::overshoot [model_test::seconds {100.0 -10.0 -20.0 -5.0}]]
+set backward [loop_model::overshoot [model_test::seconds {100.0 -20.0 -10.0 -5.0}]]
+check "small then large: the large one, later" {abs([dict get $forward overshoot_s] - 20e-12) < 1e-18 && [dict get $forward pair] == 2}
+check "large then small: the large one, earlier" {abs([dict get $backward overshoot_s] - 20e-12) < 1e-18 && [dict get $backward pair] == 1}
+set result [loop_model::overshoot [model_test::seconds {-62.2 -40.0 -20.0 -5.0}]]
+check "a response that never passes zero has none" {[dict get $result overshoot_s] == 0.0 && [dict get $result pair] == -1 && [dict get $result last] == 0}
+set result [loop_model::overshoot [model_test::seconds {-62.2 -40.0 5.0 -5.0}]]
+check "a swapped side is not an overshoot of the other" {abs([dict get $result overshoot_s] - 5e-12) < 1e-18}
+check_error "one pair" {loop_model::overshoot {-62.2e-12}}
+check_error "a garbled pair" {loop_model::overshoot {-62.2e-12 1.0e-1l2}}
+check_error "a first pair on the level" {loop_model::overshoot {18e-12 10e-12 20e-12} 18e-12}
+
+puts "  settling"
+set response {150.0 100.0 60.0 30.0 25.0}
+for {set k 0} {$k < 60} {incr k} {
+    lappend response 18.0
+}
+set result [loop_model::settling [model_test::seconds $response] 20e-12]
+check_near "final error over the last 20 pairs (ps)" [expr {[dict get $result final_s] * 1e12}] 18.0 1e-9
+check "within 20 ps from pair 3 on" {[dict get $result first_pair] == 3}
+check "within 10 ps only from pair 4" {[dict get [loop_model::settling [model_test::seconds $response] 10e-12] first_pair] == 4}
+set late [lreplace $response 30 30 45.0]
+check "a late excursion past the window moves it to the pair after" \
+    {[dict get [loop_model::settling [model_test::seconds $late] 20e-12] first_pair] == 31}
+set early [lreplace $response 3 3 45.0]
+check "an early one before the settled pairs moves it too" \
+    {[dict get [loop_model::settling [model_test::seconds $early] 20e-12] first_pair] == 4}
+set ringing {}
+for {set k 0} {$k < 50} {incr k} {
+    lappend ringing [expr {$k % 2 ? -30.0 : 30.0}]
+}
+check_error "a run that never stays within the window" {loop_model::settling [model_test::seconds $ringing] 20e-12}
+check_error "39 pairs" {loop_model::settling [model_test::seconds [lrange $response 0 38]] 20e-12}
+check_error "a garbled pair" {loop_model::settling [lreplace [model_test::seconds $response] 7 7 18e-l2] 20e-12}
+check_error "no window" {loop_model::settling [model_test::seconds $response] 0}
+
+puts "  frequency and state from a tank run"
+set times {}
+set tank {}
+set vctrl {}
+set zero {}
+set pi [expr {acos(-1)}]
+for {set n 0} {$n <= 6000} {incr n} {
+    set t [expr {$n * 1e-12}]
+    lappend times $t
+    lappend tank [expr {0.8 * sin(2 * $pi * 6.4e9 * $t + 0.3)}]
+    lappend vctrl [expr {0.6 + 0.02 * sin(4 * $pi * 6.4e9 * $t)}]
+    lappend zero [expr {0.55 + 1e7 * $t}]
+}
+check_near "a 6.4 GHz tank over 2-4 ns (MHz)" [expr {[loop_model::window_frequency $times $tank 2e-9 4e-9] / 1e6}] 6400.0 0.05
+set slower [lmap t $times {expr {0.8 * sin(2 * $pi * 6.397e9 * $t)}}]
+check_near "3 MHz slower reads 3 MHz slower (MHz)" \
+    [expr {([loop_model::window_frequency $times $tank 2e-9 4e-9] - [loop_model::window_frequency $times $slower 2e-9 4e-9]) / 1e6}] 3.0 0.1
+set state [loop_model::start_state $times $tank $vctrl $zero 2e-9]
+check_near "vctrl over the tank period, without its ripple (mV)" [expr {[dict get $state vctrl] * 1e3}] 600.0 0.2
+check_near "the zero node at the time (mV)" [expr {[dict get $state zero] * 1e3}] 570.0 1e-6
+check_error "a window past the run" {loop_model::window_frequency $times $tank 5e-9 7e-9}
+check_error "a window that ends before it starts" {loop_model::window_frequency $times $tank 4e-9 2e-9}
+check_error "a tank that never turns" {loop_model::window_frequency $times [lrepeat [llength $times] 0.1] 2e-9 4e-9}
+check_error "a garbled tank value" {loop_model::window_frequency $times [lreplace $tank 9 9 0.1x] 2e-9 4e-9}
+check_error "one tank point fewer" {loop_model::window_frequency $times [lrange $tank 1 end] 2e-9 4e-9}
+check_error "a state before the first tank period" {loop_model::start_state $times $tank $vctrl $zero 0.05e-9}
+check_error "one zero point fewer" {loop_model::start_state $times $tank $vctrl [lrange $zero 1 end] 2e-9}
+
+puts "  inputs of the comparison with the whole run"
+set whole [file join $model_test::scratch whole]
+foreach path {header.spice cells.spice command.log tuning.txt settle/loop.stim whole/lock/cycles.sp
+              whole/lock/cycles_start.txt whole/lock/cycles_slow.txt} {
+    file mkdir [file dirname [file join $whole $path]]
+    set channel [open [file join $whole $path] w]
+    puts $channel "* $path"
+    close $channel
+}
+check "a whole run with every file is read" {[dict get [loop_model::whole_inputs $whole] start] eq [file join $whole whole/lock/cycles_start.txt]}
+check_error "no whole run" {loop_model::whole_inputs [file join $model_test::scratch nowhere]}
+file delete [file join $whole whole/lock/cycles_start.txt]
+check_error "a whole run without its start file" {loop_model::whole_inputs $whole}
+close [open [file join $whole whole/lock/cycles_start.txt] w]
+check_error "a whole run with an empty start file" {loop_model::whole_inputs $whole}
+set status [catch {exec tclsh [file join $loop_model_root benches loop.tcl] --whole-model [file join $model_test::scratch nowhere]} message]
+check "the make target fails without make loop's run" {$status == 1 && [string match "*run make loop first*" $message]}
+
+set log [case_file $model_test::scratch "loop: band 8\npreset_band = 8\nchain_delay_ps = 487.1\nkvco = 3x\n"]
+set figures [loop_model::log_figures $log {preset_band chain_delay_ps}]
+check_near "a figure from a log" [dict get $figures chain_delay_ps] 487.1 1e-9
+check_error "a figure the log lacks" {loop_model::log_figures $log {preset_band lock_time_ns}}
+check_error "a garbled figure" {loop_model::log_figures $log {kvco}}
+check_error "a figure given twice" {loop_model::log_figures [case_file $model_test::scratch "a = 1\na = 2\n"] {a}}
+check_error "no log" {loop_model::log_figures /nonexistent/command.log {a}}
+
 file delete -force $model_test::scratch

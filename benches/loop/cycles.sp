@@ -102,7 +102,7 @@ set xtrtol=7
 
 save v(xip.tankp) v(xip.tankn) v(xip.ref) v(xip.fb) v(div_rst)
 + v(xip.vctrl) v(xip.xfilter.zero) v(vdd) i(vdd) i(vvco) i(v.xip.vpump_out)
-tran 3p $&stop_time 0 3p
+tran @STEP@ $&stop_time 0 @STEP@
 rusage time
 rusage trantime
 echo "preset_band = @BAND@"

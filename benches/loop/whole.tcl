@@ -5,7 +5,7 @@ source [file join $root scripts loop_cycles.tcl]
 # Fill the whole deck and run it
 proc whole_run {name stop delta vctrl0} {
     global templates header netlist root stimulus_file reference_first reference_period
-    global reference_edge reference_high vdd release_index preset_band preset_tail whole_dir
+    global reference_edge reference_high vdd release_index preset_band preset_tail whole_dir cycles_step
     set folder [file join $whole_dir $name]
     file mkdir $folder
     set top [loop_cycles::probed_top [file join $root circuits coilclk.spice] [file join $folder coilclk_probed.spice]]
@@ -15,7 +15,7 @@ proc whole_run {name stop delta vctrl0} {
         @REFERENCE@ [loop_fit::reference_pwl $reference_first $reference_period $reference_edge $reference_high \
                          $vdd [expr {$stop + $reference_period}] $release_index $delta] \
         @VCTRL0@ [format %.6f $vctrl0] @STOP@ [format %.4e $stop] \
-        @BAND@ $preset_band @TAIL@ $preset_tail]
+        @BAND@ $preset_band @TAIL@ $preset_tail @STEP@ [format %.3e $cycles_step]]
     return [list $folder [run_deck $deck]]
 }
 
