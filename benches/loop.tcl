@@ -727,7 +727,7 @@ foreach side {transistors model} errors [list $transistor_errors $model_errors] 
     figure model_overshoot_${side}_ps [expr {[dict get $overshoot overshoot_s] * 1e12}] %.1f
     figure model_overshoot_${side}_pct [dict get $overshoot pct] %.1f
     if {[dict get $overshoot last]} {
-        say "the $side' overshoot is largest at the last pair compared, so it may grow after it"
+        say "the overshoot on $side is largest at the last pair compared, so it may grow after it"
     }
 }
 figure model_step_cpu_s [expr {$model_fit_cpu + $drift_cpu + $model_cpu}] %.1f
