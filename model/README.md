@@ -198,29 +198,31 @@ The amplitude table is measured with the tail stepped down within one run, which
 
 ## Model against the ten transistor cycles
 
-The loop bench's step 4 runs a behavioural loop from the start of the ten-cycle run and compares its phase errors with the transistors', pair by pair (specification row model_agreement). The deck is `benches/loop/model.sp`, and `scripts/loop_model.tcl` holds its fits and the comparison. Every part comes from runs of the same bench at the same corner.
+The loop bench's step 4 runs a behavioural loop from the start of the ten-cycle run and compares its phase errors with the transistors', pair by pair (specification row model_agreement). The deck is `benches/loop/model.sp`, `benches/loop/model_step.tcl` makes the fits and runs it, and `scripts/loop_model.tcl` holds the fits' arithmetic and the comparison. Every part comes from runs of the same bench at the same corner. Of the ten-cycle run only the first pair enters the model, which sets the model's start phase so that both runs start the comparison from the same error.
 
 | Part | Model | Values and where they come from |
 |---|---|---|
 | Reference | `d_source` on the ten-cycle run's 200 MHz grid | the releasing edge is left out, because the PFD is held through it |
-| Oscillator and divider chain | `loop_vco.va`, free from time zero | step 1's cubic tuning curve of the preset band, moved to the frequency that the ten-cycle run shows before release, plus the drift run's drift; step 1's chain delay and fb rise time |
+| Oscillator and divider chain | `loop_vco.va`, free from time zero | step 1's cubic tuning curve of the preset band, moved to the frequency that the drift run shows before release, plus the drift run's drift; step 1's chain delay and fb rise time |
 | PFD | two `d_dff` reset through an inertial `d_and` | ref to up, fb to dn and the reset pulse from the pairs run |
 | Charge pump | two `table2D` on `d_buffer` switch delays | DC up and down currents against vctrl, scaled and skewed to the pairs run |
 | Loop filter | `loop_filter.va` | R and C1 from an AC run of the IP's filter, C2 the whole capacitance on vctrl from step 1 and the pre-run (pump, filter, wiring and varactor) |
 
-`loop_filter.va` is R from vctrl to the zero node, C1 from the zero node to vss and C2 from vctrl to vss. Both nodes are ports, so the deck can start them where the transistors were.
+`loop_filter.va` is R from vctrl to the zero node, C1 from the zero node to vss and C2 from vctrl to vss. Both nodes are ports, so the deck can start them where the drift run was.
 
 ### Start
 
-Time zero of the model is the start of the 2 ns window in which the ten-cycle run measures the tank before release (`f_before_release_ghz`). The ten-cycle run writes its state there to `cycles/cycles_start.txt`: vctrl averaged over the tank period around that time (which removes the varactor's ripple), the filter's zero node, the frequency before release and the error of every pair. The model starts from those voltages. Its tuning curve keeps step 1's gain and is moved so that the mean frequency over the window, along the model's own relaxation of vctrl into C1 and with the drift below, is the measured one. The state's start phase puts the first fb edge at the transistors' first-pair error, and the bench runs the model a second time with its phase moved if its first pair misses by more than 0.2 ps. The model's own frequency over the window, from the turn of its state, is printed against the measured one as `model_frequency_offset_pct`.
+Time zero of the model is the start of the 2 ns window before release in which the ten-cycle run measures its tank (`f_before_release_ghz`). The drift run below gives the model its state there: vctrl averaged over the tank period around that time (which removes the varactor's ripple), the filter's zero node, and the tank's mean frequency over the window, read from its zero crossings as the ten-cycle measurement reads its own. The model's tuning curve keeps step 1's gain and is moved so that the mean frequency over the window, along the model's own relaxation of vctrl into C1 and with the drift, is the drift run's. The state's start phase puts the first fb edge at the transistors' first-pair error, and the bench runs the model a second time with its phase moved if its first pair misses by more than 0.2 ps. The model's own frequency over the window, from the turn of its state, is printed against the drift run's as `model_frequency_offset_pct`.
+
+The ten-cycle run's own frequency before release is printed against the drift run's (`model_deck_offset_mhz`, `model_deck_offset_pct`), and so is its vctrl at the window's start (`model_deck_vctrl_offset_mv`). 1 fF a side on the tank moves it by about 2.6 MHz, so an offset above 0.5 MHz points to a load that the drift run lacks, and the bench says so in its log.
 
 ### Drift
 
 The ten-cycle run starts its tank about 35 ns before release, from an operating point at which the logic's outputs are still low. The band and tail codes reach the pins only after the 1 ns power-on pulse, and from then on the tank's frequency falls at a fixed vctrl, by about 2.5 MHz over the ten cycles at tt. Step 1's curve is measured with the codes set from the operating point and holds no such drift. The drift begins before release and doesn't depend on the pump, because the ten-cycle run with the pump's enable tied low shows it too.
 
-The bench therefore runs the core, coil, detector, CML divider, bias, pump and filter from the same logic, stimulus and reference as the ten-cycle run (`benches/loop/drift.sp`). The reference buffer and the logic clock divider clock the logic, the pump's switches are held idle and vctrl sits on the IP's filter, so the hold switch holds it at vpreset until div_rst falls and then leaves it on the filter. The run is lined up with the ten-cycle run on the fall of div_rst and fails if the two are more than 0.5 ns apart. Each tank period gives a frequency less step 1's curve at its mean vctrl, and these are averaged over 2.5 ns bins from the window's start, less their mean over the window itself. The model's oscillator reads vctrl plus that drift, turned into volts by the curve's slope, so the model still starts at the frequency measured before release.
+The drift run (`benches/loop/drift.sp`) is the ten-cycle run's circuit without its PFD: the bias, reference buffer and logic clock divider, pump, filter, core and coil, the peak detector with its amplitude reference and comparator, the CML divider with its converter, the whole divider chain with its release flop and retime flop, and the output buffer into the same 150 fF, under the same logic, stimulus and reference, with the same Newton tolerances and the same 3 ps step. Trapezoidal integration runs the tank slow by (omega h)^2/12, so the step must be the ten-cycle run's own (at 4 ps the tank runs about 6 MHz slower than at 3 ps). The pump's switch inputs are held idle through 500 Ohm, as the PFD holds them between pairs, so the hold switch holds vctrl at vpreset until div_rst falls and then leaves it on the filter. The comparator's output and fb/2 reach the logic as in the ten-cycle run, and win_bad, which the PFD drives, is held low.
 
-The drift run takes about 60 CPU s, with a 4 ps step. At 3 ps the drift differs by under 0.03 MHz, and the drift run matches the ten-cycle run with the pump's enable tied low to 0.05 MHz over the ten cycles (scratch runs at tt, on the schematic).
+The run is lined up with the ten-cycle run on the fall of div_rst and fails if the two are more than 0.5 ns apart. Each tank period gives a frequency less step 1's curve at its mean vctrl, and these are averaged over 2.5 ns bins from the window's start, less their mean over the window itself. The model's oscillator reads vctrl plus that drift, turned into volts by the curve's slope, so the model still starts at the drift run's frequency.
 
 ### Pump
 
@@ -230,11 +232,19 @@ The pump's DC currents leave out its switch drivers, which turn the down current
 
 `model_error_pct` is the largest difference between the model's and the transistors' errors over the pairs after the first, as a percentage of the first pair's error. The model's errors are read where its fb crosses half the supply and where the reference's view starts to rise. The comparison fails rather than prints when the lists differ in length, hold fewer than ten pairs after the first, hold a value that is not a number, when the model's first pair misses the transistors' by more than 1 ps, or when the first pair is below 25 ps, because each side reads its edges to about 1 ps.
 
+The overshoot of a run is its largest excursion past zero on the far side from the first pair, over the pairs compared, in ps and as a percentage of the first pair's error. It is zero when no pair passes zero. When the worst pair, or a run's largest excursion, is the last pair compared, the bench says so in its log, because the difference or the overshoot may still grow after it.
+
 | Figure | Meaning |
 |---|---|
 | model_error_pct | largest difference after the first pair, % of the first pair's error |
-| model_frequency_offset_pct | model's mean frequency over the window before release against the transistors' |
 | model_worst_pair | pair of the largest difference, the first pair being 1 |
+| model_worst_pair_last | 1 when that pair is the last compared |
+| model_overshoot_transistors_ps, model_overshoot_transistors_pct | overshoot of the ten-cycle run past zero over the pairs compared |
+| model_overshoot_model_ps, model_overshoot_model_pct | the same of the model |
+| model_f_before_ghz | the drift run's mean frequency over the window before release, to which the model is anchored |
+| model_deck_offset_mhz, model_deck_offset_pct | the ten-cycle run's frequency over that window less the drift run's |
+| model_deck_vctrl_offset_mv | the ten-cycle run's vctrl at the window's start less the drift run's |
+| model_frequency_offset_pct | the model's own mean frequency over the window against the drift run's |
 | model_pump_dc_ua, model_pump_pairs_ua, model_pump_skew_ps | pump's DC current at the 6.4 GHz voltage, its charge a ps over the pairs, and the skew at zero error |
 | model_ref_to_up_ps, model_fb_to_dn_ps, model_reset_pulse_ps | PFD delays over the pairs |
 | model_filter_r_kohm, model_filter_c1_pf, model_c2_total_pf | filter values of the model |
@@ -242,21 +252,51 @@ The pump's DC currents leave out its switch drivers, which turn the down current
 | model_drift_shift_ps | fall of div_rst in the drift run less that in the ten-cycle run |
 | model_fit_cpu_s, model_drift_cpu_s, model_cpu_s, model_step_cpu_s | CPU of the fits, of the drift run, of the model runs, and of the step |
 
-The bench writes each pair of both runs to its log. `tests/test_loop_model.tcl` checks the comparison, the start file reader, the filter's relaxation, the anchored curve, the start phase, the drift reader and its PWL, the pair charges and the pump's line without ngspice.
+The bench writes each pair of both runs to its log. `tests/test_loop_model.tcl` checks the comparison and its last-pair flag, the overshoot, the settling, the start file reader, the window frequency and start state of a tank run, the filter's relaxation, the anchored curve, the start phase, the drift reader and its PWL, the pair charges, the pump's line and the inputs of `make loop-model` without ngspice.
 
 ### Results
 
-The figures below come from the loop bench on the schematic (`signoff sim signoff/coilclk.toml loop --corner CORNER -j 1` at commit 3a269b6). The model run itself takes about a second of CPU, the drift run 54-61 s and the whole step 69-74 s. The three corners ran at once on a loaded machine, where the steps before step 4 took about a quarter more CPU than in a run of the same code alone. A second run at tt on a quieter machine gave the same figures in 496 CPU s, 58 s of them in the drift run.
+The figures below come from the loop bench on the schematic (`signoff sim signoff/coilclk.toml loop --corner CORNER -j 1` at commits e09a636 for tt and 4838ee8 for ss and ff, which differ only in a log message). The runs shared a loaded machine, where every deck took 2.5-2.8 times the CPU of the CI runs, so the CPU seconds are given against the ten-cycle run of the same bench run.
 
-| Corner | First pair | model_error_pct | Worst pair | Pump over the pairs, skew | model_drift_mhz | model_frequency_offset_pct |
+| Corner | First pair | model_error_pct | Worst pair | Overshoot past zero, transistors and model | model_deck_offset_mhz | model_drift_mhz |
 |---|---|---|---|---|---|---|
-| tt_1v20_27C | -62.2 ps | 8.1 | 12 (+12.5 ps on transistors, +7.5 ps in the model) | 510 uA (DC 418 uA), -21.0 ps | -2.54 | under 0.0001 |
-| ss_1v14_125C | +94.4 ps | 5.7 | 4 (+65.5 ps, +60.1 ps) | 531 uA (DC 353 uA), -17.4 ps | -3.31 | under 0.0001 |
-| ff_1v26_m40C | -167.2 ps | 3.6 | 5 (-61.6 ps, -55.6 ps) | 576 uA (DC 479 uA), -15.3 ps | -0.59 | under 0.0001 |
+| tt_1v20_27C | -62.2 ps | 8.1 | 12, the last compared | +12.5 ps and +7.5 ps (20.1% and 12.0%), both at the last pair | +0.045 | -2.47 |
+| ss_1v14_125C | +94.4 ps | 5.8 | 4 (+65.5 ps on transistors, +60.0 ps in the model) | none within the 11 pairs | +0.019 | -3.23 |
+| ff_1v26_m40C | -167.2 ps | 3.6 | 5 (-61.6 ps on transistors, -55.5 ps in the model) | +43.2 ps and +43.1 ps (25.8% both), both at the last pair | +0.002 | -0.64 |
 
-Without the drift (commit fe2e9b0) the model read 19.7% at tt (pair 12, +0.3 ps in the model), 10.3% at ss and 3.0% at ff (pair 4, -88.0 ps on transistors, -83.1 ps in the model). The drift takes most of the difference at tt and ss. At ff the model's fb already came later than the transistors' over the first pairs, and the drift of -0.59 MHz delays it further, so the figure rises by 0.6 points.
+The drift run's vctrl at the window's start is within 0.15 mV of the ten-cycle run's, and the model's own frequency over the window within 0.00001% of the drift run's. The drift run took 554, 440 and 340 CPU s at tt, ss and ff against 563, 507 and 422 s for the ten-cycle run (0.98, 0.87 and 0.80 of it). At the CI runs' rate (191-205 s for the ten-cycle run) that is about 165-200 s, against 54-61 s for the earlier drift run. Each bench run's total, scaled by its ten-cycle run's CPU against the CI run's, comes to about 602, 592 and 573 CPU s (9.6-10.0 minutes) at tt, ss and ff, above the bench's 9.5-minute line in the plan.
+
+Against the earlier anchor, which moved the model to the ten-cycle run's own frequency (commit 3a269b6: 8.1% at tt, 5.7% at ss, 3.6% at ff), the figures move by under 0.2 points, as the offsets of under 0.05 MHz predict (about 0.2 ps at pair 12 at tt).
 
 With the pump running, the ten-cycle run's tank at tt sits below the curve and the drift by a further 0.9 MHz over the first cycle after the first pair, 1.5-1.7 MHz over the next three and 0.7 MHz by the last, and most right after each pump pulse. Scratch runs at tt of the core on the IP's pump and filter, with the pump's inputs driven by the transistors' pair sequence, show part of that. It isn't carried in the model.
+
+Without the drift (commit fe2e9b0) the model read 19.7% at tt (pair 12, +0.3 ps in the model), 10.3% at ss and 3.0% at ff (pair 4, -88.0 ps on transistors, -83.1 ps in the model). The drift takes most of the difference at tt and ss.
+
+## Model against the whole transistor run
+
+The ten cycles end 60 ns after release, while the loop settles over hundreds of ns. `make loop-model` therefore runs the model, fitted at tt, from the start of the whole transistor run of `make loop` (about 600 ns from preset codes, first pair about 150 ps apart) and compares every pair of the two runs. It reads that run's own files (its header and netlist, step 1's tuning table, chain delay, fb rise time and capacitance on vctrl, its stimulus and reference, its start file and its 10 ps table), so `make loop` must run first, and the target stops with a message naming the missing file otherwise. It makes the pump, pairs and filter fits and a drift run as step 4 does, the drift run with the whole run's stimulus, reference and start of vctrl, and runs outside signoff and outside CI, in `build/loop_model/tt_1v20_27C`.
+
+Overshoot and settling are judged about each run's own final error (the mean of its last 20 pairs), because both settle to a static error of about 18 ps. The overshoot is the largest excursion past that error on the far side from the first pair, and the settling time is the time from the first pair to the first pair from which every error stays within 20 ps of the final one. The largest difference over the run is taken as model_error_pct is, as a share of the first pair's error.
+
+```
+make loop
+make loop-model
+```
+
+| Figure | Transistors | Model |
+|---|---|---|
+| Overshoot past the final error | 19.4 ps at pair 15 (14.7% of the step to it) | 21.5 ps at pair 18 (16.3%) |
+| Within 20 ps of the final error, from the first pair | 30 ns | 110 ns |
+| Final error, mean of the last 20 pairs | 17.62 ps | 17.95 ps |
+| Largest difference over the 99 pairs | 4.9 ps at pair 26, 3.3% of the 150.2 ps first pair | |
+| Frequency before release, less the drift run's | -0.027 MHz | |
+| CPU | 4094 s for the whole run | 2588 s (drift run 2536 s, fits 30 s, model 23 s) |
+
+These figures come from `make loop-model` at commit 4838ee8 (tclsh benches/loop.tcl --whole-model on the run of `make loop`, schematic, tt_1v20_27C), 2632 s of wall time on a loaded machine. The whole run is `make loop` at commit 83755f2, whose deck is unchanged since (its 3 ps step now comes from the bench's one setting), and it gave the README's figures (lock in 33.8 ns from a 150.2 ps first pair, 17.7 ps static phase error) in 4094 CPU s on the same loaded machine. The model's own fits of this run differ from the bench's at tt only where the first pair sets them: the pump's pairs span +150 to -50 ps and give 517 uA a ps with -19.5 ps of skew.
+
+Over the whole run the model stays within 4.9 ps of the transistors, 3.3% of the first pair. Both runs pass zero at pair 13-14 and undershoot their final error by about 20 ps. The transistors then turn back sooner, so from pair 20 to 35 they lie 3.4-4.9 ps above the model, and from pair 60 on the two agree within 0.8 ps. The settling times differ by 80 ns only because the model's undershoot passes the 20 ps window by 1.5 ps while the transistors' stays 0.6 ps inside it, so that figure turns on a fraction of a ps and the overshoots, 19.4 and 21.5 ps, are the better comparison.
+
+The pump's replica lag (about 100 ns) leaves a cycle-to-cycle memory of 3.5, 2.3 and 1.5 fC after a 90 ps cycle, which the memoryless model leaves out. Everything the model leaves out, that memory among it, moves the response by at most 4.9 ps over the run, in the slow return after the undershoot and not in the first swing. The whole-run difference is 3.3%, far below 20%, so the memory is not added to the model.
 
 ## Logic bench model
 
