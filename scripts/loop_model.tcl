@@ -569,3 +569,13 @@ proc loop_model::log_figures {path names} {
     }
     return $figures
 }
+
+# Transistor run's frequency before release less the drift run's, in Hz and %
+proc loop_model::frequency_offset {transistors drift} {
+    number $transistors "transistor frequency"
+    number $drift "drift run frequency"
+    if {$transistors <= 0 || $drift <= 0} {
+        error "frequencies of $transistors and $drift Hz"
+    }
+    return [dict create hz [expr {$transistors - $drift}] pct [expr {100.0 * ($transistors / $drift - 1)}]]
+}

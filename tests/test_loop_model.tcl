@@ -405,6 +405,15 @@ check_error "one tank point fewer" {loop_model::window_frequency $times [lrange 
 check_error "a state before the first tank period" {loop_model::start_state $times $tank $vctrl $zero 0.05e-9}
 check_error "one zero point fewer" {loop_model::start_state $times $tank $vctrl [lrange $zero 1 end] 2e-9}
 
+puts "  the transistor run's frequency against the drift run's"
+set offset [loop_model::frequency_offset 6406734724.64 6406690000.0]
+check_near "45 kHz above (MHz)" [expr {[dict get $offset hz] / 1e6}] 0.0447 1e-4
+check_near "as a percentage" [dict get $offset pct] [expr {100 * 44724.64 / 6406690000.0}] 1e-9
+check_near "swapped, the sign turns (MHz)" [expr {[dict get [loop_model::frequency_offset 6406690000.0 6406734724.64] hz] / 1e6}] -0.0447 1e-4
+check_error "a garbled frequency" {loop_model::frequency_offset 6.4e9x 6.4e9}
+check_error "no drift run frequency" {loop_model::frequency_offset 6.4e9 {}}
+check_error "a zero frequency" {loop_model::frequency_offset 6.4e9 0}
+
 puts "  inputs of the comparison with the whole run"
 set whole [file join $model_test::scratch whole]
 foreach path {header.spice cells.spice command.log tuning.txt settle/loop.stim whole/lock/cycles.sp

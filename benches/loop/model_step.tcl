@@ -160,14 +160,14 @@ set drift_state [loop_model::start_state [dict get $table time] [dict get $table
     [dict get $table vctrl] [dict get $table zero] $drift_window]
 set vctrl0 [dict get $drift_state vctrl]
 set zero0 [dict get $drift_state zero]
-set f_transistors [dict get $start f_before_hz]
+set deck_offset [loop_model::frequency_offset [dict get $start f_before_hz] $f_before]
 figure model_f_before_ghz [expr {$f_before / 1e9}] %.5f
-figure model_deck_offset_mhz [expr {($f_transistors - $f_before) / 1e6}] %.3f
-figure model_deck_offset_pct [expr {100 * ($f_transistors / $f_before - 1)}] %.4f
+figure model_deck_offset_mhz [expr {[dict get $deck_offset hz] / 1e6}] %.3f
+figure model_deck_offset_pct [dict get $deck_offset pct] %.4f
 figure model_deck_vctrl_offset_mv [expr {([dict get $start vctrl_start_v] - $vctrl0) * 1e3}] %.2f
-if {abs($f_transistors - $f_before) > 0.5e6} {
+if {abs([dict get $deck_offset hz]) > 0.5e6} {
     say [format "the transistor run's tank runs %+.2f MHz from the drift run's before release, more than 0.5 MHz, so a load on the tank differs" \
-        [expr {($f_transistors - $f_before) / 1e6}]]
+        [expr {[dict get $deck_offset hz] / 1e6}]]
 }
 
 # Drift against step 1's curve from the window's start on
