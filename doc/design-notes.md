@@ -267,9 +267,9 @@ The model bench fits the loop at its corner in about 125 CPU s and estimates the
 - **Oscillator drift in the ten-cycle run.** Once the pump started, the transistor oscillator ran 1.9-3.1 MHz below the frequency that its tuning curve gives at the same vctrl, so the model fell behind by about 1 ps a cycle at tt (19.7%). The ten-cycle run's logic outputs are low through the operating point, and the band and tail codes reach the pins only after the 1 ns power-on pulse. At a still vctrl the tank then falls by about 2.5 MHz over the ten cycles at tt (3.3 at ss, 0.6 at ff) on a time constant of about 45 ns, and the same block started with its codes set from the operating point does not drift. A run of the whole deck with cp_en tied low drifted 2.3 MHz with vctrl still to 0.1 mV. Step 4 now runs the core, bias, pump and filter under the same logic and stimulus with the pump idle, and the model's oscillator follows the measured drift: 8.1% at tt, 5.7% at ss and 3.6% at ff (3.0% before, because the model's fb already came late there).
 - **The hold switch is not the cause.** With the pump idle, opening the hold switch moves the tank by about -0.4 MHz at equal vctrl in band 8 (-0.2 MHz in band 9). It opens with div_rst, 4.8 ns before release and before the window that anchors the model, which holds most of it.
 - **Model started from the run it was judged against.** The model's tuning curve was moved so that its mean frequency before release equalled the ten-cycle run's, so `model_frequency_offset_pct` was zero by construction, and a 1 MHz error in that frequency would have moved pair 12 by about 3.5 ps at tt. The model now takes its frequency, vctrl and zero node before release from the drift run, and the ten-cycle run's frequency is only printed against it (`model_deck_offset_mhz`).
-- **Drift run at a coarser step and without the tank's loads.** The drift run stepped at 4 ps against the ten-cycle run's 3 ps, and trapezoidal integration runs a tank slow by (omega h)^2/12, about 6 MHz more at 4 ps. It also held only the CML divider and peak detector on the tank, without the converter, the output buffer, the divider chain, the amplitude reference and the comparator, while 1 fF a side moves the tank by about 2.6 MHz. It now holds every block of the IP but the PFD at the ten-cycle run's own step, which both decks take from one setting, and the ten-cycle run's tank runs +0.045 MHz from the drift run's before release at tt (+0.019 at ss, +0.002 at ff).
-- **Drift run cost.** With every stage on the tank at a 3 ps step the drift run costs nearly as much as the ten-cycle run itself (0.98, 0.87 and 0.80 of its CPU at tt, ss and ff in the same bench runs), about 165-200 CPU s at the CPU rate of the CI runs against 54-61 s before. A larger step would move the anchor by several MHz, and the stages left out before were the ones that load the tank. With it the loop bench comes to about 9.6-10.0 CPU minutes a corner at that rate, above its 9.5-minute line in the plan.
-- **Comparison ended before the step response.** The ten cycles end 60 ns after release, and at tt the worst pair is the last, with the transistors' overshoot still growing (+12.5 ps against +7.5 ps in the model). The bench now prints both overshoots and says when the worst pair or an overshoot is at the last pair compared, and `make loop-model` compares the model with the whole transistor run of `make loop` (Model against the whole transistor run).
+- **Drift run at a coarser step and without the tank's loads.** The drift run stepped at 4 ps against the ten-cycle run's 3 ps, and trapezoidal integration runs a tank slow by (omega h)^2/12, about 6 MHz more at 4 ps. It also held only the CML divider and peak detector on the tank, without the converter, the output buffer, the divider chain, the amplitude reference and the comparator, while 1 fF a side moves the tank by about 2.6 MHz. It now holds every block of the IP but the PFD at the ten-cycle run's own step, which both decks take from one setting, and the ten-cycle run's tank runs +0.045 MHz from the drift run's before release at tt (+0.019 at ss, +0.002 at ff). Scratch runs of the drift deck at ss at the 3 ps step (commit 4838ee8, schematic), against the bench's ten-cycle run, show which loads mattered: with only the CML divider and the detector the ten-cycle run read 1.33 MHz below the drift run, and with every stage but the output buffer 0.53 MHz below, so the output buffer's load on the CML divider's outputs alone moves the tank by about 0.55 MHz.
+- **Drift run cost.** With every stage on the tank at a 3 ps step the drift run costs nearly as much as the ten-cycle run itself (0.98, 0.87 and 0.80 of its CPU at tt, ss and ff in the same bench runs), about 165-200 CPU s at the CPU rate of the CI runs against 54-61 s before. With it the loop bench comes to about 9.6-10.0 CPU minutes a corner at that rate, above its 9.5-minute line in the plan. Three cheaper drift runs were tried and each moves the anchor past the 0.5 MHz mark: the earlier light set at 3 ps (0.28 of the ten-cycle run's CPU, 1.33 MHz off at ss), every stage but the output buffer (about a quarter cheaper than the whole set, 0.53 MHz off at ss), and any larger step, which runs the tank slow by (omega h)^2/12, 6 MHz more at 4 ps than at 3 ps.
+- **Comparison ended before the step response.** The ten cycles end 60 ns after release, and at tt the worst pair is the last, with the transistors' overshoot still growing (+12.5 ps against +7.5 ps in the model). The bench now prints both overshoots and says when the worst pair or an overshoot is at the last pair compared, and `make loop-model` compares the model with the whole transistor run of `make loop` (Behavioural loop model, Model against the whole transistor run).
 - **Whole run against the model.** `make loop-model` runs the model, fitted at tt, against the 99 pairs of the whole transistor run. The largest difference is 4.9 ps at pair 26, 3.3% of the 150.2 ps first pair, the overshoots past the final error are 19.4 ps on transistors and 21.5 ps in the model, and the final errors 17.6 and 18.0 ps. The model returns from its undershoot more slowly, by up to 4.9 ps over pairs 20-35. The pump's replica memory, which the model leaves out, can account for no more than that, so it is not added. The time to stay within 20 ps reads 30 ns against 110 ns, only because the model's undershoot passes the window by 1.5 ps.
 - **Pump-related remainder.** With the pump running, the tank at tt sits a further 0.7-1.7 MHz below the curve and the drift over the cycles, most right after each pump pulse. Block runs of the core on the IP's pump and filter with the transistors' pulse sequence reproduce only part of it, and the model leaves it out.
 - **Concurrent runs of one bench.** A second run of the same bench needs its own `--out`, and a script edited while a bench runs changes that run, because step 3 runs it as its own process.
