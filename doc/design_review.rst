@@ -384,9 +384,9 @@ After the logic bench, the model bench and the review's repairs landed, the mode
      - serious
      - The model compared with the ten transistor cycles moved its tuning curve so that its mean frequency before release equalled the transistor deck's, so only the drift run's shape reached the model and ``model_frequency_offset_pct`` was zero by construction. A 1 MHz error moves pair 12 by 3.5 ps at tt, 5.7 points of the 20% row. The drift run stepped at 4 ps against the deck's 3 ps, about 6 MHz slow, and lacked the converter, output buffer, divider chain, amplitude reference and comparator.
      - The model takes its frequency, vctrl and zero node before release from the drift run, which holds every block of the IP but the PFD at the deck's own step, and the deck's frequency before release less the drift run's is printed as ``model_deck_offset_mhz`` and ``model_deck_offset_pct``, with 0.5 MHz as the mark of a missing load (design notes, Model started from the run it was judged against).
-     - Loop bench step 4 at every corner (row ``model_agreement``): 8.1%, 5.8% and 3.6% at tt, ss and ff, with the deck's frequency 0.045, 0.019 and 0.002 MHz above the drift run's (schematic, commits e09a636 and 4838ee8). tests/test_loop_model.tcl: the window frequency and start state of a tank run, with garbled and short inputs.
+     - Loop bench step 4 at every corner (row ``model_agreement``): 8.1%, 5.8% and 3.6% at tt, ss and ff, with the deck's frequency 0.045, 0.019 and 0.002 MHz above the drift run's (schematic, commits e09a636 and 4838ee8). tests/test_loop_model.tcl: the window frequency and start state of a tank run and the frequency offset, with garbled and short inputs.
    * - B3
      - serious
      - The comparison ends 60 ns after release, while the loop settles over hundreds of ns. At tt the worst pair is the last, +12.5 ps on transistors against +7.5 ps in the model.
      - The bench prints both overshoots over the pairs compared and says when the worst pair or an overshoot is at the last pair. ``make loop-model`` runs the model, fitted at tt, against the whole transistor run of ``make loop`` and prints overshoot, settling to 20 ps and final error of both, and the largest difference over the run.
-     - Loop bench step 4 (``model_overshoot_transistors_ps``, ``model_overshoot_model_ps``, ``model_worst_pair_last``). ``make loop-model`` at commit 4838ee8 against ``make loop``, recorded in the README of the behavioural model (Model against the whole transistor run): 3.3% of a 150.2 ps first pair over 99 pairs, overshoots of 19.4 ps on transistors and 21.5 ps in the model past their final errors of 17.6 and 18.0 ps. tests/test_loop_model.tcl: overshoot, settling, the last-pair flag and the target's missing input.
+     - Loop bench step 4 (``model_overshoot_transistors_ps``, ``model_overshoot_model_ps``, ``model_worst_pair_last``). ``make loop-model`` at commit 4838ee8 against ``make loop``, recorded in Behavioural loop model, Model against the whole transistor run: 3.3% of a 150.2 ps first pair over 99 pairs, overshoots of 19.4 ps on transistors and 21.5 ps in the model past their final errors of 17.6 and 18.0 ps. tests/test_loop_model.tcl: overshoot, settling, the last-pair flag and the target's missing input.
