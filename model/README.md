@@ -198,7 +198,7 @@ The amplitude table is measured with the tail stepped down within one run, which
 
 ## Model against the ten transistor cycles
 
-The loop bench's step 4 runs a behavioural loop from the start of the ten-cycle run and compares its phase errors with the transistors', pair by pair (specification row model_agreement). The deck is `benches/loop/model.sp`, `benches/loop/model_step.tcl` makes the fits and runs it, and `scripts/loop_model.tcl` holds the fits' arithmetic and the comparison. Every part comes from runs of the same bench at the same corner. Of the ten-cycle run only the first pair enters the model, which sets the model's start phase so that both runs start the comparison from the same error.
+The loop bench's step 4 runs a behavioural loop from the start of the ten-cycle run and compares its phase errors with the transistors', pair by pair (specification row model_agreement). The deck is `benches/loop/model.sp`, `benches/loop/model_step.tcl` makes the fits and runs it, and `scripts/loop_model.tcl` holds the fits' arithmetic and the comparison. Every part comes from runs of the same bench at the same corner. Of the ten-cycle run only the timing of its release and its first pair enter the model, which set the model's reference and start phase so that both runs start the comparison from the same error.
 
 | Part | Model | Values and where they come from |
 |---|---|---|
