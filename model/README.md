@@ -264,7 +264,7 @@ The figures below come from the loop bench on the schematic (`signoff sim signof
 | ss_1v14_125C | +94.4 ps | 5.8 | 4 (+65.5 ps on transistors, +60.0 ps in the model) | none within the 11 pairs | +0.019 | -3.23 |
 | ff_1v26_m40C | -167.2 ps | 3.6 | 5 (-61.6 ps on transistors, -55.5 ps in the model) | +43.2 ps and +43.1 ps (25.8% both), both at the last pair | +0.002 | -0.64 |
 
-The drift run's vctrl at the window's start is within 0.15 mV of the ten-cycle run's, and the model's own frequency over the window within 0.00001% of the drift run's. The drift run took 554, 440 and 340 CPU s at tt, ss and ff against 563, 507 and 422 s for the ten-cycle run (0.98, 0.87 and 0.80 of it). At the CI runs' rate (191-205 s for the ten-cycle run) that is about 165-200 s, against 54-61 s for the earlier drift run. Each bench run's total, scaled by its ten-cycle run's CPU against the CI run's, comes to about 602, 592 and 573 CPU s (9.6-10.0 minutes) at tt, ss and ff, above the bench's 9.5-minute line in the plan.
+The drift run's vctrl at the window's start is within 0.15 mV of the ten-cycle run's, and the model's own frequency over the window within 0.00001% of the drift run's. The drift run took 554, 440 and 340 CPU s at tt, ss and ff against 563, 507 and 422 s for the ten-cycle run (0.98, 0.87 and 0.80 of it). At the CI runs' rate (191-205 s for the ten-cycle run) that is about 165-200 s, against 54-61 s for the earlier drift run. Each bench run's total, scaled by its ten-cycle run's CPU against the CI run's, comes to about 602, 592 and 573 CPU s (9.6-10.0 minutes) at tt, ss and ff, above the bench's 9.5-minute line in the plan. A run at tt of commit a3ca505, on a less loaded machine, gave the same figures in 1129 CPU s, with 370 s in the drift run and 385 s in the ten-cycle run, about 590 s at the CI runs' rate.
 
 Against the earlier anchor, which moved the model to the ten-cycle run's own frequency (commit 3a269b6: 8.1% at tt, 5.7% at ss, 3.6% at ff), the figures move by under 0.2 points, as the offsets of under 0.05 MHz predict (about 0.2 ps at pair 12 at tt).
 
