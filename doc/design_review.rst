@@ -385,6 +385,16 @@ After the logic bench and the model bench landed, the logic, the model and their
      - The phase margin was 180 degrees plus the angle of G, which wraps into -180 to 180 degrees. With the tt fits (316 MHz/V, 418 uA, C1 20.2 pF, C2 0.578 pF, 3.06 ns of loop delay) and R cut to 100 Ohm it read 359.1 degrees where the margin is -0.9, and the row passed it.
      - The phase is summed from its terms (two integrators, the filter's zero and pole, the delay) and checked against the angle of G modulo 360 degrees. A margin outside -180 to 180 degrees, or a loop value that is not a positive finite number, fails (design notes, Phase margin).
      - tests/test_loop.tcl: 3 kOhm, 300 Ohm and 100 Ohm at those fits give 41.0, 2.3 and -0.9 degrees, and a phase past -360 degrees and garbled values fail. tests/test_model_fit.tcl: the same through ``phase_margin.py``, the negative margin taken as the worst, and a negative, non-numeric or infinite capacitance and a missing field fail. Row ``phase_margin`` at every corner, and the planted fault tests/faults/filter_resistor_length.patch.
+   * - B2
+     - serious
+     - The model compared with the ten transistor cycles moved its tuning curve so that its mean frequency before release equalled the transistor deck's, so only the drift run's shape reached the model and ``model_frequency_offset_pct`` was zero by construction. A 1 MHz error moves pair 12 by 3.5 ps at tt, 5.7 points of the 20% row. The drift run stepped at 4 ps against the deck's 3 ps, about 6 MHz slow, and lacked the converter, output buffer, divider chain, amplitude reference and comparator.
+     - The model takes its frequency, vctrl and zero node before release from the drift run, which holds every block of the IP but the PFD at the deck's own step, and the deck's frequency before release less the drift run's is printed as ``model_deck_offset_mhz`` and ``model_deck_offset_pct``, with 0.5 MHz as the mark of a missing load (design notes, Model started from the run it was judged against).
+     - Loop bench step 4 at every corner (row ``model_agreement``): 8.1%, 5.8% and 3.6% at tt, ss and ff, with the deck's frequency 0.045, 0.019 and 0.002 MHz above the drift run's (schematic, commits e09a636 and 4838ee8). tests/test_loop_model.tcl: the window frequency and start state of a tank run and the frequency offset, with garbled and short inputs.
+   * - B3
+     - serious
+     - The comparison ends 60 ns after release, while the loop settles over hundreds of ns. At tt the worst pair is the last, +12.5 ps on transistors against +7.5 ps in the model.
+     - The bench prints both overshoots over the pairs compared and says when the worst pair or an overshoot is at the last pair. ``make loop-model`` runs the model, fitted at tt, against the whole transistor run of ``make loop`` and prints overshoot, settling to 20 ps and final error of both, and the largest difference over the run.
+     - Loop bench step 4 (``model_overshoot_transistors_ps``, ``model_overshoot_model_ps``, ``model_worst_pair_last``). ``make loop-model`` at commit 4838ee8 against ``make loop``, recorded in Behavioural loop model, Model against the whole transistor run: 3.3% of a 150.2 ps first pair over 99 pairs, overshoots of 19.4 ps on transistors and 21.5 ps in the model past their final errors of 17.6 and 18.0 ps. tests/test_loop_model.tcl: overshoot, settling, the last-pair flag and the target's missing input.
    * - B4
      - serious
      - A loop a little beyond its band's reach never searched again. A count had to be more than 2 edges off in 512 logic cycles (0.39-0.59%), and a loss through win_bad alone was left to the loop. Locked at 200 MHz in band 8 and then given 205.0 MHz (band 8 reaches 204.63), the model slipped 21 cycles in 60 us with vctrl at the rail and locked rising 22 times. In Icarus, 0.25% and 0.375% beyond reach stayed in S_RUN for 208 us, and a later reading found that a slip of 0.095% (counts of 511 and 512, 0.56 us of every 5.26 us inside the lock window) escaped the first proposed fix.
