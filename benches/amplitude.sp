@@ -52,34 +52,36 @@ cw_val val 0 3f $ wiring, as in the top level
 cw_rep_l rep_l 0 3f $ wiring, as in the top level
 cw_cmp cmp_out 0 10f $ wiring and the logic's input
 
-* Clock the logic through 50 Ohm, at 1 GHz until calibration starts and at 100 MHz after
-* The logic only counts cycles before calibration, so its reset, three register writes and
-* bias wait take 8 ns at 1 GHz instead of 80 ns. Calibration starts on the edge at 8 ns, and the
-* comparator fires on the falling edges of the 100 MHz clock from 13 ns on.
-vclk_start clk_start 0 pwl(0 0 0.975n 0 1.025n {vdd} 1.475n {vdd} 1.525n 0 1.975n 0 2.025n {vdd}
-+ 2.475n {vdd} 2.525n 0 2.975n 0 3.025n {vdd} 3.475n {vdd} 3.525n 0 3.975n 0 4.025n {vdd}
-+ 4.475n {vdd} 4.525n 0 4.975n 0 5.025n {vdd} 5.475n {vdd} 5.525n 0 5.975n 0 6.025n {vdd}
-+ 6.475n {vdd} 6.525n 0 6.975n 0 7.025n {vdd} 7.475n {vdd} 7.525n 0 7.975n 0 8.025n {vdd}
-+ 12.975n {vdd} 13.025n 0)
-vclk_run clk_source clk_start pulse(0 {vdd} 18n 50p 50p 4.95n 10n)
+* Clock the logic through 50 Ohm, at 4 GHz until calibration starts and at 100 MHz after
+* The logic only counts cycles before calibration, so its reset, three register writes and bias
+* wait take 2 ns at 4 GHz. Calibration starts on the edge at 2 ns and one more fast edge passes
+* the first cycle of the hold, so the tail holds its previous code for 3 ns instead of 20 ns. The
+* 100 MHz clock starts with the edge at full_scale_at that steps the tail to full scale, and from
+* there the full-scale cycles and every decision keep the IP's timing. The comparator fires on
+* the falling edges, the first decision 15 ns after the full-scale step.
+.param full_scale_at=5n
+vclk_start clk_start 0 pwl(0 0 0.2375n 0 0.2625n {vdd} 0.3625n {vdd} 0.3875n 0 0.4875n 0 0.5125n {vdd} 0.6125n {vdd} 0.6375n 0 0.7375n 0 0.7625n {vdd} 0.8625n {vdd} 0.8875n 0
++ 0.9875n 0 1.0125n {vdd} 1.1125n {vdd} 1.1375n 0 1.2375n 0 1.2625n {vdd} 1.3625n {vdd} 1.3875n 0 1.4875n 0 1.5125n {vdd} 1.6125n {vdd} 1.6375n 0
++ 1.7375n 0 1.7625n {vdd} 1.8625n {vdd} 1.8875n 0 1.9875n 0 2.0125n {vdd} 2.1125n {vdd} 2.1375n 0 2.2375n 0 2.2625n {vdd} 2.3625n {vdd} 2.3875n 0)
+vclk_run clk_source clk_start pulse(0 {vdd} {full_scale_at-25p} 50p 50p 4.95n 10n)
 rclk clk_source clk_logic 50
 cw_clk clk_logic 0 15f $ wiring, as in the top level
 
 * Write CTRL (manual band), BAND and AMP once the logic's reset synchroniser has let go
 * The register port is driven from the bench through 500 Ohm, with the data bits taken from
-* the band and amp_code parameters. The writes are captured on the edges at 3, 4 and 5 ns.
-* The reset pin falls after time zero, because the co-simulated logic sees no edge on a pin
-* that is low from the start and would leave reset undone.
+* the band and amp_code parameters. The writes change on the falling clock edges and are captured
+* on the edges at 0.75, 1 and 1.25 ns. The reset pin falls after time zero, because the
+* co-simulated logic sees no edge on a pin that is low from the start and would leave reset undone.
 .param ctrl_value=1
 .func bit(value, position) {floor(value/2**position) - 2*floor(value/2**(position+1))}
-vrst rst_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 0.6n 0 0.65n {vdd})
-vwrite write_source 0 pwl(0 0 2.5n 0 2.55n {vdd} 5.5n {vdd} 5.55n 0)
-vaddr0 addr0_source 0 pwl(0 0 3.5n 0 3.55n {vdd} 4.5n {vdd} 4.55n 0)
-vaddr1 addr1_source 0 pwl(0 0 4.5n 0 4.55n {vdd} 5.5n {vdd} 5.55n 0)
-vdata0 data0_source 0 pwl(0 0 2.5n 0 2.55n {vdd*bit(ctrl_value,0)} 3.5n {vdd*bit(ctrl_value,0)} 3.55n {vdd*bit(band,0)} 4.5n {vdd*bit(band,0)} 4.55n {vdd*bit(amp_code,0)} 5.5n {vdd*bit(amp_code,0)} 5.55n 0)
-vdata1 data1_source 0 pwl(0 0 2.5n 0 2.55n {vdd*bit(ctrl_value,1)} 3.5n {vdd*bit(ctrl_value,1)} 3.55n {vdd*bit(band,1)} 4.5n {vdd*bit(band,1)} 4.55n {vdd*bit(amp_code,1)} 5.5n {vdd*bit(amp_code,1)} 5.55n 0)
-vdata2 data2_source 0 pwl(0 0 2.5n 0 2.55n {vdd*bit(ctrl_value,2)} 3.5n {vdd*bit(ctrl_value,2)} 3.55n {vdd*bit(band,2)} 4.5n {vdd*bit(band,2)} 4.55n {vdd*bit(amp_code,2)} 5.5n {vdd*bit(amp_code,2)} 5.55n 0)
-vdata3 data3_source 0 pwl(0 0 2.5n 0 2.55n {vdd*bit(ctrl_value,3)} 3.5n {vdd*bit(ctrl_value,3)} 3.55n {vdd*bit(band,3)} 4.5n {vdd*bit(band,3)} 4.55n {vdd*bit(amp_code,3)} 5.5n {vdd*bit(amp_code,3)} 5.55n 0)
+vrst rst_source 0 pwl(0 {vdd} 0.025n {vdd} 0.05n 0 0.125n 0 0.15n {vdd})
+vwrite write_source 0 pwl(0 0 0.6125n 0 0.6375n {vdd} 1.3625n {vdd} 1.3875n 0)
+vaddr0 addr0_source 0 pwl(0 0 0.8625n 0 0.8875n {vdd} 1.1125n {vdd} 1.1375n 0)
+vaddr1 addr1_source 0 pwl(0 0 1.1125n 0 1.1375n {vdd} 1.3625n {vdd} 1.3875n 0)
+vdata0 data0_source 0 pwl(0 0 0.6125n 0 0.6375n {vdd*bit(ctrl_value,0)} 0.8625n {vdd*bit(ctrl_value,0)} 0.8875n {vdd*bit(band,0)} 1.1125n {vdd*bit(band,0)} 1.1375n {vdd*bit(amp_code,0)} 1.3625n {vdd*bit(amp_code,0)} 1.3875n 0)
+vdata1 data1_source 0 pwl(0 0 0.6125n 0 0.6375n {vdd*bit(ctrl_value,1)} 0.8625n {vdd*bit(ctrl_value,1)} 0.8875n {vdd*bit(band,1)} 1.1125n {vdd*bit(band,1)} 1.1375n {vdd*bit(amp_code,1)} 1.3625n {vdd*bit(amp_code,1)} 1.3875n 0)
+vdata2 data2_source 0 pwl(0 0 0.6125n 0 0.6375n {vdd*bit(ctrl_value,2)} 0.8625n {vdd*bit(ctrl_value,2)} 0.8875n {vdd*bit(band,2)} 1.1125n {vdd*bit(band,2)} 1.1375n {vdd*bit(amp_code,2)} 1.3625n {vdd*bit(amp_code,2)} 1.3875n 0)
+vdata3 data3_source 0 pwl(0 0 0.6125n 0 0.6375n {vdd*bit(ctrl_value,3)} 0.8625n {vdd*bit(ctrl_value,3)} 0.8875n {vdd*bit(band,3)} 1.1125n {vdd*bit(band,3)} 1.1375n {vdd*bit(amp_code,3)} 1.3625n {vdd*bit(amp_code,3)} 1.3875n 0)
 rrst rst_source rst_n 500
 rwrite write_source reg_write 500
 raddr0 addr0_source addr0 500
@@ -88,6 +90,19 @@ rdata0 data0_source data0 500
 rdata1 data1_source data1 500
 rdata2 data2_source data2 500
 rdata3 data3_source data3 500
+
+* Take the operating point with the detection path enabled at the calibration's codes
+* The path's own settling after det_en, 35 ns from a disabled state, is judged by the amp_enable
+* bench. Here det_en, the amplitude code, the band and the held tail code start at the values
+* calibration begins with, so the detector, reference and comparator start settled. The logic's
+* reset still pulls det_en low until calibration starts at 2 ns, and the tank settles at the held
+* code within about 3 ns of its kick. held_tail is the logic's reset value of TAIL.
+.param held_tail=23
+.ic v(det_en)={vdd}
+.ic v(amp_code3)={vdd*bit(amp_code,3)} v(amp_code2)={vdd*bit(amp_code,2)} v(amp_code1)={vdd*bit(amp_code,1)} v(amp_code0)={vdd*bit(amp_code,0)}
+.ic v(band3)={vdd*bit(band,3)} v(band2)={vdd*bit(band,2)} v(band1)={vdd*bit(band,1)} v(band0)={vdd*bit(band,0)}
+.ic v(tail5)={vdd*bit(held_tail,5)} v(tail4)={vdd*bit(held_tail,4)} v(tail3)={vdd*bit(held_tail,3)}
+.ic v(tail2)={vdd*bit(held_tail,2)} v(tail1)={vdd*bit(held_tail,1)} v(tail0)={vdd*bit(held_tail,0)}
 
 * Bridge the logic's inputs at half the supply. Equal thresholds keep the bridge from
 * passing an unknown state, which the logic would take as a second clock edge.

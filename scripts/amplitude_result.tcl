@@ -20,6 +20,10 @@ namespace eval amplitude_result {
     # Device voltages, against the gate-source rating at 125 C
     variable stress_columns {tankp tankn tail vctrl band3 band2 band1 band0 b0p b0n b1p b1n b2p b2n b3p b3n}
     variable rating_v 1.65
+
+    # The logic holds the previous code for two 100 MHz cycles after det_en, and the bench
+    # shortens that hold. A held code above the rating is charged for the whole hold.
+    variable held_s 20e-9
 }
 
 # Check one field
@@ -114,14 +118,14 @@ proc amplitude_result::logic_states {rows vdd} {
 # A code counts as a step once it holds for two samples, so a sample taken on an edge
 # of the tail bits adds no step.
 proc amplitude_result::calibration {states} {
+    # The bench takes its operating point with det_en high, so the first sample may read high
+    # before the logic's reset pulls det_en low. Calibration starts where det_en rises.
     set enable_index -1
-    set index 0
-    foreach state $states {
-        if {[dict get $state det_en]} {
+    for {set index 1} {$index < [llength $states]} {incr index} {
+        if {[dict get [lindex $states $index] det_en] && ![dict get [lindex $states [expr {$index - 1}]] det_en]} {
             set enable_index $index
             break
         }
-        incr index
     }
     if {$enable_index < 0} {
         error "det_en never rises"
@@ -146,6 +150,7 @@ proc amplitude_result::calibration {states} {
     # codes from enable to done
     set codes {}
     set times {}
+    set previous_times {}
     set held -1
     for {set index [expr {$enable_index + 1}]} {$index <= $done_index + 2} {incr index} {
         set code [dict get [lindex $states $index] tail]
@@ -153,6 +158,7 @@ proc amplitude_result::calibration {states} {
         if {$code == $next && $code != $held} {
             lappend codes $code
             lappend times [dict get [lindex $states $index] time]
+            lappend previous_times [dict get [lindex $states [expr {$index - 1}]] time]
             set held $code
         }
     }
@@ -167,8 +173,10 @@ proc amplitude_result::calibration {states} {
     }
     set wait_code [expr {$full_index == 1 ? [lindex $codes 0] : -1}]
     set full_start [lindex $times $full_index]
+    set held_end [lindex $previous_times $full_index]
     if {$full_index == 0} {
         set full_start [dict get [lindex $states $enable_index] time]
+        set held_end $full_start
     }
     set full_end [dict get [lindex $states $done_index] time]
     if {$full_index + 1 < [llength $times]} {
@@ -179,6 +187,8 @@ proc amplitude_result::calibration {states} {
     set after [lindex $states [expr {$done_index + 2}]]
     return [dict create \
         enable_time [dict get [lindex $states $enable_index] time] \
+        full_start $full_start \
+        held_end $held_end \
         done_time [dict get [lindex $states $done_index] time] \
         codes $codes \
         wait_code $wait_code \
@@ -352,6 +362,7 @@ proc amplitude_result::evaluate {logic_text tank_text vdd {stress_text {}}} {
     variable logic_columns
     variable stress_columns
     variable settle_after_done
+    variable held_s
     set tank_rows [parse $tank_text 1 tank]
 
     # The logic states are resampled up to the run's stop limit, so drop those past the tank's end
@@ -386,6 +397,21 @@ proc amplitude_result::evaluate {logic_text tank_text vdd {stress_text {}}} {
         set done [dict get $result done_time]
         dict set result stress_cal [stress $stress_rows $vdd $enable $done]
         dict set result stress_after [stress $stress_rows $vdd $done Inf]
+
+        # Charge the part of the hold that the bench leaves out. The held code is judged up to
+        # its last logic sample, because the sample that first reads full scale can follow the
+        # step by up to 1 ns.
+        set bench_held [expr {[dict get $result full_start] - $enable}]
+        set skipped 0.0
+        if {$bench_held > 0} {
+            set held [stress $stress_rows $vdd $enable [dict get $result held_end]]
+            dict set result stress_held $held
+            if {[dict get $held above_ns] > 0 && $bench_held < $held_s} {
+                set skipped [expr {$held_s - $bench_held}]
+            }
+        }
+        dict set result held_time $bench_held
+        dict set result overstress_ns [expr {[dict get $result stress_cal above_ns] + 1e9 * $skipped}]
     }
     return $result
 }
@@ -457,7 +483,12 @@ proc amplitude_result::main {arguments} {
             puts [format "%s_%s = %.4f" [string range $name 0 end-2] ${phase}_v [dict get $stress $name]]
         }
     }
-    puts [format "overstress_ns = %.2f" [dict get $result stress_cal above_ns]]
+    puts [format "held_ns = %.1f" [expr {1e9 * [dict get $result held_time]}]]
+    if {[dict exists $result stress_held]} {
+        set held [dict get $result stress_held]
+        puts [format "held_largest_v = %.4f" [tcl::mathfunc::max {*}[lmap name {pair_oxide_v pair_ds_v varactor_oxide_v switch_oxide_v switch_ds_v} {dict get $held $name}]]]
+    }
+    puts [format "overstress_ns = %.2f" [dict get $result overstress_ns]]
     if {[dict get $result cal_fail]} {
         error "calibration failed (cal_fail) at tail code [dict get $result tail_code]"
     }

@@ -56,12 +56,15 @@ proc tank_table {start_ns end_ns peak {offset 0.0} {early_peak {}} {switch_ns 0}
 # Device voltages at 5 ps from from_ns to end_ns: a tank of the given differential peak about
 # 1.0 V (peak_after from after_ns on), the tail at 0.3 V, vctrl at 0.5 V, band pins from the code
 # and fixed switch terminals {b0p b0n b1p b1n b2p b2n b3p b3n}
-proc stress_table {from_ns end_ns peak peak_after after_ns band terminals {columns 16}} {
+proc stress_table {from_ns end_ns peak peak_after after_ns band terminals {columns 16} {early_peak {}} {early_ns 0}} {
     set text "time tankp tankn tail vctrl band3 band2 band1 band0 b0p b0n b1p b1n b2p b2n b3p b3n\n"
     set step 5e-12
     for {set i [expr {int($from_ns * 1e-9 / $step)}]} {$i * $step <= $end_ns * 1e-9} {incr i} {
         set time [expr {$i * $step}]
         set size [expr {$time < $after_ns * 1e-9 ? $peak : $peak_after}]
+        if {$early_peak ne "" && $time < $early_ns * 1e-9} {
+            set size $early_peak
+        }
         set swing [expr {$size / 2 * sin(2 * 3.14159265358979 * 6.4e9 * $time)}]
         set row [list [format %.9e $time] [expr {1.0 + $swing}] [expr {1.0 - $swing}] 0.3 0.5]
         for {set b 3} {$b >= 0} {incr b -1} {
@@ -69,6 +72,36 @@ proc stress_table {from_ns end_ns peak peak_after after_ns band terminals {colum
         }
         lappend row {*}$terminals
         append text [join [lrange $row 0 $columns] " "] \n
+    }
+    return $text
+}
+
+# Logic states as the bench writes them: det_en high at the operating point, low through the
+# reset and writes, and high from 100 ns, with code 23 held for hold_ns and then the given codes
+# 10 ns apart
+proc hold_table {hold_ns codes amp {vdd 1.2} {low_between 1}} {
+    set text "time v(det_en) v(cal_done) v(cal_fail) t5 t4 t3 t2 t1 t0 a3 a2 a1 a0\n"
+    set enable 100
+    set done [expr {$enable + $hold_ns + 10 * ([llength $codes] - 1)}]
+    for {set ns 0} {$ns <= $done + 14} {incr ns} {
+        set det [expr {($ns == 0) || (($ns >= $enable || !$low_between) && $ns < $done)}]
+        set cal_done [expr {$ns >= $done}]
+        if {$ns < $enable + $hold_ns} {
+            set code 23
+        } else {
+            set code [lindex $codes [expr {min(($ns - $enable - $hold_ns) / 10, [llength $codes] - 1)}]]
+        }
+        set row [format "%.9e" [expr {$ns * 1e-9}]]
+        foreach bit [list $det $cal_done 0] {
+            append row " " [expr {$bit * $vdd}]
+        }
+        for {set b 5} {$b >= 0} {incr b -1} {
+            append row " " [expr {(($code >> $b) & 1) * $vdd}]
+        }
+        for {set b 3} {$b >= 0} {incr b -1} {
+            append row " " [expr {(($amp >> $b) & 1) * $vdd}]
+        }
+        append text $row \n
     }
     return $text
 }
@@ -135,6 +168,43 @@ check "no code before full scale" {[dict get $result wait_code] == -1}
 check_near "time at full scale from det_en" [expr {1e9 * [dict get $result full_scale_time]}] 10.0 0.01
 check_error "never at full scale" {amplitude_result::evaluate [logic_table {23 23 55 47 54 53 54} 5] [tank_table 100.5 [expr {100 + 60 + 14}] 0.6] 1.2}
 check_error "two codes before full scale" {amplitude_result::evaluate [logic_table {23 30 63 55 47 54 53 54} 5] [tank_table 100.5 [expr {100 + 70 + 14}] 0.6] 1.2}
+
+# det_en high at the operating point, then low until calibration starts
+puts "  det_en high at the operating point"
+set hold_codes {63 63 55 47 54 53 54}
+set hold_terminals {0.7 0.2 0.0 0.0 0.0 0.0 0.0 0.0}
+set hold_done [expr {100 + 3 + 10 * ([llength $hold_codes] - 1)}]
+set result [amplitude_result::evaluate [hold_table 3 $hold_codes 5] [tank_table 100.5 [expr {$hold_done + 14}] 0.6] 1.2 \
+    [stress_table 0 [expr {$hold_done + 14}] 0.8 0.8 $hold_done 14 $hold_terminals]]
+check_near "calibration starts where det_en rises" [expr {1e9 * [dict get $result enable_time]}] 100.0 1e-6
+check "code held before full scale" {[dict get $result wait_code] == 23}
+check "codes from full scale" {[dict get $result codes] eq {63 55 47 54 53 54}}
+check_near "time at full scale" [expr {1e9 * [dict get $result full_scale_time]}] 20.0 0.01
+check_near "bench's hold" [expr {1e9 * [dict get $result held_time]}] 3.0 0.01
+check_error "det_en high from the operating point on" {amplitude_result::evaluate [hold_table 3 $hold_codes 5 1.2 0] [tank_table 100.5 [expr {$hold_done + 14}] 0.6] 1.2}
+
+# a held code above the rating is charged for the whole hold
+puts "  held code above the rating"
+set full_ns 1.8
+set above_fraction [expr {1 - 2 * asin(1.65 / $full_ns) / 3.14159265358979}]
+set result [amplitude_result::evaluate [hold_table 3 $hold_codes 5] [tank_table 100.5 [expr {$hold_done + 14}] 0.6] 1.2 \
+    [stress_table 0 [expr {$hold_done + 14}] $full_ns 0.8 $hold_done 14 $hold_terminals 16 0.8 103]]
+check_near "held code below the rating adds nothing" [dict get $result overstress_ns] [dict get $result stress_cal above_ns] 1e-9
+check_near "time above from full scale" [dict get $result overstress_ns] [expr {($hold_done - 103) * $above_fraction}] 0.6
+set result [amplitude_result::evaluate [hold_table 3 $hold_codes 5] [tank_table 100.5 [expr {$hold_done + 14}] 0.6] 1.2 \
+    [stress_table 0 [expr {$hold_done + 14}] $full_ns 0.8 $hold_done 14 $hold_terminals 16 0.8 102.5]]
+check_near "a step between logic samples is not charged to the hold" [dict get $result overstress_ns] [dict get $result stress_cal above_ns] 1e-9
+check_near "held stress read" [tcl::mathfunc::max {*}[dict values [dict remove [dict get $result stress_held] above_ns]]] 1.1 0.01
+set result [amplitude_result::evaluate [hold_table 3 $hold_codes 5] [tank_table 100.5 [expr {$hold_done + 14}] 0.6] 1.2 \
+    [stress_table 0 [expr {$hold_done + 14}] $full_ns 0.8 $hold_done 14 $hold_terminals]]
+check_near "the measured part" [dict get $result stress_cal above_ns] [expr {($hold_done - 100) * $above_fraction}] 0.6
+check_near "a 3 ns hold above the rating counts 17 ns more" \
+    [expr {[dict get $result overstress_ns] - [dict get $result stress_cal above_ns]}] 17.0 1e-6
+set whole_done [expr {100 + 20 + 10 * ([llength $hold_codes] - 1)}]
+set result [amplitude_result::evaluate [hold_table 20 $hold_codes 5] [tank_table 100.5 [expr {$whole_done + 14}] 0.6] 1.2 \
+    [stress_table 0 [expr {$whole_done + 14}] $full_ns 0.8 $whole_done 14 $hold_terminals]]
+check_near "the IP's whole hold adds nothing" [dict get $result overstress_ns] [dict get $result stress_cal above_ns] 1e-9
+check "the whole hold is above the rating too" {[dict get $result stress_held above_ns] > 4}
 
 # cal_fail is reported
 puts "  cal_fail"
@@ -220,6 +290,7 @@ check "writes the envelope" {[file size [file join $folder amplitude_envelope.tx
 check "prints the pair oxide during calibration" {[regexp {pair_oxide_cal_v = 1\.79} $output]}
 check "prints the varactor oxide after calibration" {[regexp {varactor_oxide_after_v = 0\.9} $output]}
 check "prints the time above the rating" {[regexp {overstress_ns = 2[89]\.} $output]}
+check "prints the bench's hold" {[regexp {held_ns = 0\.0} $output]}
 file delete [file join $folder amplitude_stress.txt]
 set status [catch {exec tclsh $script $folder 1.2} output]
 check "exits non-zero without the device voltages" {$status != 0}
