@@ -96,7 +96,8 @@ rdata3 data3_source data3 500
 * bench. Here det_en, the amplitude code, the band and the held tail code start at the values
 * calibration begins with, so the detector, reference and comparator start settled. The logic's
 * reset still pulls det_en low until calibration starts at 2 ns, and the tank settles at the held
-* code within about 3 ns of its kick. held_tail is the logic's reset value of TAIL.
+* code about 3.5 ns after its kick, before the full-scale step. held_tail is the logic's reset
+* value of TAIL.
 .param held_tail=23
 .ic v(det_en)={vdd}
 .ic v(amp_code3)={vdd*bit(amp_code,3)} v(amp_code2)={vdd*bit(amp_code,2)} v(amp_code1)={vdd*bit(amp_code,1)} v(amp_code0)={vdd*bit(amp_code,0)}

@@ -140,10 +140,10 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 
 ## Amplitude calibration bench
 
-The amplitude bench (bench `amplitude` of signoff/coilclk.toml) runs one calibration a band on transistors: vref_bias, vco_core with its coil and the loop filter, peak_detector, amp_reference and comparator, with vctrl held at vref through the pump's hold switch and the logic co-simulated by d_cosim. The logic writes CTRL (manual band), BAND and AMP through its register port, waits for the bias and calibrates from full scale exactly as in the IP. The bench stops 9 ns after cal_done, and scripts/amplitude_result.tcl averages the half peak-to-peak of every tank cycle from 4 ns after cal_done, at least 20 cycles, and prints error_pct against 0.5 V plus 0.4/15 V a code, the chosen tail code, the number of steps and cal_fail. A calibration that ends in cal_fail is printed and then fails the run, so its row fails.
+The amplitude bench (bench `amplitude` of signoff/coilclk.toml) runs one calibration a band on transistors: vref_bias, vco_core with its coil and the loop filter, peak_detector, amp_reference and comparator, with vctrl held at vref through the pump's hold switch and the logic co-simulated by d_cosim. The logic writes CTRL (manual band), BAND and AMP through its register port on a 4 GHz clock and calibrates from full scale as in the IP. The operating point is taken with det_en, the band, the amplitude code and the held tail code at the values calibration starts with, and the previous code is held for 3 ns in place of the IP's two logic cycles (Start settled at calibration's codes, below). From the step to full scale on, every cycle keeps the IP's timing. The bench stops 9 ns after cal_done, and scripts/amplitude_result.tcl averages the half peak-to-peak of every tank cycle from 4 ns after cal_done, at least 20 cycles, and prints error_pct against 0.5 V plus 0.4/15 V a code, the chosen tail code, the number of steps, cal_fail and the bench's hold of the previous code (held_ns). A calibration that ends in cal_fail is printed and then fails the run, so its row fails.
 
-- **Tank started before calibration.** A bench that left the tank at its operating point until det_en, to save the time of the bias wait, still found it oscillating within 3 ns of time zero, when the logic's outputs take their reset values, with or without the first divider on the tank. The bench instead clocks the logic at 1 GHz until calibration starts (it only counts cycles then), so the reset, three register writes and the bias wait take 8 ns, and the comparator and logic run at 100 MHz from there on.
-- **Logic left in reset.** A reset pin low from time zero gives the co-simulated logic no falling edge, and with the first clock edge at 1 ns the logic was never reset (the same trap as in the loop benches, Logic). The reset pin now starts high and falls at 0.25 ns.
+- **Tank started before calibration.** A bench that left the tank at its operating point until det_en, to save the time of the bias wait, still found it oscillating within 3 ns of time zero, when the logic's outputs take their reset values, with or without the first divider on the tank. The bench instead clocks the logic fast until calibration starts (it only counts cycles then), now at 4 GHz, so the reset, three register writes and the bias wait take 2 ns, and the comparator and logic run at 100 MHz from the full-scale step on.
+- **Logic left in reset.** A reset pin low from time zero gives the co-simulated logic no falling edge, and with the first clock edge at 1 ns the logic was never reset (the same trap as in the loop benches, Logic). The reset pin now starts high and falls just after time zero.
 
 - **Reading depended on band and amplitude.** With the peak-only detector (CI run of commit 681a367) the calibrated amplitude at code 11 ran from 6.3% high in band 1 to 5.9% low in band 15 at tt, and to 9.2% low at ss in band 15. At the lowest target (0.5 V) in band 0 it was 14.9% high at tt, 10.6% at ss and 17.7% at ff, while bands 14 and 15 read within 2%. The cause was the tank's common mode (Amplitude detection). With the peak and valley detector and the reference raised by 3%, every band at code 11 calibrates within -3.1% to +1.1% at tt, -6.1% to -2.7% at ss and -4.4% to +2.0% at ff, and the lowest target within -5.3% to +3.2% (amplitude bench, schematic, before the CI run of the commit that landed the detector). Part of the spread is the tail step itself, 2-5% of the amplitude, since the calibration keeps the lowest code that reads above the trip.
 - **Mismatch moved the trip by about 5%.** With the peak-only detector and the old comparator, six fixed-seed mismatch samples at tt read from -2.5% to +12.7% in band 0 and from -9.3% to +5.2% in band 15, about 5% sigma of amplitude. Probing them showed the comparator's kick as the cause (Amplitude detection). With the preamplifier the same row reads -2.0% to +6.4% in band 0 and -6.8% to +3.8% in band 15. The draws differ from those of the first run, because the netlist changed.
@@ -153,7 +153,34 @@ The amplitude bench (bench `amplitude` of signoff/coilclk.toml) runs one calibra
 - **A one-code fall also reads slightly high.** In bands 2, 4 and 10 at ss a code read high after a one-code fall and low after a one-code rise, so the re-judgement took the code above. That code can be one that was never judged, one above the last coarse code. It is within one step of the trip.
 - **Tank overshoot after the rise to full scale.** The tank rises 5-10% above its settled full-scale level for about 2 ns after the tail steps to full scale (ss band 0: 1.215 V peak, 1.148 V at the first decision), and the overstress time counts it.
 - **Timestep too small at ff and ss.** With the switch terminals settled, the run at ff stopped with "timestep too small" near vref within 1 ns of the full-scale step at a 4 ps or 5 ps maximum step, whatever the solver and iteration limits. ff runs at 3 ps. With KLU and a 1 TOhm shunt the run at ss in band 5 stopped the same way at 13 ns, and Sparse runs it at 4 ps, so the bench keeps Sparse.
-- **Where the amplitude bench's time goes.** A run at tt in band 9 took 169 CPU s, of which 0.4-0.6 s is the operating point. The register writes take 8% (0-9 ns), the wait before the first decision 34% (9-53 ns), the decisions 51% and the 9 ns after cal_done 7%. 87.5% of the time is device evaluation, the step sits at its 4 ps limit (32,075 steps) with 3.3 Newton iterations a step, and a 60 ns run took 71 s with every block, 25 s without the detector, reference and comparator and 50 s without the divider. The run's length is the IP's own sequence, and the step sets the figure (6 ps moved it 0.28%), so a third less CPU would need fewer device evaluations in the detection blocks or a shorter wait in the logic. The changes that landed (settled switch terminals, one more cycle a calibration, 3 ps at ff) make the bench slower, not faster (CPU by bench, below).
+- **Where the amplitude bench's time goes.** A run at tt in band 9 took 169 CPU s, of which 0.4-0.6 s is the operating point. The register writes take 8% (0-9 ns), the wait before the first decision 34% (9-53 ns), the decisions 51% and the 9 ns after cal_done 7%. 87.5% of the time is device evaluation, the step sits at its 4 ps limit (32,075 steps) with 3.3 Newton iterations a step, and a 60 ns run took 71 s with every block, 25 s without the detector, reference and comparator and 50 s without the divider. The run's length is the IP's own sequence, and the step sets the figure (6 ps moved it 0.28%), so a third less CPU would need fewer device evaluations in the detection blocks or a shorter wait in the logic. The changes that landed (settled switch terminals, one more cycle a calibration, 3 ps at ff) make the bench slower, not faster (CPU by bench, below). The settled start of commit d2234f9 (Amplitude bench's start, below) reaches the full-scale step at 5 ns in place of 28 ns and cut the CPU of nine runs by 20%.
+
+## Amplitude bench's start
+
+Of the 43 ns before the first decision, the old start of the amplitude bench spent 8 ns on the logic's reset, register writes and bias wait at 1 GHz, and 20 ns holding the previous tail code while the detection path settled from its disabled state. That settling is judged by the amp_enable bench (refp - refn within 1% of its settled value 35 ns after det_en). The bench now takes its operating point with det_en, the band, the amplitude code and the held tail code (23, the reset value of TAIL) at the values calibration starts with, set by initial condition on the logic's output pins. The reset, writes and bias wait run on 4 GHz edges (2 ns), and one more fast edge passes the first cycle of the hold. The tail steps to full scale at 5 ns and the first decision follows at 20 ns, against 28 ns and 43 ns before. The logic's reset still pulls det_en low for the first 2 ns. In the nine runs below the tank settled at the held code within 0.3% by 3 ns and within 0.1% by 3.5 ns.
+
+From the full-scale step on, every cycle keeps the IP's timing, so the overstress time is still read over the whole time at full scale. scripts/amplitude_result.tcl finds calibration at the rise of det_en, because the first logic sample reads det_en high from the operating point. It prints the bench's hold (held_ns) and the largest device voltage during it (held_largest_v), and it charges the IP's whole 20 ns hold to overstress_ns if any device exceeds 1.65 V while the previous code is held. In the nine runs the held code reached at most 1.13 V (ff, band 0).
+
+Bands 0, 8 and 15 at each corner were run with the old start (commit 83755f2), the new start (commit d2234f9) and a scratch deck with the new start but the detection path disabled at its operating point and the IP's 20 ns hold, so that det_en rises 35 ns before the first decision as in the IP. Each set of nine ran three at a time on a loaded 8-core machine (amplitude bench, schematic).
+
+| Corner | Band | Tail code | Amplitude (V) | Error (%) | Full-scale peak (V) | Overstress (ns) | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt_1v20_27C | 0 | 16, 16, 16 | 0.8150, 0.8154, 0.8150 | +2.73, +2.79, +2.73 | 1.745, 1.754, 1.754 | 2.51, 2.81, 2.79 | 299, 246, 265 |
+| tt_1v20_27C | 8 | 22, 22, 22 | 0.8008, 0.8013, 0.8009 | +0.94, +1.00, +0.96 | 1.529, 1.539, 1.539 | 0, 0, 0 | 264, 240, 246 |
+| tt_1v20_27C | 15 | 27, 27, 27 | 0.7969, 0.7973, 0.7970 | +0.45, +0.49, +0.46 | 1.379, 1.387, 1.387 | 0, 0, 0 | 320, 264, 298 |
+| ss_1v14_125C | 0 | 23, 23, 23 | 0.7855, 0.7859, 0.7856 | -0.98, -0.93, -0.97 | 1.438, 1.438, 1.437 | 0, 0, 0 | 274, 186, 249 |
+| ss_1v14_125C | 8 | 36, 36, 36 | 0.7892, 0.7907, 0.7904 | -0.52, -0.34, -0.37 | 1.189, 1.208, 1.207 | 0, 0, 0 | 267, 208, 269 |
+| ss_1v14_125C | 15 | 47, 46, 46 | 0.7997, 0.7918, 0.7914 | +0.80, -0.20, -0.24 | 1.042, 1.061, 1.061 | 0, 0, 0 | 199, 143, 201 |
+| ff_1v26_m40C | 0 | 11, 11, 11 | 0.7928, 0.7932, 0.7929 | -0.07, -0.02, -0.06 | 1.921, 1.953, 1.954 | 8.44, 8.99, 8.94 | 471, 382, 421 |
+| ff_1v26_m40C | 8 | 15, 15, 15 | 0.7940, 0.7944, 0.7940 | +0.09, +0.13, +0.09 | 1.756, 1.760, 1.760 | 1.67, 1.97, 1.88 | 365, 295, 335 |
+| ff_1v26_m40C | 15 | 17, 17, 17 | 0.7748, 0.7750, 0.7748 | -2.34, -2.31, -2.34 | 1.606, 1.609, 1.610 | 0, 0, 0 | 488, 381, 441 |
+| All | | | | | | | 2947, 2345, 2725 |
+
+The settled path and the 3 ns hold change nothing that the bench reads. Against the scratch deck with the IP's hold, the new start chose the same code at all nine points, with the amplitude within 0.05%, the full-scale peak within 0.1% and the overstress time within 0.1 ns. Against the old start, eight of nine codes are the same and the amplitude is 0.03-0.19% higher, but at ss in band 15 the code fell from 47 to 46 (+0.80% to -0.20%), and the full-scale peak is up to 1.8% higher. Both come from the switch terminals, not from the hold. The old start had every band pin low at its operating point and ran the logic's reset band (8) for about 4 ns before the band write, so the terminals of bank 3 sat 30-70 mV away from their initial condition well into calibration (0.31-0.33 V against 0.36-0.38 V during calibration in band 0 at tt, and 15-80 mV above vss against vss in band 15 at ss). The new start holds the band at its operating point and applies the reset band for about 1.2 ns. The old start's decision at code 46 in band 15 at ss was within about 0.1% of the trip (det - val against refp - refn 0.1 ns before the decision edge), and the terminals' start moved the tank by about 2% at that decision. The higher full-scale peak raises the overstress time by 0.3-0.55 ns where there is any.
+
+The new start cut the nine runs' CPU from 2947 to 2345 s (-20.4%) and their simulated time from 1392 to 1205 ns (-13.4%), because the start and the hold cost more a ns than the decisions. Side by side at ss in band 15 (both decks writing extra probes), where the new start takes one more step, the saving was 8% (194 to 178 s). Applied to the bench's 72 runs, 67 s a run is about 80 CPU minutes at this machine's speed, or 20% of the 161 CPU minutes of the CI run of commit 83755f2, about 33 minutes. By simulated time alone it would be 13%, about 22 minutes.
+
+The rest of a run is the IP's own sequence from the full-scale step: two cycles at full scale before the first decision, one decision a 10 ns logic cycle, and the 9 ns after cal_done that the reading needs. The tank needs about 3.5 ns to settle after its kick, so little is left before the step. The ff runs take 45% of the CPU because they step at 3 ps (Timestep too small at ff and ss, above), and a 4 ps step reads the amplitude up to 0.1% differently, so it was not taken. A cut to about 40 minutes would need fewer device evaluations in the detection blocks, which the blocks' own netlists set.
 
 ## Dividers and output buffer
 
