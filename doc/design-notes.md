@@ -178,6 +178,8 @@ Bands 0, 8 and 15 at each corner were run with the old start (commit 83755f2), t
 
 The settled path and the 3 ns hold change nothing that the bench reads. Against the scratch deck with the IP's hold, the new start chose the same code at all nine points, with the amplitude within 0.05%, the full-scale peak within 0.1% and the overstress time within 0.1 ns. Against the old start, eight of nine codes are the same and the amplitude is 0.03-0.19% higher, but at ss in band 15 the code fell from 47 to 46 (+0.80% to -0.20%), and the full-scale peak is up to 1.8% higher. Both come from the switch terminals, not from the hold. The old start had every band pin low at its operating point and ran the logic's reset band (8) for about 4 ns before the band write, so the terminals of bank 3 sat 30-70 mV away from their initial condition well into calibration (0.31-0.33 V against 0.36-0.38 V during calibration in band 0 at tt, and 15-80 mV above vss against vss in band 15 at ss). The new start holds the band at its operating point and applies the reset band for about 1.2 ns. The old start's decision at code 46 in band 15 at ss was within about 0.1% of the trip (det - val against refp - refn 0.1 ns before the decision edge), and the terminals' start moved the tank by about 2% at that decision. The higher full-scale peak raises the overstress time by 0.3-0.55 ns where there is any.
 
+The 16 bands at tt with the new start (commit d2234f9) chose the same tail codes as the README's table from the CI run of commit 83755f2, with every error within 0.1 points of it (worst +3.25% in band 2 and mean +1.03%, against +3.2% and +0.98%). The overstress time was at most 2.81 ns (band 0), and the 16 runs took 3878 CPU s on the same loaded machine.
+
 The new start cut the nine runs' CPU from 2947 to 2345 s (-20.4%) and their simulated time from 1392 to 1205 ns (-13.4%), because the start and the hold cost more a ns than the decisions. Side by side at ss in band 15 (both decks writing extra probes), where the new start takes one more step, the saving was 8% (194 to 178 s). Applied to the bench's 72 runs, 67 s a run is about 80 CPU minutes at this machine's speed, or 20% of the 161 CPU minutes of the CI run of commit 83755f2, about 33 minutes. By simulated time alone it would be 13%, about 22 minutes.
 
 The rest of a run is the IP's own sequence from the full-scale step: two cycles at full scale before the first decision, one decision a 10 ns logic cycle, and the 9 ns after cal_done that the reading needs. The tank needs about 3.5 ns to settle after its kick, so little is left before the step. The ff runs take 45% of the CPU because they step at 3 ps (Timestep too small at ff and ss, above), and a 4 ps step reads the amplitude up to 0.1% differently, so it was not taken. A cut to about 40 minutes would need fewer device evaluations in the detection blocks, which the blocks' own netlists set.
