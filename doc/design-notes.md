@@ -180,7 +180,7 @@ The settled path and the 3 ns hold change nothing that the bench reads. Against 
 
 The 16 bands at tt with the new start (commit d2234f9) chose the same tail codes as the README's table from the CI run of commit 83755f2, with every error within 0.1 points of it (worst +3.25% in band 2 and mean +1.03%, against +3.2% and +0.98%). The overstress time was at most 2.81 ns (band 0), and the 16 runs took 3878 CPU s on the same loaded machine.
 
-The project's own rows at tt (targets of 0.5 V and 0.9 V in bands 0 and 15) chose the same codes with both starts (3, 11, 21 and 35), with errors 0.04-0.06 points higher (+1.68%, +3.72%, +2.07% and +1.21%). Of the mismatch samples in band 0 at tt, sample 1 chose code 15 with both starts (+1.84% and +1.90%, overstress 3.43 and 3.71 ns), and sample 2 fell from code 16 to 15 (+3.31% to +0.79%). The scratch deck with the IP's hold also chose 15 for sample 2 (+0.74%), so this too comes from the terminals' start. Samples 3 to 6 and the own rows at ss and ff were not run with the new start.
+The runs at the lowest and highest targets at tt (0.5 V and 0.9 V in bands 0 and 15) chose the same codes with both starts (3, 11, 21 and 35), with errors 0.04-0.06 points higher (+1.68%, +3.72%, +2.07% and +1.21%). Of the mismatch samples in band 0 at tt, sample 1 chose code 15 with both starts (+1.84% and +1.90%, overstress 3.43 and 3.71 ns), and sample 2 fell from code 16 to 15 (+3.31% to +0.79%). The scratch deck with the IP's hold also chose 15 for sample 2 (+0.74%), so this too comes from the terminals' start. Samples 3 to 6, band 15's samples and the lowest and highest targets at ss and ff were not run with the new start.
 
 The new start cut the nine runs' CPU from 2947 to 2345 s (-20.4%) and their simulated time from 1392 to 1205 ns (-13.4%), because the start and the hold cost more a ns than the decisions. Side by side at ss in band 15 (both decks writing extra probes), where the new start takes one more step, the saving was 8% (194 to 178 s). Applied to the bench's 72 runs, 67 s a run is about 80 CPU minutes at this machine's speed, or 20% of the 161 CPU minutes of the CI run of commit 83755f2, about 33 minutes. By simulated time alone it would be 13%, about 22 minutes.
 
