@@ -153,7 +153,7 @@ The amplitude bench (bench `amplitude` of signoff/coilclk.toml) runs one calibra
 - **A one-code fall also reads slightly high.** In bands 2, 4 and 10 at ss a code read high after a one-code fall and low after a one-code rise, so the re-judgement took the code above. That code can be one that was never judged, one above the last coarse code. It is within one step of the trip.
 - **Tank overshoot after the rise to full scale.** The tank rises 5-10% above its settled full-scale level for about 2 ns after the tail steps to full scale (ss band 0: 1.215 V peak, 1.148 V at the first decision), and the overstress time counts it.
 - **Timestep too small at ff and ss.** With the switch terminals settled, the run at ff stopped with "timestep too small" near vref within 1 ns of the full-scale step at a 4 ps or 5 ps maximum step, whatever the solver and iteration limits. ff runs at 3 ps. With KLU and a 1 TOhm shunt the run at ss in band 5 stopped the same way at 13 ns, and Sparse runs it at 4 ps, so the bench keeps Sparse.
-- **Where the amplitude bench's time goes.** A run at tt in band 9 took 169 CPU s, of which 0.4-0.6 s is the operating point. The register writes take 8% (0-9 ns), the wait before the first decision 34% (9-53 ns), the decisions 51% and the 9 ns after cal_done 7%. 87.5% of the time is device evaluation, the step sits at its 4 ps limit (32,075 steps) with 3.3 Newton iterations a step, and a 60 ns run took 71 s with every block, 25 s without the detector, reference and comparator and 50 s without the divider. The run's length is the IP's own sequence, and the step sets the figure (6 ps moved it 0.28%), so a third less CPU would need fewer device evaluations in the detection blocks or a shorter wait in the logic. The changes that landed (settled switch terminals, one more cycle a calibration, 3 ps at ff) make the bench slower, not faster (CPU by bench, below). The settled start of commit d2234f9 (Amplitude bench's start, below) reaches the full-scale step at 5 ns in place of 28 ns and cut the CPU of nine runs by 20%.
+- **Where the amplitude bench's time goes.** A run at tt in band 9 took 169 CPU s, of which 0.4-0.6 s is the operating point. The register writes take 8% (0-9 ns), the wait before the first decision 34% (9-53 ns), the decisions 51% and the 9 ns after cal_done 7%. 87.5% of the time is device evaluation, the step sits at its 4 ps limit (32,075 steps) with 3.3 Newton iterations a step, and a 60 ns run took 71 s with every block, 25 s without the detector, reference and comparator and 50 s without the divider. The run's length is the IP's own sequence, and the step sets the figure (6 ps moved it 0.28%), so a third less CPU would need fewer device evaluations in the detection blocks or a shorter wait in the logic. The changes that landed (settled switch terminals, one more cycle a calibration, 3 ps at ff) make the bench slower, not faster (CPU by bench, below). The settled start of commit d2234f9 (Amplitude bench's start, below) reaches the full-scale step at 5 ns in place of 28 ns and cut the CPU of nine runs by 13.7% side by side.
 
 ## Amplitude bench's start
 
@@ -161,7 +161,7 @@ Of the 43 ns before the first decision, the old start of the amplitude bench spe
 
 From the full-scale step on, every cycle keeps the IP's timing, so the overstress time is still read over the whole time at full scale. scripts/amplitude_result.tcl finds calibration at the rise of det_en, because the first logic sample reads det_en high from the operating point. It prints the bench's hold (held_ns) and the largest device voltage during it (held_largest_v), and it charges the IP's whole 20 ns hold to overstress_ns if any device exceeds 1.65 V while the previous code is held. In the nine runs the held code reached at most 1.13 V (ff, band 0).
 
-Bands 0, 8 and 15 at each corner were run with the old start (commit 83755f2), the new start (commit d2234f9) and a scratch deck with the new start but the detection path disabled at its operating point and the IP's 20 ns hold, so that det_en rises 35 ns before the first decision as in the IP. Each set of nine ran three at a time on a loaded 8-core machine (amplitude bench, schematic).
+Bands 0, 8 and 15 at each corner were run with the old start (commit 83755f2), the new start (commit d2234f9) and a scratch deck with the new start but the detection path disabled at its operating point and the IP's 20 ns hold, so that det_en rises 35 ns before the first decision as in the IP. Each set of nine ran three at a time on a shared 8-core machine (amplitude bench, schematic).
 
 | Corner | Band | Tail code | Amplitude (V) | Error (%) | Full-scale peak (V) | Overstress (ns) | CPU s |
 |---|---|---|---|---|---|---|---|
@@ -182,9 +182,9 @@ The 16 bands at tt with the new start (commit d2234f9) chose the same tail codes
 
 The runs at the lowest and highest targets at tt (0.5 V and 0.9 V in bands 0 and 15) chose the same codes with both starts (3, 11, 21 and 35), with errors 0.04-0.06 points higher (+1.68%, +3.72%, +2.07% and +1.21%). Of the mismatch samples in band 0 at tt, sample 1 chose code 15 with both starts (+1.84% and +1.90%, overstress 3.43 and 3.71 ns), and sample 2 fell from code 16 to 15 (+3.31% to +0.79%). The scratch deck with the IP's hold also chose 15 for sample 2 (+0.74%), so this too comes from the terminals' start. Samples 3 to 6, band 15's samples and the lowest and highest targets at ss and ff were not run with the new start.
 
-The new start cut the nine runs' CPU from 2947 to 2345 s (-20.4%) and their simulated time from 1392 to 1205 ns (-13.4%), because the start and the hold cost more a ns than the decisions. Side by side at ss in band 15 (both decks writing extra probes), where the new start takes one more step, the saving was 8% (194 to 178 s). Applied to the bench's 72 runs, 67 s a run is about 80 CPU minutes at this machine's speed, or 20% of the 161 CPU minutes of the CI run of commit 83755f2, about 33 minutes. By simulated time alone it would be 13%, about 22 minutes.
+The CPU column above comes from three batches run at different times on a machine shared with other runs, so it overstates the saving (-20.4%). The same nine runs were then repeated with the old and the new start side by side, each pair in the same three-worker pool at a load of about 4: the old start took 1790 CPU s (509, 431 and 850 s at tt, ss and ff) and the new one 1544 s (438, 391 and 715 s), 13.7% less, in line with the 13.4% less simulated time (1392 to 1205 ns). That is 27 s a run, or about 33 CPU minutes over the bench's 72 runs at this machine's speed. Scaled to the 161 CPU minutes of the bench in the CI run of commit 83755f2, it is about 22 minutes.
 
-The rest of a run is the IP's own sequence from the full-scale step: two cycles at full scale before the first decision, one decision a 10 ns logic cycle, and the 9 ns after cal_done that the reading needs. The tank needs about 3.5 ns to settle after its kick, so little is left before the step. The ff runs take 45% of the CPU because they step at 3 ps (Timestep too small at ff and ss, above), and a 4 ps step reads the amplitude up to 0.1% differently, so it was not taken. A cut to about 40 minutes would need fewer device evaluations in the detection blocks, which the blocks' own netlists set.
+The rest of a run is the IP's sequence from the full-scale step: two cycles at full scale before the first decision, one decision a 10 ns logic cycle, and the 9 ns after cal_done that the reading needs. The tank needs about 3.5 ns to settle after its kick, so little is left before the step. The ff runs take about half of the CPU because they step at 3 ps (Timestep too small at ff and ss, above), and a 4 ps step reads the amplitude up to 0.1% differently, so it was not taken. A cut to about 40 minutes would need fewer device evaluations in the detection blocks, which the blocks' netlists set, so the bench stays short of it (pending row amplitude_run_cost).
 
 ## Dividers and output buffer
 
