@@ -184,7 +184,7 @@ The plan changed after the first landing, so the specification and the changed p
      - serious
      - The amplitude run as sequenced is about 350 ns, so 60 runs take 360-420 CPU minutes and CI about 70 minutes.
      - Start the tank near full scale by initial condition, compare once the path has settled, and step once a logic cycle where the detector allows.
-     - The amplitude bench runs the logic's bias wait and register writes on a 1 GHz clock (8 ns), makes its first comparison 35 ns after det_en and steps once a logic cycle, after the tail DAC was made to settle within 4 ns of a step. A calibration of 4-16 steps took 142-401 CPU s a run with the peak and valley detector, so the slowest runs exceed the 5 CPU minutes planned, and the bench prints each run's CPU seconds.
+     - The amplitude bench takes its operating point with the detection path enabled at calibration's codes, runs the logic's reset, register writes and bias wait on a 4 GHz clock (2 ns), holds the previous code for 3 ns, and from the full-scale step on keeps the IP's timing: the first decision 15 ns after the step, one step a logic cycle. The path's own settling after det_en, 35 ns from a disabled state, is judged by the amp_enable bench. Side by side on nine runs (bands 0, 8 and 15 at every corner) this start is 13.7% cheaper than the earlier one (43 ns to the first decision, writes at 1 GHz) with the same codes at eight of the nine points (design notes, Amplitude bench's start), and the bench prints each run's CPU seconds. The pending row amplitude_run_cost holds the rest of the saving that the plan asks.
    * - P5
      - serious
      - A MOS reference with first-order compensation alone still carries the process threshold shift, several percent of 0.6 V, while vref must hold about 2.3%.
