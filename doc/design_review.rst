@@ -405,6 +405,16 @@ After the logic bench and the model bench landed, the logic, the model and their
      - A reference outside every band made the automatic mode search, calibrate and release every 43 us for ever, resetting the divider chain and stepping the tail to full scale twice each time, while STATUS read calibrated and not locked.
      - A search that ends in band 0 or 15 with the recount more than half a step off stops in a state of its own, with STATUS bit 7 set, the tail at its reset code, det_en low, hold high and cp_en low. Any register write starts the sequence again.
      - recovery_tb: references 2.5 bands beyond band 15 and below band 0 stop after one search with bit 7 set and stay stopped for 10000 cycles, a write starts one more search, and a restart in range locks with bit 7 clear. Five planted patches, each caught. Logic bench case 9 (references 2% above band 0's reach and, after a CTRL restart, 2% below band 15's): the search stops in band 0 and in band 15 within 4000 logic cycles of its first calibration, STATUS read through the register port shows bit 7 without locked, and for 1200 more logic cycles there is no release, no code change and no calibration, with the tail at 23, det_en low, hold high and cp_en low. Rows ``logic_bench`` and ``logic_cases``.
+   * - B6
+     - serious
+     - benches/blocks/pump_release.sp fed ref and fb through two identical ref_buffers and read the lock error as +5.8, -1.7 and +12.2 ps at tt, ss and ff, where the pairs run with the IP's retime flop in the fb path nulls at +21.0, +17.4 and +15.3 ps and the whole transistor loop settles at 17.7 ps.
+     - The pump bench drives ref through ref_buffer and fb through the retime flop, each from its real predecessor, and reads the error where the charge nulls.
+     - Not built yet. The pump bench comes in the next release, and until then the rows ``static_phase_error``, ``static_phase_error_mismatch`` and ``reference_spur`` and the rows pfd_bench_drive and pump_pairs_drive stand in ``signoff/pending``.
+   * - B7
+     - serious
+     - The project's row amplitude_overstress_time allows 50 ns a calibration above 1.65 V, which the kit's ratings do not provide for (SG13G2 Process Specification, Section 2.1). At ff the pair reaches 1.95 V drain-source and 1.73 V drain-gate during calibration, and no row bounds the peak. The design notes said the band search runs at full scale.
+     - The design notes now say that the search counts at the reset band's calibrated code (Amplitude calibration bench, Full-scale swing). The peak bound, with rows of the project's own on the peak oxide and drain-source voltage, comes with the release that closes the corners.
+     - Not built yet. Until then the amplitude bench prints the largest device voltages and holds the time row ``amplitude_overstress_time``.
    * - B8
      - moderate
      - The reset test saw only the outputs. With the reset of cal_phase, search_bit, window_busy or wait_timer removed it read no unknown output, because Icarus takes the else branch of an unknown condition, and a copy without the reset of state hung at a wait with no timeout.
@@ -420,3 +430,13 @@ After the logic bench and the model bench landed, the logic, the model and their
      - margins.txt tabulated each band's worst margin with the pump's DC current, while the row judges the lower of that and the margin with the charge gain near lock. The charge gain was measured at one point (band 8, 0.588 V at tt) and applied to all 66 lockable points.
      - margins.txt lists every lockable point with the lower margin, the gain that set it and both margins. The charge gain is also measured at 0.85 V, where it stands furthest above Icp, and each point takes the nearer of the two; the spread is printed. Both window ends would take the model bench past its 4 CPU minutes at ff (design notes, Phase margin).
      - tests/test_model_fit.tcl (the lower margin in both orders of the two gains, the nearest gain, and unequal, empty, mismatched or garbled lists failing). Model bench at every corner: margins.txt, ``pump_gain_0v85_fc_per_ps`` and ``pump_gain_spread_pct``.
+   * - B11
+     - minor
+     - The pending reason pfd_bench_cost quoted 6.6-7.1 CPU minutes a corner where the last CI runs took 3.6-4.1.
+     - The reason quotes the CI run of the final commit.
+     - ``signoff/pending``, row pfd_bench_cost.
+   * - B12
+     - minor
+     - At the crossings vref moves +24.8% (ss, -40 C) and -21.5% (ff, 125 C), so the calibrated amplitude would land about 20% off and the pump current move +30% and -24%, which the pending reason vref_crossings did not say.
+     - The reason says so. The temperature-compensated reference comes with the release that closes the corners.
+     - Not built yet: ``signoff/pending``, row vref_crossings.
