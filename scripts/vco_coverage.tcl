@@ -2,6 +2,10 @@
 # VCO band coverage
 
 namespace eval vco_coverage {
+    # Amplitude codes: the reset target, which the coverage and the overlap row take, and the highest
+    variable reset_target 11
+    variable highest_target 15
+    variable lowest_target 0
     variable centre_ghz 6.4
     variable mid_window_v 0.6
     variable table_name vco_tuning.txt
@@ -15,9 +19,11 @@ proc vco_coverage::number {text where} {
     return [expr {double($text)}]
 }
 
-# Parse the table into band -> points {vctrl freq}, sorted by vctrl
+# Parse the table into target -> band -> points {vctrl freq}, sorted by vctrl
+# Each line holds the amplitude target's code, the band, the calibrated tail code, the amplitude,
+# vctrl and the frequency.
 proc vco_coverage::parse {text {source table}} {
-    set table [dict create]
+    set tables [dict create]
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
@@ -27,45 +33,59 @@ proc vco_coverage::parse {text {source table}} {
         }
         set where "$source line $line_number"
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] < 3} {
-            error "$where: expected band, vctrl and frequency, got '$line'"
+        if {[llength $fields] != 6} {
+            error "$where: expected target, band, tail code, amplitude, vctrl and frequency, got '$line'"
         }
-        lassign $fields band vctrl freq
-        if {![regexp {^[0-9]+$} $band]} {
-            error "$where: band '$band' is not a code"
+        lassign $fields target band tail amp vctrl freq
+        foreach {name value} [list target $target band $band "tail code" $tail] {
+            if {![regexp {^[0-9]+$} $value]} {
+                error "$where: $name '$value' is not a code"
+            }
         }
+        set target [scan $target %d]
         set band [scan $band %d]
+        set amp [number $amp $where]
         set vctrl [number $vctrl $where]
         set freq [number $freq $where]
         if {$freq <= 0} {
             error "$where: frequency $freq is not positive"
         }
-        dict lappend table $band [list $vctrl $freq]
+        if {$amp <= 0} {
+            error "$where: amplitude $amp is not positive"
+        }
+        set points {}
+        if {[dict exists $tables $target $band]} {
+            set points [dict get $tables $target $band]
+        }
+        dict set tables $target $band [linsert $points end [list $vctrl $freq]]
     }
-    if {[dict size $table] == 0} {
+    if {[dict size $tables] == 0} {
         error "$source holds no data"
     }
 
-    # check every band
-    set codes [lsort -integer [dict keys $table]]
-    set expected [lindex $codes 0]
-    foreach band $codes {
-        if {$band != $expected} {
-            error "$source: band $expected is missing"
-        }
-        incr expected
-        set points [lsort -real -index 0 [dict get $table $band]]
-        if {[llength $points] < 2} {
-            error "$source: band $band has fewer than two points"
-        }
-        for {set i 1} {$i < [llength $points]} {incr i} {
-            if {[lindex $points $i 0] == [lindex $points [expr {$i - 1}] 0]} {
-                error "$source: band $band repeats vctrl [lindex $points $i 0]"
+    # check every band of every target
+    dict for {target table} $tables {
+        set codes [lsort -integer [dict keys $table]]
+        set expected [lindex $codes 0]
+        foreach band $codes {
+            if {$band != $expected} {
+                error "$source: target $target, band $expected is missing"
             }
+            incr expected
+            set points [lsort -real -index 0 [dict get $table $band]]
+            if {[llength $points] < 2} {
+                error "$source: target $target, band $band has fewer than two points"
+            }
+            for {set i 1} {$i < [llength $points]} {incr i} {
+                if {[lindex $points $i 0] == [lindex $points [expr {$i - 1}] 0]} {
+                    error "$source: target $target, band $band repeats vctrl [lindex $points $i 0]"
+                }
+            }
+            dict set table $band $points
         }
-        dict set table $band $points
+        dict set tables $target $table
     }
-    return $table
+    return $tables
 }
 
 # Read the table from a file
@@ -173,6 +193,7 @@ proc vco_coverage::summary {table} {
         set share [expr {100.0 * $shared / $narrower}]
         if {$overlap eq "" || $share < $overlap} {
             set overlap $share
+            set overlap_band $band
         }
     }
 
@@ -195,6 +216,7 @@ proc vco_coverage::summary {table} {
         coverage_low_ghz [lindex $around 0] \
         coverage_high_ghz [lindex $around 1] \
         overlap_pct $overlap \
+        overlap_band $overlap_band \
         kvco_mhz_per_v $kvco \
         band_at_6g4 $best_band \
         vctrl_at_6g4 $best_vctrl \
@@ -207,6 +229,9 @@ proc vco_coverage::summary {table} {
 # Print the figures for signoff
 proc vco_coverage::main {arguments} {
     variable table_name
+    variable reset_target
+    variable highest_target
+    variable lowest_target
     if {[llength $arguments] > 0} {
         set path [lindex $arguments 0]
     } elseif {[info exists ::env(SIGNOFF_DIR)]} {
@@ -215,8 +240,16 @@ proc vco_coverage::main {arguments} {
         error "give the table as an argument or set SIGNOFF_DIR"
     }
     puts "vco_coverage: reading $path"
-    set table [read_table $path]
-    set result [summary $table]
+    set tables [read_table $path]
+    if {![dict exists $tables $reset_target]} {
+        error "the table holds no bands at the reset target, amplitude code $reset_target"
+    }
+    foreach target [dict keys $tables] {
+        if {$target ni [list $reset_target $highest_target $lowest_target]} {
+            error "the table holds amplitude code $target, which the bench does not run"
+        }
+    }
+    set result [summary [dict get $tables $reset_target]]
 
     # list the bands
     dict for {band interval} [dict get $result spans] {
@@ -230,11 +263,33 @@ proc vco_coverage::main {arguments} {
     # print the figures
     puts [format "coverage_low_ghz = %.4f" [dict get $result coverage_low_ghz]]
     puts [format "coverage_high_ghz = %.4f" [dict get $result coverage_high_ghz]]
+    puts [format "vco_coverage: least overlap between bands %d and %d" \
+        [dict get $result overlap_band] [expr {[dict get $result overlap_band] + 1}]]
     puts [format "overlap_pct = %.1f" [dict get $result overlap_pct]]
     puts [format "kvco_mhz_per_v = %.1f" [dict get $result kvco_mhz_per_v]]
     puts [format "band_at_6g4 = %d" [dict get $result band_at_6g4]]
     puts [format "kvco_min_mhz_per_v = %.1f" [dict get $result kvco_min_mhz_per_v]]
     puts [format "kvco_max_mhz_per_v = %.1f" [dict get $result kvco_max_mhz_per_v]]
+
+    # the highest target, where the bench ran it
+    if {[dict exists $tables $highest_target]} {
+        set highest [summary [dict get $tables $highest_target]]
+        puts [format "vco_coverage: least overlap at the highest target between bands %d and %d" \
+            [dict get $highest overlap_band] [expr {[dict get $highest overlap_band] + 1}]]
+        puts [format "overlap_highest_pct = %.1f" [dict get $highest overlap_pct]]
+        puts [format "coverage_highest_low_ghz = %.4f" [dict get $highest coverage_low_ghz]]
+        puts [format "coverage_highest_high_ghz = %.4f" [dict get $highest coverage_high_ghz]]
+    }
+
+    # the lowest target, where the bench ran it
+    if {[dict exists $tables $lowest_target]} {
+        set lowest [summary [dict get $tables $lowest_target]]
+        puts [format "vco_coverage: least overlap at the lowest target between bands %d and %d" \
+            [dict get $lowest overlap_band] [expr {[dict get $lowest overlap_band] + 1}]]
+        puts [format "overlap_lowest_pct = %.1f" [dict get $lowest overlap_pct]]
+        puts [format "coverage_lowest_low_ghz = %.4f" [dict get $lowest coverage_low_ghz]]
+        puts [format "coverage_lowest_high_ghz = %.4f" [dict get $lowest coverage_high_ghz]]
+    }
 }
 
 if {[info script] eq $::argv0} {
