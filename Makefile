@@ -100,7 +100,7 @@ WHOLE_PLOT_RUN ?= $(PLOT_RUN)
 plots:
 	tclsh scripts/plot_lock.tcl $(SETTLE_RUN)/settle_vctrl.txt $(SETTLE_RUN)/settle_phase_error.txt doc/lock_settle_tt.png "loop bench settling run, tt_1v20_27C, fitted oscillator and dividers, transistor PFD, pump and filter, $(PLOT_RUN)"
 	tclsh scripts/plot_lock.tcl $(WHOLE_RUN)/whole_vctrl.txt $(WHOLE_RUN)/whole_phase_error.txt doc/lock_whole_tt.png "whole transistor loop, tt_1v20_27C, schematic, $(WHOLE_PLOT_RUN)"
-	tclsh scripts/plot_tuning.tcl $(VCO_RUN)/vco_tuning.txt doc/tuning_tt.png "vco bench, tt_1v20_27C, schematic, tail at full scale, $(PLOT_RUN)"
+	tclsh scripts/plot_tuning.tcl $(VCO_RUN)/vco_tuning.txt doc/tuning_tt.png "vco bench, tt_1v20_27C, schematic, calibrated tail code at the reset target, $(PLOT_RUN)"
 	tclsh scripts/plot_amplitude.tcl $(AMPLITUDE_RUN) 1.2 0.7933 doc/amplitude_tt.png "amplitude bench, tt_1v20_27C, band 9, code 11, schematic, $(PLOT_RUN)"
 	tclsh scripts/plot_noise.tcl $(MODEL_RUN)/noise/phase_noise.txt $(MODEL_RUN)/noise/oscillator.txt doc/phase_noise_tt.png "model bench, tt_1v20_27C, estimate from schematic device noise, $(PLOT_RUN)"
 

@@ -162,8 +162,18 @@ set vpreset [dict get $fit vpreset]
 set search_tail [logic_bench::lowest_tail $fit $reset_band $reset_amp_code 1.0]
 
 # Reference at a band edge, where four search trials end one band off and out of reach
+# Where the bands overlap by more than the step below mid window, as in this bank at tt, no
+# reference leaves the four-trial band out of reach, and the case takes a reference at which
+# the fifth trial overrides a four-trial band that still reaches, by at least 1.5 counts, more
+# than a count window's phase can move either count.
 set edge_choice [logic_bench::edge_reference $fit $search_tail $reset_amp_code $vpreset $window \
     $references_low $references_high $reference_grid]
+set edge_out_of_reach 1
+if {![llength $edge_choice]} {
+    set edge_out_of_reach 0
+    set edge_choice [logic_bench::edge_reference $fit $search_tail $reset_amp_code $vpreset $window \
+        $references_low $references_high $reference_grid 0 1.5]
+}
 
 # Reference between two bands, where the count after calibration moves the band
 # The fitted bands may step too little for a certain move within the reference range, so the
@@ -270,6 +280,7 @@ if {[llength $edge_choice]} {
     figure case3_reference_mhz [expr {$edge_reference / 1e6}] %.4f
     figure case3_four_trial_band $edge_four %d
     figure case3_model_band $edge_kept %d
+    figure case3_four_trial_out_of_reach $edge_out_of_reach %d
 }
 set middle_certain 0
 if {[llength $middle_choice]} {

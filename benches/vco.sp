@@ -74,8 +74,8 @@ rsel_band sel_band 0 1meg
 * Calibration ends, and the band search and lock begin, with vctrl at 0.6 V. Each run holds 0.6 V
 * for 11 ns, since the tank, the divider's input and the converter's bias take about 9 ns to settle
 * from the start, and reads the amplitude over the last nanosecond. Then it steps to 0.35 V and to
-* 0.85 V: a 100 ps ramp, 0.4 ns to settle and a 2 ns window, ten periods down to 5 GHz.
-vctl vctrl 0 pwl(0 0.6 11n 0.6 11.1n 0.35 13.5n 0.35 13.6n 0.85 16n 0.85)
+* 0.85 V: a 100 ps ramp, 0.4 ns to settle and a 1.5 ns window, seven periods down to 5.5 GHz.
+vctl vctrl 0 pwl(0 0.6 11n 0.6 11.1n 0.35 13n 0.35 13.1n 0.85 15n 0.85)
 
 * start the tank near the target swing, differential peak kick
 .ic v(outp)={vdd_vco+0.05} v(outn)={vdd_vco-0.05}
@@ -102,8 +102,8 @@ if sel_lowest > 0.5
   set targets = ( $targets 0 )
 end
 
-* Each band's search starts at the previous band's code plus one, which is the usual step, and
-* the first band's at about its code at slow and cold.
+* Each band's search starts at the previous band's code, which it keeps or passes by one in most
+* bands, and the first band's at about its code at slow and cold.
 foreach target $targets
   let amp_target = 0.5 + $target*0.4/15
   set amp_t = "$&amp_target"
@@ -129,7 +129,7 @@ foreach target $targets
     while $found = 0
       alterparam tail = $code
       reset
-      tran 2.5p 16n 0 2.5p
+      tran 2.5p 15n 0 2.5p
       let vd = v(outp) - v(outn)
       meas tran vhigh max vd from=10n to=11n
       meas tran vlow min vd from=10n to=11n
@@ -137,12 +137,12 @@ foreach target $targets
       meas tran t06a when vd=0 rise=1 td=8.5n
       meas tran t06b when vd=0 rise=11 td=8.5n
       meas tran t035a when vd=0 rise=1 td=11.5n
-      meas tran t035b when vd=0 rise=11 td=11.5n
-      meas tran t085a when vd=0 rise=1 td=14n
-      meas tran t085b when vd=0 rise=11 td=14n
+      meas tran t035b when vd=0 rise=8 td=11.5n
+      meas tran t085a when vd=0 rise=1 td=13.5n
+      meas tran t085b when vd=0 rise=8 td=13.5n
       let f06 = 10/(t06b - t06a)/1e9
-      let f035 = 10/(t035b - t035a)/1e9
-      let f085 = 10/(t085b - t085a)/1e9
+      let f035 = 7/(t035b - t035a)/1e9
+      let f085 = 7/(t085b - t085a)/1e9
       echo "search: target $target band $code_band tail $code amp $&amp f $&f035 $&f06 $&f085"
       if amp >= $amp_t
         set above = $code
@@ -184,8 +184,6 @@ foreach target $targets
     echo "$target $code_band $code $row_amp 0.6 $row_f06" >> $table
     echo "$target $code_band $code $row_amp 0.85 $row_f085" >> $table
     echo "target $target band $code_band: tail code $code, amplitude $row_amp V"
-    let next = $code + 1
-    set code = "$&next"
     let band_v = band_v + 1
   end
 end

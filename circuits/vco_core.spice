@@ -7,11 +7,11 @@ xm1 outp outn tail vss sg13_lv_nmos w=96u l=0.2u ng=48 $ tail node at 0.3 V with
 xm2 outn outp tail vss sg13_lv_nmos w=96u l=0.2u ng=48 $ matches xm1
 
 * fixed tank capacitance
-xcfix outp outn cap_cmim w=13.0u l=13.0u $ 223 fF, puts the top of band 0 at 7.0 GHz
+xcfix outp outn cap_cmim w=13.0u l=13.0u $ 252 fF, puts 6.4 GHz in band 8 at tt near mid window
 
 * varactor
 * Inversion-mode MOS varactor, because sg13_hv_svaricap stops a transient above 50 C.
-xvarp vctrl outp vctrl vss sg13_lv_nmos w=34u l=0.3u ng=17 rfmode=1 $ 2.1% band span over 0.35-0.85 V at full scale; longer l loses Q in the rf gate resistance
+xvarp vctrl outp vctrl vss sg13_lv_nmos w=34u l=0.3u ng=17 rfmode=1 $ 2.2% band span over 0.35-0.85 V at the calibrated code; longer l loses Q in the rf gate resistance
 xvarn vctrl outn vctrl vss sg13_lv_nmos w=34u l=0.3u ng=17 rfmode=1 $ matches xvarp
 
 * switched bank
@@ -19,10 +19,12 @@ xvarn vctrl outn vctrl vss sg13_lv_nmos w=34u l=0.3u ng=17 rfmode=1 $ matches xv
 * Long thin devices hold the switch terminals at vss while the bit is set, after Berny, Niknejad and
 * Meyer, "A 1.8-GHz LC VCO With 1.3-GHz Tuning Range and Digital Amplitude Calibration", Section IV.
 * With the bit clear the terminals float and self-bias on the swing over a few hundred ns. At full
-* scale the amplitude rises by about 8% while they settle, and the frequency moves by under 3 MHz.
-xcb0p outp b0p cap_cmim w=4.15u l=4.15u $ 33 fF, one band step
+* scale the amplitude and frequency move while they settle.
+* The band step grows against the varactor's span toward the top of the bank and at ss and -40 C,
+* so the unit is sized there, at the calibrated code.
+xcb0p outp b0p cap_cmim w=4.15u l=4.15u $ 26 fF, one band step, about 0.6 of the band span at ss and -40 C
 xcb0n outn b0n cap_cmim w=4.15u l=4.15u $ matches xcb0p
-xsb0 b0p band0 b0n vss sg13_lv_nmos w=6.2u l=0.13u ng=4 $ about 80 Ohm on, bit Q near 20
+xsb0 b0p band0 b0n vss sg13_lv_nmos w=6.2u l=0.13u ng=4 $ about 100 Ohm on, scaled with the capacitor for the same bit Q near 20
 xrb0p b0p band0 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ long and thin, DC path only
 xrb0n b0n band0 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ matches xrb0p
 

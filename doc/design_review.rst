@@ -440,3 +440,21 @@ After the logic bench and the model bench landed, the logic, the model and their
      - At the crossings vref moves +24.8% (ss, -40 C) and -21.5% (ff, 125 C), so the calibrated amplitude would land about 20% off and the pump current move +30% and -24%, which the pending reason vref_crossings did not say.
      - The reason says so. The temperature-compensated reference comes with the release that closes the corners.
      - Not built yet: ``signoff/pending``, row vref_crossings.
+
+Crossings of the corners
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - serious
+     - At ss, 1.14 V, -40 C adjacent bands overlapped 16.3% at calibrated codes; the bench read full scale, hot, with estimated load.
+     - Bank scaled by 0.78; calibrated codes, real load.
+     - Rows ``band_overlap``, ``band_overlap_cold``, ``band_overlap_highest_cold``.

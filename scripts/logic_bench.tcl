@@ -1330,11 +1330,13 @@ proc logic_bench::bank_span {fit amp_code} {
 }
 
 # Reference at a band edge, on a grid from low to high
-# The four binary trials must end one band from the band the fifth trial keeps, and that
-# four-trial band must be out of reach of the window while the kept band reaches inside it.
+# The four binary trials must end one band from the band the fifth trial keeps, and the kept
+# band must reach inside the window. With out_of_reach 1 the four-trial band must also be out
+# of reach of the window; with 0 it may reach, and the fifth trial must keep the other band by
+# at least margin counts, so that the count window's phase can't turn the choice.
 # Of those references the one nearest the centre of the range is returned with both bands,
 # or an empty list when there is none.
-proc logic_bench::edge_reference {fit search_tail amp_code vpreset window low high step} {
+proc logic_bench::edge_reference {fit search_tail amp_code vpreset window low high step {out_of_reach 1} {margin 0}} {
     lassign $window bottom top
     set best {}
     set centre [expr {0.5 * ($low + $high)}]
@@ -1351,8 +1353,15 @@ proc logic_bench::edge_reference {fit search_tail amp_code vpreset window low hi
         if {$kept_v eq "" || $kept_v < $bottom || $kept_v > $top} {
             continue
         }
-        if {$four_v ne "" && $four_v >= $bottom && $four_v <= $top} {
+        if {$out_of_reach && $four_v ne "" && $four_v >= $bottom && $four_v <= $top} {
             continue
+        }
+        if {!$out_of_reach} {
+            set four_off [expr {abs([window_count $fit $four $search_tail 1.0 $vpreset $reference] - 512)}]
+            set kept_off [expr {abs([window_count $fit $kept $search_tail 1.0 $vpreset $reference] - 512)}]
+            if {$four_off - $kept_off < $margin} {
+                continue
+            }
         }
         if {![llength $best] || abs($reference - $centre) < abs([lindex $best 0] - $centre)} {
             set best [list $reference $four $kept]

@@ -11,10 +11,15 @@ lassign $argv table_path png_path title
 
 # read the table
 puts "plot_tuning: reading $table_path"
-if {[catch {vco_coverage::read_table $table_path} table]} {
-    puts stderr "plot_tuning: error: $table"
+if {[catch {vco_coverage::read_table $table_path} tables]} {
+    puts stderr "plot_tuning: error: $tables"
     exit 1
 }
+if {![dict exists $tables $vco_coverage::reset_target]} {
+    puts stderr "plot_tuning: error: the table holds no bands at the reset target"
+    exit 1
+}
+set table [dict get $tables $vco_coverage::reset_target]
 
 # write one data block a band
 set channel [file tempfile data_path plot_tuning.dat]

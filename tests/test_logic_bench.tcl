@@ -185,6 +185,11 @@ set edge [logic_bench::edge_reference $fit 25 11 0.6 {0.35 0.85} 195e6 205e6 0.0
 check "an edge reference keeps a reachable band over an unreachable four-trial band" {[llength $edge] == 3
     && [lindex $edge 1] != [lindex $edge 2]
     && [logic_bench::needed_vctrl $fit [lindex $edge 2] 11 [expr {32 * [lindex $edge 0]}]] ne ""}
+set reaching [logic_bench::edge_reference $fit 25 11 0.6 {0.35 0.85} 195e6 205e6 0.05e6 0]
+check "without the reach rule an edge reference still has the fifth trial override the four" \
+    {[llength $reaching] == 3 && [lindex $reaching 1] != [lindex $reaching 2]}
+check "no edge reference where the fifth trial must win by more counts than any band can" \
+    {![llength [logic_bench::edge_reference $fit 25 11 0.6 {0.35 0.85} 195e6 205e6 0.05e6 0 600]]}
 check "no edge reference in a window out of the model's range" \
     {![llength [logic_bench::edge_reference $fit 25 11 0.6 {1.1 1.2} 195e6 205e6 0.05e6]]}
 set middle [logic_bench::recount_reference $fit 25 11 0.6 195e6 205e6 0.05e6 3 0.2 0.5]
