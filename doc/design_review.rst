@@ -26,7 +26,7 @@ First review
      - serious
      - A four-trial binary band search at vctrl 0.6 V can end one band off, where the varactor can't reach the target, so the loop never locks.
      - A fifth trial on the neighbouring band, keeping the count nearest the expected one, and a recount after calibration.
-     - Logic bench case 3 (a reference of 202.26 MHz, at which four trials end in band 6, which can't reach it, and the loop locks in band 7). Rows ``logic_bench`` and ``logic_cases``.
+     - Logic bench case 3, a reference at which the fifth trial overrides the four-trial band. With the bank of C1 at tt no reference in 195-205 MHz leaves the four-trial band out of reach, so the case takes one at which the fifth trial wins by at least 1.5 counts (199.56 MHz: four trials end in band 8, the loop locks in band 9, logic bench at commit 5537aeb). Rows ``logic_bench`` and ``logic_cases``.
    * - R3
      - serious
      - A pump current from the constant-gm core moves Icp R by 1.3 to 1.8 times at the slow corner, so phase margin falls to 41-51 degrees.

@@ -136,21 +136,21 @@ A preset release (CTRL = 5) waits for the bias like every other start, then rele
 
 ### Logic bench
 
-The logic bench (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C`) runs the product logic through d_cosim with Icarus around a behavioural loop whose oscillator, amplitude table, pump, PFD and divider delays are fitted in the same run from short transistor runs at tt (model/README.md, Logic bench model). Each case states what must happen, and the bench prints the failed checks and the cases run. The figures below are from the model, in the run of commit fbe9060 (409.8 CPU s on a machine shared with other runs, of which 177.2 s are the fits).
+The logic bench (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C`) runs the product logic through d_cosim with Icarus around a behavioural loop whose oscillator, amplitude table, pump, PFD and divider delays are fitted in the same run from short transistor runs at tt (model/README.md, Logic bench model). Each case states what must happen, and the bench prints the failed checks and the cases run. The figures below are from the model, in the run of commit 5537aeb (289.3 CPU s on a machine shared with other runs, of which 136.6 s are the fits).
 
 | Case | Stimulus | Result |
 |---|---|---|
-| 1, cold start | 200 MHz, full bias wait | no code change for 6404 logic cycles, band 8, tail 25, locked 1.29 us after release and 101.00 us after reset, vctrl 0.584 V |
-| 2, reference range | 205 MHz, and 195 MHz at the start of case 7 | band 6, tail 23, vctrl 0.586 V, and band 10, tail 27, vctrl 0.554 V, locked 1.26 and 1.32 us after release |
-| 3, band edge (R2) | 202.26 MHz, where four trials end in band 6, which can't reach it | band 7, tail 24, locked 1.28 us after release |
-| 4, band move (S3) | 215 MHz, where the count after calibration is 4.57 edges off | moved once from band 2 to band 3, three calibrations in all, locked |
+| 1, cold start | 200 MHz, full bias wait | no code change for 6404 logic cycles, band 8, tail 24, locked 1.29 us after release, vctrl 0.564 V |
+| 2, reference range | 205 MHz, and 195 MHz at the start of case 7 | band 6, tail 23, vctrl 0.657 V, and band 11, tail 26, vctrl 0.599 V, locked 1.26 and 1.32 us after release |
+| 3, band edge (R2) | 199.56 MHz, where four trials end in band 8 and the fifth trial keeps band 9 by at least 1.5 counts; no reference in 195-205 MHz leaves the four-trial band out of reach with this bank | band 9, tail 24, locked 1.29 us after release |
+| 4, band move (S3) | 211.6 MHz, where the count after calibration is 4.20 edges off | moved once from band 2 to band 3, three calibrations in all, locked |
 | 5, failed calibration | amplitude scaled to 80% of the target at full scale, and to 125% of the 0.5 V target at code 0 | cal_fail with the tail at 63, and at 0 |
 | 6, register writes (R9) | target write during the search, target and band writes in manual mode after lock and during the new calibration | held writes apply before release, later writes rerun the calibration at once, no code moves during a sweep, locked 1.29 us after release |
-| 7, loss of lock (R6) | 195 MHz, then 205 MHz, then a 2.03 ns phase step | new search 337 cycles after the step, relocked in band 6 after 40.35 us; after the phase step, lost through win_bad and relocked in 1.34 us with no new search |
-| 8, drift beyond reach (B4) | 200 MHz, then 204.994 MHz (0.18% beyond band 8's 204.626 MHz in the fit), and in a second run 204.820 MHz (0.095%) | new search 521 and 522 cycles after the step, relocked in band 6, tail 23, 41.1 us after it (vctrl 0.586 and 0.572 V), no cycle slip and no new search for 1024 cycles |
-| 9, out of range (B5) | 234.10 MHz, 2% above band 0's reach, then after a CTRL restart 178.73 MHz, 2% below band 15's | stopped in band 0 after 3568 cycles and in band 15 after 3758, STATUS 0xe0, tail 23, det_en low, no release for 1200 more cycles |
+| 7, loss of lock (R6) | 195 MHz, then 205 MHz, then a 2.03 ns phase step | new search 337 cycles after the step, relocked in band 6 after 42.37 us; after the phase step, lost through win_bad and relocked in 1.35 us with no new search |
+| 8, drift beyond reach (B4) | 200 MHz, then 205.752 MHz (0.18% beyond band 8's 205.383 MHz in the fit), and in a second run 205.578 MHz (0.095%) | new search 521 cycles after the step in both runs, relocked in band 5, tail 22, 41.9 us after it (vctrl 0.554 and 0.540 V), no cycle slip and no new search for 1024 cycles |
+| 9, out of range (B5) | 228.38 MHz, 2% above band 0's reach, then after a CTRL restart 181.95 MHz, 2% below band 15's | stopped in band 0 after 3561 cycles and in band 15 after 3754, STATUS 0xe0, tail 23, det_en low, no release for 1200 more cycles |
 
-With this bank no reference within 195-205 MHz leaves a count after calibration that is certain to move the band, so case 4 widens the reference in 10 MHz steps until it is, which the bench does at 215 MHz. The count after calibration was computed from the fitted bands at every reference from 195 to 205 MHz on a 20 kHz grid, with the tt and ff_1v26_m40C fits. Away from ties between two bands in the search it is at most 3.63 edges off at tt and 3.96 at ff, against the 4.2 that makes a move certain (design notes, Logic bench recovery cases). The bench prints the reference of the range that comes nearest a move (range_move_reference_mhz) and its count (range_move_counts). The model's first fb edge after release lands -88 to +10 ps from its reference edge. That figure comes from the fitted delays and is printed, not checked, because the transistor chain's own release error is open (pending row release_phase_error).
+With this bank no reference within 195-205 MHz leaves a count after calibration that is certain to move the band, so case 4 widens the reference in 10 MHz steps until it is, which the bench does at 211.6 MHz. The bench prints the reference of the range that comes nearest a move (range_move_reference_mhz, 196.42 MHz) and its count (range_move_counts, 3.39 edges off against the 4.2 that makes a move certain). The model's first fb edge after release lands -84 to -16 ps from its reference edge over the cases. That figure comes from the fitted delays and is printed, not checked, because the transistor chain's own release error is open (pending row release_phase_error).
 
 The reset test (`logic_reset`) runs benches/logic/reset_tb.sv in Icarus and finds no unknown output and none of the design's 49 registers unknown after reset. It reads the register list from the Yosys netlist on each run, and fails on a timeout. The tests plant eleven copies with one reset removed each, and catch every one. benches/logic/recovery_tb.sv tests each lock, new-search, out-of-range and TAIL rule in Icarus, with a planted copy that breaks each rule. A planted slip (tests/faults/comparator_sense.patch, which inverts the comparator's sense at a calibration's first decision) makes the logic bench fail with 39 failed checks (run on a scratch copy of commit fbe9060).
 
