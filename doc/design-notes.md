@@ -88,7 +88,7 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Amplitude creep after a step.** In band 9 the amplitude keeps rising by about 0.4% over 10 ns after a coarse step while the tail current is flat. In band 15, where every bank switch holds its terminals, the same steps settle to 0.1% within 4 ns, so the creep comes from the switch terminals of the clear band bits.
 - **Load on vdd_vco.** With the follower the core draws up to 8.6 mA at full scale at ff, more than the 8 mA that the plan sizes the LDO's pass device for.
 - **Ideal tail bias in the tuning bench.** The vco bench fed the tail DAC an ideal 50 uA, while the IP's unit is a copy of vref over rppd (review finding L5). The bench now takes iref_vco from vref_bias. The DAC then runs about 15% low at ss (6.31 mA against 7.43 mA in band 9 at 0.6 V), and the coverage rows still hold: 5.804-7.000 GHz with 38.0% least overlap at tt, 5.707-6.978 GHz with 34.4% at ss and 5.904-6.985 GHz with 36.9% at ff (vco bench, schematic).
-- **Band overlap at slow and cold.** The vco bench read the bands at full scale with a 20 fF estimate of the tank load, at tt, ss_1v14_125C and ff_1v26_m40C only, and gave 34-37%. The band search and lock run at the calibrated code, where the swing is smaller and the cleared bits load the tank less, so the step is larger. The bench now finds each band's calibrated code at vctrl 0.6 V (the least tail code whose amplitude reaches the target 10-11 ns after start), with the tank loaded by the peak detector (off), cml_div2 and cml_to_cmos as the top level wires them, and reads 0.35, 0.6 and 0.85 V at that code. On the 33 fF bank at ss devices, 1.14 V and -40 C (wcs passives, vdd_vco 0.90 V) the least overlap was 16.3% at the reset target (bands 0/1) and 18.6% at the highest (bands 1/2), with bands 0-3 under 25% (the new vco bench on the circuit of commit cfb0a7a, split over the bands, schematic). The span there is 121-137 MHz from the bottom of the bank to the top, while the step grows from 62 to 114 MHz: the step follows the cube of frequency and the varactor's span hardly does. The bank was scaled by 0.78 in capacitance and switch width, which keeps each bit's Q, and cfix grew from 223 to 252 fF to bring 6.4 GHz back to band 8 at tt. At ss and -40 C the least overlap is now 39.6% at the reset target and 42.9% at the highest (bands 0/1 both), and at tt 50.0% (first attempt; run of commit e03323b, schematic). Coverage narrows to 5.96-7.03 GHz at tt and 5.85-6.97 GHz at ss and -40 C. 6.4 GHz falls in band 8 at 0.576 V at tt. At the other targets, split runs of the vco bench at commit e03323b: at ff_1v26_m40C 48.8% at the reset target and 49.1% at the highest, coverage 6.113-7.121 and 6.071-7.039 GHz; at ss devices, 1.14 V and -40 C 57.1% at the lowest target (0.5 V), coverage 5.877-7.076 GHz. The lowest target runs about 1.5% faster at the top of the bank and 0.5% at the bottom, so at the fast corner the lower end at 0.5 V would sit near 6.14 GHz (estimate from those two runs, not run), about 1.6% below 6.24 GHz; the drawn core's wiring will add capacitance and lower every band.
+- **Band overlap at slow and cold.** The vco bench read the bands at full scale with a 20 fF estimate of the tank load, at tt, ss_1v14_125C and ff_1v26_m40C only, and gave 34-37%. The band search and lock run at the calibrated code, where the swing is smaller and the cleared bits load the tank less, so the step is larger. The bench now finds each band's calibrated code at vctrl 0.6 V (the least tail code whose amplitude reaches the target 10-11 ns after start), with the tank loaded by the peak detector (off), cml_div2 and cml_to_cmos as the top level wires them, and reads 0.35, 0.6 and 0.85 V at that code. On the 33 fF bank at ss devices, 1.14 V and -40 C (wcs passives, vdd_vco 0.90 V) the least overlap was 16.3% at the reset target (bands 0/1) and 18.6% at the highest (bands 1/2), with bands 0-3 under 25% (the new vco bench on the circuit of commit cfb0a7a, split over the bands, schematic). The span there is 121-137 MHz from the bottom of the bank to the top, while the step grows from 62 to 114 MHz: the step follows the cube of frequency and the varactor's span hardly does. The bank was scaled by 0.78 in capacitance and switch width, which keeps each bit's Q, and cfix grew from 223 to 252 fF to bring 6.4 GHz back to band 8 at tt. At ss and -40 C the least overlap is now 39.6% at the reset target and 42.9% at the highest (bands 0/1 both), and at tt 50.0% (first attempt; run of commit e03323b, schematic). Coverage narrows to 5.96-7.03 GHz at tt and 5.85-6.97 GHz at ss and -40 C. 6.4 GHz falls in band 8 at 0.576 V at tt. At the other targets, split runs of the vco bench at commit e03323b: at ff_1v26_m40C 48.8% at the reset target and 49.1% at the highest, coverage 6.113-7.121 and 6.071-7.039 GHz; at ss_1v14_125C 45.5% and 46.2%, coverage 5.789-6.891 and 5.764-6.834 GHz (bands 8-15 there with the first search code moved near the answer); at ss devices, 1.14 V and -40 C 57.1% at the lowest target (0.5 V), coverage 5.877-7.076 GHz. The lowest target runs about 1.5% faster at the top of the bank and 0.5% at the bottom, so at the fast corner the lower end at 0.5 V would sit near 6.14 GHz (estimate from those two runs, not run), about 1.6% below 6.24 GHz; the drawn core's wiring will add capacitance and lower every band.
 - **Preset tail code.** Tail code 23 gives 0.806 V in band 9 at vctrl 0.6 V at tt (tail_preset block bench, schematic), so the logic's reset tail and the loop benches' preset use it. The same code gives 0.60 V at ss and 0.94 V at ff, because the DAC follows vref over rppd. Only calibration brings these back to target.
 
 ## Bias and charge pump
