@@ -59,13 +59,13 @@ The loop's lock is shown by the two runs that the specification allows when the 
 
 The worst margin at ff sits at the low end of the control window, where the oscillator gain falls to 160 MHz/V and the crossover comes within about twice the filter's zero (1.3 MHz there). The pump dominates the jitter estimate because its noise flows for the reset pulse of each reference period (3% of it at tt). `doc/phase_noise_tt.png` shows the phase noise by source at tt (estimate, CI run of commit db02bba, drawn by `scripts/plot_noise.tcl`).
 
-The ten-cycle run starts its tank about 35 ns before release, and its band and tail codes arrive 1 ns after the operating point, so at a still vctrl its frequency falls by 0.6-3.3 MHz over the ten cycles. The model carries that drift, measured by a run of the core, bias, pump and filter under the same logic and stimulus. Without it the model read 19.7%, 10.3% and 3.0% (model/README.md, Model against the ten transistor cycles).
+The ten-cycle run starts its tank about 35 ns before release, and its band and tail codes arrive 1 ns after the operating point, so at a still vctrl its frequency falls by 0.6-3.3 MHz over the ten cycles. The model carries that drift, measured by the drift run: the ten-cycle run's circuit without its PFD, at the same 3 ps step, under the same logic and stimulus. Without it the model read 19.7%, 10.3% and 3.0% (model/README.md, Model against the ten transistor cycles).
 
 The amplitude calibration's 3-sigma error, with the trip sigma above and the tail step of 2-5% of the amplitude, is expected to be 6.2-7.4% (estimate, design notes), against a design goal of 6% (pending row amplitude_offset_goal).
 
 ### Amplitude calibration
 
-The amplitude bench runs one calibration a band on transistors: vref_bias, the VCO core with its coil and first divider, the peak detector, the amplitude reference and the comparator, with the logic co-simulated and clocked at 100 MHz. The terminals of the cleared band bits start at their settled level. The logic holds the tail at its previous code, steps it to full scale two cycles before the first decision, then steps it down in steps of 8 codes and in single codes, one step a logic cycle, and judges the final code once more after a one-code rise. The bench reads the tank amplitude averaged over at least 20 cycles after the detector is off. The detector holds both the peaks and the valleys of the tank, so the tank's even-order common-mode swing cancels in its reading. The tail codes chosen at tt are below.
+The amplitude bench runs one calibration a band on transistors: vref_bias, the VCO core with its coil and first divider, the peak detector, the amplitude reference and the comparator, with the logic co-simulated and clocked at 100 MHz. The bench starts from an operating point at calibration's codes, with the detection path settled and the terminals of the cleared band bits at their settled level, so each run begins two logic cycles before the first decision, where the logic steps the tail to full scale (design notes, Amplitude bench's start). The logic then steps it down in steps of 8 codes and in single codes, one step a logic cycle, and judges the final code once more after a one-code rise. The bench reads the tank amplitude averaged over at least 20 cycles after the detector is off. The detector holds both the peaks and the valleys of the tank, so the tank's even-order common-mode swing cancels in its reading. The tail codes chosen at tt are below.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ On a fresh machine, two commands do all the set-up. Each installs what it needs,
 | `make loop` | Runs the whole loop on transistors at the typical corner from preset codes, with the logic co-simulated, to lock and about 100 reference cycles. It shows each deck and its CPU seconds as it runs, ends with the lock figures and the paths of the plot data, and exits 0 when the lock, count and power rows of benches/whole_loop.toml are met. It stays outside CI. |
 | `make test` | Runs the project's own tests, then `signoff run signoff/coilclk.toml` whole. CI (`.ci/run`) calls this. |
 
-`make vco` runs the tuning bench at the typical corner, `make model` the model bench (block fits, phase margin in every band and the jitter estimate), and `make amplitude` one calibration on transistors in band 9. After `make test`, `make amplitude-mean AMPLITUDE_RESULTS=build/signoff/coilclk` prints the mean and worst signed amplitude error of the 16 bands at each corner, and `tclsh scripts/bench_cpu.tcl build/signoff/coilclk` the CPU time of each bench. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.
+`make vco` runs the tuning bench at the typical corner (every band at its calibrated code for the reset target; add `--at highest=1` or `--at lowest=1` through `signoff sim` for the highest and lowest targets, and `--at only_band=N` for one band), `make model` the model bench (block fits, phase margin in every band and the jitter estimate), and `make amplitude` one calibration on transistors in band 9. After `make test`, `make amplitude-mean AMPLITUDE_RESULTS=build/signoff/coilclk` prints the mean and worst signed amplitude error of the 16 bands at each corner, and `tclsh scripts/bench_cpu.tcl build/signoff/coilclk` the CPU time of each bench. After `make loop`, `make loop-model` runs the model, fitted at tt, against the whole transistor run. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.
 
 ### Tools
 
