@@ -458,3 +458,8 @@ Crossings of the corners
      - At ss, 1.14 V, -40 C adjacent bands overlapped 16.3% at calibrated codes; the bench read full scale, hot, with estimated load.
      - Bank scaled by 0.78; calibrated codes, real load.
      - Rows ``band_overlap``, ``band_overlap_cold``, ``band_overlap_highest_cold``.
+   * - C2
+     - minor
+     - The README gave full-scale overlap with a 20 fF load as the overlap row's evidence, and a comment said the bank's settling moves the frequency under 3 MHz.
+     - Figures from calibrated codes with the real load; comment corrected.
+     - README, Results; circuits/vco_core.spice.

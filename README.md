@@ -14,42 +14,45 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 04e63a1 (clean clone, empty HOME, 8 cores, 51 minutes of wall time). Later commits change the logic's automatic sequence, which no transistor bench runs (the manual and preset sequences that they use are unchanged cycle for cycle in Icarus), and add the logic benches and a block bench outside CI. The CI run of commit e1f054d (clean clone, empty HOME, 8 cores, 31.6 minutes of wall time) gave the same figures for every transistor bench, apart from CPU times, which follow the machine's load, and so did the CI runs of commits db02bba and 684a0e1 (clean clones, empty HOME, 8 cores, 38 and 33 minutes of wall time beside other simulations), which add the model bench and the model's comparison with the ten transistor cycles. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Phase margin and random jitter come from the model, fitted at each corner to the model bench's own schematic runs of the blocks. Random jitter and phase noise are estimates from the impulse sensitivity function and small-signal device noise (model/README.md, Loop equations), with the reference taken as noiseless.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 1d0dce7 (clean clone, empty HOME, 8 cores, 68.8 minutes of wall time, with `make loop-model` running beside it for most of that time). The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Phase margin and random jitter come from the model, fitted at each corner to the model bench's own schematic runs of the blocks. Random jitter and phase noise are estimates from the impulse sensitivity function and small-signal device noise (model/README.md, Loop equations), with the reference taken as noiseless.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
 | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C | Limit | Run |
 |---|---|---|---|---|---|
-| Lock from preset codes, first pair about 150 ps apart | 84.5 ns (first pair 148.0 ps) | 44.8 ns (152.3 ps) | 44.5 ns (150.7 ps) | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
-| Static phase error and vctrl in lock, ripple within a reference cycle | 8.8 ps, 0.575 V, 26.8 mV | 9.2 ps, 0.605 V, 31.1 mV | 16.9 ps, 0.610 V, 30.7 mV | | loop, settling run |
-| Preset band, vctrl for 6.4 GHz, oscillator gain at tail code 23 | 8, 0.567 V, 312 MHz/V | 7, 0.600 V, 386 MHz/V | 9, 0.600 V, 255 MHz/V | | loop, step 1 (transistor VCO core) |
-| Capacitance on vctrl, against the filter's 0.48 pF | 0.597 pF (varactor 0.207 pF) | 0.589 pF (0.170 pF) | 0.598 pF (0.238 pF) | | loop, step 1 and pre-run |
+| Lock from preset codes, first pair about 150 ps apart | 139.5 ns (first pair 146.6 ps) | 104.8 ns (152.1 ps) | 329.4 ns (154.2 ps) | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
+| Static phase error and vctrl in lock, ripple within a reference cycle | 8.9 ps, 0.558 V, 26.3 mV | 9.3 ps, 0.638 V, 32.9 mV | 13.5 ps, 0.527 V, 30.4 mV | | loop, settling run |
+| Preset band, vctrl for 6.4 GHz, oscillator gain at tail code 23 | 8, 0.549 V, 300 MHz/V | 7, 0.632 V, 357 MHz/V | 9, 0.515 V, 223 MHz/V | | loop, step 1 (transistor VCO core) |
+| Capacitance on vctrl, against the filter's 0.48 pF | 0.601 pF (varactor 0.212 pF) | 0.580 pF (0.162 pF) | 0.612 pF (0.252 pF) | | loop, step 1 and pre-run |
 | Wrong VCO counts in the fb periods after release | 0 of 11 | 0 of 10 | 0 of 10 | 0 | loop, ten-cycle run (whole transistor deck) |
-| Cycles whose pump charge does not oppose the error about the run's locked error | 0 of 11 (locked error 21.0 ps) | 0 of 10 (12.9 ps) | 0 of 10 (18.0 ps) | 0 | loop, ten-cycle run |
-| First pair and oscillator frequency before release, vctrl held at vpreset | -62.2 ps, 6.4067 GHz | +94.4 ps, 6.3967 GHz | -167.2 ps, 6.3908 GHz | | loop, ten-cycle run |
-| First fb edge after release, against its reference edge (chain step) | -233 ps (missed) | +53 ps | -325 ps (missed) | 200 ps | loop, step 1 (pending row release_phase_error) |
-| Phase margin, worst lockable point of every band, with the pump's DC current or its charge gain near lock, whichever is lower | 62.5 deg (band 6 at 0.539 V, charge gain, 7.44 MHz crossover) | 62.1 deg (band 4 at 0.485 V, charge gain, 7.12 MHz) | 57.6 deg (band 11 at 0.35 V, DC current, 2.77 MHz) | 55 deg at least | model, CI run of commit db02bba |
-| Loop at 6.4 GHz: lock band and calibrated tail code, gain, Icp, Icp R, total capacitance on vctrl | band 8, code 24, 316 MHz/V, 418 uA, 3.17 V, 0.578 pF | band 6, code 37, 308 MHz/V, 353 uA, 3.00 V, 0.596 pF | band 10, code 19, 296 MHz/V, 474 uA, 3.20 V, 0.543 pF | | model bench fits (schematic block runs), CI run of commit db02bba |
-| Oscillator gain at the lockable points, and over every band's 0.35-0.85 V | 206-324 MHz/V, 174-369 MHz/V | 186-324 MHz/V, 155-378 MHz/V | 160-308 MHz/V, 145-338 MHz/V | | model bench, CI run of commit db02bba |
-| PFD and pump dead zone, charge gain near lock | 0 ps, 0.64 fC/ps | 0 ps, 0.55 fC/ps | 0 ps, 0.92 fC/ps | | model bench, CI run of commit db02bba |
-| Random jitter, 10 kHz-100 MHz at 6.4 GHz (estimate), largest sources | 0.180 ps (pump 52%, feedback path 26%) | 0.250 ps (pump 51%, feedback path 31%) | 0.132 ps (pump 49%, feedback path 22%) | 1.5 ps (stretch 1.1 ps) | model, estimate, CI run of commit db02bba |
-| Phase noise at 1 MHz (estimate), free-running oscillator and locked | -112.2, -115.3 dBc/Hz | -111.6, -111.9 dBc/Hz | -112.7, -118.3 dBc/Hz | | model, estimate, CI run of commit db02bba |
-| Model against the ten transistor cycles, largest difference as a share of the first pair's error | 8.1% of 62.2 ps (pair 12) | 5.7% of 94.4 ps (pair 4) | 3.6% of 167.2 ps (pair 5) | 20% | loop, step 4 (model against the whole transistor deck), CI run of commit 684a0e1 |
-| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.2 mW | 9.6 mW | 13.8 mW | 40 mW at tt | loop, ten-cycle run |
-| Loop bench CPU time (ten-cycle run, model step) | 485 s (201 s, 72 s) | 482 s (191 s, 65 s) | 499 s (205 s, 74 s) | 8.5 min a corner (plan's CPU table) | loop, CI run of commit 684a0e1 |
-| Model bench CPU time (fits, jitter estimate) | 201 s (122 s, 79 s) | 200 s (122 s, 79 s) | 209 s (129 s, 80 s) | 6 min a corner (plan's CPU table) | model, CI run of commit 684a0e1 |
-| Whole transistor loop from preset codes, first pair 150.2 ps apart | locked in 33.8 ns, 17.7 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 59 judged cycles (locked error 18.3 ps), 11.6 mW, vctrl ripple 22.5 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit 684a0e1, outside CI, exit 0, 1511 CPU s for 596 simulated ns (the same figures as from commits 04e63a1 and e1f054d) |
-| Tank amplitude after calibration at code 11 (0.793 V), 16 bands: worst, and mean signed error | +3.2% (band 2), mean +0.98% | -2.4% (band 6), mean -0.48% | -3.7% (band 14), mean -0.86% | 12% | amplitude, with `make amplitude-mean` |
-| Same, worst of six mismatch samples in bands 0 and 15 | +7.3% (band 0) | | | 12% | amplitude, mismatch samples at tt |
-| Lowest target (0.5 V), bands 0 and 15 | +1.6%, +3.7% | -0.6%, -0.7% | +3.1%, +2.0% | 12% | amplitude |
-| Highest target (0.9 V), bands 0 and 15 | +2.0%, +1.2% | +0.1%, -0.6% | +1.1%, -0.4% | 12% | amplitude |
-| Time above 1.65 V on any oxide or drain-source of the pair, varactor and off switches, a calibration | 3.4 ns | 0 ns | 8.4 ns | 50 ns (own row) | amplitude, switch terminals started settled |
-| Largest drain-source voltage of the pair during calibration, and largest on any device after it | 1.80 V, 0.99 V | 1.49 V, 1.02 V | 1.95 V, 0.95 V | | amplitude |
+| Cycles whose pump charge does not oppose the error about the run's locked error | 0 of 11 (locked error 54.0 ps) | 0 of 10 (-34.4 ps) | 0 of 10 (179.0 ps) | 0 | loop, ten-cycle run |
+| First pair and oscillator frequency before release, vctrl held at vpreset | -94.1 ps, 6.4145 GHz | +120.6 ps, 6.3872 GHz | -362.8 ps, 6.4287 GHz | | loop, ten-cycle run |
+| First fb edge after release, against its reference edge (chain step) | -234 ps (missed) | +49 ps | -324 ps (missed) | 200 ps | loop, step 1 (pending row release_phase_error) |
+| Phase margin, worst lockable point of every band, with the pump's DC current or its charge gain near lock, whichever is lower | 62.2 deg (band 8 at 0.700 V, charge gain, 8.10 MHz crossover) | 61.5 deg (band 3 at 0.494 V, charge gain, 7.48 MHz) | 57.5 deg (band 12 at 0.35 V, DC current, 2.75 MHz) | 55 deg at least | model |
+| Loop at 6.4 GHz: lock band and calibrated tail code, gain, Icp, Icp R, total capacitance on vctrl | band 8, code 23, 308 MHz/V, 419 uA, 3.17 V, 0.590 pF | band 6, code 35, 297 MHz/V, 351 uA, 2.98 V, 0.578 pF | band 10, code 18, 263 MHz/V, 482 uA, 3.25 V, 0.587 pF | | model bench fits (schematic block runs) |
+| Oscillator gain at the lockable points, and over every band's 0.35-0.85 V | 207-322 MHz/V, 185-350 MHz/V | 187-316 MHz/V, 170-340 MHz/V | 159-303 MHz/V, 150-320 MHz/V | | model bench |
+| PFD and pump dead zone, charge gain near lock and at 0.85 V | 0 ps, 0.61 and 0.72 fC/ps | 0 ps, 0.59 and 0.60 fC/ps | 0 ps, 0.78 and 0.97 fC/ps | | model bench |
+| Random jitter, 10 kHz-100 MHz at 6.4 GHz (estimate), largest sources | 0.178 ps (pump 51%, feedback path 27%) | 0.247 ps (pump 51%, feedback path 30%) | 0.128 ps (pump 46%, feedback path 23%) | 1.5 ps (stretch 1.1 ps) | model, estimate |
+| Phase noise at 1 MHz (estimate), free-running oscillator and locked | -112.3, -115.3 dBc/Hz | -111.8, -111.8 dBc/Hz | -112.8, -118.1 dBc/Hz | | model, estimate |
+| Model against the ten transistor cycles, largest difference as a share of the first pair's error | 6.2% of 94.1 ps (pair 12, the last) | 10.7% of 120.6 ps (pair 6) | 16.9% of 362.8 ps (pair 11, the last) | 20% | loop, step 4 (model against the whole transistor deck) |
+| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.0 mW | 9.8 mW | 12.5 mW | 40 mW at tt | loop, ten-cycle run |
+| Loop bench CPU time (ten-cycle run, model step) | 1248 s (434 s, 461 s) | 1221 s (409 s, 401 s) | 1244 s (435 s, 433 s) | 9.5 min a corner (plan's CPU table) | loop; amp_enable, unchanged, took 1.6 times its line of the table in the same run |
+| Model bench CPU time (fits, jitter estimate) | 351 s (226 s, 125 s) | 351 s (228 s, 123 s) | 365 s (235 s, 130 s) | 4 min a corner (plan's CPU table) | model |
+| Whole transistor loop from preset codes, first pair 150.1 ps apart | locked in 158.7 ns, 17.1 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 73 judged cycles (locked error 18.7 ps), 11.6 mW, vctrl ripple 23.8 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit e03323b (its circuits differ from the final commit's in comments only), outside CI; it ended "the loop locked and every row of benches/whole_loop.toml is met"; 3348 CPU s for 596 simulated ns on a machine running about ten simulations at once (1511 CPU s for commit 684a0e1 on a quieter one) |
+| Model against the whole transistor run, same start: largest difference, overshoot past the final error, final error | 4.7% of the first pair (7.1 ps at pair 30); 38.4 ps on transistors against 41.7 ps in the model; 17.05 against 17.50 ps | | | | `make loop-model` on that run, model fitted at tt |
+| Tank amplitude after calibration at code 11 (0.793 V), 16 bands: worst, and mean signed error | +1.5% (band 6), mean +0.58% | -2.3% (band 7), mean -0.79% | -3.2% (band 8), mean -1.52% | 12% | amplitude, with `make amplitude-mean` |
+| Same, worst of six mismatch samples in bands 0 and 15 | +5.9% (band 0) | | | 12% | amplitude, mismatch samples at tt |
+| Lowest target (0.5 V), bands 0 and 15 | -0.6%, +0.8% | -3.0%, -2.1% | +1.4%, +1.0% | 12% | amplitude |
+| Highest target (0.9 V), bands 0 and 15 | +2.8%, +0.1% | 0.0%, -0.3% | +0.2%, -1.4% | 12% | amplitude |
+| Time above 1.65 V on any oxide or drain-source of the pair, varactor and off switches, a calibration | 2.9 ns | 0 ns | 8.4 ns | 50 ns (own row) | amplitude, switch terminals started settled |
+| Largest drain-source voltage of the pair during calibration, and largest on any device after it | 1.79 V, 0.98 V | 1.47 V, 1.02 V | 1.97 V, 0.94 V | | amplitude |
 | Detection path's trip, sigma of 30 mismatch samples at code 11 | 1.98% of the target | | | design goal 2% (3-sigma amplitude error 6%) | `make offset` at commit 03d22e2, outside CI |
-| Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.72% | 0.37% | 0.40% | 1% | amp_enable |
-| Band coverage, tail at full scale | 5.806-6.999 GHz | 5.708-6.975 GHz | 5.907-6.984 GHz | 6.24-6.56 GHz | vco |
-| Least band overlap, tail at full scale | 36.6% | 34.1% | 34.4% | 25% at least | vco |
-| Oscillator gain at 6.4 GHz with the tail at full scale, against the preset band at tail code 23 | 204 MHz/V (band 6), against 312 MHz/V (band 8) | 298 MHz/V (band 6), against 386 MHz/V (band 7) | 194 MHz/V (band 7), against 255 MHz/V (band 9) | | vco; loop, step 1 |
+| Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.45% | 0.41% | 0.55% | 1% | amp_enable |
+| Band coverage, every band at its calibrated tail code for the reset target (vctrl 0.6 V), tank loaded by the peak detector, cml_div2 and cml_to_cmos | 5.964-7.034 GHz | 5.789-6.891 GHz | 6.113-7.121 GHz | 6.24-6.56 GHz | vco |
+| Least band overlap, same | 50.3% (bands 0/1) | 45.8% (bands 0/1) | 49.2% (bands 0/1) | 25% at least | vco |
+| Least band overlap at ss devices, 1.14 V and -40 C (wcs passives, vdd_vco 0.90 V): reset and highest target | | 39.9% and 43.7% (bands 0/1 both), coverage 5.848-6.970 and 5.817-6.918 GHz | | 25% at least (own rows band_overlap_cold and band_overlap_highest_cold) | vco at ss_1v14_125C with temp -40 and highest 1 |
+| Least band overlap at the highest target (0.9 V), coverage | | 46.2%, 5.764-6.834 GHz | 49.1%, 6.071-7.039 GHz | 25% at least | vco with highest 1, split over the bands, commit e03323b |
+| Oscillator gain at 6.4 GHz at the calibrated code, against the preset band at tail code 23 | 273 MHz/V (band 8), against 300 MHz/V (band 8) | 274 MHz/V (band 6), against 357 MHz/V (band 7) | 234 MHz/V (band 10), against 223 MHz/V (band 9) | | vco; loop, step 1 |
 | PFD lock window with the charge pump as its load | 531 ps | 631 ps | 431 ps | win_bad set at 1 ns, clear at 400 ps | pfd |
 | Largest pump charge a cycle in the 20 cycles after hold and cp_en release, aligned inputs (steady offset) | 4.6 fC (-5.8 ps) | 1.8 fC (+1.7 ps) | 7.7 fC (-12.2 ps) | | benches/blocks/pump_release.sp, commit 21f4f96 |
 | Pump current over 0.35-0.85 V, up/down mismatch | 397-421 uA, 0.62% | 334-356 uA, 0.68% | 455-484 uA, 1.09% | | benches/blocks/pump_dc.sp, commit 21f4f96 (mismatch) and earlier runs (currents) |
@@ -57,9 +60,9 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Logic bench: failed checks, and cases run | 0, 8 (model fitted at tt) | | | 0, and at least 5 cases | logic, run of commit b32fe26 (Control logic) |
 | Outputs unknown after reset, Icarus | 0 | | | 0 | logic_reset, run of commit c410235 |
 
-The worst margin at ff sits at the low end of the control window, where the oscillator gain falls to 160 MHz/V and the crossover comes within about twice the filter's zero (1.3 MHz there). The pump dominates the jitter estimate because its noise flows for the reset pulse of each reference period (3% of it at tt). `doc/phase_noise_tt.png` shows the phase noise by source at tt (estimate, CI run of commit db02bba, drawn by `scripts/plot_noise.tcl`).
+The worst margin at ff sits at the low end of the control window, where the oscillator gain falls to 159 MHz/V and the crossover comes within about twice the filter's zero (1.3 MHz there). The pump dominates the jitter estimate because its noise flows for the reset pulse of each reference period (3% of it at tt). `doc/phase_noise_tt.png` shows the phase noise by source at tt (estimate, CI run of commit 1d0dce7, drawn by `scripts/plot_noise.tcl`).
 
-The ten-cycle run starts its tank about 35 ns before release, and its band and tail codes arrive 1 ns after the operating point, so at a still vctrl its frequency falls by 0.6-3.3 MHz over the ten cycles. The model carries that drift, measured by the drift run: the ten-cycle run's circuit without its PFD, at the same 3 ps step, under the same logic and stimulus. Without it the model read 19.7%, 10.3% and 3.0% (model/README.md, Model against the ten transistor cycles).
+The ten-cycle run starts its tank about 35 ns before release, and its band and tail codes arrive 1 ns after the operating point, so at a still vctrl its frequency falls by 1.9-2.6 MHz over the ten cycles. The model carries that drift, measured by the drift run: the ten-cycle run's circuit without its PFD, at the same 3 ps step, under the same logic and stimulus.
 
 The amplitude calibration's 3-sigma error, with the trip sigma above and the tail step of 2-5% of the amplitude, is expected to be 6.2-7.4% (estimate, design notes), against a design goal of 6% (pending row amplitude_offset_goal).
 
@@ -69,10 +72,10 @@ The amplitude bench runs one calibration a band on transistors: vref_bias, the V
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Tail code | 16 | 16 | 18 | 18 | 19 | 20 | 21 | 21 | 22 | 23 | 23 | 24 | 24 | 26 | 26 | 27 |
-| Error (%) | +2.7 | +0.2 | +3.2 | +0.9 | +1.3 | +1.6 | +2.1 | +0.2 | +0.9 | +1.3 | -0.2 | +0.2 | -1.0 | +1.4 | +0.1 | +0.5 |
+| Tail code | 16 | 16 | 17 | 18 | 18 | 19 | 20 | 20 | 21 | 21 | 22 | 23 | 23 | 24 | 24 | 25 |
+| Error (%) | +1.4 | -0.4 | +0.7 | +1.4 | 0.0 | +0.7 | +1.5 | 0.0 | +1.2 | -0.3 | +0.6 | +1.3 | +0.3 | +0.9 | -0.2 | +0.5 |
 
-A calibration takes 5-16 steps and 90-200 ns, and a run took 108-323 CPU s, 14770 CPU s for the bench's 72 runs. doc/amplitude_tt.png shows the tail code and the tank amplitude against time in band 9 at tt.
+A calibration takes 6-16 steps and 83-183 ns, and a run took 128-347 CPU s, 14601 CPU s for the bench's 72 runs. doc/amplitude_tt.png shows the tail code and the tank amplitude against time in band 9 at tt.
 
 The first fb edge after release misses its 200 ps bound at tt and ff, and the divider chain miscounts at ss in the highest band (design notes). These and every row that is not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
 

@@ -259,6 +259,7 @@ Every planted copy in tests/faults/reset is caught: cal_phase, search_bit, windo
 
 The logic bench fits its model in its own run from short transistor runs at tt (about 91-116 CPU s) and then runs eight cases of the co-simulated logic (about 60-80 CPU s).
 
+- **No band-edge reference with the narrower step.** After the bank was scaled (Band overlap at slow and cold), the tt fit gave no reference in 195-205 MHz at which the four search trials end in a band that can't reach it, so case 3 had no reference and failed. It now falls back to a reference at which the fifth trial overrides a four-trial band that still reaches. The first fallback took 199.96 MHz, where the logic kept the four-trial band 8 and the model's emulation band 9 by a fraction of a count, so the fallback demands that the fifth trial win by 1.5 counts; at 199.56 MHz the loop locks in band 9 (logic bench at commit 5537aeb).
 - **Cleared bank bits loaded the fit.** A tuning run that cleared bits from band 15 down read 0.69 V in band 1 at code 23, against 0.86 V when band 1 was reached by setting a bit from band 0, and the fitted bit weights came out 1.5:1. A freshly cleared bit's switch terminals start at vss and load the tank (Band switch settling at the calibrated code). The fit's runs now only set bits, and the weights come out 1.95-2.01:1.
 - **One amplitude term is not enough.** 1/f^2 is not linear in the tank amplitude outside about 0.5-1.0 V, and the amplitude moves band 0 about 1.5 times as much as band 15. The fit uses only windows from 0.45 to 1.05 V, where the logic counts fb, and is then within 0.22% on its windows and 0.20% on band 9, which it never fits. It is off by up to 0.71% at full scale and 1.83% below 0.45 V, where the logic never counts. Two more terms (A^2 and band times A) would bring every window within 0.31%.
 - **Lock window pairs shifted by a cycle.** The reference edge that released the chain came before the first fb edge, so the PFD paired each fb edge with the next reference edge and every pair was about 4 ns early, while the brackets still looked plausible. The releasing edge now follows the first fb edge, and every pair must show up and dn within 0.5 ns of their own inputs.
