@@ -9,7 +9,7 @@ These notes keep each design failure met while building coilclk, with its cause 
 | Fixed tail leg | 1.6 mA, 7.9 mA full scale | 1.3 mA, 7.6 mA full scale | At the fast corner in band 15 a 0.5 V target sits only 3-4% above code 0 with 1.6 mA, so the comparator may never trip (second reading, S4). |
 | Calibration that never trips | cal_fail with the tail at full scale | cal_fail with the tail at code 0 | The amplitude is too high in that case, and full scale would drive the tank far above its range (S4). |
 | Loop filter | 12 kOhm, 11 pF, 0.28 pF in total | 8.1 kOhm, 19 pF, 0.48 pF in total | The oscillator gain at the calibrated amplitude is about 320 MHz/V, not 250 MHz/V. The filter keeps the zero near fc/5 and the pole near 8 fc, with a 5.2 MHz crossover, 66 degrees and a closed-loop bandwidth of 7.9 MHz (model/loop.py). |
-| Preset band at tt | the band that covers 6.4 GHz at full scale | band 9 | The oscillator runs about 2.7% faster at the calibrated amplitude than at full scale, so the loop bench presets the band that reaches 6.4 GHz after calibration. |
+| Preset band at tt | the band that covers 6.4 GHz at full scale | the band that reaches 6.4 GHz at tail code 23 nearest mid window, found by the loop bench from its own tuning runs (band 8 at tt with the present bank) | The oscillator runs about 2.7% faster at the calibrated amplitude than at full scale, so the loop bench presets the band that reaches 6.4 GHz after calibration. |
 | Varactor | accumulation-mode MOS varactor | sg13_lv_nmos pair with rfmode=1 in inversion mode | The kit's accumulation varicap stops a transient above 50 C. |
 | hold switch | transmission gate | one NMOS pass device | The pump has no complementary hold input, and an NMOS passes the 0.6 V preset with about 0.5 V of gate drive. |
 | Divider reset | the whole chain held in div_rst | every stage after the converter held; cml_div2 and cml_to_cmos run free | A held CML divider leaves the AC-coupled converter off its running bias, and a DC-coupled converter had no headroom at ss (Divider release). The release is then quantised to a div2 edge. |
