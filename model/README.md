@@ -279,6 +279,8 @@ Against the earlier anchor, which moved the model to the ten-cycle run's own fre
 
 With the pump running, the ten-cycle run's tank at tt sits below the curve and the drift by a further 0.9 MHz over the first cycle after the first pair, 1.5-1.7 MHz over the next three and 0.7 MHz by the last, and most right after each pump pulse. Scratch runs at tt of the core on the IP's pump and filter, with the pump's inputs driven by the transistors' pair sequence, show part of that. It isn't carried in the model.
 
+The runs above hold the band bank before commit e03323b scaled it (design notes, Band overlap at slow and cold). With the present bank the CI run of commit 1d0dce7 gives model_error_pct 6.2 at tt (first pair -94.1 ps, pair 12, the last), 10.7 at ss (+120.6 ps, pair 6) and 16.9 at ff (-362.8 ps, pair 11, the last), with model_deck_offset_mhz -0.025, -0.006 and -0.038 and model_drift_mhz -2.04, -2.63 and -1.93.
+
 Without the drift (commit fe2e9b0) the model read 19.7% at tt (pair 12, +0.3 ps in the model), 10.3% at ss and 3.0% at ff (pair 4, -88.0 ps on transistors, -83.1 ps in the model). The drift takes most of the difference at tt and ss.
 
 ## Model against the whole transistor run
@@ -298,6 +300,8 @@ make loop-model
 | Within 20 ps of the final error, from the first pair | 30 ns | 110 ns |
 | Final error, mean of the last 20 pairs | 17.62 ps | 17.95 ps |
 | Largest difference over the 99 pairs | 4.9 ps at pair 26, 3.3% of the 150.2 ps first pair | |
+
+The table above is from the bank before commit e03323b. With the present bank, `make loop` from a fresh clone of commit e03323b and `make loop-model` on its run give an overshoot of 38.4 ps at pair 15 on transistors against 41.7 ps at pair 17 in the model, settling within 20 ps of the final error from 155 and 190 ns, final errors of 17.05 and 17.50 ps, and a largest difference of 7.1 ps at pair 30, 4.7% of the 150.1 ps first pair.
 | Frequency before release, less the drift run's | -0.027 MHz | |
 | CPU | 4094 s for the whole run | 2588 s (drift run 2536 s, fits 30 s, model 23 s) |
 
