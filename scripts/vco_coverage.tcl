@@ -271,24 +271,17 @@ proc vco_coverage::main {arguments} {
     puts [format "kvco_min_mhz_per_v = %.1f" [dict get $result kvco_min_mhz_per_v]]
     puts [format "kvco_max_mhz_per_v = %.1f" [dict get $result kvco_max_mhz_per_v]]
 
-    # the highest target, where the bench ran it
-    if {[dict exists $tables $highest_target]} {
-        set highest [summary [dict get $tables $highest_target]]
-        puts [format "vco_coverage: least overlap at the highest target between bands %d and %d" \
-            [dict get $highest overlap_band] [expr {[dict get $highest overlap_band] + 1}]]
-        puts [format "overlap_highest_pct = %.1f" [dict get $highest overlap_pct]]
-        puts [format "coverage_highest_low_ghz = %.4f" [dict get $highest coverage_low_ghz]]
-        puts [format "coverage_highest_high_ghz = %.4f" [dict get $highest coverage_high_ghz]]
-    }
-
-    # the lowest target, where the bench ran it
-    if {[dict exists $tables $lowest_target]} {
-        set lowest [summary [dict get $tables $lowest_target]]
-        puts [format "vco_coverage: least overlap at the lowest target between bands %d and %d" \
-            [dict get $lowest overlap_band] [expr {[dict get $lowest overlap_band] + 1}]]
-        puts [format "overlap_lowest_pct = %.1f" [dict get $lowest overlap_pct]]
-        puts [format "coverage_lowest_low_ghz = %.4f" [dict get $lowest coverage_low_ghz]]
-        puts [format "coverage_lowest_high_ghz = %.4f" [dict get $lowest coverage_high_ghz]]
+    # the highest and lowest targets, where the bench ran them
+    foreach {name target} [list highest $highest_target lowest $lowest_target] {
+        if {![dict exists $tables $target]} {
+            continue
+        }
+        set other [summary [dict get $tables $target]]
+        puts [format "vco_coverage: least overlap at the %s target between bands %d and %d" \
+            $name [dict get $other overlap_band] [expr {[dict get $other overlap_band] + 1}]]
+        puts [format "overlap_%s_pct = %.1f" $name [dict get $other overlap_pct]]
+        puts [format "coverage_%s_low_ghz = %.4f" $name [dict get $other coverage_low_ghz]]
+        puts [format "coverage_%s_high_ghz = %.4f" $name [dict get $other coverage_high_ghz]]
     }
 }
 

@@ -105,6 +105,12 @@ set output [exec tclsh $script $table_path]
 check "prints overlap_highest_pct" {[string match "*overlap_highest_pct = 12.0*" $output]}
 check "reset target still gives overlap_pct" {[string match "*overlap_pct = 24.0*" $output]}
 set channel [open $table_path w]
+puts -nonewline $channel "[straight_bands {{6.50 0.25} {6.42 0.25} {6.30 0.30}}][straight_bands {{6.50 0.25} {6.39 0.25} {6.30 0.30}} 0 0]"
+close $channel
+set output [exec tclsh $script $table_path]
+check "prints overlap_lowest_pct" {[string match "*overlap_lowest_pct = 12.0*" $output]}
+check "no highest target figure with the lowest alone" {![string match "*overlap_highest_pct*" $output]}
+set channel [open $table_path w]
 puts -nonewline $channel [straight_bands {{6.50 0.25} {6.42 0.25}} 15]
 close $channel
 check "exits non-zero without the reset target" {[exit_status tclsh $script $table_path] != 0}
