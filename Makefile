@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/coilclk.toml
+CROSSINGS := signoff/coilclk_crossings.toml
 CORNER ?= tt_1v20_27C
 IVERILOG ?= iverilog
 OPENVAF ?= openvaf
@@ -10,7 +11,7 @@ LOGIC_SOURCES := $(wildcard logic/*.sv)
 VA_SOURCES := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VA_SOURCES))
 
-.PHONY: all deps build logic models test loop loop-model vco model amplitude amplitude-mean offset signoff plots clean
+.PHONY: all deps build logic models test loop loop-model vco model amplitude amplitude-mean offset signoff crossings plots clean
 
 all: build
 
@@ -79,14 +80,24 @@ amplitude-mean:
 	tclsh scripts/amplitude_mean.tcl $(AMPLITUDE_RESULTS)
 
 # Run the project's tests, then the whole sign-off and the amplitude error a corner
+# The crossings' two runs start beside the main sign-off, so they fill cores that its last runs
+# leave idle, and their log is printed after it.
 test: deps build
 	@status=0; tclsh tests/run.tcl || status=1; \
+	mkdir -p build; $(SIGNOFF) run $(CROSSINGS) > build/crossings.log 2>&1 & crossings=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$crossings || status=1; cat build/crossings.log; \
 	tclsh scripts/amplitude_mean.tcl build/signoff/coilclk || status=1; \
-	tclsh scripts/bench_cpu.tcl build/signoff/coilclk || status=1; exit $$status
+	tclsh scripts/bench_cpu.tcl build/signoff/coilclk || status=1; \
+	tclsh scripts/bench_cpu.tcl build/signoff/coilclk_crossings || status=1; exit $$status
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CROSSINGS)
+
+# Tuning range at slow devices with best-case passives, one run a temperature
+crossings: deps build
+	$(SIGNOFF) run $(CROSSINGS)
 
 # Redraw the committed plots from the last runs at tt
 WHOLE_RUN := build/signoff/whole_loop.sim.loop/spec/loop/tt_1v20_27C

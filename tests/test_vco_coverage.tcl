@@ -109,6 +109,8 @@ puts -nonewline $channel "[straight_bands {{6.50 0.25} {6.42 0.25} {6.30 0.30}}]
 close $channel
 set output [exec tclsh $script $table_path]
 check "prints overlap_lowest_pct" {[string match "*overlap_lowest_pct = 12.0*" $output]}
+check "prints coverage_lowest_low_ghz, above the 6.24 GHz bound" {[string match "*coverage_lowest_low_ghz = 6.3000*" $output]}
+check "prints coverage_lowest_high_ghz" {[string match "*coverage_lowest_high_ghz = 6.6250*" $output]}
 check "no highest target figure with the lowest alone" {![string match "*overlap_highest_pct*" $output]}
 set channel [open $table_path w]
 puts -nonewline $channel [straight_bands {{6.50 0.25} {6.42 0.25}} 15]
