@@ -7,7 +7,7 @@ xm1 outp outn tail vss sg13_lv_nmos w=96u l=0.2u ng=48 $ tail node at 0.3 V with
 xm2 outn outp tail vss sg13_lv_nmos w=96u l=0.2u ng=48 $ matches xm1
 
 * fixed tank capacitance
-xcfix outp outn cap_cmim w=13.0u l=13.0u $ 252 fF, puts 6.4 GHz in band 8 at tt near mid window
+xcfix outp outn cap_cmim w=12.94u l=12.94u $ 251 fF, centres the range between slow devices with bcs passives and fast with wcs
 
 * varactor
 * Inversion-mode MOS varactor, because sg13_hv_svaricap stops a transient above 50 C.
@@ -20,29 +20,31 @@ xvarn vctrl outn vctrl vss sg13_lv_nmos w=34u l=0.3u ng=17 rfmode=1 $ matches xv
 * Meyer, "A 1.8-GHz LC VCO With 1.3-GHz Tuning Range and Digital Amplitude Calibration", Section IV.
 * With the bit clear the terminals float and self-bias on the swing over a few hundred ns. At full
 * scale the amplitude and frequency move while they settle.
-* The band step grows against the varactor's span toward the top of the bank and at ss and -40 C,
-* so the unit is sized there, at the calibrated code.
-xcb0p outp b0p cap_cmim w=4.15u l=4.15u $ 26 fF, one band step, about 0.6 of the band span at ss and -40 C
-xcb0n outn b0n cap_cmim w=4.15u l=4.15u $ matches xcb0p
-xsb0 b0p band0 b0n vss sg13_lv_nmos w=6.2u l=0.13u ng=4 $ about 100 Ohm on, scaled with the capacitor for the same bit Q near 20
+* The bands sit about 5% higher at ss with bcs passives and -40 C than at tt, and about 5% lower at
+* ff with wcs passives and 125 C. The unit is sized to span both at the calibrated code, while the
+* step, which grows against the varactor's span toward the top of the bank, keeps a third of the
+* span as overlap at ss and -40 C.
+xcb0p outp b0p cap_cmim w=4.39u l=4.39u $ 29 fF, one band step, about 0.67 of the band span at ss and -40 C
+xcb0n outn b0n cap_cmim w=4.39u l=4.39u $ matches xcb0p
+xsb0 b0p band0 b0n vss sg13_lv_nmos w=6.94u l=0.13u ng=4 $ about 100 Ohm on, scaled with the capacitor for the same bit Q near 20
 xrb0p b0p band0 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ long and thin, DC path only
 xrb0n b0n band0 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ matches xrb0p
 
-xcb1p outp b1p cap_cmim w=5.87u l=5.87u $ twice band0
-xcb1n outn b1n cap_cmim w=5.87u l=5.87u $ matches xcb1p
-xsb1 b1p band1 b1n vss sg13_lv_nmos w=12.4u l=0.13u ng=8 $ twice band0
+xcb1p outp b1p cap_cmim w=6.21u l=6.21u $ twice band0
+xcb1n outn b1n cap_cmim w=6.21u l=6.21u $ matches xcb1p
+xsb1 b1p band1 b1n vss sg13_lv_nmos w=13.89u l=0.13u ng=8 $ twice band0
 xrb1p b1p band1 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ long and thin, DC path only
 xrb1n b1n band1 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ matches xrb1p
 
-xcb2p outp b2p cap_cmim w=8.3u l=8.3u $ four times band0
-xcb2n outn b2n cap_cmim w=8.3u l=8.3u $ matches xcb2p
-xsb2 b2p band2 b2n vss sg13_lv_nmos w=24.8u l=0.13u ng=16 $ four times band0
+xcb2p outp b2p cap_cmim w=8.78u l=8.78u $ four times band0
+xcb2n outn b2n cap_cmim w=8.78u l=8.78u $ matches xcb2p
+xsb2 b2p band2 b2n vss sg13_lv_nmos w=27.78u l=0.13u ng=16 $ four times band0
 xrb2p b2p band2 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ long and thin, DC path only
 xrb2n b2n band2 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ matches xrb2p
 
-xcb3p outp b3p cap_cmim w=11.74u l=11.74u $ eight times band0
-xcb3n outn b3n cap_cmim w=11.74u l=11.74u $ matches xcb3p
-xsb3 b3p band3 b3n vss sg13_lv_nmos w=49.6u l=0.13u ng=32 $ eight times band0
+xcb3p outp b3p cap_cmim w=12.42u l=12.42u $ eight times band0
+xcb3n outn b3n cap_cmim w=12.42u l=12.42u $ matches xcb3p
+xsb3 b3p band3 b3n vss sg13_lv_nmos w=55.55u l=0.13u ng=32 $ eight times band0
 xrb3p b3p band3 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ long and thin, DC path only
 xrb3n b3n band3 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ matches xrb3p
 

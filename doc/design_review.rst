@@ -463,3 +463,8 @@ Crossings of the corners
      - The README gave full-scale overlap with a 20 fF load as the overlap row's evidence, and a comment said the bank's settling moves the frequency under 3 MHz.
      - Figures from calibrated codes with the real load; comment corrected.
      - README, Results; circuits/vco_core.spice.
+   * - C3
+     - serious
+     - At ss, 1.14 V, bcs passives the coverage started at 6.263 GHz (-40 C) and 6.293 GHz at the lowest target.
+     - Bank unit 26 to 29 fF, cfix 251 fF.
+     - signoff/coilclk_crossings.toml, rows ``low_end_slow_bcs`` and ``low_end_lowest_slow_bcs``.

@@ -86,9 +86,9 @@ On a fresh machine, two commands do all the set-up. Each installs what it needs,
 | Command | What it does |
 |---|---|
 | `make loop` | Runs the whole loop on transistors at the typical corner from preset codes, with the logic co-simulated, to lock and about 100 reference cycles. It shows each deck and its CPU seconds as it runs, ends with the lock figures and the paths of the plot data, and exits 0 when the lock, count and power rows of benches/whole_loop.toml are met. It stays outside CI. |
-| `make test` | Runs the project's own tests, then `signoff run signoff/coilclk.toml` whole. CI (`.ci/run`) calls this. |
+| `make test` | Runs the project's own tests, then `signoff run signoff/coilclk.toml` whole, with `signoff run signoff/coilclk_crossings.toml` (the tuning range at slow devices with best-case passives, hot and cold) beside it. CI (`.ci/run`) calls this. |
 
-`make vco` runs the tuning bench at the typical corner (every band at its calibrated code for the reset target; add `--at highest=1` or `--at lowest=1` through `signoff sim` for the highest and lowest targets, and `--at only_band=N` for one band), `make model` the model bench (block fits, phase margin in every band and the jitter estimate), and `make amplitude` one calibration on transistors in band 9. After `make test`, `make amplitude-mean AMPLITUDE_RESULTS=build/signoff/coilclk` prints the mean and worst signed amplitude error of the 16 bands at each corner, and `tclsh scripts/bench_cpu.tcl build/signoff/coilclk` the CPU time of each bench. After `make loop`, `make loop-model` runs the model, fitted at tt, against the whole transistor run. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.
+`make vco` runs the tuning bench at the typical corner (every band at its calibrated code for the reset target; add `--at highest=1` or `--at lowest=1` through `signoff sim` for the highest and lowest targets, and `--at only_band=N` for one band), `make model` the model bench (block fits, phase margin in every band and the jitter estimate), `make amplitude` one calibration on transistors in band 9, and `make crossings` the tuning range at slow devices with best-case passives at -40 C and 125 C. After `make test`, `make amplitude-mean AMPLITUDE_RESULTS=build/signoff/coilclk` prints the mean and worst signed amplitude error of the 16 bands at each corner, and `tclsh scripts/bench_cpu.tcl build/signoff/coilclk` the CPU time of each bench. After `make loop`, `make loop-model` runs the model, fitted at tt, against the whole transistor run. `make plots` redraws the committed plots from the last runs. Set `CORNER=ss_1v14_125C` or `CORNER=ff_1v26_m40C` to run another corner.
 
 ### Tools
 
@@ -180,6 +180,6 @@ These are explained in the design notes (doc/design-notes.md), and the review of
 | benches | The signoff benches (amplitude, logic, loop, model, vco), the loop, logic, model and noise decks, the logic's Icarus testbenches and the block benches |
 | model | The behavioural oscillators and loop filter, the loop equations, the phase margin and the noise budget |
 | scripts | Measurements, plots and set-up |
-| signoff | The sign-off configuration, the locked limits and the pending list |
+| signoff | The sign-off configurations (the IP at the locked corners, and the tuning range at slow devices with best-case passives), the locked limits and the pending list |
 | tests | The project's own tests (`tclsh tests/run.tcl`) |
 | doc | Design notes, the design review and plots |

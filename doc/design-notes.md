@@ -9,7 +9,7 @@ These notes keep each design failure met while building coilclk, with its cause 
 | Fixed tail leg | 1.6 mA, 7.9 mA full scale | 1.3 mA, 7.6 mA full scale | At the fast corner in band 15 a 0.5 V target sits only 3-4% above code 0 with 1.6 mA, so the comparator may never trip (second reading, S4). |
 | Calibration that never trips | cal_fail with the tail at full scale | cal_fail with the tail at code 0 | The amplitude is too high in that case, and full scale would drive the tank far above its range (S4). |
 | Loop filter | 12 kOhm, 11 pF, 0.28 pF in total | 8.1 kOhm, 19 pF, 0.48 pF in total | The oscillator gain at the calibrated amplitude is about 320 MHz/V, not 250 MHz/V. The filter keeps the zero near fc/5 and the pole near 8 fc, with a 5.2 MHz crossover, 66 degrees and a closed-loop bandwidth of 7.9 MHz (model/loop.py). |
-| Preset band at tt | the band that covers 6.4 GHz at full scale | the band that reaches 6.4 GHz at tail code 23 nearest mid window, found by the loop bench from its own tuning runs (band 8 at tt with the present bank) | The oscillator runs about 2.7% faster at the calibrated amplitude than at full scale, so the loop bench presets the band that reaches 6.4 GHz after calibration. |
+| Preset band at tt | the band that covers 6.4 GHz at full scale | the band that reaches 6.4 GHz at tail code 23 nearest mid window, found by the loop bench from its own tuning runs | The oscillator runs about 2.7% faster at the calibrated amplitude than at full scale, so the loop bench presets the band that reaches 6.4 GHz after calibration. |
 | Varactor | accumulation-mode MOS varactor | sg13_lv_nmos pair with rfmode=1 in inversion mode | The kit's accumulation varicap stops a transient above 50 C. |
 | hold switch | transmission gate | one NMOS pass device | The pump has no complementary hold input, and an NMOS passes the 0.6 V preset with about 0.5 V of gate drive. |
 | Divider reset | the whole chain held in div_rst | every stage after the converter held; cml_div2 and cml_to_cmos run free | A held CML divider leaves the AC-coupled converter off its running bias, and a DC-coupled converter had no headroom at ss (Divider release). The release is then quantised to a div2 edge. |
@@ -25,7 +25,7 @@ These notes keep each design failure met while building coilclk, with its cause 
 | Logic bench oscillator | a quadrature state at the VCO frequency over 32 | the nominal divided phase from a ramp of the time since release, and a bounded quadrature state turning at the offset from it | A state turning at the divided frequency was accurate only at steps of about 100 ps, about five times the cost (Logic bench, State turning at the divided frequency). |
 | Band search amplitude | search at full-scale tail, calibration after it | calibration in the reset band first, search at the code it found, calibration in the chosen band | The oscillator runs 2.6-2.8% faster at the calibrated amplitude than at full scale, about 2.5 band steps, so a search at full scale picks the wrong band. |
 | Count windows of a running loop | not stated | back to back, each 512 logic cycles, the end of one the start of the next | Two counts in a row off the same way start a new search, and with no gap between windows a locked loop can't read them on jitter alone (Lock and recovery rules). |
-| Band bank | 5.8-7.0 GHz at tt, steps of 1.25% on average, about 40% overlap, nearly the same in every band | unit capacitor 26 fF, 5.96-7.03 GHz at tt at the calibrated code, steps of about 1.0% on average, overlap from about 40% at the top of the bank to 60% at the bottom at ss and -40 C | At the calibrated code the varactor's span hardly grows with frequency while the band step grows as its cube, so the top of the bank set the overlap, and with the plan's step it fell to 16% at ss and -40 C (Band overlap at slow and cold). |
+| Band bank | 5.8-7.0 GHz at tt, steps of 1.25% on average, about 40% overlap, nearly the same in every band | unit capacitor 29 fF, 5.88-7.03 GHz at tt at the calibrated code, steps of about 1.1% on average, overlap from about 33% at the top of the bank to 53% at the bottom at ss and -40 C | At the calibrated code the varactor's span hardly grows with frequency while the band step grows as its cube, so the top of the bank sets the overlap, and with the plan's step it fell to 16% at ss and -40 C (Band overlap at slow and cold). The unit is as large as that overlap allows, so that the range spans the bands' spread from ss devices with bcs passives to ff devices with wcs passives (Coverage at slow devices with best-case passives). |
 
 ## Whole-loop simulation cost
 
@@ -88,7 +88,24 @@ Loosening the Newton tolerances (reltol 2e-3, vntol 10 uV, abstol 0.1 nA) cut th
 - **Amplitude creep after a step.** In band 9 the amplitude keeps rising by about 0.4% over 10 ns after a coarse step while the tail current is flat. In band 15, where every bank switch holds its terminals, the same steps settle to 0.1% within 4 ns, so the creep comes from the switch terminals of the clear band bits.
 - **Load on vdd_vco.** With the follower the core draws up to 8.6 mA at full scale at ff, more than the 8 mA that the plan sizes the LDO's pass device for.
 - **Ideal tail bias in the tuning bench.** The vco bench fed the tail DAC an ideal 50 uA, while the IP's unit is a copy of vref over rppd (review finding L5). The bench now takes iref_vco from vref_bias. The DAC then runs about 15% low at ss (6.31 mA against 7.43 mA in band 9 at 0.6 V), and the coverage rows still hold: 5.804-7.000 GHz with 38.0% least overlap at tt, 5.707-6.978 GHz with 34.4% at ss and 5.904-6.985 GHz with 36.9% at ff (vco bench, schematic).
-- **Band overlap at slow and cold.** The vco bench read the bands at full scale with a 20 fF estimate of the tank load, at tt, ss_1v14_125C and ff_1v26_m40C only, and gave 34-37%. The band search and lock run at the calibrated code, where the swing is smaller and the cleared bits load the tank less, so the step is larger. The bench now finds each band's calibrated code at vctrl 0.6 V (the least tail code whose amplitude reaches the target 10-11 ns after start), with the tank loaded by the peak detector (off), cml_div2 and cml_to_cmos as the top level wires them, and reads 0.35, 0.6 and 0.85 V at that code. On the 33 fF bank at ss devices, 1.14 V and -40 C (wcs passives, vdd_vco 0.90 V) the least overlap was 16.3% at the reset target (bands 0/1) and 18.6% at the highest (bands 1/2), with bands 0-3 under 25% (the new vco bench on the circuit of commit cfb0a7a, split over the bands, schematic). The span there is 121-137 MHz from the bottom of the bank to the top, while the step grows from 62 to 114 MHz: the step follows the cube of frequency and the varactor's span hardly does. The bank was scaled by 0.78 in capacitance and switch width, which keeps each bit's Q, and cfix grew from 223 to 252 fF to bring 6.4 GHz back to band 8 at tt. At ss and -40 C the least overlap is now 39.6% at the reset target and 42.9% at the highest (bands 0/1 both), and at tt 50.0% (first attempt; run of commit e03323b, schematic). Coverage narrows to 5.96-7.03 GHz at tt and 5.85-6.97 GHz at ss and -40 C. 6.4 GHz falls in band 8 at 0.576 V at tt. At the other targets, split runs of the vco bench at commit e03323b: at ff_1v26_m40C 48.8% at the reset target and 49.1% at the highest, coverage 6.113-7.121 and 6.071-7.039 GHz; at ss_1v14_125C 45.5% and 46.2%, coverage 5.789-6.891 and 5.764-6.834 GHz (bands 8-15 there with the first search code moved near the answer); at ss devices, 1.14 V and -40 C 57.1% at the lowest target (0.5 V), coverage 5.877-7.076 GHz. The lowest target runs about 1.5% faster at the top of the bank and 0.5% at the bottom, so at the fast corner the lower end at 0.5 V would sit near 6.14 GHz (estimate from those two runs, not run), about 1.6% below 6.24 GHz; the drawn core's wiring will add capacitance and lower every band.
+- **Band overlap at slow and cold.** The vco bench read the bands at full scale with a 20 fF estimate of the tank load, at tt, ss_1v14_125C and ff_1v26_m40C only, and gave 34-37%. The band search and lock run at the calibrated code, where the swing is smaller and the cleared bits load the tank less, so the step is larger. The bench now finds each band's calibrated code at vctrl 0.6 V (the least tail code whose amplitude reaches the target 10-11 ns after start), with the tank loaded by the peak detector (off), cml_div2 and cml_to_cmos as the top level wires them, and reads 0.35, 0.6 and 0.85 V at that code. On the 33 fF bank at ss devices, 1.14 V and -40 C (wcs passives, vdd_vco 0.90 V) the least overlap was 16.3% at the reset target (bands 0/1) and 18.6% at the highest (bands 1/2), with bands 0-3 under 25% (the new vco bench on the circuit of commit cfb0a7a, split over the bands, schematic). The span there is 121-137 MHz from the bottom of the bank to the top, while the step grows from 62 to 114 MHz: the step follows the cube of frequency and the varactor's span hardly does. The bank was scaled by 0.78 in capacitance and switch width, which keeps each bit's Q, and cfix grew from 223 to 252 fF to bring 6.4 GHz back to band 8 at tt. At ss and -40 C the least overlap became 39.6% at the reset target and 42.9% at the highest (bands 0/1 both), and at tt 50.0% (first attempt; run of commit e03323b, schematic). Coverage narrowed to 5.96-7.03 GHz at tt and 5.85-6.97 GHz at ss and -40 C. 6.4 GHz fell in band 8 at 0.576 V at tt. At the other targets, split runs of the vco bench at commit e03323b: at ff_1v26_m40C 48.8% at the reset target and 49.1% at the highest, coverage 6.113-7.121 and 6.071-7.039 GHz; at ss_1v14_125C 45.5% and 46.2%, coverage 5.789-6.891 and 5.764-6.834 GHz (bands 8-15 there with the first search code moved near the answer); at ss devices, 1.14 V and -40 C 57.1% at the lowest target (0.5 V), coverage 5.877-7.076 GHz. The lowest target runs about 1.5% faster at the top of the bank and 0.5% at the bottom, so at the fast corner the lower end at 0.5 V would sit near 6.14 GHz (estimate from those two runs, not run), about 1.6% below 6.24 GHz; the drawn core's wiring will add capacitance and lower every band.
+- **Coverage at slow devices with best-case passives.** The vco bench ran at the locked corners, where the passives follow the devices, and at ss devices with wcs passives at -40 C. With bcs passives the bands sit highest. At ss devices, 1.14 V and bcs passives (vdd_vco 0.90 V, coil_q 10) the bench, split over the bands, read the low end of the coverage at 6.263 GHz at -40 C and 6.193 GHz at 125 C at the reset target, and at 6.293 and 6.246 GHz at the lowest target, against 6.24 GHz (circuit of commit b035046, 26 fF unit, 252 fF cfix, schematic). Slow devices put less charge in the inversion-mode varactor and the pair, cold raises their threshold further, bcs cap_cmim lowers every capacitor, and a smaller swing raises the frequency. The other extreme is ff devices with wcs passives at 125 C, where the high end at the highest target was 6.620 GHz (band 0 at tail code 58), 0.9% above 6.56 GHz. Between the two the range had 0.7% to spare, and cfix moves the top of the bank more than the bottom, so cfix alone could not cover both. Single bands were run at the points that bind (the lowest target in band 15 at ss, bcs, -40 C, the highest target in band 0 at ff, wcs, 125 C, and bands 0 and 1 at the reset target at ss, wcs, -40 C for the overlap), on scratch copies of the vco bench whose search starts near the answer:
+
+| Bank, varactor and cfix | Low end at ss, bcs, -40 C, 0.5 V | High end at ff, wcs, 125 C, 0.9 V (tail code) | Least overlap at ss, wcs, -40 C |
+|---|---|---|---|
+| as before (26 fF unit, 34u, 252 fF) | 6.293 GHz | 6.620 GHz (58) | 39.9% (CI run of commit 1d0dce7) |
+| varactor 38u, cfix 246 fF | 6.296 GHz | 6.635 GHz (61) | 41.1% |
+| bank x1.12, cfix 248 fF | 6.211 GHz | 6.631 GHz (60) | 32.1% |
+| bank and varactor x1.12, cfix 240 fF | 6.221 GHz | 6.658 GHz (63) | 34.0% |
+| bank and varactor x1.18, cfix 234 fF | 6.183 GHz | short of 0.9 V at full scale (0.885 V) | 25.6% |
+| bank x1.12, cfix 251 fF, kept | 6.199 GHz | 6.610 GHz (61) | 32.7% |
+
+A larger varactor adds loss with its span (its Q is 4-6 at 6.4 GHz and tt in a small-signal run, with the kit's rf gate network), so at ff, wcs and 125 C it ran the highest target to full scale. The bank moves the bottom of the range and barely the top. The unit is now 29 fF with the switches scaled with it, so each bit keeps its Q, and cfix is 251 fF (first attempt, scratch runs on the circuit of commit b035046 with the kept sizes).
+
+With those sizes, at ss devices, 1.14 V and bcs passives the coverage starts at 6.169 GHz at -40 C and 6.103 GHz at 125 C at the reset target, and at 6.199 and 6.153 GHz at the lowest target. The least overlap there is 34.0% and 48.3% at the reset target and 55.7% and 62.0% at the lowest (`signoff run signoff/coilclk_crossings.toml` on the circuit of the commit that made this change, schematic, SIGNOFF PASS). At ff devices, 1.26 V and wcs passives (vdd_vco 1.00 V, coil_q 12) the high end is 6.767 and 6.700 GHz at -40 C at the reset and highest target, and 6.677 and 6.610 GHz at 125 C (scratch copies of the vco bench, one band a run, bands 0-7 at -40 C and 0-5 at 125 C, least overlap of those bands 41.2-42.4%). At the locked corners the coverage is 5.876-7.031 GHz at tt, 5.699-6.882 GHz at ss_1v14_125C and 6.032-7.117 GHz at ff_1v26_m40C, with least overlaps of 45.2%, 40.5% and 44.5%, and 32.7% and 37.2% at ss with wcs passives and -40 C at the reset and highest target (vco bench, same circuit). The band step is 0.87-1.27% at tt, and 6.4 GHz falls in band 7 at 0.543 V there. On the same circuit the model bench gives phase margins of 62.2, 62.5 and 57.5 degrees and jitter estimates of 0.129-0.250 ps at tt, ss and ff, and the logic bench fails no check in 11 cases.
+
+The tail DAC follows vref over rppd, so at these crossings its range runs out at both ends (pending row tail_range_crossings). At ss, bcs and -40 C tail code 0 already passes the lowest target in bands 0-3, as it did before the change (0.511-0.558 V, vco bench). At ff, wcs and 125 C the highest target takes codes 61-63 in bands 0-6, and band 15 reaches 0.888 V at full scale, because the lower bands now reach lower frequencies, where the tank needs more current. Bands 7-15 lie below 6.24 GHz there, and the bank before the change reached 0.9 V in every band with codes 58-63.
+
 - **Preset tail code.** Tail code 23 gives 0.806 V in band 9 at vctrl 0.6 V at tt (tail_preset block bench, schematic), so the logic's reset tail and the loop benches' preset use it. The same code gives 0.60 V at ss and 0.94 V at ff, because the DAC follows vref over rppd. Only calibration brings these back to target.
 
 ## Bias and charge pump

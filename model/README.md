@@ -279,7 +279,7 @@ Against the earlier anchor, which moved the model to the ten-cycle run's own fre
 
 With the pump running, the ten-cycle run's tank at tt sits below the curve and the drift by a further 0.9 MHz over the first cycle after the first pair, 1.5-1.7 MHz over the next three and 0.7 MHz by the last, and most right after each pump pulse. Scratch runs at tt of the core on the IP's pump and filter, with the pump's inputs driven by the transistors' pair sequence, show part of that. It isn't carried in the model.
 
-The runs above hold the band bank before commit e03323b scaled it (design notes, Band overlap at slow and cold). With the present bank the CI run of commit 1d0dce7 gives model_error_pct 6.2 at tt (first pair -94.1 ps, pair 12, the last), 10.7 at ss (+120.6 ps, pair 6) and 16.9 at ff (-362.8 ps, pair 11, the last), with model_deck_offset_mhz -0.025, -0.006 and -0.038 and model_drift_mhz -2.04, -2.63 and -1.93.
+The runs above hold the band bank before commit e03323b scaled it (design notes, Band overlap at slow and cold). With the 26 fF bank unit of commit e03323b the CI run of commit 1d0dce7 gave model_error_pct 6.2 at tt (first pair -94.1 ps, pair 12, the last), 10.7 at ss (+120.6 ps, pair 6) and 16.9 at ff (-362.8 ps, pair 11, the last), with model_deck_offset_mhz -0.025, -0.006 and -0.038 and model_drift_mhz -2.04, -2.63 and -1.93.
 
 Without the drift (commit fe2e9b0) the model read 19.7% at tt (pair 12, +0.3 ps in the model), 10.3% at ss and 3.0% at ff (pair 4, -88.0 ps on transistors, -83.1 ps in the model). The drift takes most of the difference at tt and ss.
 
