@@ -14,7 +14,7 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 1d0dce7 (clean clone, empty HOME, 8 cores, 68.8 minutes of wall time, with `make loop-model` running beside it for most of that time). The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Phase margin and random jitter come from the model, fitted at each corner to the model bench's own schematic runs of the blocks. Random jitter and phase noise are estimates from the impulse sensitivity function and small-signal device noise (model/README.md, Loop equations), with the reference taken as noiseless.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Rows whose run names commit 946aafc come from runs of the present circuit. Unless a row names another run, it comes from the CI run of commit 1d0dce7 (clean clone, empty HOME, 8 cores, 68.8 minutes of wall time, with `make loop-model` running beside it for most of that time), whose band bank had a 26 fF unit and a 252 fF cfix against 29 fF and 251 fF now. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Phase margin and random jitter come from the model, fitted at each corner to the model bench's own schematic runs of the blocks. Random jitter and phase noise are estimates from the impulse sensitivity function and small-signal device noise (model/README.md, Loop equations), with the reference taken as noiseless.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
@@ -28,12 +28,12 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Cycles whose pump charge does not oppose the error about the run's locked error | 0 of 11 (locked error 54.0 ps) | 0 of 10 (-34.4 ps) | 0 of 10 (179.0 ps) | 0 | loop, ten-cycle run |
 | First pair and oscillator frequency before release, vctrl held at vpreset | -94.1 ps, 6.4145 GHz | +120.6 ps, 6.3872 GHz | -362.8 ps, 6.4287 GHz | | loop, ten-cycle run |
 | First fb edge after release, against its reference edge (chain step) | -234 ps (missed) | +49 ps | -324 ps (missed) | 200 ps | loop, step 1 (pending row release_phase_error) |
-| Phase margin, worst lockable point of every band, with the pump's DC current or its charge gain near lock, whichever is lower | 62.2 deg (band 8 at 0.700 V, charge gain, 8.10 MHz crossover) | 61.5 deg (band 3 at 0.494 V, charge gain, 7.48 MHz) | 57.5 deg (band 12 at 0.35 V, DC current, 2.75 MHz) | 55 deg at least | model |
-| Loop at 6.4 GHz: lock band and calibrated tail code, gain, Icp, Icp R, total capacitance on vctrl | band 8, code 23, 308 MHz/V, 419 uA, 3.17 V, 0.590 pF | band 6, code 35, 297 MHz/V, 351 uA, 2.98 V, 0.578 pF | band 10, code 18, 263 MHz/V, 482 uA, 3.25 V, 0.587 pF | | model bench fits (schematic block runs) |
-| Oscillator gain at the lockable points, and over every band's 0.35-0.85 V | 207-322 MHz/V, 185-350 MHz/V | 187-316 MHz/V, 170-340 MHz/V | 159-303 MHz/V, 150-320 MHz/V | | model bench |
+| Phase margin, worst lockable point of every band, with the pump's DC current or its charge gain near lock, whichever is lower | 62.2 deg (band 8 at 0.700 V, charge gain, 8.03 MHz crossover) | 62.5 deg (band 3 at 0.485 V, charge gain, 6.94 MHz) | 57.5 deg (band 10 at 0.35 V, DC current, 2.75 MHz) | 55 deg at least | model at commit 946aafc |
+| Loop at 6.4 GHz: lock band and calibrated tail code, gain, Icp, Icp R, total capacitance on vctrl | band 7, code 24, 301 MHz/V, 419 uA, 3.17 V, 0.594 pF | band 5, code 35, 308 MHz/V, 353 uA, 3.00 V, 0.597 pF | band 9, code 18, 273 MHz/V, 481 uA, 3.25 V, 0.579 pF | | model bench fits (schematic block runs) at commit 946aafc |
+| Oscillator gain at the lockable points, and over every band's 0.35-0.85 V | 205-323 MHz/V, 178-353 MHz/V | 186-318 MHz/V, 164-342 MHz/V | 159-304 MHz/V, 147-320 MHz/V | | model bench at commit 946aafc |
 | PFD and pump dead zone, charge gain near lock and at 0.85 V | 0 ps, 0.61 and 0.72 fC/ps | 0 ps, 0.59 and 0.60 fC/ps | 0 ps, 0.78 and 0.97 fC/ps | | model bench |
-| Random jitter, 10 kHz-100 MHz at 6.4 GHz (estimate), largest sources | 0.178 ps (pump 51%, feedback path 27%) | 0.247 ps (pump 51%, feedback path 30%) | 0.128 ps (pump 46%, feedback path 23%) | 1.5 ps (stretch 1.1 ps) | model, estimate |
-| Phase noise at 1 MHz (estimate), free-running oscillator and locked | -112.3, -115.3 dBc/Hz | -111.8, -111.8 dBc/Hz | -112.8, -118.1 dBc/Hz | | model, estimate |
+| Random jitter, 10 kHz-100 MHz at 6.4 GHz (estimate), largest sources | 0.176 ps (pump 51%, feedback path 26%) | 0.250 ps (pump 50%, feedback path 31%) | 0.129 ps (pump 47%, feedback path 23%) | 1.5 ps (stretch 1.1 ps) | model at commit 946aafc, estimate |
+| Phase noise at 1 MHz (estimate), free-running oscillator and locked | -112.3, -115.3 dBc/Hz | -111.7, -111.9 dBc/Hz | -112.8, -118.2 dBc/Hz | | model at commit 946aafc, estimate |
 | Model against the ten transistor cycles, largest difference as a share of the first pair's error | 6.2% of 94.1 ps (pair 12, the last) | 10.7% of 120.6 ps (pair 6) | 16.9% of 362.8 ps (pair 11, the last) | 20% | loop, step 4 (model against the whole transistor deck) |
 | Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.0 mW | 9.8 mW | 12.5 mW | 40 mW at tt | loop, ten-cycle run |
 | Loop bench CPU time (ten-cycle run, model step) | 1248 s (434 s, 461 s) | 1221 s (409 s, 401 s) | 1244 s (435 s, 433 s) | 9.5 min a corner (plan's CPU table) | loop; amp_enable, unchanged, took 1.6 times its line of the table in the same run |
@@ -48,16 +48,18 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Largest drain-source voltage of the pair during calibration, and largest on any device after it | 1.79 V, 0.98 V | 1.47 V, 1.02 V | 1.97 V, 0.94 V | | amplitude |
 | Detection path's trip, sigma of 30 mismatch samples at code 11 | 1.98% of the target | | | design goal 2% (3-sigma amplitude error 6%) | `make offset` at commit 03d22e2, outside CI |
 | Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.45% | 0.41% | 0.55% | 1% | amp_enable |
-| Band coverage, every band at its calibrated tail code for the reset target (vctrl 0.6 V), tank loaded by the peak detector, cml_div2 and cml_to_cmos | 5.964-7.034 GHz | 5.789-6.891 GHz | 6.113-7.121 GHz | 6.24-6.56 GHz | vco |
-| Least band overlap, same | 50.3% (bands 0/1) | 45.8% (bands 0/1) | 49.2% (bands 0/1) | 25% at least | vco |
-| Least band overlap at ss devices, 1.14 V and -40 C (wcs passives, vdd_vco 0.90 V): reset and highest target | | 39.9% and 43.7% (bands 0/1 both), coverage 5.848-6.970 and 5.817-6.918 GHz | | 25% at least (own rows band_overlap_cold and band_overlap_highest_cold) | vco at ss_1v14_125C with temp -40 and highest 1 |
-| Least band overlap at the highest target (0.9 V), coverage | | 46.2%, 5.764-6.834 GHz | 49.1%, 6.071-7.039 GHz | 25% at least | vco with highest 1, split over the bands, commit e03323b |
-| Oscillator gain at 6.4 GHz at the calibrated code, against the preset band at tail code 23 | 273 MHz/V (band 8), against 300 MHz/V (band 8) | 274 MHz/V (band 6), against 357 MHz/V (band 7) | 234 MHz/V (band 10), against 223 MHz/V (band 9) | | vco; loop, step 1 |
+| Band coverage, every band at its calibrated tail code for the reset target (vctrl 0.6 V), tank loaded by the peak detector, cml_div2 and cml_to_cmos | 5.876-7.031 GHz | 5.699-6.882 GHz | 6.032-7.117 GHz | 6.24-6.56 GHz | vco at commit 946aafc |
+| Least band overlap, same | 45.2% (bands 0/1) | 40.5% (bands 1/2) | 44.5% (bands 0/1) | 25% at least | vco at commit 946aafc |
+| Least band overlap at ss devices, 1.14 V and -40 C (wcs passives, vdd_vco 0.90 V): reset and highest target | | 32.7% and 37.2% (bands 0/1 both), coverage 5.753-6.967 and 5.724-6.916 GHz | | 25% at least (own rows band_overlap_cold and band_overlap_highest_cold) | vco at ss_1v14_125C with temp -40 and highest 1, commit 946aafc |
+| Band coverage at ss devices, 1.14 V and bcs passives (vdd_vco 0.90 V, coil_q 10): reset and lowest target (0.5 V) | | -40 C: 6.169-7.358 and 6.199-7.481 GHz; 125 C: 6.103-7.261 and 6.153-7.427 GHz | | 6.24-6.56 GHz (own rows low_end_slow_bcs, low_end_lowest_slow_bcs, high_end_slow_bcs, high_end_lowest_slow_bcs) | `signoff run signoff/coilclk_crossings.toml` at commit 946aafc |
+| Least band overlap, same | | -40 C: 34.0% and 55.7%; 125 C: 48.3% and 62.0% | | 25% at least (own rows band_overlap_slow_bcs, band_overlap_lowest_slow_bcs) | same |
+| High end of the coverage at ff devices, 1.26 V and wcs passives (vdd_vco 1.00 V, coil_q 12): reset and highest target (0.9 V) | | | -40 C: 6.767 and 6.700 GHz; 125 C: 6.677 and 6.610 GHz | 6.56 GHz at least | scratch copies of the vco bench, one band a run (bands 0-7 at -40 C, 0-5 at 125 C), commit 946aafc, outside CI |
+| Oscillator gain at 6.4 GHz at the calibrated code | 274 MHz/V (band 7) | 276 MHz/V (band 5) | 235 MHz/V (band 9) | | vco at commit 946aafc |
 | PFD lock window with the charge pump as its load | 531 ps | 631 ps | 431 ps | win_bad set at 1 ns, clear at 400 ps | pfd |
 | Largest pump charge a cycle in the 20 cycles after hold and cp_en release, aligned inputs (steady offset) | 4.6 fC (-5.8 ps) | 1.8 fC (+1.7 ps) | 7.7 fC (-12.2 ps) | | benches/blocks/pump_release.sp, commit 21f4f96 |
 | Pump current over 0.35-0.85 V, up/down mismatch | 397-421 uA, 0.62% | 334-356 uA, 0.68% | 455-484 uA, 1.09% | | benches/blocks/pump_dc.sp, commit 21f4f96 (mismatch) and earlier runs (currents) |
 | Converter clock at /2, 6.4 GHz | 806 mVpp, 49.2% duty | | | 400 mVpp, 45-55% | benches/blocks/clock_chain.sp, earlier run |
-| Logic bench: failed checks, and cases run | 0, 8 (model fitted at tt) | | | 0, and at least 5 cases | logic, run of commit b32fe26 (Control logic) |
+| Logic bench: failed checks, and cases run | 0, 11 (model fitted at tt) | | | 0, and at least 5 cases | logic, run of the circuit of commit 946aafc (Logic bench) |
 | Outputs unknown after reset, Icarus | 0 | | | 0 | logic_reset, run of commit c410235 |
 
 The worst margin at ff sits at the low end of the control window, where the oscillator gain falls to 159 MHz/V and the crossover comes within about twice the filter's zero (1.3 MHz there). The pump dominates the jitter estimate because its noise flows for the reset pulse of each reference period (3% of it at tt). `doc/phase_noise_tt.png` shows the phase noise by source at tt (estimate, CI run of commit 1d0dce7, drawn by `scripts/plot_noise.tcl`).
@@ -139,21 +141,21 @@ A preset release (CTRL = 5) waits for the bias like every other start, then rele
 
 ### Logic bench
 
-The logic bench (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C`) runs the product logic through d_cosim with Icarus around a behavioural loop whose oscillator, amplitude table, pump, PFD and divider delays are fitted in the same run from short transistor runs at tt (model/README.md, Logic bench model). Each case states what must happen, and the bench prints the failed checks and the cases run. The figures below are from the model, in the run of commit 5537aeb (289.3 CPU s on a machine shared with other runs, of which 136.6 s are the fits).
+The logic bench (`signoff sim signoff/coilclk.toml logic --corner tt_1v20_27C`) runs the product logic through d_cosim with Icarus around a behavioural loop whose oscillator, amplitude table, pump, PFD and divider delays are fitted in the same run from short transistor runs at tt (model/README.md, Logic bench model). Each case states what must happen, and the bench prints the failed checks and the cases run. The figures below are from the model, in a run of the circuit of commit 946aafc (348.1 CPU s on a machine shared with about ten other simulations, of which 156.5 s are the fits).
 
 | Case | Stimulus | Result |
 |---|---|---|
-| 1, cold start | 200 MHz, full bias wait | no code change for 6404 logic cycles, band 8, tail 24, locked 1.29 us after release, vctrl 0.564 V |
-| 2, reference range | 205 MHz, and 195 MHz at the start of case 7 | band 6, tail 23, vctrl 0.657 V, and band 11, tail 26, vctrl 0.599 V, locked 1.26 and 1.32 us after release |
-| 3, band edge (R2) | 199.56 MHz, where four trials end in band 8 and the fifth trial keeps band 9 by at least 1.5 counts; no reference in 195-205 MHz leaves the four-trial band out of reach with this bank | band 9, tail 24, locked 1.29 us after release |
-| 4, band move (S3) | 211.6 MHz, where the count after calibration is 4.20 edges off | moved once from band 2 to band 3, three calibrations in all, locked |
+| 1, cold start | 200 MHz, full bias wait | no code change for 6404 logic cycles, band 7, tail 23, locked 1.29 us after release, vctrl 0.528 V |
+| 2, reference range | 205 MHz, and 195 MHz at the start of case 7 | band 5, tail 23, vctrl 0.611 V, and band 10, tail 26, vctrl 0.625 V, locked 1.26 and 1.31 us after release |
+| 3, band edge (R2) | 204.58 MHz, where four trials end in band 4, which can't reach it | band 5, tail 23, locked 1.26 us after release |
+| 4, band move (S3) | 213.28 MHz, where the count after calibration is 4.22 edges off | moved once from band 1 to band 2, three calibrations in all, locked |
 | 5, failed calibration | amplitude scaled to 80% of the target at full scale, and to 125% of the 0.5 V target at code 0 | cal_fail with the tail at 63, and at 0 |
 | 6, register writes (R9) | target write during the search, target and band writes in manual mode after lock and during the new calibration | held writes apply before release, later writes rerun the calibration at once, no code moves during a sweep, locked 1.29 us after release |
-| 7, loss of lock (R6) | 195 MHz, then 205 MHz, then a 2.03 ns phase step | new search 337 cycles after the step, relocked in band 6 after 42.37 us; after the phase step, lost through win_bad and relocked in 1.35 us with no new search |
-| 8, drift beyond reach (B4) | 200 MHz, then 205.752 MHz (0.18% beyond band 8's 205.383 MHz in the fit), and in a second run 205.578 MHz (0.095%) | new search 521 cycles after the step in both runs, relocked in band 5, tail 22, 41.9 us after it (vctrl 0.554 and 0.540 V), no cycle slip and no new search for 1024 cycles |
-| 9, out of range (B5) | 228.38 MHz, 2% above band 0's reach, then after a CTRL restart 181.95 MHz, 2% below band 15's | stopped in band 0 after 3561 cycles and in band 15 after 3754, STATUS 0xe0, tail 23, det_en low, no release for 1200 more cycles |
+| 7, loss of lock (R6) | 195 MHz, then 205 MHz, then a 2.03 ns phase step | new search 338 cycles after the step, relocked in band 5 after 41.34 us; after the phase step, lost through win_bad and relocked in 1.34 us with no new search |
+| 8, drift beyond reach (B4) | 200 MHz, then 205.852 MHz (0.18% beyond band 7's 205.482 MHz in the fit), and in a second run 205.677 MHz (0.095%) | new search 520 and 521 cycles after the step, relocked in band 5, tail 23, 42.9 us after it (vctrl 0.677 and 0.663 V), no cycle slip and no new search for 1024 cycles |
+| 9, out of range (B5) | 228.14 MHz, 2% above band 0's reach, then after a CTRL restart 179.35 MHz, 2% below band 15's | stopped in band 0 after 3561 cycles and in band 15 after 3758, STATUS 0xe0, tail 23, det_en low, no release for 1200 more cycles |
 
-With this bank no reference within 195-205 MHz leaves a count after calibration that is certain to move the band, so case 4 widens the reference in 10 MHz steps until it is, which the bench does at 211.6 MHz. The bench prints the reference of the range that comes nearest a move (range_move_reference_mhz, 196.42 MHz) and its count (range_move_counts, 3.39 edges off against the 4.2 that makes a move certain). The model's first fb edge after release lands -84 to -16 ps from its reference edge over the cases. That figure comes from the fitted delays and is printed, not checked, because the transistor chain's own release error is open (pending row release_phase_error).
+With this bank no reference within 195-205 MHz leaves a count after calibration that is certain to move the band, so case 4 widens the reference in steps until it is, which the bench does at 213.28 MHz. The bench prints the reference of the range that comes nearest a move (range_move_reference_mhz, 203.88 MHz) and its count (range_move_counts, 3.40 edges off against the 4.2 that makes a move certain). The model's first fb edge after release lands -91 to -14 ps from its reference edge over the cases. That figure comes from the fitted delays and is printed, not checked, because the transistor chain's own release error is open (pending row release_phase_error).
 
 The reset test (`logic_reset`) runs benches/logic/reset_tb.sv in Icarus and finds no unknown output and none of the design's 49 registers unknown after reset. It reads the register list from the Yosys netlist on each run, and fails on a timeout. The tests plant eleven copies with one reset removed each, and catch every one. benches/logic/recovery_tb.sv tests each lock, new-search, out-of-range and TAIL rule in Icarus, with a planted copy that breaks each rule. A planted slip (tests/faults/comparator_sense.patch, which inverts the comparator's sense at a calibration's first decision) makes the logic bench fail with 39 failed checks (run on a scratch copy of commit fbe9060).
 
