@@ -72,3 +72,25 @@ proc write_planted_copy {text pattern replacement comment path} {
     close $channel
     return $path
 }
+
+# Read a TOML file into a dict through python3's tomllib
+proc load_toml {path} {
+    package require json
+    set python [auto_execok python3]
+    if {$python eq ""} {
+        error "python3 not found"
+    }
+    if {![file isfile $path]} {
+        error "no such file: $path"
+    }
+    set text [exec {*}$python -c {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))} $path]
+    return [json::json2dict $text]
+}
+
+# Print each problem a comparison found and check that there is none
+proc check_no_problems {problems} {
+    foreach problem $problems {
+        puts "        $problem"
+    }
+    check "no difference" {![llength $problems]}
+}

@@ -1,6 +1,5 @@
 # Crossings configuration against the locked limits
 
-package require json
 
 namespace eval crossings_config {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -14,19 +13,6 @@ namespace eval crossings_config {
         vco.overlap_pct band_overlap
         vco.overlap_lowest_pct band_overlap
     }
-}
-
-# Read a TOML file into a dict
-proc crossings_config::load {path} {
-    set python [auto_execok python3]
-    if {$python eq ""} {
-        error "python3 not found"
-    }
-    if {![file isfile $path]} {
-        error "no such file: $path"
-    }
-    set text [exec {*}$python -c {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))} $path]
-    return [json::json2dict $text]
 }
 
 # Differences of the crossings configuration from the locked limits
@@ -99,13 +85,10 @@ proc crossings_config::compare {crossings limits} {
 
 namespace eval crossings_config {
     puts "  signoff/coilclk_crossings.toml against the locked limits"
-    set crossings [load [file join $root signoff coilclk_crossings.toml]]
-    set limits [load [file join $root signoff coilclk.limits.toml]]
+    set crossings [load_toml [file join $root signoff coilclk_crossings.toml]]
+    set limits [load_toml [file join $root signoff coilclk.limits.toml]]
     set problems [compare $crossings $limits]
-    foreach problem $problems {
-        puts "        $problem"
-    }
-    check "no difference" {![llength $problems]}
+    check_no_problems $problems
     set figures [lmap row [dict get $crossings spec] {dict get $row figure}]
     check "holds both low ends" {"vco.coverage_low_ghz" in $figures && "vco.coverage_lowest_low_ghz" in $figures}
 

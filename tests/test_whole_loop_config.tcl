@@ -1,25 +1,11 @@
 # Whole-loop configuration against the locked limits
 
-package require json
 
 namespace eval whole_loop_config {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # Locked rows on bench loop that the whole run can't measure
     variable not_measured {model_agreement}
-}
-
-# Read a TOML file into a dict
-proc whole_loop_config::load {path} {
-    set python [auto_execok python3]
-    if {$python eq ""} {
-        error "python3 not found"
-    }
-    if {![file isfile $path]} {
-        error "no such file: $path"
-    }
-    set text [exec {*}$python -c {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))} $path]
-    return [json::json2dict $text]
 }
 
 # Rows of a configuration by name
@@ -70,14 +56,11 @@ proc whole_loop_config::compare {whole limits project} {
 
 namespace eval whole_loop_config {
     puts "  benches/whole_loop.toml against the locked limits"
-    set whole [load [file join $root benches whole_loop.toml]]
-    set limits [load [file join $root signoff coilclk.limits.toml]]
-    set project [load [file join $root signoff coilclk.toml]]
+    set whole [load_toml [file join $root benches whole_loop.toml]]
+    set limits [load_toml [file join $root signoff coilclk.limits.toml]]
+    set project [load_toml [file join $root signoff coilclk.toml]]
     set problems [compare $whole $limits $project]
-    foreach problem $problems {
-        puts "        $problem"
-    }
-    check "no difference" {![llength $problems]}
+    check_no_problems $problems
     check "holds the lock rows" {[dict exists [rows $whole] lock_typical] && [dict exists [rows $whole] lock_every_corner]}
     check "holds power and the counts" {[dict exists [rows $whole] power] && [dict exists [rows $whole] loop_cycle_counts]}
     check "runs the whole loop" {[dict get [lindex [dict get $whole bench] 0] command] eq "tclsh benches/loop.tcl --whole"}
@@ -101,7 +84,7 @@ namespace eval whole_loop_config {
     set channel [open $garbled w]
     puts $channel "kind = \"models\"\n\[\[spec\]\nname = "
     close $channel
-    check_error "garbled TOML" {load $garbled}
+    check_error "garbled TOML" {load_toml $garbled}
     file delete $garbled
-    check_error "no file" {load [file join $root benches no_such.toml]}
+    check_error "no file" {load_toml [file join $root benches no_such.toml]}
 }
