@@ -80,11 +80,12 @@ amplitude-mean:
 	tclsh scripts/amplitude_mean.tcl $(AMPLITUDE_RESULTS)
 
 # Run the project's tests, then the whole sign-off and the amplitude error a corner
-# The crossings' two runs start beside the main sign-off, so they fill cores that its last runs
-# leave idle, and their log is printed after it.
+# The crossings' two runs take one core beside the main sign-off, one after the other, and their
+# log is printed after it. With a core each, in a CI run with two more simulations beside it, the
+# main run's loop bench passed its 30-minute time-out on eight cores.
 test: deps build
 	@status=0; tclsh tests/run.tcl || status=1; \
-	mkdir -p build; $(SIGNOFF) run $(CROSSINGS) > build/crossings.log 2>&1 & crossings=$$!; \
+	mkdir -p build; $(SIGNOFF) run $(CROSSINGS) -j 1 > build/crossings.log 2>&1 & crossings=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	wait $$crossings || status=1; cat build/crossings.log; \
 	tclsh scripts/amplitude_mean.tcl build/signoff/coilclk || status=1; \
