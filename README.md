@@ -14,40 +14,40 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Rows whose run names commit 946aafc come from runs of the present circuit. Unless a row names another run, it comes from the CI run of commit 1d0dce7 (clean clone, empty HOME, 8 cores, 68.8 minutes of wall time, with `make loop-model` running beside it for most of that time), whose band bank had a 26 fF unit and a 252 fF cfix against 29 fF and 251 fF now. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Phase margin and random jitter come from the model, fitted at each corner to the model bench's own schematic runs of the blocks. Random jitter and phase noise are estimates from the impulse sensitivity function and small-signal device noise (model/README.md, Loop equations), with the reference taken as noiseless.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 5dd9a1e (clean clone, empty HOME, 8 cores, with `make loop` beside it), which has the circuits of the final commit. That run timed out in the loop bench's last step (the model against the ten cycles) and in the crossings' cold run, so those rows name other runs. Rows that name commit 946aafc come from runs of the same circuits. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Phase margin and random jitter come from the model, fitted at each corner to the model bench's own schematic runs of the blocks. Random jitter and phase noise are estimates from the impulse sensitivity function and small-signal device noise (model/README.md, Loop equations), with the reference taken as noiseless.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
 | Figure | tt_1v20_27C | ss_1v14_125C | ff_1v26_m40C | Limit | Run |
 |---|---|---|---|---|---|
-| Lock from preset codes, first pair about 150 ps apart | 139.5 ns (first pair 146.6 ps) | 104.8 ns (152.1 ps) | 329.4 ns (154.2 ps) | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
-| Static phase error and vctrl in lock, ripple within a reference cycle | 8.9 ps, 0.558 V, 26.3 mV | 9.3 ps, 0.638 V, 32.9 mV | 13.5 ps, 0.527 V, 30.4 mV | | loop, settling run |
-| Preset band, vctrl for 6.4 GHz, oscillator gain at tail code 23 | 8, 0.549 V, 300 MHz/V | 7, 0.632 V, 357 MHz/V | 9, 0.515 V, 223 MHz/V | | loop, step 1 (transistor VCO core) |
-| Capacitance on vctrl, against the filter's 0.48 pF | 0.601 pF (varactor 0.212 pF) | 0.580 pF (0.162 pF) | 0.612 pF (0.252 pF) | | loop, step 1 and pre-run |
+| Lock from preset codes, first pair about 150 ps apart | 189.5 ns (first pair 143.4 ps) | 44.8 ns (152.1 ps) | 319.4 ns (153.7 ps) | 2000 ns at most | loop, settling run (fitted oscillator and dividers, transistor PFD, pump and filter) |
+| Static phase error and vctrl in lock, ripple within a reference cycle | 9.2 ps, 0.523 V, 25.3 mV | 9.3 ps, 0.599 V, 30.7 mV | 13.6 ps, 0.538 V, 30.7 mV | | loop, settling run |
+| Preset band, vctrl for 6.4 GHz, oscillator gain at tail code 23 | 7, 0.513 V, 295 MHz/V | 6, 0.593 V, 376 MHz/V | 8, 0.526 V, 227 MHz/V | | loop, step 1 (transistor VCO core) |
+| Capacitance on vctrl, against the filter's 0.48 pF | 0.609 pF (varactor 0.220 pF) | 0.591 pF (0.173 pF) | 0.611 pF (0.250 pF) | | loop, step 1 and pre-run |
 | Wrong VCO counts in the fb periods after release | 0 of 11 | 0 of 10 | 0 of 10 | 0 | loop, ten-cycle run (whole transistor deck) |
-| Cycles whose pump charge does not oppose the error about the run's locked error | 0 of 11 (locked error 54.0 ps) | 0 of 10 (-34.4 ps) | 0 of 10 (179.0 ps) | 0 | loop, ten-cycle run |
-| First pair and oscillator frequency before release, vctrl held at vpreset | -94.1 ps, 6.4145 GHz | +120.6 ps, 6.3872 GHz | -362.8 ps, 6.4287 GHz | | loop, ten-cycle run |
-| First fb edge after release, against its reference edge (chain step) | -234 ps (missed) | +49 ps | -324 ps (missed) | 200 ps | loop, step 1 (pending row release_phase_error) |
+| Cycles whose pump charge does not oppose the error about the run's locked error | 0 of 11 (locked error 53.6 ps) | 0 of 10 (-8.2 ps) | 0 of 10 (134.0 ps) | 0 | loop, ten-cycle run |
+| First pair and oscillator frequency before release, vctrl held at vpreset | -52.4 ps, 6.4253 GHz | +189.8 ps, 6.3983 GHz | -254.9 ps, 6.4242 GHz | | loop, ten-cycle run |
+| First fb edge after release, against its reference edge (chain step) | -233 ps (missed) | +50 ps | -325 ps (missed) | 200 ps | loop, step 1 (pending row release_phase_error) |
 | Phase margin, worst lockable point of every band, with the pump's DC current or its charge gain near lock, whichever is lower | 62.2 deg (band 8 at 0.700 V, charge gain, 8.03 MHz crossover) | 62.5 deg (band 3 at 0.485 V, charge gain, 6.94 MHz) | 57.5 deg (band 10 at 0.35 V, DC current, 2.75 MHz) | 55 deg at least | model at commit 946aafc |
 | Loop at 6.4 GHz: lock band and calibrated tail code, gain, Icp, Icp R, total capacitance on vctrl | band 7, code 24, 301 MHz/V, 419 uA, 3.17 V, 0.594 pF | band 5, code 35, 308 MHz/V, 353 uA, 3.00 V, 0.597 pF | band 9, code 18, 273 MHz/V, 481 uA, 3.25 V, 0.579 pF | | model bench fits (schematic block runs) at commit 946aafc |
 | Oscillator gain at the lockable points, and over every band's 0.35-0.85 V | 205-323 MHz/V, 178-353 MHz/V | 186-318 MHz/V, 164-342 MHz/V | 159-304 MHz/V, 147-320 MHz/V | | model bench at commit 946aafc |
 | PFD and pump dead zone, charge gain near lock and at 0.85 V | 0 ps, 0.61 and 0.72 fC/ps | 0 ps, 0.59 and 0.60 fC/ps | 0 ps, 0.78 and 0.97 fC/ps | | model bench |
 | Random jitter, 10 kHz-100 MHz at 6.4 GHz (estimate), largest sources | 0.176 ps (pump 51%, feedback path 26%) | 0.250 ps (pump 50%, feedback path 31%) | 0.129 ps (pump 47%, feedback path 23%) | 1.5 ps (stretch 1.1 ps) | model at commit 946aafc, estimate |
 | Phase noise at 1 MHz (estimate), free-running oscillator and locked | -112.3, -115.3 dBc/Hz | -111.7, -111.9 dBc/Hz | -112.8, -118.2 dBc/Hz | | model at commit 946aafc, estimate |
-| Model against the ten transistor cycles, largest difference as a share of the first pair's error | 6.2% of 94.1 ps (pair 12, the last) | 10.7% of 120.6 ps (pair 6) | 16.9% of 362.8 ps (pair 11, the last) | 20% | loop, step 4 (model against the whole transistor deck) |
-| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 11.0 mW | 9.8 mW | 12.5 mW | 40 mW at tt | loop, ten-cycle run |
-| Loop bench CPU time (ten-cycle run, model step) | 1248 s (434 s, 461 s) | 1221 s (409 s, 401 s) | 1244 s (435 s, 433 s) | 9.5 min a corner (plan's CPU table) | loop; amp_enable, unchanged, took 1.6 times its line of the table in the same run |
-| Model bench CPU time (fits, jitter estimate) | 351 s (226 s, 125 s) | 351 s (228 s, 123 s) | 365 s (235 s, 130 s) | 4 min a corner (plan's CPU table) | model |
-| Whole transistor loop from preset codes, first pair 150.1 ps apart | locked in 158.7 ns, 17.1 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 73 judged cycles (locked error 18.7 ps), 11.6 mW, vctrl ripple 23.8 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit e03323b (its circuits differ from the final commit's in comments only), outside CI; it ended "the loop locked and every row of benches/whole_loop.toml is met"; 3348 CPU s for 596 simulated ns on a machine running about ten simulations at once (1511 CPU s for commit 684a0e1 on a quieter one) |
-| Model against the whole transistor run, same start: largest difference, overshoot past the final error, final error | 4.7% of the first pair (7.1 ps at pair 30); 38.4 ps on transistors against 41.7 ps in the model; 17.05 against 17.50 ps | | | | `make loop-model` on that run, model fitted at tt |
-| Tank amplitude after calibration at code 11 (0.793 V), 16 bands: worst, and mean signed error | +1.5% (band 6), mean +0.58% | -2.3% (band 7), mean -0.79% | -3.2% (band 8), mean -1.52% | 12% | amplitude, with `make amplitude-mean` |
-| Same, worst of six mismatch samples in bands 0 and 15 | +5.9% (band 0) | | | 12% | amplitude, mismatch samples at tt |
-| Lowest target (0.5 V), bands 0 and 15 | -0.6%, +0.8% | -3.0%, -2.1% | +1.4%, +1.0% | 12% | amplitude |
-| Highest target (0.9 V), bands 0 and 15 | +2.8%, +0.1% | 0.0%, -0.3% | +0.2%, -1.4% | 12% | amplitude |
-| Time above 1.65 V on any oxide or drain-source of the pair, varactor and off switches, a calibration | 2.9 ns | 0 ns | 8.4 ns | 50 ns (own row) | amplitude, switch terminals started settled |
-| Largest drain-source voltage of the pair during calibration, and largest on any device after it | 1.79 V, 0.98 V | 1.47 V, 1.02 V | 1.97 V, 0.94 V | | amplitude |
+| Model against the ten transistor cycles, largest difference as a share of the first pair's error | 6.2% of 94.1 ps (pair 12, the last) | 10.7% of 120.6 ps (pair 6) | 16.9% of 362.8 ps (pair 11, the last) | 20% | loop, step 4, CI run of commit 1d0dce7 with the 26 fF bank unit; not finished in the run of 5dd9a1e |
+| Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 10.6 mW | 9.5 mW | 12.7 mW | 40 mW at tt | loop, ten-cycle run |
+| Loop bench CPU time (ten-cycle run, model step) | 1248 s (434 s, 461 s) | 1221 s (409 s, 401 s) | 1244 s (435 s, 433 s) | 9.5 min a corner (plan's CPU table) | loop, CI run of commit 1d0dce7; amp_enable, unchanged, took 1.6 times its line of the table in the same run |
+| Model bench CPU time (jitter estimate) | 514 s (180 s) | 510 s (191 s) | 537 s (187 s) | 4 min a corner (plan's CPU table) | model, beside `make loop`; amp_enable took 431-456 CPU s in the same run, 2.1-2.2 times its line of the table |
+| Whole transistor loop from preset codes, first pair 150.2 ps apart | locked in 198.6 ns, 19.8 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 60 judged cycles (locked error 18.7 ps), 11.6 mW, vctrl ripple 20.8 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit 5dd9a1e (its circuits are the final commit's), outside CI; it ended "the loop locked and every row of benches/whole_loop.toml is met" and exited 0; 3889 CPU s for 596 simulated ns beside a CI run |
+| Model against the whole transistor run, same start: largest difference, overshoot past the final error, final error | 4.7% of the first pair (7.1 ps at pair 30); 38.4 ps on transistors against 41.7 ps in the model; 17.05 against 17.50 ps | | | | `make loop-model` on the `make loop` run of commit e03323b, with the 26 fF bank unit; not run on the present bank |
+| Tank amplitude after calibration at code 11 (0.793 V), 16 bands: worst, and mean signed error | +2.6% (band 2), mean +0.69% | -1.6% (band 6), mean -0.66% | -3.5% (band 15), mean -1.43% | 12% | amplitude, with `make amplitude-mean` |
+| Same, worst of six mismatch samples in bands 0 and 15 | +5.7% (band 0) | | | 12% | amplitude, mismatch samples at tt |
+| Lowest target (0.5 V), bands 0 and 15 | -0.7%, +2.1% | -3.3%, +0.1% | +1.4%, -1.4% | 12% | amplitude |
+| Highest target (0.9 V), bands 0 and 15 | +2.7%, +1.2% | -0.1%, +0.6% | +0.1%, -1.1% | 12% | amplitude |
+| Time above 1.65 V on any oxide or drain-source of the pair, varactor and off switches, a calibration | 1.1 ns | 0 ns | 8.3 ns | 50 ns (own row) | amplitude, switch terminals started settled |
+| Largest drain-source voltage of the pair during calibration, and largest on any device after it | 1.78 V, 0.92 V | 1.47 V, 0.94 V | 1.96 V, 0.85 V | | amplitude |
 | Detection path's trip, sigma of 30 mismatch samples at code 11 | 1.98% of the target | | | design goal 2% (3-sigma amplitude error 6%) | `make offset` at commit 03d22e2, outside CI |
-| Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.45% | 0.41% | 0.55% | 1% | amp_enable |
+| Amplitude reference at the first decision, 35 ns after det_en, code set before or written while disabled | 0.39% | 0.38% | 0.95% | 1% | amp_enable |
 | Band coverage, every band at its calibrated tail code for the reset target (vctrl 0.6 V), tank loaded by the peak detector, cml_div2 and cml_to_cmos | 5.876-7.031 GHz | 5.699-6.882 GHz | 6.032-7.117 GHz | 6.24-6.56 GHz | vco at commit 946aafc |
 | Least band overlap, same | 45.2% (bands 0/1) | 40.5% (bands 1/2) | 44.5% (bands 0/1) | 25% at least | vco at commit 946aafc |
 | Least band overlap at ss devices, 1.14 V and -40 C (wcs passives, vdd_vco 0.90 V): reset and highest target | | 32.7% and 37.2% (bands 0/1 both), coverage 5.753-6.967 and 5.724-6.916 GHz | | 25% at least (own rows band_overlap_cold and band_overlap_highest_cold) | vco at ss_1v14_125C with temp -40 and highest 1, commit 946aafc |
@@ -62,7 +62,7 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Logic bench: failed checks, and cases run | 0, 11 (model fitted at tt) | | | 0, and at least 5 cases | logic, run of the circuit of commit 946aafc (Logic bench) |
 | Outputs unknown after reset, Icarus | 0 | | | 0 | logic_reset, run of commit c410235 |
 
-The worst margin at ff sits at the low end of the control window, where the oscillator gain falls to 159 MHz/V and the crossover comes within about twice the filter's zero (1.3 MHz there). The pump dominates the jitter estimate because its noise flows for the reset pulse of each reference period (3% of it at tt). `doc/phase_noise_tt.png` shows the phase noise by source at tt (estimate, CI run of commit 1d0dce7, drawn by `scripts/plot_noise.tcl`).
+The worst margin at ff sits at the low end of the control window, where the oscillator gain falls to 159 MHz/V and the crossover comes within about twice the filter's zero (1.3 MHz there). The pump dominates the jitter estimate because its noise flows for the reset pulse of each reference period (3% of it at tt). `doc/phase_noise_tt.png` shows the phase noise by source at tt (estimate, CI run of commit 5dd9a1e, drawn by `scripts/plot_noise.tcl`).
 
 The ten-cycle run starts its tank about 35 ns before release, and its band and tail codes arrive 1 ns after the operating point, so at a still vctrl its frequency falls by 1.9-2.6 MHz over the ten cycles. The model carries that drift, measured by the drift run: the ten-cycle run's circuit without its PFD, at the same 3 ps step, under the same logic and stimulus.
 
@@ -74,10 +74,10 @@ The amplitude bench runs one calibration a band on transistors: vref_bias, the V
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Tail code | 16 | 16 | 17 | 18 | 18 | 19 | 20 | 20 | 21 | 21 | 22 | 23 | 23 | 24 | 24 | 25 |
-| Error (%) | +1.4 | -0.4 | +0.7 | +1.4 | 0.0 | +0.7 | +1.5 | 0.0 | +1.2 | -0.3 | +0.6 | +1.3 | +0.3 | +0.9 | -0.2 | +0.5 |
+| Tail code | 16 | 16 | 18 | 18 | 19 | 20 | 20 | 21 | 21 | 23 | 23 | 23 | 24 | 24 | 25 | 26 |
+| Error (%) | +1.3 | -0.8 | +2.6 | +0.7 | +1.4 | +2.0 | +0.4 | +1.0 | -0.2 | +2.4 | +1.1 | -0.4 | +0.5 | -0.9 | -0.2 | +0.3 |
 
-A calibration takes 6-16 steps and 83-183 ns, and a run took 128-347 CPU s, 14601 CPU s for the bench's 72 runs. doc/amplitude_tt.png shows the tail code and the tank amplitude against time in band 9 at tt.
+A calibration takes 4-16 steps and 63-183 ns, and a run took 133-474 CPU s, 16906 CPU s for the bench's 72 runs. doc/amplitude_tt.png shows the tail code and the tank amplitude against time in band 9 at tt.
 
 The first fb edge after release misses its 200 ps bound at tt and ff, and the divider chain miscounts at ss in the highest band (design notes). These and every row that is not met or not built yet are in `signoff/pending`, which CI prints. The oscillator runs from the corner's vdd_vco parameter until the LDO is built.
 
