@@ -14,7 +14,7 @@ coilclk is a 6.4 GHz integer-N charge-pump LC PLL for IHP SG13G2 (1.2 V sg13_lv 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 5dd9a1e (clean clone, empty HOME, 8 cores, with `make loop` beside it), which has the circuits of the final commit. That run timed out in the loop bench's last step (the model against the ten cycles) and in the crossings' cold run, so those rows name other runs. Rows that name commit 946aafc come from runs of the same circuits. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Phase margin and random jitter come from the model, fitted at each corner to the model bench's own schematic runs of the blocks. Random jitter and phase noise are estimates from the impulse sensitivity function and small-signal device noise (model/README.md, Loop equations), with the reference taken as noiseless.
+Every figure below comes from a schematic simulation in ngspice with the kit's models, at the corner named. Unless a row names another run, it comes from the CI run of commit 5dd9a1e (clean clone, empty HOME, 8 cores, with `make loop` beside it), which has the circuits of the final commit. That run timed out in the loop bench's last step (the model against the ten cycles) and in the crossings' cold run, so those rows come from the CI run of commit 02d4082, which exited 0 in 5158 s. Rows that name commit 946aafc come from runs of the same circuits. The run column names the bench (`signoff sim signoff/coilclk.toml BENCH --corner CORNER`, `make loop`, or a block bench under `benches/blocks/`, run with `signoff sim benches/blocks.toml NAME`). Phase margin and random jitter come from the model, fitted at each corner to the model bench's own schematic runs of the blocks. Random jitter and phase noise are estimates from the impulse sensitivity function and small-signal device noise (model/README.md, Loop equations), with the reference taken as noiseless.
 
 The loop's lock is shown by the two runs that the specification allows when the whole transistor loop passes 30 CPU minutes a corner. The settling run keeps the reference buffer, PFD, pump, filter, bias, release flop and clk_logic divider on transistors, with the logic co-simulated, and replaces the oscillator and dividers by a model fitted at the same corner. The ten-cycle run is the whole transistor deck.
 
@@ -34,9 +34,9 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | PFD and pump dead zone, charge gain near lock and at 0.85 V | 0 ps, 0.61 and 0.72 fC/ps | 0 ps, 0.59 and 0.60 fC/ps | 0 ps, 0.78 and 0.97 fC/ps | | model bench |
 | Random jitter, 10 kHz-100 MHz at 6.4 GHz (estimate), largest sources | 0.176 ps (pump 51%, feedback path 26%) | 0.250 ps (pump 50%, feedback path 31%) | 0.129 ps (pump 47%, feedback path 23%) | 1.5 ps (stretch 1.1 ps) | model at commit 946aafc, estimate |
 | Phase noise at 1 MHz (estimate), free-running oscillator and locked | -112.3, -115.3 dBc/Hz | -111.7, -111.9 dBc/Hz | -112.8, -118.2 dBc/Hz | | model at commit 946aafc, estimate |
-| Model against the ten transistor cycles, largest difference as a share of the first pair's error | 6.2% of 94.1 ps (pair 12, the last) | 10.7% of 120.6 ps (pair 6) | 16.9% of 362.8 ps (pair 11, the last) | 20% | loop, step 4, CI run of commit 1d0dce7 with the 26 fF bank unit; not finished in the run of 5dd9a1e |
+| Model against the ten transistor cycles, largest difference as a share of the first pair's error | 13.9% of 52.4 ps (pair 12, the last) | 7.7% of 189.8 ps (pair 6) | 7.9% of 254.9 ps (pair 11) | 20% | loop, step 4, CI run of commit 02d4082 |
 | Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 10.6 mW | 9.5 mW | 12.7 mW | 40 mW at tt | loop, ten-cycle run |
-| Loop bench CPU time (ten-cycle run, model step) | 1248 s (434 s, 461 s) | 1221 s (409 s, 401 s) | 1244 s (435 s, 433 s) | 9.5 min a corner (plan's CPU table) | loop, CI run of commit 1d0dce7; amp_enable, unchanged, took 1.6 times its line of the table in the same run |
+| Loop bench CPU time (ten-cycle run, model step) | 1560 s (479 s, 515 s) | 1546 s (428 s, 475 s) | 1407 s (446 s, 409 s) | 9.5 min a corner (plan's CPU table) | loop, CI run of commit 02d4082; amp_enable, unchanged, took 373-418 CPU s there, 1.8-2.0 times its line of the table |
 | Model bench CPU time (jitter estimate) | 514 s (180 s) | 510 s (191 s) | 537 s (187 s) | 4 min a corner (plan's CPU table) | model, beside `make loop`; amp_enable took 431-456 CPU s in the same run, 2.1-2.2 times its line of the table |
 | Whole transistor loop from preset codes, first pair 150.2 ps apart | locked in 198.6 ns, 19.8 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 60 judged cycles (locked error 18.7 ps), 11.6 mW, vctrl ripple 20.8 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit 5dd9a1e (its circuits are the final commit's), outside CI; it ended "the loop locked and every row of benches/whole_loop.toml is met" and exited 0; 3889 CPU s for 596 simulated ns beside a CI run |
 | Model against the whole transistor run, same start: largest difference, overshoot past the final error, final error | 4.7% of the first pair (7.1 ps at pair 30); 38.4 ps on transistors against 41.7 ps in the model; 17.05 against 17.50 ps | | | | `make loop-model` on the `make loop` run of commit e03323b, with the 26 fF bank unit; not run on the present bank |

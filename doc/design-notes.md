@@ -104,7 +104,7 @@ A larger varactor adds loss with its span (its Q is 4-6 at 6.4 GHz and tt in a s
 
 With those sizes, at ss devices, 1.14 V and bcs passives the coverage starts at 6.169 GHz at -40 C and 6.103 GHz at 125 C at the reset target, and at 6.199 and 6.153 GHz at the lowest target. The least overlap there is 34.0% and 48.3% at the reset target and 55.7% and 62.0% at the lowest (`signoff run signoff/coilclk_crossings.toml` on the circuit of the commit that made this change, schematic, SIGNOFF PASS). At ff devices, 1.26 V and wcs passives (vdd_vco 1.00 V, coil_q 12) the high end is 6.767 and 6.700 GHz at -40 C at the reset and highest target, and 6.677 and 6.610 GHz at 125 C (scratch copies of the vco bench, one band a run, bands 0-7 at -40 C and 0-5 at 125 C, least overlap of those bands 41.2-42.4%). At the locked corners the coverage is 5.876-7.031 GHz at tt, 5.699-6.882 GHz at ss_1v14_125C and 6.032-7.117 GHz at ff_1v26_m40C, with least overlaps of 45.2%, 40.5% and 44.5%, and 32.7% and 37.2% at ss with wcs passives and -40 C at the reset and highest target (vco bench, same circuit). The band step is 0.87-1.27% at tt, and 6.4 GHz falls in band 7 at 0.543 V there. On the same circuit the model bench gives phase margins of 62.2, 62.5 and 57.5 degrees and jitter estimates of 0.129-0.250 ps at tt, ss and ff, and the logic bench fails no check in 11 cases.
 
-In the CI run of commit 5dd9a1e (the same circuits, with `make loop` beside it) every row that it finished and that held before the change still holds. The settling run locks in 44.8-319.4 ns, and the worst phase margin is 57.5 degrees at ff. The calibrated amplitude lands within -3.5% to +2.6% at code 11, and the ten-cycle run reads no wrong count or sign. That run timed out in the loop bench's model step, so the model's agreement with the ten cycles on this bank comes from the next CI run. amp_enable's reference error at ff rose from 0.55% to 0.95% of its 1% bound, and the cause was not looked into. `make loop` from a fresh clone of commit 5dd9a1e (the same circuits) locked in 198.6 ns with a 19.8 ps static phase error.
+In the CI run of commit 5dd9a1e (the same circuits, with `make loop` beside it) every row that it finished and that held before the change still holds. The settling run locks in 44.8-319.4 ns, and the worst phase margin is 57.5 degrees at ff. The calibrated amplitude lands within -3.5% to +2.6% at code 11, and the ten-cycle run reads no wrong count or sign. That run timed out in the loop bench's model step, and in the CI run of commit 02d4082 the model's largest difference from the ten cycles is 13.9%, 7.7% and 7.9% of the first pair at tt, ss and ff. amp_enable's reference error at ff rose from 0.55% to 0.95% of its 1% bound, and the cause was not looked into. `make loop` from a fresh clone of commit 5dd9a1e (the same circuits) locked in 198.6 ns with a 19.8 ps static phase error.
 
 The tail DAC follows vref over rppd, so at these crossings its range runs out at both ends (pending row tail_range_crossings). At ss, bcs and -40 C tail code 0 already passes the lowest target in bands 0-3, as it did before the change (0.511-0.558 V, vco bench). At ff, wcs and 125 C the highest target takes codes 61-63 in bands 0-6, and band 15 reaches 0.888 V at full scale, because the lower bands now reach lower frequencies, where the tank needs more current. Bands 7-15 lie below 6.24 GHz there, and the bank before the change reached 0.9 V in every band with codes 58-63.
 
