@@ -36,7 +36,7 @@ The loop's lock is shown by the two runs that the specification allows when the 
 | Phase noise at 1 MHz (estimate), free-running oscillator and locked | -112.3, -115.3 dBc/Hz | -111.7, -111.9 dBc/Hz | -112.8, -118.2 dBc/Hz | | model at commit 946aafc, estimate |
 | Model against the ten transistor cycles, largest difference as a share of the first pair's error | 13.9% of 52.4 ps (pair 12, the last) | 7.7% of 189.8 ps (pair 6) | 7.9% of 254.9 ps (pair 11) | 20% | loop, step 4, CI run of commit 02d4082 |
 | Power at 6.4 GHz, /2 output, oscillator counted at 1.2 V | 10.6 mW | 9.5 mW | 12.7 mW | 40 mW at tt | loop, ten-cycle run |
-| Loop bench CPU time (ten-cycle run, model step) | 1560 s (479 s, 515 s) | 1546 s (428 s, 475 s) | 1407 s (446 s, 409 s) | 9.5 min a corner (plan's CPU table) | loop, CI run of commit 02d4082; amp_enable, unchanged, took 373-418 CPU s there, 1.8-2.0 times its line of the table |
+| Loop bench CPU time (ten-cycle run, model step) | 1560 s (479 s, 515 s) | 1546 s (428 s, 475 s) | 1407 s (446 s, 409 s) | 9.5 min a corner (plan's CPU table) | loop, CI run of commit 02d4082; amp_enable, unchanged, took 378-418 CPU s there, 1.9-2.0 times its line of the table |
 | Model bench CPU time (jitter estimate) | 514 s (180 s) | 510 s (191 s) | 537 s (187 s) | 4 min a corner (plan's CPU table) | model, beside `make loop`; amp_enable took 431-456 CPU s in the same run, 2.1-2.2 times its line of the table |
 | Whole transistor loop from preset codes, first pair 150.2 ps apart | locked in 198.6 ns, 19.8 ps static phase error, 0 wrong counts in 99 fb periods, 0 wrong signs in 60 judged cycles (locked error 18.7 ps), 11.6 mW, vctrl ripple 20.8 mV | | | 2000 ns at most | `make loop` from a fresh clone of commit 5dd9a1e (its circuits are the final commit's), outside CI; it ended "the loop locked and every row of benches/whole_loop.toml is met" and exited 0; 3889 CPU s for 596 simulated ns beside a CI run |
 | Model against the whole transistor run, same start: largest difference, overshoot past the final error, final error | 4.7% of the first pair (7.1 ps at pair 30); 38.4 ps on transistors against 41.7 ps in the model; 17.05 against 17.50 ps | | | | `make loop-model` on the `make loop` run of commit e03323b, with the 26 fF bank unit; not run on the present bank |
